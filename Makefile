@@ -8,12 +8,22 @@ CORNER     ?= tt
 XSCHEM     := xschem --rcfile design/xschemrc --tcl 'set top_is_subckt 1' -n -s -q -x
 
 LEAF_CELLS := $(basename $(notdir $(wildcard design/*.sch)))
-TOP_CELLS  := $(filter-out %_part,$(LEAF_CELLS))
 NETLISTS   := $(foreach cell,$(LEAF_CELLS),$(BUILD)/netlist/$(cell).spice)
 
-.PHONY: all netlists test signoff clean
+.PHONY: all setup netlists logic model loop test signoff clean
 
-all: netlists
+all: netlists logic model
+
+# ==============================================================================
+# Set-up
+# ==============================================================================
+# The EDA tools come with the machine; the Python packages are installed here.
+
+TOOLS := ngspice xschem verilator iverilog openvaf signoff
+
+setup:
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # ==============================================================================
 # Netlists
@@ -30,11 +40,26 @@ $(BUILD)/netlist/cells.spice: $(NETLISTS)
 	cat $^ > $@
 
 # ==============================================================================
+# Loop model and logic
+# ==============================================================================
+
+model: $(BUILD)/model/dco.osdi
+
+$(BUILD)/model/dco.osdi: model/dco.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+-include logic/logic.mk
+
+# ==============================================================================
 # Tests and sign-off
 # ==============================================================================
 
-test:
+test: setup netlists
 	$(PYTHON) -m pytest -q tests
+
+loop: setup all
+	$(PYTHON) benches/loop.py --corner $(CORNER)
 
 signoff: netlists
 	signoff run signoff/bbpll.toml

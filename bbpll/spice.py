@@ -68,10 +68,11 @@ def netlist():
     return path
 
 
-def run_folder(bench):
+def run_folder(bench, corner_name=None):
     """SIGNOFF_DIR under signoff, else build/run/BENCH_CORNER."""
     given = os.environ.get("SIGNOFF_DIR")
-    folder = Path(given) if given else ROOT / "build/run" / f"{bench}_{os.environ.get('SIGNOFF_CORNER', 'tt')}"
+    corner_name = corner_name or os.environ.get("SIGNOFF_CORNER", "tt")
+    folder = Path(given) if given else ROOT / "build/run" / f"{bench}_{corner_name}"
     folder.mkdir(parents=True, exist_ok=True)
     return folder
 
@@ -182,7 +183,7 @@ def run(deck, folder, name, tstop=None, minutes=30, extra_osdi=()):
     values = {key.lower(): float(value) for key, value in _MEASURE.findall(text)}
     if tstop is not None and values.get("t_end", 0.0) < 0.999 * tstop:
         raise SimulationError(f"{name}: transient stopped short of {tstop} s; a deck given tstop "
-                              f"needs '.meas tran t_end find time at=TSTOP' (log {log_path})")
+                              f"needs '.meas tran t_end find time at=0.9995*TSTOP' (log {log_path})")
     return dict(values=values, log=text, cpu_s=cpu, wall_s=time.time() - wall, deck=deck_path)
 
 

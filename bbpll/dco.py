@@ -1,0 +1,220 @@
+# ------------------------------------------------------------------------------
+# bbpll/dco.py    DCO point runs, band overlap and fine step
+# ------------------------------------------------------------------------------
+import math
+from pathlib import Path
+
+from bbpll import spice
+
+PORTS = ("vdda vss band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 "
+         "ck_div ck_out").split()
+BANDS = 32
+FINES = 256
+
+# Ring nodes inside the cell and their start-up values, as fractions of vdd
+START = {"n1": 0.0, "n2": 1.0, "n3": 0.0}
+
+# Rising edges of ck_div: skip the start-up, then average over five periods
+FIRST_EDGE = 4
+LAST_EDGE = 9
+
+# Longest time step; coarser steps stop ASAP7 decks with "timestep too small"
+MAX_STEP = 5e-12
+
+
+class DcoError(ValueError):
+    pass
+
+
+# ==============================================================================
+# Deck of one operating point
+# ==============================================================================
+
+def _code_sources(band, fine):
+    lines = []
+    for bit in range(5):
+        level = "{vdd}" if band >> bit & 1 else "0"
+        lines.append(f"Vband{bit} sband{bit} 0 {level}")
+        lines.append(f"Rband{bit} sband{bit} band{bit} {{1k*rscale}}")
+    for bit in range(8):
+        level = "{vdd}" if fine >> bit & 1 else "0"
+        lines.append(f"Vfine{bit} sfine{bit} 0 {level}")
+        lines.append(f"Rfine{bit} sfine{bit} fine{bit} {{1k*rscale}}")
+    return lines
+
+
+def _loads():
+    # ck_div sees the divider's first TSPC cell and the retimer clock (two
+    # inverters of nfin=2), ck_out the output buffer's first stage (one).
+    lines = []
+    pairs = [("ck_div", "ld1"), ("ck_div", "ld2"), ("ck_out", "lo1")]
+    for index, (net, out) in enumerate(pairs):
+        area = 1.08e-15 * 2
+        perimeter = 80e-9 * 2
+        junction = f"asej={area:.4g} adej={area:.4g} psej={perimeter:.4g} pdej={perimeter:.4g}"
+        lines.append(f"Nload{index}p {out} {net} vdda vdda pmos_rvt nfin=2 l=21n {junction}")
+        lines.append(f"Nload{index}n {out} {net} 0 0 nmos_rvt nfin=2 l=21n {junction}")
+        lines.append(f"Cload{index} {out} 0 {{0.15f*wire*cscale}}")
+    return lines
+
+
+def deck(values, band, fine, period, netlist=None, step=None):
+    """Deck text of one (band, fine) point, sized for a guessed period."""
+    check_code(band, fine)
+    if not period > 0:
+        raise DcoError(f"period guess {period} is not positive")
+    netlist = Path(netlist or spice.netlist()).resolve()
+    stop = period * (LAST_EDGE + 2)
+    window = (period * FIRST_EDGE, period * LAST_EDGE)
+    step = min(step or period / 60, MAX_STEP)
+    vdd = float(values["vdd"])
+    start = " ".join(f"v(x1.{node})={level * vdd:g}" for node, level in START.items())
+    half = vdd / 2
+    lines = [
+        f"* dco point band {band} fine {fine}",
+        spice.header(values),
+        f".include {netlist}",
+        "Vdda vdda 0 {vdd}",
+        *_code_sources(band, fine),
+        "X1 " + " ".join(["vdda", "0"] + PORTS[2:]) + " dco",
+        *_loads(),
+        f".ic {start}",
+        ".option method=trap",
+        f".tran {step:.4g} {stop:.4g} uic",
+        f".meas tran t_first when v(ck_div)={half:g} rise={FIRST_EDGE}",
+        f".meas tran t_last when v(ck_div)={half:g} rise={LAST_EDGE}",
+        f".meas tran supply avg i(vdda) from={window[0]:.6g} to={window[1]:.6g}",
+        f".meas tran t_end find time at={stop * 0.9995:.6g}",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", stop
+
+
+def check_code(band, fine):
+    if not (isinstance(band, int) and 0 <= band < BANDS):
+        raise DcoError(f"band {band!r} outside 0..{BANDS - 1}")
+    if not (isinstance(fine, int) and 0 <= fine < FINES):
+        raise DcoError(f"fine {fine!r} outside 0..{FINES - 1}")
+
+
+# ==============================================================================
+# Point runs
+# ==============================================================================
+
+def point(values, band, fine, folder, guess=4e9, netlist=None):
+    """Frequency (Hz), supply power (W), CPU and simulated time of one point.
+
+    The window is sized from the guessed frequency, and the supply current
+    is averaged over five guessed periods, so pass a close guess when the
+    power matters. A ring slower than the guess leaves edges missing, and
+    the run is repeated with a window 1.6 times longer. A time step that
+    collapses is retried with a step four times finer.
+    """
+    period = 1.0 / guess
+    step = None
+    name = f"dco_b{band:02d}_f{fine:03d}"
+    for attempt in range(5):
+        text, stop = deck(values, band, fine, period, netlist, step)
+        try:
+            result = spice.run(text, folder, name, tstop=stop, minutes=5)
+        except spice.SimulationError as error:
+            message = str(error)
+            if attempt == 4:
+                raise
+            if "t_first" in message or "t_last" in message:
+                period *= 1.6
+            elif "Timestep too small" in message:
+                step = min(period / 60, MAX_STEP) / 4
+            else:
+                raise
+            continue
+        measures = result["values"]
+        span = measures["t_last"] - measures["t_first"]
+        if not span > 0:
+            raise DcoError(f"{name}: edges out of order")
+        frequency = (LAST_EDGE - FIRST_EDGE) / span
+        power = -measures["supply"] * float(values["vdd"])
+        return dict(frequency=frequency, power=power, cpu_s=result["cpu_s"], sim_s=stop,
+                    deck=result["deck"])
+
+
+def frequency(values, band, fine, folder, guess=4e9, netlist=None):
+    """Frequency (Hz) of the transistor DCO at one code and corner."""
+    return point(values, band, fine, folder, guess, netlist)["frequency"]
+
+
+# ==============================================================================
+# Band table figures
+# ==============================================================================
+
+def _check_table(low, high):
+    low = [float(value) for value in low]
+    high = [float(value) for value in high]
+    if len(low) != len(high) or len(low) < 2:
+        raise DcoError("band tables must have equal length, at least two bands")
+    for band, (slow, fast) in enumerate(zip(low, high)):
+        if not (math.isfinite(slow) and math.isfinite(fast) and slow > 0):
+            raise DcoError(f"band {band}: frequency not finite or not positive")
+        if fast <= slow:
+            raise DcoError(f"band {band}: fine code 255 is not faster than fine code 0")
+    return low, high
+
+
+def overlaps_pct(low, high):
+    """Overlap of each band with the next, as % of the narrower fine range.
+
+    low[b] and high[b] are the frequencies of band b at fine codes 0 and 255.
+    """
+    low, high = _check_table(low, high)
+    result = []
+    for band in range(len(low) - 1):
+        narrower = min(high[band] - low[band], high[band + 1] - low[band + 1])
+        result.append((high[band] - low[band + 1]) / narrower * 100.0)
+    return result
+
+
+def overlap_min_pct(low, high):
+    return min(overlaps_pct(low, high))
+
+
+def fine_step_pct(slow, fast, steps=FINES - 1):
+    """Mean fine LSB of one band as % of frequency, from its two ends."""
+    slow, fast = float(slow), float(fast)
+    if not (slow > 0 and fast > slow and math.isfinite(fast)):
+        raise DcoError(f"fine range {slow} to {fast} is not increasing")
+    return ((fast / slow) ** (1.0 / steps) - 1.0) * 100.0
+
+
+def nearest_band(low, high, target):
+    """Band whose fine range holds target with the most margin, and its fine code."""
+    low, high = _check_table(low, high)
+    inside = [band for band in range(len(low)) if low[band] <= target <= high[band]]
+    if not inside:
+        raise DcoError(f"no band reaches {target / 1e9:.3f} GHz")
+
+    def margin(band):
+        return min(target - low[band], high[band] - target) / (high[band] - low[band])
+
+    band = max(inside, key=margin)
+    fraction = math.log(target / low[band]) / math.log(high[band] / low[band])
+    return band, round(fraction * (FINES - 1))
+
+
+def fine_code_for(points, target):
+    """Fine code nearest target, interpolated between the two measured codes that bracket it.
+
+    points maps fine code to measured frequency within one band.
+    """
+    codes = sorted(points)
+    if len(codes) < 2:
+        raise DcoError("need at least two fine codes to interpolate")
+    for code in codes:
+        check_code(0, code)
+    frequencies = [points[code] for code in codes]
+    if any(b <= a for a, b in zip(frequencies, frequencies[1:])):
+        raise DcoError("frequency does not rise with the fine code")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise DcoError(f"{target / 1e9:.3f} GHz is outside the measured fine range")
+    for (code_a, f_a), (code_b, f_b) in zip(zip(codes, frequencies), zip(codes[1:], frequencies[1:])):
+        if f_a <= target <= f_b:
+            return round(code_a + (target - f_a) / (f_b - f_a) * (code_b - code_a))

@@ -1,0 +1,135 @@
+# ------------------------------------------------------------------------------
+# bbpll/detector.py    detector balance point and output-gate measures
+# ------------------------------------------------------------------------------
+import numpy as np
+
+from bbpll.waveform import WaveformError, _check, crossings
+
+
+# ==============================================================================
+# Balance point
+# ==============================================================================
+
+def balance_point(decide, early, late, tolerance):
+    """Bisect the input skew at which the detector's decision flips.
+
+    decide(skew) returns (is_late, measured_skew). It must call early at
+    `early` and late at `late`. The result is the mean of the measured skews
+    of the last early and late runs, which are at most `tolerance` apart in
+    the bisected variable.
+    """
+    if not tolerance > 0:
+        raise ValueError("tolerance must be positive")
+
+    def ask(skew):
+        answer = decide(skew)
+        if not isinstance(answer, tuple) or len(answer) != 2:
+            raise ValueError(f"decide({skew}) gave {answer!r}, not (is_late, measured_skew)")
+        is_late, measured = answer
+        if not isinstance(is_late, (bool, np.bool_)) or not np.isfinite(measured):
+            raise ValueError(f"decide({skew}) gave {answer!r}")
+        return bool(is_late), float(measured)
+
+    at_early, measured_early = ask(early)
+    at_late, measured_late = ask(late)
+    if at_early or not at_late:
+        raise ValueError(f"no flip between skews {early} and {late}: "
+                         f"decisions {at_early} and {at_late}")
+
+    runs = 2
+    while abs(late - early) > tolerance:
+        middle = 0.5 * (early + late)
+        is_late, measured = ask(middle)
+        runs += 1
+        if is_late:
+            late, measured_late = middle, measured
+        else:
+            early, measured_early = middle, measured
+    return 0.5 * (measured_early + measured_late), runs
+
+
+def decisions(time, value, edges, vdd, settle, margin=0.1):
+    """Level of a decision output after each clock edge, checked for stability.
+
+    From `settle` after each edge to the next edge (or the end of the record)
+    the output must stay within margin*vdd of one rail. Returns a list of
+    bools, one per edge that has a full window.
+    """
+    time, value = _check(time, value)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0:
+        raise WaveformError("no clock edges")
+    stops = np.append(edges[1:], time[-1])
+    levels = []
+    for edge, stop in zip(edges, stops):
+        start = edge + settle
+        if start >= stop or start < time[0]:
+            raise WaveformError(f"no stable window after the edge at {edge:.4g} s")
+        inside = value[(time >= start) & (time <= stop)]
+        if inside.size == 0:
+            raise WaveformError(f"no samples after the edge at {edge:.4g} s")
+        if np.all(inside > (1 - margin) * vdd):
+            levels.append(True)
+        elif np.all(inside < margin * vdd):
+            levels.append(False)
+        else:
+            raise WaveformError(f"output not stable from {start:.4g} s to {stop:.4g} s "
+                                f"(range {inside.min():.3f} to {inside.max():.3f} V)")
+    return levels
+
+
+# ==============================================================================
+# Gated clock
+# ==============================================================================
+
+def glitches(time, value, vdd, period, fraction=0.4, runt=0.2):
+    """Count pulses, high or low, narrower than fraction*period, and runts.
+
+    Widths are taken at vdd/2. A runt is an excursion that leaves the band
+    within runt*vdd of one rail and returns without crossing vdd/2. Partial
+    pulses at the ends of the record are not counted.
+    """
+    time, value = _check(time, value)
+    if not period > 0 or not vdd > 0:
+        raise WaveformError("period and vdd must be positive")
+    shortest = fraction * period
+    rises = crossings(time, value, vdd / 2, "rise")
+    falls = crossings(time, value, vdd / 2, "fall")
+    edges = np.sort(np.concatenate([rises, falls]))
+    narrow = int(np.count_nonzero(np.diff(edges) < shortest))
+    return narrow + _runts(time, value, vdd, runt)
+
+
+def _runts(time, value, vdd, runt):
+    low_band, high_band, middle = runt * vdd, (1 - runt) * vdd, vdd / 2
+    count = 0
+    side = None
+    settled = excursion = False
+    for level in value:
+        now = "high" if level > middle else "low"
+        if now != side:
+            side, settled, excursion = now, False, False
+        in_band = level < low_band if side == "low" else level > high_band
+        if in_band:
+            if excursion:
+                count += 1
+            settled, excursion = True, False
+        elif settled:
+            excursion = True
+    return count
+
+
+def smallest_swing(time, value, period, start, stop):
+    """Smallest peak-to-peak value over whole periods between start and stop."""
+    time, value = _check(time, value)
+    if not period > 0 or stop - start < period:
+        raise WaveformError("window shorter than one period")
+    swings = []
+    begin = start
+    while begin + period <= stop * (1 + 1e-9):
+        inside = value[(time >= begin) & (time <= begin + period)]
+        if inside.size < 4:
+            raise WaveformError(f"too few samples in the period at {begin:.4g} s")
+        swings.append(inside.max() - inside.min())
+        begin += period
+    return float(min(swings))

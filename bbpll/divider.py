@@ -1,0 +1,132 @@
+# ------------------------------------------------------------------------------
+# bbpll/divider.py    divider counts, duty, restart delay and retimer timing
+# ------------------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+
+from bbpll import waveform
+
+
+class DividerMeasureError(ValueError):
+    pass
+
+
+# ==============================================================================
+# Waveform table
+# ==============================================================================
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise DividerMeasureError(f"no waveform table {path}")
+    lines = path.read_text().split("\n")
+    names = lines[0].split() if lines else []
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise DividerMeasureError(f"{path}: {error}") from None
+    if not names or names[0] != "time" or data.shape[0] < 2 or data.shape[1] != len(names):
+        raise DividerMeasureError(f"{path} holds no time column, too few points or a garbled header")
+    table = {name: data[:, index] for index, name in enumerate(names)}
+    for name, column in table.items():
+        if not np.all(np.isfinite(column)):
+            raise DividerMeasureError(f"{path}: column {name} is not finite")
+    return table
+
+
+# ==============================================================================
+# Counts and duty
+# ==============================================================================
+
+def count_errors(clock_rises, output_rises, modulus, intervals):
+    """Intervals between successive output rising edges that do not hold exactly
+    modulus clock rising edges, over the first `intervals` intervals. An interval
+    that never closes counts as an error."""
+    if modulus < 1 or intervals < 1:
+        raise DividerMeasureError("modulus and intervals must be positive")
+    clock_rises = np.asarray(clock_rises, dtype=float)
+    output_rises = np.asarray(output_rises, dtype=float)
+    if clock_rises.size < modulus:
+        raise DividerMeasureError("fewer clock edges than one output period")
+    closed = output_rises[: intervals + 1]
+    errors = max(0, intervals - max(0, closed.size - 1))
+    if closed.size >= 2:
+        counts = waveform.edges_between(clock_rises, closed)
+        errors += int(np.count_nonzero(counts != modulus))
+    return errors
+
+
+def first_period_duty(output_rises, output_falls, after):
+    """High time over period of the first whole output period that starts after `after`."""
+    rises = np.asarray(output_rises, dtype=float)
+    falls = np.asarray(output_falls, dtype=float)
+    rises = rises[rises > after]
+    if rises.size < 2:
+        raise DividerMeasureError("fewer than two output rising edges after the start")
+    inside = falls[(falls > rises[0]) & (falls < rises[1])]
+    if inside.size != 1:
+        raise DividerMeasureError("the first output period holds no single falling edge")
+    return float((inside[0] - rises[0]) / (rises[1] - rises[0]))
+
+
+def pulse_duty(output_rises, output_falls, period):
+    """High time of the first output pulse over the expected period."""
+    rises = np.asarray(output_rises, dtype=float)
+    falls = np.asarray(output_falls, dtype=float)
+    if rises.size == 0:
+        raise DividerMeasureError("no output rising edge")
+    if period <= 0:
+        raise DividerMeasureError("period must be positive")
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise DividerMeasureError("the first output pulse does not end")
+    if rises.size > 1 and falls[0] > rises[1]:
+        raise DividerMeasureError("two output rising edges without a falling edge between")
+    return float((falls[0] - rises[0]) / period)
+
+
+def restart_delay(release, output_rises, modulus, clock_period):
+    """First output rising edge after the release, minus modulus clock periods."""
+    rises = np.asarray(output_rises, dtype=float)
+    rises = rises[rises > release]
+    if rises.size == 0:
+        raise DividerMeasureError("no output rising edge after the release")
+    if clock_period <= 0:
+        raise DividerMeasureError("clock period must be positive")
+    return float(rises[0] - release - modulus * clock_period)
+
+
+# ==============================================================================
+# Retimer timing
+# ==============================================================================
+
+def sampling_margin(transitions, samples, period):
+    """Smallest distance from a sampling edge to the nearest input transition, in periods."""
+    transitions = np.asarray(transitions, dtype=float)
+    samples = np.asarray(samples, dtype=float)
+    if transitions.size == 0 or samples.size == 0:
+        raise DividerMeasureError("no transitions or no sampling edges")
+    if period <= 0:
+        raise DividerMeasureError("period must be positive")
+    inside = samples[(samples > transitions[0]) & (samples < transitions[-1])]
+    if inside.size == 0:
+        raise DividerMeasureError("no sampling edge between the first and last transition")
+    index = np.searchsorted(transitions, inside)
+    nearest = np.minimum(inside - transitions[index - 1], transitions[index] - inside)
+    return float(nearest.min() / period)
+
+
+def crossing_skew(true_edges, complement_edges, window):
+    """Largest |t_true - t_complement| over pairs closer than window (rise of one
+    output against the fall of the other)."""
+    true_edges = np.asarray(true_edges, dtype=float)
+    complement_edges = np.asarray(complement_edges, dtype=float)
+    if true_edges.size == 0 or complement_edges.size == 0:
+        raise DividerMeasureError("no edges to pair")
+    offsets = waveform.nearest_offsets(true_edges, complement_edges)
+    paired = offsets[np.abs(offsets) < window]
+    if paired.size < true_edges.size:
+        raise DividerMeasureError("an edge of the true output has no complement edge nearby")
+    return float(np.max(np.abs(paired)))

@@ -1,0 +1,331 @@
+# ------------------------------------------------------------------------------
+# bbpll/lockrun.py    transistor loop run started in lock
+# ------------------------------------------------------------------------------
+import math
+from pathlib import Path
+
+import numpy as np
+
+from . import spice
+from .loop import count_errors, cycle_offsets, decode, sign_errors
+from .settle import read_raw_binary
+from .waveform import crossings
+
+ROOT = Path(__file__).resolve().parent.parent
+REF_PERIOD = 4e-9
+EDGE = 20e-12
+LOGIC_DELAY = 50e-12
+
+# register timeline, in reference cycles from the first reference edge
+RESET_CYCLES = 1
+PRESET_CYCLE = 1
+START_CYCLE = 2
+
+ADDRESS_CTRL, ADDRESS_PRESET, ADDRESS_MON_CTRL = 0x0, 0x4, 0x5
+
+CODE_BITS = ([f"band{k}" for k in range(4, -1, -1)] + [f"fine{k}" for k in range(7, -1, -1)]
+             + [f"div_p{k}" for k in range(3, -1, -1)] + ["div_ext", "div_restart", "out_en", "mon_arm", "mon_cal"]
+             + [f"mon_trim_a{k}" for k in range(5, -1, -1)] + [f"mon_trim_b{k}" for k in range(5, -1, -1)])
+FLAG_BITS = ["lock", "loss_of_lock"]
+MON_CODE = [f"mon_code{k}" for k in range(6, -1, -1)]
+
+
+class LockRunError(RuntimeError):
+    pass
+
+
+# ==============================================================================
+# Register writes
+# ==============================================================================
+
+def preset_word(band, fine):
+    """PRESET: band in 4:0, fine in 12:5, start in the tracking gear in 13."""
+    if not (0 <= band <= 31 and 0 <= fine <= 255):
+        raise LockRunError(f"preset codes out of range: band {band}, fine {fine}")
+    return band | (fine << 5) | (1 << 13)
+
+
+def monitor_run_word(trim_a, trim_b):
+    """MON_CTRL: run in 1, the fewest samples (four) in 3:2, trims in 9:4 and 15:10."""
+    return (1 << 1) | ((trim_a & 0x3F) << 4) | ((trim_b & 0x3F) << 10)
+
+
+def stimulus(ref_first, writes, release):
+    """d_source lines for [rst_n reg_we reg_addr[3:0] reg_wdata[15:0] hold].
+
+    writes maps a reference cycle to (address, data). A write is set up at the
+    falling reference edge before its cycle's rising edge. hold keeps the
+    divider in restart until release, which sets the start phase.
+    """
+    events = {0.0: (0, 0, 0, 0)}
+    events[ref_first + (RESET_CYCLES - 0.5) * REF_PERIOD] = (1, 0, 0, 0)
+    for cycle, (address, data) in sorted(writes.items()):
+        if cycle < RESET_CYCLES:
+            raise LockRunError("a register write during reset")
+        events[ref_first + (cycle - 0.5) * REF_PERIOD] = (1, 1, address, data)
+        events.setdefault(ref_first + (cycle + 0.5) * REF_PERIOD, (1, 0, 0, 0))
+    lines, state = [], (0, 0, 0, 0)
+    for time in sorted(set(events) | {release}):
+        state = events.get(time, state)
+        reset_n, we, address, data = state
+        bits = [reset_n, we] + [(address >> k) & 1 for k in range(3, -1, -1)] \
+            + [(data >> k) & 1 for k in range(15, -1, -1)] + [int(time < release)]
+        lines.append(f"{time:.9e} " + " ".join(f"{bit}s" for bit in bits))
+    return "\n".join(lines) + "\n"
+
+
+# ==============================================================================
+# Deck
+# ==============================================================================
+
+def _bus(names):
+    return "[" + " ".join(names) + "]"
+
+
+def deck(corner, netlist, cosim_lib, tstop, ref_first, ic, saved, stimulus_file, raw, max_step=1.9e-12):
+    """The whole transistor deck: analog top, logic by d_cosim, 50 ohm reference, 60 fF load."""
+    ports = ["ref", "clk_out"] + CODE_BITS[:17] + ["div_ext", "div_restart", "out_en", "late", "div_clk",
+                                                   "mon_arm", "mon_cal"] \
+        + [f"mon_trim_a{k}" for k in range(5, -1, -1)] + [f"mon_trim_b{k}" for k in range(5, -1, -1)] \
+        + ["mon_done"] + MON_CODE
+    logic_in = ["rst_n_d", "ref_d", "late_d", "div_clk_d", "mon_done_d"] + [f"{name}_d" for name in MON_CODE] \
+        + ["reg_we_d"] + [f"reg_addr{k}_d" for k in range(3, -1, -1)] + [f"reg_wdata{k}_d" for k in range(15, -1, -1)]
+    logic_out = [f"{name}_d" for name in CODE_BITS + FLAG_BITS]
+    driven = [f"{name}_d" if name != "div_restart" else "div_restart_any_d" for name in CODE_BITS + FLAG_BITS]
+    high = REF_PERIOD / 2 - EDGE
+    sources = ["rst_n_d", "reg_we_d"] + [f"reg_addr{k}_d" for k in range(3, -1, -1)] \
+        + [f"reg_wdata{k}_d" for k in range(15, -1, -1)] + ["hold_d"]
+    return f"""bbpll loop on transistors, started in lock
+{spice.header(corner)}.include {Path(netlist).resolve()}
+.include {ROOT / 'spice/divider.sp'}
+.include {ROOT / 'spice/tdc.sp'}
+.include {ROOT / 'spice/monitor.sp'}
+.include {ROOT / 'spice/bbpll_analog.sp'}
+
+* ==============================================================================
+* Supply, reference through 50 ohm, fabric load
+* ==============================================================================
+vdda vdda 0 {{vdd}}
+vref ref_source 0 pulse(0 {{vdd}} {ref_first - EDGE / 2:.9e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {REF_PERIOD:.6e})
+rref ref_source ref {{50*rscale}}
+cload clk_out 0 {{60f*cscale}}
+
+* ==============================================================================
+* Analog top
+* ==============================================================================
+xtop vdda 0 {' '.join(ports)}
++ bbpll_analog
+
+* ==============================================================================
+* Logic through d_cosim
+* ==============================================================================
+asense {_bus(['ref', 'late', 'div_clk', 'mon_done'] + MON_CODE)}
++ {_bus(['ref_d', 'late_d', 'div_clk_d', 'mon_done_d'] + [f'{name}_d' for name in MON_CODE])} sense
+.model sense adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12)
+aregs {_bus(sources)} writes
+.model writes d_source(input_file="{stimulus_file}")
+alogic {_bus(logic_in)}
++ {_bus(logic_out)} logic
+.model logic d_cosim(simulation="{Path(cosim_lib).resolve()}" delay={LOGIC_DELAY:.3e})
+* The bench's hold is or-ed into the logic's restart to set the start phase.
+ahold [div_restart_d hold_d] div_restart_any_d either
+.model either d_or(rise_delay=1e-12 fall_delay=1e-12 input_load=0)
+adrive {_bus(driven)}
++ {_bus(CODE_BITS + FLAG_BITS)} drive
+.model drive dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={EDGE:.3e} t_fall={EDGE:.3e}
++                       input_load=0)
+
+* ==============================================================================
+* Run
+* ==============================================================================
+{ic}
+.option method=trap
+.option klu
+.tran {max_step:.3e} {tstop:.6e} 0 {max_step:.3e} uic
+.meas tran t_end find time at={0.9995 * tstop:.6e}
+.save {' '.join(saved)}
+.control
+set filetype=binary
+run
+write {raw} {' '.join(saved)}
+.endc
+.end
+"""
+
+
+SAVED = (["v(ref)", "v(div_clk)", "v(late)", "v(clk_out)", "v(xtop.ck_div)", "v(xtop.divb)", "v(mon_done)",
+          "v(mon_arm)", "v(lock)", "i(vdda)"]
+         + [f"v({name})" for name in [f"fine{k}" for k in range(7, -1, -1)] + [f"band{k}" for k in range(4, -1, -1)]]
+         + [f"v({name})" for name in MON_CODE] + ["v(xtop.xmonitor.start)", "v(xtop.xmonitor.stop)"])
+
+
+# ==============================================================================
+# Waveforms
+# ==============================================================================
+
+def _vector(waves, name):
+    key = name.lower()
+    if key not in waves:
+        raise LockRunError(f"vector {name} missing from the waveform file")
+    return waves[key]
+
+
+def _rises(waves, name, vdd):
+    return crossings(_vector(waves, "time"), _vector(waves, name), vdd / 2, "rise")
+
+
+def _bus_at(waves, names, instants, vdd):
+    time = _vector(waves, "time")
+    levels = np.column_stack([np.interp(instants, time, _vector(waves, f"v({name})")) for name in names])
+    return decode(levels, vdd / 2)
+
+
+def start_phase(probe, vdd, release, ref_first, modulus, target):
+    """Release time and reference shift that put the first feedback edge target after its reference edge.
+
+    The probe run holds the divider until release. Its DCO edges after the
+    preset, the count from release to the first feedback edge and that edge's
+    delay after the DCO edge that clocked it give the error for any other
+    release. Whole DCO periods go into the release; the rest into a shift of
+    the reference and the register timeline by shift, which moves the DCO's
+    edges after the preset by shift * (1 - f_before / f_after).
+    """
+    ticks = _rises(probe, "v(xtop.ck_div)", vdd)
+    feedback = _rises(probe, "v(div_clk)", vdd)
+    feedback = feedback[feedback > release]
+    if feedback.size == 0:
+        raise LockRunError("no feedback edge after the divider release in the probe run")
+    first_after = int(np.searchsorted(ticks, release))
+    clocking = int(np.searchsorted(ticks, feedback[0])) - 1
+    count = clocking - first_after
+    delay = feedback[0] - ticks[clocking]
+    if count < modulus - 3 or count > modulus + 3:
+        raise LockRunError(f"{count} DCO edges from release to the first feedback edge, N = {modulus}")
+
+    preset_at = ref_first + PRESET_CYCLE * REF_PERIOD + 0.2e-9
+    before = ticks[(ticks > preset_at - 2.5e-9) & (ticks < preset_at - 0.1e-9)]
+    after = ticks[(ticks > preset_at + 0.5e-9) & (ticks < release)]
+    if before.size < 3 or after.size < 3:
+        raise LockRunError("too few DCO edges around the preset in the probe run")
+    f_before = (before.size - 1) / (before[-1] - before[0])
+    f_after = (after.size - 1) / (after[-1] - after[0])
+    period = 1.0 / f_after
+    drift = 1.0 - f_before / f_after
+
+    # ref edge that the first feedback edge belongs to
+    ref_edges = ref_first + REF_PERIOD * np.arange(0, 64)
+    best = None
+    for index in range(first_after - 3, first_after + 4):
+        if index < 1 or index + count >= ticks.size:
+            continue
+        edge = ticks[index + count] + delay
+        owner = ref_edges[np.argmin(np.abs(ref_edges - edge))]
+        miss = edge - owner - target
+        # the reference is shifted late by shift, which the DCO follows by drift * shift
+        shift = miss / (1.0 - drift)
+        if 0 <= shift < 1.5 * period:
+            candidate = (shift, index)
+            best = candidate if best is None or shift < best[0] else best
+    if best is None:
+        raise LockRunError("no release and shift reach the target start error")
+    shift, index = best
+    moved = ticks[index - 1:index + 1] + drift * shift
+    return dict(release=float(np.mean(moved)), shift=float(shift), period=period,
+                count=count, delay=float(delay), f_before=f_before, f_after=f_after)
+
+
+def cycles(waves, vdd, first_edge):
+    """Per reference cycle from first_edge: error (s), late, fine, band, lock."""
+    time = _vector(waves, "time")
+    ref_edges = _rises(waves, "v(ref)", vdd)
+    ref_edges = ref_edges[ref_edges > first_edge - REF_PERIOD / 2]
+    feedback = _rises(waves, "v(div_clk)", vdd)
+    errors = cycle_offsets(ref_edges, feedback, REF_PERIOD)
+    sample = ref_edges + REF_PERIOD - 0.25e-9
+    keep = sample < time[-1]
+    ref_edges, errors, sample = ref_edges[keep], errors[keep], sample[keep]
+    late = (np.interp(sample, time, _vector(waves, "v(late)")) > vdd / 2).astype(int)
+    lock = (np.interp(sample, time, _vector(waves, "v(lock)")) > vdd / 2).astype(int)
+    fine = _bus_at(waves, [f"fine{k}" for k in range(7, -1, -1)], sample, vdd)
+    band = _bus_at(waves, [f"band{k}" for k in range(4, -1, -1)], sample, vdd)
+    return dict(ref_edges=ref_edges, error=errors, late=late, lock=lock, fine=fine, band=band)
+
+
+# ==============================================================================
+# Run
+# ==============================================================================
+
+def run(corner, cosim_lib, band, fine, folder, ic, modulus=26, target_ps=0.0, cycles_in_lock=16,
+        trim=(35, 32), dead_zone_ps=3.0, minutes=30):
+    """Probe run, then the transistor run started in lock, and its figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = spice.netlist()
+    if not Path(cosim_lib).is_file():
+        raise LockRunError(f"no logic library at {cosim_lib}")
+    vdd = corner["vdd"]
+    writes = {PRESET_CYCLE: (ADDRESS_PRESET, preset_word(band, fine)), START_CYCLE: (ADDRESS_CTRL, 0x1)}
+    ref_first = 1e-9
+
+    # probe: release the divider once the preset codes have settled
+    release = ref_first + (START_CYCLE + 1) * REF_PERIOD + 0.3e-9
+    (folder / "lock_probe.txt").write_text(stimulus(ref_first, writes, release))
+    probe_stop = release + (modulus + 4) * REF_PERIOD / modulus + 0.3e-9
+    text = deck(corner, netlist, cosim_lib, probe_stop, ref_first, ic, SAVED, "lock_probe.txt", "lock_probe.raw")
+    probe = spice.run(text, folder, "lock_probe", tstop=probe_stop, minutes=minutes)
+    phase = start_phase(read_raw_binary(folder / "lock_probe.raw"), vdd, release, ref_first, modulus,
+                        target_ps * 1e-12)
+
+    # main run: shifted reference, moved release, monitor armed once
+    ref_main = ref_first + phase["shift"]
+    release_main = phase["release"] + phase["shift"]
+    first_edge_cycle = round((release_main + REF_PERIOD - ref_main) / REF_PERIOD)
+    arm_cycle = first_edge_cycle + 3
+    writes[arm_cycle] = (ADDRESS_MON_CTRL, monitor_run_word(*trim))
+    (folder / "lock_main.txt").write_text(stimulus(ref_main, writes, release_main))
+    tstop = ref_main + (first_edge_cycle + cycles_in_lock + 0.8) * REF_PERIOD
+    text = deck(corner, netlist, cosim_lib, tstop, ref_main, ic, SAVED, "lock_main.txt", "lock_main.raw")
+    main = spice.run(text, folder, "lock_main", tstop=tstop, minutes=minutes)
+    waves = read_raw_binary(folder / "lock_main.raw")
+    first_edge = ref_main + first_edge_cycle * REF_PERIOD
+    record = cycles(waves, vdd, first_edge)
+    return dict(record=record, waves=waves, phase=phase, probe=probe, main=main, first_edge=first_edge,
+                arm_edge=ref_main + arm_cycle * REF_PERIOD, deck=text, modulus=modulus,
+                dead_zone_ps=dead_zone_ps, vdd=vdd, sim_ns=(probe_stop + tstop) * 1e9)
+
+
+# ==============================================================================
+# Figures
+# ==============================================================================
+
+def figures(result):
+    """Count, sign, static error, power and the monitor's one conversion."""
+    from .loop import average_power
+
+    waves, record, vdd = result["waves"], result["record"], result["vdd"]
+    time = _vector(waves, "time")
+    feedback = _rises(waves, "v(div_clk)", vdd)
+    feedback = feedback[feedback > result["first_edge"] - REF_PERIOD / 2]
+    ticks = _rises(waves, "v(xtop.ck_div)", vdd)
+    counts_wrong, counts = count_errors(feedback, ticks, result["modulus"])
+    errors_ps = record["error"] * 1e12
+    if np.any(np.isnan(errors_ps)):
+        raise LockRunError("a reference cycle of the transistor run has no feedback edge near it")
+    signs = sign_errors(errors_ps, record["late"], record["fine"], result["dead_zone_ps"])
+    power = average_power(time, _vector(waves, "i(vdda)"), vdd, result["first_edge"], result["arm_edge"])
+
+    done = _rises(waves, "v(mon_done)", vdd)
+    done = done[done > result["arm_edge"]]
+    starts = _rises(waves, "v(xtop.xmonitor.start)", vdd)
+    starts = starts[starts > result["arm_edge"]]
+    monitor = dict(code=float("nan"), error_ps=float("nan"), done=False)
+    if done.size and starts.size:
+        code = int(_bus_at(waves, MON_CODE, [min(done[0] + 0.3e-9, time[-1])], vdd)[0])
+        ref_edges = record["ref_edges"]
+        measured = int(np.argmin(np.abs(ref_edges - starts[0])))
+        monitor = dict(code=code, error_ps=float(errors_ps[measured]), done=True,
+                       edge_ns=float(ref_edges[measured] * 1e9))
+    return dict(count_errors=counts_wrong, counts=counts, sign_errors=signs,
+                static_error_ps=float(np.mean(errors_ps)), error_ps=errors_ps,
+                power_mw=power * 1e3, monitor=monitor, fine=record["fine"], late=record["late"],
+                band=record["band"], lock=record["lock"])

@@ -1,0 +1,65 @@
+# ------------------------------------------------------------------------------
+# bbpll/logic_bench.py    logic testbench log and cosim smoke checks
+# ------------------------------------------------------------------------------
+import re
+
+
+class LogicBenchError(ValueError):
+    pass
+
+
+_SUMMARY = re.compile(r"^(logic\.\w+) = (-?\d+(?:\.\d+)?)\s*$", re.M)
+_CHECK = re.compile(r"^(pass|FAIL)  (.+?)(?:\s+at -?[0-9.]+ ns)?\s*$", re.M)
+_LOCK = re.compile(r"^pass  .*lock within 3 us \((\d+) ns\)", re.M)
+
+SUMMARY_KEYS = ("logic.failures", "logic.reset_unknowns", "logic.sim_ns")
+
+# Smoke deck measures and the rule each must meet
+SMOKE_RULES = {
+    "fine_start": ("preset fine code taken",           lambda v: v["fine_start"] == 128),
+    "fine_up":    ("fine code rises while late",       lambda v: v["fine_up"] > v["fine_start"]),
+    "fine_down":  ("fine code falls while early",      lambda v: v["fine_down"] < v["fine_up"]),
+    "fine_again": ("fine code rises again",            lambda v: v["fine_again"] > v["fine_down"]),
+    "band_end":   ("preset band held",                 lambda v: v["band_end"] == 16),
+    "divp_end":   ("div_p for N = 20",                 lambda v: v["divp_end"] == 4),
+    "divext_end": ("div_ext clear for N = 20",         lambda v: v["divext_end"] == 0),
+    "out_en_end": ("output enabled",                   lambda v: v["out_en_end"] == 1),
+    "lock_end":   ("lock held",                        lambda v: v["lock_end"] == 1),
+    "lol_end":    ("no loss of lock",                  lambda v: v["lol_end"] == 0),
+}
+
+
+def parse_testbench(text):
+    """Figures of one Icarus run of logic/tb/bbpll_ctrl_tb.sv."""
+    summary = {}
+    for name, value in _SUMMARY.findall(text):
+        if name in summary:
+            raise LogicBenchError(f"testbench log repeats {name}")
+        summary[name] = float(value)
+    missing = [key for key in SUMMARY_KEYS if key not in summary]
+    if missing:
+        raise LogicBenchError(f"testbench log has no {', '.join(missing)} line")
+
+    checks = _CHECK.findall(text)
+    if not checks:
+        raise LogicBenchError("testbench log has no check lines")
+    failed = [name for verdict, name in checks if verdict == "FAIL"]
+    if len(failed) != summary["logic.failures"]:
+        raise LogicBenchError(f"{len(failed)} FAIL lines but logic.failures = {summary['logic.failures']:g}")
+
+    return dict(
+        failures=int(summary["logic.failures"]),
+        reset_unknowns=int(summary["logic.reset_unknowns"]),
+        sim_ns=summary["logic.sim_ns"],
+        checks=len(checks),
+        failed=failed,
+        lock_ns=[float(value) for value in _LOCK.findall(text)],
+    )
+
+
+def smoke_failures(values):
+    """Names of the smoke-deck rules that fail; a missing measure raises."""
+    missing = [name for name in SMOKE_RULES if name not in values]
+    if missing:
+        raise LogicBenchError(f"smoke deck measures missing: {', '.join(missing)}")
+    return [text for name, (text, rule) in SMOKE_RULES.items() if not rule(values)]

@@ -1,0 +1,89 @@
+# ------------------------------------------------------------------------------
+# bbpll/tdc.py    vernier TDC periods, resolution and code readout
+# ------------------------------------------------------------------------------
+import numpy as np
+
+from bbpll.waveform import WaveformError, crossings
+
+TRIM_A_DEFAULT = 35     # ring A (slow) trim at reset
+TRIM_B_DEFAULT = 32     # ring B (fast) trim at reset
+TRIM_BITS      = 6
+CODE_BITS      = 7
+
+
+class TdcError(ValueError):
+    pass
+
+
+# ==============================================================================
+# Trim words
+# ==============================================================================
+
+def trim_bits(value):
+    """Trim word as bits, most significant first."""
+    if not 0 <= int(value) < 2 ** TRIM_BITS or int(value) != value:
+        raise TdcError(f"trim {value} outside 0 to {2 ** TRIM_BITS - 1}")
+    return [(int(value) >> k) & 1 for k in range(TRIM_BITS - 1, -1, -1)]
+
+
+# ==============================================================================
+# Rings
+# ==============================================================================
+
+def ring_period(time, value, level, skip=2):
+    """Mean period of a free-running ring from its rising edges.
+
+    The first skip edges are dropped because the first lap after the trigger
+    is longer than the others.
+    """
+    edges = crossings(time, value, level, "rise")[skip:]
+    if edges.size < 3:
+        raise WaveformError("fewer than three rising edges after the start-up laps")
+    return float((edges[-1] - edges[0]) / (edges.size - 1))
+
+
+def resolution(period_a, period_b):
+    """Vernier LSB, ring A (slow) period minus ring B (fast) period."""
+    values = np.array([period_a, period_b], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise TdcError(f"ring periods must be positive and finite, got {period_a}, {period_b}")
+    return float(period_a - period_b)
+
+
+# ==============================================================================
+# Conversion
+# ==============================================================================
+
+def first_interval(time, start, stop, level):
+    """Time from the first rising edge of start to the first rising edge of stop."""
+    start_edges = crossings(time, start, level, "rise")
+    stop_edges = crossings(time, stop, level, "rise")
+    if start_edges.size == 0 or stop_edges.size == 0:
+        raise WaveformError("start or stop never rises")
+    return float(stop_edges[0] - start_edges[0])
+
+
+def read_code(bits, vdd):
+    """Unsigned code from bit voltages, most significant first.
+
+    A bit between 30 % and 70 % of vdd is undecided and fails the read.
+    """
+    bits = np.asarray(bits, dtype=float)
+    if bits.ndim != 1 or bits.size == 0 or not np.all(np.isfinite(bits)):
+        raise TdcError("bit voltages must be a non-empty 1-D list of finite values")
+    if vdd <= 0:
+        raise TdcError(f"vdd must be positive, got {vdd}")
+    ratio = bits / vdd
+    if np.any((ratio > 0.3) & (ratio < 0.7)):
+        raise TdcError(f"undecided bit in {np.round(ratio, 2).tolist()}")
+    code = 0
+    for bit in ratio > 0.5:
+        code = 2 * code + int(bit)
+    return code
+
+
+def expected_code(interval, lsb):
+    """Ideal code of an interval, rounded to the nearest LSB."""
+    if not np.isfinite(interval) or not np.isfinite(lsb) or lsb <= 0:
+        raise TdcError(f"need a finite interval and a positive LSB, got {interval}, {lsb}")
+    return int(np.round(interval / lsb))

@@ -1,0 +1,246 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# benches/divider.py    divider and retimer counts, duty, restart and power
+# ------------------------------------------------------------------------------
+import argparse
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from bbpll import divider, spice, waveform
+
+TOP_GHZ    = {"tt": 10.0, "ss": 6.9, "ff": 14.0}
+SWEEP_GHZ  = 6.5
+EDGE       = 20e-12
+HOLD       = 0.25e-9
+FIRST_HOLD = 0.35e-9
+TOP_N      = (13, 26)
+SWEEP_N    = range(13, 27)
+PERIODS    = 3
+
+
+def programming(modulus):
+    """Levels of p3..p0 and ext for a modulus of 8 to 31."""
+    if not 8 <= modulus <= 31:
+        raise ValueError(f"modulus {modulus} outside 8 to 31")
+    if modulus >= 16:
+        return [(modulus - 16) >> bit & 1 for bit in (3, 2, 1, 0)], 0
+    return [0] + [(modulus - 8) >> bit & 1 for bit in (2, 1, 0)], 1
+
+
+# ==============================================================================
+# Deck
+# ==============================================================================
+
+def fet(name, drain, gate, source, kind, nfin):
+    """A bench FinFET with its junction areas, bulk on the driver rails."""
+    bulk = "vss" if kind == "n" else "vdrv"
+    model = "nmos_rvt" if kind == "n" else "pmos_rvt"
+    return (f"{name} {drain} {gate} {source} {bulk} {model} nfin={nfin} l=21n "
+            f"asej={1.08e-15 * nfin:.3e} adej={1.08e-15 * nfin:.3e} psej={80e-9 * nfin:.3e} pdej={80e-9 * nfin:.3e}")
+
+
+def inverter(name, output, node, nfin):
+    return "\n".join([fet(f"{name}n", output, node, "vss", "n", nfin), fet(f"{name}p", output, node, "vdrv", "p", nfin)])
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{time:.6e} {level}" for time, level in points) + ")"
+
+
+def deck(cfg, frequency, segments, stop, table, points=50):
+    """segments: (assert time, release time, modulus). Programming changes while
+    restart is high, and restart falls with a 20 ps edge like a reference edge."""
+    vdd = cfg["vdd"]
+    period = 1 / frequency
+    restart = [(0, vdd)]
+    levels = {name: [] for name in ("p3", "p2", "p1", "p0", "ext")}
+    for assert_time, release, modulus in segments:
+        bits, ext = programming(modulus)
+        if assert_time > 0:
+            restart += [(assert_time, 0), (assert_time + EDGE, vdd)]
+        restart += [(release, vdd), (release + EDGE, 0)]
+        for name, bit in zip(("p3", "p2", "p1", "p0", "ext"), bits + [ext]):
+            start = assert_time + 2 * EDGE
+            value = vdd if bit else 0
+            if not levels[name]:
+                levels[name] = [(0, value)]
+            elif levels[name][-1][1] != value:
+                levels[name] += [(start, levels[name][-1][1]), (start + EDGE, value)]
+    sources = "\n".join(f"v{name} {name}_src 0 {pwl(points)}\nr{name} {name}_src {name} 1k"
+                        for name, points in levels.items())
+    step = period / points
+    return f"""* divider and retimer driven by a DCO-like clock
+{spice.header(cfg)}.include {spice.netlist()}
+.include {spice.ROOT / 'spice/divider.sp'}
+.option method=trap
+
+* supplies: divider and retimer on vddd, clock driver and loads on vdrv
+vddd vddd 0 {{vdd}}
+vdrv vdrv 0 {{vdd}}
+vss  vss  0 0
+
+* clock: 20 ps edges through two inverters
+vck cks 0 PULSE(0 {{vdd}} {period / 4:.6e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.6e} {period:.6e})
+{inverter("N1", "ckm", "cks", 4)}
+{inverter("N2", "ck", "ckm", 8)}
+
+* programming and restart
+{sources}
+vrestart restart_src 0 {pwl(restart)}
+rrestart restart_src restart 50
+
+* divider and retimer
+xdiv vddd vss ck p3 p2 p1 p0 ext restart out divider
+xret vddd vss ck out q qb retimer
+
+* detector and monitor input replicas
+{inverter("N3", "qload", "q", 2)}
+{inverter("N4", "mload", "q", 1)}
+{inverter("N5", "qbload", "qb", 2)}
+cw1 q   0 {{0.15f*wire*cscale}}
+cw2 qb  0 {{0.15f*wire*cscale}}
+cw3 ck  0 {{0.15f*wire*cscale}}
+cw4 ckm 0 {{0.15f*wire*cscale}}
+
+.tran {step:.4e} {stop + 1e-12:.6e} 0 {step:.4e} uic
+.meas tran t_end find time at={stop:.6e}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {table} v(ck) v(out) v(q) v(qb) v(xret.ckb) i(vddd)
+.endc
+.end
+"""
+
+
+def simulate(cfg, folder, name, frequency, segments, stop, points=50):
+    table = Path(folder) / f"{name}.txt"
+    if table.exists():
+        table.unlink()
+    text = deck(cfg, frequency, segments, stop, table, points)
+    result = spice.run(text, folder, name, tstop=stop, minutes=15)
+    data = divider.read_table(table)
+    level = cfg["vdd"] / 2
+    edges = {
+        "ck_rise":   waveform.crossings(data["time"], data["v(ck)"], level, "rise"),
+        "ck_fall":   waveform.crossings(data["time"], data["v(ck)"], level, "fall"),
+        "out":       waveform.crossings(data["time"], data["v(out)"], level, "both"),
+        "q_rise":    waveform.crossings(data["time"], data["v(q)"], level, "rise"),
+        "q_fall":    waveform.crossings(data["time"], data["v(q)"], level, "fall"),
+        "qb_rise":   waveform.crossings(data["time"], data["v(qb)"], level, "rise"),
+        "qb_fall":   waveform.crossings(data["time"], data["v(qb)"], level, "fall"),
+        "sample":    waveform.crossings(data["time"], data["v(xret.ckb)"], level, "rise"),
+    }
+    return result, data, edges, spice.device_count(text)
+
+
+# ==============================================================================
+# Bench
+# ==============================================================================
+
+def main():
+    parser = argparse.ArgumentParser(description="Divider and retimer bench.")
+    parser.add_argument("--corner", default=None, help="tt, ss_hot or ff_cold (default SIGNOFF_CORNER or tt)")
+    args = parser.parse_args()
+    cfg = spice.corner(args.corner)
+    folder = spice.run_folder("divider", cfg["name"])
+    started = time.time()
+    cpu = 0.0
+    simulated = 0.0
+    devices = 0
+    figures = {}
+
+    # top band, N = 13 and 26
+    top = TOP_GHZ[str(cfg["process"]).lower()] * 1e9
+    errors = 0
+    delays = []
+    margins = []
+    skews = []
+    for modulus in TOP_N:
+        period = 1 / top
+        release = (np.ceil(FIRST_HOLD / period) + 0.5) * period
+        stop = release + (modulus * (PERIODS + 1) + 4) * period
+        result, data, edges, count = simulate(cfg, folder, f"top_n{modulus}", top,
+                                              [(0.0, release, modulus)], stop)
+        cpu += result["cpu_s"]
+        simulated += stop
+        devices = max(devices, count)
+        clock_period = float(np.mean(np.diff(edges["ck_rise"])))
+        rises = edges["q_rise"][edges["q_rise"] > release]
+        errors += divider.count_errors(edges["ck_rise"], rises, modulus, PERIODS)
+        delays.append(divider.restart_delay(release + EDGE / 2, edges["q_rise"], modulus, clock_period))
+        running = edges["out"][edges["out"] > release]
+        margins.append(divider.sampling_margin(running, edges["sample"], clock_period))
+        settled = rises[0] - clock_period
+        skews.append(divider.crossing_skew(edges["q_rise"][edges["q_rise"] > settled],
+                                           edges["qb_fall"], clock_period / 4))
+        skews.append(divider.crossing_skew(edges["q_fall"][edges["q_fall"] > settled],
+                                           edges["qb_rise"], clock_period / 4))
+    figures["divider.count_errors"] = errors
+    figures["divider.restart_delay_ps"] = delays[-1] * 1e12
+    figures["divider.restart_delay_spread_ps"] = (max(delays) - min(delays)) * 1e12
+    figures["divider.top_ghz"] = top / 1e9
+
+    # duty over N = 13 to 26 at 6.5 GHz, one restart per modulus
+    # Releases sit on one clock phase, so every modulus sees the same restart
+    # delay and a wrong first count shows as a delay step of whole periods.
+    # The sweep runs at 25 points a cycle because it checks whole-period counts
+    # and duty, not frequency. At 18 points a cycle the clock driver stopped
+    # with a time step too small at ff_cold.
+    frequency = SWEEP_GHZ * 1e9
+    period = 1 / frequency
+    segments = []
+    start = 0.0
+    for modulus in SWEEP_N:
+        release = (np.ceil((start + (FIRST_HOLD if not segments else HOLD)) / period) + 0.5) * period
+        segments.append((start, release, modulus))
+        start = release + (1.66 * modulus + 3) * period
+    stop = start
+    result, data, edges, count = simulate(cfg, folder, "sweep", frequency, segments, stop, points=25)
+    cpu += result["cpu_s"]
+    simulated += stop
+    devices = max(devices, count)
+    clock_period = float(np.mean(np.diff(edges["ck_rise"])))
+    worst = 0.0
+    first_delay = None
+    for (assert_time, release, modulus), (next_assert, _, _) in zip(segments, segments[1:] + [(stop, 0, 0)]):
+        rises = edges["q_rise"][(edges["q_rise"] > release) & (edges["q_rise"] < next_assert)]
+        falls = edges["q_fall"][(edges["q_fall"] > release) & (edges["q_fall"] < next_assert)]
+        delay = divider.restart_delay(release, rises, modulus, clock_period)
+        first_delay = delay if first_delay is None else first_delay
+        if abs(delay - first_delay) > clock_period / 4:
+            raise divider.DividerMeasureError(f"N = {modulus}: first count after restart is off by "
+                                              f"{(delay - first_delay) / clock_period:.2f} periods")
+        duty = divider.pulse_duty(rises, falls, modulus * clock_period)
+        figures[f"divider.duty_n{modulus}_pct"] = duty * 100
+        worst = max(worst, abs(duty - 0.5) * 100)
+        running = edges["out"][(edges["out"] > release) & (edges["out"] < next_assert)]
+        margins.append(divider.sampling_margin(running, edges["sample"], clock_period))
+        if modulus == 26:
+            inside = (data["time"] > release + 2 * clock_period) & (data["time"] < rises[0])
+            charge = np.trapezoid(data["i(vddd)"][inside], data["time"][inside])
+            figures["divider.power_mw"] = abs(charge) / (rises[0] - release - 2 * clock_period) * cfg["vdd"] * 1e3
+    figures["divider.duty_error_pct"] = worst
+    figures["divider.retimer_margin_pct"] = min(margins) * 100
+    figures["divider.retimer_skew_ps"] = max(skews) * 1e12
+
+    figures["divider.devices"] = devices
+    figures["divider.sim_ns"] = simulated * 1e9
+    figures["divider.cpu_s"] = cpu
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"# schematic (transistors), corner {cfg['name']}, wall {time.time() - started:.0f} s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, divider.DividerMeasureError, ValueError, KeyError) as error:
+        print(f"divider bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

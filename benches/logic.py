@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# benches/logic.py    self-checking logic testbench and cosim smoke run
+# ------------------------------------------------------------------------------
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bbpll import logic_bench, spice  # noqa: E402
+
+RTL = [ROOT / "logic/rtl" / name for name in ("bbpll_edge_count.sv", "bbpll_monitor_ctrl.sv", "bbpll_ctrl.sv")]
+TESTBENCH = [ROOT / "logic/tb" / name for name in
+             ("bbpll_analog_model.sv", "tdc_monitor_model.sv", "bbpll_ctrl_tb.sv")]
+WRAPPER = ROOT / "logic/rtl/bbpll_ctrl_cosim.sv"
+SMOKE_DECK = ROOT / "logic/tb/cosim_smoke.sp"
+SMOKE_STIMULUS = ROOT / "logic/tb/cosim_smoke.stim"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def command(arguments, folder, name, minutes):
+    try:
+        done = subprocess.run(arguments, cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name} ran past {minutes} minutes") from None
+    except OSError as error:
+        raise BenchError(f"{name}: {error}") from None
+    text = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(text)
+    if done.returncode != 0:
+        raise BenchError(f"{name} exit {done.returncode} (log {folder / name}.log)")
+    return text
+
+
+# ==============================================================================
+# Icarus testbench
+# ==============================================================================
+
+def run_testbench(folder):
+    image = folder / "bbpll_ctrl_tb.vvp"
+    command(["iverilog", "-g2012", "-o", str(image)] + [str(path) for path in RTL + TESTBENCH],
+            folder, "iverilog", 2)
+    text = command(["vvp", "-n", str(image)], folder, "testbench", 3)
+    return logic_bench.parse_testbench(text)
+
+
+# ==============================================================================
+# d_cosim build and smoke deck
+# ==============================================================================
+
+def build_cosim(folder):
+    # vlnggen names the library after the first .v file and builds in the
+    # current folder; "--" keeps ngspice from reading -sv as its own option.
+    build = folder / "cosim"
+    shutil.rmtree(build, ignore_errors=True)
+    build.mkdir(parents=True)
+    shutil.copy(WRAPPER, build / "bbpll_ctrl_cosim.v")
+    command(["ngspice", "--", "vlnggen", "-sv", "-Wno-fatal", "--top-module", "bbpll_ctrl_cosim"]
+            + [str(path) for path in RTL] + ["bbpll_ctrl_cosim.v"], build, "vlnggen", 5)
+    library = build / "bbpll_ctrl_cosim.so"
+    if not library.is_file():
+        raise BenchError(f"vlnggen wrote no library (log {build}/vlnggen.log)")
+    command([sys.executable, str(ROOT / "logic/tb/check_cosim_ports.py"),
+             str(build / "bbpll_ctrl_cosim_obj_dir/Vlng.h")], build, "ports", 1)
+    return library
+
+
+def run_smoke(folder, library):
+    deck = SMOKE_DECK.read_text()
+    deck = deck.replace('"build/logic/bbpll_ctrl_cosim.so"', f'"{library}"')
+    deck = deck.replace('"logic/tb/cosim_smoke.stim"', f'"{SMOKE_STIMULUS}"')
+    result = spice.run(deck, folder, "cosim_smoke", tstop=320e-9, minutes=2)
+    return logic_bench.smoke_failures(result["values"])
+
+
+# ==============================================================================
+# Main
+# ==============================================================================
+
+def main():
+    parser = argparse.ArgumentParser(description="logic testbench (RTL, no corners)")
+    parser.add_argument("--corner", help="accepted for a uniform command line; RTL has no corner")
+    parser.add_argument("--no-cosim", action="store_true", help="skip the d_cosim build and smoke deck")
+    options = parser.parse_args()
+
+    folder = spice.run_folder("logic").resolve()
+    before = os.times()
+    wall = time.time()
+    try:
+        result = run_testbench(folder)
+        smoke = None if options.no_cosim else run_smoke(folder, build_cosim(folder))
+    except (BenchError, spice.SimulationError, logic_bench.LogicBenchError) as error:
+        print(f"logic: {error}", file=sys.stderr)
+        return 1
+    after = os.times()
+
+    for name in result["failed"]:
+        print(f"# failed: {name}")
+    if smoke:
+        for name in smoke:
+            print(f"# cosim smoke failed: {name}")
+    print(f"logic.failures = {result['failures']}")
+    print(f"logic.reset_unknowns = {result['reset_unknowns']}")
+    print(f"logic.checks = {result['checks']}")
+    if result["lock_ns"]:
+        print(f"logic.lock_ns_max = {max(result['lock_ns']):.0f}")
+    if smoke is not None:
+        print(f"logic.cosim_failures = {len(smoke)}")
+    print(f"logic.sim_ns = {result['sim_ns']:.0f}")
+    print(f"logic.cpu_s = {after.children_user + after.children_system - before.children_user - before.children_system:.1f}")
+    print(f"logic.wall_s = {time.time() - wall:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,155 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# benches/outbuf.py    output gate glitches, swing and power
+# ------------------------------------------------------------------------------
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from bbpll import spice
+from bbpll.detector import glitches, smallest_swing
+from bbpll.waveform import crossings
+
+FREQUENCY = 6.5e9
+PERIOD    = 1 / FREQUENCY
+EDGE      = 20e-12
+PHASES    = 32
+SPACING   = 4          # whole periods between en toggles
+START     = 3          # periods with en low before the first toggle
+STEADY    = 16         # periods of the enabled run
+SKIP      = 6          # periods left out of the enabled measures
+
+
+# ==============================================================================
+# Decks
+# ==============================================================================
+
+def fixture():
+    """Clock and enable drivers, the buffer and its 60 fF load."""
+    return f"""
+.include {spice.netlist()}
+.option method=trap
+Vcell vdda 0 {{vdd}}
+Vdrive vdrive 0 {{vdd}}
+Vck cksrc 0 PULSE(0 {{vdd}} {PERIOD / 2} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
+Nckn ck cksrc 0      0      nmos_rvt nfin=4 l=21n
+Nckp ck cksrc vdrive vdrive pmos_rvt nfin=4 l=21n
+Nenn en ensrc 0      0      nmos_rvt nfin=2 l=21n
+Nenp en ensrc vdrive vdrive pmos_rvt nfin=2 l=21n
+Cck ck 0 {{0.15f*wire*cscale}}
+Cen en 0 {{0.15f*wire*cscale}}
+Xbuf vdda 0 ck en out outbuf
+Cload out 0 {{60f*cscale}}
+"""
+
+
+def toggles():
+    """en edges stepping by 1/(2*PHASES) of a period, so rises and falls each see PHASES phases."""
+    step = PERIOD * (SPACING + 1 / (2 * PHASES))
+    return [START * PERIOD + 0.3 * PERIOD + index * step for index in range(2 * PHASES)]
+
+
+def glitch_deck(cfg, folder):
+    times = toggles()
+    # en drives through an inverter, so the source moves the opposite way
+    points = ["0 {vdd}"]
+    level_high = True
+    for time in times:
+        start, end = ("{vdd}", "0") if level_high else ("0", "{vdd}")
+        points += [f"{time - EDGE / 2} {start}", f"{time + EDGE / 2} {end}"]
+        level_high = not level_high
+    stop = times[-1] + SPACING * PERIOD
+    return f"""* outbuf enable toggled at {PHASES} phases
+{spice.header(cfg)}{fixture()}
+Ven ensrc 0 PWL({' '.join(points)})
+.tran 0.5p {stop + 1e-12} 0 2p
+.meas tran t_end find time at={stop}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {folder}/glitch.txt v(ck) v(en) v(out)
+.endc
+.end
+""", stop
+
+
+def steady_deck(cfg, folder):
+    stop = STEADY * PERIOD + PERIOD / 2
+    begin, end = SKIP * PERIOD + PERIOD / 2, stop
+    return f"""* outbuf enabled, 6.5 GHz into 60 fF
+{spice.header(cfg)}{fixture()}
+Ven ensrc 0 0
+.tran 0.5p {stop + 1e-12} 0 2p
+.meas tran t_end find time at={stop}
+.meas tran i_cell avg i(vcell) from={begin} to={end}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {folder}/steady.txt v(out)
+.endc
+.end
+""", stop, begin, end
+
+
+# ==============================================================================
+# Bench
+# ==============================================================================
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=None)
+    args = parser.parse_args()
+    cfg = spice.corner(args.corner)
+    vdd = cfg["vdd"]
+    folder = spice.run_folder("outbuf", cfg["name"])
+
+    deck, stop, begin, end = steady_deck(cfg, folder)
+    steady = spice.run(deck, folder, "steady", tstop=stop, minutes=5)
+    table = np.loadtxt(folder / "steady.txt", skiprows=1)
+    # overshoot past the rails is not swing
+    swing = smallest_swing(table[:, 0], np.clip(table[:, 1], 0, vdd), PERIOD, begin, end)
+    power = -steady["values"]["i_cell"] * vdd
+    devices = spice.device_count(deck)
+
+    deck, glitch_stop = glitch_deck(cfg, folder)
+    toggled = spice.run(deck, folder, "glitch", tstop=glitch_stop, minutes=10)
+    table = np.loadtxt(folder / "glitch.txt", skiprows=1)
+    time, enable, out = table[:, 0], table[:, 2], table[:, 3]
+    count = glitches(time, out, vdd, PERIOD)
+
+    # output must stay low from three periods after en falls to the next rise
+    en_rises = crossings(time, enable, vdd / 2, "rise")
+    en_falls = crossings(time, enable, vdd / 2, "fall")
+    if en_rises.size != PHASES or en_falls.size != PHASES:
+        raise spice.SimulationError(f"expected {PHASES} en rises and falls, "
+                                    f"found {en_rises.size} and {en_falls.size}")
+    leaks = 0
+    for fall in en_falls:
+        later = en_rises[en_rises > fall]
+        window_end = later[0] if later.size else time[-1]
+        inside = out[(time > fall + 3 * PERIOD) & (time < window_end)]
+        leaks += int(np.any(inside > 0.1 * vdd))
+    pulses = crossings(time, out, vdd / 2, "rise").size
+
+    print(f"outbuf.glitches = {count}")
+    print(f"outbuf.swing_pct = {100 * swing / vdd:.2f}")
+    print(f"outbuf.power_mw = {power * 1e3:.4f}")
+    print(f"outbuf.disabled_leaks = {leaks}")
+    print(f"outbuf.pulses = {pulses}")
+    print(f"outbuf.devices = {devices}")
+    print(f"outbuf.sim_ns = {(stop + glitch_stop) * 1e9:.2f}")
+    print(f"outbuf.cpu_s = {steady['cpu_s'] + toggled['cpu_s']:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        print(f"outbuf: {error}", file=sys.stderr)
+        sys.exit(1)

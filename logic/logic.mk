@@ -1,0 +1,26 @@
+# ------------------------------------------------------------------------------
+# logic/logic.mk    d_cosim build and bench of the logic
+# ------------------------------------------------------------------------------
+LOGIC_RTL   := logic/rtl/bbpll_edge_count.sv logic/rtl/bbpll_monitor_ctrl.sv logic/rtl/bbpll_ctrl.sv
+LOGIC_COSIM := $(BUILD)/logic/bbpll_ctrl_cosim.so
+
+.PHONY: logic logic-cosim logic-bench
+
+logic: logic-cosim
+
+logic-cosim: $(LOGIC_COSIM)
+
+# vlnggen names the library after the first .v file and builds in the
+# current folder, so the wrapper is copied in as a .v file and parsed as SV.
+# The "--" keeps ngspice from taking -sv as its own option.
+$(LOGIC_COSIM): $(LOGIC_RTL) logic/rtl/bbpll_ctrl_cosim.sv logic/tb/check_cosim_ports.py
+	@mkdir -p $(@D)
+	rm -rf $(@D)/bbpll_ctrl_cosim_obj_dir $@
+	cp logic/rtl/bbpll_ctrl_cosim.sv $(@D)/bbpll_ctrl_cosim.v
+	cd $(@D) && ngspice -- vlnggen -sv -Wno-fatal --top-module bbpll_ctrl_cosim \
+	  $(addprefix $(CURDIR)/,$(LOGIC_RTL)) bbpll_ctrl_cosim.v > vlnggen.log 2>&1
+	@test -f $@ || { tail -20 $(@D)/vlnggen.log; echo "$@: vlnggen failed"; exit 1; }
+	$(PYTHON) logic/tb/check_cosim_ports.py $(@D)/bbpll_ctrl_cosim_obj_dir/Vlng.h
+
+logic-bench:
+	$(PYTHON) benches/logic.py

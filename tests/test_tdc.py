@@ -1,0 +1,93 @@
+# ------------------------------------------------------------------------------
+# tests/test_tdc.py    TDC measurements on signals with known answers
+# ------------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from bbpll import tdc
+from bbpll.waveform import WaveformError
+
+
+def ring(period, count, start, step=0.5e-12, first_lap=None):
+    """Square wave that starts at start; its first lap can be longer."""
+    first_lap = period if first_lap is None else first_lap
+    edges = start + first_lap - period + period * np.arange(count + 1)
+    edges[0] = start
+    time = np.arange(0.0, edges[-1] + period, step)
+    value = np.zeros_like(time)
+    for rise in edges:
+        value[(time >= rise) & (time < rise + period / 2)] = 1.0
+    return time, value
+
+
+# ==============================================================================
+# Rings
+# ==============================================================================
+
+def test_ring_period_skips_long_first_lap():
+    time, value = ring(418e-12, 12, 100e-12, first_lap=600e-12)
+    assert tdc.ring_period(time, value, 0.5) == pytest.approx(418e-12, abs=0.6e-12)
+
+
+def test_ring_period_needs_edges():
+    time, value = ring(418e-12, 3, 100e-12)
+    with pytest.raises(WaveformError):
+        tdc.ring_period(time, value, 0.5)
+
+
+def test_resolution_sign_follows_slow_minus_fast():
+    assert tdc.resolution(420e-12, 418e-12) == pytest.approx(2e-12)
+    assert tdc.resolution(418e-12, 420e-12) == pytest.approx(-2e-12)
+
+
+@pytest.mark.parametrize("period_a, period_b", [(np.nan, 418e-12), (420e-12, 0.0), (None, 1.0)])
+def test_resolution_rejects_garbage(period_a, period_b):
+    with pytest.raises((tdc.TdcError, TypeError)):
+        tdc.resolution(period_a, period_b)
+
+
+# ==============================================================================
+# Conversion
+# ==============================================================================
+
+def test_interval_between_first_edges():
+    time = np.arange(0.0, 1e-9, 1e-12)
+    start = (time > 200e-12).astype(float)
+    stop = (time > 260e-12).astype(float)
+    assert tdc.first_interval(time, start, stop, 0.5) == pytest.approx(60e-12, abs=1.1e-12)
+    assert tdc.first_interval(time, stop, start, 0.5) == pytest.approx(-60e-12, abs=1.1e-12)
+
+
+def test_interval_needs_both_edges():
+    time = np.arange(0.0, 1e-9, 1e-12)
+    with pytest.raises(WaveformError):
+        tdc.first_interval(time, (time > 2e-10).astype(float), np.zeros_like(time), 0.5)
+
+
+def test_code_is_msb_first():
+    assert tdc.read_code([0.7, 0, 0, 0, 0, 0, 0.69], 0.7) == 65
+    assert tdc.read_code([0.02, 0, 0, 0, 0, 0, 0.7], 0.7) == 1
+
+
+def test_code_rejects_undecided_bit():
+    with pytest.raises(tdc.TdcError):
+        tdc.read_code([0.7, 0.35, 0, 0], 0.7)
+
+
+def test_code_rejects_empty():
+    with pytest.raises(tdc.TdcError):
+        tdc.read_code([], 0.7)
+
+
+def test_expected_code():
+    assert tdc.expected_code(60e-12, 1.7e-12) == 35
+    assert tdc.expected_code(60e-12, 3.4e-12) == 18
+    with pytest.raises(tdc.TdcError):
+        tdc.expected_code(60e-12, 0.0)
+
+
+def test_trim_bits():
+    assert tdc.trim_bits(35) == [1, 0, 0, 0, 1, 1]
+    assert tdc.trim_bits(1) == [0, 0, 0, 0, 0, 1]
+    with pytest.raises(tdc.TdcError):
+        tdc.trim_bits(64)
