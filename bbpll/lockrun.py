@@ -13,6 +13,7 @@ from .waveform import crossings
 
 ROOT = Path(__file__).resolve().parent.parent
 REF_PERIOD = 4e-9
+REF_FIRST = 1e-9
 EDGE = 20e-12
 LOGIC_DELAY = 50e-12
 
@@ -50,12 +51,24 @@ def monitor_run_word(trim_a, trim_b):
     return (1 << 1) | ((trim_a & 0x3F) << 4) | ((trim_b & 0x3F) << 10)
 
 
+def reference_edges(shift, count):
+    """Rising reference edges: the first at REF_FIRST, the rest moved by shift.
+
+    The logic leaves reset and takes its reset codes at the first edge, so
+    that edge stays put and the DCO runs the same way up to it in every run.
+    """
+    edges = REF_FIRST + REF_PERIOD * np.arange(count)
+    edges[1:] += shift
+    return edges
+
+
 def stimulus(ref_first, writes, release):
     """d_source lines for [rst_n reg_we reg_addr[3:0] reg_wdata[15:0] hold].
 
     writes maps a reference cycle to (address, data). A write is set up at the
-    falling reference edge before its cycle's rising edge. hold keeps the
-    divider in restart until release, which sets the start phase.
+    falling reference edge before its cycle's rising edge, ref_first being
+    where cycle 0 would lie after the shift. hold keeps the divider in restart
+    until release, which sets the start phase.
     """
     events = {0.0: (0, 0, 0, 0)}
     events[ref_first + (RESET_CYCLES - 0.5) * REF_PERIOD] = (1, 0, 0, 0)
@@ -82,7 +95,19 @@ def _bus(names):
     return "[" + " ".join(names) + "]"
 
 
-def deck(corner, netlist, cosim_lib, tstop, ref_first, ic, saved, stimulus_file, raw, max_step=1.9e-12):
+def reference_pwl(edges, tstop):
+    """PWL text of a 50% reference with 20 ps edges, rising at the given times."""
+    points = ["0 0"]
+    for edge in edges:
+        if edge - EDGE / 2 >= tstop:
+            break
+        fall = edge + REF_PERIOD / 2
+        points += [f"{edge - EDGE / 2:.6e} 0", f"{edge + EDGE / 2:.6e} {{vdd}}",
+                   f"{fall - EDGE / 2:.6e} {{vdd}}", f"{fall + EDGE / 2:.6e} 0"]
+    return "\n+ ".join(points)
+
+
+def deck(corner, netlist, cosim_lib, tstop, ref_edges, ic, saved, stimulus_file, raw, max_step=1.9e-12):
     """The whole transistor deck: analog top, logic by d_cosim, 50 ohm reference, 60 fF load."""
     ports = ["ref", "clk_out"] + CODE_BITS[:17] + ["div_ext", "div_restart", "out_en", "late", "div_clk",
                                                    "mon_arm", "mon_cal"] \
@@ -92,7 +117,6 @@ def deck(corner, netlist, cosim_lib, tstop, ref_first, ic, saved, stimulus_file,
         + ["reg_we_d"] + [f"reg_addr{k}_d" for k in range(3, -1, -1)] + [f"reg_wdata{k}_d" for k in range(15, -1, -1)]
     logic_out = [f"{name}_d" for name in CODE_BITS + FLAG_BITS]
     driven = [f"{name}_d" if name != "div_restart" else "div_restart_any_d" for name in CODE_BITS + FLAG_BITS]
-    high = REF_PERIOD / 2 - EDGE
     sources = ["rst_n_d", "reg_we_d"] + [f"reg_addr{k}_d" for k in range(3, -1, -1)] \
         + [f"reg_wdata{k}_d" for k in range(15, -1, -1)] + ["hold_d"]
     return f"""bbpll loop on transistors, started in lock
@@ -106,7 +130,8 @@ def deck(corner, netlist, cosim_lib, tstop, ref_first, ic, saved, stimulus_file,
 * Supply, reference through 50 ohm, fabric load
 * ==============================================================================
 vdda vdda 0 {{vdd}}
-vref ref_source 0 pulse(0 {{vdd}} {ref_first - EDGE / 2:.9e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {REF_PERIOD:.6e})
+vref ref_source 0 pwl(
++ {reference_pwl(ref_edges, tstop)})
 rref ref_source ref {{50*rscale}}
 cload clk_out 0 {{60f*cscale}}
 
@@ -180,15 +205,17 @@ def _bus_at(waves, names, instants, vdd):
     return decode(levels, vdd / 2)
 
 
-def start_phase(probe, vdd, release, ref_first, modulus, target):
+def start_phase(probe, vdd, release, modulus, target):
     """Release time and reference shift that put the first feedback edge target after its reference edge.
 
-    The probe run holds the divider until release. Its DCO edges after the
-    preset, the count from release to the first feedback edge and that edge's
-    delay after the DCO edge that clocked it give the error for any other
-    release. Whole DCO periods go into the release; the rest into a shift of
-    the reference and the register timeline by shift, which moves the DCO's
-    edges after the preset by shift * (1 - f_before / f_after).
+    The probe run holds the divider until release, with the reference
+    unshifted. Its DCO edges after the preset, the count from release to the
+    first feedback edge and that edge's delay after the DCO edge that clocked
+    it give the error for any other release at the same phase to the DCO.
+    Whole DCO periods go into the release, the rest into a shift of every
+    reference edge after the first,
+    which moves the preset and so the DCO's later edges by
+    shift * (1 - f_before / f_after).
     """
     ticks = _rises(probe, "v(xtop.ck_div)", vdd)
     feedback = _rises(probe, "v(div_clk)", vdd)
@@ -202,8 +229,8 @@ def start_phase(probe, vdd, release, ref_first, modulus, target):
     if count < modulus - 3 or count > modulus + 3:
         raise LockRunError(f"{count} DCO edges from release to the first feedback edge, N = {modulus}")
 
-    preset_at = ref_first + PRESET_CYCLE * REF_PERIOD + 0.2e-9
-    before = ticks[(ticks > preset_at - 2.5e-9) & (ticks < preset_at - 0.1e-9)]
+    preset_at = REF_FIRST + PRESET_CYCLE * REF_PERIOD + LOGIC_DELAY + EDGE
+    before = ticks[(ticks > REF_FIRST + 0.3e-9) & (ticks < preset_at - 0.05e-9)]
     after = ticks[(ticks > preset_at + 0.5e-9) & (ticks < release)]
     if before.size < 3 or after.size < 3:
         raise LockRunError("too few DCO edges around the preset in the probe run")
@@ -212,25 +239,25 @@ def start_phase(probe, vdd, release, ref_first, modulus, target):
     period = 1.0 / f_after
     drift = 1.0 - f_before / f_after
 
-    # ref edge that the first feedback edge belongs to
-    ref_edges = ref_first + REF_PERIOD * np.arange(0, 64)
+    ref_edges = reference_edges(0.0, 64)
     best = None
-    for index in range(first_after - 3, first_after + 4):
+    for index in range(first_after - 4, first_after + 5):
         if index < 1 or index + count >= ticks.size:
             continue
         edge = ticks[index + count] + delay
         owner = ref_edges[np.argmin(np.abs(ref_edges - edge))]
         miss = edge - owner - target
-        # the reference is shifted late by shift, which the DCO follows by drift * shift
+        # the reference moves late by shift, and the DCO's edges by drift * shift
         shift = miss / (1.0 - drift)
-        if 0 <= shift < 1.5 * period:
-            candidate = (shift, index)
-            best = candidate if best is None or shift < best[0] else best
+        if 0 <= shift < 1.5 * period and (best is None or shift < best[0]):
+            best = (shift, index)
     if best is None:
         raise LockRunError("no release and shift reach the target start error")
     shift, index = best
-    moved = ticks[index - 1:index + 1] + drift * shift
-    return dict(release=float(np.mean(moved)), shift=float(shift), period=period,
+    # The release keeps the probe's phase to the DCO edge before it, because
+    # the divider's restart synchroniser decides which edge is counted first.
+    lead = release - ticks[first_after - 1]
+    return dict(release=float(ticks[index - 1] + drift * shift + lead), shift=float(shift), period=period,
                 count=count, delay=float(delay), f_before=f_before, f_after=f_after)
 
 
@@ -265,26 +292,26 @@ def run(corner, cosim_lib, band, fine, folder, ic, modulus=26, target_ps=0.0, cy
         raise LockRunError(f"no logic library at {cosim_lib}")
     vdd = corner["vdd"]
     writes = {PRESET_CYCLE: (ADDRESS_PRESET, preset_word(band, fine)), START_CYCLE: (ADDRESS_CTRL, 0x1)}
-    ref_first = 1e-9
 
     # probe: release the divider once the preset codes have settled
-    release = ref_first + (START_CYCLE + 1) * REF_PERIOD + 0.3e-9
-    (folder / "lock_probe.txt").write_text(stimulus(ref_first, writes, release))
+    release = REF_FIRST + (START_CYCLE + 1) * REF_PERIOD + 0.3e-9
+    (folder / "lock_probe.txt").write_text(stimulus(REF_FIRST, writes, release))
     probe_stop = release + (modulus + 4) * REF_PERIOD / modulus + 0.3e-9
-    text = deck(corner, netlist, cosim_lib, probe_stop, ref_first, ic, SAVED, "lock_probe.txt", "lock_probe.raw")
+    text = deck(corner, netlist, cosim_lib, probe_stop, reference_edges(0.0, 64), ic, SAVED,
+                "lock_probe.txt", "lock_probe.raw")
     probe = spice.run(text, folder, "lock_probe", tstop=probe_stop, minutes=minutes)
-    phase = start_phase(read_raw_binary(folder / "lock_probe.raw"), vdd, release, ref_first, modulus,
-                        target_ps * 1e-12)
+    phase = start_phase(read_raw_binary(folder / "lock_probe.raw"), vdd, release, modulus, target_ps * 1e-12)
 
     # main run: shifted reference, moved release, monitor armed once
-    ref_main = ref_first + phase["shift"]
-    release_main = phase["release"] + phase["shift"]
+    ref_main = REF_FIRST + phase["shift"]
+    release_main = phase["release"]
     first_edge_cycle = round((release_main + REF_PERIOD - ref_main) / REF_PERIOD)
     arm_cycle = first_edge_cycle + 3
     writes[arm_cycle] = (ADDRESS_MON_CTRL, monitor_run_word(*trim))
     (folder / "lock_main.txt").write_text(stimulus(ref_main, writes, release_main))
     tstop = ref_main + (first_edge_cycle + cycles_in_lock + 0.8) * REF_PERIOD
-    text = deck(corner, netlist, cosim_lib, tstop, ref_main, ic, SAVED, "lock_main.txt", "lock_main.raw")
+    text = deck(corner, netlist, cosim_lib, tstop, reference_edges(phase["shift"], 64), ic, SAVED,
+                "lock_main.txt", "lock_main.raw")
     main = spice.run(text, folder, "lock_main", tstop=tstop, minutes=minutes)
     waves = read_raw_binary(folder / "lock_main.raw")
     first_edge = ref_main + first_edge_cycle * REF_PERIOD

@@ -41,9 +41,10 @@ def sign_errors(offsets, decisions, codes, dead_zone):
     offsets: feedback minus reference per cycle (positive = late);
     decisions: the detector's late output after each reference edge (1 = late);
     codes: the fine code during each cycle.
-    A late feedback edge needs late = 1, and one cycle later a fine code that
-    did not fall (the logic reads late one cycle after the decision). Cycles
-    with |offset| inside the dead zone are not judged.
+    A late feedback edge needs late = 1, and a fine code in the next cycle
+    that did not fall, because the logic reads late at the next reference
+    edge and updates the code there. Cycles with |offset| inside the dead zone
+    are not judged.
     """
     offsets = np.asarray(offsets, dtype=float)
     decisions = np.asarray(decisions, dtype=int)
@@ -53,14 +54,14 @@ def sign_errors(offsets, decisions, codes, dead_zone):
     if np.any((decisions != 0) & (decisions != 1)):
         raise WaveformError("decisions must be 0 or 1")
     errors = 0
-    for k in range(offsets.size - 2):
+    for k in range(offsets.size - 1):
         if np.isnan(offsets[k]) or abs(offsets[k]) <= dead_zone:
             continue
         late = offsets[k] > 0
         if bool(decisions[k]) != late:
             errors += 1
             continue
-        step = codes[k + 2] - codes[k + 1]
+        step = codes[k + 1] - codes[k]
         if (late and step < 0) or (not late and step > 0):
             errors += 1
     return errors

@@ -87,3 +87,37 @@ def expected_code(interval, lsb):
     if not np.isfinite(interval) or not np.isfinite(lsb) or lsb <= 0:
         raise TdcError(f"need a finite interval and a positive LSB, got {interval}, {lsb}")
     return int(np.round(interval / lsb))
+
+
+# ==============================================================================
+# Transfer
+# ==============================================================================
+
+def transfer(intervals, codes):
+    """LSB and offset from conversions of known intervals.
+
+    The LSB is one over the least-squares slope of code against interval, and
+    the offset is the interval that the fit puts at code zero. When every code
+    is the same, the converter made no step over the whole span of intervals,
+    so the LSB is reported as that span (a lower bound) and the offset as None.
+    A falling code gives a negative LSB.
+    """
+    try:
+        intervals = np.asarray(intervals, dtype=float)
+        codes = np.asarray(codes, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise TdcError(f"intervals and codes must be numbers: {error}") from None
+    if intervals.ndim != 1 or intervals.shape != codes.shape or intervals.size < 2:
+        raise TdcError(f"need two or more interval and code pairs, got {intervals.shape} and {codes.shape}")
+    if not (np.all(np.isfinite(intervals)) and np.all(np.isfinite(codes))):
+        raise TdcError("intervals and codes must be finite")
+    if np.any(codes != np.round(codes)) or np.any(codes < 0):
+        raise TdcError(f"codes must be whole and non-negative, got {codes.tolist()}")
+    span = float(np.ptp(intervals))
+    if span <= 0:
+        raise TdcError("intervals must differ")
+
+    if np.ptp(codes) == 0:
+        return span, None
+    slope, intercept = np.polyfit(intervals, codes, 1)
+    return float(1 / slope), float(-intercept / slope)

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# benches/tdc.py    vernier TDC ring periods, LSB and one conversion
+# benches/tdc.py    vernier TDC transfer, LSB and ring periods
 # ------------------------------------------------------------------------------
 import argparse
 import sys
@@ -14,12 +14,13 @@ from bbpll import spice, tdc
 from bbpll.waveform import WaveformError, crossings
 
 ROOT       = Path(__file__).resolve().parent.parent
-EDGE       = 20e-12     # source ramps into the driver inverters
-T_RESET    = 0.3e-9     # reset released
-T_START    = 1.0e-9     # start source edge
-INTERVAL   = 60e-12     # stop source edge after the start source edge
-T_STOP     = 19e-9      # covers about 60 laps of ring B at every corner
-SETTLE     = 0.5e-9     # code must be stable this long before the end
+EDGE       = 20e-12                      # source ramps into the driver inverters
+T_RESET    = 0.5e-9                      # reset released, from the window start
+T_START    = 1.0e-9                      # start source edge, from the window start
+INTERVALS  = (20e-12, 40e-12, 60e-12)    # stop source edge after the start source edge
+LAPS_PS    = 270                         # ring B time per ps of interval, worst crossing is 261
+TAIL       = 1.5e-9                      # first lap, settling and margin
+SETTLE     = 0.5e-9                      # code must be stable this long before the window ends
 CODE_NAMES = [f"c{k}" for k in range(tdc.CODE_BITS - 1, -1, -1)]
 
 
@@ -42,15 +43,48 @@ def trim_lines(prefix, value):
     return "".join(lines)
 
 
+def windows():
+    """Start and end time of each conversion, long enough for the worst corner."""
+    bounds, begin = [], 0.0
+    for interval in INTERVALS:
+        length = np.ceil((T_START + interval * LAPS_PS + TAIL) / 0.1e-9) * 0.1e-9
+        bounds.append((begin, begin + length))
+        begin += length
+    return bounds
+
+
+def pwl(points):
+    return " ".join(f"{time:.4e} {level}" for time, level in points)
+
+
+def sources():
+    """Start, stop and reset sources of every window, before the drivers invert them."""
+    start = [(0.0, "{vdd}")]
+    stop = [(0.0, "{vdd}")]
+    reset = [(0.0, "0")]
+    last = len(INTERVALS) - 1
+    for index, ((begin, end), interval) in enumerate(zip(windows(), INTERVALS)):
+        if index:
+            reset += [(begin, "{vdd}"), (begin + EDGE, "0")]
+        reset += [(begin + T_RESET, "0"), (begin + T_RESET + EDGE, "{vdd}")]
+        for points, delay in ((start, T_START), (stop, T_START + interval)):
+            points += [(begin + delay, "{vdd}"), (begin + delay + EDGE, "0")]
+            if index < last:
+                points += [(end, "0"), (end + EDGE, "{vdd}")]
+    return pwl(start), pwl(stop), pwl(reset)
+
+
 def conversion_deck(cfg, trim_a, trim_b, waves):
-    """Reset, then start and stop edges INTERVAL apart; rings run to the end."""
-    t_stop_src = T_START + INTERVAL
+    """One conversion a window; start and stop fall and reset rises between windows."""
+    t_stop = windows()[-1][1]
+    start, stop, reset = sources()
     trims_a = " ".join(f"ta{k}" for k in range(tdc.TRIM_BITS - 1, -1, -1))
     trims_b = " ".join(f"tb{k}" for k in range(tdc.TRIM_BITS - 1, -1, -1))
     probes = " ".join(["v(start)", "v(stop)", "v(xtdc.ring_a)", "v(xtdc.ring_b)", "v(done)"]
                       + [f"v({name})" for name in CODE_NAMES])
     loads = "".join(f"Cload_{name} {name} 0 {{0.3f*cscale}}\n" for name in CODE_NAMES + ["done"])
-    return f"""* tdc conversion, trims {trim_a} and {trim_b}, source interval {INTERVAL * 1e12:.0f} ps
+    spans = ", ".join(f"{interval * 1e12:.0f}" for interval in INTERVALS)
+    return f"""* tdc conversions, trims {trim_a} and {trim_b}, source intervals {spans} ps
 {spice.header(cfg)}.include {spice.netlist()}
 .include {ROOT / 'spice/tdc.sp'}
 * KLU: the default sparse solver loses the cold operating point on the
@@ -60,9 +94,9 @@ Vcell vdda 0 {{vdd}}
 Vdrive vdrive 0 {{vdd}}
 
 * sources, inverted by the drivers
-Vstart start_src 0 pwl 0 {{vdd}} {T_START} {{vdd}} {T_START + EDGE} 0
-Vstop  stop_src  0 pwl 0 {{vdd}} {t_stop_src} {{vdd}} {t_stop_src + EDGE} 0
-Vrst   rst_src   0 pwl 0 0 {T_RESET} 0 {T_RESET + EDGE} {{vdd}}
+Vstart start_src 0 pwl {start}
+Vstop  stop_src  0 pwl {stop}
+Vrst   rst_src   0 pwl {reset}
 {driver("start", "start_src", "start")}{driver("stop", "stop_src", "stop")}{driver("rst", "rst_src", "rst")}
 * static trims
 {trim_lines("ta", trim_a)}{trim_lines("tb", trim_b)}
@@ -70,8 +104,8 @@ Vrst   rst_src   0 pwl 0 0 {T_RESET} 0 {T_RESET + EDGE} {{vdd}}
 {loads}
 Xtdc vdda 0 start stop rst {trims_a} {trims_b} done {" ".join(CODE_NAMES)} tdc
 
-.tran 1p {T_STOP}
-.meas tran t_end find time at={0.9995 * T_STOP}
+.tran 1p {t_stop:.4e}
+.meas tran t_end find time at={0.9995 * t_stop:.6e}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -94,26 +128,47 @@ def read_waves(path):
     return {name: data[:, k] for k, name in enumerate(header)}
 
 
-def measure(waves, vdd):
-    time = waves["time"]
+def conversion(waves, begin, end, vdd):
+    """Interval and code of one window; code None when done never rose."""
     level = vdd / 2
-    period_a = tdc.ring_period(time, waves["v(xtdc.ring_a)"], level)
-    period_b = tdc.ring_period(time, waves["v(xtdc.ring_b)"], level)
-    lsb = tdc.resolution(period_a, period_b)
-    interval = tdc.first_interval(time, waves["v(start)"], waves["v(stop)"], level)
-    done = crossings(time, waves["v(done)"], level, "rise")
-    if done.size != 1 or crossings(time, waves["v(done)"], level, "fall").size:
-        raise WaveformError(f"done must rise once and stay high, rose at {done}")
-    if done[0] > time[-1] - SETTLE:
-        raise WaveformError(f"done rose at {done[0] * 1e9:.2f} ns, too late to read the code")
-    settled = time >= time[-1] - SETTLE
+    inside = (waves["time"] >= begin + T_RESET + EDGE) & (waves["time"] < end)
+    time = waves["time"][inside]
+    interval = tdc.first_interval(time, waves["v(start)"][inside], waves["v(stop)"][inside], level)
+    done = waves["v(done)"][inside]
+    if done[0] > level:
+        raise WaveformError(f"done still high after reset at {begin * 1e9:.2f} ns")
+    rises = crossings(time, done, level, "rise")
+    if rises.size == 0:
+        return interval, None
+    if rises.size > 1 or crossings(time, done, level, "fall").size:
+        raise WaveformError(f"done must rise once and stay high, rose at {rises}")
+    if rises[0] > end - SETTLE:
+        raise WaveformError(f"done rose at {rises[0] * 1e9:.2f} ns, too late to read the code")
+    settled = time >= end - SETTLE
     for name in CODE_NAMES:
-        bit = waves[f"v({name})"][settled]
-        if np.ptp(bit) > 0.3 * vdd:
+        if np.ptp(waves[f"v({name})"][inside][settled]) > 0.3 * vdd:
             raise WaveformError(f"{name} still moving after done")
-    code = tdc.read_code([waves[f"v({name})"][-1] for name in CODE_NAMES], vdd)
-    return dict(period_a=period_a, period_b=period_b, lsb=lsb, interval=interval,
-                code=code, code_expected=tdc.expected_code(interval, lsb), done=done[0])
+    code = tdc.read_code([waves[f"v({name})"][inside][-1] for name in CODE_NAMES], vdd)
+    return interval, code
+
+
+def measure(waves, vdd):
+    level = vdd / 2
+    bounds = windows()
+    results = [conversion(waves, begin, end, vdd) for begin, end in bounds]
+    finished = [(interval, code) for interval, code in results if code is not None]
+    if len(finished) < 2:
+        raise WaveformError(f"only {len(finished)} of {len(results)} conversions finished")
+    lsb, offset = tdc.transfer(*zip(*finished))
+
+    # ring periods over the longest window, where the rings run longest
+    begin, end = bounds[-1]
+    running = (waves["time"] >= begin + T_START) & (waves["time"] < end)
+    time = waves["time"][running]
+    period_a = tdc.ring_period(time, waves["v(xtdc.ring_a)"][running], level)
+    period_b = tdc.ring_period(time, waves["v(xtdc.ring_b)"][running], level)
+    return dict(lsb=lsb, offset=offset, results=results, finished=len(finished),
+                period_a=period_a, period_b=period_b, lsb_rings=tdc.resolution(period_a, period_b))
 
 
 # ==============================================================================
@@ -121,7 +176,7 @@ def measure(waves, vdd):
 # ==============================================================================
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="vernier TDC transfer and LSB")
     parser.add_argument("--corner", default=None)
     parser.add_argument("--trim-a", type=int, default=tdc.TRIM_A_DEFAULT)
     parser.add_argument("--trim-b", type=int, default=tdc.TRIM_B_DEFAULT)
@@ -130,24 +185,29 @@ def main():
     folder = spice.run_folder("tdc", cfg["name"])
     waves = folder / "conversion.txt"
     waves.unlink(missing_ok=True)
+    t_stop = windows()[-1][1]
 
     try:
         deck = conversion_deck(cfg, args.trim_a, args.trim_b, waves.name)
-        result = spice.run(deck, folder, "conversion", tstop=T_STOP, minutes=10)
+        result = spice.run(deck, folder, "conversion", tstop=t_stop, minutes=10)
         figures = measure(read_waves(waves), float(cfg["vdd"]))
     except (spice.SimulationError, WaveformError, tdc.TdcError, OSError, ValueError) as error:
         print(f"tdc: {error}", file=sys.stderr)
         return 1
 
     print(f"tdc.lsb_ps = {figures['lsb'] * 1e12:.3f}")
+    print(f"tdc.lsb_rings_ps = {figures['lsb_rings'] * 1e12:.3f}")
+    if figures["offset"] is not None:
+        print(f"tdc.offset_ps = {figures['offset'] * 1e12:.2f}")
     print(f"tdc.period_a_ps = {figures['period_a'] * 1e12:.2f}")
     print(f"tdc.period_b_ps = {figures['period_b'] * 1e12:.2f}")
-    print(f"tdc.interval_ps = {figures['interval'] * 1e12:.2f}")
-    print(f"tdc.code = {figures['code']}")
-    print(f"tdc.code_expected = {figures['code_expected']}")
-    print(f"tdc.done_ns = {figures['done'] * 1e9:.3f}")
+    for nominal, (interval, code) in zip(INTERVALS, figures["results"]):
+        print(f"tdc.interval_{nominal * 1e12:.0f}_ps = {interval * 1e12:.2f}")
+        if code is not None:
+            print(f"tdc.code_{nominal * 1e12:.0f} = {code}")
+    print(f"tdc.conversions_done = {figures['finished']}")
     print(f"tdc.devices = {spice.device_count(deck)}")
-    print(f"tdc.sim_ns = {T_STOP * 1e9:.1f}")
+    print(f"tdc.sim_ns = {t_stop * 1e9:.1f}")
     print(f"tdc.cpu_s = {result['cpu_s']:.1f}")
     return 0
 

@@ -36,21 +36,28 @@ def test_count_errors_half_modulus_caught():
 def test_sign_errors_right_sense_is_clean():
     offsets = [10, 10, -10, -10, 10, 10]
     decisions = [1, 1, 0, 0, 1, 1]
-    codes = [100, 100, 101, 102, 101, 100]
+    codes = [100, 101, 102, 101, 100, 101]
     assert loop.sign_errors(offsets, decisions, codes, 3.0) == 0
 
 
 def test_sign_errors_swapped_decision_caught():
     offsets = [10, 10, -10, -10, 10, 10]
     decisions = [0, 0, 1, 1, 0, 0]
-    codes = [100, 100, 101, 102, 101, 100]
-    assert loop.sign_errors(offsets, decisions, codes, 3.0) == 4
+    codes = [100, 101, 102, 101, 100, 101]
+    assert loop.sign_errors(offsets, decisions, codes, 3.0) == 5
 
 
 def test_sign_errors_swapped_code_step_caught():
     offsets = [10, 10, 10, 10, 10]
     decisions = [1, 1, 1, 1, 1]
     codes = [100, 100, 99, 98, 97]
+    assert loop.sign_errors(offsets, decisions, codes, 3.0) == 3
+
+
+def test_sign_errors_code_read_one_cycle_late_caught():
+    offsets = [10, -10, 10, -10, 10]
+    decisions = [1, 0, 1, 0, 1]
+    codes = [100, 100, 101, 100, 101]
     assert loop.sign_errors(offsets, decisions, codes, 3.0) == 3
 
 

@@ -91,3 +91,57 @@ def test_trim_bits():
     assert tdc.trim_bits(1) == [0, 0, 0, 0, 0, 1]
     with pytest.raises(tdc.TdcError):
         tdc.trim_bits(64)
+
+
+# ==============================================================================
+# Transfer
+# ==============================================================================
+
+def test_transfer_known_line():
+    intervals = np.array([20e-12, 40e-12, 60e-12])
+    codes = np.round((intervals - 7e-12) / 1.8e-12)
+    lsb, offset = tdc.transfer(intervals, codes)
+    assert lsb == pytest.approx(1.8e-12, rel=0.03)
+    assert offset == pytest.approx(7e-12, abs=1e-12)
+
+
+def test_transfer_catches_factor_of_two():
+    intervals = [20e-12, 40e-12, 60e-12]
+    fine, _ = tdc.transfer(intervals, [11, 22, 33])
+    coarse, _ = tdc.transfer(intervals, [5, 11, 16])
+    assert coarse / fine == pytest.approx(2.0, rel=0.05)
+
+
+def test_transfer_order_of_pairs_does_not_matter():
+    forward = tdc.transfer([20e-12, 40e-12, 60e-12], [9, 20, 31])
+    backward = tdc.transfer([60e-12, 40e-12, 20e-12], [31, 20, 9])
+    assert forward == pytest.approx(backward)
+
+
+def test_transfer_falling_code_gives_negative_lsb():
+    lsb, _ = tdc.transfer([20e-12, 40e-12, 60e-12], [31, 20, 9])
+    assert lsb < 0
+    lsb, _ = tdc.transfer([60e-12, 40e-12, 20e-12], [9, 20, 31])
+    assert lsb < 0
+
+
+def test_transfer_constant_code_reports_the_span():
+    lsb, offset = tdc.transfer([20.3e-12, 40e-12, 59.8e-12], [1, 1, 1])
+    assert lsb == pytest.approx(39.5e-12)
+    assert lsb > 3e-12
+    assert offset is None
+
+
+@pytest.mark.parametrize("intervals, codes", [
+    ([20e-12], [9]),
+    ([20e-12, 40e-12], [9, 20, 31]),
+    ([20e-12, 20e-12, 20e-12], [9, 10, 9]),
+    ([20e-12, np.nan, 60e-12], [9, 20, 31]),
+    ([20e-12, 40e-12, 60e-12], [9, None, 31]),
+    ([20e-12, 40e-12, 60e-12], [9, 20.5, 31]),
+    ([20e-12, 40e-12, 60e-12], [9, -1, 31]),
+    ([20e-12, 40e-12, 60e-12], "abc"),
+])
+def test_transfer_rejects_garbage(intervals, codes):
+    with pytest.raises(tdc.TdcError):
+        tdc.transfer(intervals, codes)

@@ -151,43 +151,3 @@ equal decisions raises loss_of_lock at cycle 28, which returns the logic to
 the acquisition gear, and lock is declared again at cycle 140. The DCO and
 divider are ideal, so the three corners differ only where the detector's
 decision differs, which happened once at ff_cold.
-
-6. Design failures met
-======================
-
-Wide d_cosim ports
-   A stand-in logic with a 33-bit input and a 36-bit output port lost its
-   upper bits in d_cosim. The ngspice Verilator shim sets and reads bits with
-   ``1 << n`` on an int, which fails from bit 31 up. The logic wrapper uses
-   ports of at most eight bits, which were checked to map in order.
-
-d_source start time
-   A d_source file whose first row was not at time zero left every output
-   unknown for the whole run, with no message. The stimulus table now starts
-   at time zero.
-
-Start phase from the DCO phase alone
-   Moving the DCO's initial phase by whole cycles did not move the feedback
-   edges, because the divider counts DCO edges from time zero and the output
-   repeats every cycle. The start error is now set by releasing the divider
-   from the bench, with the DCO phase covering only the fraction of a period.
-
-Step control stall
-   The settling run with the transistor detector stopped at 265.05 ns with
-   "timestep too small" at the logic's output change 50 ps after a reference
-   edge. With a max step of exactly 1 ps, the time point reached by 50 steps
-   from the adc_bridge event landed about 1e-21 s short of the logic's
-   breakpoint, and the step left over could not be solved. The max step is now
-   0.987 ps, away from every round delay of the bridges and the logic, and the
-   same run passes.
-
-Hard code thresholds in the DCO
-   While the stall above was chased, the DCO's hard bit thresholds were
-   replaced by a tanh decode, because a hard threshold steps the slope of the
-   phase node at a code edge. The first form of the decode divided by the
-   supply and failed the operating point during source stepping, so its width
-   is floored at 5 mV.
-
-XSPICE limits
-   adc_bridge refuses delays below 1 ps and d_pulldown drives a single node,
-   so the bridges use 1 ps and one pull-down node feeds every idle input.

@@ -48,12 +48,3 @@ ss, 0.665 V, 0 C                             1.42
 ff, 0.665 V, 110 C                           -0.99
 tt, mismatch seeds 1, 2, 3                   -0.05, -0.53, 0.86
 ===========================================  =============
-
-4. Design failures
-------------------
-
-The StrongARM stalled near balance.
-   When the winning input fell after evaluation had started, its output node lost its path to ground and both outputs hung near mid-rail for over 100 ps. A weak nfet of nfin=1 with its gate at vdda between the two input drains keeps the winner pulled low through the other input device.
-
-The decision point was 9.5 ps after the ref crossing at tt.
-   With rail-to-rail inputs the latch decides only when its outputs reach the regeneration point, about two gate delays after the tail turns on. An slvt tail and input pair brought it from 13 ps to 9.5 ps. One inverter on each of div and divb delays both inputs by about the same time, which moved the balance point to 0.4 ps at tt and within 0.2 ps at ss_hot and ff_cold, because both delays scale together over the corners. Two inverters overshot it to -7.6 ps.

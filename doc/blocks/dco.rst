@@ -133,42 +133,3 @@ fitted curve and not from the end points. The step at the carry from 127 to
 
 Noise was not simulated. The noise analysis will use BSIM-CMG default flicker
 parameters, because the model cards hold none.
-
-5. Design failures
-------------------
-
-Shared starving rails with series segments
-   The first ring shared one header and one footer bank between the three
-   stages, with bypassed series segments to make the band steps geometric.
-   The large segment devices decoupled the shared rails, the ring swung only
-   from 0.12 to 0.5 V, and the band sweep lost monotonicity. The banks were
-   made per stage and parallel only.
-
-Band split in two segments
-   Slices enabled per half of the band code (through a device on band4) put
-   so much capacitance on the stage's source node that it acted as a charge
-   reservoir. The LSB gave a 17% step and band 16 ran slower than band 15.
-   The split was dropped.
-
-Switched capacitor through an nfet
-   A band capacitor switched by an nfet only charged to vdd minus the
-   threshold, so it never turned on. With a pfet capacitor the ring stopped at
-   its DC point at band 0. The band capacitors are now source-and-drain
-   switched MOS capacitors.
-
-Fine MSB weaker than the lower bits
-   With the fine capacitors driven straight from the pins through 1 kΩ, code
-   128 ran slower than code 127, because the ring's kick-back moved the
-   source and drain of the large capacitors. Each fine and band bit now has a
-   local inverter of one fin per four capacitor fins, and the fine bank sits
-   on one node.
-
-Time step collapse on long windows
-   A point rerun with a longer window and a 17 ps maximum step ended with
-   "Timestep too small". The maximum step is capped at 5 ps, and a collapse is
-   rerun with a step four times finer.
-
-Measure at the stop time
-   ``.meas tran t_end find time at=TSTOP`` failed as out of interval at the
-   exact stop time. The bench measures at 0.9995 of the stop time, which the
-   run helper accepts.

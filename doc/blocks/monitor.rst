@@ -71,23 +71,31 @@ Total                          221
 ----------
 
 The figures below come from the schematic (transistors) with benches/tdc.py
-at the default trim. The interval is 60 ps between the start and stop pins,
-with 20 ps source edges through inverter drivers.
+at the default trim. One transient holds three conversions of 20, 40 and 60 ps
+between the start and stop pins, each after its own reset, with 20 ps source
+edges through inverter drivers. The LSB (lsb_ps) is one over the
+least-squares slope of code against the measured interval, and the offset is
+the interval that the fit puts at code zero. The ring LSB (lsb_rings_ps) is
+TA - TB from the free-running ring periods of the 60 ps conversion.
 
 =================  ========  =========  =========  ==============
 Figure             tt        ss_hot     ff_cold    tt, wire = 2
 =================  ========  =========  =========  ==============
-lsb_ps             1.776     2.473      1.481      1.775
+lsb_ps             1.818     2.500      1.481      1.818
+lsb_rings_ps       1.776     2.473      1.481      1.776
+offset_ps          5.45      10.00      3.95       9.09
 period_a_ps        417.75    592.95     328.64     437.34
 period_b_ps        415.98    590.48     327.16     435.56
-code               30        20         38         28
-code_expected      34        24         41         34
-cpu_s              72.2      65.1       75.0       48.2
+code_20            8         4          11         6
+code_40            19        12         24         17
+code_60            30        20         38         28
+cpu_s              101.2     105.1      103.5      93.7
 =================  ========  =========  =========  ==============
 
-The code sits 3 to 4 LSB under the ideal at every corner (6 LSB with wire =
-2). The arbiter flop decides while ring B still lags ring A by about 7 ps at
-tt, because a data edge shortly after the clock edge still stops the
+The LSB of the conversions is within 3 % of the ring LSB at every corner,
+which is about what three codes over a 40 ps span can resolve. The offset is
+4 to 10 ps. The arbiter flop decides while ring B still lags ring A by a few
+picoseconds, because a data edge shortly after the clock edge still stops the
 evaluation of the TSPC flop. The offset is constant and is removed by the
 calibration.
 
@@ -137,45 +145,46 @@ static, since the keeper holds done until rst.
 3. Runs outside CI
 ------------------
 
-The tdc bench was run once at the crossings, with the results below.
+An earlier form of the tdc bench, with one 60 ps conversion and the LSB taken
+from the ring periods, was run once at the crossings, with the results below.
 
-=====================================  ========  ===========  ====  =============
-Crossing                               lsb_ps    period_a_ps  code  code_expected
-=====================================  ========  ===========  ====  =============
-ss, 0.665 V, 0 C                       1.914     499.95       27    31
-ff, 0.665 V, 110 C                     2.090     460.76       26    29
-=====================================  ========  ===========  ====  =============
+=====================================  ============  ===========  ====  =============
+Crossing                               lsb_rings_ps  period_a_ps  code  code_expected
+=====================================  ============  ===========  ====  =============
+ss, 0.665 V, 0 C                       1.914         499.95       27    31
+ff, 0.665 V, 110 C                     2.090         460.76       26    29
+=====================================  ============  ===========  ====  =============
 
 Passives against transistors were not run, and no mismatch was run. The
 monitor bench over mismatch seeds (monitor_inl) is not built.
 
-4. Failures met
----------------
+4. Swapped arbiter inputs
+-------------------------
 
-Switched capacitor trim
-  The first trim load was an nfet switch in series with a capacitor. With the
-  switch off the capacitor node has no DC path, and the operating point came
-  out as NaN. The load is now a pfet varactor with source and drain on the
-  trim bit.
+The tdc_lsb row is guarded by the fault tdc_arbiter_swap, which swaps the a
+and b inputs of the arbiter in the tdc level. The flop then samples ring A on
+the rising edge of ring B. Ring A started one interval earlier, so it is
+already high at the first edge of ring B, and done rises on the first lap
+(1.32 ns, 50 ps after the first rising edge of ring B at tt). Every code is 0.
+The ring periods do not move, which is why the row takes its LSB from
+conversions and not from TA - TB.
 
-Trim step
-  With rings of nfin=1 a single trim fin moved the period by 3 ps against the
-  1 ps allowed. The ring stages are now nfin=5 at L=125n, which gives about
-  0.6 ps a fin at the same period.
+When every code is the same, the converter has made no step across the span
+of intervals, so its LSB is at least that span. The bench then reports the
+span (40 ps) as lsb_ps and prints no offset. A falling code gives a negative
+LSB, which also fails the row. A conversion whose done never rises has no code
+and is left out of the fit, and the bench fails when fewer than two
+conversions finish.
 
-Cold operating point
-  At 0 C the operating point failed with NaN in the counter and the mux. In
-  reset the input stack node of each counter bit sat between two off pfets,
-  the deselected mux stack floated whenever its data input was low, and the
-  arbiter keeper had a stack node with both devices off. Each counter bit now
-  has a reset tie on that node, each mux stack has a tie pfet on its select,
-  and the keeper is a single nfet that the reset pull-up overpowers. The ring,
-  arbiter and counter stack nodes that sit at vdd minus a threshold still
-  defeat the default sparse solver at ff_cold, so the tdc bench uses KLU.
+The fault was applied to a copy of the project and the tdc bench was run
+there (transistors), with the results below.
 
-Mux path skew
-  The first mux (NAND into NAND) gave the reference path 10 ps more delay than
-  the div path, which the calibration would have read as offset. The input
-  position of the output NAND and the START clock load on ref caused it. A
-  mirrored output NAND and a dummy load on div bring the difference to about
-  1 ps.
+=================  ========  =========  =========
+Figure             tt        ss_hot     ff_cold
+=================  ========  =========  =========
+lsb_ps             40.000    40.000     39.999
+lsb_rings_ps       1.773     2.469      1.478
+code_20            0         0          0
+code_40            0         0          0
+code_60            0         0          0
+=================  ========  =========  =========

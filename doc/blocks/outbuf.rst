@@ -38,15 +38,3 @@ The swing is taken between the rails, so overshoot is not counted. The same benc
 ------------------
 
 The same bench was run once at ss, 0.665 V, 0 C and at ff, 0.665 V, 110 C. Both gave no glitch and full swing, at 0.267 mW and 0.231 mW.
-
-4. Design failures
-------------------
-
-The swing was 68% at ss_hot.
-   An output inverter of nfin=24 could not slew 60 fF within half a period at 6.5 GHz. nfin=64 lvt gives full swing.
-
-The gate glitched at ss_hot (66 short pulses).
-   The flops and latch of minimum rvt devices were too slow at 0.665 V and 110 C, and the latch closed with its node at mid-rail. With lvt devices and clock inverters of nfin=4 the latch settles 36 ps after ckd falls at ss_hot, against a half period of 77 ps.
-
-The first glitch counter counted every clean edge as a runt.
-   It flagged the part of an edge between vdd/2 and the rail band. A runt is now counted only after the signal has settled in a rail band and comes back to it without crossing vdd/2, and a test covers the clean case.
