@@ -306,7 +306,9 @@ def run(corner, cosim_lib, band, fine, folder, ic, modulus=26, target_ps=0.0, cy
     ref_main = REF_FIRST + phase["shift"]
     release_main = phase["release"]
     first_edge_cycle = round((release_main + REF_PERIOD - ref_main) / REF_PERIOD)
-    arm_cycle = first_edge_cycle + 3
+    # The monitor is armed in the first cycle in lock, because a conversion
+    # at ss_hot takes up to 12 reference cycles.
+    arm_cycle = max(first_edge_cycle, START_CYCLE + 1)
     writes[arm_cycle] = (ADDRESS_MON_CTRL, monitor_run_word(*trim))
     (folder / "lock_main.txt").write_text(stimulus(ref_main, writes, release_main))
     tstop = ref_main + (first_edge_cycle + cycles_in_lock + 0.8) * REF_PERIOD
@@ -339,7 +341,12 @@ def figures(result):
     if np.any(np.isnan(errors_ps)):
         raise LockRunError("a reference cycle of the transistor run has no feedback edge near it")
     signs = sign_errors(errors_ps, record["late"], record["fine"], result["dead_zone_ps"])
-    power = average_power(time, _vector(waves, "i(vdda)"), vdd, result["first_edge"], result["arm_edge"])
+    # monitor idle: from the first cycle in lock until mon_arm rises
+    armed = _rises(waves, "v(mon_arm)", vdd)
+    armed = armed[armed > result["first_edge"]]
+    if armed.size == 0:
+        raise LockRunError("mon_arm never rose in the transistor run")
+    power = average_power(time, _vector(waves, "i(vdda)"), vdd, result["first_edge"], armed[0])
 
     done = _rises(waves, "v(mon_done)", vdd)
     done = done[done > result["arm_edge"]]

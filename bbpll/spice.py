@@ -185,32 +185,3 @@ def run(deck, folder, name, tstop=None, minutes=30, extra_osdi=()):
         raise SimulationError(f"{name}: transient stopped short of {tstop} s; a deck given tstop "
                               f"needs '.meas tran t_end find time at=0.9995*TSTOP' (log {log_path})")
     return dict(values=values, log=text, cpu_s=cpu, wall_s=time.time() - wall, deck=deck_path)
-
-
-def read_raw_ascii(path):
-    """Vectors of an ngspice ASCII rawfile (or wrdata file) as a dict of arrays."""
-    import numpy as np
-    path = Path(path)
-    if not path.is_file():
-        raise SimulationError(f"no waveform file {path}")
-    lines = path.read_text().split("\n")
-    if lines and lines[0].startswith("Title:"):
-        names, index, values_at = [], 0, None
-        count_vars = count_points = 0
-        for index, line in enumerate(lines):
-            if line.startswith("No. Variables:"):
-                count_vars = int(line.split(":")[1])
-            elif line.startswith("No. Points:"):
-                count_points = int(line.split(":")[1])
-            elif line.startswith("Variables:"):
-                names = [lines[index + 1 + k].split()[1] for k in range(count_vars)]
-            elif line.startswith("Values:"):
-                values_at = index + 1
-                break
-        if values_at is None or not names:
-            raise SimulationError(f"{path} is not an ngspice ASCII rawfile")
-        numbers = " ".join(lines[values_at:]).split()
-        data = np.array([float(word) for k, word in enumerate(numbers) if k % (count_vars + 1) != 0])
-        data = data[: count_points * count_vars].reshape(-1, count_vars)
-        return {name: data[:, k] for k, name in enumerate(names)}
-    raise SimulationError(f"{path} is not an ngspice ASCII rawfile")

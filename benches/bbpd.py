@@ -170,14 +170,14 @@ def main():
     # the detector samples after the ref crossing and calls early while div
     # still lags by less than that. offset_ps is its magnitude, the figure the
     # balance-point row holds.
-    print(f"bbpd.decision_ps = {flip * 1e12:.2f}")
-    print(f"bbpd.offset_ps = {abs(flip) * 1e12:.2f}")
-    print(f"bbpd.power_uw = {power * 1e6:.3f}")
-    print(f"bbpd.runs = {runs}")
-    print(f"bbpd.unsettled_runs = {unsettled}")
-    print(f"bbpd.devices = {devices}")
-    print(f"bbpd.sim_ns = {simulated * 1e9:.2f}")
-    print(f"bbpd.cpu_s = {cpu:.1f}")
+    print(f"decision_ps = {flip * 1e12:.2f}")
+    print(f"offset_ps = {abs(flip) * 1e12:.2f}")
+    print(f"power_uw = {power * 1e6:.3f}")
+    print(f"runs = {runs}")
+    print(f"unsettled_runs = {unsettled}")
+    print(f"devices = {devices}")
+    print(f"sim_ns = {simulated * 1e9:.2f}")
+    print(f"cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":

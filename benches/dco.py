@@ -49,18 +49,18 @@ def main():
         guess = slow["frequency"]
     devices = spice.device_count(Path(slow["deck"]).read_text())
 
-    figures["dco.fmin_ghz"] = low[0] / 1e9
-    figures["dco.fmax_ghz"] = high[-1] / 1e9
-    figures["dco.overlap_min_pct"] = dco.overlap_min_pct(low, high)
+    figures["fmin_ghz"] = low[0] / 1e9
+    figures["fmax_ghz"] = high[-1] / 1e9
+    figures["overlap_min_pct"] = dco.overlap_min_pct(low, high)
     steps = {band: dco.fine_step_pct(low[band], high[band]) for band in STEP_BANDS}
     for band, step in steps.items():
-        figures[f"dco.fine_step_pct_b{band}"] = step
-    figures["dco.fine_step_pct_max"] = max(steps.values())
+        figures[f"fine_step_pct_b{band}"] = step
+    figures["fine_step_pct_max"] = max(steps.values())
 
     # Fine MSB carry, the step the loop crosses most often
     below = run(16, 127, low[16])["frequency"]
     above = run(16, 128, low[16])["frequency"]
-    figures["dco.fine_msb_step_pct"] = (above / below - 1.0) * 100.0
+    figures["fine_msb_step_pct"] = (above / below - 1.0) * 100.0
 
     # Power at the code nearest the top output frequency
     band, fine = dco.nearest_band(low, high, TARGET)
@@ -72,22 +72,22 @@ def main():
         if better in points:
             break
         fine = better
-    figures["dco.band_6g5"] = band
-    figures["dco.fine_6g5"] = fine
-    figures["dco.f_6g5_ghz"] = nearest["frequency"] / 1e9
-    figures["dco.power_mw"] = nearest["power"] * 1e3
+    figures["band_6g5"] = band
+    figures["fine_6g5"] = fine
+    figures["f_6g5_ghz"] = nearest["frequency"] / 1e9
+    figures["power_mw"] = nearest["power"] * 1e3
 
     if arguments.table:
         for band in TABLE_BANDS:
             middle = run(band, 128, low[band])
-            figures[f"dco.f_b{band}_f0_ghz"] = low[band] / 1e9
-            figures[f"dco.f_b{band}_f128_ghz"] = middle["frequency"] / 1e9
-            figures[f"dco.f_b{band}_f255_ghz"] = high[band] / 1e9
+            figures[f"f_b{band}_f0_ghz"] = low[band] / 1e9
+            figures[f"f_b{band}_f128_ghz"] = middle["frequency"] / 1e9
+            figures[f"f_b{band}_f255_ghz"] = high[band] / 1e9
 
-    figures["dco.devices"] = devices
-    figures["dco.sim_ns"] = simulated * 1e9
-    figures["dco.cpu_s"] = cpu
-    figures["dco.wall_s"] = time.time() - started
+    figures["devices"] = devices
+    figures["sim_ns"] = simulated * 1e9
+    figures["cpu_s"] = cpu
+    figures["wall_s"] = time.time() - started
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

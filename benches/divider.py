@@ -181,10 +181,10 @@ def main():
                                            edges["qb_fall"], clock_period / 4))
         skews.append(divider.crossing_skew(edges["q_fall"][edges["q_fall"] > settled],
                                            edges["qb_rise"], clock_period / 4))
-    figures["divider.count_errors"] = errors
-    figures["divider.restart_delay_ps"] = delays[-1] * 1e12
-    figures["divider.restart_delay_spread_ps"] = (max(delays) - min(delays)) * 1e12
-    figures["divider.top_ghz"] = top / 1e9
+    figures["count_errors"] = errors
+    figures["restart_delay_ps"] = delays[-1] * 1e12
+    figures["restart_delay_spread_ps"] = (max(delays) - min(delays)) * 1e12
+    figures["top_ghz"] = top / 1e9
 
     # duty over N = 13 to 26 at 6.5 GHz, one restart per modulus
     # Releases sit on one clock phase, so every modulus sees the same restart
@@ -217,21 +217,21 @@ def main():
             raise divider.DividerMeasureError(f"N = {modulus}: first count after restart is off by "
                                               f"{(delay - first_delay) / clock_period:.2f} periods")
         duty = divider.pulse_duty(rises, falls, modulus * clock_period)
-        figures[f"divider.duty_n{modulus}_pct"] = duty * 100
+        figures[f"duty_n{modulus}_pct"] = duty * 100
         worst = max(worst, abs(duty - 0.5) * 100)
         running = edges["out"][(edges["out"] > release) & (edges["out"] < next_assert)]
         margins.append(divider.sampling_margin(running, edges["sample"], clock_period))
         if modulus == 26:
             inside = (data["time"] > release + 2 * clock_period) & (data["time"] < rises[0])
             charge = np.trapezoid(data["i(vddd)"][inside], data["time"][inside])
-            figures["divider.power_mw"] = abs(charge) / (rises[0] - release - 2 * clock_period) * cfg["vdd"] * 1e3
-    figures["divider.duty_error_pct"] = worst
-    figures["divider.retimer_margin_pct"] = min(margins) * 100
-    figures["divider.retimer_skew_ps"] = max(skews) * 1e12
+            figures["power_mw"] = abs(charge) / (rises[0] - release - 2 * clock_period) * cfg["vdd"] * 1e3
+    figures["duty_error_pct"] = worst
+    figures["retimer_margin_pct"] = min(margins) * 100
+    figures["retimer_skew_ps"] = max(skews) * 1e12
 
-    figures["divider.devices"] = devices
-    figures["divider.sim_ns"] = simulated * 1e9
-    figures["divider.cpu_s"] = cpu
+    figures["devices"] = devices
+    figures["sim_ns"] = simulated * 1e9
+    figures["cpu_s"] = cpu
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"# schematic (transistors), corner {cfg['name']}, wall {time.time() - started:.0f} s", file=sys.stderr)

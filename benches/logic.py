@@ -108,16 +108,16 @@ def main():
     if smoke:
         for name in smoke:
             print(f"# cosim smoke failed: {name}")
-    print(f"logic.failures = {result['failures']}")
-    print(f"logic.reset_unknowns = {result['reset_unknowns']}")
-    print(f"logic.checks = {result['checks']}")
+    print(f"failures = {result['failures']}")
+    print(f"reset_unknowns = {result['reset_unknowns']}")
+    print(f"checks = {result['checks']}")
     if result["lock_ns"]:
-        print(f"logic.lock_ns_max = {max(result['lock_ns']):.0f}")
+        print(f"lock_ns_max = {max(result['lock_ns']):.0f}")
     if smoke is not None:
-        print(f"logic.cosim_failures = {len(smoke)}")
-    print(f"logic.sim_ns = {result['sim_ns']:.0f}")
-    print(f"logic.cpu_s = {after.children_user + after.children_system - before.children_user - before.children_system:.1f}")
-    print(f"logic.wall_s = {time.time() - wall:.1f}")
+        print(f"cosim_failures = {len(smoke)}")
+    print(f"sim_ns = {result['sim_ns']:.0f}")
+    print(f"cpu_s = {after.children_user + after.children_system - before.children_user - before.children_system:.1f}")
+    print(f"wall_s = {time.time() - wall:.1f}")
     return 0
 
 

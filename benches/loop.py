@@ -21,7 +21,7 @@ MODULUS = 26
 TARGET_HZ = MODULUS * 250e6
 COSIM = ROOT / "build/logic/bbpll_ctrl_cosim.so"
 START_ERROR_PS = 250.0
-SETTLE_CYCLES = 160
+SETTLE_CYCLES = 200
 LOCK_CYCLES = 16
 
 
@@ -163,25 +163,25 @@ def main():
     print(f"# monitor: code {monitor['code']} at the reference edge with {monitor['error_ps']:.2f} ps "
           f"measured at the detector inputs")
 
-    print(f"loop.locked = {locked}")
-    print(f"loop.static_error_ps = {abs(figures['static_error_ps']):.3f}")
-    print(f"loop.static_error_signed_ps = {figures['static_error_ps']:.3f}")
-    print(f"loop.power_mw = {figures['power_mw']:.4f}")
-    print(f"loop.count_errors = {figures['count_errors']}")
-    print(f"loop.sign_errors = {figures['sign_errors']}")
-    print(f"loop.settle_start_error_ps = {settled['start_error_ps']:.2f}")
-    print(f"loop.settle_cycle = {settled['settled_cycle'] if settled['settled'] else -1}")
-    print(f"loop.settle_final_error_ps = {settled['final_mean_ps']:.3f}")
+    print(f"locked = {locked}")
+    print(f"static_error_ps = {abs(figures['static_error_ps']):.3f}")
+    print(f"static_error_signed_ps = {figures['static_error_ps']:.3f}")
+    print(f"power_mw = {figures['power_mw']:.4f}")
+    print(f"count_errors = {figures['count_errors']}")
+    print(f"sign_errors = {figures['sign_errors']}")
+    print(f"settle_start_error_ps = {settled['start_error_ps']:.2f}")
+    print(f"settle_cycle = {settled['settled_cycle'] if settled['settled'] else -1}")
+    print(f"settle_final_error_ps = {settled['final_mean_ps']:.3f}")
     if monitor["done"]:
-        print(f"loop.monitor_code = {monitor['code']}")
-        print(f"loop.monitor_error_ps = {monitor['error_ps']:.3f}")
+        print(f"monitor_code = {monitor['code']}")
+        print(f"monitor_error_ps = {monitor['error_ps']:.3f}")
     else:
         print("# monitor: no conversion finished in the transistor run")
-        print("loop.monitor_done = 0")
-    print(f"loop.devices = {devices}")
-    print(f"loop.sim_ns = {result['sim_ns'] + settled['sim_ns']:.1f}")
+        print("monitor_done = 0")
+    print(f"devices = {devices}")
+    print(f"sim_ns = {result['sim_ns'] + settled['sim_ns']:.1f}")
     used = os.times()
-    print(f"loop.cpu_s = {used.user + used.system + used.children_user + used.children_system:.1f}")
+    print(f"cpu_s = {used.user + used.system + used.children_user + used.children_system:.1f}")
 
     summary = dict(corner=corner["name"], dco=dco_fit, divider=divider_fit,
                    settle={key: (value.tolist() if isinstance(value, np.ndarray) else value)

@@ -137,14 +137,14 @@ def main():
         leaks += int(np.any(inside > 0.1 * vdd))
     pulses = crossings(time, out, vdd / 2, "rise").size
 
-    print(f"outbuf.glitches = {count}")
-    print(f"outbuf.swing_pct = {100 * swing / vdd:.2f}")
-    print(f"outbuf.power_mw = {power * 1e3:.4f}")
-    print(f"outbuf.disabled_leaks = {leaks}")
-    print(f"outbuf.pulses = {pulses}")
-    print(f"outbuf.devices = {devices}")
-    print(f"outbuf.sim_ns = {(stop + glitch_stop) * 1e9:.2f}")
-    print(f"outbuf.cpu_s = {steady['cpu_s'] + toggled['cpu_s']:.1f}")
+    print(f"glitches = {count}")
+    print(f"swing_pct = {100 * swing / vdd:.2f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"disabled_leaks = {leaks}")
+    print(f"pulses = {pulses}")
+    print(f"devices = {devices}")
+    print(f"sim_ns = {(stop + glitch_stop) * 1e9:.2f}")
+    print(f"cpu_s = {steady['cpu_s'] + toggled['cpu_s']:.1f}")
 
 
 if __name__ == "__main__":

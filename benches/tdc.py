@@ -195,20 +195,20 @@ def main():
         print(f"tdc: {error}", file=sys.stderr)
         return 1
 
-    print(f"tdc.lsb_ps = {figures['lsb'] * 1e12:.3f}")
-    print(f"tdc.lsb_rings_ps = {figures['lsb_rings'] * 1e12:.3f}")
+    print(f"lsb_ps = {figures['lsb'] * 1e12:.3f}")
+    print(f"lsb_rings_ps = {figures['lsb_rings'] * 1e12:.3f}")
     if figures["offset"] is not None:
-        print(f"tdc.offset_ps = {figures['offset'] * 1e12:.2f}")
-    print(f"tdc.period_a_ps = {figures['period_a'] * 1e12:.2f}")
-    print(f"tdc.period_b_ps = {figures['period_b'] * 1e12:.2f}")
+        print(f"offset_ps = {figures['offset'] * 1e12:.2f}")
+    print(f"period_a_ps = {figures['period_a'] * 1e12:.2f}")
+    print(f"period_b_ps = {figures['period_b'] * 1e12:.2f}")
     for nominal, (interval, code) in zip(INTERVALS, figures["results"]):
-        print(f"tdc.interval_{nominal * 1e12:.0f}_ps = {interval * 1e12:.2f}")
+        print(f"interval_{nominal * 1e12:.0f}_ps = {interval * 1e12:.2f}")
         if code is not None:
-            print(f"tdc.code_{nominal * 1e12:.0f} = {code}")
-    print(f"tdc.conversions_done = {figures['finished']}")
-    print(f"tdc.devices = {spice.device_count(deck)}")
-    print(f"tdc.sim_ns = {t_stop * 1e9:.1f}")
-    print(f"tdc.cpu_s = {result['cpu_s']:.1f}")
+            print(f"code_{nominal * 1e12:.0f} = {code}")
+    print(f"conversions_done = {figures['finished']}")
+    print(f"devices = {spice.device_count(deck)}")
+    print(f"sim_ns = {t_stop * 1e9:.1f}")
+    print(f"cpu_s = {result['cpu_s']:.1f}")
     return 0
 
 
