@@ -65,23 +65,23 @@ bbpll_analog    711        every analog block (SPICE)
 The analog top has the ports below. Its logic inputs come from the logic
 through bridges with 20 ps edges.
 
-====================================  =====  ===========================================
-Port                                  Dir    Description
-====================================  =====  ===========================================
-vdda, vss                             supply 0.7 V analog supply, measured for power
-ref                                   in     250 MHz reference, through 50 ohm
-clk_out                               out    fabric clock into 60 fF
-band[4:0], fine[7:0]                  in     DCO codes; higher is faster
-div_p[3:0], div_ext                   in     divider modulus (N >= 16: p = N - 16;
-                                             N <= 15: ext = 1, p = N - 8)
-div_restart                           in     holds the divider; released on a ref edge
-out_en                                in     output gate enable, asynchronous to the DCO
-late                                  out    1 when the feedback edge lags the reference
-div_clk                               out    retimed feedback clock
-mon_arm, mon_cal                      in     monitor arm and calibration select
-mon_trim_a[5:0], mon_trim_b[5:0]      in     ring trims (reset 35 and 32)
-mon_done, mon_code[6:0]               out    end of conversion and lap count
-====================================  =====  ===========================================
+====================================  ======  ===========================================
+Port                                  Dir     Description
+====================================  ======  ===========================================
+vdda, vss                             supply  0.7 V analog supply, measured for power
+ref                                   in      250 MHz reference, through 50 ohm
+clk_out                               out     fabric clock into 60 fF
+band[4:0], fine[7:0]                  in      DCO codes; higher is faster
+div_p[3:0], div_ext                   in      divider modulus (N >= 16: p = N - 16;
+                                              N <= 15: ext = 1, p = N - 8)
+div_restart                           in      holds the divider; released on a ref edge
+out_en                                in      output gate enable, asynchronous to the DCO
+late                                  out     1 when the feedback edge lags the reference
+div_clk                               out     retimed feedback clock
+mon_arm, mon_cal                      in      monitor arm and calibration select
+mon_trim_a[5:0], mon_trim_b[5:0]      in      ring trims (reset 35 and 32)
+mon_done, mon_code[6:0]               out     end of conversion and lap count
+====================================  ======  ===========================================
 
 The registers of the logic are described in the register map (bbpll_ctrl
 registers and logic ports).
@@ -89,7 +89,98 @@ registers and logic ports).
 4. Performance
 ==============
 
-RESULTS_SECTION
+The figures below come from one run of the project's sign-off command by the
+CI script on a clean clone of commit b5fe771 (2026-12-20). Every figure is a
+transistor-level simulation of the schematic netlists with estimated wire
+loads (schematic), a behavioural loop simulation (model) or RTL simulation.
+No layout was drawn or extracted.
+
+The figures of the locked rows are listed below.
+
+=====================================  ========  =======  =======  =======  =========================
+Row (figure)                           Limit     tt       ss_hot   ff_cold  Source
+=====================================  ========  =======  =======  =======  =========================
+dco_fmin (GHz)                         <= 3.25   2.248    1.569    3.069    schematic, dco bench
+dco_fmax (GHz)                         >= 6.5    10.33    7.081    14.62    schematic, dco bench
+dco_band_overlap (%)                   >= 20     42.3     41.0     47.2     schematic, dco bench
+divider_at_top_band (errors)           0         0        0        0        schematic, divider bench
+divider_duty (distance from 50%, %)    <= 15     12.1     12.0     12.2     schematic, divider bench
+output_glitches                        0         0        0        0        schematic, outbuf bench
+output_swing (% of vdd)                >= 90     100      99.2     100      schematic, outbuf bench
+tdc_lsb (ps)                           <= 3      1.818    2.500    1.481    schematic, tdc bench
+lock_typical, lock_every_corner        1         1        1        1        model, then schematic
+static_phase_error (ps)                <= 10     3.64     1.91     6.89     schematic, loop bench
+analog_power (mW)                      <= 13     0.466    0.430    0.510    schematic, loop bench
+logic_bench, logic_reset               0         0, 0                       RTL, logic bench
+=====================================  ========  =======  =======  =======  =========================
+
+Analog power is judged at tt only. The other rows of the specification
+(monitor_inl, model_agreement, cold_start_n13, cold_start_n26,
+acquisition_bandwidth, output_gated_until_lock, gear_shift_glitches, jitter,
+flow_drc, flow_setup and flow_hold) have no bench yet and stand open.
+
+The stretch rows with doubled wire loads gave the figures below, in the same
+run.
+
+=====================================  ========  =======  =======  =======
+Row (figure)                           Limit     tt       ss_hot   ff_cold
+=====================================  ========  =======  =======  =======
+dco_fmin_wire2 (GHz)                   <= 3.25   2.235    1.560    3.056
+dco_fmax_wire2 (GHz)                   >= 6.5    10.22    6.994    14.50
+dco_band_overlap_wire2 (%)             >= 20     42.6     41.4     47.3
+bbpd_offset_wire2 (ps)                 <= 10     0.13     none     0.32
+tdc_lsb_wire2 (ps)                     <= 3      1.818    2.222    1.481
+=====================================  ========  =======  =======  =======
+
+At ss_hot with doubled wire loads the detector bench stopped, because late
+was not at a rail between 8.2 and 12.0 ns (it sat between 0.52 and 0.67 V).
+That case has no figure and is an open weakness of the detector.
+
+4.1 Loop bench
+--------------
+
+The loop bench fits the behavioural DCO (band and fine code nearest 6.5 GHz,
+local fine gain, band ratio) and the divider (delay and duty at N = 26) from
+transistor runs at the corner. The settling run then starts from the preset
+codes in the tracking gear with a phase error of 250 ps at the detector
+inputs, with the behavioural DCO and divider, the transistor detector and the
+logic through d_cosim. The logic raises loss of lock, pulls the error in with
+the acquisition gear and declares lock again. A short transistor probe run
+then sets the divider release and the reference phase, and the whole
+transistor deck (711 devices, every analog block, the logic through d_cosim,
+the reference through 50 ohm with 20 ps edges, 60 fF on the output) runs 16
+reference cycles started in lock at the settling run's codes. The monitor is
+armed once in that run.
+
+The loop figures at each corner are listed below.
+
+=========================================  ===========  ===========  ===========
+Figure                                     tt           ss_hot       ff_cold
+=========================================  ===========  ===========  ===========
+band, fine code at 6.5 GHz (fit)           16, 143      31, 129      8, 159
+settling run: start error (ps)             250.9        249.8        250.4
+settling run: settled at cycle             122          131          124
+settling run: lock flag from cycle         124          124          124
+settling run: final mean error (ps)        -2.44        -1.93        -2.54
+transistor run: DCO edges per cycle        26 (all 16)  26 (all 16)  26 (all 16)
+transistor run: sign errors                0            0            0
+transistor run: mean error (ps)            +3.64        +1.91        -6.89
+transistor run: power, monitor idle (mW)   0.466        0.430        0.510
+monitor code, error at that edge (ps)      70, +3.55    78, +8.49    49, -13.70
+CPU time of the bench (s)                  1304         1202         1345
+=========================================  ===========  ===========  ===========
+
+The monitor codes follow the measured error. With the tdc bench's LSB and
+offset, the START-to-STOP interval of 129 ps at zero error at tt and the
+arbiter's lag of 3 to 4 LSB, a code of 70 at +3.6 ps is expected at tt. The
+offset calibration, which would remove the constant part, was not run in the
+loop.
+
+The lock transient at tt is plotted in lock_transient_tt.png beside this
+document.
+
+.. image:: lock_transient_tt.png
+
 
 5. Operation
 ============
@@ -124,4 +215,24 @@ given as random jitter.
 7. What was run and what was not
 ================================
 
-RUN_SECTION
+The runs behind this datasheet are listed below.
+
+- The sign-off run named in section 4, on a clean clone: the dco, divider,
+  outbuf, bbpd (wire loads doubled only), tdc and loop benches at tt, ss_hot
+  and ff_cold, the logic bench once, and the faults pi_sign_slip (logic
+  bench) and tdc_arbiter_swap (tdc bench), which both turned their rows from
+  passing to failing.
+- The benches of the dco, bbpd and outbuf were also run once each outside CI
+  at the crossings of the corner ranges (slow and cold; fast and hot at low
+  supply; passives against transistors), and the tdc bench at the first two.
+  The figures are in the block chapters. The divider and the loop were not
+  run at the crossings.
+
+The following was not run: any layout, extraction, DRC or LVS; the monitor
+bench over mismatch seeds (monitor_inl) and the offset calibration in the
+loop; the model bench (cold starts, acquisition bandwidth, output gating,
+gear shifts); the noise bench and any phase-noise or jitter estimate; the
+comparison of model and transistors on a phase step (model_agreement); the
+OpenROAD flow of the logic; the faults for the fine-bank weights and the flow
+script; N = 13 in the loop bench.
+

@@ -99,6 +99,54 @@ Monitor trims disagreed between logic and circuit
    bench's monitor model takes its step of 1.8 ps and 0.6 ps a trim code from
    the tdc bench at tt.
 
+Start phase of the transistor run missed by the DCO's start-up
+   The first transistor run started 61 ps early instead of at the settled
+   error. The reference had been shifted as a whole, so the logic's first
+   clock, and with it the end of the DCO's slow start at band 0, moved too.
+   The first reference edge is now fixed and only the later edges move. An
+   attempt to pulse the reset at a fixed 10 ps instead left the logic in
+   d_cosim with no outputs at all, so it was dropped.
+
+Start phase one DCO period off
+   The next run started 153 ps early. The probe had released the divider
+   3 ps before a DCO edge, which its restart synchroniser did not see in time,
+   while the main run released midway between edges. The main run now keeps
+   the probe's release phase to the DCO edge before it.
+
+Sign check one cycle late
+   The first loop figures counted a sign error where the fine code moved in
+   the right sense. The check compared a decision with the code two cycles
+   later, while the logic reads late at the next reference edge and updates
+   the code there. It now compares the code of the next cycle, and a test
+   catches a check that looks one cycle too late.
+
+Figures not read by signoff
+   The first sign-off run read no figure from any bench, because the benches
+   printed dco.fmin_ghz and the like. signoff takes the bench's name from the
+   configuration and reads bare names (fmin_ghz = number). Every bench now
+   prints bare names.
+
+Settling not judged at ss_hot
+   At ss_hot the logic declared lock at cycle 124 with 27 ps of error left,
+   and the tracking gear took until cycle 138 to pull it in. The settling run
+   of 160 cycles then had no full 32-cycle window of settled error. The run is
+   now 200 cycles long.
+
+Monitor conversion not finished at ss_hot
+   A conversion at ss_hot takes about 12 reference cycles, and the monitor
+   armed in the fourth cycle in lock did not finish within the 16 cycles. It
+   is now armed in the first cycle in lock, and the power is averaged from
+   the first cycle in lock until mon_arm rises.
+
+Open weaknesses
+   The acquisition gear rings with about 60 ps peak for some 90 cycles after
+   loss of lock before the lock rule holds (lock transient at tt). At ss_hot
+   with doubled wire loads the detector's late output sat between 0.52 and
+   0.67 V for 4 ns in its bench, which a stronger SR latch output must fix.
+   The DCO needs band 31 for 6.5 GHz at ss_hot and tops out at 7.08 GHz there,
+   so an extracted layout (0.45 to 0.8 of the schematic's speed) would miss
+   the top of the range.
+
 3. Oscillator
 =============
 

@@ -8,16 +8,16 @@ The detector is a StrongARM latch evaluated on the rising edge of ref, followed 
 
 The pins of the cell are listed below.
 
-=====  =====  ==================================================
-Pin    Dir    Description
-=====  =====  ==================================================
-vdda   supply 0.7 V
-vss    supply ground
-ref    in     reference, evaluation on the rising edge
-div    in     retimed feedback clock
-divb   in     complement of div
-late   out    1 when div is still low at the ref rising edge
-=====  =====  ==================================================
+=====  ======  ==================================================
+Pin    Dir     Description
+=====  ======  ==================================================
+vdda   supply  0.7 V
+vss    supply  ground
+ref    in      reference, evaluation on the rising edge
+div    in      retimed feedback clock
+divb   in      complement of div
+late   out     1 when div is still low at the ref rising edge
+=====  ======  ==================================================
 
 2. Results
 ----------

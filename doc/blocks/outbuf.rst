@@ -8,15 +8,15 @@ The output buffer retimes out_en (en) with two static flops on the falling edge 
 
 The pins of the cell are listed below.
 
-=====  =====  ==================================================
-Pin    Dir    Description
-=====  =====  ==================================================
-vdda   supply 0.7 V
-vss    supply ground
-ck     in     DCO clock
-en     in     output enable, asynchronous to ck
-out    out    gated clock into 60 fF
-=====  =====  ==================================================
+=====  ======  ==================================================
+Pin    Dir     Description
+=====  ======  ==================================================
+vdda   supply  0.7 V
+vss    supply  ground
+ck     in      DCO clock
+en     in      output enable, asynchronous to ck
+out    out     gated clock into 60 fF
+=====  ======  ==================================================
 
 2. Results
 ----------

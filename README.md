@@ -32,7 +32,40 @@ minimum, maximum, sum and sum of squares.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one run of `signoff run signoff/bbpll.toml` by
+`.ci/run` on a clean clone of commit b5fe771 (2026-12-20, 8 cores, CI wall
+time 1735 s). "Schematic" means transistor-level simulation of the xschem
+netlists with estimated wire loads; no layout exists. "Model" means the
+behavioural loop in ngspice, and "RTL" the logic in Icarus and Verilator.
+
+| Row | Limit | tt | ss_hot | ff_cold | Source |
+|---|---|---|---|---|---|
+| dco_fmin (GHz) | <= 3.25 | 2.248 | 1.569 | 3.069 | schematic, dco bench |
+| dco_fmax (GHz) | >= 6.5 | 10.33 | 7.081 | 14.62 | schematic, dco bench |
+| dco_band_overlap (%) | >= 20 | 42.3 | 41.0 | 47.2 | schematic, dco bench |
+| divider_at_top_band (count errors) | 0 | 0 | 0 | 0 | schematic, divider bench |
+| divider_duty (distance from 50%, %) | <= 15 | 12.1 | 12.0 | 12.2 | schematic, divider bench |
+| output_glitches | 0 | 0 | 0 | 0 | schematic, outbuf bench |
+| output_swing (% of vdd) | >= 90 | 100 | 99.2 | 100 | schematic, outbuf bench |
+| tdc_lsb (ps) | <= 3 | 1.818 | 2.500 | 1.481 | schematic, tdc bench |
+| lock_typical, lock_every_corner | 1 | 1 | 1 | 1 | model settling run, then schematic loop run |
+| static_phase_error (ps) | <= 10 | 3.64 | 1.91 | 6.89 | schematic loop run, 16 cycles |
+| analog_power (mW, 6.5 GHz) | <= 13 | 0.466 | 0.430 | 0.510 | schematic loop run, monitor idle |
+| loop count and sign errors | 0 | 0, 0 | 0, 0 | 0, 0 | schematic loop run |
+| monitor code at measured error (ps) | | 70 at +3.6 | 78 at +8.5 | 49 at -13.7 | schematic loop run |
+| logic_bench, logic_reset | 0 | 0, 0 | | | RTL, logic bench |
+| monitor_inl, model_agreement, cold starts, bandwidth, gating, gear shift, jitter, flow | | open | open | open | not built yet (signoff/pending) |
+
+The limit is held at every corner, except analog power, which the
+specification sets at tt. Nothing here is signed off: the run ends SIGNOFF
+OPEN, with the rows that are not built yet listed in `signoff/pending`.
+
+![lock transient at tt](doc/lock_transient_tt.png)
+
+The plot shows the loop bench at tt in that run: the settling run from a
+start error of 251 ps (behavioural DCO and divider, transistor detector,
+logic through d_cosim), then the 16 reference cycles of the whole transistor
+deck, started in lock at N = 26.
 
 ## Set-up and use
 
@@ -48,6 +81,9 @@ job, the loop bench at the typical corner, and prints its figures:
 ```
 make loop
 ```
+
+It takes about 22 minutes of one core: the block fits, a settling run of 200
+reference cycles and a transistor run of 16 cycles with its probe run.
 
 The second runs the tests:
 
