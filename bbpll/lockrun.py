@@ -8,14 +8,10 @@ import numpy as np
 
 from . import spice
 from .loop import count_errors, cycle_offsets, decode, sign_errors
-from .settle import read_raw_binary
+from .settle import EDGE, LOGIC_DELAY, REF_FIRST, REF_PERIOD, bus, read_raw_binary
 from .waveform import crossings
 
 ROOT = Path(__file__).resolve().parent.parent
-REF_PERIOD = 4e-9
-REF_FIRST = 1e-9
-EDGE = 20e-12
-LOGIC_DELAY = 50e-12
 
 # register timeline, in reference cycles from the first reference edge
 RESET_CYCLES = 1
@@ -91,10 +87,6 @@ def stimulus(ref_first, writes, release):
 # Deck
 # ==============================================================================
 
-def _bus(names):
-    return "[" + " ".join(names) + "]"
-
-
 def reference_pwl(edges, tstop):
     """PWL text of a 50% reference with 20 ps edges, rising at the given times."""
     points = ["0 0"]
@@ -144,19 +136,19 @@ xtop vdda 0 {' '.join(ports)}
 * ==============================================================================
 * Logic through d_cosim
 * ==============================================================================
-asense {_bus(['ref', 'late', 'div_clk', 'mon_done'] + MON_CODE)}
-+ {_bus(['ref_d', 'late_d', 'div_clk_d', 'mon_done_d'] + [f'{name}_d' for name in MON_CODE])} sense
+asense {bus(['ref', 'late', 'div_clk', 'mon_done'] + MON_CODE)}
++ {bus(['ref_d', 'late_d', 'div_clk_d', 'mon_done_d'] + [f'{name}_d' for name in MON_CODE])} sense
 .model sense adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12)
-aregs {_bus(sources)} writes
+aregs {bus(sources)} writes
 .model writes d_source(input_file="{stimulus_file}")
-alogic {_bus(logic_in)}
-+ {_bus(logic_out)} logic
+alogic {bus(logic_in)}
++ {bus(logic_out)} logic
 .model logic d_cosim(simulation="{Path(cosim_lib).resolve()}" delay={LOGIC_DELAY:.3e})
 * The bench's hold is or-ed into the logic's restart to set the start phase.
 ahold [div_restart_d hold_d] div_restart_any_d either
 .model either d_or(rise_delay=1e-12 fall_delay=1e-12 input_load=0)
-adrive {_bus(driven)}
-+ {_bus(CODE_BITS + FLAG_BITS)} drive
+adrive {bus(driven)}
++ {bus(CODE_BITS + FLAG_BITS)} drive
 .model drive dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={EDGE:.3e} t_fall={EDGE:.3e}
 +                       input_load=0)
 

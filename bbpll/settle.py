@@ -99,7 +99,7 @@ def source_table(writes, release):
 # Deck
 # ==============================================================================
 
-def _bus(names):
+def bus(names):
     return "[" + " ".join(names) + "]"
 
 
@@ -151,16 +151,16 @@ aref [ref late div] [ref_d late_d div_clk_d] sense
 * monitor idle: mon_done and mon_code low
 amon low_d low
 .model low d_pulldown(load=0)
-aregs {_bus(INPUTS[:1] + INPUTS[12:] + ['hold_d'])} writes
+aregs {bus(INPUTS[:1] + INPUTS[12:] + ['hold_d'])} writes
 .model writes d_source(input_file="{stimulus}")
-alogic {_bus(INPUTS)}
-+ {_bus(OUTPUTS)} logic
+alogic {bus(INPUTS)}
++ {bus(OUTPUTS)} logic
 .model logic d_cosim(simulation="{Path(cosim_lib).resolve()}" delay={LOGIC_DELAY:.3e})
 * The bench's hold is or-ed into the logic's restart to set the start phase.
 ahold [div_restart_d hold_d] div_restart_any_d either
 .model either d_or(rise_delay=1e-12 fall_delay=1e-12 input_load=0)
-adrive {_bus(DRIVEN)}
-+ {_bus(ANALOG_OUTPUTS)} drive
+adrive {bus(DRIVEN)}
++ {bus(ANALOG_OUTPUTS)} drive
 .model drive dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={EDGE:.3e} t_fall={EDGE:.3e}
 +                       input_load=0)
 
