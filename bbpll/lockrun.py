@@ -8,7 +8,7 @@ import numpy as np
 
 from . import spice
 from .loop import count_errors, cycle_offsets, decode, sign_errors
-from .settle import EDGE, LOGIC_DELAY, REF_FIRST, REF_PERIOD, bus, read_raw_binary
+from .settle import EDGE, LOGIC_DELAY, REF_FIRST, REF_PERIOD, STATUS_OUTPUTS, bus, read_raw_binary
 from .waveform import crossings
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -107,7 +107,7 @@ def deck(corner, netlist, cosim_lib, tstop, ref_edges, ic, saved, stimulus_file,
         + ["mon_done"] + MON_CODE
     logic_in = ["rst_n_d", "ref_d", "late_d", "div_clk_d", "mon_done_d"] + [f"{name}_d" for name in MON_CODE] \
         + ["reg_we_d"] + [f"reg_addr{k}_d" for k in range(3, -1, -1)] + [f"reg_wdata{k}_d" for k in range(15, -1, -1)]
-    logic_out = [f"{name}_d" for name in CODE_BITS + FLAG_BITS]
+    logic_out = [f"{name}_d" for name in CODE_BITS + FLAG_BITS] + STATUS_OUTPUTS
     driven = [f"{name}_d" if name != "div_restart" else "div_restart_any_d" for name in CODE_BITS + FLAG_BITS]
     sources = ["rst_n_d", "reg_we_d"] + [f"reg_addr{k}_d" for k in range(3, -1, -1)] \
         + [f"reg_wdata{k}_d" for k in range(15, -1, -1)] + ["hold_d"]

@@ -26,6 +26,8 @@ MAX_STEP = 0.987e-12
 RESET_CYCLES = 2
 START_CYCLE = 6
 
+# Flags and sequencer state that the logic reports; the settling run leaves them digital
+STATUS_OUTPUTS = ["band_fail_d", "cal_fail_d", "err_d"] + [f"state{k}_d" for k in range(3, -1, -1)]
 INPUTS = (["rst_n", "ref_d", "late_d", "div_clk_d"] + ["low_d"] * 8
           + ["reg_we"] + [f"reg_addr{k}" for k in range(3, -1, -1)]
           + [f"reg_wdata{k}" for k in range(15, -1, -1)])
@@ -33,7 +35,7 @@ OUTPUTS = ([f"band{k}_d" for k in range(4, -1, -1)] + [f"fine{k}_d" for k in ran
            + [f"div_p{k}_d" for k in range(3, -1, -1)]
            + ["div_ext_d", "div_restart_d", "out_en_d", "mon_arm_d", "mon_cal_d"]
            + [f"mon_trim_a{k}_d" for k in range(5, -1, -1)] + [f"mon_trim_b{k}_d" for k in range(5, -1, -1)]
-           + ["lock_d", "loss_of_lock_d"])
+           + ["lock_d", "loss_of_lock_d"] + STATUS_OUTPUTS)
 ANALOG_OUTPUTS = ([f"band{k}" for k in range(4, -1, -1)] + [f"fine{k}" for k in range(7, -1, -1)]
                   + [f"div_p{k}" for k in range(3, -1, -1)]
                   + ["div_ext", "div_restart", "lock", "loss_of_lock"])

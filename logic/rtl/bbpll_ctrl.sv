@@ -43,7 +43,8 @@ module bbpll_ctrl #(
   output logic        loss_of_lock,
   output logic        band_fail,
   output logic        cal_fail,
-  output logic        err
+  output logic        err,
+  output logic [3:0]  seq_state
 );
 
   // ============================================================================
@@ -72,6 +73,8 @@ module bbpll_ctrl #(
   } state_t;
 
   state_t state;
+
+  assign seq_state = state;
 
   logic        manual_band;
   logic [4:0]  divn;

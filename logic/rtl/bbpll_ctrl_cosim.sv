@@ -14,7 +14,8 @@ module bbpll_ctrl_cosim (
   input  logic [7:0] in_23_16,
   input  logic [7:0] in_15_8,
   input  logic [7:0] in_7_0,
-  output logic [3:0] out_35_32,
+  output logic [2:0] out_42_40,
+  output logic [7:0] out_39_32,
   output logic [7:0] out_31_24,
   output logic [7:0] out_23_16,
   output logic [7:0] out_15_8,
@@ -22,7 +23,7 @@ module bbpll_ctrl_cosim (
 );
 
   logic [32:0] cosim_in;
-  logic [35:0] cosim_out;
+  logic [42:0] cosim_out;
 
   logic        rst_n;
   logic        ref_clk;
@@ -46,6 +47,10 @@ module bbpll_ctrl_cosim (
   logic [5:0]  mon_trim_b;
   logic        lock;
   logic        loss_of_lock;
+  logic        band_fail;
+  logic        cal_fail;
+  logic        err;
+  logic [3:0]  seq_state;
 
   assign cosim_in = {in_32, in_31_24, in_23_16, in_15_8, in_7_0};
   assign {rst_n, ref_clk, late, div_clk, mon_done, mon_code,
@@ -53,8 +58,8 @@ module bbpll_ctrl_cosim (
 
   assign cosim_out = {band, fine, div_p, div_ext, div_restart, out_en,
                       mon_arm, mon_cal, mon_trim_a, mon_trim_b,
-                      lock, loss_of_lock};
-  assign {out_35_32, out_31_24, out_23_16, out_15_8, out_7_0} = cosim_out;
+                      lock, loss_of_lock, band_fail, cal_fail, err, seq_state};
+  assign {out_42_40, out_39_32, out_31_24, out_23_16, out_15_8, out_7_0} = cosim_out;
 
   bbpll_ctrl control (
     .ref_clk      (ref_clk),
@@ -79,9 +84,10 @@ module bbpll_ctrl_cosim (
     .mon_trim_b   (mon_trim_b),
     .lock         (lock),
     .loss_of_lock (loss_of_lock),
-    .band_fail    (),
-    .cal_fail     (),
-    .err          ()
+    .band_fail    (band_fail),
+    .cal_fail     (cal_fail),
+    .err          (err),
+    .seq_state    (seq_state)
   );
 
 endmodule

@@ -97,7 +97,8 @@ module bbpll_ctrl_tb;
     .loss_of_lock (loss_of_lock),
     .band_fail    (band_fail),
     .cal_fail     (cal_fail),
-    .err          (err)
+    .err          (err),
+    .seq_state    ()
   );
 
   bbpll_analog_model #(

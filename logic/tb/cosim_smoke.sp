@@ -22,7 +22,8 @@ astim [rst_n late mon_done mc6 mc5 mc4 mc3 mc2 mc1 mc0 we a3 a2 a1 a0
 actrl [rst_n ref late ref mon_done mc6 mc5 mc4 mc3 mc2 mc1 mc0 we a3 a2 a1 a0
 +      w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0]
 +     [b4 b3 b2 b1 b0 f7 f6 f5 f4 f3 f2 f1 f0 p3 p2 p1 p0 dext drst oen
-+      marm mcal ta5 ta4 ta3 ta2 ta1 ta0 tb5 tb4 tb3 tb2 tb1 tb0 lock lol] control
++      marm mcal ta5 ta4 ta3 ta2 ta1 ta0 tb5 tb4 tb3 tb2 tb1 tb0 lock lol
++      bfail cfail err st3 st2 st1 st0] control
 .model control d_cosim(simulation="build/logic/bbpll_ctrl_cosim.so")
 
 * ==============================================================================
