@@ -9,10 +9,14 @@ class LogicBenchError(ValueError):
 
 
 _SUMMARY = re.compile(r"^(logic\.\w+) = (-?\d+(?:\.\d+)?)\s*$", re.M)
-_CHECK = re.compile(r"^(pass|FAIL)  (.+?)(?:\s+at -?[0-9.]+ ns)?\s*$", re.M)
+_CHECK = re.compile(r"^(pass|FAIL)  (.+?)\s*$", re.M)
+_PLACE = re.compile(r"\s+at -?[0-9.]+ ns$")
+_KNOWN = " [known miss]"
 _LOCK = re.compile(r"^pass  .*lock within 3 us \((\d+) ns\)", re.M)
+_SUMMARY_LIKE = re.compile(r"^logic\.", re.M)
 
-SUMMARY_KEYS = ("logic.failures", "logic.reset_unknowns", "logic.sim_ns")
+SUMMARY_KEYS = ("logic.failures", "logic.known_misses", "logic.reset_unknowns", "logic.band_distance_max",
+                "logic.sim_ns")
 
 # Smoke deck measures and the rule each must meet
 SMOKE_RULES = {
@@ -30,30 +34,66 @@ SMOKE_RULES = {
 
 
 def parse_testbench(text):
-    """Figures of one Icarus run of logic/tb/bbpll_ctrl_tb.sv."""
+    """Figures of one Icarus run of logic/tb/bbpll_ctrl_tb.sv.
+
+    A FAIL line that ends in "[known miss]" is a listed miss: it is counted
+    in logic.known_misses and not in logic.failures.
+    """
     summary = {}
     for name, value in _SUMMARY.findall(text):
         if name in summary:
             raise LogicBenchError(f"testbench log repeats {name}")
         summary[name] = float(value)
+    garbled = len(_SUMMARY_LIKE.findall(text)) - sum(1 for _ in _SUMMARY.finditer(text))
+    if garbled:
+        raise LogicBenchError(f"testbench log has {garbled} summary line(s) that do not parse")
     missing = [key for key in SUMMARY_KEYS if key not in summary]
     if missing:
         raise LogicBenchError(f"testbench log has no {', '.join(missing)} line")
 
-    checks = _CHECK.findall(text)
+    checks = [(verdict, _PLACE.sub("", name)) for verdict, name in _CHECK.findall(text)]
     if not checks:
         raise LogicBenchError("testbench log has no check lines")
-    failed = [name for verdict, name in checks if verdict == "FAIL"]
+    failed = [name for verdict, name in checks if verdict == "FAIL" and not name.endswith(_KNOWN)]
+    missed = [name[:-len(_KNOWN)] for verdict, name in checks if verdict == "FAIL" and name.endswith(_KNOWN)]
     if len(failed) != summary["logic.failures"]:
         raise LogicBenchError(f"{len(failed)} FAIL lines but logic.failures = {summary['logic.failures']:g}")
+    if len(missed) != summary["logic.known_misses"]:
+        raise LogicBenchError(f"{len(missed)} known-miss lines but logic.known_misses = "
+                              f"{summary['logic.known_misses']:g}")
+    lock_ns = [float(value) for value in _LOCK.findall(text)]
+    if not lock_ns:
+        raise LogicBenchError("testbench log has no lock time")
 
     return dict(
         failures=int(summary["logic.failures"]),
+        known_misses=int(summary["logic.known_misses"]),
         reset_unknowns=int(summary["logic.reset_unknowns"]),
+        band_distance_max=int(summary["logic.band_distance_max"]),
         sim_ns=summary["logic.sim_ns"],
         checks=len(checks),
         failed=failed,
-        lock_ns=[float(value) for value in _LOCK.findall(text)],
+        missed=missed,
+        lock_ns=lock_ns,
+    )
+
+
+def figures(result, smoke):
+    """Bench figures from a parsed testbench log and the failed smoke rules.
+
+    Failures of the cosim smoke run count in the bench's failures.
+    """
+    if smoke is None:
+        raise LogicBenchError("no cosim smoke result")
+    return dict(
+        failures=result["failures"] + len(smoke),
+        reset_unknowns=result["reset_unknowns"],
+        checks=result["checks"],
+        known_misses=result["known_misses"],
+        band_distance_max=result["band_distance_max"],
+        lock_ns_max=max(result["lock_ns"]),
+        cosim_failures=len(smoke),
+        sim_ns=result["sim_ns"],
     )
 
 

@@ -15,9 +15,12 @@ sys.path.insert(0, str(ROOT))
 
 from bbpll import logic_bench, spice  # noqa: E402
 
-RTL = [ROOT / "logic/rtl" / name for name in ("bbpll_edge_count.sv", "bbpll_monitor_ctrl.sv", "bbpll_ctrl.sv")]
+RTL = [ROOT / "logic/rtl" / name for name in
+       ("bbpll_edge_count.sv", "bbpll_regs.sv", "bbpll_pi_filter.sv", "bbpll_lock_detect.sv",
+        "bbpll_sequencer.sv", "bbpll_monitor_ctrl.sv", "bbpll_ctrl.sv")]
 TESTBENCH = [ROOT / "logic/tb" / name for name in
              ("bbpll_analog_model.sv", "tdc_monitor_model.sv", "bbpll_ctrl_tb.sv")]
+TB_INCLUDE = ROOT / "logic/tb"
 WRAPPER = ROOT / "logic/rtl/bbpll_ctrl_cosim.sv"
 SMOKE_DECK = ROOT / "logic/tb/cosim_smoke.sp"
 SMOKE_STIMULUS = ROOT / "logic/tb/cosim_smoke.stim"
@@ -47,8 +50,8 @@ def command(arguments, folder, name, minutes):
 
 def run_testbench(folder):
     image = folder / "bbpll_ctrl_tb.vvp"
-    command(["iverilog", "-g2012", "-o", str(image)] + [str(path) for path in RTL + TESTBENCH],
-            folder, "iverilog", 2)
+    command(["iverilog", "-g2012", "-I", str(TB_INCLUDE), "-o", str(image)]
+            + [str(path) for path in RTL + TESTBENCH], folder, "iverilog", 2)
     text = command(["vvp", "-n", str(image)], folder, "testbench", 3)
     return logic_bench.parse_testbench(text)
 
@@ -59,7 +62,7 @@ def run_testbench(folder):
 
 def build_cosim(folder):
     # vlnggen names the library after the first .v file and builds in the
-    # current folder; "--" keeps ngspice from reading -sv as its own option.
+    # current folder. The "--" keeps ngspice from reading -sv as its own option.
     build = folder / "cosim"
     shutil.rmtree(build, ignore_errors=True)
     build.mkdir(parents=True)
@@ -89,15 +92,14 @@ def run_smoke(folder, library):
 def main():
     parser = argparse.ArgumentParser(description="logic testbench (RTL, no corners)")
     parser.add_argument("--corner", help="accepted for a uniform command line; RTL has no corner")
-    parser.add_argument("--no-cosim", action="store_true", help="skip the d_cosim build and smoke deck")
-    options = parser.parse_args()
+    parser.parse_args()
 
     folder = spice.run_folder("logic").resolve()
     before = os.times()
     wall = time.time()
     try:
         result = run_testbench(folder)
-        smoke = None if options.no_cosim else run_smoke(folder, build_cosim(folder))
+        smoke = run_smoke(folder, build_cosim(folder))
     except (BenchError, spice.SimulationError, logic_bench.LogicBenchError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
@@ -105,17 +107,13 @@ def main():
 
     for name in result["failed"]:
         print(f"# failed: {name}")
-    if smoke:
-        for name in smoke:
-            print(f"# cosim smoke failed: {name}")
-    print(f"failures = {result['failures']}")
-    print(f"reset_unknowns = {result['reset_unknowns']}")
-    print(f"checks = {result['checks']}")
-    if result["lock_ns"]:
-        print(f"lock_ns_max = {max(result['lock_ns']):.0f}")
-    if smoke is not None:
-        print(f"cosim_failures = {len(smoke)}")
-    print(f"sim_ns = {result['sim_ns']:.0f}")
+    for name in result["missed"]:
+        print(f"# known miss: {name}")
+    for name in smoke:
+        print(f"# cosim smoke failed: {name}")
+    print("devices = 0")
+    for name, value in logic_bench.figures(result, smoke).items():
+        print(f"{name} = {value:.0f}")
     print(f"cpu_s = {after.children_user + after.children_system - before.children_user - before.children_system:.1f}")
     print(f"wall_s = {time.time() - wall:.1f}")
     return 0

@@ -1,3 +1,7 @@
+.. ------------------------------------------------------------------------------
+.. registers.rst    bbpll_ctrl registers, sequencer states and ports
+.. ------------------------------------------------------------------------------
+
 =====================================
 bbpll_ctrl registers and logic ports
 =====================================
@@ -7,29 +11,31 @@ bbpll_ctrl registers and logic ports
 
 The logic is configured over a synchronous port clocked by ref. A write takes
 effect at the ref edge where reg_we is high, and reg_rdata follows reg_addr
-without a clock. Fields not listed read as zero and ignore writes.
+without a clock. Every register is 16 bits wide. Fields not listed read as
+zero and ignore writes.
 
 The register map is given below.
 
-======= =========== ======= =====================================================
-Address Register    Access  Content
-======= =========== ======= =====================================================
-0x0     CTRL        RW      commands and manual band enable
-0x1     DIVN        RW      feedback division ratio N
-0x2     GEAR_ACQ    RW      acquisition gear gains
-0x3     GEAR_TRK    RW      tracking gear gains
-0x4     PRESET      RW      start codes and start mode
-0x5     MON_CTRL    RW      monitor commands, sample count and trims
-0x6     STATUS      R, W1C  flags and current codes
-0x7     CODES       R       current band and fine codes
-0x8     MON_MIN     R       smallest monitor code, offset removed
-0x9     MON_MAX     R       largest monitor code, offset removed
-0xA     MON_SUM     R       sum of monitor codes, offset removed
-0xB     MON_SUMSQ   R       sum of squared monitor codes, offset removed
-0xC     MON_OFS     R       calibrated monitor offset
-0xD     BAND_STEP   R       learned band step in fine codes
-0xE     STATE       R       sequencer state
-======= =========== ======= =====================================================
+======= ============= ======= ===================================================
+Address Register      Access  Content
+======= ============= ======= ===================================================
+0x0     CTRL          RW      commands, manual band and acquisition hold
+0x1     DIVN          RW      feedback division ratio N
+0x2     GEAR_ACQ      RW      acquisition gear gains
+0x3     GEAR_TRK      RW      tracking gear gains
+0x4     PRESET        RW      start codes and start mode
+0x5     MON_CTRL      RW      monitor commands, sample count and trims
+0x6     STATUS        R, W1C  flags and current codes
+0x7     CODES         R       current band and fine codes
+0x8     MON_MIN       R       smallest monitor value
+0x9     MON_MAX       R       largest monitor value
+0xA     MON_SUM       R       sum of monitor values, bits 15:0
+0xB     MON_SUMSQ     R       sum of squared monitor values, bits 15:0
+0xC     MON_OFS       R       calibrated monitor offset
+0xD     SEQ           R       sequencer state, restart count and band step
+0xE     MON_SUM_HI    R       sum of monitor values, bits 23:16
+0xF     MON_SUMSQ_HI  R       sum of squared monitor values, bits 31:16
+======= ============= ======= ===================================================
 
 2. Fields
 =========
@@ -38,22 +44,24 @@ Address Register    Access  Content
 --------
 
 Bits 0, 1 and 3 are commands that act in the cycle of the write and are not
-stored. The fields of CTRL are listed below.
+stored. Bits 2 and 4 are stored, and a start written together with them
+already sees the new value. The fields of CTRL are listed below.
 
 ===== =========== ===== ========================================================
 Bits  Field       Reset Description
 ===== =========== ===== ========================================================
-0     start       0     start the loop (see section 3)
+0     start       0     start the loop (section 3)
 1     restart     0     cold start, ignoring PRESET
 2     manual_band 0     a cold start skips the band search and starts the fine
                         search in the PRESET band
-3     trim        0     trim search of ring B, followed by a calibration
+3     trim        0     trim search of both rings, followed by a calibration
+4     hold_acq    0     keep the acquisition gear after lock
 ===== =========== ===== ========================================================
 
 2.2 DIVN
 --------
 
-The division ratio and the divider code derived from it are listed below.
+The division ratio is held in the field below.
 
 ===== ====== ===== =============================================================
 Bits  Field  Reset Description
@@ -65,30 +73,36 @@ A write outside 13 to 26 is refused and sets STATUS.err. A valid write while
 the loop runs gates the output, clears lock and restarts from the band search.
 The divider is programmed as in the table below.
 
-======== ======= ===============
+======== ======= ==================
 N        div_ext div_p
-======== ======= ===============
+======== ======= ==================
 16 to 26 0       N - 16
 13 to 15 1       N - 8 (bit 3 is 0)
-======== ======= ===============
+======== ======= ==================
 
 2.3 GEAR_ACQ and GEAR_TRK
 -------------------------
 
 Both gear registers share the layout below. The integrator holds eight
-fraction bits below the fine code.
+fraction bits below the fine code, and the gains are given per detector
+decision.
 
 ===== ===== ======== ======== ==================================================
 Bits  Field ACQ rst. TRK rst. Description
 ===== ===== ======== ======== ==================================================
-3:0   beta  4        1        proportional gain, fine LSB per decision
-11:4  alpha 32       4        integral gain, 1/64 fine LSB per decision
+3:0   beta  2        1        proportional gain, 1/4 LSB (ACQ) or 1 LSB (TRK)
+11:4  alpha 32       4        integral gain, 1/256 LSB (ACQ) or 1/64 LSB (TRK)
 ===== ===== ======== ======== ==================================================
 
-The acquisition gear updates every fourth cycle on the mean of four decisions.
-The tracking gear updates every cycle. The reset gains are the acquisition
-gear's beta_a = 4 LSB and alpha_a = 1/2 LSB, and the tracking gear's
-beta_t = 1 LSB and alpha_t = 1/16 LSB.
+The acquisition gear updates every fourth cycle on the sum of four decisions,
+and its proportional term holds until the next update. At the reset gains,
+four agreeing decisions move the fine code 2 LSB through the proportional term
+and 1/2 LSB through the integrator. The tracking gear updates every cycle by
+1 LSB through the proportional term and 1/16 LSB through the integrator.
+
+At the shift from the acquisition to the tracking gear the held proportional
+term is added to the integrator, so the shift moves the fine code by no more
+than the tracking gear's own step (about 1 LSB).
 
 2.4 PRESET
 ----------
@@ -107,8 +121,8 @@ Bits  Field Reset Description
 2.5 MON_CTRL
 ------------
 
-Bits 0 and 1 are commands and are not stored. The fields of MON_CTRL are listed
-below.
+Bits 0 and 1 are commands and are not stored. The fields of MON_CTRL are
+listed below.
 
 ===== ========= ===== ==========================================================
 Bits  Field     Reset Description
@@ -116,7 +130,7 @@ Bits  Field     Reset Description
 0     calibrate 0     measure the offset over the sample count
 1     run       0     accumulate over the sample count
 3:2   samples   1     sample count 2^(2 x samples + 2), 4 to 256
-9:4   trim_a    35    ring A trim, mon_trim_a
+9:4   trim_a    35    ring A trim, mon_trim_a; the trim search writes it
 15:10 trim_b    32    ring B trim, mon_trim_b; the trim search writes it
 ===== ========= ===== ==========================================================
 
@@ -128,10 +142,10 @@ Writing 1 to a W1C bit clears it. The fields of STATUS are listed below.
 ===== ============ ====== =======================================================
 Bits  Field        Access Description
 ===== ============ ====== =======================================================
-0     lock         R      lock declared, tracking gear
+0     lock         R      lock declared
 1     loss_of_lock W1C    a run of equal decisions over 32 cycles in tracking
 2     band_fail    R      no band reaches the target, output gated
-3     cal_fail     W1C    a conversion took over 32 cycles or gave code 0 or 127
+3     cal_fail     W1C    a monitor conversion or trim search failed
 4     err          W1C    DIVN write outside 13 to 26
 9:5   band         R      current band code
 15:10 fine         R      current fine code, bits 7:2
@@ -144,21 +158,29 @@ command, and err by a valid DIVN write.
 2.7 Read-only registers
 -----------------------
 
-The read-only registers hold the fields below.
+Monitor values are the lap code minus the calibrated offset, in 1/256 of a
+code. The read-only registers hold the fields below.
 
-======= ====== ============================================================
+======= ====== ===================================================================
 Address Bits   Description
-======= ====== ============================================================
+======= ====== ===================================================================
 0x7     7:0    fine code
 0x7     12:8   band code
-0x8     15:0   MON_MIN, two's complement
-0x9     15:0   MON_MAX, two's complement
-0xA     15:0   MON_SUM, two's complement, saturates at -32768 and 32767
-0xB     15:0   MON_SUMSQ, saturates at 65535
-0xC     6:0    monitor offset, mean code of the last calibration
-0xD     7:0    band step learned in the last start, 112 after reset
-0xE     3:0    sequencer state (see section 3)
-======= ====== ============================================================
+0x8     15:0   MON_MIN, two's complement, 1/256 code
+0x9     15:0   MON_MAX, two's complement, 1/256 code
+0xA     15:0   MON_SUM bits 15:0; the 24-bit sum is two's complement, 1/256 code
+0xE     7:0    MON_SUM bits 23:16, sign-extended into bits 15:8
+0xB     15:0   MON_SUMSQ bits 15:0; the 32-bit sum is unsigned, 1/256 code squared
+0xF     15:0   MON_SUMSQ bits 31:16
+0xC     14:0   offset, mean code of the last calibration, 1/256 code
+0xD     7:0    band step in fine codes, learned in the last cold start, 48 after reset
+0xD     11:8   restarts from the acquisition gear since the last start or lock
+0xD     15:12  sequencer state, as seq_state (section 3)
+======= ====== ===================================================================
+
+The offset is the exact mean of the calibration codes for every sample count.
+Neither sum saturates: 256 samples of 127 codes give 8.3e6 in MON_SUM and
+1.06e9 in MON_SUMSQ, inside their 24 and 32 bits.
 
 3. Start and sequencer states
 =============================
@@ -176,23 +198,69 @@ manual_band             fine search in the PRESET band, output gated
 otherwise               band search, fine search, acquisition, tracking
 ======================= ========================================================
 
-The sequencer states read in STATE are listed below.
+The sequencer state is read in SEQ and driven on seq_state. Its encoding is
+given below.
 
 ===== ==================================================================
 Value State
 ===== ==================================================================
 0     idle, codes follow PRESET, divider running
-1     band search, settling
-2     band search, counting feedback edges
+1     band search or its count check, settling
+2     band search or its count check, counting feedback edges
 3     fine search, divider restart
 4     fine search, waiting for the decision
 5     divider restart before a gear
 6     acquisition gear
-7     tracking gear
+7     tracking gear, or the acquisition gains after a band step in lock
 8     band failure, output gated
 ===== ==================================================================
 
-4. Co-simulation ports
+The shift from the acquisition to the tracking gear is the change of seq_state
+from 6 to 7 with lock high. lock rises when the lock rule holds over the last
+64 cycles: the sum of the decisions within +-16, no run of equal decisions
+longer than 16, the fine code clear of its outer eighths, and 64 +- 1 feedback
+edges.
+
+The acquisition gear restarts the band search with the output gated when the
+feedback edge count of a full 64-cycle window is off by more than one, or when
+the fine code stays at an end for 32 cycles. The third such restart after a
+start, or after the last lock, sets band_fail instead. A band step in the
+acquisition gear needs a count in agreement and the fine code in an outer
+eighth through a whole window. A cycle slip in the acquisition gear moves the
+integrator 4 codes in the direction that the slip shows.
+
+4. Holding the acquisition gear
+===============================
+
+With CTRL.hold_acq set, the lock rule still declares lock and enables the
+output, but the filter stays in the acquisition gear (seq_state 6 with lock
+high). Clearing hold_acq shifts to the tracking gear at the next 16-cycle
+window end. A start from PRESET without the track bit, written together with
+hold_acq (CTRL = 0x11), measures the acquisition gear's bandwidth at the PRESET
+codes. In the held gear the count check, the pinned-code restart and the band
+steps stay active.
+
+5. Monitor trim search
+======================
+
+CTRL.trim starts a search of both ring trims in calibration mode. It begins
+with all of the trim load on ring A (trim_a = 63, trim_b = 0), so that ring A
+is the slower ring whatever the mismatch, and moves the load to ring B one
+trim code at a time, which shrinks the vernier step and raises the code. A
+load k gives trim_a = 63 - floor(k/2) and trim_b = ceil(k/2). The search keeps
+the largest load whose calibration code is at most 76. A conversion that
+times out counts as a code too large, and so does a code lower than the one
+before, which means that the lap counter wrapped. Below code 14 the load moves
+8 codes at a time, and below code 24 it moves 4. The search fails, and sets
+cal_fail, when the kept code lies outside 48 to 76 or when ring A at its
+heaviest does not convert. Otherwise both trims are written to MON_CTRL and a
+calibration follows.
+
+The upper limit of 76 keeps a +60 ps error inside the 7-bit counter at the
+fast corner, where the calibration interval is shortest (92 ps). It leaves the
+trimmed step at the slow corner between 2.56 and 3.4 ps.
+
+6. Co-simulation ports
 ======================
 
 The d_cosim wrapper bbpll_ctrl_cosim takes one input vector and gives one
@@ -218,18 +286,22 @@ The output bits are listed below.
 ======= ================
 Bits    Signal
 ======= ================
-35:31   band[4:0]
-30:23   fine[7:0]
-22:19   div_p[3:0]
-18      div_ext
-17      div_restart
-16      out_en
-15      mon_arm
-14      mon_cal
-13:8    mon_trim_a[5:0]
-7:2     mon_trim_b[5:0]
-1       lock
-0       loss_of_lock
+42:38   band[4:0]
+37:30   fine[7:0]
+29:26   div_p[3:0]
+25      div_ext
+24      div_restart
+23      out_en
+22      mon_arm
+21      mon_cal
+20:15   mon_trim_a[5:0]
+14:9    mon_trim_b[5:0]
+8       lock
+7       loss_of_lock
+6       band_fail
+5       cal_fail
+4       err
+3:0     seq_state[3:0]
 ======= ================
 
 All outputs change on the rising edge of ref.

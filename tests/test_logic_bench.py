@@ -6,13 +6,18 @@ import pytest
 from bbpll import logic_bench
 
 LOG = """\
-pass  reset: no unknown output
+pass  reset: no unknown output, flags and state included
 pass  cold start N=13: lock within 3 us (2342 ns)
 FAIL  DIVN 12: err set                                     at 48006.0 ns
+info  N=13 band search 3, locked in band 3 fine 116, right band 3
 pass  cold start N=26: lock within 3 us (2590 ns)
 FAIL  cold start N=20: lock within 3 us (-1 ns)            at 9120.0 ns
+FAIL  trim search at ss_hot: step 3.36 ps at most 2.5 ps [known miss]
+pass  hold_acq cleared: tracking gear [known miss, passed]
 logic.failures = 2
+logic.known_misses = 1
 logic.reset_unknowns = 3
+logic.band_distance_max = 1
 logic.sim_ns = 344146
 """
 
@@ -27,10 +32,29 @@ GOOD_SMOKE = dict(fine_start=128, fine_up=131, fine_down=127, fine_again=131, ba
 def test_known_log():
     result = logic_bench.parse_testbench(LOG)
     assert result["failures"] == 2
+    assert result["known_misses"] == 1
     assert result["reset_unknowns"] == 3
-    assert result["checks"] == 5
+    assert result["band_distance_max"] == 1
+    assert result["checks"] == 7
     assert result["sim_ns"] == 344146
     assert result["failed"] == ["DIVN 12: err set", "cold start N=20: lock within 3 us (-1 ns)"]
+
+
+def test_known_misses_are_listed_apart_from_failures():
+    result = logic_bench.parse_testbench(LOG)
+    assert result["missed"] == ["trim search at ss_hot: step 3.36 ps at most 2.5 ps"]
+    assert not any("known miss" in name for name in result["failed"])
+
+
+def test_known_miss_count_must_agree():
+    with pytest.raises(logic_bench.LogicBenchError):
+        logic_bench.parse_testbench(LOG.replace("logic.known_misses = 1", "logic.known_misses = 0"))
+
+
+def test_known_miss_counted_as_failure_is_caught():
+    # A miss printed without its tag is a failure, so the failure count disagrees
+    with pytest.raises(logic_bench.LogicBenchError):
+        logic_bench.parse_testbench(LOG.replace(" [known miss]\n", "\n"))
 
 
 def test_lock_times_skip_failed_locks():
@@ -53,6 +77,12 @@ def test_missing_summary_fails():
         logic_bench.parse_testbench(LOG.replace("logic.reset_unknowns = 3\n", ""))
 
 
+@pytest.mark.parametrize("line", ["logic.failures = 2", "logic.band_distance_max = 1"])
+def test_garbled_summary_fails(line):
+    with pytest.raises(logic_bench.LogicBenchError):
+        logic_bench.parse_testbench(LOG.replace(line, line.replace(" = ", " = x")))
+
+
 def test_repeated_summary_fails():
     with pytest.raises(logic_bench.LogicBenchError):
         logic_bench.parse_testbench(LOG + "logic.failures = 2\n")
@@ -64,9 +94,38 @@ def test_empty_log_fails():
 
 
 def test_log_without_checks_fails():
-    summary = "logic.failures = 0\nlogic.reset_unknowns = 0\nlogic.sim_ns = 10\n"
+    summary = "\n".join(line for line in LOG.splitlines() if line.startswith("logic.")) + "\n"
     with pytest.raises(logic_bench.LogicBenchError):
         logic_bench.parse_testbench(summary)
+
+
+def test_log_without_a_lock_fails():
+    text = LOG.replace("lock within 3 us (2342 ns)", "locked").replace("lock within 3 us (2590 ns)", "locked")
+    with pytest.raises(logic_bench.LogicBenchError):
+        logic_bench.parse_testbench(text)
+
+
+# ==============================================================================
+# Bench figures
+# ==============================================================================
+
+def test_smoke_failures_count_in_the_bench_failures():
+    result = logic_bench.parse_testbench(LOG)
+    figures = logic_bench.figures(result, ["lock held", "output enabled"])
+    assert figures["failures"] == 4
+    assert figures["cosim_failures"] == 2
+    assert figures["known_misses"] == 1
+    assert figures["lock_ns_max"] == 2590.0
+
+
+def test_clean_smoke_adds_no_failure():
+    result = logic_bench.parse_testbench(LOG)
+    assert logic_bench.figures(result, [])["failures"] == 2
+
+
+def test_missing_smoke_result_fails():
+    with pytest.raises(logic_bench.LogicBenchError):
+        logic_bench.figures(logic_bench.parse_testbench(LOG), None)
 
 
 # ==============================================================================

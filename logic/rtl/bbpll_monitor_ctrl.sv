@@ -4,10 +4,9 @@
 `timescale 1ns/1ps
 
 module bbpll_monitor_ctrl #(
-  parameter int TIMEOUT     = 32,
-  parameter int CODE_TARGET = 64,
-  parameter int CODE_LOW    = 48,
-  parameter int CODE_HIGH   = 80
+  parameter int TIMEOUT   = 32,
+  parameter int TRIM_LOW  = 48,
+  parameter int TRIM_HIGH = 76
 ) (
   input  logic               ref_clk,
   input  logic               rst_n,
@@ -25,12 +24,13 @@ module bbpll_monitor_ctrl #(
   output logic [5:0]         mon_trim_b,
   output logic               fail,
   output logic               trim_found,
+  output logic [5:0]         trim_a_found,
   output logic [5:0]         trim_b_found,
-  output logic [6:0]         offset,
-  output logic signed [15:0] result_min,
-  output logic signed [15:0] result_max,
-  output logic signed [15:0] result_sum,
-  output logic [15:0]        result_sumsq
+  output logic [14:0]        offset,         // 1/256 code
+  output logic signed [15:0] result_min,     // 1/256 code
+  output logic signed [15:0] result_max,     // 1/256 code
+  output logic signed [23:0] result_sum,     // 1/256 code
+  output logic [31:0]        result_sumsq    // 1/256 code squared
 );
 
   typedef enum logic [1:0] {IDLE, ARM, DISARM} state_t;
@@ -44,23 +44,61 @@ module bbpll_monitor_ctrl #(
   logic [5:0]         timer;
   logic [8:0]         sample_count;
   logic [8:0]         sample_total;
-  logic [15:0]        code_sum;
-  logic signed [8:0]  value_min;
-  logic signed [8:0]  value_max;
+  logic [14:0]        code_sum;
+  logic signed [15:0] value_min;
+  logic signed [15:0] value_max;
   logic signed [23:0] value_sum;
   logic [31:0]        value_sumsq;
-  logic [2:0]         trim_step;
-  logic [5:0]         trim_b_search;
   logic               searching;
+  logic [6:0]         load;          // ring B load above ring A, in trim codes plus 63
+  logic [3:0]         stride;
+  logic               stride_one;
+  logic [6:0]         load_code;
 
-  logic signed [8:0]  value;
-  logic [17:0]        square;
+  logic signed [15:0] value;
+  logic [14:0]        magnitude;
+  logic [29:0]        product;
+  logic [31:0]        square;
+  logic [5:0]         search_a;
+  logic [5:0]         search_b;
+  logic               too_large;
+  logic [3:0]         next_stride;
 
-  assign value        = $signed({2'b00, mon_code}) - $signed({2'b00, offset});
-  assign square       = 18'(value * value);
+  assign value        = $signed({1'b0, mon_code, 8'd0}) - $signed({1'b0, offset});
+  assign magnitude    = value[15] ? 15'(-value) : value[14:0];
+  assign product      = 30'(magnitude) * 30'(magnitude);
+  assign square       = 32'(product >> 8);
   assign sample_total = 9'(1) << log2_samples;
-  assign mon_trim_a   = trim_a_set;
-  assign mon_trim_b   = searching ? trim_b_search : trim_b_set;
+  assign search_a     = 6'(7'd63 - (load >> 1));
+  assign search_b     = 6'((load + 7'd1) >> 1);
+  assign mon_trim_a   = searching ? search_a : trim_a_set;
+  assign mon_trim_b   = searching ? search_b : trim_b_set;
+
+  // ============================================================================
+  // Trim search
+  // ============================================================================
+  // The search starts with ring A carrying all of the trim load and moves it
+  // to ring B one code at a time, which shrinks the vernier step and raises
+  // the calibration code. It keeps the largest load whose code is at most
+  // TRIM_HIGH. A conversion that times out (ring B no faster than ring A) or
+  // whose code falls (the lap counter wrapped) counts as a code too large.
+  // Far below the target the load moves by 8 or 4 codes at once. The ratio
+  // of the calibration interval to the step of one trim code, 190 to 230
+  // over the corners, keeps such a stride short of a wrap.
+
+  assign too_large = int'(mon_code) > TRIM_HIGH || (load != 0 && mon_code < load_code);
+
+  always_comb begin
+    if (stride_one || mon_code >= 7'd24) next_stride = 4'd1;
+    else if (mon_code >= 7'd14)          next_stride = 4'd4;
+    else                                 next_stride = 4'd8;
+    if (8'(load) + 8'(next_stride) > 8'd126)
+      next_stride = 4'(7'd126 - load);
+  end
+
+  // ============================================================================
+  // Conversions
+  // ============================================================================
 
   // mon_done synchroniser
   always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -73,31 +111,33 @@ module bbpll_monitor_ctrl #(
     end
   end
 
-  // Conversion sequencer
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      state         <= IDLE;
-      mode          <= MODE_CAL;
-      mon_arm       <= 1'b0;
-      mon_cal       <= 1'b0;
-      fail          <= 1'b0;
-      trim_found    <= 1'b0;
-      trim_b_found  <= 6'd32;
-      trim_b_search <= 6'd32;
-      trim_step     <= '0;
-      searching     <= 1'b0;
-      timer         <= '0;
-      sample_count  <= '0;
-      code_sum      <= '0;
-      offset        <= '0;
-      value_min     <= '0;
-      value_max     <= '0;
-      value_sum     <= '0;
-      value_sumsq   <= '0;
-      result_min    <= '0;
-      result_max    <= '0;
-      result_sum    <= '0;
-      result_sumsq  <= '0;
+      state        <= IDLE;
+      mode         <= MODE_CAL;
+      mon_arm      <= 1'b0;
+      mon_cal      <= 1'b0;
+      fail         <= 1'b0;
+      trim_found   <= 1'b0;
+      trim_a_found <= 6'd35;
+      trim_b_found <= 6'd32;
+      searching    <= 1'b0;
+      load         <= '0;
+      stride       <= '0;
+      stride_one   <= 1'b0;
+      load_code    <= '0;
+      timer        <= '0;
+      sample_count <= '0;
+      code_sum     <= '0;
+      offset       <= '0;
+      value_min    <= '0;
+      value_max    <= '0;
+      value_sum    <= '0;
+      value_sumsq  <= '0;
+      result_min   <= '0;
+      result_max   <= '0;
+      result_sum   <= '0;
+      result_sumsq <= '0;
     end else begin
       fail       <= 1'b0;
       trim_found <= 1'b0;
@@ -108,17 +148,19 @@ module bbpll_monitor_ctrl #(
           timer        <= '0;
           sample_count <= '0;
           code_sum     <= '0;
-          value_min    <= 9'sd255;
-          value_max    <= -9'sd256;
+          value_min    <= 16'sh7fff;
+          value_max    <= -16'sh8000;
           value_sum    <= '0;
           value_sumsq  <= '0;
           if (trim_start) begin
-            mode          <= MODE_TRIM;
-            mon_cal       <= 1'b1;
-            searching     <= 1'b1;
-            trim_step     <= '0;
-            trim_b_search <= 6'd32;
-            state         <= DISARM;
+            mode       <= MODE_TRIM;
+            mon_cal    <= 1'b1;
+            searching  <= 1'b1;
+            load       <= '0;
+            stride     <= '0;
+            stride_one <= 1'b0;
+            load_code  <= '0;
+            state      <= DISARM;
           end else if (cal_start) begin
             mode    <= MODE_CAL;
             mon_cal <= 1'b1;
@@ -130,7 +172,7 @@ module bbpll_monitor_ctrl #(
           end
         end
 
-        // Hold the front end reset until mon_done has dropped.
+        // Hold the front end reset until mon_done has dropped
         DISARM: begin
           mon_arm <= 1'b0;
           timer   <= timer + 1'b1;
@@ -148,29 +190,33 @@ module bbpll_monitor_ctrl #(
 
         ARM: begin
           timer <= timer + 1'b1;
-          if (done_sync) begin
+          if (done_sync || (mode == MODE_TRIM && timer == 6'(TIMEOUT - 1))) begin
             timer   <= '0;
             mon_arm <= 1'b0;
             state   <= DISARM;
 
             case (mode)
               MODE_TRIM: begin
-                if (trim_step < 3'd6) begin
-                  // A larger ring B load makes the vernier step smaller and the code larger.
-                  if (int'(mon_code) > CODE_TARGET)
-                    trim_b_search[3'd5 - trim_step] <= 1'b0;
-                  if (trim_step < 3'd5)
-                    trim_b_search[3'd4 - trim_step] <= 1'b1;
-                  trim_step <= trim_step + 1'b1;
-                end else if (int'(mon_code) >= CODE_LOW && int'(mon_code) <= CODE_HIGH) begin
-                  trim_found   <= 1'b1;
-                  trim_b_found <= trim_b_search;
-                  mode         <= MODE_CAL;
+                if (!done_sync || too_large) begin
+                  if (load == 0) begin
+                    // Ring A at its heaviest is still no slower than ring B
+                    fail      <= 1'b1;
+                    searching <= 1'b0;
+                    mon_cal   <= 1'b0;
+                    state     <= IDLE;
+                  end else if (stride > 4'd1) begin
+                    load       <= load - 7'(stride) + 1'b1;
+                    stride     <= 4'd1;
+                    stride_one <= 1'b1;
+                  end else begin
+                    finish_trim(load - 1'b1, load_code);
+                  end
+                end else if (load == 7'd126) begin
+                  finish_trim(load, mon_code);
                 end else begin
-                  fail      <= 1'b1;
-                  searching <= 1'b0;
-                  mon_cal   <= 1'b0;
-                  state     <= IDLE;
+                  load_code <= mon_code;
+                  stride    <= next_stride;
+                  load      <= load + 7'(next_stride);
                 end
               end
 
@@ -180,10 +226,12 @@ module bbpll_monitor_ctrl #(
                   mon_cal <= 1'b0;
                   state   <= IDLE;
                 end else begin
-                  code_sum     <= code_sum + 16'(mon_code);
+                  code_sum     <= code_sum + 15'(mon_code);
                   sample_count <= sample_count + 1'b1;
                   if (sample_count + 1'b1 == sample_total) begin
-                    offset    <= 7'((code_sum + 16'(mon_code) + (16'(sample_total) >> 1)) >> log2_samples);
+                    // The mean keeps eight fraction bits, so the offset is
+                    // exact for every sample count.
+                    offset    <= 15'(code_sum + 15'(mon_code)) << (4'd8 - log2_samples);
                     searching <= 1'b0;
                     mon_cal   <= 1'b0;
                     state     <= IDLE;
@@ -200,12 +248,12 @@ module bbpll_monitor_ctrl #(
                   if (value < value_min) value_min <= value;
                   if (value > value_max) value_max <= value;
                   value_sum   <= value_sum + 24'(value);
-                  value_sumsq <= value_sumsq + 32'(square);
+                  value_sumsq <= value_sumsq + square;
                   if (sample_count + 1'b1 == sample_total) begin
-                    result_min   <= 16'(value < value_min ? value : value_min);
-                    result_max   <= 16'(value > value_max ? value : value_max);
-                    result_sum   <= saturate_signed(value_sum + 24'(value));
-                    result_sumsq <= saturate_unsigned(value_sumsq + 32'(square));
+                    result_min   <= (value < value_min) ? value : value_min;
+                    result_max   <= (value > value_max) ? value : value_max;
+                    result_sum   <= value_sum + 24'(value);
+                    result_sumsq <= value_sumsq + square;
                     state        <= IDLE;
                   end
                 end
@@ -225,14 +273,21 @@ module bbpll_monitor_ctrl #(
     end
   end
 
-  function automatic logic signed [15:0] saturate_signed(input logic signed [23:0] wide);
-    if (wide > 24'sd32767)       return 16'sd32767;
-    else if (wide < -24'sd32768) return -16'sd32768;
-    else                         return wide[15:0];
-  endfunction
-
-  function automatic logic [15:0] saturate_unsigned(input logic [31:0] wide);
-    return (wide > 32'd65535) ? 16'hffff : wide[15:0];
-  endfunction
+  // Keep the trims of the chosen load and calibrate with them, or fail when
+  // its code lies outside the window
+  task automatic finish_trim(input logic [6:0] chosen, input logic [6:0] code);
+    load <= chosen;
+    if (int'(code) >= TRIM_LOW && int'(code) <= TRIM_HIGH) begin
+      trim_found   <= 1'b1;
+      trim_a_found <= 6'(7'd63 - (chosen >> 1));
+      trim_b_found <= 6'((chosen + 7'd1) >> 1);
+      mode         <= MODE_CAL;
+    end else begin
+      fail      <= 1'b1;
+      searching <= 1'b0;
+      mon_cal   <= 1'b0;
+      state     <= IDLE;
+    end
+  endtask
 
 endmodule

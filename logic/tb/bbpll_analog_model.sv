@@ -4,10 +4,7 @@
 `timescale 1ns/1fs
 
 module bbpll_analog_model #(
-  parameter real F_BASE_GHZ = 2.2,
-  parameter real BAND_RATIO = 1.0497,
-  parameter real FINE_GAIN  = 0.0004,
-  parameter int  SEED       = 7
+  parameter int SEED = 7
 ) (
   input  logic       ref_clk,
   input  logic [4:0] band,
@@ -19,21 +16,45 @@ module bbpll_analog_model #(
   output logic       div_clk
 );
 
+  `include "dco_table.svh"
+
   // Set by the testbench
-  real scale     = 1.0;
-  real jitter_ps = 0.2;
-  real code_delay = 0.3;
+  real  scale      = 1.0;     // DCO frequency against the tt table
+  real  duty       = 0.5;     // feedback high time as a share of its period
+  real  delay_ns   = 0.1;     // divider and retimer delay after the DCO edge
+  real  jitter_ps  = 0.2;
+  real  code_delay = 0.3;
 
   real        period;
   logic       dco;
+  logic       divided;
   int         count;
   int         modulus;
+  int         high_edges;
   int         seed;
   logic [4:0] band_seen;
   logic [7:0] fine_seen;
 
-  function automatic real frequency_ghz(input int band_code, input int fine_code, input real drift);
-    return F_BASE_GHZ * drift * (BAND_RATIO ** band_code) * (1.0 + FINE_GAIN * fine_code);
+  // Phase error of the last feedback edge against the nearest reference edge
+  real        ref_rise;
+  real        ref_period;
+  real        phase_error_ps;
+
+  // ============================================================================
+  // DCO
+  // ============================================================================
+
+  // Fine characteristic through the table's codes 0, 128 and 255 of the band
+  function automatic real frequency_ghz(input int band_code, input real fine_code, input real drift);
+    real f0, f1, f2;
+    real x;
+    f0 = dco_table_ghz(band_code, 0);
+    f1 = dco_table_ghz(band_code, 1);
+    f2 = dco_table_ghz(band_code, 2);
+    x  = fine_code;
+    return drift * (f0 * (x - 128.0) * (x - 255.0) / (128.0 * 255.0)
+                  - f1 * x * (x - 255.0) / (128.0 * 127.0)
+                  + f2 * x * (x - 128.0) / (255.0 * 127.0));
   endfunction
 
   // Codes reach the DCO a little after the ref edge
@@ -42,7 +63,7 @@ module bbpll_analog_model #(
     fine_seen <= #(code_delay) fine;
   end
 
-  always @* period = 1.0 / frequency_ghz(band_seen, fine_seen, scale);
+  always @* period = 1.0 / frequency_ghz(band_seen, real'(fine_seen), scale);
 
   initial begin
     seed      = SEED;
@@ -56,26 +77,60 @@ module bbpll_analog_model #(
     end
   end
 
-  // Divider: rises N DCO edges after release, high for N/2 edges
+  // ============================================================================
+  // Divider
+  // ============================================================================
+
+  // Rises N DCO edges after release and stays high for the duty's share of N
   always @* modulus = div_ext ? 8 + int'(div_p[2:0]) : 16 + int'(div_p);
+  always @* begin
+    high_edges = int'(duty * modulus + 0.5);
+    if (high_edges < 1) high_edges = 1;
+    if (high_edges > modulus - 1) high_edges = modulus - 1;
+  end
 
   always @(posedge dco or posedge div_restart) begin
     if (div_restart) begin
       count   <= 0;
-      div_clk <= 1'b0;
+      divided <= 1'b0;
     end else begin
       if (count + 1 >= modulus) begin
         count   <= 0;
-        div_clk <= 1'b1;
+        divided <= 1'b1;
       end else begin
         count <= count + 1;
-        if (count + 1 >= modulus / 2) div_clk <= 1'b0;
+        if (count + 1 >= high_edges) divided <= 1'b0;
       end
     end
   end
 
-  // Detector: a low feedback level at the ref edge means the edge is late
+  initial div_clk = 1'b0;
+  always @(divided) div_clk <= #(delay_ns) divided;
+
+  // ============================================================================
+  // Detector
+  // ============================================================================
+
+  // A low feedback level at the ref edge means the edge is late
   initial late = 1'b0;
   always @(posedge ref_clk) late <= #(0.1) ~div_clk;
+
+  initial begin
+    ref_rise       = 0.0;
+    ref_period     = 4.0;
+    phase_error_ps = 0.0;
+  end
+
+  always @(posedge ref_clk) begin
+    if ($realtime - ref_rise > 1.0) ref_period = $realtime - ref_rise;
+    ref_rise = $realtime;
+  end
+
+  always @(posedge div_clk) begin
+    real error;
+    error = $realtime - ref_rise;
+    if (error > ref_period / 2.0) error = error - ref_period;
+    phase_error_ps = 1000.0 * error;
+  end
 
 endmodule

@@ -1,0 +1,609 @@
+// ==============================================================================
+// bbpll_sequencer.sv    start-up sequencer, band and fine searches
+// ==============================================================================
+`timescale 1ns/1ps
+
+module bbpll_sequencer #(
+  parameter int LOSS_RUN       = 32,
+  parameter int PIN_CYCLES     = 32,
+  parameter int FINE_LOW       = 32,
+  parameter int FINE_HIGH      = 223,
+  parameter int BAND_WINDOW    = 16,
+  parameter int CHECK_WINDOW   = 32,
+  parameter int COARSE_WAIT    = 4,
+  parameter int FINE_WAIT      = 24,
+  parameter int NEIGHBOUR_WAIT = 16,
+  parameter int BAND_SETTLE    = 3,
+  parameter int BAND_STEP_INIT = 48,
+  parameter int STEP_HOLDOFF   = 64,
+  parameter int GEAR_SETTLE    = 255,
+  parameter int RESTART_LIMIT  = 3
+) (
+  input  logic              ref_clk,
+  input  logic              rst_n,
+  input  logic              late,
+
+  // Registers
+  input  logic              manual_band,
+  input  logic              hold_acq,
+  input  logic [4:0]        preset_band,
+  input  logic [7:0]        preset_fine,
+  input  logic              preset_track,
+  input  logic              preset_align,
+  input  logic              preset_armed,
+  input  logic              start_cmd,
+  input  logic              restart_cmd,
+  input  logic              divn_cmd,
+  input  logic              loss_clear,
+
+  // Feedback half periods, PI filter and lock detector
+  input  logic [7:0]        half_count,
+  input  logic [7:0]        fine,
+  input  logic              window_full,
+  input  logic              balanced,
+  input  logic              count_good,
+  input  logic              count_valid,
+  input  logic              fine_outer,
+  input  logic              outer_full,
+  input  logic              slip_fast,
+  input  logic              slip_slow,
+  input  logic [7:0]        run_now,
+  output logic              filter_load,
+  output logic [7:0]        filter_code,
+  output logic              filter_step,
+  output logic signed [9:0] filter_step_codes,
+  output logic              filter_nudge,
+  output logic              filter_nudge_up,
+  output logic              filter_acq,
+  output logic              filter_trk,
+  output logic              window_clear,
+  output logic              window_enable,
+
+  // Loop outputs
+  output logic [4:0]        band,
+  output logic              div_restart,
+  output logic              out_en,
+  output logic              lock,
+  output logic              loss_of_lock,
+  output logic              band_fail,
+  output logic [3:0]        seq_state,
+  output logic [3:0]        restarts,
+  output logic [7:0]        band_step
+);
+
+  typedef enum logic [3:0] {
+    S_IDLE, S_BAND_SETTLE, S_BAND_COUNT, S_FINE_RESTART, S_FINE_WAIT,
+    S_ACQ_RESTART, S_ACQ, S_TRACK, S_FAIL
+  } state_t;
+
+  state_t state;
+
+  assign seq_state = state;
+
+  logic [7:0]        timer;
+  logic [2:0]        band_bit;
+  logic              band_check;
+  logic [7:0]        count_mark;
+  logic              previous_ok;
+  logic [4:0]        previous_band;
+  logic [7:0]        previous_code;
+  logic              to_track;
+  logic [7:0]        settle;
+  logic              boost;
+  logic [3:0]        boost_windows;
+  logic [3:0]        fine_step;
+  logic signed [9:0] fine_code;
+  logic [1:0]        last_move;
+  logic              neighbour;
+  logic [4:0]        home_band;
+  logic [7:0]        home_code;
+  logic [5:0]        pin_count;
+  logic [6:0]        holdoff;
+  logic              step_pending;
+  logic              step_up;
+  logic              window_restart;
+
+  logic [7:0]        count_delta;
+  logic [7:0]        band_window;
+  logic [7:0]        fine_wait;
+  logic signed [9:0] fine_delta;
+  logic signed [9:0] search_next;
+  logic [4:0]        band_next;
+
+  // The band search counts both edges of the feedback, so a window of W
+  // cycles resolves 1/(2W) of the frequency whatever the duty cycle.
+  assign count_delta = half_count - count_mark;
+  assign band_window = band_check ? 8'(CHECK_WINDOW) : 8'(BAND_WINDOW);
+
+  // The filter gear follows the state. Loads and band steps act one cycle
+  // after they are decided, together with the band.
+  assign filter_acq        = state == S_ACQ || (state == S_TRACK && boost);
+  assign filter_trk        = state == S_TRACK && !boost;
+  assign filter_step       = step_pending;
+  assign filter_step_codes = step_up ? -10'($signed({2'b0, band_step - (band_step >> 3)}))
+                                     :  10'($signed({2'b0, band_step})) + 10'($signed({2'b0, band_step >> 2}));
+  assign window_enable     = filter_acq;
+  assign window_clear      = !filter_acq || window_restart;
+
+  // A feedback cycle slipped in the acquisition gear means a frequency error
+  // beyond its pull-in range, and the slip gives its sign. The integrator is
+  // then moved a few codes that way.
+  assign filter_nudge      = filter_acq && (slip_fast || slip_slow);
+  assign filter_nudge_up   = slip_slow;
+
+  // ============================================================================
+  // Search steps
+  // ============================================================================
+
+  // The first three fine steps wait four cycles, so errors up to 6% are read
+  // without wrap. A decision can be misread while the error is within the
+  // restart offset (up to one DCO period plus the divider delay) of the
+  // phase, so each later step is sized to undo a misread of the one before.
+  // The waits stop at 24 cycles because a feedback edge more than 35% of a
+  // period early reads as late at the narrowest feedback duty cycle.
+  always_comb begin
+    case (fine_step)
+      4'd0:    begin fine_delta = 10'sd64; fine_wait = 8'(COARSE_WAIT);     end
+      4'd1:    begin fine_delta = 10'sd32; fine_wait = 8'(COARSE_WAIT);     end
+      4'd2:    begin fine_delta = 10'sd16; fine_wait = 8'(COARSE_WAIT);     end
+      4'd3:    begin fine_delta = 10'sd20; fine_wait = 8'(2 * COARSE_WAIT); end
+      4'd4:    begin fine_delta = 10'sd16; fine_wait = 8'(FINE_WAIT / 2);   end
+      4'd5:    begin fine_delta = 10'sd11; fine_wait = 8'(FINE_WAIT);       end
+      4'd6:    begin fine_delta = 10'sd6;  fine_wait = 8'(FINE_WAIT);       end
+      default: begin fine_delta = 10'sd3;  fine_wait = 8'(FINE_WAIT);       end
+    endcase
+    if (neighbour && fine_step >= 4'd5)
+      fine_wait = 8'(NEIGHBOUR_WAIT);
+
+    // Too few feedback edges means the DCO is slow: keep the bit
+    band_next = band;
+    if (count_delta >= 2 * band_window)
+      band_next[band_bit] = 1'b0;
+
+    search_next = clamp_search(late ? fine_code + fine_delta : fine_code - fine_delta);
+  end
+
+  // Half a band step in half periods of the check window. The band steps are
+  // linear in drive, so they shrink from 12% at band 0 to 2% at band 31.
+  function automatic logic [7:0] half_step(input logic [4:0] band_code);
+    if (band_code < 5'd4)      return 8'd4;
+    else if (band_code < 5'd8) return 8'd3;
+    else                       return 8'd2;
+  endfunction
+
+  function automatic logic signed [9:0] clamp_search(input logic signed [9:0] value);
+    if (value < 0)        return '0;
+    else if (value > 255) return 10'sd255;
+    else                  return value;
+  endfunction
+
+  // ============================================================================
+  // Sequence
+  // ============================================================================
+
+  task automatic load_code(input logic [7:0] code);
+    filter_load <= 1'b1;
+    filter_code <= code;
+  endtask
+
+  task automatic enter_band_search();
+    state       <= S_BAND_SETTLE;
+    band        <= 5'd16;
+    band_bit    <= 3'd4;
+    band_check  <= 1'b0;
+    previous_ok <= 1'b0;
+    timer       <= '0;
+    out_en      <= 1'b0;
+    lock        <= 1'b0;
+    div_restart <= 1'b0;
+    last_move   <= 2'd0;
+    neighbour   <= 1'b0;
+    load_code(8'd128);
+  endtask
+
+  // Band search, or the fine search from the PRESET band in manual mode
+  task automatic cold_start();
+    out_en      <= 1'b0;
+    lock        <= 1'b0;
+    last_move   <= 2'd0;
+    previous_ok <= 1'b0;
+    if (manual_band)
+      start_fine_search(preset_band, 1'b0, 4'd0, 8'd128);
+    else
+      enter_band_search();
+  endtask
+
+  // Restart from the acquisition gear, band_fail at the limit
+  task automatic restart_search();
+    if (restarts == 4'(RESTART_LIMIT - 1)) begin
+      restarts <= 4'(RESTART_LIMIT);
+      enter_band_fail();
+    end else begin
+      restarts <= restarts + 1'b1;
+      cold_start();
+    end
+  endtask
+
+  task automatic start_fine_search(input logic [4:0] start_band, input logic is_neighbour,
+                                   input logic [3:0] first_step, input logic [7:0] start_code);
+    state       <= S_FINE_RESTART;
+    band        <= start_band;
+    fine_step   <= first_step;
+    fine_code   <= 10'(start_code);
+    timer       <= '0;
+    div_restart <= 1'b1;
+    neighbour   <= is_neighbour;
+    load_code(start_code);
+  endtask
+
+  task automatic enter_acquisition(input logic [4:0] start_band, input logic [7:0] start_code);
+    state       <= S_ACQ_RESTART;
+    to_track    <= 1'b0;
+    boost       <= 1'b0;
+    band        <= start_band;
+    timer       <= '0;
+    div_restart <= 1'b1;
+    load_code(start_code);
+  endtask
+
+  task automatic enter_band_fail();
+    band_fail   <= 1'b1;
+    out_en      <= 1'b0;
+    lock        <= 1'b0;
+    div_restart <= 1'b0;
+    state       <= S_FAIL;
+  endtask
+
+  // Back to acquisition with the output running
+  task automatic enter_loss_of_lock();
+    loss_of_lock   <= 1'b1;
+    lock           <= 1'b0;
+    boost          <= 1'b0;
+    pin_count      <= '0;
+    window_restart <= 1'b1;
+    state          <= S_ACQ;
+  endtask
+
+  // Band step in a gear: the band and the integrator move in the next cycle.
+  // The step was learned near the middle of the fine range. A step up leaves
+  // the top of the range, where the fine LSB is larger, for a band whose
+  // step is smaller, so it moves 7/8 of the learned step. A step down moves
+  // 5/4 of it for the opposite reasons.
+  task automatic step_band_locked();
+    if ((fine > 8'(FINE_HIGH) && band != 5'd31) || (fine < 8'(FINE_LOW) && band != 5'd0)) begin
+      step_pending   <= 1'b1;
+      step_up        <= fine > 8'(FINE_HIGH);
+      holdoff        <= 7'(STEP_HOLDOFF);
+      boost          <= 1'b1;
+      boost_windows  <= '0;
+      window_restart <= 1'b1;
+    end
+  endtask
+
+  // No step back to the band just left, and none past either end
+  function automatic logic step_allowed(input logic up);
+    if (up)
+      return band != 5'd31 && last_move != 2'd2;
+    else
+      return band != 5'd0 && last_move != 2'd1;
+  endfunction
+
+  // Expected code one band up or down
+  function automatic logic [7:0] estimate_code(input logic [7:0] code, input logic up);
+    if (up)
+      return (code > band_step) ? code - band_step : 8'd0;
+    else
+      return (9'(code) + 9'(band_step) > 9'd255) ? 8'd255 : code + band_step;
+  endfunction
+
+  // Band step from the target's codes on two adjacent bands. A pinned code
+  // only bounds the step from below.
+  task automatic learn_step(input logic [4:0] band_a, input logic [7:0] code_a,
+                            input logic [4:0] band_b, input logic [7:0] code_b);
+    logic [7:0] step;
+    logic       bound;
+    step  = (band_b > band_a) ? code_a - code_b : code_b - code_a;
+    bound = code_a == 8'd0 || code_a == 8'd255 || code_b == 8'd0 || code_b == 8'd255;
+    if (step != 0 && step <= 8'd200 && (!bound || step > band_step))
+      band_step <= step;
+  endtask
+
+  task automatic finish_fine_search(input logic [7:0] code);
+    logic up;
+    logic pinned;
+    up     = code > 8'(FINE_HIGH);
+    pinned = code == 8'd0 || code == 8'd255;
+    if (neighbour) begin
+      learn_step(home_band, home_code, band, code);
+      enter_acquisition(home_band, home_code);
+    end else if ((code == 8'd255 && band == 5'd31) || (code == 8'd0 && band == 5'd0)) begin
+      enter_band_fail();
+    end else if ((code < 8'(FINE_LOW) || code > 8'(FINE_HIGH)) && step_allowed(up)) begin
+      // Outer eighth: move the band. The code found here gives the start
+      // of the next search and, with its result, the band step.
+      last_move     <= up ? 2'd1 : 2'd2;
+      previous_band <= band;
+      previous_code <= code;
+      previous_ok   <= !pinned;
+      if (pinned)
+        start_fine_search(up ? band + 1'b1 : band - 1'b1, 1'b0, 4'd0, 8'd128);
+      else
+        start_fine_search(up ? band + 1'b1 : band - 1'b1, 1'b0, 4'd4, estimate_code(code, up));
+    end else if (previous_ok && (previous_band == band + 1'b1 || band == previous_band + 1'b1)) begin
+      learn_step(band, code, previous_band, previous_code);
+      enter_acquisition(band, code);
+    end else begin
+      // Neighbour search starts from the current step estimate, at step 4
+      home_band <= band;
+      home_code <= code;
+      if ((code >= 8'd128 && band != 5'd31) || band == 5'd0)
+        start_fine_search(band + 1'b1, 1'b1, 4'd4, estimate_code(code, 1'b1));
+      else
+        start_fine_search(band - 1'b1, 1'b1, 4'd4, estimate_code(code, 1'b0));
+    end
+  endtask
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state          <= S_IDLE;
+      band           <= 5'd16;
+      div_restart    <= 1'b0;
+      out_en         <= 1'b0;
+      lock           <= 1'b0;
+      loss_of_lock   <= 1'b0;
+      band_fail      <= 1'b0;
+      restarts       <= '0;
+      band_step      <= 8'(BAND_STEP_INIT);
+      filter_load    <= 1'b0;
+      filter_code    <= 8'd128;
+      step_pending   <= 1'b0;
+      step_up        <= 1'b0;
+      window_restart <= 1'b0;
+      timer          <= '0;
+      band_bit       <= '0;
+      band_check     <= 1'b0;
+      count_mark     <= '0;
+      previous_ok    <= 1'b0;
+      previous_band  <= '0;
+      previous_code  <= '0;
+      to_track       <= 1'b0;
+      settle         <= '0;
+      boost          <= 1'b0;
+      boost_windows  <= '0;
+      fine_step      <= '0;
+      fine_code      <= 10'sd128;
+      last_move      <= '0;
+      neighbour      <= 1'b0;
+      home_band      <= 5'd16;
+      home_code      <= 8'd128;
+      pin_count      <= '0;
+      holdoff        <= '0;
+    end else begin
+      filter_load    <= 1'b0;
+      step_pending   <= 1'b0;
+      window_restart <= 1'b0;
+
+      if (step_pending)
+        band <= step_up ? band + 1'b1 : band - 1'b1;
+
+      if (loss_clear)
+        loss_of_lock <= 1'b0;
+
+      case (state)
+
+        // ------------------------------------------------------------------
+        // Idle: codes follow PRESET, divider running
+        // ------------------------------------------------------------------
+        S_IDLE: begin
+          band        <= preset_band;
+          div_restart <= 1'b0;
+          out_en      <= 1'b0;
+          lock        <= 1'b0;
+          load_code(preset_fine);
+        end
+
+        // ------------------------------------------------------------------
+        // Band search and its final count check
+        // ------------------------------------------------------------------
+        S_BAND_SETTLE: begin
+          timer <= timer + 1'b1;
+          if (timer == 8'(BAND_SETTLE - 1)) begin
+            timer      <= '0;
+            count_mark <= half_count;
+            state      <= S_BAND_COUNT;
+          end
+        end
+
+        S_BAND_COUNT: begin
+          timer <= timer + 1'b1;
+          if (timer == band_window - 1'b1) begin
+            if (band_check) begin
+              // A count off by more than an eighth at either end means no
+              // band reaches the target. Otherwise the band moves by one
+              // when the count is off by more than about half a band step.
+              if ((band == 5'd0 && count_delta > 8'(2 * CHECK_WINDOW + CHECK_WINDOW / 4))
+                  || (band == 5'd31 && count_delta < 8'(2 * CHECK_WINDOW - CHECK_WINDOW / 4)))
+                enter_band_fail();
+              else if (count_delta >= 8'(2 * CHECK_WINDOW + 2) && band != 5'd0)
+                start_fine_search(band - 1'b1, 1'b0, 4'd0, 8'd128);
+              else if (count_delta <= 8'(2 * CHECK_WINDOW) - half_step(band) && band != 5'd31)
+                start_fine_search(band + 1'b1, 1'b0, 4'd0, 8'd128);
+              else
+                start_fine_search(band, 1'b0, 4'd0, 8'd128);
+            end else if (band_bit != 3'd0) begin
+              band     <= band_next | (5'd1 << (band_bit - 1'b1));
+              band_bit <= band_bit - 1'b1;
+              timer    <= '0;
+              state    <= S_BAND_SETTLE;
+            end else begin
+              band       <= band_next;
+              band_check <= 1'b1;
+              timer      <= '0;
+              state      <= S_BAND_SETTLE;
+            end
+          end
+        end
+
+        // ------------------------------------------------------------------
+        // Fine search
+        // ------------------------------------------------------------------
+        S_FINE_RESTART: begin
+          div_restart <= 1'b1;
+          timer       <= timer + 1'b1;
+          if (timer == 8'd1) begin
+            div_restart <= 1'b0;
+            timer       <= '0;
+            state       <= S_FINE_WAIT;
+          end
+        end
+
+        // late at the edge after the m-th decision
+        S_FINE_WAIT: begin
+          timer <= timer + 1'b1;
+          if (timer == fine_wait) begin
+            timer <= '0;
+            if (fine_step >= 4'd4
+                && ((fine_code == 10'sd255 && late) || (fine_code == 10'sd0 && !late))) begin
+              // Still beyond the end of the fine range: no need for the last steps
+              finish_fine_search(fine_code[7:0]);
+            end else if (fine_step != 4'd7) begin
+              fine_code   <= search_next;
+              fine_step   <= fine_step + 1'b1;
+              div_restart <= 1'b1;
+              state       <= S_FINE_RESTART;
+              load_code(search_next[7:0]);
+            end else begin
+              finish_fine_search(search_next[7:0]);
+            end
+          end
+        end
+
+        // ------------------------------------------------------------------
+        // Divider restart before a gear
+        // ------------------------------------------------------------------
+        S_ACQ_RESTART: begin
+          div_restart <= 1'b1;
+          timer       <= timer + 1'b1;
+          if (timer == 8'd1) begin
+            div_restart <= 1'b0;
+            timer       <= '0;
+            pin_count   <= '0;
+            holdoff     <= '0;
+            if (to_track) state <= S_TRACK;
+            else          state <= S_ACQ;
+          end
+        end
+
+        // ------------------------------------------------------------------
+        // Acquisition gear
+        // ------------------------------------------------------------------
+        S_ACQ: begin
+          pin_count <= (fine == 8'd0 || fine == 8'd255) ? pin_count + 1'b1 : 6'd0;
+          if (holdoff != 0) holdoff <= holdoff - 1'b1;
+
+          if (pin_count == 6'(PIN_CYCLES - 1)) begin
+            // Pinned at an end: the band is wrong, search again with the output gated
+            restart_search();
+          end else if (window_full) begin
+            if (count_valid && !count_good) begin
+              // The feedback does not run at N times the reference: the
+              // decisions are aliased, so search again with the output gated.
+              restart_search();
+            end else if (lock && !hold_acq) begin
+              settle <= 8'(GEAR_SETTLE);
+              state  <= S_TRACK;
+            end else if (!lock && balanced) begin
+              restarts <= '0;
+              lock     <= 1'b1;
+              out_en   <= 1'b1;
+              settle   <= 8'(GEAR_SETTLE);
+              if (!hold_acq) state <= S_TRACK;
+            end else if (outer_full && holdoff == 0 && count_valid) begin
+              step_band_locked();
+            end
+          end
+        end
+
+        // ------------------------------------------------------------------
+        // Tracking gear
+        // ------------------------------------------------------------------
+        S_TRACK: begin
+          if (holdoff != 0) holdoff <= holdoff - 1'b1;
+          if (settle != 0) settle <= settle - 1'b1;
+
+          if (boost) begin
+            // After a band step the acquisition gains pull in the error of
+            // the learned step, and the lock rule hands back to tracking.
+            if (window_full) begin
+              boost_windows <= boost_windows + 1'b1;
+              if (balanced) begin
+                boost  <= 1'b0;
+                settle <= 8'(GEAR_SETTLE);
+              end else if (boost_windows == 4'd15) begin
+                enter_loss_of_lock();
+              end
+            end
+          end else begin
+            // Runs are not checked for GEAR_SETTLE cycles after the gear
+            // shift, while the tracking gear pulls in the phase left by the
+            // acquisition gear or by a divider restart.
+            if (run_now > 8'(LOSS_RUN) && settle == 0)
+              enter_loss_of_lock();
+            else if (fine_outer && holdoff == 0 && !step_pending)
+              step_band_locked();
+          end
+        end
+
+        S_FAIL: begin
+          out_en      <= 1'b0;
+          lock        <= 1'b0;
+          div_restart <= 1'b0;
+        end
+
+        default: state <= S_IDLE;
+      endcase
+
+      // ------------------------------------------------------------------
+      // Commands, taking priority over the sequence
+      // ------------------------------------------------------------------
+      if (start_cmd || restart_cmd || divn_cmd) begin
+        step_pending <= 1'b0;
+        restarts     <= '0;
+      end
+
+      if (start_cmd && preset_armed && preset_track) begin
+        band_fail    <= 1'b0;
+        loss_of_lock <= 1'b0;
+        band         <= preset_band;
+        holdoff      <= '0;
+        boost        <= 1'b0;
+        lock         <= 1'b1;
+        out_en       <= 1'b1;
+        load_code(preset_fine);
+        if (preset_align) begin
+          // Divider restart so that the phase starts within a DCO period
+          to_track    <= 1'b1;
+          settle      <= 8'(GEAR_SETTLE);
+          timer       <= '0;
+          div_restart <= 1'b1;
+          state       <= S_ACQ_RESTART;
+        end else begin
+          div_restart <= 1'b0;
+          settle      <= '0;
+          state       <= S_TRACK;
+        end
+      end else if (start_cmd && preset_armed && !manual_band) begin
+        band_fail    <= 1'b0;
+        loss_of_lock <= 1'b0;
+        out_en       <= 1'b0;
+        lock         <= 1'b0;
+        enter_acquisition(preset_band, preset_fine);
+      end else if (start_cmd || restart_cmd || (divn_cmd && state != S_IDLE)) begin
+        band_fail    <= 1'b0;
+        loss_of_lock <= 1'b0;
+        cold_start();
+      end
+    end
+  end
+
+endmodule
