@@ -4,7 +4,7 @@
 import math
 from pathlib import Path
 
-from bbpll import spice
+from bbpll import picks, spice
 
 PORTS = ("vdda vss band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 "
          "ck_div ck_out").split()
@@ -115,6 +115,7 @@ def point(values, band, fine, folder, guess=4e9, netlist=None):
     name = f"dco_b{band:02d}_f{fine:03d}"
     for attempt in range(5):
         text, stop = deck(values, band, fine, period, netlist, step)
+        picks.check_passives(text)
         try:
             result = spice.run(text, folder, name, tstop=stop, minutes=5)
         except spice.SimulationError as error:
@@ -157,6 +158,13 @@ def _check_table(low, high):
             raise DcoError(f"band {band}: frequency not finite or not positive")
         if fast <= slow:
             raise DcoError(f"band {band}: fine code 255 is not faster than fine code 0")
+    for band in range(1, len(low)):
+        if low[band] <= low[band - 1]:
+            raise DcoError(f"band {band} at fine code 0 is not faster than band {band - 1} "
+                           f"({low[band] / 1e9:.4g} against {low[band - 1] / 1e9:.4g} GHz)")
+        if high[band] <= high[band - 1]:
+            raise DcoError(f"band {band} at fine code 255 is not faster than band {band - 1} "
+                           f"({high[band] / 1e9:.4g} against {high[band - 1] / 1e9:.4g} GHz)")
     return low, high
 
 
@@ -174,7 +182,7 @@ def overlaps_pct(low, high):
 
 
 def overlap_min_pct(low, high):
-    return min(overlaps_pct(low, high))
+    return picks.smallest(overlaps_pct(low, high), "band overlaps")
 
 
 def fine_step_pct(slow, fast, steps=FINES - 1):

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import numpy as np
 
+from bbpll import picks
 from bbpll.waveform import WaveformError, _check, crossings
 
 
@@ -132,4 +133,84 @@ def smallest_swing(time, value, period, start, stop):
             raise WaveformError(f"too few samples in the period at {begin:.4g} s")
         swings.append(inside.max() - inside.min())
         begin += period
-    return float(min(swings))
+    return float(picks.smallest(swings, "swings"))
+
+
+# ==============================================================================
+# Gate opening and closing
+# ==============================================================================
+# The enable is retimed by two flops on the falling clock edge, so a pulse
+# follows an enable edge by 1.5 to 2.5 periods. The gate counts as open from
+# 1.5 periods after en rises to 3 periods after it falls.
+
+OPENING = 1.5
+CLOSING = 3.0
+
+
+def _excursions(value, level):
+    above = np.asarray(value) > level
+    if above.size == 0:
+        return 0
+    return int(np.count_nonzero(above[1:] & ~above[:-1]) + bool(above[0]))
+
+
+def gate_errors(time, out, en_rises, en_falls, vdd, period, power_up=2.5, aperture=0.25):
+    """Output edges while the gate is closed and wrong pulse counts while it is open.
+
+    en_rises and en_falls are the enable crossings, en low at the start. A
+    closed span holds no excursion above 10% of vdd. An enable high for L
+    holds between floor(L/period - aperture) and ceil(L/period + aperture)
+    pulses, where aperture (in periods) covers the flop's setup and the
+    difference between its rising and falling data. The first power_up
+    periods are not judged, because the flops have no reset and the first
+    two clock periods run with en low.
+    """
+    time, out = _check(time, out)
+    rises = np.asarray(en_rises, dtype=float)
+    falls = np.asarray(en_falls, dtype=float)
+    if not period > 0 or not vdd > 0:
+        raise WaveformError("period and vdd must be positive")
+    if rises.ndim != 1 or rises.size == 0 or rises.shape != falls.shape:
+        raise WaveformError(f"need as many en rises as falls, got {rises.size} and {falls.size}")
+    if not (np.all(np.isfinite(rises)) and np.all(np.isfinite(falls))):
+        raise WaveformError("en edges must be finite")
+    order = np.empty(2 * rises.size)
+    order[0::2], order[1::2] = rises, falls
+    if np.any(np.diff(order) <= 0):
+        raise WaveformError("en edges must alternate, rise first")
+    if order[0] < time[0] + power_up * period or order[-1] > time[-1]:
+        raise WaveformError("en edges lie outside the judged record")
+
+    closed = [(time[0] + power_up * period, rises[0] + OPENING * period)]
+    closed += [(fall + CLOSING * period, rise + OPENING * period) for fall, rise in zip(falls[:-1], rises[1:])]
+    closed.append((falls[-1] + CLOSING * period, time[-1]))
+    disabled = 0
+    for begin, end in closed:
+        inside = (time >= begin) & (time <= end)
+        disabled += _excursions(out[inside], 0.1 * vdd)
+
+    edges = crossings(time, out, vdd / 2, "rise")
+    wrong = 0
+    pulses = []
+    for rise, fall in zip(rises, falls):
+        count = int(np.count_nonzero((edges >= rise + OPENING * period) & (edges < fall + CLOSING * period)))
+        length = (fall - rise) / period
+        fewest = int(np.floor(length - aperture))
+        most = int(np.ceil(length + aperture))
+        wrong += max(0, fewest - count, count - most)
+        pulses.append(count)
+    return dict(disabled_edges=disabled, count_errors=wrong, pulses=int(sum(pulses)))
+
+
+def gate_glitches(time, enable, out, vdd, period, power_up=2.5):
+    """Glitch figure of the gated clock: short pulses and runts, edges while
+    closed and wrong pulse counts while open, with each part."""
+    time, enable = _check(time, enable)
+    rises = crossings(time, enable, vdd / 2, "rise")
+    falls = crossings(time, enable, vdd / 2, "fall")
+    short = glitches(time, out, vdd, period)
+    parts = gate_errors(time, out, rises, falls, vdd, period, power_up)
+    parts["short_pulses"] = short
+    parts["en_rises"], parts["en_falls"] = int(rises.size), int(falls.size)
+    parts["glitches"] = short + parts["disabled_edges"] + parts["count_errors"]
+    return parts

@@ -1,11 +1,16 @@
 # ------------------------------------------------------------------------------
 # bbpll/divider.py    divider counts, duty, restart delay and retimer timing
 # ------------------------------------------------------------------------------
+import math
 from pathlib import Path
 
 import numpy as np
 
-from bbpll import waveform
+from bbpll import dco, waveform
+
+# Window guess of the top-band run. The point is rerun at the frequency it
+# measured, so the guess sets no figure.
+TOP_GUESS = 6.5e9
 
 
 class DividerMeasureError(ValueError):
@@ -34,6 +39,40 @@ def read_table(path):
         if not np.all(np.isfinite(column)):
             raise DividerMeasureError(f"{path}: column {name} is not finite")
     return table
+
+
+# ==============================================================================
+# Drive from the oscillator's top band
+# ==============================================================================
+
+def top_band_drive(values, folder, netlist=None):
+    """Frequency (Hz) of the transistor DCO at band 31, fine 255, at this corner.
+
+    Returns the frequency with the CPU and simulated time of the DCO runs.
+    The netlist must hold the dco cell.
+    """
+    path = Path(netlist) if netlist else None
+    if path is not None:
+        if not path.is_file():
+            raise DividerMeasureError(f"no cell netlist at {path}")
+        if not any(line.split()[:2] == [".subckt", "dco"] for line in path.read_text().lower().split("\n")):
+            raise DividerMeasureError(f"{path} holds no dco subcircuit; the divider bench measures "
+                                      "its drive on the transistor DCO, so the dco cell must be listed")
+    cpu = simulated = 0.0
+    guess = TOP_GUESS
+    measured = None
+    for _ in range(2):
+        result = dco.point(values, dco.BANDS - 1, dco.FINES - 1, folder, guess=guess, netlist=netlist)
+        cpu += float(result["cpu_s"])
+        simulated += float(result["sim_s"])
+        measured = result.get("frequency")
+        if not isinstance(measured, (int, float)) or isinstance(measured, bool) \
+                or not math.isfinite(measured) or measured <= 0:
+            raise DividerMeasureError(f"top band run gave frequency {measured!r}")
+        if abs(measured / guess - 1) < 0.02:
+            break
+        guess = measured
+    return float(measured), cpu, simulated
 
 
 # ==============================================================================

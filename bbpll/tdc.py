@@ -9,6 +9,7 @@ TRIM_A_DEFAULT = 35     # ring A (slow) trim at reset
 TRIM_B_DEFAULT = 32     # ring B (fast) trim at reset
 TRIM_BITS      = 6
 CODE_BITS      = 7
+LINE_CODES     = 1.5    # largest distance of a bench code from the fitted line
 
 
 class TdcError(ValueError):
@@ -40,6 +41,15 @@ def ring_period(time, value, level, skip=2):
     if edges.size < 3:
         raise WaveformError("fewer than three rising edges after the start-up laps")
     return float((edges[-1] - edges[0]) / (edges.size - 1))
+
+
+def vernier_lsb(period_a, period_b):
+    """Ring LSB of a converter that can convert: ring A must be slower than ring B."""
+    lsb = resolution(period_a, period_b)
+    if not lsb > 0:
+        raise TdcError(f"ring A ({period_a * 1e12:.2f} ps) is not slower than ring B "
+                       f"({period_b * 1e12:.2f} ps), so ring B never catches up")
+    return lsb
 
 
 def resolution(period_a, period_b):
@@ -121,3 +131,41 @@ def transfer(intervals, codes):
         return span, None
     slope, intercept = np.polyfit(intervals, codes, 1)
     return float(1 / slope), float(-intercept / slope)
+
+
+def conversions_transfer(results):
+    """LSB and offset from (interval, code) pairs of one bench run.
+
+    A code of None is a conversion whose done never rose. It fails the run
+    rather than being left out, because a converter that drops conversions
+    must not report an LSB from the rest.
+    """
+    if results is None or isinstance(results, (str, bytes)):
+        raise TdcError(f"expected (interval, code) pairs, got {results!r}")
+    pairs = list(results)
+    for pair in pairs:
+        if not isinstance(pair, (tuple, list)) or len(pair) != 2:
+            raise TdcError(f"expected (interval, code) pairs, got {pair!r}")
+    unfinished = [interval for interval, code in pairs if code is None]
+    if unfinished:
+        listed = ", ".join(f"{interval * 1e12:.1f}" for interval in unfinished)
+        raise TdcError(f"{len(unfinished)} of {len(pairs)} conversions did not finish "
+                       f"(intervals {listed} ps)")
+    if len(pairs) < 2:
+        raise TdcError(f"need two or more conversions, got {len(pairs)}")
+    lsb, offset = transfer(*zip(*pairs))
+
+    # A vernier whose ring B laps ring A still raises done, with codes that
+    # wrap. Such codes can fit a plausible slope, so the shape is checked too.
+    ordered = sorted(pairs, key=lambda pair: pair[0])
+    intervals = np.array([interval for interval, _ in ordered], dtype=float)
+    codes = np.array([code for _, code in ordered], dtype=float)
+    steps = np.diff(codes)
+    if np.any(steps > 0) and np.any(steps < 0):
+        raise TdcError(f"codes {codes.astype(int).tolist()} do not move one way with the interval")
+    if offset is not None:
+        residual = codes - (intervals - offset) / lsb
+        if np.max(np.abs(residual)) > LINE_CODES:
+            raise TdcError(f"codes {codes.astype(int).tolist()} lie up to {np.max(np.abs(residual)):.1f} "
+                           f"codes off a straight line")
+    return lsb, offset

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bbpll import spice
+from bbpll import picks, spice
 from bbpll.detector import balance_point, decisions
 from bbpll.waveform import crossings
 
@@ -36,17 +36,17 @@ Vcell vdda 0 {{vdd}}
 Vdrive vdrive 0 {{vdd}}
 Rref refsrc ref {{50*rscale}}
 * div and divb through inverters like the retimer's output stage
-Ndn div  divsrc  0      0      nmos_rvt nfin=2 l=21n
-Ndp div  divsrc  vdrive vdrive pmos_rvt nfin=2 l=21n
-Nbn divb divbsrc 0      0      nmos_rvt nfin=2 l=21n
-Nbp divb divbsrc vdrive vdrive pmos_rvt nfin=2 l=21n
+Ndn div  divsrc  0      0      nmos_rvt nfin=2 l=21n asej=2.160e-15 adej=2.160e-15 psej=1.600e-07 pdej=1.600e-07
+Ndp div  divsrc  vdrive vdrive pmos_rvt nfin=2 l=21n asej=2.160e-15 adej=2.160e-15 psej=1.600e-07 pdej=1.600e-07
+Nbn divb divbsrc 0      0      nmos_rvt nfin=2 l=21n asej=2.160e-15 adej=2.160e-15 psej=1.600e-07 pdej=1.600e-07
+Nbp divb divbsrc vdrive vdrive pmos_rvt nfin=2 l=21n asej=2.160e-15 adej=2.160e-15 psej=1.600e-07 pdej=1.600e-07
 Cdiv  div  0 {{0.15f*wire*cscale}}
 Cdivb divb 0 {{0.15f*wire*cscale}}
 Cref  ref  0 {{0.15f*wire*cscale}}
 Xpd vdda 0 ref div divb late bbpd
 * logic input and bridge of the loop
-Nln lateb late 0      0      nmos_rvt nfin=2 l=21n
-Nlp lateb late vdrive vdrive pmos_rvt nfin=2 l=21n
+Nln lateb late 0      0      nmos_rvt nfin=2 l=21n asej=2.160e-15 adej=2.160e-15 psej=1.600e-07 pdej=1.600e-07
+Nlp lateb late vdrive vdrive pmos_rvt nfin=2 l=21n asej=2.160e-15 adej=2.160e-15 psej=1.600e-07 pdej=1.600e-07
 Clate late 0 {{1f*cscale}}
 Clateb lateb 0 {{0.15f*wire*cscale}}
 """
@@ -128,6 +128,7 @@ def main():
     def decide(skew):
         nonlocal cpu, devices, simulated, unsettled
         deck = one_decision_deck(cfg, skew)
+        picks.check_passives(deck)
         result = spice.run(deck, folder, "decision", tstop=T_STOP, minutes=5)
         cpu += result["cpu_s"]
         simulated += T_STOP
@@ -152,6 +153,7 @@ def main():
     # late stays put between decisions
     skews = [30e-12, -30e-12, 30e-12]
     deck, stop = period_deck(cfg, skews, folder)
+    picks.check_passives(deck)
     result = spice.run(deck, folder, "period", tstop=stop, minutes=5)
     cpu += result["cpu_s"]
     simulated += stop

@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bbpll import dco, spice  # noqa: E402
+from bbpll import dco, picks, spice  # noqa: E402
 
 TARGET = 6.5e9
 STEP_BANDS = (0, 16, 31)
@@ -55,7 +55,7 @@ def main():
     steps = {band: dco.fine_step_pct(low[band], high[band]) for band in STEP_BANDS}
     for band, step in steps.items():
         figures[f"fine_step_pct_b{band}"] = step
-    figures["fine_step_pct_max"] = max(steps.values())
+    figures["fine_step_pct_max"] = picks.largest(steps.values(), "fine steps")
 
     # Fine MSB carry, the step the loop crosses most often
     below = run(16, 127, low[16])["frequency"]
@@ -96,6 +96,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, dco.DcoError) as error:
+    except (spice.SimulationError, dco.DcoError, picks.PickError) as error:
         print(f"dco bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -11,9 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from bbpll import divider, spice, waveform
+from bbpll import dco, divider, picks, spice, waveform
 
-TOP_GHZ    = {"tt": 10.0, "ss": 6.9, "ff": 14.0}
 SWEEP_GHZ  = 6.5
 EDGE       = 20e-12
 HOLD       = 0.25e-9
@@ -70,7 +69,7 @@ def deck(cfg, frequency, segments, stop, table, points=50):
                 levels[name] = [(0, value)]
             elif levels[name][-1][1] != value:
                 levels[name] += [(start, levels[name][-1][1]), (start + EDGE, value)]
-    sources = "\n".join(f"v{name} {name}_src 0 {pwl(points)}\nr{name} {name}_src {name} 1k"
+    sources = "\n".join(f"v{name} {name}_src 0 {pwl(points)}\nr{name} {name}_src {name} {{1k*rscale}}"
                         for name, points in levels.items())
     step = period / points
     return f"""* divider and retimer driven by a DCO-like clock
@@ -91,7 +90,7 @@ vck cks 0 PULSE(0 {{vdd}} {period / 4:.6e} {EDGE:.3e} {EDGE:.3e} {period / 2 - E
 * programming and restart
 {sources}
 vrestart restart_src 0 {pwl(restart)}
-rrestart restart_src restart 50
+rrestart restart_src restart {{50*rscale}}
 
 * divider and retimer
 xdiv vddd vss ck p3 p2 p1 p0 ext restart out divider
@@ -105,6 +104,9 @@ cw1 q   0 {{0.15f*wire*cscale}}
 cw2 qb  0 {{0.15f*wire*cscale}}
 cw3 ck  0 {{0.15f*wire*cscale}}
 cw4 ckm 0 {{0.15f*wire*cscale}}
+cw5 qload  0 {{0.15f*wire*cscale}}
+cw6 mload  0 {{0.15f*wire*cscale}}
+cw7 qbload 0 {{0.15f*wire*cscale}}
 
 .tran {step:.4e} {stop + 1e-12:.6e} 0 {step:.4e} uic
 .meas tran t_end find time at={stop:.6e}
@@ -123,6 +125,7 @@ def simulate(cfg, folder, name, frequency, segments, stop, points=50):
     if table.exists():
         table.unlink()
     text = deck(cfg, frequency, segments, stop, table, points)
+    picks.check_passives(text)
     result = spice.run(text, folder, name, tstop=stop, minutes=15)
     data = divider.read_table(table)
     level = cfg["vdd"] / 2
@@ -155,9 +158,13 @@ def main():
     devices = 0
     figures = {}
 
+    # drive from the transistor DCO's top band at this corner
+    top, top_cpu, top_sim = divider.top_band_drive(cfg, folder, spice.netlist())
+    cpu += top_cpu
+    simulated += top_sim
+
     # top band, N = 13 and 26
-    top = TOP_GHZ[str(cfg["process"]).lower()] * 1e9
-    errors = 0
+    errors = []
     delays = []
     margins = []
     skews = []
@@ -172,7 +179,7 @@ def main():
         devices = max(devices, count)
         clock_period = float(np.mean(np.diff(edges["ck_rise"])))
         rises = edges["q_rise"][edges["q_rise"] > release]
-        errors += divider.count_errors(edges["ck_rise"], rises, modulus, PERIODS)
+        errors.append(divider.count_errors(edges["ck_rise"], rises, modulus, PERIODS))
         delays.append(divider.restart_delay(release + EDGE / 2, edges["q_rise"], modulus, clock_period))
         running = edges["out"][edges["out"] > release]
         margins.append(divider.sampling_margin(running, edges["sample"], clock_period))
@@ -181,9 +188,9 @@ def main():
                                            edges["qb_fall"], clock_period / 4))
         skews.append(divider.crossing_skew(edges["q_fall"][edges["q_fall"] > settled],
                                            edges["qb_rise"], clock_period / 4))
-    figures["count_errors"] = errors
+    figures["count_errors"] = picks.total(errors, "top-band count errors")
     figures["restart_delay_ps"] = delays[-1] * 1e12
-    figures["restart_delay_spread_ps"] = (max(delays) - min(delays)) * 1e12
+    figures["restart_delay_spread_ps"] = picks.spread(delays, "restart delays") * 1e12
     figures["top_ghz"] = top / 1e9
 
     # duty over N = 13 to 26 at 6.5 GHz, one restart per modulus
@@ -206,7 +213,7 @@ def main():
     simulated += stop
     devices = max(devices, count)
     clock_period = float(np.mean(np.diff(edges["ck_rise"])))
-    worst = 0.0
+    duties = []
     first_delay = None
     for (assert_time, release, modulus), (next_assert, _, _) in zip(segments, segments[1:] + [(stop, 0, 0)]):
         rises = edges["q_rise"][(edges["q_rise"] > release) & (edges["q_rise"] < next_assert)]
@@ -218,16 +225,16 @@ def main():
                                               f"{(delay - first_delay) / clock_period:.2f} periods")
         duty = divider.pulse_duty(rises, falls, modulus * clock_period)
         figures[f"duty_n{modulus}_pct"] = duty * 100
-        worst = max(worst, abs(duty - 0.5) * 100)
+        duties.append(duty)
         running = edges["out"][(edges["out"] > release) & (edges["out"] < next_assert)]
         margins.append(divider.sampling_margin(running, edges["sample"], clock_period))
         if modulus == 26:
             inside = (data["time"] > release + 2 * clock_period) & (data["time"] < rises[0])
             charge = np.trapezoid(data["i(vddd)"][inside], data["time"][inside])
             figures["power_mw"] = abs(charge) / (rises[0] - release - 2 * clock_period) * cfg["vdd"] * 1e3
-    figures["duty_error_pct"] = worst
-    figures["retimer_margin_pct"] = min(margins) * 100
-    figures["retimer_skew_ps"] = max(skews) * 1e12
+    figures["duty_error_pct"] = picks.largest_distance(duties, 0.5, "duty cycles") * 100
+    figures["retimer_margin_pct"] = picks.smallest(margins, "retimer margins") * 100
+    figures["retimer_skew_ps"] = picks.largest(skews, "retimer skews") * 1e12
 
     figures["devices"] = devices
     figures["sim_ns"] = simulated * 1e9
@@ -241,6 +248,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, divider.DividerMeasureError, ValueError, KeyError) as error:
+    except (spice.SimulationError, divider.DividerMeasureError, dco.DcoError, picks.PickError,
+            ValueError, KeyError) as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
         sys.exit(1)

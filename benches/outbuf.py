@@ -10,15 +10,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bbpll import spice
-from bbpll.detector import glitches, smallest_swing
-from bbpll.waveform import crossings
+from bbpll import picks, spice
+from bbpll.detector import gate_glitches, smallest_swing
 
 FREQUENCY = 6.5e9
 PERIOD    = 1 / FREQUENCY
 EDGE      = 20e-12
 PHASES    = 32
-SPACING   = 4          # whole periods between en toggles
+SPACING   = 4.5        # periods between en toggles, see toggles()
 START     = 3          # periods with en low before the first toggle
 STEADY    = 16         # periods of the enabled run
 SKIP      = 6          # periods left out of the enabled measures
@@ -36,10 +35,10 @@ def fixture():
 Vcell vdda 0 {{vdd}}
 Vdrive vdrive 0 {{vdd}}
 Vck cksrc 0 PULSE(0 {{vdd}} {PERIOD / 2} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
-Nckn ck cksrc 0      0      nmos_rvt nfin=4 l=21n
-Nckp ck cksrc vdrive vdrive pmos_rvt nfin=4 l=21n
-Nenn en ensrc 0      0      nmos_rvt nfin=2 l=21n
-Nenp en ensrc vdrive vdrive pmos_rvt nfin=2 l=21n
+Nckn ck cksrc 0      0      nmos_rvt nfin=4 l=21n asej=4.320e-15 adej=4.320e-15 psej=3.200e-07 pdej=3.200e-07
+Nckp ck cksrc vdrive vdrive pmos_rvt nfin=4 l=21n asej=4.320e-15 adej=4.320e-15 psej=3.200e-07 pdej=3.200e-07
+Nenn en ensrc 0      0      nmos_rvt nfin=2 l=21n asej=2.160e-15 adej=2.160e-15 psej=1.600e-07 pdej=1.600e-07
+Nenp en ensrc vdrive vdrive pmos_rvt nfin=2 l=21n asej=2.160e-15 adej=2.160e-15 psej=1.600e-07 pdej=1.600e-07
 Cck ck 0 {{0.15f*wire*cscale}}
 Cen en 0 {{0.15f*wire*cscale}}
 Xbuf vdda 0 ck en out outbuf
@@ -48,7 +47,13 @@ Cload out 0 {{60f*cscale}}
 
 
 def toggles():
-    """en edges stepping by 1/(2*PHASES) of a period, so rises and falls each see PHASES phases."""
+    """en edges stepping by 1/(2*PHASES) of a period, so rises and falls each see PHASES phases.
+
+    en stays high for about 4.5 periods. With a whole number of periods the
+    fall lands as close to a sampling edge as the rise, and a picosecond of
+    difference between the flop's setup for a rising and a falling enable
+    moves the pulse count by one.
+    """
     step = PERIOD * (SPACING + 1 / (2 * PHASES))
     return [START * PERIOD + 0.3 * PERIOD + index * step for index in range(2 * PHASES)]
 
@@ -110,6 +115,7 @@ def main():
     folder = spice.run_folder("outbuf", cfg["name"])
 
     deck, stop, begin, end = steady_deck(cfg, folder)
+    picks.check_passives(deck)
     steady = spice.run(deck, folder, "steady", tstop=stop, minutes=5)
     table = np.loadtxt(folder / "steady.txt", skiprows=1)
     # overshoot past the rails is not swing
@@ -118,30 +124,25 @@ def main():
     devices = spice.device_count(deck)
 
     deck, glitch_stop = glitch_deck(cfg, folder)
+    picks.check_passives(deck)
     toggled = spice.run(deck, folder, "glitch", tstop=glitch_stop, minutes=10)
     table = np.loadtxt(folder / "glitch.txt", skiprows=1)
     time, enable, out = table[:, 0], table[:, 2], table[:, 3]
-    count = glitches(time, out, vdd, PERIOD)
 
-    # output must stay low from three periods after en falls to the next rise
-    en_rises = crossings(time, enable, vdd / 2, "rise")
-    en_falls = crossings(time, enable, vdd / 2, "fall")
-    if en_rises.size != PHASES or en_falls.size != PHASES:
-        raise spice.SimulationError(f"expected {PHASES} en rises and falls, "
-                                    f"found {en_rises.size} and {en_falls.size}")
-    leaks = 0
-    for fall in en_falls:
-        later = en_rises[en_rises > fall]
-        window_end = later[0] if later.size else time[-1]
-        inside = out[(time > fall + 3 * PERIOD) & (time < window_end)]
-        leaks += int(np.any(inside > 0.1 * vdd))
-    pulses = crossings(time, out, vdd / 2, "rise").size
+    # Edges while the gate is closed and wrong pulse counts while it is open
+    # add to the glitch figure, so a gate stuck open fails the row.
+    gate = gate_glitches(time, enable, out, vdd, PERIOD)
+    toggles_seen = gate["en_rises"] + gate["en_falls"]
+    if toggles_seen != 2 * PHASES:
+        raise spice.SimulationError(f"expected {2 * PHASES} en edges, found {toggles_seen}")
 
-    print(f"glitches = {count}")
+    print(f"glitches = {gate['glitches']}")
     print(f"swing_pct = {100 * swing / vdd:.2f}")
     print(f"power_mw = {power * 1e3:.4f}")
-    print(f"disabled_leaks = {leaks}")
-    print(f"pulses = {pulses}")
+    print(f"short_pulses = {gate['short_pulses']}")
+    print(f"disabled_edges = {gate['disabled_edges']}")
+    print(f"pulse_count_errors = {gate['count_errors']}")
+    print(f"pulses = {gate['pulses']}")
     print(f"devices = {devices}")
     print(f"sim_ns = {(stop + glitch_stop) * 1e9:.2f}")
     print(f"cpu_s = {steady['cpu_s'] + toggled['cpu_s']:.1f}")

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bbpll import spice, tdc
+from bbpll import picks, spice, tdc
 from bbpll.waveform import WaveformError, crossings
 
 ROOT       = Path(__file__).resolve().parent.parent
@@ -155,11 +155,6 @@ def conversion(waves, begin, end, vdd):
 def measure(waves, vdd):
     level = vdd / 2
     bounds = windows()
-    results = [conversion(waves, begin, end, vdd) for begin, end in bounds]
-    finished = [(interval, code) for interval, code in results if code is not None]
-    if len(finished) < 2:
-        raise WaveformError(f"only {len(finished)} of {len(results)} conversions finished")
-    lsb, offset = tdc.transfer(*zip(*finished))
 
     # ring periods over the longest window, where the rings run longest
     begin, end = bounds[-1]
@@ -167,8 +162,12 @@ def measure(waves, vdd):
     time = waves["time"][running]
     period_a = tdc.ring_period(time, waves["v(xtdc.ring_a)"][running], level)
     period_b = tdc.ring_period(time, waves["v(xtdc.ring_b)"][running], level)
-    return dict(lsb=lsb, offset=offset, results=results, finished=len(finished),
-                period_a=period_a, period_b=period_b, lsb_rings=tdc.resolution(period_a, period_b))
+    lsb_rings = tdc.vernier_lsb(period_a, period_b)
+
+    results = [conversion(waves, begin, end, vdd) for begin, end in bounds]
+    lsb, offset = tdc.conversions_transfer(results)
+    return dict(lsb=lsb, offset=offset, results=results, finished=len(results),
+                period_a=period_a, period_b=period_b, lsb_rings=lsb_rings)
 
 
 # ==============================================================================
@@ -189,9 +188,10 @@ def main():
 
     try:
         deck = conversion_deck(cfg, args.trim_a, args.trim_b, waves.name)
+        picks.check_passives(deck)
         result = spice.run(deck, folder, "conversion", tstop=t_stop, minutes=10)
         figures = measure(read_waves(waves), float(cfg["vdd"]))
-    except (spice.SimulationError, WaveformError, tdc.TdcError, OSError, ValueError) as error:
+    except (spice.SimulationError, WaveformError, tdc.TdcError, picks.PickError, OSError, ValueError) as error:
         print(f"tdc: {error}", file=sys.stderr)
         return 1
 
@@ -203,8 +203,7 @@ def main():
     print(f"period_b_ps = {figures['period_b'] * 1e12:.2f}")
     for nominal, (interval, code) in zip(INTERVALS, figures["results"]):
         print(f"interval_{nominal * 1e12:.0f}_ps = {interval * 1e12:.2f}")
-        if code is not None:
-            print(f"code_{nominal * 1e12:.0f} = {code}")
+        print(f"code_{nominal * 1e12:.0f} = {code}")
     print(f"conversions_done = {figures['finished']}")
     print(f"devices = {spice.device_count(deck)}")
     print(f"sim_ns = {t_stop * 1e9:.1f}")

@@ -19,10 +19,13 @@ def test_overlap_of_two_known_bands():
     assert dco.overlaps_pct(low, high) == pytest.approx([20.0])
 
 
-def test_overlap_uses_the_narrower_band():
-    low = [1.00e9, 1.05e9]
-    high = [1.20e9, 1.10e9]
-    assert dco.overlaps_pct(low, high) == pytest.approx([300.0])
+@pytest.mark.parametrize("low, high", [
+    ([1.00e9, 1.15e9], [1.20e9, 1.25e9]),
+    ([1.00e9, 1.05e9], [1.10e9, 1.25e9]),
+])
+def test_overlap_uses_the_narrower_band(low, high):
+    # overlap 0.05 GHz, fine ranges 0.2 and 0.1 GHz in either order
+    assert dco.overlaps_pct(low, high) == pytest.approx([50.0])
 
 
 def test_overlap_minimum_in_both_orders():
@@ -40,6 +43,28 @@ def test_overlap_minimum_in_both_orders():
 
 def test_gap_between_bands_is_negative():
     assert dco.overlap_min_pct([1.0e9, 1.2e9], [1.1e9, 1.3e9]) == pytest.approx(-100.0)
+
+
+@pytest.mark.parametrize("band", [1, 2])
+@pytest.mark.parametrize("end", ["low", "high"])
+def test_band_table_that_does_not_rise_fails(band, end):
+    low = [1.00e9, 1.10e9, 1.20e9, 1.30e9]
+    high = [1.15e9, 1.25e9, 1.35e9, 1.45e9]
+    table = low if end == "low" else high
+    table[band] = table[band - 1] - 0.01e9
+    if end == "low":
+        high[band] = max(high[band], low[band] + 0.1e9)
+    with pytest.raises(dco.DcoError, match=f"band {band} at fine code"):
+        dco.overlap_min_pct(low, high)
+    with pytest.raises(dco.DcoError):
+        dco.nearest_band(low, high, 1.2e9)
+
+
+def test_band_table_with_equal_neighbours_fails():
+    with pytest.raises(dco.DcoError):
+        dco.overlap_min_pct([1.0e9, 1.0e9], [1.2e9, 1.3e9])
+    with pytest.raises(dco.DcoError):
+        dco.overlap_min_pct([1.0e9, 1.1e9], [1.3e9, 1.3e9])
 
 
 @pytest.mark.parametrize("low, high", [

@@ -152,3 +152,52 @@ def test_read_table_refuses_missing_and_garbled(tmp_path):
     path.write_text(" v(q) time\n 0 0\n 1 1\n")
     with pytest.raises(divider.DividerMeasureError):
         divider.read_table(path)
+
+
+# ==============================================================================
+# Drive from the oscillator's top band
+# ==============================================================================
+
+def fake_points(frequencies, calls):
+    """Stand-in for dco.point that returns the given frequencies in turn."""
+    answers = iter(frequencies)
+
+    def point(values, band, fine, folder, guess=4e9, netlist=None):
+        calls.append((band, fine, guess))
+        return dict(frequency=next(answers), power=1e-4, cpu_s=2.0, sim_s=1e-9, deck=None)
+
+    return point
+
+
+def test_top_band_drive_is_the_measured_top_band(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(divider.dco, "point", fake_points([10.30e9, 10.33e9], calls))
+    frequency, cpu, simulated = divider.top_band_drive({}, tmp_path)
+    assert frequency == pytest.approx(10.33e9)
+    assert [call[:2] for call in calls] == [(31, 255), (31, 255)]
+    assert calls[1][2] == pytest.approx(10.30e9)
+    assert cpu == pytest.approx(4.0)
+    assert simulated == pytest.approx(2e-9)
+
+
+def test_top_band_drive_is_not_a_fixed_frequency(monkeypatch, tmp_path):
+    # A divider that fails between 10.0 and 10.33 GHz must be driven at 10.33 GHz.
+    for measured in (10.33e9, 7.081e9, 14.62e9):
+        monkeypatch.setattr(divider.dco, "point", fake_points([measured, measured], []))
+        assert divider.top_band_drive({}, tmp_path)[0] == pytest.approx(measured)
+
+
+@pytest.mark.parametrize("measured", [float("nan"), 0.0, -1e9, None, "10e9", True])
+def test_top_band_drive_refuses_a_garbled_run(monkeypatch, tmp_path, measured):
+    monkeypatch.setattr(divider.dco, "point", fake_points([measured, measured], []))
+    with pytest.raises(divider.DividerMeasureError):
+        divider.top_band_drive({}, tmp_path)
+
+
+def test_top_band_drive_needs_the_dco_cell(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt div23 vdda vss ck modin p rst ckout modout\n.ends\n")
+    with pytest.raises(divider.DividerMeasureError, match="no dco subcircuit"):
+        divider.top_band_drive({}, tmp_path, netlist)
+    with pytest.raises(divider.DividerMeasureError):
+        divider.top_band_drive({}, tmp_path, tmp_path / "none.spice")

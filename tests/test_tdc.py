@@ -145,3 +145,64 @@ def test_transfer_constant_code_reports_the_span():
 def test_transfer_rejects_garbage(intervals, codes):
     with pytest.raises(tdc.TdcError):
         tdc.transfer(intervals, codes)
+
+
+# ==============================================================================
+# Conversions of one bench run
+# ==============================================================================
+
+def test_conversions_transfer_of_finished_conversions():
+    results = [(20e-12, 8), (40e-12, 19), (60e-12, 30)]
+    lsb, _ = tdc.conversions_transfer(results)
+    assert lsb == pytest.approx(1.818e-12, rel=0.01)
+
+
+@pytest.mark.parametrize("missing", [0, 1, 2])
+def test_unfinished_conversion_fails_the_run(missing):
+    results = [(20e-12, 8), (40e-12, 19), (60e-12, 30)]
+    results[missing] = (results[missing][0], None)
+    with pytest.raises(tdc.TdcError, match="did not finish"):
+        tdc.conversions_transfer(results)
+
+
+@pytest.mark.parametrize("results", [None, "abc", [], [(20e-12, 8)], [(20e-12,), (40e-12, 19)],
+                                     [(20e-12, 8), (40e-12, "x")]])
+def test_conversions_transfer_refuses_garbled_runs(results):
+    with pytest.raises(tdc.TdcError):
+        tdc.conversions_transfer(results)
+
+
+@pytest.mark.parametrize("results", [
+    [(20e-12, 5), (40e-12, 4), (60e-12, 26)],
+    [(60e-12, 26), (20e-12, 5), (40e-12, 4)],
+    [(20e-12, 30), (40e-12, 31), (60e-12, 2)],
+])
+def test_wrapped_codes_fail_the_run(results):
+    # codes of a vernier whose ring B laps ring A (trims 0 and 63 at tt)
+    with pytest.raises(tdc.TdcError, match="one way"):
+        tdc.conversions_transfer(results)
+
+
+@pytest.mark.parametrize("results", [
+    [(20e-12, 8), (40e-12, 12), (60e-12, 30)],
+    [(60e-12, 30), (40e-12, 12), (20e-12, 8)],
+])
+def test_codes_off_the_line_fail_the_run(results):
+    with pytest.raises(tdc.TdcError, match="straight line"):
+        tdc.conversions_transfer(results)
+
+
+def test_constant_codes_still_report_the_span():
+    lsb, offset = tdc.conversions_transfer([(20e-12, 0), (40e-12, 0), (60e-12, 0)])
+    assert lsb == pytest.approx(40e-12)
+    assert offset is None
+
+
+@pytest.mark.parametrize("period_a, period_b", [(397.56e-12, 433.50e-12), (418e-12, 418e-12)])
+def test_vernier_lsb_needs_ring_a_slower(period_a, period_b):
+    with pytest.raises(tdc.TdcError, match="not slower"):
+        tdc.vernier_lsb(period_a, period_b)
+
+
+def test_vernier_lsb_of_working_rings():
+    assert tdc.vernier_lsb(417.75e-12, 415.98e-12) == pytest.approx(1.77e-12)
