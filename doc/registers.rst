@@ -251,14 +251,33 @@ load k gives trim_a = 63 - floor(k/2) and trim_b = ceil(k/2). The search keeps
 the largest load whose calibration code is at most 76. A conversion that
 times out counts as a code too large, and so does a code lower than the one
 before, which means that the lap counter wrapped. Below code 14 the load moves
-8 codes at a time, and below code 24 it moves 4. The search fails, and sets
-cal_fail, when the kept code lies outside 48 to 76 or when ring A at its
-heaviest does not convert. Otherwise both trims are written to MON_CTRL and a
-calibration follows.
+8 codes at a time, and below code 24 it moves 4. When the search succeeds,
+both trims are written to MON_CTRL and a calibration follows.
 
 The upper limit of 76 keeps a +60 ps error inside the 7-bit counter at the
 fast corner, where the calibration interval is shortest (92 ps). It leaves the
 trimmed step at the slow corner between 2.56 and 3.4 ps.
+
+The search sets cal_fail and leaves MON_CTRL and MON_OFS unchanged when any of
+the conditions below holds.
+
+====================================================  ==========================================
+Condition                                             Typical cause
+====================================================  ==========================================
+load 0 reads 0                                        calibration interval far too short
+load 0 reads more than 15                             ring A faster than ring B at every trim
+load 0 not done within 8 ref cycles of mon_arm        no conversion, or a count past 127
+kept code outside 48 to 76                            trim range too small for the mismatch
+kept code more than twice the code accepted before    calibration interval far too short
+====================================================  ==========================================
+
+At load 0 the step is the whole trim range (36.6, 51.2 and 30.4 ps at tt,
+ss_hot and ff_cold) plus the ring mismatch. A good monitor reads 2 to 12 there
+over three sigma of mismatch at every corner, and takes at most 15 laps of
+ring B (9 ns at ss_hot) to do so. A count past 127 takes at least 40 ns. Near
+its end the search moves one trim code a step, and a good monitor's code then
+grows by less than half, because its calibration interval spans about 190 to
+250 trim codes.
 
 6. Co-simulation ports
 ======================

@@ -4,9 +4,12 @@
 `timescale 1ns/1ps
 
 module bbpll_monitor_ctrl #(
-  parameter int TIMEOUT   = 32,
-  parameter int TRIM_LOW  = 48,
-  parameter int TRIM_HIGH = 76
+  parameter int TIMEOUT      = 32,
+  parameter int TRIM_LOW     = 48,
+  parameter int TRIM_HIGH    = 76,
+  parameter int LOAD0_LOW    = 1,
+  parameter int LOAD0_HIGH   = 15,
+  parameter int LOAD0_CYCLES = 8
 ) (
   input  logic               ref_clk,
   input  logic               rst_n,
@@ -54,6 +57,7 @@ module bbpll_monitor_ctrl #(
   logic [3:0]         stride;
   logic               stride_one;
   logic [6:0]         load_code;
+  logic [6:0]         prior_code;
 
   logic signed [15:0] value;
   logic [14:0]        magnitude;
@@ -62,6 +66,8 @@ module bbpll_monitor_ctrl #(
   logic [5:0]         search_a;
   logic [5:0]         search_b;
   logic               too_large;
+  logic               load0_bad;
+  logic [5:0]         trim_limit;
   logic [3:0]         next_stride;
 
   assign value        = $signed({1'b0, mon_code, 8'd0}) - $signed({1'b0, offset});
@@ -85,8 +91,26 @@ module bbpll_monitor_ctrl #(
   // Far below the target the load moves by 8 or 4 codes at once. The ratio
   // of the calibration interval to the step of one trim code, 190 to 230
   // over the corners, keeps such a stride short of a wrap.
+  //
+  // At load 0 the step is the whole trim range less the ring mismatch, and a
+  // good vernier counts 2 to 12 laps there within a few cycles. The search
+  // fails on a code outside LOAD0_LOW to LOAD0_HIGH, or when that conversion
+  // outlasts LOAD0_CYCLES, which a count that wrapped always does (128 laps
+  // of ring B take at least 39 ns). A code of 0 means a calibration interval
+  // well short of that step. A ring A faster than ring B can still convert,
+  // once its edge walks back into a high half of ring B, but its count then
+  // only falls as the load moves, so after a true count of LOAD0_HIGH or
+  // less no later code reaches TRIM_LOW.
+  //
+  // The kept code must also be at most twice the code accepted before it.
+  // That holds while the calibration interval spans more than TRIM_HIGH trim
+  // codes. With STOP a few picoseconds after START the codes stay at a few
+  // laps until the step nears zero or turns negative, and then jump into the
+  // window in one load.
 
-  assign too_large = int'(mon_code) > TRIM_HIGH || (load != 0 && mon_code < load_code);
+  assign too_large  = int'(mon_code) > TRIM_HIGH || mon_code < load_code;
+  assign load0_bad  = int'(mon_code) < LOAD0_LOW || int'(mon_code) > LOAD0_HIGH;
+  assign trim_limit = (load == 0) ? 6'(LOAD0_CYCLES - 1) : 6'(TIMEOUT - 1);
 
   always_comb begin
     if (stride_one || mon_code >= 7'd24) next_stride = 4'd1;
@@ -126,6 +150,7 @@ module bbpll_monitor_ctrl #(
       stride       <= '0;
       stride_one   <= 1'b0;
       load_code    <= '0;
+      prior_code   <= '0;
       timer        <= '0;
       sample_count <= '0;
       code_sum     <= '0;
@@ -160,6 +185,7 @@ module bbpll_monitor_ctrl #(
             stride     <= '0;
             stride_one <= 1'b0;
             load_code  <= '0;
+            prior_code <= '0;
             state      <= DISARM;
           end else if (cal_start) begin
             mode    <= MODE_CAL;
@@ -190,33 +216,33 @@ module bbpll_monitor_ctrl #(
 
         ARM: begin
           timer <= timer + 1'b1;
-          if (done_sync || (mode == MODE_TRIM && timer == 6'(TIMEOUT - 1))) begin
+          if (done_sync || (mode == MODE_TRIM && timer == trim_limit)) begin
             timer   <= '0;
             mon_arm <= 1'b0;
             state   <= DISARM;
 
             case (mode)
               MODE_TRIM: begin
-                if (!done_sync || too_large) begin
-                  if (load == 0) begin
-                    // Ring A at its heaviest is still no slower than ring B
-                    fail      <= 1'b1;
-                    searching <= 1'b0;
-                    mon_cal   <= 1'b0;
-                    state     <= IDLE;
-                  end else if (stride > 4'd1) begin
+                if (load == 0 && (!done_sync || load0_bad)) begin
+                  fail      <= 1'b1;
+                  searching <= 1'b0;
+                  mon_cal   <= 1'b0;
+                  state     <= IDLE;
+                end else if (load != 0 && (!done_sync || too_large)) begin
+                  if (stride > 4'd1) begin
                     load       <= load - 7'(stride) + 1'b1;
                     stride     <= 4'd1;
                     stride_one <= 1'b1;
                   end else begin
-                    finish_trim(load - 1'b1, load_code);
+                    finish_trim(load - 1'b1, load_code, prior_code);
                   end
                 end else if (load == 7'd126) begin
-                  finish_trim(load, mon_code);
+                  finish_trim(load, mon_code, load_code);
                 end else begin
-                  load_code <= mon_code;
-                  stride    <= next_stride;
-                  load      <= load + 7'(next_stride);
+                  prior_code <= load_code;
+                  load_code  <= mon_code;
+                  stride     <= next_stride;
+                  load       <= load + 7'(next_stride);
                 end
               end
 
@@ -274,10 +300,10 @@ module bbpll_monitor_ctrl #(
   end
 
   // Keep the trims of the chosen load and calibrate with them, or fail when
-  // its code lies outside the window
-  task automatic finish_trim(input logic [6:0] chosen, input logic [6:0] code);
+  // its code lies outside the window or more than doubles the code before
+  task automatic finish_trim(input logic [6:0] chosen, input logic [6:0] code, input logic [6:0] previous);
     load <= chosen;
-    if (int'(code) >= TRIM_LOW && int'(code) <= TRIM_HIGH) begin
+    if (int'(code) >= TRIM_LOW && int'(code) <= TRIM_HIGH && int'(code) <= 2 * int'(previous)) begin
       trim_found   <= 1'b1;
       trim_a_found <= 6'(7'd63 - (chosen >> 1));
       trim_b_found <= 6'((chosen + 7'd1) >> 1);

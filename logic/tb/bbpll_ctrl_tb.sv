@@ -249,6 +249,7 @@ module bbpll_ctrl_tb;
     monitor.trim_ps      = 0.6;
     monitor.mismatch_ps  = 0.0;
     monitor.lap_ns       = 0.416;
+    monitor.armed_laps.delete();
     cycles(3);
     @(negedge ref_clk);
     reset_unknowns += unknown_outputs();
@@ -379,6 +380,46 @@ module bbpll_ctrl_tb;
     read_reg(MON_CTRL, data);
     lsb_ps = monitor.step_ps(int'(data[9:4]), int'(data[15:10]));
     code   = monitor.last_code;
+  endtask
+
+  // Transistor monitor at a corner: calibration interval, trim code, ring B
+  // lap, and the sigma of the ring period difference (tt from 20 mismatch
+  // seeds, ss_hot scaled by the ring period, ff_cold kept at the tt value)
+  task automatic monitor_corner(input int index, output string name, output real sigma_ps);
+    if (index == 0) begin
+      name                = "tt";
+      sigma_ps            = 7.4;
+      monitor.interval_ps = 128.1;
+      monitor.trim_ps     = 0.6;
+      monitor.lap_ns      = 0.416;
+    end else if (index == 1) begin
+      name                = "ss_hot";
+      sigma_ps            = 10.5;
+      monitor.interval_ps = 194.5;
+      monitor.trim_ps     = 0.84;
+      monitor.lap_ns      = 0.59;
+    end else begin
+      name                = "ff_cold";
+      sigma_ps            = 7.4;
+      monitor.interval_ps = 92.4;
+      monitor.trim_ps     = 0.48;
+      monitor.lap_ns      = 0.327;
+    end
+  endtask
+
+  // Trim search that must fail and leave trims and offset alone
+  task automatic trim_search_fails(input string name);
+    logic [15:0] data;
+    write_reg(CTRL, 16'h0008);
+    cycles(1000);
+    check(cal_fail === 1'b1, $sformatf("%s: cal_fail", name));
+    read_reg(MON_CTRL, data);
+    check(data[15:4] == {6'd32, 6'd35}, $sformatf("%s: MON_CTRL trims %0d and %0d kept", name, data[9:4],
+                                                  data[15:10]));
+    read_reg(MON_OFS, data);
+    check(data == 16'd0, $sformatf("%s: no offset stored (%0.2f codes)", name, data / 256.0));
+    check(mon_arm === 1'b0 && mon_cal === 1'b0 && mon_trim_a == 6'd35 && mon_trim_b == 6'd32,
+          $sformatf("%s: monitor idle at the reset trims", name));
   endtask
 
   // ============================================================================
@@ -668,27 +709,100 @@ module bbpll_ctrl_tb;
     // Trim search at the intervals of the slow and fast corners
     for (int index = 0; index < 3; index++) begin
       string name;
+      real   sigma;
       real   largest;
       reset_dut();
-      if (index == 0) begin
-        name = "tt";
-      end else if (index == 1) begin
-        name = "ss_hot";
-        monitor.interval_ps = 194.5;
-        monitor.trim_ps     = 0.84;
-        monitor.lap_ns      = 0.59;
-      end else begin
-        name = "ff_cold";
-        monitor.interval_ps = 92.4;
-        monitor.trim_ps     = 0.48;
-        monitor.lap_ns      = 0.327;
-      end
+      monitor_corner(index, name, sigma);
       trim_search(lsb_ps, code);
       largest = (monitor.interval_ps + 60.0) / lsb_ps;
       check(cal_fail === 1'b0 && largest < 127.0,
             $sformatf("trim search at %s: +60 ps reads code %0.0f, step %0.2f ps", name, largest, lsb_ps));
       if (index == 1)
         check_known(lsb_ps <= 2.5, $sformatf("trim search at ss_hot: step %0.2f ps at most 2.5 ps", lsb_ps));
+    end
+
+    // Trim search with the rings three sigma apart either way at every
+    // corner. Ring A heavier at the reset trims makes the step at load 0
+    // larger and its code smaller.
+    for (int index = 0; index < 6; index++) begin
+      string name;
+      real   sigma;
+      real   largest;
+      int    first;
+      reset_dut();
+      monitor_corner(index / 2, name, sigma);
+      monitor.mismatch_ps = (index % 2 == 0) ? 3.0 * sigma : -3.0 * sigma;
+      name = $sformatf("%s, ring A %0.1f ps %s", name, 3.0 * sigma, (index % 2 == 0) ? "slower" : "faster");
+      trim_search(lsb_ps, code);
+      largest = (monitor.interval_ps + 60.0) / lsb_ps;
+      first   = (monitor.armed_laps.size() > 0) ? monitor.armed_laps[0] : -1;
+      check(first >= 1 && first <= 15, $sformatf("trim search at %s: load 0 reads %0d", name, first));
+      check(cal_fail === 1'b0 && code >= 48 && code <= 76 && largest < 127.0,
+            $sformatf("trim search at %s: code %0d, +60 ps reads %0.0f, step %0.2f ps", name, code, largest,
+                      lsb_ps));
+    end
+
+    // Both edges of the load 0 window at ss_hot, where ring B laps slowest
+    for (int index = 0; index < 2; index++) begin
+      string name;
+      real   sigma;
+      int    first;
+      reset_dut();
+      monitor_corner(1, name, sigma);
+      monitor.mismatch_ps = (index == 0) ? -40.0 : -40.8;
+      name = $sformatf("trim search at ss_hot, ring A %0.1f ps faster", -monitor.mismatch_ps);
+      if (index == 0) begin
+        trim_search(lsb_ps, code);
+        check(cal_fail === 1'b0 && code >= 48 && code <= 76,
+              $sformatf("%s: code %0d, step %0.2f ps", name, code, lsb_ps));
+      end else begin
+        trim_search_fails(name);
+      end
+      first = (monitor.armed_laps.size() > 0) ? monitor.armed_laps[0] : -1;
+      check(first == 15 + index, $sformatf("%s: load 0 reads %0d", name, first));
+    end
+
+    // Verniers that convert but cannot be calibrated. Ring A faster than
+    // ring B at load 0 by 1 ps reads inside 48 to 76 there, and by 10 ps it
+    // reads a good part's code. At ss_hot 0.615 ps wraps the counter to 13
+    // (141 laps), which the load 8 code of 11 then undercuts, so the search
+    // backs off to load 1 and its code of 59. STOP 3 ps after START reads 0
+    // at load 0, and a small residual mismatch then puts load 63 near a zero
+    // step and code 60. With 4.4 ps (3 ps and the later trigger of ring B in
+    // the fitted monitor) and ring A 21.7 ps faster at ff_cold, load 0 reads
+    // 1 and a stride of 8 lands on a negative step that reads 51.
+    for (int index = 0; index < 7; index++) begin
+      string name;
+      string corner_name;
+      real   sigma;
+      real   faster;
+      int    first;
+      logic  short_interval;
+      reset_dut();
+      short_interval = index >= 3 && index != 4;
+      monitor_corner((index == 1) ? 1 : (index >= 4 ? 2 : 0), corner_name, sigma);
+      case (index)
+        1:       faster = 0.615;
+        2:       faster = 10.0;
+        default: faster = 1.0;
+      endcase
+      if (short_interval) begin
+        monitor.interval_ps = (index == 6) ? 4.4 : 3.0;
+        monitor.mismatch_ps = (index == 6) ? -21.7 : 0.05;
+        name = $sformatf("STOP %0.1f ps after START, ring A minus ring B %0.2f ps at %s", monitor.interval_ps,
+                         monitor.mismatch_ps, corner_name);
+      end else begin
+        monitor.mismatch_ps = -63.0 * monitor.trim_ps - faster;
+        name = $sformatf("ring A %0.3f ps faster at load 0 at %s", faster, corner_name);
+      end
+      trim_search_fails(name);
+      first = (monitor.armed_laps.size() > 0) ? monitor.armed_laps[0] : -1;
+      case (index)
+        0, 4:    check(first >= 48 && first <= 76, $sformatf("%s: load 0 reads %0d", name, first));
+        1:       check(first >= 128 && first % 128 <= 15, $sformatf("%s: load 0 counts %0d laps", name, first));
+        2, 6:    check(first >= 1 && first <= 15, $sformatf("%s: load 0 reads %0d", name, first));
+        default: check(first == 0, $sformatf("%s: load 0 reads %0d", name, first));
+      endcase
     end
 
     // Offset keeps its fraction, and the sums hold 256 full-scale samples
