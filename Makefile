@@ -52,6 +52,20 @@ $(BUILD)/model/dco.osdi: model/dco.va
 -include logic/logic.mk
 
 # ==============================================================================
+# Cold starts of the loop model over N (outside CI)
+# ==============================================================================
+# About 40 CPU minutes a corner. The logic library must be built already.
+
+.PHONY: cold-starts
+
+COLD_START_CORNERS := tt ss_hot ff_cold
+
+cold-starts: model
+	@test -f $(BUILD)/logic/bbpll_ctrl_cosim.so || { echo "no logic library: run make logic"; exit 1; }
+	for corner in $(COLD_START_CORNERS); do $(PYTHON) benches/model.py --sweep --corner $$corner || exit 1; done
+	$(PYTHON) benches/model.py --report
+
+# ==============================================================================
 # Tests and sign-off
 # ==============================================================================
 
@@ -66,3 +80,11 @@ signoff: netlists
 
 clean:
 	rm -rf $(BUILD)
+
+# ==============================================================================
+# Corner crossings (outside CI)
+# ==============================================================================
+
+.PHONY: crossings
+crossings: netlists
+	$(PYTHON) benches/crossings.py --jobs 2

@@ -161,18 +161,18 @@ def fit_divider(clock_rises, out_rises, out_falls):
                 period=out_period, clock_period=period, delay_spread=float(np.ptp(lags)))
 
 
-def divider_delays(delay, duty, modulus, period, edge=20e-12, max_step=1e-12):
+def divider_delays(delay, duty, modulus, period, edge=20e-12, max_step=1e-12, lag=DIVIDER_BRIDGE_LAG):
     """rise_delay and fall_delay of model/divider.sp for a fitted delay and duty.
 
     The model's output is high for ceil(N/2) clock periods plus the difference
     of the two delays, and its own bridges add half an edge, half a max step and
-    DIVIDER_BRIDGE_LAG to both edges.
+    lag (DIVIDER_BRIDGE_LAG in the settling deck) to both edges.
     """
     if not (8 <= modulus <= 31):
         raise FitError("modulus must lie from 8 to 31")
     if not (0 < duty < 1) or period <= 0 or edge <= 0 or max_step < 0:
         raise FitError("duty must lie in (0, 1) and period and edge must be positive")
-    rise = delay - edge / 2 - max_step / 2 - DIVIDER_BRIDGE_LAG
+    rise = delay - edge / 2 - max_step / 2 - lag
     while rise <= 1e-13:
         rise += period
 

@@ -242,3 +242,11 @@ def test_cycles_from_waves_known_errors_and_codes():
     del waves["v(div)"]
     with pytest.raises(settle.SettleError):
         settle.cycles_from_waves(waves, 0.7, 6)
+
+
+def test_divider_delays_take_another_bridge_lag():
+    period = 1 / 6.5e9
+    settling = behaviour.divider_delays(40e-12, 0.5, 26, period, edge=20e-12, max_step=0.0)
+    model = behaviour.divider_delays(40e-12, 0.5, 26, period, edge=20e-12, max_step=0.0, lag=2e-12)
+    assert model["rise_delay"] - settling["rise_delay"] == pytest.approx(behaviour.DIVIDER_BRIDGE_LAG - 2e-12)
+    assert model["fall_delay"] - model["rise_delay"] == pytest.approx(settling["fall_delay"] - settling["rise_delay"])

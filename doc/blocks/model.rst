@@ -1,153 +1,272 @@
 .. ----------------------------------------------------------------------------
-.. model.rst    behavioural loop blocks and the settling run
+.. model.rst    loop model, its fits and its bench
 .. ----------------------------------------------------------------------------
 
-====================================
-Loop model: behavioural blocks
-====================================
+=========================
+Loop model
+=========================
 
-1. Behavioural DCO
-==================
+1. Design
+=========
 
-The DCO model (``model/dco.va``, OpenVAF) integrates its phase, in cycles, on an
-internal node with ``ddt(V(phase)) = f`` and drives ``ck_div`` and ``ck_out``
-with ``vdd/2 * (1 + tanh(6 sin(2 pi phase)))`` through 100 ohm. Its ports are
-those of the transistor cell ``dco``. The frequency follows the codes as
+The loop model is an ngspice deck in which the analog blocks are behavioural and
+the logic is the real RTL. The DCO is an OpenVAF model with a table of its 32
+bands, the divider is an XSPICE digital counter, the detector is an XSPICE flop
+at the fitted balance point, and the output gate is a digital copy of the
+outbuf cell. The logic runs through d_cosim (``build/logic/bbpll_ctrl_cosim.so``,
+output delay 50 ps). Every block is fitted to transistor runs at the corner of
+the run, through the corner's header and cell netlist. ``bbpll/model.py`` holds
+the interface, ``bbpll/model_deck.py`` the deck and its records,
+``bbpll/model_fits.py`` the fits and ``bbpll/model_figures.py`` the figures.
 
-    f = f_band * band_ratio^(band - band_ref) * (1 + k_fine * (fine - 128))
+The blocks of the deck are listed below.
 
-The operating point holds the phase at ``phase0``. Once time advances the
-holding conductance is switched off, so the phase carries no leak and a
-constant frequency is integrated exactly. Each code bit is decoded through a
-tanh one twentieth of the supply wide, so the frequency changes smoothly during
-a 20 ps code edge.
+==============  ========================  =============================================
+Block           File                      Connection
+==============  ========================  =============================================
+reference       deck                      PWL through 50 ohm x rscale, 20 ps ramps
+DCO             ``model/dco.va``          band and fine codes through 20 ps dac_bridges
+divider         ``model/divider.sp``      core and restart flop, clocked from ck_div
+detector        ``model/detector.sp``     flop on the digital feedback
+output gate     ``model/outbuf.sp``       clocked from ck_out by an adc_bridge
+logic           d_cosim                   digital in and out, ref through an adc_bridge
+monitor         optional subcircuit       inputs held low when absent
+==============  ========================  =============================================
 
-The parameters are listed below.
+2. DCO
+======
+
+The DCO integrates its phase, in cycles, on an internal node with
+``ddt(V(phase)) = f`` and drives ``ck_div`` and ``ck_out`` with
+``vdd/2 * (1 + tanh(6 sin(2 pi phase)))`` through 100 ohm. Its ports are those
+of the transistor cell. Each code bit is decoded through a tanh one twentieth of
+the supply wide, so the frequency moves smoothly during a code edge.
+
+With ``use_table = 1`` the frequency follows the band table
+
+    ln f = ln f_lo(b) + (ln f_hi(b) - ln f_lo(b)) * s(x),
+    s(x) = x + x (1 - x) (curve(t) + bend(t) (x - 1/2)),
+
+where x is the fine code over 255, t the band code over 31, and curve and bend
+are quadratics in t. f_lo(b) and f_hi(b) are the band's frequencies at fine 0
+and 255, interpolated in log frequency between the two nearest whole bands so
+that the frequency stays continuous while the band bits switch. OpenVAF has no
+array parameter that can be trusted, so the table is 64 scalar parameters
+(``f_lo_00`` to ``f_hi_31``) selected by a case statement. The first-loop DCO
+has linear band steps (12% at band 0 falling to 1.5% at band 31), which a
+geometric law cannot follow. The fine gain doubles across the fine range of
+each band (0.053 to 0.09% per LSB at band 16, tt), hence the two shape terms.
+
+With ``use_table = 0`` the geometric law of the settling run applies, with
+f_band, k_fine, band_ratio and band_ref as before.
+
+The start and step parameters are listed below.
 
 =============  ===========  ==================================================
 Parameter      Default      Meaning
 =============  ===========  ==================================================
-f_band         6.5 GHz      frequency at band_ref with fine = 128
-k_fine         4e-4         relative frequency step per fine LSB
-band_ratio     1.047        geometric band step
-band_ref       16           band at which f_band was fitted
-phase0         0            initial phase in cycles
+phase0         0            phase in cycles at the operating point
+t_start        0            with t_start > 0, phase held until then
+t_ramp         2 ps         width of the tanh ramp that releases the phase
+edge_step      0            with edge_step > 0, time point this far past each
+                            output crossing
 delay          0            output delay
-sharpness      6            tanh gain on the sine (edge about 11 ps at 6.5 GHz)
+sharpness      6            tanh gain on the sine
 rout           100 ohm      output resistance
 =============  ===========  ==================================================
 
-2. Behavioural divider
-======================
+The ramp's lost and gained phase cancel, so after it the phase is
+``phase0 + f (t - t_start)``. The time step is held to a fiftieth of the ramp
+within six ramp widths of t_start, because a trap step across the ramp
+integrates the wrong phase. The ramp must also lie clear of breakpoints and
+of the model's own output crossings, since ngspice takes a backward Euler step
+after each of them. Before both were done the start error came out up to
+0.6 ps off.
 
-``model/divider.sp`` holds ``divider_model`` (ports ``vdda vss ck p3 p2 p1 p0
-ext restart out``) and ``divider_model_pair`` (ports ``vdda vss ck p3 p2 p1 p0
-ext restart div divb``). Both share an XSPICE core: a 5-bit down counter that
-runs N, N-1 ... 1 and reloads N, with the output high for ceil(N/2) clock
-cycles from the reload. The modulus is programmed as on the transistor divider,
-as shown below.
+3. Time step and edge timing
+============================
 
-======  ==========  =====================
-ext     p           N
-======  ==========  =====================
-0       p[3:0]      16 + p
-1       p[2:0]      8 + p
-======  ==========  =====================
+The deck runs with trap at 50 steps a DCO period at N x 250 MHz (3.08 ps at
+N = 26, 6.15 ps at N = 13). An adc_bridge fires on the first time point past
+its threshold, so at these steps the clock edges seen by the divider and the
+gate would move by up to one step, 3 to 6 ps, from edge to edge. That is more
+than the 2.4 to 3.2 ps a tracking step moves the phase in a cycle, and it would
+act as jitter at the detector.
 
-``restart = 1`` holds the counter at N and the output low. The first rising
-output edge comes N clock cycles after the first clock edge that finds restart
-low, plus the rising delay. Every gate and flop has a delay of 1 fs, the input
-adc_bridge 1 ps, and the output dac_bridge the edge given (20 ps by default). In
-the pair, ``div`` and ``divb`` switch at the same instant with equal linear
-edges, so they cross at mid-supply.
+The DCO model removes this with ``$bound_step``. It computes the time to its
+next output crossing from its phase and bounds the step to that plus
+``edge_step`` (0.05 ps in the deck), so a time point lands just past every
+crossing whatever the max step. The bridge then fires a fixed 1.048 ps after
+the crossing (its 1 ps floor, the landing and the 100 ohm output into the wire
+load). A DCO-only run at 50 steps a cycle kept that lag within 2 fs over 450
+edges, against 1.0 to 4.1 ps without the bound. The same run with a 0.25 ps
+max step spread the edges over 0.25 ps at 12 times the CPU. In the whole deck
+7 of 8049 crossings of a 150-cycle tracking run (tt, N = 26) still landed up to
+one max step late, each within 25 ps after a reference edge or another event.
+ngspice then takes a step that the bound does not limit. Such a miss moves a
+feedback edge only when it falls on the DCO edge that launches it.
 
-The output delays are the parameters ``rise_delay`` and ``fall_delay``.
-``behaviour.divider_delays`` derives them from a fitted delay and duty for a
-given N and DCO period. It removes the lag that the bridges add on their own,
-which is half the output edge, half the transient's max step and 3 ps more
-(measured with a 0.25 ps max step). The adc_bridge fires on the first time
-point past the clock crossing, so the max step must stay at 1 ps or less.
+The detector does not look at an analog waveform at all. Its flop is clocked by
+a d_source whose events are the reference crossings given to the run plus the
+balance point, less half the div edge, and it samples the digital feedback
+before its dac_bridge. Both event times are exact, so the decision has no step
+error and a phase modulation of a few ps in the edge list reaches the detector
+as given. No finer step is needed in any run. A PRESET run at 10 steps a cycle
+gave the same decisions and codes over 150 cycles as one at 50, with phase
+errors within 0.1 ps, at half the CPU. The deck stays at 50 steps a cycle.
+XSPICE clamps every gate and bridge delay below 1 ps to 1 ps, which the
+divider's lags include.
 
-3. Fits
+4. Divider, detector and output gate
+====================================
+
+The divider is ``divider_model_synced`` of ``model/divider.sp``, clocked by the
+bridged ck_div, programmed and restarted by the logic's digital outputs (or-ed
+with the bench's hold). A flop on the rising clock edge retimes restart, as in
+the transistor divider, so the first rising output is launched by the
+(N+1)th clock edge after the release. The divider fit counts these edges on
+the transistors (14 at N = 13 and 27 at N = 26, tt). It refuses a smaller
+count, and reads a larger one as a delay longer than a DCO period, which the
+edge times alone give only modulo a period. A release in the last quarter of a
+period before a DCO edge is counted from the edge after, because the
+transistor restart path did not meet that edge at ss_hot.
+
+The core holds its output low for a whole count of DCO periods and ends the
+high phase where the count reaches it. The transistor divider keeps a fixed
+low time over each range of N, and with the range extension its output
+alternates between two high times, 7.03 and 11.03 DCO periods at N = 13 (tt),
+so the core takes two low counts (6 and 2 there) that alternate from the
+first output period after a restart. The rise delay is the fitted delay less
+the model's own lags, and the fall delay adds the common fraction of a period.
+The fit at N = 13 serves N = 13 to 15 and the one at N = 26 serves 16 to 26.
+Stretching a plain N/2 core to the fitted duty by its output delays instead
+moved the first edge after a restart by two DCO periods at N = 16, which the
+fine search read as a 4% frequency error. The digital feedback also drives
+the logic's div_clk, and a dac_bridge with 20 ps edges makes div and divb for
+a monitor.
+
+The detector (``model/detector.sp``) is a d_dff that stores the inverse of the
+feedback at the sampling instant, so late is 1 when the feedback crossing came
+after the reference crossing plus the balance point. Its clock-to-late delay is
+the transistor detector's time from the reference crossing to late near the
+balance point. The metastability window is not modelled: every bisection run of
+the transistor detector, down to 0.1 ps from the balance point, had late at a
+rail 200 ps after the reference edge, and the logic reads late 4 ns later.
+
+The output gate (``model/outbuf.sp``) follows the outbuf cell: two flops on the
+falling edge of ck retime out_en, a latch open while ck is low holds it, and an
+AND gate passes ck. The flop, latch and gate delays are 10, 8 and 5 ps, well
+inside half a period of the fastest band. The flops start at 0.
+
+5. Fits
 =======
 
-``behaviour.fit_dco`` fits f_band, k_fine and band_ratio to (band, fine,
-frequency) points by least squares on the relative error (Gauss-Newton from a
-log-linear start). Real bands are not exactly geometric, so by default f_band is
-then scaled to meet the mean of the points at band_ref, where the loop runs.
-The fit refuses fewer than three points, a single band or fine code, codes out
-of range, and frequencies that are not finite and positive.
-``behaviour.preset_codes`` returns the model's band and fine code for a target
-frequency.
+The fits are made by ``model.make_fits`` from transistor runs at the corner.
+They are listed below.
 
-``behaviour.fit_divider`` takes the clock's rising edges and the output's
-rising and falling edges. The delay is measured from each output rising edge
-back to the latest clock rising edge before it, so it is known modulo one clock
-period, which is all the model needs. The duty is the mean high time over the
-mean period.
+==========  ==============================================  ====================
+Fit         Transistor runs                                 Result
+==========  ==============================================  ====================
+DCO table   64 points, both fine ends of every band         f_lo, f_hi
+fine shape  fine 64, 128 and 192 at bands 0, 16 and 31      curve, bend
+detector    bisection on the input skew (0.1 ps), then one  balance, resolve
+            run timed near the balance point
+divider     DCO, divider, retimer and detector load, from   delay, high times
+            a restart to three feedback edges, N = 13 and   and edges from the
+            26 at the table's code for N x 250 MHz         release
+==========  ==============================================  ====================
 
-4. Settling run
+The DCO points are those of the dco bench (``bbpll.dco.point``). The fine shape
+fits the 9 interior points within 0.011% at tt, and all 30 interior points of a
+denser run (10 codes at three bands) within 0.036%, about half a fine LSB. The
+fine MSB carry (127 to 128) is a smaller step than its neighbours on the
+transistors, which a smooth shape cannot follow. The divider fit refuses a run
+whose feedback periods do not each hold N DCO edges. It runs at a 2.5 ps max
+step (1.9 ps in the loop bench), which moved the fitted delay by 0.13 ps at tt.
+
+6. Runs
+=======
+
+``model.cold_start`` resets the logic for two reference cycles, writes DIVN in
+cycle 2 and CTRL.start in cycle 3, and moves the reference against the DCO by
+a start phase in reference periods. The DCO runs from time zero at the reset
+codes. The run ends 70 reference cycles after the lock flag rises, or 3.3 us
+after reset release.
+
+``model.preset_start`` writes DIVN and PRESET, holds the DCO at a quarter
+cycle until about 1 ns after reference edge 5 and the divider until a release
+computed from the table frequency, so that the first feedback crossing comes
+the requested start error after the reference crossing of cycle 10. The tracking gear is started in cycle 10. The
+acquisition gear is started in cycle 6, and its own divider restart ends before
+the bench's release. Both reach the requested error within 0.002 ps in the
+model.
+
+Each run returns, per reference cycle, the phase error at the detector pins,
+late, the codes, the flags and the sequencer state, read 0.25 ns before the next
+reference edge, with the clk_out edges and the CPU and simulated time. The
+events come from ``eprvcd`` of the digital nodes, so no analog waveform is
+stored.
+
+7. Model bench
+==============
+
+``benches/model.py`` makes the fits and runs cold starts at N = 13 and 26 from
+start phases 0, 0.25, 0.5 and 0.75. Its figures are listed below.
+
+=================================  ===============================================
+Figure                             Rule
+=================================  ===============================================
+lock_time_n13_us, lock_time_n26_us worst cold start, reset release to lock flag
+edges_before_lock                  clk_out rising edges before lock, summed
+gear_shift_glitches                clk_out pulses under 40% of the DCO period plus
+                                   periods under 90% of nominal, summed
+band_fail_nN_pK                    band_fail of each cold start
+feedback_error_nN_pK               feedback edges over 64 cycles after lock, less 64
+devices, sim_ns, cpu_s             the whole bench
+=================================  ===============================================
+
+A start that does not lock, locks with band_fail set, or locks with its
+feedback off the reference rate takes the run's length as its lock time, with a
+comment line that says so. The DCO period for the glitch rules is the nominal
+one, 1/(N x 250 MHz). ``make cold-starts`` runs the same starts at every N from
+13 to 26 at every corner and writes the cold-start record (generated).
+
+8. Results
+==========
+
+The figures below come from the model (not from the schematic), in the
+cold-start sweep of ``make cold-starts`` whose N = 13 and 26 starts are the
+model bench's eight cold starts. The logic library was the one built
+2026-12-20 21:54 UTC at tt and ss_hot, and the one built 2026-12-21 00:12 UTC
+at ff_cold. The bandwidth and monitor calibration figures of the bench were
+not part of these runs.
+
+=====================================  ===============  ===============  ===============
+Figure                                 tt               ss_hot           ff_cold
+=====================================  ===============  ===============  ===============
+lock_time_n13_us                       3.300 (false     3.300 (false     2.806
+                                       lock)            lock)
+lock_time_n26_us                       2.294            2.230            2.166
+edges_before_lock                      0                0 (N = 26)       0
+gear_shift_glitches                    0                0 (N = 26)       0
+band_fail, every start                 0                0                0
+worst lock over N = 13 to 26 (us)      3.300            3.300            3.300
+starts over 3 us, of 56                2                1                1
+fits, CPU (s)                          411              391              459
+bench cold starts, CPU (s)             295              355              331
+=====================================  ===============  ===============  ===============
+
+At tt and ss_hot the start at N = 13, start phase 0, raised the lock flag
+(after 2.55 us at tt) and then lost one feedback edge in the next 64
+reference cycles, so the bench counts it as no lock. At ss_hot the edges and
+glitches of N = 13 to 19 were not recorded (see the cold-start record). The
+cold-start record lists every N.
+
+9. Settling run
 ===============
 
-``settle.settle`` writes and runs the settling deck: the reference (250 MHz,
-20 ps edges, through ``{50*rscale}``), the fitted DCO and ``divider_model_pair``,
-the transistor ``bbpd`` from its cell netlist, and the logic through d_cosim
-(output delay 50 ps) with every bridge's delays and edges set (dac_bridge edges
-20 ps). The monitor inputs of the logic are held low. A d_source file drives
-reset and the register writes, one a cycle on falling reference edges. The
-timeline is given below.
-
-=========  ==================================================================
-Ref edge   Event
-=========  ==================================================================
-0 to 1     rst_n low
-2          DIVN = N
-3          PRESET = band, fine, start in the tracking gear, no alignment
-4          CTRL.start, codes reach the DCO
-6          start cycle: the phase error here is the start error
-=========  ==================================================================
-
-The start error is set by the bench, not by the logic. The bench holds the
-divider in restart from time zero and releases it between two DCO edges. A
-probe run to cycle 7 releases it 0.5 ns after edge 4 and measures the error at
-the start cycle. The main run moves the release by whole DCO periods and the
-DCO's initial phase by the remaining fraction, so that the error at the start
-cycle is the requested one (250 ps by default). PRESET alignment is left off
-because its divider restart would remove that error.
-
-The run returns, per reference cycle from the start cycle on, the phase error
-at the detector inputs (``div`` rising crossing minus ``ref`` rising crossing,
-positive when the feedback is late), the fine and band codes, the late decision
-and the lock and loss_of_lock flags, all sampled 0.25 ns before the next
-reference edge. The error has settled at the first cycle from which every
-window of 32 cycles has a mean within the bound (10 ps by default) and a linear
-trend over the window within the same bound.
-
-The transient's max step is 0.987 ps. The main run costs about 0.4 s of CPU
-per simulated ns with the 26-device detector.
-
-5. Settling runs made
-=====================
-
-The settling run was made at N = 26 against the transistor ``bbpd`` netlist
-written by xschem and the logic library built with vlnggen. The DCO fit was a
-placeholder, not yet taken from the transistor DCO bench (f_band = 6.49 GHz at
-band 16, k_fine = 4e-4, band_ratio = 1.047), with a divider delay of 45 ps and
-a duty of 0.5. The preset came out as band 16, fine 132 (6.5004 GHz). The
-results are given below, all from the model with the transistor detector.
-
-=========  ========  =======  =========  ========  ===========  =====
-Corner     Start     Settled  Final      Spread    lock again   CPU
-           error ps  cycle    mean ps    ps        cycle        s
-=========  ========  =======  =========  ========  ===========  =====
-tt         249.4     117      -2.3       30.6      140          269
-ss_hot     249.4     117      -2.3       30.6      140          229
-ff_cold    249.4     123      -2.3       30.6      140          270
-=========  ========  =======  =========  ========  ===========  =====
-
-Each run covers 160 cycles after the start cycle (700 ns including the probe
-run). The error falls from 250 ps to -63 ps in the tracking gear. A run of 32
-equal decisions raises loss_of_lock at cycle 28, which returns the logic to
-the acquisition gear, and lock is declared again at cycle 140. The DCO and
-divider are ideal, so the three corners differ only where the detector's
-decision differs, which happened once at ff_cold.
+The loop bench's settling run uses the same DCO model with ``use_table = 0``
+(the geometric law fitted by ``behaviour.fit_dco``), ``divider_model_pair`` of
+``model/divider.sp`` with delays from ``behaviour.divider_delays`` (its own
+bridge lag of 3 ps), and the transistor detector. It is described with the
+loop bench.

@@ -1,0 +1,319 @@
+# ------------------------------------------------------------------------------
+# bbpll/model_fits.py    transistor fits of the loop model blocks
+# ------------------------------------------------------------------------------
+import math
+from pathlib import Path
+
+import numpy as np
+
+from . import behaviour, dco, detector, settle, spice
+from .behaviour import FitError
+from .waveform import crossings
+
+ROOT = Path(__file__).resolve().parent.parent
+REF_PERIOD = 4e-9
+
+FINE_BANDS = (0, 16, 31)
+FINE_CODES = (64, 128, 192)
+
+
+# ==============================================================================
+# DCO band table
+# ==============================================================================
+
+def _table_points(points):
+    try:
+        rows = [(int(b), int(f), float(q)) for b, f, q in points]
+    except (TypeError, ValueError):
+        raise FitError("points must be (band, fine, frequency) triples") from None
+    for band, fine, freq in rows:
+        if not (0 <= band <= 31 and 0 <= fine <= 255):
+            raise FitError(f"code out of range: band {band}, fine {fine}")
+        if not (math.isfinite(freq) and freq > 0):
+            raise FitError(f"band {band}, fine {fine}: frequency {freq} is not finite and positive")
+    return rows
+
+
+def fit_dco_table(points):
+    """Band table and fine-code shape of the table DCO from (band, fine, Hz) points.
+
+    Every band needs fine codes 0 and 255. Points at other fine codes fit the
+    shape s(x) = x + x (1 - x) (curve + bend (x - 1/2)), x = fine / 255, of
+    log frequency between the band ends, with curve and bend polynomials in
+    band / 31 of a degree that the bands measured allow (up to 2).
+    """
+    rows = _table_points(points)
+    ends = {}
+    for band, fine, freq in rows:
+        if fine in (0, 255):
+            ends.setdefault((band, fine), []).append(freq)
+    f_lo, f_hi = [], []
+    for band in range(32):
+        if (band, 0) not in ends or (band, 255) not in ends:
+            raise FitError(f"band {band} lacks a point at fine 0 or 255")
+        f_lo.append(float(np.mean(ends[(band, 0)])))
+        f_hi.append(float(np.mean(ends[(band, 255)])))
+        if f_hi[-1] <= f_lo[-1]:
+            raise FitError(f"band {band}: fine 255 is not faster than fine 0")
+
+    inner = [(band, fine, freq) for band, fine, freq in rows if fine not in (0, 255)]
+    bands = sorted({band for band, _, _ in inner})
+    codes = sorted({fine for _, fine, _ in inner})
+    degree = min(2, len(bands) - 1) if bands else -1
+    use_bend = len(codes) >= 2
+    curve, bend = [0.0, 0.0, 0.0], [0.0, 0.0, 0.0]
+    if degree >= 0:
+        design, target = [], []
+        for band, fine, freq in inner:
+            x, t = fine / 255.0, band / 31.0
+            span = math.log(f_hi[band]) - math.log(f_lo[band])
+            shape = (math.log(freq) - math.log(f_lo[band])) / span
+            powers = [t ** k for k in range(degree + 1)]
+            row = [x * (1 - x) * p for p in powers]
+            if use_bend:
+                row += [x * (1 - x) * (x - 0.5) * p for p in powers]
+            design.append(row)
+            target.append(shape - x)
+        solution, *_ = np.linalg.lstsq(np.array(design), np.array(target), rcond=None)
+        curve[:degree + 1] = solution[:degree + 1]
+        if use_bend:
+            bend[:degree + 1] = solution[degree + 1:]
+
+    table = dict(f_lo=f_lo, f_hi=f_hi, curve=[float(c) for c in curve], bend=[float(c) for c in bend])
+    from .model_deck import table_frequency
+    if inner:
+        model = table_frequency(table, [b for b, _, _ in inner], [f for _, f, _ in inner])
+        error = model / np.array([q for _, _, q in inner]) - 1.0
+        table["fine_rms_error"] = float(np.sqrt(np.mean(error ** 2)))
+        table["fine_max_error"] = float(np.max(np.abs(error)))
+    return table
+
+
+def table_preset(table, target_hz):
+    """Band and fine code of the table DCO nearest target_hz, well inside the fine range."""
+    from .model_deck import table_frequency
+    best = None
+    for band in range(32):
+        codes = np.arange(256)
+        freq = table_frequency(table, np.full(256, band), codes)
+        if not (freq[0] <= target_hz <= freq[-1]):
+            continue
+        fine = int(np.argmin(np.abs(freq - target_hz)))
+        margin = min(fine, 255 - fine)
+        if best is None or margin > best[2]:
+            best = (band, fine, margin)
+    if best is None:
+        raise FitError(f"no band of the table reaches {target_hz / 1e9:.3f} GHz")
+    return best[0], best[1]
+
+
+def measure_dco(corner, folder, netlist=None, log=print):
+    """Transistor DCO points: both fine ends of every band, and FINE_CODES at FINE_BANDS."""
+    netlist = netlist or spice.netlist()
+    points, cpu, simulated = [], 0.0, 0.0
+    guess = 1.5e9
+    for band in range(32):
+        for fine in (0, 255):
+            result = dco.point(corner, band, fine, folder, guess=guess, netlist=netlist)
+            points.append((band, fine, result["frequency"]))
+            cpu += result["cpu_s"]
+            simulated += result["sim_s"]
+            guess = result["frequency"] if fine == 0 else guess
+    for band in FINE_BANDS:
+        low = next(q for b, f, q in points if b == band and f == 0)
+        for fine in FINE_CODES:
+            result = dco.point(corner, band, fine, folder, guess=low, netlist=netlist)
+            points.append((band, fine, result["frequency"]))
+            cpu += result["cpu_s"]
+            simulated += result["sim_s"]
+    log(f"# dco fit: {len(points)} transistor points, cpu {cpu:.1f} s, sim {simulated * 1e9:.1f} ns")
+    return dict(points=points, cpu_s=cpu, sim_ns=simulated * 1e9, devices=spice.device_count(
+        Path(result["deck"]).read_text()))
+
+
+# ==============================================================================
+# Divider
+# ==============================================================================
+
+# The loop bench runs this deck at 1.9 ps. 2.5 ps moved the fitted delay by
+# 0.13 ps at tt and saves a quarter of the run.
+DIVIDER_STEP = 2.5e-12
+
+def divider_deck(corner, band, fine, modulus, release, tstop, netlist):
+    pins = behaviour.modulus_pins(modulus)
+    codes = [(f"band{k}", (band >> k) & 1) for k in range(4, -1, -1)] \
+        + [(f"fine{k}", (fine >> k) & 1) for k in range(7, -1, -1)] \
+        + [(name, bit) for name, bit in zip(["p3", "p2", "p1", "p0", "ext"], pins)]
+    sources = "\n".join(f"v{name} {name}_s 0 {{{'vdd' if bit else '0'}}}\nr{name} {name}_s {name} {{1k*rscale}}"
+                        for name, bit in codes)
+    return f"""divider fit: transistor DCO, divider and retimer, N = {modulus}
+{spice.header(corner)}.include {Path(netlist).resolve()}
+.include {ROOT / 'spice/divider.sp'}
+vdda vdda 0 {{vdd}}
+{sources}
+vrestart restart_s 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 20e-12:.6e} 0)
+rrestart restart_s restart {{1k*rscale}}
+xdco vdda 0 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ck_div ck_out dco
+xdivider vdda 0 ck_div p3 p2 p1 p0 ext restart div_raw divider
+xretimer vdda 0 ck_div div_raw div divb retimer
+xbbpd vdda 0 ref div divb late bbpd
+vref ref 0 0
+cout ck_out 0 {{1f*cscale}}
+.ic v(xdco.n1)=0 v(xdco.n2)={{vdd}} v(xdco.n3)=0
+.option method=trap
+.tran {DIVIDER_STEP:.3e} {tstop:.6e} 0 {DIVIDER_STEP:.3e} uic
+.meas tran t_end find time at={0.9995 * tstop:.6e}
+.control
+set filetype=binary
+run
+write divider_fit.raw v(ck_div) v(div)
+.endc
+.end
+"""
+
+
+def fit_divider(corner, band, fine, modulus, folder, netlist=None):
+    """Delay from the DCO's ck_div edge to the retimed feedback edge, and its duty,
+    on transistors from a divider release to three feedback periods later."""
+    netlist = netlist or spice.netlist()
+    folder = Path(folder)
+    release = 0.5e-9
+    tstop = release + 3.15 * REF_PERIOD
+    text = divider_deck(corner, band, fine, modulus, release, tstop, netlist)
+    result = spice.run(text, folder, f"divider_fit_n{modulus}", tstop=tstop, minutes=10)
+    waves = settle.read_raw_binary(folder / "divider_fit.raw")
+    (folder / "divider_fit.raw").unlink()
+    level = corner["vdd"] / 2
+    ticks = crossings(waves["time"], waves["v(ck_div)"], level, "rise")
+    rises = crossings(waves["time"], waves["v(div)"], level, "rise")
+    falls = crossings(waves["time"], waves["v(div)"], level, "fall")
+    rises = rises[rises > release + 0.2e-9]
+    falls = falls[falls > rises[0]] if rises.size else falls
+    fit = behaviour.fit_divider(ticks[ticks > release], rises, falls)
+    counts = [int(np.count_nonzero((ticks >= a) & (ticks < b))) for a, b in zip(rises[:-1], rises[1:])]
+    if any(count != modulus for count in counts):
+        raise FitError(f"transistor divider counted {counts} DCO edges a period at N = {modulus}")
+    # The divider retimes restart on a DCO edge, so its first output follows
+    # the (N+1)th edge after the release. A larger count means a delay longer
+    # than a DCO period, which the fit above only knows modulo a period. A
+    # release in the last quarter of a period before an edge is taken by the
+    # edge after, as the restart flop's input path is slower than that.
+    edges = release_edges(ticks, release + 10e-12, rises[0], fit["delay"], fit["clock_period"])
+    count = edges["count"] - (1 if edges["position"] > 0.75 else 0)
+    if count < modulus + 1:
+        raise FitError(f"first feedback edge launched by DCO edge {edges['count']} after the restart release "
+                       f"at N = {modulus}, before the (N+1)th")
+    fit["delay"] += (count - modulus - 1) * fit["clock_period"]
+    highs = [(falls[(falls > a) & (falls < b)][0] - a) / fit["clock_period"] for a, b in zip(rises[:-1], rises[1:])]
+    if len(highs) < 2:
+        raise FitError(f"need two whole feedback periods after the restart at N = {modulus}")
+    fit.update(release_edges=edges, sync=1, high_first=float(highs[0]),
+               high_second=float(highs[1]), modulus=modulus, band=band, fine=fine,
+               cpu_s=result["cpu_s"], sim_ns=tstop * 1e9, devices=spice.device_count(text))
+    return fit
+
+
+def release_edges(ticks, release, first_rise, delay, period):
+    """Which DCO edge after the restart release launches the first feedback edge
+    (1 for the first edge after the release), and where the release fell in
+    its DCO period (0 to 1, from the edge before it)."""
+    ticks = np.asarray(ticks, dtype=float)
+    launch = first_rise - delay
+    index = int(np.argmin(np.abs(ticks - launch)))
+    if abs(ticks[index] - launch) > 0.25 * period:
+        raise FitError("no DCO edge lies a fitted delay before the first feedback edge")
+    after = int(np.searchsorted(ticks, release))
+    if after == 0:
+        raise FitError("no DCO edge before the restart release")
+    position = (release - ticks[after - 1]) / (ticks[after] - ticks[after - 1])
+    return dict(count=index - after + 1, position=float(position))
+
+
+# ==============================================================================
+# Detector
+# ==============================================================================
+
+REF_EDGE = 20e-12
+T_REF = 60e-12
+T_STOP = 260e-12
+TOLERANCE = 0.1e-12
+
+
+def detector_deck(corner, skew, netlist):
+    """One reference edge into the transistor bbpd with div shifted by skew,
+    driven and loaded as in the detector bench."""
+    t_div = T_REF + skew
+    return f"""bbpd decision at skew {skew * 1e12:.3f} ps
+{spice.header(corner)}.include {Path(netlist).resolve()}
+.option method=trap
+vcell vdda 0 {{vdd}}
+vdrive vdrive 0 {{vdd}}
+rref refsrc ref {{50*rscale}}
+ndn div  divsrc  0      0      nmos_rvt nfin=2 l=21n
+ndp div  divsrc  vdrive vdrive pmos_rvt nfin=2 l=21n
+nbn divb divbsrc 0      0      nmos_rvt nfin=2 l=21n
+nbp divb divbsrc vdrive vdrive pmos_rvt nfin=2 l=21n
+cdiv  div  0 {{0.15f*wire*cscale}}
+cdivb divb 0 {{0.15f*wire*cscale}}
+cref  ref  0 {{0.15f*wire*cscale}}
+xpd vdda 0 ref div divb late bbpd
+nln lateb late 0      0      nmos_rvt nfin=2 l=21n
+nlp lateb late vdrive vdrive pmos_rvt nfin=2 l=21n
+clate late 0 {{1f*cscale}}
+clateb lateb 0 {{0.15f*wire*cscale}}
+vref refsrc 0 pwl(0 0 {T_REF} 0 {T_REF + REF_EDGE} {{vdd}})
+vdiv divsrc 0 pwl(0 {{vdd}} {t_div} {{vdd}} {t_div + REF_EDGE} 0)
+vdivb divbsrc 0 pwl(0 0 {t_div} 0 {t_div + REF_EDGE} {{vdd}})
+.tran 0.1p {T_STOP + 1e-12}
+.meas tran t_end find time at={T_STOP}
+.meas tran t_ref when v(ref)={{vdd/2}} rise=1
+.meas tran t_div when v(div)={{vdd/2}} rise=1
+.meas tran v_late find v(late) at={T_STOP}
+.end
+"""
+
+
+def fit_detector(corner, folder, netlist=None):
+    """Balance point (div minus ref crossing where late flips, s) by bisection,
+    and the time from the reference crossing to late for a late decision half
+    the bisection tolerance past the balance point."""
+    netlist = netlist or spice.netlist()
+    vdd = corner["vdd"]
+    cost = dict(cpu_s=0.0, sim_ns=0.0, devices=0)
+
+    def run(skew, extra=""):
+        text = detector_deck(corner, skew, netlist).replace(".end\n", extra + ".end\n")
+        result = spice.run(text, folder, "decision", tstop=T_STOP, minutes=5)
+        cost["cpu_s"] += result["cpu_s"]
+        cost["sim_ns"] += T_STOP * 1e9
+        cost["devices"] = spice.device_count(text)
+        return result["values"]
+
+    def decide(skew):
+        values = run(skew)
+        late = values["v_late"]
+        if 0.1 * vdd < late < 0.9 * vdd:
+            raise FitError(f"detector unresolved at skew {skew * 1e12:.3f} ps (late {late:.3f} V)")
+        return late > vdd / 2, values["t_div"] - values["t_ref"]
+
+    balance, runs = detector.balance_point(decide, -30e-12, 30e-12, TOLERANCE)
+
+    # The source skew differs from the pin skew by the driver delay, taken
+    # from the last run.
+    values = run(0.0)
+    driver = values["t_div"] - values["t_ref"]
+    # late keeps its start-up level on one side, so the side where it moves is timed
+    resolve = None
+    for side in (-1, 1):
+        try:
+            values = run(balance - driver + side * TOLERANCE / 2,
+                         f".meas tran t_late when v(late)={vdd / 2} cross=1\n")
+        except spice.SimulationError as error:
+            if "t_late" not in str(error):
+                raise
+            continue
+        resolve = values["t_late"] - values["t_ref"]
+        break
+    if resolve is None:
+        raise FitError("late did not move on either side of the balance point")
+    return dict(balance=balance, runs=runs + 2, resolve=resolve, tolerance=TOLERANCE, **cost)
