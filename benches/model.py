@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------------
 import argparse
 import hashlib
-import importlib.util
 import json
 import os
 import shutil
@@ -14,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bbpll import model, model_deck, spice  # noqa: E402
+from bbpll import model, model_checks, model_deck, spice  # noqa: E402
 from bbpll.model_figures import worst  # noqa: E402
 
 MODULI = (13, 26)
@@ -69,22 +68,6 @@ def cold_starts(corner, fits, folder, moduli, phases, log=print):
                              edges_before_lock=result["edges_before_lock"], glitches=result["glitches"],
                              cpu_s=result["cpu_s"], sim_ns=result["sim_ns"]))
     return rows
-
-
-# ==============================================================================
-# Checks written by others against the deck
-# ==============================================================================
-
-def other_checks(corner, fits, folder, log=print):
-    """Bandwidth and monitor calibration, once bbpll/model_checks.py exists."""
-    if importlib.util.find_spec("bbpll.model_checks") is None:
-        log("# acquisition bandwidth and monitor calibration: bbpll/model_checks.py not written yet")
-        return {}
-    from bbpll import model_checks
-    if not hasattr(model_checks, "run"):
-        log("# acquisition bandwidth and monitor calibration: bbpll.model_checks has no run() yet")
-        return {}
-    return model_checks.run(corner, fits, folder, log=log)
 
 
 # ==============================================================================
@@ -166,7 +149,7 @@ def main():
 
     rows = cold_starts(corner, fits, folder, MODULI, PHASES)
     values = figures(rows)
-    values.update(other_checks(corner, fits, folder))
+    values.update(model_checks.run(corner, fits, folder, log=print))
 
     runs_sim = sum(row["sim_ns"] for row in rows)
     values["devices"] = fits["cost"]["devices"]
