@@ -1,24 +1,31 @@
 # ------------------------------------------------------------------------------
 # bbpll/lockrun.py    transistor loop run started in lock
 # ------------------------------------------------------------------------------
-import math
 from pathlib import Path
 
 import numpy as np
 
-from . import spice
-from .loop import count_errors, cycle_offsets, decode, sign_errors
+from . import behaviour, spice
+from .loop import (average_power, count_errors, cycle_offsets, decode, feedback_periods, lock_rule,
+                   sign_errors)
 from .settle import EDGE, LOGIC_DELAY, REF_FIRST, REF_PERIOD, STATUS_OUTPUTS, bus, read_raw_binary
 from .waveform import crossings
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# register timeline, in reference cycles from the first reference edge
+# Register timeline, in reference cycles from the first reference edge. The
+# logic puts the PRESET band on the DCO one edge after the write and the fine
+# code two edges after it. CTRL.start follows one cycle later, in the first
+# cycle in lock, so that the DCO runs a whole cycle at the preset codes first.
 RESET_CYCLES = 1
 PRESET_CYCLE = 1
-START_CYCLE = 2
+CODES_CYCLE  = 3
+START_CYCLE  = 4
 
 ADDRESS_CTRL, ADDRESS_PRESET, ADDRESS_MON_CTRL = 0x0, 0x4, 0x5
+
+# codes that the logic drives from its first reference edge until the start
+RESET_BAND, RESET_FINE = 16, 128
 
 CODE_BITS = ([f"band{k}" for k in range(4, -1, -1)] + [f"fine{k}" for k in range(7, -1, -1)]
              + [f"div_p{k}" for k in range(3, -1, -1)] + ["div_ext", "div_restart", "out_en", "mon_arm", "mon_cal"]
@@ -47,14 +54,19 @@ def monitor_run_word(trim_a, trim_b):
     return (1 << 1) | ((trim_a & 0x3F) << 4) | ((trim_b & 0x3F) << 10)
 
 
-def reference_edges(shift, count):
+def reference_edges(shift, count, step=0.0, step_index=None):
     """Rising reference edges: the first at REF_FIRST, the rest moved by shift.
 
     The logic leaves reset and takes its reset codes at the first edge, so
     that edge stays put and the DCO runs the same way up to it in every run.
+    A phase step moves every edge from step_index on by step.
     """
     edges = REF_FIRST + REF_PERIOD * np.arange(count)
     edges[1:] += shift
+    if step_index is not None:
+        if not 1 <= step_index < count:
+            raise LockRunError(f"phase step at edge {step_index} outside the {count} edges")
+        edges[step_index:] += step
     return edges
 
 
@@ -197,17 +209,31 @@ def _bus_at(waves, names, instants, vdd):
     return decode(levels, vdd / 2)
 
 
-def start_phase(probe, vdd, release, modulus, target):
-    """Release time and reference shift that put the first feedback edge target after its reference edge.
+def code_changes(probe, vdd, after, before):
+    """First and last instants at which a band or fine bit switches in (after, before)."""
+    time = _vector(probe, "time")
+    instants = []
+    for name in [f"v(band{k})" for k in range(5)] + [f"v(fine{k})" for k in range(8)]:
+        edges = crossings(time, _vector(probe, name), vdd / 2, "both")
+        instants += list(edges[(edges > after) & (edges < before)])
+    if not instants:
+        raise LockRunError("the codes never leave their reset values in the probe run")
+    return min(instants), max(instants)
+
+
+def start_phase(probe, vdd, release, modulus, target, ratio=1.0):
+    """Release time and reference shift that put the first feedback edge target after the start edge.
 
     The probe run holds the divider until release, with the reference
-    unshifted. Its DCO edges after the preset, the count from release to the
-    first feedback edge and that edge's delay after the DCO edge that clocked
-    it give the error for any other release at the same phase to the DCO.
-    Whole DCO periods go into the release, the rest into a shift of every
-    reference edge after the first,
-    which moves the preset and so the DCO's later edges by
-    shift * (1 - f_before / f_after).
+    unshifted. The count of DCO edges from release to the first feedback
+    edge and that edge's delay after the DCO edge that clocked it give the
+    error for any other release at the same phase to the DCO. Whole DCO
+    periods go into the release, the rest into a shift of every reference
+    edge after the first. The logic moves the band and then the fine code
+    from their reset values (first change c1, last c2), and the shift moves
+    both. With ratio the main run's preset frequency over the probe's, a DCO
+    edge at t moves to t + shift * (1 - f_reset / f_middle) between c1 and c2,
+    and to c2 + (t - c2) / ratio + shift * (1 - f_reset / f_main) after c2.
     """
     ticks = _rises(probe, "v(xtop.ck_div)", vdd)
     feedback = _rises(probe, "v(div_clk)", vdd)
@@ -221,27 +247,34 @@ def start_phase(probe, vdd, release, modulus, target):
     if count < modulus - 3 or count > modulus + 3:
         raise LockRunError(f"{count} DCO edges from release to the first feedback edge, N = {modulus}")
 
-    preset_at = REF_FIRST + PRESET_CYCLE * REF_PERIOD + LOGIC_DELAY + EDGE
-    before = ticks[(ticks > REF_FIRST + 0.3e-9) & (ticks < preset_at - 0.05e-9)]
-    after = ticks[(ticks > preset_at + 0.5e-9) & (ticks < release)]
-    if before.size < 3 or after.size < 3:
-        raise LockRunError("too few DCO edges around the preset in the probe run")
-    f_before = (before.size - 1) / (before[-1] - before[0])
-    f_after = (after.size - 1) / (after[-1] - after[0])
-    period = 1.0 / f_after
-    drift = 1.0 - f_before / f_after
+    def frequency(low, high):
+        inside = ticks[(ticks > low) & (ticks < high)]
+        if inside.size < 3:
+            raise LockRunError("too few DCO edges between the code changes in the probe run")
+        return (inside.size - 1) / (inside[-1] - inside[0])
 
-    ref_edges = reference_edges(0.0, 64)
+    first, last = code_changes(probe, vdd, REF_FIRST + 0.5e-9, feedback[0])
+    f_reset = frequency(REF_FIRST + 0.5e-9, first - 0.05e-9)
+    f_middle = frequency(first + 0.5e-9, last - 0.05e-9) if last - first > 1.5e-9 else f_reset
+    f_main = ratio * frequency(last + 0.5e-9, feedback[0] + 1e-12)
+
+    def moved(tick, shift):
+        if tick <= first:
+            return tick
+        if tick <= last:
+            return tick + shift * (1.0 - f_reset / f_middle)
+        return last + (tick - last) / ratio + shift * (1.0 - f_reset / f_main)
+
+    start_edge = REF_FIRST + START_CYCLE * REF_PERIOD
+    if ticks[clocking] <= last:
+        raise LockRunError("the first feedback edge of the probe run was clocked before the preset codes")
     best = None
     for index in range(first_after - 4, first_after + 5):
         if index < 1 or index + count >= ticks.size:
             continue
-        edge = ticks[index + count] + delay
-        owner = ref_edges[np.argmin(np.abs(ref_edges - edge))]
-        miss = edge - owner - target
-        # the reference moves late by shift, and the DCO's edges by drift * shift
-        shift = miss / (1.0 - drift)
-        if 0 <= shift < 1.5 * period and (best is None or shift < best[0]):
+        # solve moved(tick, shift) + delay = start_edge + shift + target for shift
+        shift = (moved(ticks[index + count], 0.0) + delay - start_edge - target) * f_main / f_reset
+        if 0 <= shift < 1.5 / f_main and (best is None or shift < best[0]):
             best = (shift, index)
     if best is None:
         raise LockRunError("no release and shift reach the target start error")
@@ -249,8 +282,9 @@ def start_phase(probe, vdd, release, modulus, target):
     # The release keeps the probe's phase to the DCO edge before it, because
     # the divider's restart synchroniser decides which edge is counted first.
     lead = release - ticks[first_after - 1]
-    return dict(release=float(ticks[index - 1] + drift * shift + lead), shift=float(shift), period=period,
-                count=count, delay=float(delay), f_before=f_before, f_after=f_after)
+    return dict(release=float(moved(ticks[index - 1], shift) + lead), shift=float(shift),
+                period=float(1.0 / f_main), count=count, delay=float(delay), frequency=float(f_reset),
+                f_middle=float(f_middle), f_main=float(f_main), changes=(float(first), float(last)))
 
 
 def cycles(waves, vdd, first_edge):
@@ -271,48 +305,85 @@ def cycles(waves, vdd, first_edge):
 
 
 # ==============================================================================
-# Run
+# Runs
 # ==============================================================================
 
-def run(corner, cosim_lib, band, fine, folder, ic, modulus=26, target_ps=0.0, cycles_in_lock=16,
-        trim=(35, 32), dead_zone_ps=3.0, minutes=30):
-    """Probe run, then the transistor run started in lock, and its figures."""
+def _writes(band, fine):
+    return {PRESET_CYCLE: (ADDRESS_PRESET, preset_word(band, fine)), START_CYCLE: (ADDRESS_CTRL, 0x1)}
+
+
+def probe(corner, cosim_lib, band, fine, folder, ic, reset_period, preset_period, modulus=26,
+          delay_guess=0.15e-9, minutes=30):
+    """Probe run with the reference unshifted, up to the first feedback edge after the divider release.
+
+    Returns the waveforms and the DCO's frequency in the deck at the reset
+    codes and at (band, fine). The release is placed from guesses of the DCO
+    period at both, so that the first feedback edge comes just before the
+    start edge. The divider and retimer delay is guessed too, and the main
+    run's release and shift take out whatever the guesses missed.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = spice.netlist()
     if not Path(cosim_lib).is_file():
         raise LockRunError(f"no logic library at {cosim_lib}")
     vdd = corner["vdd"]
-    writes = {PRESET_CYCLE: (ADDRESS_PRESET, preset_word(band, fine)), START_CYCLE: (ADDRESS_CTRL, 0x1)}
-
-    # probe: release the divider once the preset codes have settled
-    release = REF_FIRST + (START_CYCLE + 1) * REF_PERIOD + 0.3e-9
-    (folder / "lock_probe.txt").write_text(stimulus(REF_FIRST, writes, release))
-    probe_stop = release + (modulus + 4) * REF_PERIOD / modulus + 0.3e-9
-    text = deck(corner, netlist, cosim_lib, probe_stop, reference_edges(0.0, 64), ic, SAVED,
+    start_edge = REF_FIRST + START_CYCLE * REF_PERIOD
+    change = REF_FIRST + CODES_CYCLE * REF_PERIOD + LOGIC_DELAY + EDGE
+    release = start_edge - delay_guess - (modulus + 0.5) * preset_period
+    if release < change:
+        release = change - (modulus + 0.5 - (start_edge - delay_guess - change) / preset_period) * reset_period
+    if release < REF_FIRST + 0.5e-9:
+        raise LockRunError(f"DCO periods of {reset_period * 1e12:.1f} and {preset_period * 1e12:.1f} ps need "
+                           f"a release before the reset codes")
+    stop = start_edge + 4 * preset_period + 0.3e-9
+    (folder / "lock_probe.txt").write_text(stimulus(REF_FIRST, _writes(band, fine), release))
+    text = deck(corner, spice.netlist(), cosim_lib, stop, reference_edges(0.0, 64), ic, SAVED,
                 "lock_probe.txt", "lock_probe.raw")
-    probe = spice.run(text, folder, "lock_probe", tstop=probe_stop, minutes=minutes)
-    phase = start_phase(read_raw_binary(folder / "lock_probe.raw"), vdd, release, modulus, target_ps * 1e-12)
+    result = spice.run(text, folder, "lock_probe", tstop=stop, minutes=minutes)
+    waves = read_raw_binary(folder / "lock_probe.raw")
+    phase = start_phase(waves, vdd, release, modulus, 0.0)
+    return dict(waves=waves, release=release, band=band, fine=fine, modulus=modulus, vdd=vdd,
+                frequency=phase["frequency"], preset_frequency=phase["f_main"], cpu_s=result["cpu_s"],
+                sim_ns=stop * 1e9, deck=text)
 
-    # main run: shifted reference, moved release, monitor armed once
+
+def main(corner, cosim_lib, probed, band, fine, folder, ic, target_ps=0.0, cycles_in_lock=20, step_ps=30.0,
+         step_cycle=1, ratio=1.0, trim=(35, 32), dead_zone_ps=3.0, minutes=40):
+    """Transistor run started in lock at (band, fine), with a reference phase step.
+
+    The first cycle in lock starts target_ps from its reference edge, and
+    every reference edge from step_cycle on is moved late by step_ps. ratio
+    is the DCO frequency at (band, fine) over that at the probe's codes.
+    """
+    folder = Path(folder)
+    vdd, modulus = probed["vdd"], probed["modulus"]
+    phase = start_phase(probed["waves"], vdd, probed["release"], modulus, target_ps * 1e-12, ratio)
     ref_main = REF_FIRST + phase["shift"]
-    release_main = phase["release"]
-    first_edge_cycle = round((release_main + REF_PERIOD - ref_main) / REF_PERIOD)
-    # The monitor is armed in the first cycle in lock, because a conversion
-    # at ss_hot takes up to 12 reference cycles.
-    arm_cycle = max(first_edge_cycle, START_CYCLE + 1)
+    release = phase["release"]
+    writes = _writes(band, fine)
+    # The monitor is armed right after the start, because a conversion at
+    # ss_hot takes up to 12 reference cycles.
+    arm_cycle = START_CYCLE + 1
     writes[arm_cycle] = (ADDRESS_MON_CTRL, monitor_run_word(*trim))
-    (folder / "lock_main.txt").write_text(stimulus(ref_main, writes, release_main))
-    tstop = ref_main + (first_edge_cycle + cycles_in_lock + 0.8) * REF_PERIOD
-    text = deck(corner, netlist, cosim_lib, tstop, reference_edges(phase["shift"], 64), ic, SAVED,
-                "lock_main.txt", "lock_main.raw")
-    main = spice.run(text, folder, "lock_main", tstop=tstop, minutes=minutes)
+    (folder / "lock_main.txt").write_text(stimulus(ref_main, writes, release))
+    # The run ends just after the last cycle's codes are read, 0.25 ns before its next edge.
+    tstop = ref_main + (START_CYCLE + cycles_in_lock) * REF_PERIOD - 0.15e-9 + max(step_ps, 0.0) * 1e-12
+    edges = reference_edges(phase["shift"], 64, step_ps * 1e-12, START_CYCLE + step_cycle)
+    text = deck(corner, spice.netlist(), cosim_lib, tstop, edges, ic, SAVED, "lock_main.txt", "lock_main.raw")
+    result = spice.run(text, folder, "lock_main", tstop=tstop, minutes=minutes)
     waves = read_raw_binary(folder / "lock_main.raw")
-    first_edge = ref_main + first_edge_cycle * REF_PERIOD
+    first_edge = ref_main + START_CYCLE * REF_PERIOD
     record = cycles(waves, vdd, first_edge)
-    return dict(record=record, waves=waves, phase=phase, probe=probe, main=main, first_edge=first_edge,
+    if record["error"].size < cycles_in_lock:
+        raise LockRunError(f"{record['error'].size} cycles in lock recorded, {cycles_in_lock} run")
+    record = {key: value[:cycles_in_lock] for key, value in record.items()}
+    if record["fine"][0] != fine or record["band"][0] != band:
+        raise LockRunError(f"the DCO runs at band {record['band'][0]}, fine {record['fine'][0]} in the first "
+                           f"cycle in lock, not at the preset {band}, {fine}")
+    return dict(record=record, waves=waves, phase=phase, first_edge=first_edge,
                 arm_edge=ref_main + arm_cycle * REF_PERIOD, deck=text, modulus=modulus,
-                dead_zone_ps=dead_zone_ps, vdd=vdd, sim_ns=(probe_stop + tstop) * 1e9)
+                dead_zone_ps=dead_zone_ps, vdd=vdd, step_ps=step_ps, step_cycle=step_cycle, preset=(band, fine),
+                cpu_s=result["cpu_s"], sim_ns=tstop * 1e9)
 
 
 # ==============================================================================
@@ -320,9 +391,7 @@ def run(corner, cosim_lib, band, fine, folder, ic, modulus=26, target_ps=0.0, cy
 # ==============================================================================
 
 def figures(result):
-    """Count, sign, static error, power and the monitor's one conversion."""
-    from .loop import average_power
-
+    """Count, sign, lock rule, static error, power and the monitor's one conversion."""
     waves, record, vdd = result["waves"], result["record"], result["vdd"]
     time = _vector(waves, "time")
     feedback = _rises(waves, "v(div_clk)", vdd)
@@ -333,6 +402,15 @@ def figures(result):
     if np.any(np.isnan(errors_ps)):
         raise LockRunError("a reference cycle of the transistor run has no feedback edge near it")
     signs = sign_errors(errors_ps, record["late"], record["fine"], result["dead_zone_ps"])
+    falls = crossings(time, _vector(waves, "v(div_clk)"), vdd / 2, "fall")
+    try:
+        divider = behaviour.fit_divider(ticks[ticks > result["first_edge"] - REF_PERIOD / 2], feedback,
+                                        falls[falls > feedback[0]])
+    except behaviour.FitError as error:
+        raise LockRunError(f"divider fit from the transistor run: {error}") from None
+    periods = feedback_periods(record["ref_edges"], record["error"])
+    rule = lock_rule(errors_ps, record["fine"], periods, record["band"])
+
     # monitor idle: from the first cycle in lock until mon_arm rises
     armed = _rises(waves, "v(mon_arm)", vdd)
     armed = armed[armed > result["first_edge"]]
@@ -351,7 +429,7 @@ def figures(result):
         measured = int(np.argmin(np.abs(ref_edges - starts[0])))
         monitor = dict(code=code, error_ps=float(errors_ps[measured]), done=True,
                        edge_ns=float(ref_edges[measured] * 1e9))
-    return dict(count_errors=counts_wrong, counts=counts, sign_errors=signs,
-                static_error_ps=float(np.mean(errors_ps)), error_ps=errors_ps,
+    return dict(count_errors=counts_wrong, counts=counts, sign_errors=signs, rule=rule, divider=divider,
+                static_error_ps=rule["mean_ps"], error_ps=errors_ps, periods=periods,
                 power_mw=power * 1e3, monitor=monitor, fine=record["fine"], late=record["late"],
                 band=record["band"], lock=record["lock"])

@@ -1,9 +1,26 @@
 # ------------------------------------------------------------------------------
 # bbpll/loop.py    loop figures from a closed-loop transient
 # ------------------------------------------------------------------------------
+import math
+
 import numpy as np
 
 from .waveform import WaveformError, crossings
+
+# ==============================================================================
+# Lock rule limits
+# ==============================================================================
+# The error is judged over the final LOCK_JUDGED reference cycles, the code
+# over the whole run. The tracking gear's own limit cycle is a sawtooth of
+# about 10 ps that can show a trend of up to 19 ps over eight cycles in the
+# loop model, so the growth limit is set at a drift of 3 ps a cycle.
+
+LOCK_JUDGED        = 8       # cycles
+LOCK_PEAK_PS       = 25.0    # largest |error|
+LOCK_SPREAD_PS     = 24.0    # largest minus smallest error
+LOCK_GROWTH_PS     = 24.0    # |linear trend| across the window
+LOCK_CODE_MOVES    = 2       # fine code changes in the run
+LOCK_PERIOD_CHECKS = 2       # code steps whose feedback period was checked
 
 
 def cycle_offsets(ref_edges, feedback_edges, period):
@@ -95,3 +112,153 @@ def sample_at(time, value, instants):
 
 def rising(time, value, level):
     return crossings(time, value, level, "rise")
+
+
+def nearest_band(frequencies, target):
+    """Band whose frequency at mid fine code lies nearest target, by ratio.
+
+    frequencies maps band code to Hz. A tie goes to the lower band.
+    """
+    if not frequencies:
+        raise WaveformError("no band frequencies to pick from")
+    for band, frequency in frequencies.items():
+        if not (isinstance(frequency, (int, float)) and math.isfinite(frequency) and frequency > 0):
+            raise WaveformError(f"band {band}: frequency {frequency!r} is not finite and positive")
+    if not target > 0:
+        raise WaveformError("target frequency must be positive")
+    return min(sorted(frequencies), key=lambda band: abs(math.log(frequencies[band] / target)))
+
+
+# ==============================================================================
+# Lock rule
+# ==============================================================================
+
+def feedback_periods(ref_edges, errors):
+    """Feedback period that starts in each cycle, from the reference edges and the errors (s)."""
+    edges = np.asarray(ref_edges, dtype=float) + np.asarray(errors, dtype=float)
+    if edges.ndim != 1 or edges.size < 2:
+        raise WaveformError("need two feedback edges or more for a period")
+    return np.diff(edges)
+
+
+def period_checks(fine, periods, band=None):
+    """Code steps checked against the feedback period, and those that moved it the wrong way.
+
+    periods[k] starts at the feedback edge of cycle k and runs at fine[k],
+    because the logic updates the code just after the reference edge. A
+    higher code must give a shorter period. Steps where the band changed are
+    left out.
+    """
+    fine = np.asarray(fine, dtype=float)
+    periods = np.asarray(periods, dtype=float)
+    band = np.zeros_like(fine) if band is None else np.asarray(band, dtype=float)
+    if fine.ndim != 1 or periods.ndim != 1 or periods.size < fine.size - 1 or band.shape != fine.shape:
+        raise WaveformError("need a feedback period for every cycle but the last, and a band per cycle")
+    checks = errors = 0
+    for k in range(1, min(fine.size, periods.size)):
+        step = fine[k] - fine[k - 1]
+        if step == 0 or band[k] != band[k - 1] or not (np.isfinite(periods[k]) and np.isfinite(periods[k - 1])):
+            continue
+        checks += 1
+        if (periods[k] - periods[k - 1]) * step >= 0:
+            errors += 1
+    return checks, errors
+
+
+def trend(piece):
+    """Linear trend across a window: the least-squares slope times its length."""
+    piece = np.asarray(piece, dtype=float)
+    x = np.arange(piece.size) - (piece.size - 1) / 2
+    return float(np.dot(x, piece - piece.mean()) / np.dot(x, x) * piece.size)
+
+
+def lock_rule(error_ps, fine, periods, band=None, judged=LOCK_JUDGED):
+    """Whether a run holds lock, judged from the run alone.
+
+    error_ps: feedback minus reference per cycle; fine (and band): the codes
+    per cycle; periods: the feedback period that starts in each cycle (s).
+    Over the final judged cycles the error must stay bounded and must not
+    spread or drift. Over the whole run the code must move, and every code
+    step must move the feedback period the right way.
+    """
+    error_ps = np.asarray(error_ps, dtype=float)
+    fine = np.asarray(fine, dtype=float)
+    periods = np.asarray(periods, dtype=float)
+    if error_ps.ndim != 1 or error_ps.shape != fine.shape:
+        raise WaveformError("errors and codes need equal 1-D lengths")
+    if judged < 2:
+        raise WaveformError("judge two cycles or more")
+    if periods.ndim != 1 or periods.size < error_ps.size - 1:
+        raise WaveformError("need a feedback period for every cycle but the last")
+    count = min(judged, error_ps.size)
+    piece = error_ps[error_ps.size - count:]
+    if count < 2 or not np.all(np.isfinite(piece)) or not np.all(np.isfinite(fine)):
+        raise WaveformError("the judged cycles hold a missing or garbled value")
+    checks, wrong = period_checks(fine, periods, band)
+    parts = dict(judged=count, peak_ps=float(np.max(np.abs(piece))), mean_ps=float(piece.mean()),
+                 spread_ps=float(np.ptp(piece)), growth_ps=trend(piece),
+                 code_moves=int(np.count_nonzero(np.diff(fine))), period_checks=checks, period_errors=wrong)
+    parts["locked"] = bool(count >= judged and parts["peak_ps"] <= LOCK_PEAK_PS
+                           and parts["spread_ps"] <= LOCK_SPREAD_PS and abs(parts["growth_ps"]) <= LOCK_GROWTH_PS
+                           and parts["code_moves"] >= LOCK_CODE_MOVES and checks >= LOCK_PERIOD_CHECKS
+                           and wrong == 0)
+    return parts
+
+
+# ==============================================================================
+# Step response agreement
+# ==============================================================================
+
+def step_response(error_ps, step_cycle, step_ps):
+    """Response to a reference phase step as a share of the step, and the error before it.
+
+    A reference edge moved late by step_ps makes the error fall by that much,
+    so the response is (before - error) / step_ps, about 1 at step_cycle and
+    back to 0 once the loop has pulled the step in.
+    """
+    error_ps = np.asarray(error_ps, dtype=float)
+    if error_ps.ndim != 1 or not np.all(np.isfinite(error_ps)):
+        raise WaveformError("a step record must be 1-D and finite")
+    if not (isinstance(step_ps, (int, float)) and math.isfinite(step_ps) and step_ps != 0):
+        raise WaveformError("the step must be finite and non-zero")
+    if not 1 <= step_cycle < error_ps.size - 1:
+        raise WaveformError("the record needs a cycle before the step and cycles after it")
+    before = float(error_ps[step_cycle - 1])
+    return (before - error_ps) / step_ps, before
+
+
+def recovery(response, step_cycle):
+    """First cycle after the step at which the response is back across zero, or None."""
+    after = np.nonzero(np.asarray(response)[step_cycle + 1:] <= 0)[0]
+    return int(step_cycle + 1 + after[0]) if after.size else None
+
+
+def step_mismatch(transistor_ps, model_ps, step_cycle, step_ps, start_tolerance_ps=0.1):
+    """Largest difference of two step responses over the pull-in, in % of the step.
+
+    Both records hold the error per reference cycle from the same first cycle
+    in lock and start at the same error, with the step applied at step_cycle
+    in both, so they are compared cycle by cycle with no shift and no offset.
+    The window runs from the step cycle to the cycle at which the later of
+    the two has come back to the error before the step. After that the
+    decisions alternate and the two limit cycles run at unrelated phases.
+    """
+    size = min(len(transistor_ps), len(model_ps))
+    if size != len(transistor_ps) or size != len(model_ps):
+        raise WaveformError("the two step records differ in length")
+    transistor, transistor_before = step_response(transistor_ps, step_cycle, step_ps)
+    model, model_before = step_response(model_ps, step_cycle, step_ps)
+    if abs(float(transistor_ps[0]) - float(model_ps[0])) > start_tolerance_ps:
+        raise WaveformError("the two records do not start at the same error")
+    ends = [recovery(transistor, step_cycle), recovery(model, step_cycle)]
+    if ends[0] is None and ends[1] is None:
+        raise WaveformError("neither record comes back from the step")
+    end = size - 1 if None in ends else max(ends)
+    window = slice(step_cycle, end + 1)
+    difference = np.abs(transistor[window] - model[window])
+    jumps = [(record[step_cycle - 1] - record[step_cycle]) / step_ps for record in (transistor_ps, model_ps)]
+    return dict(mismatch_pct=float(100.0 * difference.max()), window=(step_cycle, end),
+                jump_transistor=float(jumps[0]), jump_model=float(jumps[1]),
+                recovery_transistor=ends[0], recovery_model=ends[1],
+                transistor_before_ps=transistor_before, model_before_ps=model_before,
+                transistor=transistor, model=model)

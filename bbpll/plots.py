@@ -9,21 +9,35 @@ import numpy as np  # noqa: E402
 
 
 def lock_transient(summary, path):
-    """Phase error and fine code per reference cycle: settling run, then transistor run."""
-    settle, lock = summary["settle"], summary["lock"]
-    figure, (error_axis, code_axis) = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True, dpi=100)
-    settle_cycles = np.arange(len(settle["error_ps"]))
-    lock_cycles = settle_cycles[-1] + 1 + np.arange(len(lock["error_ps"]))
-    error_axis.plot(settle_cycles, settle["error_ps"], ".-", ms=3, lw=0.8, label="behavioural DCO and divider")
-    error_axis.plot(lock_cycles, lock["error_ps"], ".-", ms=3, lw=0.8, label="all transistors")
-    error_axis.axhline(0, color="0.6", lw=0.5)
-    error_axis.set_ylabel("phase error (ps)")
-    error_axis.legend(fontsize=7)
-    error_axis.set_title(f"bbpll lock transient, N = 26, {summary['corner']}", fontsize=9)
-    code_axis.step(settle_cycles, settle["fine"], where="post", lw=0.8)
-    code_axis.step(lock_cycles, lock["fine"], where="post", lw=0.8)
-    code_axis.set_ylabel("fine code")
-    code_axis.set_xlabel("reference cycle")
+    """Settling run, then the transistor run with its phase step beside the model's."""
+    settle, lock, model = summary["settle"], summary["lock"], summary.get("model")
+    figure, axes = plt.subplots(2, 2, figsize=(8.0, 4.8), dpi=100, sharex="col",
+                                gridspec_kw=dict(width_ratios=[2, 1]))
+    (settle_error, step_error), (settle_code, step_code) = axes
+
+    # settling run
+    cycles = np.arange(len(settle["error_ps"]))
+    settle_error.plot(cycles, settle["error_ps"], ".-", ms=2, lw=0.7, color="C0")
+    settle_error.axhline(0, color="0.6", lw=0.5)
+    settle_error.set_ylabel("phase error (ps)")
+    settle_error.set_title("settling run: behavioural DCO and divider", fontsize=8)
+    settle_code.step(cycles, settle["fine"], where="post", lw=0.7, color="C0")
+    settle_code.set_ylabel("fine code")
+    settle_code.set_xlabel("reference cycle")
+
+    # step runs
+    cycles = np.arange(len(lock["error_ps"]))
+    step_error.plot(cycles, lock["error_ps"], ".-", ms=3, lw=0.8, color="C1", label="transistors")
+    step_code.step(cycles, lock["fine"], where="post", lw=0.8, color="C1")
+    if model is not None:
+        step_error.plot(cycles, model["error_ps"][:cycles.size], ".--", ms=3, lw=0.8, color="C2", label="model")
+        step_code.step(cycles, model["fine"][:cycles.size], where="post", lw=0.8, color="C2")
+    step_error.axhline(0, color="0.6", lw=0.5)
+    step_error.legend(fontsize=7)
+    step_error.set_title("started in lock, reference step", fontsize=8)
+    step_code.set_xlabel("cycle in lock")
+
+    figure.suptitle(f"bbpll lock transient, N = 26, {summary['corner']}", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)

@@ -5,9 +5,12 @@ import math
 from pathlib import Path
 
 import numpy as np
+from spicelib import RawRead
+from spicelib.raw.raw_classes import SpiceReadException
 
 from . import behaviour, spice
-from .loop import cycle_offsets, decode
+from .loop import LOCK_SPREAD_PS, cycle_offsets, decode
+from .model_deck import CLOCK_LAG, DIVIDER_LAG, EDGE_STEP
 from .waveform import crossings
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -106,11 +109,20 @@ def bus(names):
 
 
 def deck(corner, fits, cosim_lib, bbpd_netlist, tstop, phase0, modulus=26, max_step=MAX_STEP,
-         stimulus="writes.txt", raw="settle.raw", extra_saved=()):
-    """Text of the settling deck."""
+         stimulus="writes.txt", raw="settle.raw", extra_saved=(), edge_step=0.0):
+    """Text of the settling deck.
+
+    With edge_step set, the DCO model lands a time point that long after each
+    output crossing, so the divider's lag no longer depends on max_step.
+    """
     dco = fits["dco"]
-    divider = behaviour.divider_delays(fits["divider"]["delay"], fits["divider"]["duty"], modulus,
-                                       1.0 / (modulus / REF_PERIOD), EDGE, max_step)
+    period = 1.0 / (modulus / REF_PERIOD)
+    if edge_step > 0:
+        divider = behaviour.divider_delays(fits["divider"]["delay"], fits["divider"]["duty"], modulus, period,
+                                           EDGE, 0.0, CLOCK_LAG + DIVIDER_LAG)
+    else:
+        divider = behaviour.divider_delays(fits["divider"]["delay"], fits["divider"]["duty"], modulus, period,
+                                           EDGE, max_step)
     high = REF_PERIOD / 2 - EDGE
     saved = " ".join(f"v({name})" for name in SAVED + list(extra_saved))
     return f"""settling run: behavioural DCO and divider, transistor bbpd, logic by d_cosim
@@ -131,7 +143,7 @@ cw_ref ref 0 {{0.15f*wire*cscale}}
 ndco vdda 0 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + ck_div ck_out dco_fit
 .model dco_fit dco f_band={dco['f_band']:.9e} k_fine={dco['k_fine']:.9e}
-+ band_ratio={dco['band_ratio']:.9e} band_ref={dco['band_ref']} phase0={phase0:.9f}
++ band_ratio={dco['band_ratio']:.9e} band_ref={dco['band_ref']} phase0={phase0:.9f} edge_step={edge_step:.3e}
 cw_ck_div ck_div 0 {{0.15f*wire*cscale}}
 cw_ck_out ck_out 0 {{0.15f*wire*cscale}}
 xdivider vdda 0 ck_div div_p3 div_p2 div_p1 div_p0 div_ext div_restart div divb divider_model_pair
@@ -187,31 +199,24 @@ write {raw} {saved}
 # ==============================================================================
 
 def read_raw_binary(path):
-    """Vectors of an ngspice binary rawfile with real data, as a dict of arrays."""
+    """Vectors of an ngspice binary rawfile with real data, as a dict of arrays keyed in lower case."""
     path = Path(path)
     if not path.is_file():
         raise SettleError(f"no waveform file {path}")
-    data = path.read_bytes()
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
-        raise SettleError(f"{path} is not an ngspice binary rawfile")
-    lines = data[:marker].decode().split("\n")
-    count_vars = count_points = 0
-    names = []
-    for index, line in enumerate(lines):
-        if line.startswith("Flags:") and "complex" in line:
-            raise SettleError(f"{path} holds complex data")
-        if line.startswith("No. Variables:"):
-            count_vars = int(line.split(":")[1])
-        elif line.startswith("No. Points:"):
-            count_points = int(line.split(":")[1])
-        elif line.startswith("Variables:"):
-            names = [lines[index + 1 + k].split()[1] for k in range(count_vars)]
-    values = np.frombuffer(data[marker + len("Binary:\n"):], dtype="<f8")
-    if not names or values.size < count_points * count_vars:
-        raise SettleError(f"{path} is short of its {count_points} points")
-    values = values[: count_points * count_vars].reshape(count_points, count_vars)
-    return {name.lower(): values[:, k] for k, name in enumerate(names)}
+    try:
+        # Every trace is read in one pass. Left to itself, RawRead reads each trace
+        # on first use, about a hundred times slower on a loop run's file.
+        raw = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False)
+        names = raw.get_trace_names()
+        waves = {name.lower(): np.asarray(raw.get_trace(name).get_wave(0)) for name in names}
+    except (SpiceReadException, ValueError, IndexError, KeyError) as error:
+        raise SettleError(f"{path} is not a readable ngspice rawfile: {error}") from None
+    if not names or "time" not in waves:
+        raise SettleError(f"{path} holds no time vector")
+    for name, values in waves.items():
+        if values.dtype.kind != "f" or values.shape != waves["time"].shape:
+            raise SettleError(f"{path}: vector {name} is not real or is short")
+    return waves
 
 
 def _vector(waves, name):
@@ -248,9 +253,10 @@ def cycles_from_waves(waves, vdd, first_cycle):
                 loss_of_lock=(at("loss_of_lock") > level).astype(int))
 
 
-def settled_at(errors, bound, window=32):
-    """First cycle from which every window of the given length has |mean| <= bound
-    and a linear trend over the window of at most bound; None if there is none."""
+def settled_at(errors, bound, window=32, spread=LOCK_SPREAD_PS):
+    """First cycle from which every window of the given length has |mean| <= bound,
+    a linear trend over the window of at most bound and a peak-to-peak spread
+    of at most spread; None if there is none."""
     errors = np.asarray(errors, dtype=float)
     if errors.size < window or np.any(np.isnan(errors[-window:])):
         return None
@@ -262,7 +268,8 @@ def settled_at(errors, bound, window=32):
             good.append(False)
             continue
         slope = float(np.dot(x, piece - piece.mean()) / np.dot(x, x))
-        good.append(abs(piece.mean()) <= bound and abs(slope * window) <= bound)
+        good.append(abs(piece.mean()) <= bound and abs(slope * window) <= bound
+                    and np.ptp(piece) <= spread)
     good = np.array(good)
     if not good[-1]:
         return None
@@ -276,7 +283,7 @@ def settled_at(errors, bound, window=32):
 
 def settle(corner, fits, cosim_lib, bbpd_netlist_path, folder, cycles=160, start_error_ps=250.0,
            modulus=26, writes=None, bound_ps=10.0, window=32, max_step=MAX_STEP, minutes=20,
-           keep_waves=False):
+           keep_waves=False, edge_step=0.0):
     """Settling run from preset codes with a start phase error at the detector.
 
     fits holds "dco" (fit_dco's result) and "divider" (fit_divider's delay and
@@ -310,7 +317,7 @@ def settle(corner, fits, cosim_lib, bbpd_netlist_path, folder, cycles=160, start
     (folder / "writes_probe.txt").write_text(source_table(writes, release))
     probe_stop = REF_FIRST + (START_CYCLE + 1.6) * REF_PERIOD
     text = deck(corner, fits, cosim_lib, bbpd_netlist_path, probe_stop, 0.0, modulus, max_step,
-                "writes_probe.txt", "settle_probe.raw", ["ck_div"])
+                "writes_probe.txt", "settle_probe.raw", ["ck_div"], edge_step)
     probe = spice.run(text, folder, "settle_probe", tstop=probe_stop, minutes=minutes, extra_osdi=[osdi])
     waves = read_raw_binary(folder / "settle_probe.raw")
     record = cycles_from_waves(waves, vdd, START_CYCLE)
@@ -335,7 +342,8 @@ def settle(corner, fits, cosim_lib, bbpd_netlist_path, folder, cycles=160, start
 
     (folder / "writes.txt").write_text(source_table(writes, release_main))
     tstop = REF_FIRST + (START_CYCLE + cycles + 0.9) * REF_PERIOD
-    text = deck(corner, fits, cosim_lib, bbpd_netlist_path, tstop, fraction, modulus, max_step)
+    text = deck(corner, fits, cosim_lib, bbpd_netlist_path, tstop, fraction, modulus, max_step,
+                edge_step=edge_step)
     main = spice.run(text, folder, "settle", tstop=tstop, minutes=minutes, extra_osdi=[osdi])
     record = cycles_from_waves(read_raw_binary(folder / "settle.raw"), vdd, START_CYCLE)
     if not keep_waves:

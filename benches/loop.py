@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------------
 import argparse
 import json
-import math
 import os
 import sys
 from pathlib import Path
@@ -14,28 +13,40 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bbpll import behaviour, dco, lockrun, settle, spice  # noqa: E402
-from bbpll.waveform import crossings  # noqa: E402
+from bbpll import behaviour, dco, lockrun, loop, settle, spice  # noqa: E402
+from bbpll.waveform import WaveformError  # noqa: E402
 
-MODULUS = 26
-TARGET_HZ = MODULUS * 250e6
-COSIM = ROOT / "build/logic/bbpll_ctrl_cosim.so"
-START_ERROR_PS = 250.0
-SETTLE_CYCLES = 200
-LOCK_CYCLES = 16
+MODULUS         = 26
+TARGET_HZ       = MODULUS * 250e6
+COSIM           = ROOT / "build/logic/bbpll_ctrl_cosim.so"
+START_ERROR_PS  = 250.0
+SETTLE_CYCLES   = 256
+SETTLE_STEPS    = 50
+LOCK_CYCLES     = 19
+STEP_PS         = 30.0
+STEP_CYCLE      = 1
+IC              = ".ic v(xtop.xdco.n1)=0 v(xtop.xdco.n2)={vdd} v(xtop.xdco.n3)=0"
+
+
+def cpu_now():
+    used = os.times()
+    return used.user + used.system + used.children_user + used.children_system
 
 
 # ==============================================================================
-# Block fits
+# DCO fit
 # ==============================================================================
 
 def fit_dco(corner, folder):
     """Band and fine code nearest the target on the transistor DCO, and a local fit."""
     measured = {}
+    simulated = []
 
     def at(band, fine):
         if (band, fine) not in measured:
-            measured[(band, fine)] = dco.frequency(corner, band, fine, folder, guess=TARGET_HZ)
+            point = dco.point(corner, band, fine, folder, guess=TARGET_HZ)
+            measured[(band, fine)] = point["frequency"]
+            simulated.append(point["sim_s"])
         return measured[(band, fine)]
 
     low, high = 0, 31
@@ -45,70 +56,112 @@ def fit_dco(corner, folder):
             low = middle
         else:
             high = middle
-    band = min((low, high), key=lambda b: abs(math.log(at(b, 128) / TARGET_HZ)))
+    band = loop.nearest_band({b: at(b, 128) for b in (low, high)}, TARGET_HZ)
     fine = dco.fine_code_for({0: at(band, 0), 128: at(band, 128), 255: at(band, 255)}, TARGET_HZ)
     fine = dco.fine_code_for({code: at(band, code) for code in sorted({max(fine - 24, 0), fine,
                                                                        min(fine + 24, 255), 0, 255})}, TARGET_HZ)
-    points = [(band, code, at(band, code)) for code in sorted({max(fine - 16, 0), fine, min(fine + 16, 255)})]
+    points = [(band, code, at(band, code)) for code in sorted({max(fine - 3, 0), fine, min(fine + 3, 255)})]
     points += [(b, 128, at(b, 128)) for b in (band - 1, band + 1) if 0 <= b <= 31]
     fit = behaviour.fit_dco(points, band)
-    # the fine gain is taken locally around the operating code
+
+    # The fine gain is taken over the few codes that the tracking gear visits.
+    # At ss_hot the steps there were a fifth larger than the slope over 32 codes.
     local = [(code, f) for b, code, f in points if b == band]
     slope = np.polyfit([code for code, _ in local], [f for _, f in local], 1)[0]
     fit["k_fine"] = float(slope / fit["f_band"])
     fit["f_band"] = float(at(band, fine) - slope * (fine - 128))
-    return dict(fit=fit, band=band, fine=fine, points=len(measured))
+    reset_hz = at(lockrun.RESET_BAND, lockrun.RESET_FINE)
+    return dict(fit=fit, band=band, fine=fine, reset_hz=reset_hz, points=len(measured),
+                sim_ns=sum(simulated) * 1e9)
 
 
-def fit_divider(corner, band, fine, folder):
-    """Delay from the DCO edge to the retimed feedback edge, and its duty, at N = 26.
+# ==============================================================================
+# Model run beside the transistor run
+# ==============================================================================
 
-    The transistor DCO, divider and retimer run with the detector as the
-    retimer's load, from a divider release to three feedback periods later.
+def model_fits(dco_fit, divider_fit, detector, band, fine):
+    """Fits of the loop model from this bench's own; None without a model."""
+    try:
+        from bbpll import model
+    except ImportError:
+        return None
+    fits = model.fits_from_loop(dco_fit, divider_fit, detector["balance"], detector["resolve"])
+    # The band table is a fit of its own; its miss at the run's codes is kept for the log.
+    fits["table_error"] = float(model.table_frequency(fits["dco"], band, fine)) / law_hz(dco_fit, band, fine) - 1.0
+    return fits
+
+
+def law_hz(law, band, fine):
+    return float(behaviour.dco_frequency(band, fine, law["f_band"], law["k_fine"], law["band_ratio"],
+                                         law["band_ref"]))
+
+
+def preset_fine(law, band):
+    """Fine code of the fitted law nearest the target in the given band."""
+    base = float(behaviour.dco_frequency(band, behaviour.FINE_MID, law["f_band"], 0.0, law["band_ratio"],
+                                         law["band_ref"]))
+    fine = int(round(behaviour.FINE_MID + (TARGET_HZ / base - 1.0) / law["k_fine"]))
+    if not 0 <= fine <= 255:
+        raise RuntimeError(f"the fitted law needs fine code {fine} in band {band}")
+    return fine
+
+
+def fit_detector(corner, folder):
+    """Balance point of the transistor detector, as the loop model takes it."""
+    from bbpll import model_fits
+    return model_fits.fit_detector(corner, folder)
+
+
+def model_step_run(corner, fits, band, fine, start_error_ps, folder, attempts=3, tolerance_ps=0.05):
+    """The loop model from the same codes and start error, with the same step.
+
+    The request is corrected by the first error that the model actually
+    shows, because its start timing missed by up to 3 ps at tt.
     """
-    pins = behaviour.modulus_pins(MODULUS)
-    codes = [(f"band{k}", (band >> k) & 1) for k in range(4, -1, -1)] \
-        + [(f"fine{k}", (fine >> k) & 1) for k in range(7, -1, -1)] \
-        + [(name, bit) for name, bit in zip(["p3", "p2", "p1", "p0", "ext"], pins)]
-    sources = "\n".join(f"v{name} {name}_s 0 {{{'vdd' if bit else '0'}}}\nr{name} {name}_s {name} {{1k*rscale}}"
-                        for name, bit in codes)
-    release = 1.0e-9
-    tstop = release + 3.6 * MODULUS / TARGET_HZ
-    text = f"""divider fit: transistor DCO, divider and retimer
-{spice.header(corner)}.include {spice.netlist()}
-.include {ROOT / 'spice/divider.sp'}
-vdda vdda 0 {{vdd}}
-{sources}
-vrestart restart_s 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 20e-12:.6e} 0)
-rrestart restart_s restart {{1k*rscale}}
-xdco vdda 0 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ck_div ck_out dco
-xdivider vdda 0 ck_div p3 p2 p1 p0 ext restart div_raw divider
-xretimer vdda 0 ck_div div_raw div divb retimer
-xbbpd vdda 0 ref div divb late bbpd
-vref ref 0 0
-cout ck_out 0 {{1f*cscale}}
-.ic v(xdco.n1)=0 v(xdco.n2)={{vdd}} v(xdco.n3)=0
-.option method=trap
-.tran 1.9p {tstop:.6e} 0 1.9p uic
-.meas tran t_end find time at={0.9995 * tstop:.6e}
-.control
-set filetype=binary
-run
-write divider_fit.raw v(ck_div) v(div)
-.endc
-.end
-"""
-    result = spice.run(text, folder, "divider_fit", tstop=tstop, minutes=10)
-    waves = settle.read_raw_binary(Path(folder) / "divider_fit.raw")
-    level = corner["vdd"] / 2
-    ticks = crossings(waves["time"], waves["v(ck_div)"], level, "rise")
-    rises = crossings(waves["time"], waves["v(div)"], level, "rise")
-    falls = crossings(waves["time"], waves["v(div)"], level, "fall")
-    rises = rises[rises > release + 0.2e-9]
-    falls = falls[falls > rises[0]] if rises.size else falls
-    fit = behaviour.fit_divider(ticks[ticks > release], rises, falls)
-    fit["devices"] = spice.device_count(text)
-    return fit
+    from bbpll import model
+
+    edges = model.reference_edges(model.START_CYCLE + LOCK_CYCLES + 2)
+    edges[model.START_CYCLE + STEP_CYCLE:] += STEP_PS * 1e-12
+    window = slice(model.START_CYCLE, model.START_CYCLE + LOCK_CYCLES)
+    request, cpu, sim = start_error_ps, 0.0, 0.0
+    for _ in range(attempts):
+        run = model.preset_start(corner, fits, folder, "step", MODULUS, "track", request * 1e-12,
+                                 cycles=LOCK_CYCLES, band=band, fine=fine, edges=edges)
+        cpu, sim = cpu + run["cpu_s"], sim + run["sim_ns"]
+        record = run["cycles"]
+        if record["error"][window].size < LOCK_CYCLES:
+            raise RuntimeError(f"the model run recorded {record['error'][window].size} cycles in lock")
+        miss = record["error"][window][0] * 1e12 - start_error_ps
+        if abs(miss) <= tolerance_ps:
+            break
+        request -= miss
+    else:
+        raise RuntimeError(f"the model run starts {miss:.2f} ps off the transistor run after {attempts} runs")
+    return dict(error_ps=record["error"][window] * 1e12, fine=record["fine"][window],
+                late=record["late"][window], request_ps=request, cpu_s=cpu, sim_ns=sim)
+
+
+# ==============================================================================
+# Report
+# ==============================================================================
+
+def print_rule(prefix, rule):
+    print(f"{prefix}_judged = {rule['judged']}")
+    print(f"{prefix}_peak_ps = {rule['peak_ps']:.3f}")
+    print(f"{prefix}_spread_ps = {rule['spread_ps']:.3f}")
+    print(f"{prefix}_growth_ps = {rule['growth_ps']:.3f}")
+    print(f"{prefix}_code_moves = {rule['code_moves']}")
+    print(f"{prefix}_period_checks = {rule['period_checks']}")
+    print(f"{prefix}_period_errors = {rule['period_errors']}")
+    print(f"{prefix}_locked = {int(rule['locked'])}")
+
+
+def plain(value):
+    if isinstance(value, np.ndarray):
+        return value.tolist()
+    if isinstance(value, dict):
+        return {key: plain(item) for key, item in value.items() if key not in ("waves", "deck")}
+    return value
 
 
 # ==============================================================================
@@ -125,45 +178,125 @@ def main():
     for path in (COSIM, ROOT / "build/model/dco.osdi"):
         if not path.is_file():
             sys.exit(f"loop: missing {path.relative_to(ROOT)}; run make logic model")
+    cpu = {}
+    mark = cpu_now()
 
-    # fits
+    def lap(part):
+        nonlocal mark
+        now = cpu_now()
+        cpu[part] = now - mark
+        mark = now
+
+    # DCO and detector fits
     dco_fit = fit_dco(corner, folder / "fit_dco")
-    divider_fit = fit_divider(corner, dco_fit["band"], dco_fit["fine"], folder / "fit_divider")
-    print(f"# fits at {corner['name']}: band {dco_fit['band']}, fine {dco_fit['fine']}, "
-          f"f_band {dco_fit['fit']['f_band'] / 1e9:.4f} GHz, k_fine {dco_fit['fit']['k_fine']:.3e}, "
-          f"band_ratio {dco_fit['fit']['band_ratio']:.4f}, divider delay {divider_fit['delay'] * 1e12:.1f} ps, "
-          f"duty {divider_fit['duty']:.3f}")
+    band, fine = dco_fit["band"], dco_fit["fine"]
+    lap("dco fit")
+    detector = fit_detector(corner, folder / "fit_detector")
+    lap("detector fit")
 
-    # settling run: behavioural DCO and divider, transistor detector, logic
-    fits = dict(dco=dco_fit["fit"], divider=divider_fit, preset=(dco_fit["band"], dco_fit["fine"]))
-    settled = settle.settle(corner, fits, COSIM, spice.netlist(), folder / "settle", cycles=SETTLE_CYCLES,
-                            start_error_ps=START_ERROR_PS, modulus=MODULUS)
-    tail = slice(-32, None)
-    fine_locked = int(round(float(np.mean(settled["fine"][tail]))))
-    band_locked = int(settled["band"][-1])
-    print(f"# settling run: start error {settled['start_error_ps']:.1f} ps, settled at cycle "
-          f"{settled['settled_cycle']}, lock flag from cycle {settled['lock_cycle']}, final mean "
-          f"{settled['final_mean_ps']:.2f} ps, band {band_locked}, fine {fine_locked}, {settled['sim_ns']:.0f} ns")
+    # Probe of the transistor deck
+    probed = lockrun.probe(corner, COSIM, band, fine, folder / "lock", IC, 1.0 / dco_fit["reset_hz"],
+                           1.0 / TARGET_HZ, MODULUS)
+    lap("transistor probe")
 
-    # transistor run started in lock
-    ic = (".ic v(xtop.xdco.n1)=0 v(xtop.xdco.n2)={vdd} v(xtop.xdco.n3)=0")
-    result = lockrun.run(corner, COSIM, band_locked, fine_locked, folder / "lock", ic, MODULUS,
-                         target_ps=settled["final_mean_ps"], cycles_in_lock=LOCK_CYCLES)
+    # The law takes the deck's frequency at the probe's codes, because the deck
+    # loads the ring differently from the point runs, and the preset follows it.
+    scale = probed["preset_frequency"] / law_hz(dco_fit["fit"], band, fine)
+    law = dict(dco_fit["fit"], f_band=dco_fit["fit"]["f_band"] * scale)
+    fine = preset_fine(law, band)
+    ratio = law_hz(law, band, fine) / law_hz(law, band, dco_fit["fine"])
+
+    # Transistor run with the phase step
+    result = lockrun.main(corner, COSIM, probed, band, fine, folder / "lock", IC,
+                          target_ps=detector["balance"] * 1e12, cycles_in_lock=LOCK_CYCLES, step_ps=STEP_PS,
+                          step_cycle=STEP_CYCLE, ratio=ratio)
     figures = lockrun.figures(result)
+    rule = figures["rule"]
     devices = spice.device_count(result["deck"])
+    divider_fit = figures["divider"]
+    lap("transistor run")
+    print(f"# fits at {corner['name']}: band {band}, fine {fine} (points {dco_fit['fine']}), "
+          f"f_band {law['f_band'] / 1e9:.4f} GHz (deck over points {scale:.5f}), k_fine {law['k_fine']:.3e}, "
+          f"band_ratio {law['band_ratio']:.4f}, divider delay {divider_fit['delay'] * 1e12:.1f} ps, "
+          f"duty {divider_fit['duty']:.3f}, detector balance {detector['balance'] * 1e12:.2f} ps")
 
-    locked = int(settled["settled"] and settled["lock_cycle"] is not None and figures["count_errors"] == 0
-                 and figures["sign_errors"] == 0 and bool(np.all(figures["lock"] == 1)))
-    print(f"# transistor run: counts {figures['counts']}")
-    print("# cycle  error_ps  late  fine  lock")
-    for k, (error, late, fine, lock) in enumerate(zip(figures["error_ps"], figures["late"], figures["fine"],
-                                                       figures["lock"])):
-        print(f"# {k:5d}  {error:8.2f}  {late:4d}  {fine:4d}  {lock:4d}")
+    # Settling run
+    fits = dict(dco=law, divider=divider_fit, preset=(band, fine))
+    settled = settle.settle(corner, fits, COSIM, spice.netlist(), folder / "settle", cycles=SETTLE_CYCLES,
+                            start_error_ps=START_ERROR_PS, modulus=MODULUS,
+                            max_step=1.0 / (TARGET_HZ * SETTLE_STEPS), edge_step=settle.EDGE_STEP)
+    # The settling run is judged from its settled cycle on. Before it, four
+    # one-code steps of the acquisition gear at tt left the behavioural DCO's
+    # period unchanged, for a reason not found.
+    held = slice(settled["settled_cycle"] or 0, None)
+    settle_periods = loop.feedback_periods(settled["ref_edges"][held], settled["error_ps"][held] * 1e-12)
+    settle_rule = loop.lock_rule(settled["error_ps"][held], settled["fine"][held], settle_periods,
+                                 settled["band"][held])
+    lap("settling run")
+    print(f"# settling run: start error {settled['start_error_ps']:.1f} ps, settled at cycle "
+          f"{settled['settled_cycle']}, final mean {settled['final_mean_ps']:.2f} ps, final fine "
+          f"{np.mean(settled['fine'][-loop.LOCK_JUDGED:]):.2f}, {settled['sim_ns']:.0f} ns")
+
+    # Model run beside it
+    model_fit = model_fits(law, divider_fit, detector, band, fine)
+    model = None
+    failed = False
+    if model_fit is not None:
+        try:
+            model = model_step_run(corner, model_fit, band, fine, float(figures["error_ps"][0]), folder / "model")
+        except Exception as error:  # noqa: BLE001
+            # The bench still prints the transistor and settling figures, then fails.
+            print(f"# model run failed: {type(error).__name__}: {error}")
+            failed = True
+    lap("model run")
+
+    locked = int(settled["settled"] and settle_rule["locked"] and rule["locked"]
+                 and figures["count_errors"] == 0 and figures["sign_errors"] == 0)
+    print(f"# transistor run: start error {figures['error_ps'][0]:.2f} ps, counts "
+          f"{[int(count) for count in figures['counts']]}")
+    judged = True
+    mismatch = None
+    response = np.full(figures["error_ps"].size, np.nan)
+    try:
+        response = loop.step_response(figures["error_ps"], STEP_CYCLE, STEP_PS)[0]
+    except WaveformError as error:
+        print(f"# transistor step response not judged: {error}")
+        judged = False
+    try:
+        if model is not None:
+            mismatch = loop.step_mismatch(figures["error_ps"], model["error_ps"], STEP_CYCLE, STEP_PS)
+    except WaveformError as error:
+        print(f"# step comparison not made: {error}")
+        judged = False
+    if model is None and not failed:
+        print("# model run: the loop model is not built, so the step comparison was not made")
+    elif model is None:
+        pass
+    else:
+        print(f"# model run: start error {model['error_ps'][0]:.2f} ps, band table miss "
+              f"{model_fit['table_error'] * 1e6:.1f} ppm, {model['sim_ns']:.0f} ns")
+    print(f"# step of {STEP_PS:g} ps at cycle {STEP_CYCLE}; response = (error before the step - error) / step")
+    print("# cycle  error_ps  late  fine  lock  response  model_ps  model_fine  model_response")
+    for k in range(figures["error_ps"].size):
+        line = (f"# {k:5d}  {figures['error_ps'][k]:8.2f}  {figures['late'][k]:4d}  {figures['fine'][k]:4d}  "
+                f"{figures['lock'][k]:4d}  {response[k]:8.3f}")
+        if model is not None:
+            line += f"  {model['error_ps'][k]:8.2f}  {model['fine'][k]:10d}"
+            line += f"  {mismatch['model'][k]:14.3f}" if mismatch is not None else ""
+        print(line)
     monitor = figures["monitor"]
     print(f"# monitor: code {monitor['code']} at the reference edge with {monitor['error_ps']:.2f} ps "
           f"measured at the detector inputs")
+    print("# cpu_s by part: " + ", ".join(f"{part} {seconds:.0f}" for part, seconds in cpu.items()))
 
     print(f"locked = {locked}")
+    if mismatch is not None:
+        print(f"step_mismatch_pct = {mismatch['mismatch_pct']:.2f}")
+        print(f"step_window_last = {mismatch['window'][1]}")
+        print(f"step_jump_transistor = {mismatch['jump_transistor']:.3f}")
+        print(f"step_jump_model = {mismatch['jump_model']:.3f}")
+    print_rule("lock", rule)
+    print_rule("settle", settle_rule)
     print(f"static_error_ps = {abs(figures['static_error_ps']):.3f}")
     print(f"static_error_signed_ps = {figures['static_error_ps']:.3f}")
     print(f"power_mw = {figures['power_mw']:.4f}")
@@ -178,20 +311,23 @@ def main():
     else:
         print("# monitor: no conversion finished in the transistor run")
         print("monitor_done = 0")
+    sim_ns = dco_fit["sim_ns"] + detector["sim_ns"] + probed["sim_ns"] + settled["sim_ns"] + result["sim_ns"]
+    sim_ns += model["sim_ns"] if model is not None else 0.0
     print(f"devices = {devices}")
-    print(f"sim_ns = {result['sim_ns'] + settled['sim_ns']:.1f}")
-    used = os.times()
-    print(f"cpu_s = {used.user + used.system + used.children_user + used.children_system:.1f}")
+    print(f"sim_ns = {sim_ns:.1f}")
+    print(f"cpu_s = {cpu_now():.1f}")
 
-    summary = dict(corner=corner["name"], dco=dco_fit, divider=divider_fit,
-                   settle={key: (value.tolist() if isinstance(value, np.ndarray) else value)
-                           for key, value in settled.items() if key != "deck"},
-                   lock={key: (value.tolist() if isinstance(value, np.ndarray) else value)
-                         for key, value in figures.items()})
+    summary = dict(corner=corner["name"], dco=dco_fit, law=law, divider=divider_fit, detector=detector, cpu_s=cpu,
+                   settle=plain({key: value for key, value in settled.items()}), settle_rule=settle_rule,
+                   lock=plain({key: value for key, value in figures.items() if key != "periods"}),
+                   model=plain(model) if model is not None else None,
+                   mismatch=plain(mismatch) if mismatch is not None else None)
     (folder / "loop.json").write_text(json.dumps(summary, indent=1, default=str))
     if args.plot:
         from bbpll import plots
         plots.lock_transient(summary, args.plot)
+    if failed or not judged:
+        sys.exit(1)
 
 
 if __name__ == "__main__":

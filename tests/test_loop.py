@@ -7,6 +7,8 @@ import pytest
 from bbpll import loop
 from bbpll.waveform import WaveformError
 
+REF_PERIOD = 4e-9
+
 
 def test_offsets_late_positive_and_missing_edge_is_nan():
     ref = np.array([0.0, 4.0, 8.0, 12.0])
@@ -82,3 +84,226 @@ def test_average_power_of_known_current():
     assert loop.average_power(time, current, 0.7, 0, 1e-9) == pytest.approx(1.4e-3)
     with pytest.raises(WaveformError):
         loop.average_power(time, current, 0.7, 2e-9, 3e-9)
+
+
+# ==============================================================================
+# Band pick
+# ==============================================================================
+
+def test_nearest_band_by_ratio_in_both_orders():
+    assert loop.nearest_band({15: 6.30e9, 16: 6.60e9}, 6.5e9) == 16
+    assert loop.nearest_band({16: 6.60e9, 15: 6.30e9}, 6.5e9) == 16
+    assert loop.nearest_band({15: 6.45e9, 16: 6.60e9}, 6.5e9) == 15
+    assert loop.nearest_band({16: 6.60e9, 15: 6.45e9}, 6.5e9) == 15
+
+
+def test_nearest_band_garbled_fails():
+    with pytest.raises(WaveformError):
+        loop.nearest_band({}, 6.5e9)
+    with pytest.raises(WaveformError):
+        loop.nearest_band({15: float("nan"), 16: 6.6e9}, 6.5e9)
+    with pytest.raises(WaveformError):
+        loop.nearest_band({15: -1.0, 16: 6.6e9}, 6.5e9)
+
+
+# ==============================================================================
+# Lock rule
+# ==============================================================================
+# A tracking gear of one cycle latency: the decision of cycle k sets the code
+# of cycle k + 1, and a code above the one that meets the target shortens the
+# feedback period by lsb_ps for each LSB.
+
+LSB_PS = 2.8
+CENTRE = 140
+
+
+def tracking_loop(cycles=40, lsb_ps=LSB_PS, offset_ps=2.0, drift_ps=0.0, start_ps=0.0, stuck=False,
+                  step_ps=0.0, step_cycle=None):
+    error, integral, decision = start_ps, 0.0, 0
+    errors, codes, periods = [], [], []
+    for k in range(cycles):
+        if step_cycle is not None and k == step_cycle:
+            error -= step_ps
+        code = 0 if stuck else int(round(integral + decision))
+        errors.append(error)
+        codes.append(CENTRE + code)
+        periods.append(REF_PERIOD + (drift_ps - lsb_ps * code) * 1e-12)
+        decision = 1 if error > offset_ps else -1
+        if not stuck:
+            integral += decision / 16
+        error += drift_ps - lsb_ps * code
+    return np.array(errors), np.array(codes), np.array(periods)
+
+
+def test_lock_rule_passes_a_locked_tracking_gear():
+    errors, codes, periods = tracking_loop()
+    parts = loop.lock_rule(errors, codes, periods)
+    assert parts["locked"], parts
+    assert parts["judged"] == loop.LOCK_JUDGED
+    assert parts["period_errors"] == 0 and parts["period_checks"] >= loop.LOCK_PERIOD_CHECKS
+    assert parts["spread_ps"] == pytest.approx(3 * LSB_PS)
+
+
+def test_lock_rule_fails_a_runaway():
+    # a DCO 1% off its fit drifts 40 ps a cycle, far past what the integral follows
+    errors, codes, periods = tracking_loop(drift_ps=40.0)
+    parts = loop.lock_rule(errors, codes, periods)
+    assert not parts["locked"]
+    assert parts["growth_ps"] > loop.LOCK_GROWTH_PS
+
+
+def test_lock_rule_fails_a_stuck_code():
+    errors, codes, periods = tracking_loop(stuck=True, start_ps=1.0)
+    parts = loop.lock_rule(errors, codes, periods)
+    assert not parts["locked"]
+    assert parts["code_moves"] == 0 and parts["period_checks"] == 0
+    assert parts["spread_ps"] == pytest.approx(0.0)
+
+
+def test_lock_rule_fails_a_hunting_loop():
+    cycle = np.arange(40)
+    errors = 30 * np.sin(2 * np.pi * cycle / 12)
+    codes = CENTRE + np.round(np.sin(2 * np.pi * (cycle - 3) / 12) * 3)
+    periods = REF_PERIOD - LSB_PS * 1e-12 * (codes - CENTRE)
+    parts = loop.lock_rule(errors, codes, periods)
+    assert not parts["locked"]
+    assert parts["spread_ps"] > loop.LOCK_SPREAD_PS
+
+
+def test_lock_rule_fails_a_period_that_moves_the_wrong_way():
+    errors, codes, periods = tracking_loop()
+    swapped = 2 * REF_PERIOD - periods
+    parts = loop.lock_rule(errors, codes, swapped)
+    assert not parts["locked"]
+    assert parts["period_errors"] == parts["period_checks"] > 0
+
+
+def test_lock_rule_needs_enough_cycles():
+    errors, codes, periods = tracking_loop(cycles=loop.LOCK_JUDGED - 1)
+    parts = loop.lock_rule(errors, codes, periods)
+    assert not parts["locked"]
+    assert parts["judged"] == loop.LOCK_JUDGED - 1
+
+
+def test_lock_rule_garbled_input_fails():
+    errors, codes, periods = tracking_loop()
+    with pytest.raises(WaveformError):
+        loop.lock_rule(errors[:-1], codes, periods)
+    broken = errors.copy()
+    broken[-2] = np.nan
+    with pytest.raises(WaveformError):
+        loop.lock_rule(broken, codes, periods)
+    with pytest.raises(WaveformError):
+        loop.lock_rule(errors, codes, periods[:-5])
+
+
+def test_period_checks_known_steps():
+    codes = [10, 11, 11, 9, 10]
+    periods = [4.0, 3.9, 3.9, 4.1, 4.2]
+    assert loop.period_checks(codes, periods) == (3, 1)
+
+
+def test_period_checks_skip_a_band_change():
+    codes = [10, 11, 12, 13]
+    periods = [4.0, 3.9, 4.3, 4.2]
+    assert loop.period_checks(codes, periods) == (3, 1)
+    assert loop.period_checks(codes, periods, band=[16, 16, 15, 15]) == (2, 0)
+
+
+def test_lock_rule_counts_code_moves_over_the_whole_run():
+    # the code rests through the judged cycles while the integral catches up
+    errors = np.array([0.0, 2.8, 5.6, 2.8, 0.0, -2.8, -1.0, -0.6, -0.2, 0.2, 0.6, 1.0, 1.4, 1.8])
+    codes = np.array([140, 141, 142, 141, 140, 140, 140, 140, 140, 140, 140, 140, 140, 140])
+    periods = REF_PERIOD - LSB_PS * 1e-12 * (codes - CENTRE)
+    parts = loop.lock_rule(errors, codes, periods)
+    assert parts["locked"], parts
+    assert parts["code_moves"] == 4 and parts["period_checks"] == 4
+
+
+def test_feedback_periods_from_errors():
+    ref = np.array([0.0, 4e-9, 8e-9])
+    assert loop.feedback_periods(ref, [1e-12, 3e-12, 0.0]) == pytest.approx([4.002e-9, 3.997e-9])
+
+
+# ==============================================================================
+# Step response agreement
+# ==============================================================================
+# A clean pull-in from a 30 ps step at cycle 2, then a limit cycle whose every
+# four-cycle stretch has a mean of zero.
+
+STEP_PS = 30.0
+STEP_CYCLE = 2
+PULL_IN = [0.0, 0.0, -30.0, -30.0, -24.0, -15.0, -6.0]
+LIMIT = [1.0, 2.0, -1.0, -2.0] * 4
+
+
+def step_record():
+    return np.array(PULL_IN + LIMIT)
+
+
+def test_identical_responses_agree():
+    record = step_record()
+    result = loop.step_mismatch(record, record, STEP_CYCLE, STEP_PS)
+    assert result["mismatch_pct"] == 0.0
+    assert result["window"] == (STEP_CYCLE, len(PULL_IN))
+
+
+def test_response_scaled_by_one_and_a_half():
+    record = step_record()
+    result = loop.step_mismatch(record, 1.5 * record, STEP_CYCLE, STEP_PS)
+    assert result["mismatch_pct"] == pytest.approx(50.0)
+
+
+def test_response_one_cycle_late():
+    record = step_record()
+    late = np.concatenate([record[:1], record[:-1]])
+    result = loop.step_mismatch(record, late, STEP_CYCLE, STEP_PS)
+    assert result["mismatch_pct"] == pytest.approx(100.0)
+    assert result["window"] == (STEP_CYCLE, len(PULL_IN) + 1)
+
+
+def test_swapped_sign_is_caught():
+    record = step_record()
+    result = loop.step_mismatch(record, -record, STEP_CYCLE, STEP_PS)
+    assert result["mismatch_pct"] == pytest.approx(200.0)
+
+
+def test_slower_response_sets_the_window_in_both_orders():
+    fast = step_record()
+    slow = np.array([0.0, 0.0, -30.0, -30.0, -27.0, -21.0, -15.0, -9.0, -3.0] + LIMIT[:-2])
+    for first, second in ((fast, slow), (slow, fast)):
+        result = loop.step_mismatch(first, second, STEP_CYCLE, STEP_PS)
+        assert result["window"] == (STEP_CYCLE, 9)
+        assert result["mismatch_pct"] == pytest.approx(10.0 / 30 * 100)
+
+
+def test_records_that_start_apart_fail():
+    record = step_record()
+    with pytest.raises(WaveformError):
+        loop.step_mismatch(record, record + 4.0, STEP_CYCLE, STEP_PS)
+
+
+def test_step_mismatch_garbled_input_fails():
+    record = step_record()
+    with pytest.raises(WaveformError):
+        loop.step_mismatch(record, record[:-1], STEP_CYCLE, STEP_PS)
+    broken = record.copy()
+    broken[5] = np.nan
+    with pytest.raises(WaveformError):
+        loop.step_mismatch(record, broken, STEP_CYCLE, STEP_PS)
+    with pytest.raises(WaveformError):
+        loop.step_mismatch(record, record, STEP_CYCLE, 0.0)
+    with pytest.raises(WaveformError):
+        loop.step_mismatch(record, record, 0, STEP_PS)
+    with pytest.raises(WaveformError):
+        loop.step_mismatch(record, record, len(record) - 3, STEP_PS)
+    runaway = np.concatenate([record[:3], -30.0 - 5.0 * np.arange(len(record) - 3)])
+    with pytest.raises(WaveformError):
+        loop.step_mismatch(runaway, runaway, STEP_CYCLE, STEP_PS)
+
+
+def test_tracking_loop_step_agrees_with_itself_and_not_with_a_slower_gain():
+    errors, _, _ = tracking_loop(cycles=40, step_ps=STEP_PS, step_cycle=STEP_CYCLE)
+    slower, _, _ = tracking_loop(cycles=40, lsb_ps=LSB_PS * 0.6, step_ps=STEP_PS, step_cycle=STEP_CYCLE)
+    assert loop.step_mismatch(errors, errors, STEP_CYCLE, STEP_PS)["mismatch_pct"] == 0.0
+    assert loop.step_mismatch(errors, slower, STEP_CYCLE, STEP_PS)["mismatch_pct"] > 20.0

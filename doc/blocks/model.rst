@@ -173,7 +173,7 @@ detector    bisection on the input skew (0.1 ps), then one  balance, resolve
             run timed near the balance point
 divider     DCO, divider, retimer and detector load, from   delay, high times
             a restart to three feedback edges, N = 13 and   and edges from the
-            26 at the table's code for N x 250 MHz         release
+            26 at the table's code for N x 250 MHz          release
 ==========  ==============================================  ====================
 
 The DCO points are those of the dco bench (``bbpll.dco.point``). The fine shape
@@ -213,17 +213,17 @@ stored.
 ``benches/model.py`` makes the fits and runs cold starts at N = 13 and 26 from
 start phases 0, 0.25, 0.5 and 0.75. Its figures are listed below.
 
-=================================  ===============================================
-Figure                             Rule
-=================================  ===============================================
-lock_time_n13_us, lock_time_n26_us worst cold start, reset release to lock flag
-edges_before_lock                  clk_out rising edges before lock, summed
-gear_shift_glitches                clk_out pulses under 40% of the DCO period plus
-                                   periods under 90% of nominal, summed
-band_fail_nN_pK                    band_fail of each cold start
-feedback_error_nN_pK               feedback edges over 64 cycles after lock, less 64
-devices, sim_ns, cpu_s             the whole bench
-=================================  ===============================================
+==================================  ================================================
+Figure                              Rule
+==================================  ================================================
+lock_time_n13_us, lock_time_n26_us  worst cold start, reset release to lock flag
+edges_before_lock                   clk_out rising edges before lock, summed
+gear_shift_glitches                 clk_out pulses under 40% of the DCO period plus
+                                    periods under 90% of nominal, summed
+band_fail_nN_pK                     band_fail of each cold start
+feedback_error_nN_pK                feedback edges over 64 cycles after lock, less 64
+devices, sim_ns, cpu_s              the whole bench
+==================================  ================================================
 
 A start that does not lock, locks with band_fail set, or locks with its
 feedback off the reference rate takes the run's length as its lock time, with a
@@ -270,3 +270,31 @@ The loop bench's settling run uses the same DCO model with ``use_table = 0``
 ``model/divider.sp`` with delays from ``behaviour.divider_delays`` (its own
 bridge lag of 3 ps), and the transistor detector. It is described with the
 loop bench.
+
+10. Model agreement
+===================
+
+The loop bench runs the model beside its transistor run and prints
+``step_mismatch_pct`` (row model_agreement, at most 20%). Both runs start
+from PRESET in the tracking gear at the same band and fine code, with the
+first feedback edge at the same error (the transistor run's first error), and
+every reference edge from the second cycle in lock on is moved 30 ps late.
+The model takes the loop bench's own fits at that corner: the DCO law scaled
+to the transistor deck's frequency at the run's codes, with the fine gain
+over three codes either side, the divider delay and duty from the transistor
+run, and the transistor detector's balance point.
+
+The figure is defined as follows.
+
+1. Each record holds the phase error at the detector inputs, one value per
+   reference cycle from the first cycle in lock, so the two are aligned by
+   cycle with no time shift.
+2. The model run is repeated with its request corrected until its first
+   error is within 0.05 ps of the transistor run's. Each response is
+   (before - error) / step, with the record's error in the cycle before the
+   step.
+3. The window runs from the step cycle to the first cycle in which the later
+   of the two responses is back at zero or below. After it the decisions
+   alternate and the two limit cycles run at unrelated phases.
+4. The figure is the largest absolute difference of the responses over the
+   window, in percent of the step.
