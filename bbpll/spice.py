@@ -97,9 +97,17 @@ def device_count(text, include_dirs=()):
 
     def read(body, base):
         current = None
+        control = False
         for line in _logical_lines(body):
             words = line.split()
             head = words[0].lower()
+            # .control blocks hold commands such as noise, not devices
+            if head == ".control":
+                control = True
+            elif head == ".endc":
+                control = False
+            if control or head == ".endc":
+                continue
             if head == ".include" or head == ".inc":
                 path = Path(words[1].strip("'\""))
                 if not path.is_absolute():

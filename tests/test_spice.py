@@ -97,3 +97,22 @@ def test_real_clean_run(tmp_path):
     deck = RC.format(name="clean", stop="1n", end="0.9995n", extra=".meas tran vb find v(b) at=1n")
     result = spice.run(deck, tmp_path, "clean", tstop=TSTOP)
     assert result["values"]["vb"] == pytest.approx(0.3679, abs=0.005)
+
+
+def test_device_count_skips_control_blocks():
+    deck = "\n".join([
+        "* two devices and a noise command",
+        "n1 d g 0 0 nmos_rvt nfin=2",
+        "m2 d g 0 0 nmos_rvt nfin=2",
+        ".control",
+        "noise v(d) vin dec 10 1k 1g",
+        "meas ac x find v(d) at=1k",
+        ".endc",
+        ".end",
+    ])
+    assert spice.device_count(deck) == 2
+
+
+def test_device_count_counts_devices_after_a_control_block():
+    deck = "\n".join([".control", "run", ".endc", "n1 d g 0 0 nmos_rvt nfin=2", ".end"])
+    assert spice.device_count(deck) == 1
