@@ -148,3 +148,121 @@ Each was checked against the logic as built, in the logic bench.
        stepped and only those three steps are repeated.
      - logic bench: manual band two below the target; cold_start rows
        (not yet built)
+
+3. Review of the first loop
+===========================
+
+The first complete loop was read as a whole (netlists, benches, logic and
+waveforms) and its blocks were rerun at the corners and crossings, with ring
+mismatch, doubled wire loads and the logic bench at extreme feedback duty. The
+findings and the way each is handled are listed below. V1, V2 (circuit part),
+V8, V9 and the detector latency of V11 are circuit work that comes with the
+doubled-wire loads, and their rows stay open until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 35 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A fine LSB of 0.061 to 0.081% of f gives a tracking limit cycle of
+       3.5 to 4.5 ps rms with no noise at all, most of the 5 ps jitter limit.
+     - high
+     - Not repaired yet. The noise bench shows the share of each source: the
+       limit cycle at the largest fine step crossed is 5.4 to 7.2 ps of a
+       total of 5.9 to 7.4 ps. A tracking step of at most 0.03% of f comes
+       with the DCO redesign.
+     - jitter row (noise bench, open), phase noise by source plot, fault
+       dco_fine_weight (open until the jitter row is met)
+   * - V2
+     - Under 10 mV threshold mismatch the vernier stops converting in 8 of
+       20 seeds at the reset trims, and the trim search abandons exactly
+       those parts on a time-out.
+     - high
+     - Logic part repaired: the search starts with ring A heaviest, counts a
+       time-out as a code too large, and rejects a wrapped vernier or a
+       short interval (load-0 window and time limit, doubling rule). A
+       trimmed step of 2.5 ps at ss_hot needs a shorter front-end delay or
+       finer trims, which come with the monitor's circuit work.
+     - logic bench: start trims that never convert, mismatch sweep over
+       three sigma, faulty verniers (the 2.5 ps step is a listed miss);
+       model bench calibration runs; monitor_inl (open)
+   * - V3
+     - loop.locked reads the lock flag that PRESET sets, so a loop drifting
+       40 ps a cycle prints 1.
+     - high
+     - loop.locked comes from the runs alone: the error over the final eight
+       cycles bounded and not growing, the code moving, every code step
+       moving the feedback period the right way. settled_at bounds the
+       spread.
+     - lock_typical, lock_every_corner; pytest cases with a runaway, a stuck
+       code, a hunting waveform and a wrong period sign
+   * - V4
+     - At 65% feedback duty the band search ends two bands low and the
+       acquisition gear runs at 0.6 to 0.75 of the target for 30 us with no
+       flag.
+     - high
+     - The 64-cycle edge count is checked at every acquisition window end.
+       A count off by more than one restarts the band search with the
+       output gated, band steps need the count in agreement, and the third
+       restart sets band_fail.
+     - logic bench: duties of 35 and 65% with divider delays of 50 and
+       300 ps at every N, repeated restarts; cold starts in the model at
+       every N (cold-start record)
+   * - V5
+     - With 16-cycle windows a band 4.4% slow counts 16 edges and reads as
+       fast.
+     - medium
+     - Both feedback edges are counted, and a final 32-cycle count steps the
+       band by one when it is off by more than half a band step.
+     - logic bench: slow-band case, band distance 0 at every N from 13 to 26
+   * - V6
+     - The divider bench drives 10.0, 6.9 and 14.0 GHz, below the DCO's
+       measured top.
+     - medium
+     - The bench runs the transistor DCO at band 31, fine 255 in the same
+       run and drives the divider there.
+     - divider_at_top_band
+   * - V7
+     - An output gate stuck open, an unfinished TDC conversion and a failed
+       co-simulation smoke run all pass their benches.
+     - medium
+     - Edges while gated and wrong pulse counts add to output_glitches, the
+       TDC bench fails on an unfinished or wrapped conversion, and smoke-run
+       failures add to logic.failures.
+     - output_glitches, tdc_lsb, logic_bench, with a pytest case for each
+   * - V8
+     - The dynamic lap counter holds its code about 32 ns at fast-hot, 2.7
+       times the logic's read time.
+     - medium
+     - Not repaired yet. Comes with the monitor's circuit work.
+     - monitor bench at ff_cold and the fast-hot crossing (open)
+   * - V9
+     - The DCO's top band has about 9% margin at ss_hot and the bottom band
+       5.5% at ff_cold.
+     - medium
+     - Not repaired yet. The crossings keep the range (7.10 GHz and
+       3.07 GHz at the tightest). Comes with the DCO redesign.
+     - dco rows and their doubled-wire rows
+   * - V10
+     - The acquisition gear rings about +-60 ps for 90 cycles before lock.
+     - medium
+     - beta_a = 2, alpha_a = 32, chosen from the step response of a
+       sampled-loop model of the gear: the limit cycle falls from 72 to
+       40 ps and the error after lock from 338 to 63 ps.
+     - cold_start rows, acquisition_bandwidth, model_agreement
+   * - V11
+     - The gear shift steps the fine code by up to 3 LSB, the monitor rounds
+       its offset, MON_SUMSQ saturates, and late resolves past the detector
+       bench's window at ss_hot with doubled wire loads.
+     - low
+     - The held proportional term goes into the integrator at the shift,
+       the offset keeps its fraction, MON_SUM and MON_SUMSQ are 24 and 32
+       bits wide. The detector latency comes with the detector's circuit
+       work.
+     - gear_shift_glitches; logic bench gear-shift and monitor cases;
+       bbpd_offset_wire2 (stretch)
