@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bbpll import dco, waveform
+from bbpll import dco, picks, waveform
 
 # Window guess of the top-band run. The point is rerun at the frequency it
 # measured, so the guess sets no figure.
@@ -97,33 +97,41 @@ def count_errors(clock_rises, output_rises, modulus, intervals):
     return errors
 
 
-def first_period_duty(output_rises, output_falls, after):
-    """High time over period of the first whole output period that starts after `after`."""
+def period_duties(output_rises, output_falls, periods):
+    """High time over period of each of the first `periods` whole output periods,
+    one value a period, each period from one rising edge to the next."""
+    if periods < 1:
+        raise DividerMeasureError("periods must be positive")
     rises = np.asarray(output_rises, dtype=float)
     falls = np.asarray(output_falls, dtype=float)
-    rises = rises[rises > after]
-    if rises.size < 2:
-        raise DividerMeasureError("fewer than two output rising edges after the start")
-    inside = falls[(falls > rises[0]) & (falls < rises[1])]
-    if inside.size != 1:
-        raise DividerMeasureError("the first output period holds no single falling edge")
-    return float((inside[0] - rises[0]) / (rises[1] - rises[0]))
+    if rises.size < periods + 1:
+        raise DividerMeasureError(f"{max(rises.size - 1, 0)} whole output periods, {periods} needed")
+    duties = []
+    for index, (start, stop) in enumerate(zip(rises[:periods], rises[1:periods + 1])):
+        inside = falls[(falls > start) & (falls < stop)]
+        if inside.size != 1:
+            raise DividerMeasureError(f"output period {index + 1} holds {inside.size} falling edges, not one")
+        duties.append(float((inside[0] - start) / (stop - start)))
+    return duties
 
 
-def pulse_duty(output_rises, output_falls, period):
-    """High time of the first output pulse over the expected period."""
-    rises = np.asarray(output_rises, dtype=float)
-    falls = np.asarray(output_falls, dtype=float)
-    if rises.size == 0:
-        raise DividerMeasureError("no output rising edge")
-    if period <= 0:
-        raise DividerMeasureError("period must be positive")
-    falls = falls[falls > rises[0]]
-    if falls.size == 0:
-        raise DividerMeasureError("the first output pulse does not end")
-    if rises.size > 1 and falls[0] > rises[1]:
-        raise DividerMeasureError("two output rising edges without a falling edge between")
-    return float((falls[0] - rises[0]) / period)
+def duty_error(duties, periods):
+    """Largest distance from 50% over every period of every modulus.
+
+    duties maps each modulus to its list of period duties. Returns the
+    distance with the modulus and the period (1 for the first) where it lies.
+    """
+    if not duties:
+        raise DividerMeasureError("no modulus to judge")
+    worst = None
+    for modulus, values in duties.items():
+        if len(values) < periods:
+            raise DividerMeasureError(f"N = {modulus}: {len(values)} period duties, {periods} needed")
+        for index, value in enumerate(values):
+            distance = picks.largest_distance([value], 0.5, f"duty of N = {modulus}")
+            if worst is None or distance > worst[0]:
+                worst = (distance, modulus, index + 1)
+    return worst
 
 
 def restart_delay(release, output_rises, modulus, clock_period):

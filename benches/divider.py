@@ -13,13 +13,16 @@ import numpy as np
 
 from bbpll import dco, divider, picks, spice, waveform
 
-SWEEP_GHZ  = 6.5
-EDGE       = 20e-12
-HOLD       = 0.25e-9
-FIRST_HOLD = 0.35e-9
-TOP_N      = (13, 26)
-SWEEP_N    = range(13, 27)
-PERIODS    = 3
+SWEEP_GHZ     = 6.5
+EDGE          = 20e-12
+HOLD          = 0.25e-9
+FIRST_HOLD    = 0.35e-9
+TOP_N         = (13, 26)
+SWEEP_N       = range(13, 27)
+PERIODS       = 3
+SWEEP_PERIODS = 3
+TOP_POINTS    = 50
+SWEEP_POINTS  = 25
 
 
 def programming(modulus):
@@ -75,15 +78,19 @@ def deck(cfg, frequency, segments, stop, table, points=50):
     return f"""* divider and retimer driven by a DCO-like clock
 {spice.header(cfg)}.include {spice.netlist()}
 .include {spice.ROOT / 'spice/divider.sp'}
-.option method=trap
+* KLU takes about a fifth less CPU than Sparse 1.3 on this deck, with the same edges
+.option method=trap klu
+.save v(ck) v(out) v(q) v(qb) v(xret.ckb) i(vddd)
 
 * supplies: divider and retimer on vddd, clock driver and loads on vdrv
 vddd vddd 0 {{vdd}}
 vdrv vdrv 0 {{vdd}}
 vss  vss  0 0
 
-* clock: 20 ps edges through two inverters
-vck cks 0 PULSE(0 {{vdd}} {period / 4:.6e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.6e} {period:.6e})
+* clock: sine through two inverters, rising at a quarter period
+* A sine has no breakpoints, which saves about a fifth of the Newton iterations
+* of a pulse source at the same maximum step.
+vck cks 0 SIN({{vdd/2}} {{vdd/2}} {frequency:.6e} 0 0 -90)
 {inverter("N1", "ckm", "cks", 4)}
 {inverter("N2", "ck", "ckm", 8)}
 
@@ -142,6 +149,10 @@ def simulate(cfg, folder, name, frequency, segments, stop, points=50):
     return result, data, edges, spice.device_count(text)
 
 
+def window(times, start, stop):
+    return times[(times > start) & (times < stop)]
+
+
 # ==============================================================================
 # Bench
 # ==============================================================================
@@ -162,43 +173,49 @@ def main():
     top, top_cpu, top_sim = divider.top_band_drive(cfg, folder, spice.netlist())
     cpu += top_cpu
     simulated += top_sim
+    print(f"# transient dco_b31_f255: cpu {top_cpu:.1f} s, sim {top_sim * 1e9:.2f} ns")
 
-    # top band, N = 13 and 26
+    # top band, N = 13 and 26 in one run
+    period = 1 / top
+    segments = []
+    start = 0.0
+    for modulus in TOP_N:
+        release = (np.ceil((start + (FIRST_HOLD if not segments else HOLD)) / period) + 0.5) * period
+        segments.append((start, release, modulus))
+        start = release + (modulus * (PERIODS + 1) + 4) * period
+    stop = start
+    result, data, edges, count = simulate(cfg, folder, "top", top, segments, stop, points=TOP_POINTS)
+    cpu += result["cpu_s"]
+    simulated += stop
+    devices = max(devices, count)
+    print(f"# transient top: cpu {result['cpu_s']:.1f} s, sim {stop * 1e9:.2f} ns, {TOP_POINTS} points a cycle")
+    clock_period = float(np.mean(np.diff(edges["ck_rise"])))
     errors = []
     delays = []
     margins = []
     skews = []
-    for modulus in TOP_N:
-        period = 1 / top
-        release = (np.ceil(FIRST_HOLD / period) + 0.5) * period
-        stop = release + (modulus * (PERIODS + 1) + 4) * period
-        result, data, edges, count = simulate(cfg, folder, f"top_n{modulus}", top,
-                                              [(0.0, release, modulus)], stop)
-        cpu += result["cpu_s"]
-        simulated += stop
-        devices = max(devices, count)
-        clock_period = float(np.mean(np.diff(edges["ck_rise"])))
-        rises = edges["q_rise"][edges["q_rise"] > release]
+    for (_, release, modulus), (next_assert, _, _) in zip(segments, segments[1:] + [(stop, 0, 0)]):
+        rises = window(edges["q_rise"], release, next_assert)
         errors.append(divider.count_errors(edges["ck_rise"], rises, modulus, PERIODS))
-        delays.append(divider.restart_delay(release + EDGE / 2, edges["q_rise"], modulus, clock_period))
-        running = edges["out"][edges["out"] > release]
-        margins.append(divider.sampling_margin(running, edges["sample"], clock_period))
+        delays.append(divider.restart_delay(release + EDGE / 2, rises, modulus, clock_period))
+        margins.append(divider.sampling_margin(window(edges["out"], release, next_assert), edges["sample"],
+                                               clock_period))
         settled = rises[0] - clock_period
-        skews.append(divider.crossing_skew(edges["q_rise"][edges["q_rise"] > settled],
-                                           edges["qb_fall"], clock_period / 4))
-        skews.append(divider.crossing_skew(edges["q_fall"][edges["q_fall"] > settled],
-                                           edges["qb_rise"], clock_period / 4))
+        for true_edges, complement in (("q_rise", "qb_fall"), ("q_fall", "qb_rise")):
+            running = window(edges[true_edges], settled, next_assert)
+            skews.append(divider.crossing_skew(running, edges[complement], clock_period / 4))
     figures["count_errors"] = picks.total(errors, "top-band count errors")
     figures["restart_delay_ps"] = delays[-1] * 1e12
     figures["restart_delay_spread_ps"] = picks.spread(delays, "restart delays") * 1e12
     figures["top_ghz"] = top / 1e9
 
-    # duty over N = 13 to 26 at 6.5 GHz, one restart per modulus
+    # duty over N = 13 to 26 at 6.5 GHz, every period of three after each restart
     # Releases sit on one clock phase, so every modulus sees the same restart
     # delay and a wrong first count shows as a delay step of whole periods.
     # The sweep runs at 25 points a cycle because it checks whole-period counts
-    # and duty, not frequency. At 18 points a cycle the clock driver stopped
-    # with a time step too small at ff_cold.
+    # and duty, not frequency. At 18 points a cycle it stopped with a time step
+    # too small at ff_cold and ff_cold_rc_high, with the sine clock as with a
+    # pulse, each time about three clock periods after a restart release.
     frequency = SWEEP_GHZ * 1e9
     period = 1 / frequency
     segments = []
@@ -206,33 +223,42 @@ def main():
     for modulus in SWEEP_N:
         release = (np.ceil((start + (FIRST_HOLD if not segments else HOLD)) / period) + 0.5) * period
         segments.append((start, release, modulus))
-        start = release + (1.66 * modulus + 3) * period
+        start = release + (modulus * (SWEEP_PERIODS + 1) + 4) * period
     stop = start
-    result, data, edges, count = simulate(cfg, folder, "sweep", frequency, segments, stop, points=25)
+    result, data, edges, count = simulate(cfg, folder, "sweep", frequency, segments, stop, points=SWEEP_POINTS)
     cpu += result["cpu_s"]
     simulated += stop
     devices = max(devices, count)
+    print(f"# transient sweep: cpu {result['cpu_s']:.1f} s, sim {stop * 1e9:.2f} ns, {SWEEP_POINTS} points a cycle")
     clock_period = float(np.mean(np.diff(edges["ck_rise"])))
-    duties = []
+    duties = {}
     first_delay = None
-    for (assert_time, release, modulus), (next_assert, _, _) in zip(segments, segments[1:] + [(stop, 0, 0)]):
-        rises = edges["q_rise"][(edges["q_rise"] > release) & (edges["q_rise"] < next_assert)]
-        falls = edges["q_fall"][(edges["q_fall"] > release) & (edges["q_fall"] < next_assert)]
+    for (_, release, modulus), (next_assert, _, _) in zip(segments, segments[1:] + [(stop, 0, 0)]):
+        rises = window(edges["q_rise"], release, next_assert)
+        falls = window(edges["q_fall"], release, next_assert)
         delay = divider.restart_delay(release, rises, modulus, clock_period)
         first_delay = delay if first_delay is None else first_delay
         if abs(delay - first_delay) > clock_period / 4:
             raise divider.DividerMeasureError(f"N = {modulus}: first count after restart is off by "
                                               f"{(delay - first_delay) / clock_period:.2f} periods")
-        duty = divider.pulse_duty(rises, falls, modulus * clock_period)
-        figures[f"duty_n{modulus}_pct"] = duty * 100
-        duties.append(duty)
-        running = edges["out"][(edges["out"] > release) & (edges["out"] < next_assert)]
-        margins.append(divider.sampling_margin(running, edges["sample"], clock_period))
+        counts = waveform.edges_between(edges["ck_rise"], rises[:SWEEP_PERIODS + 1])
+        if counts.size < SWEEP_PERIODS or np.any(counts != modulus):
+            raise divider.DividerMeasureError(f"N = {modulus}: sweep periods hold {list(counts)} clock edges")
+        duties[modulus] = divider.period_duties(rises, falls, SWEEP_PERIODS)
+        figures[f"duty_n{modulus}_pct"] = max(duties[modulus], key=lambda duty: abs(duty - 0.5)) * 100
+        margins.append(divider.sampling_margin(window(edges["out"], release, next_assert), edges["sample"],
+                                               clock_period))
         if modulus == 26:
             inside = (data["time"] > release + 2 * clock_period) & (data["time"] < rises[0])
             charge = np.trapezoid(data["i(vddd)"][inside], data["time"][inside])
             figures["power_mw"] = abs(charge) / (rises[0] - release - 2 * clock_period) * cfg["vdd"] * 1e3
-    figures["duty_error_pct"] = picks.largest_distance(duties, 0.5, "duty cycles") * 100
+    error, worst_modulus, worst_period = divider.duty_error(duties, SWEEP_PERIODS)
+    figures["duty_error_pct"] = error * 100
+    figures["duty_error_n"] = worst_modulus
+    figures["duty_error_period"] = worst_period
+    figures["duty_spread_pct"] = picks.largest([picks.spread(values, f"duties of N = {modulus}")
+                                                for modulus, values in duties.items()], "duty spreads") * 100
+    figures["duty_periods"] = sum(len(values) for values in duties.values())
     figures["retimer_margin_pct"] = picks.smallest(margins, "retimer margins") * 100
     figures["retimer_skew_ps"] = picks.largest(skews, "retimer skews") * 1e12
 

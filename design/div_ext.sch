@@ -10,7 +10,9 @@ T {Divider glue: restart synchroniser, modin2 = mod3 OR ext,} -400 -370 0 0 0.3 
 T {and the output flop that widens the one-period mod0 pulse.} -400 -345 0 0 0.3 0.3 {}
 T {out rises one ck period after mod1 AND c1 (the period before mod0) and falls one ck period after half AND c1.} -400 -320 0 0 0.3 0.3 {}
 T {half samples NOT c2 AND (ext ? NOT mod2 : c4) on the falling edge of c1, so it is steady while c1 is high.} -400 -295 0 0 0.3 0.3 {}
-T {The low time is 10 ck periods for N = 16 to 31 and 6 for N = 8 to 15, so duty is 6/16 to 16/26 over N = 13 to 26.} -400 -270 0 0 0.3 0.3 {}
+T {The low time is 10 ck periods for N = 16 to 31 and 6 for N = 13 to 15, in every period, so duty is 6/16 to 16/26 over N = 13 to 26.} -400 -270 0 0 0.3 0.3 {}
+T {The ext/mod2 and extb/c4b pull-down branches of the half flop must not share a node. Shared, they decode c2 OR mod2 OR NOT c4,} -400 -245 0 0 0.3 0.3 {}
+T {and with ext the free-running cell 3 then cancels every other fall (high for 7 and 11 periods in turn at N = 13).} -400 -220 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} -400 -180 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -160 0 0 {name=p3 lab=ck}
@@ -184,11 +186,11 @@ T {nfin=3: four-high pull-up must settle while c1 is high} 330 1000 0 0 0.18 0.1
 C {asap7/nfet.sym} 600 960 0 0 {name=N27 model=nmos_rvt nfin=3 l=21n}
 C {devices/lab_pin.sym} 620 930 0 1 {name=p119 lab=fh_x}
 C {devices/lab_pin.sym} 580 960 0 0 {name=p120 lab=extb}
-C {devices/lab_pin.sym} 620 990 0 1 {name=p121 lab=fh_n1}
+C {devices/lab_pin.sym} 620 990 0 1 {name=p121 lab=fh_n2}
 C {devices/lab_pin.sym} 620 960 0 1 {name=p122 lab=vss}
 T {nfin=3: four-high pull-up must settle while c1 is high} 630 1000 0 0 0.18 0.18 {}
 C {asap7/nfet.sym} 900 960 0 0 {name=N28 model=nmos_rvt nfin=3 l=21n}
-C {devices/lab_pin.sym} 920 930 0 1 {name=p123 lab=fh_n1}
+C {devices/lab_pin.sym} 920 930 0 1 {name=p123 lab=fh_n2}
 C {devices/lab_pin.sym} 880 960 0 0 {name=p124 lab=c4b}
 C {devices/lab_pin.sym} 920 990 0 1 {name=p125 lab=vss}
 C {devices/lab_pin.sym} 920 960 0 1 {name=p126 lab=vss}
@@ -507,3 +509,5 @@ C {asap7/wire.sym} 450 3060 0 0 {name=Cw36}
 C {devices/lab_pin.sym} 450 3060 0 0 {name=p322 lab=sd_1}
 C {asap7/wire.sym} 600 3060 0 0 {name=Cw37}
 C {devices/lab_pin.sym} 600 3060 0 0 {name=p323 lab=set_b}
+C {asap7/wire.sym} 750 3060 0 0 {name=Cw38}
+C {devices/lab_pin.sym} 750 3060 0 0 {name=p324 lab=fh_n2}

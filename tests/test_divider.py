@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from bbpll import divider
+from bbpll import divider, picks
 
 PERIOD = 100e-12
 
@@ -46,40 +46,112 @@ def test_count_errors_refuses_garbled_input():
 
 
 # ==============================================================================
-# Duty and restart
+# Period duty
 # ==============================================================================
 
-def test_pulse_duty_known_pulse():
-    period = 26 * PERIOD
-    assert divider.pulse_duty([1e-9, 1e-9 + period], [1e-9 + 0.4 * period], period) == pytest.approx(0.4)
+def divided(modulus, highs, start=1e-9):
+    """Rising and falling edges of a divider output whose periods hold modulus
+    clock periods and the given high times (clock periods), in turn."""
+    rises = start + np.arange(len(highs) + 1) * modulus * PERIOD
+    falls = rises[:-1] + np.asarray(highs) * PERIOD
+    return rises, falls
 
 
-def test_pulse_duty_is_high_time_not_low_time():
-    period = 26 * PERIOD
-    duty = divider.pulse_duty([1e-9, 1e-9 + period], [0.5e-9, 1e-9 + 0.3 * period], period)
-    assert duty == pytest.approx(0.3)
+def test_period_duties_known_periods():
+    rises, falls = divided(13, [7.03, 11.03, 7.03, 11.03])
+    duties = divider.period_duties(rises, falls, 4)
+    assert duties == pytest.approx([7.03 / 13, 11.03 / 13, 7.03 / 13, 11.03 / 13])
 
 
-def test_pulse_duty_refuses_missing_or_swapped_edges():
+def test_period_duties_is_high_time_not_low_time():
+    rises, falls = divided(26, [7.8, 7.8])
+    duties = divider.period_duties(rises, np.concatenate([[0.5e-9], falls]), 2)
+    assert duties == pytest.approx([0.3, 0.3])
+
+
+def test_period_duties_takes_only_the_periods_asked_for():
+    rises, falls = divided(13, [7.0, 7.0, 7.0, 11.0])
+    assert divider.period_duties(rises, falls, 3) == pytest.approx([7 / 13] * 3)
+
+
+def test_period_duties_refuses_missing_or_extra_edges():
+    rises, falls = divided(13, [7.0, 7.0, 7.0])
+    with pytest.raises(divider.DividerMeasureError, match="3 whole output periods, 4 needed"):
+        divider.period_duties(rises, falls, 4)
+    with pytest.raises(divider.DividerMeasureError, match="period 2 holds 0"):
+        divider.period_duties(rises, np.delete(falls, 1), 3)
+    with pytest.raises(divider.DividerMeasureError, match="period 1 holds 2"):
+        divider.period_duties(rises, np.sort(np.append(falls, rises[0] + 2 * PERIOD)), 3)
     with pytest.raises(divider.DividerMeasureError):
-        divider.pulse_duty([], [1e-9], 1e-9)
+        divider.period_duties([], [], 1)
     with pytest.raises(divider.DividerMeasureError):
-        divider.pulse_duty([1e-9], [0.5e-9], 1e-9)
+        divider.period_duties(rises, falls, 0)
+
+
+# ==============================================================================
+# Duty error
+# ==============================================================================
+
+DUTY_LIMIT = {"max": 15}
+
+
+def test_alternating_duty_fails_the_row_that_its_first_period_passes():
+    # At N = 13 the range extension once gave 54% and 85% in turn.
+    rises, falls = divided(13, [7.03, 11.03, 7.03, 11.03])
+    duties = {13: divider.period_duties(rises, falls, 4)}
+    error, modulus, period = divider.duty_error(duties, 4)
+    assert error * 100 == pytest.approx(100 * 11.03 / 13 - 50)
+    assert (modulus, period) == (13, 2)
+    assert not picks.meets(error * 100, DUTY_LIMIT)
+    first = divider.period_duties(rises, falls, 1)
+    assert picks.meets(picks.largest_distance(first, 0.5) * 100, DUTY_LIMIT)
+
+
+def test_alternating_duty_fails_the_row_that_its_mean_passes():
+    rises, falls = divided(13, [5.0, 9.0, 5.0, 9.0])
+    duties = divider.period_duties(rises, falls, 4)
+    assert picks.meets(abs(np.mean(duties) - 0.5) * 100, DUTY_LIMIT)
+    error, _, _ = divider.duty_error({13: duties}, 4)
+    assert error == pytest.approx(9 / 13 - 0.5)
+    assert not picks.meets(error * 100, DUTY_LIMIT)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_duty_error_worst_period_in_either_order(order):
+    duties = {16: [0.375, 0.38, 0.37, 0.375][::order], 26: [0.62, 0.615, 0.615, 0.62][::order]}
+    error, modulus, period = divider.duty_error(duties, 4)
+    assert error == pytest.approx(0.13)
+    assert modulus == 16
+    assert period == (3 if order == 1 else 2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_duty_error_worst_modulus_in_either_order(order):
+    items = [(13, [0.54, 0.54, 0.54, 0.54]), (14, [0.57, 0.36, 0.57, 0.57])][::order]
+    error, modulus, period = divider.duty_error(dict(items), 4)
+    assert error == pytest.approx(0.14)
+    assert (modulus, period) == (14, 2)
+
+
+def test_duty_error_low_side_wins_over_smaller_high_side():
+    for values in ([0.36, 0.60, 0.60, 0.60], [0.60, 0.60, 0.60, 0.36]):
+        assert divider.duty_error({20: values}, 4)[0] == pytest.approx(0.14)
+
+
+def test_duty_error_refuses_missing_or_garbled_duties():
     with pytest.raises(divider.DividerMeasureError):
-        divider.pulse_duty([1e-9, 2e-9], [2.5e-9], 1e-9)
+        divider.duty_error({}, 4)
+    with pytest.raises(divider.DividerMeasureError, match="N = 14: 3 period duties"):
+        divider.duty_error({13: [0.54] * 4, 14: [0.57] * 3}, 4)
+    with pytest.raises(picks.PickError):
+        divider.duty_error({13: [0.54, float("nan"), 0.54, 0.54]}, 4)
+    with pytest.raises(picks.PickError):
+        divider.duty_error({13: [0.54, None, 0.54, 0.54]}, 4)
 
 
-def test_first_period_duty_known_pulse():
-    rises = [0.1e-9, 2.7e-9, 5.3e-9]
-    falls = [1.4e-9, 4.0e-9]
-    assert divider.first_period_duty(rises, falls, 0.0) == pytest.approx(0.5)
-    assert divider.first_period_duty(rises, [1.14e-9, 4.0e-9], 0.0) == pytest.approx(0.4)
-
-
-def test_first_period_duty_refuses_a_period_without_fall():
-    with pytest.raises(divider.DividerMeasureError):
-        divider.first_period_duty([0.1e-9, 2.7e-9], [3.0e-9], 0.0)
-
+# ==============================================================================
+# Restart
+# ==============================================================================
 
 def test_restart_delay_subtracts_n_periods():
     release = 1e-9
