@@ -21,6 +21,7 @@ INTERVALS  = (20e-12, 40e-12, 60e-12)    # stop source edge after the start sour
 LAPS_PS    = 270                         # ring B time per ps of interval, worst crossing is 261
 TAIL       = 1.5e-9                      # first lap, settling and margin
 SETTLE     = 0.5e-9                      # code must be stable this long before the window ends
+MAX_STEP   = 2.5e-12                     # longest time step, see below
 CODE_NAMES = [f"c{k}" for k in range(tdc.CODE_BITS - 1, -1, -1)]
 
 
@@ -104,7 +105,9 @@ Vrst   rst_src   0 pwl {reset}
 {loads}
 Xtdc vdda 0 start stop rst {trims_a} {trims_b} done {" ".join(CODE_NAMES)} tdc
 
-.tran 1p {t_stop:.4e}
+* The arbiter's decision moves with the time step. Against a 1 ps step, 4 ps
+* moved two codes at ff_cold, and 2.5 ps none at any corner.
+.tran 1p {t_stop:.4e} 0 {MAX_STEP:.2e}
 .meas tran t_end find time at={0.9995 * t_stop:.6e}
 .control
 set wr_singlescale

@@ -73,7 +73,9 @@ Total                          221
 The figures below come from the schematic (transistors) with benches/tdc.py
 at the default trim. One transient holds three conversions of 20, 40 and 60 ps
 between the start and stop pins, each after its own reset, with 20 ps source
-edges through inverter drivers. The LSB (lsb_ps) is one over the
+edges through inverter drivers, at a time step of at most 2.5 ps. Each
+column is one run on 2026-12-21 on the 8-core machine shared with other
+simulations (load average 4 to 5). The LSB (lsb_ps) is one over the
 least-squares slope of code against the measured interval, and the offset is
 the interval that the fit puts at code zero. The ring LSB (lsb_rings_ps) is
 TA - TB from the free-running ring periods of the 60 ps conversion.
@@ -82,15 +84,19 @@ TA - TB from the free-running ring periods of the 60 ps conversion.
 Figure             tt        ss_hot     ff_cold    tt, wire = 2
 =================  ========  =========  =========  ==============
 lsb_ps             1.818     2.500      1.481      1.818
-lsb_rings_ps       1.776     2.473      1.481      1.776
+lsb_rings_ps       1.777     2.473      1.480      1.776
 offset_ps          5.45      10.00      3.95       9.09
-period_a_ps        417.75    592.95     328.64     437.34
-period_b_ps        415.98    590.48     327.16     435.56
+period_a_ps        417.82    593.00     328.73     437.40
+period_b_ps        416.04    590.52     327.25     435.62
 code_20            8         4          11         6
 code_40            19        12         24         17
 code_60            30        20         38         28
-cpu_s              101.2     105.1      103.5      93.7
+cpu_s              93.8      91.8       77.0       69.0
 =================  ========  =========  =========  ==============
+
+The codes and the offset are those of a run at a 1 ps step at every
+corner, and the ring periods are within 0.1 ps of it. A 4 ps step moved
+code_20 and code_60 by one at ff_cold.
 
 The LSB of the conversions is within 3 % of the ring LSB at every corner,
 which is about what three codes over a 40 ps span can resolve. The offset is
@@ -182,8 +188,8 @@ there (transistors), with the results below.
 =================  ========  =========  =========
 Figure             tt        ss_hot     ff_cold
 =================  ========  =========  =========
-lsb_ps             40.000    40.000     39.999
-lsb_rings_ps       1.773     2.469      1.478
+lsb_ps             40.000    39.999     40.000
+lsb_rings_ps       1.774     2.468      1.477
 code_20            0         0          0
 code_40            0         0          0
 code_60            0         0          0
