@@ -27,6 +27,11 @@ ADDRESS_CTRL, ADDRESS_PRESET, ADDRESS_MON_CTRL = 0x0, 0x4, 0x5
 # codes that the logic drives from its first reference edge until the start
 RESET_BAND, RESET_FINE = 16, 128
 
+# The deck's time points sit at the max step, so its CPU follows 1/MAX_STEP.
+# A 3 ps step ran the DCO 0.08% slower and moved the preset codes, and the
+# 30 ps step then did not settle within the run at ss_hot.
+MAX_STEP = 1.9e-12
+
 CODE_BITS = ([f"band{k}" for k in range(4, -1, -1)] + [f"fine{k}" for k in range(7, -1, -1)]
              + [f"div_p{k}" for k in range(3, -1, -1)] + ["div_ext", "div_restart", "out_en", "mon_arm", "mon_cal"]
              + [f"mon_trim_a{k}" for k in range(5, -1, -1)] + [f"mon_trim_b{k}" for k in range(5, -1, -1)])
@@ -111,7 +116,7 @@ def reference_pwl(edges, tstop):
     return "\n+ ".join(points)
 
 
-def deck(corner, netlist, cosim_lib, tstop, ref_edges, ic, saved, stimulus_file, raw, max_step=1.9e-12):
+def deck(corner, netlist, cosim_lib, tstop, ref_edges, ic, saved, stimulus_file, raw, max_step=MAX_STEP):
     """The whole transistor deck: analog top, logic by d_cosim, 50 ohm reference, 60 fF load."""
     ports = ["ref", "clk_out"] + CODE_BITS[:17] + ["div_ext", "div_restart", "out_en", "late", "div_clk",
                                                    "mon_arm", "mon_cal"] \

@@ -174,6 +174,9 @@ def dco_parameters(table, phase0=0.0, t_start=0.0):
     words += [f"f_hi_{k:02d}={value:.9e}" for k, value in enumerate(table["f_hi"])]
     words += [f"curve_{k}={value:.9e}" for k, value in enumerate(table["curve"])]
     words += [f"bend_{k}={value:.9e}" for k, value in enumerate(table["bend"])]
+    if "weights" in table:
+        words += [f"weight_{k}={value:.9e}" for k, value in enumerate(table["weights"])]
+        words += [f"fine_offset={table['fine_offset']:.9e}"]
     words += [f"phase0={phase0:.12f}", f"t_start={t_start:.9e}", f"edge_step={EDGE_STEP:.3e}"]
     lines, line = [], "+"
     for word in words:
@@ -350,10 +353,24 @@ resume
 # Frequency and reference lag
 # ==============================================================================
 
+def weighted_code(table, fine):
+    """Fine code as the table DCO sees it, with its bit weights if it has them."""
+    if "weights" not in table:
+        return np.asarray(fine, dtype=float)
+    code = np.asarray(fine)
+    if not np.all(code == np.round(code)):
+        raise ModelError("a weighted fine code must be a whole code")
+    code = np.round(code).astype(int)
+    weighted = np.full(code.shape, float(table["fine_offset"]))
+    for k, weight in enumerate(table["weights"]):
+        weighted = weighted + weight * (1 << k) * ((code >> k) & 1)
+    return weighted
+
+
 def table_frequency(table, band, fine):
     """Frequency of the table DCO at whole codes, as model/dco.va computes it."""
     band = np.asarray(band, dtype=float)
-    x = np.asarray(fine, dtype=float) / 255.0
+    x = weighted_code(table, fine) / 255.0
     t = band / 31.0
     k0 = np.clip(np.floor(band), 0, 30).astype(int)
     frac = band - k0

@@ -89,6 +89,73 @@ def fit_dco_table(points):
     return table
 
 
+def code_frequencies(error, fine, modulus, ref_period, skip=()):
+    """DCO frequency at each fine code that held for a whole reference cycle.
+
+    error[k] is the feedback edge less reference edge k (s) and fine[k] the
+    code sampled at edge k, which the DCO runs from just after edge k. A
+    cycle (k, k+1] counts only when fine[k - 1] equals fine[k], so that no
+    code change falls inside it. Cycles ending at an edge in skip (a
+    reference step) are left out. Returns code: (Hz, cycles).
+    """
+    error = np.asarray(error, dtype=float)
+    fine = np.asarray(fine)
+    if error.ndim != 1 or error.shape != fine.shape or error.size < 3:
+        raise FitError("error and fine must be equal records of at least three cycles")
+    if not (np.all(np.isfinite(error)) and ref_period > 0 and modulus > 0):
+        raise FitError("error, period and modulus must be finite and positive where needed")
+    periods = {}
+    for k in range(1, error.size - 1):
+        if fine[k - 1] != fine[k] or k + 1 in skip:
+            continue
+        periods.setdefault(int(fine[k]), []).append(ref_period + error[k + 1] - error[k])
+    if not periods:
+        raise FitError("no fine code held for a whole reference cycle")
+    return {code: (float(modulus / np.mean(values)), len(values)) for code, values in sorted(periods.items())}
+
+
+def fine_weights(frequencies, table, band):
+    """Fine bit weights and code offset that put the table DCO on the measured
+    frequencies at the given codes of one band.
+
+    frequencies maps fine code to (Hz, cycles). Only the bits that differ
+    between the codes are weighted; the rest keep their binary weight. The
+    fit is least squares in codes, each code weighted by the root of its
+    cycles, and of the fits that meet the codes equally well the smallest
+    change from binary weights is taken. Weighted bits give equal steps
+    wherever a bit toggles, so codes such as 142 to 145 can be met only on
+    average. Returns (weights, offset, largest miss in codes).
+    """
+    from .model_deck import table_frequency
+    plain = {key: value for key, value in table.items() if key not in ("weights", "fine_offset")}
+    codes = sorted(frequencies)
+    if not codes or any(not 0 <= code <= 255 for code in codes):
+        raise FitError("fine codes missing or out of range")
+    grid = np.linspace(0.0, 255.0, 25501)
+    curve = table_frequency(plain, np.full(grid.size, band), grid)
+    if np.any(np.diff(curve) <= 0):
+        raise FitError(f"band {band}: the table does not rise with the fine code")
+    targets, cycles = [], []
+    for code in codes:
+        value, count = frequencies[code]
+        cycles.append(count)
+        if not (math.isfinite(value) and curve[0] <= value <= curve[-1]):
+            raise FitError(f"fine {code}: {value} Hz is outside band {band} of the table")
+        targets.append(float(np.interp(value, curve, grid)))
+    toggled = [k for k in range(8) if len({code >> k & 1 for code in codes}) > 1]
+    design = np.array([[code >> k & 1 for k in toggled] + [1.0] for code in codes], dtype=float)
+    shift = np.array(targets) - np.array(codes, dtype=float)
+    scale = np.sqrt(np.array(cycles, dtype=float))[:, None]
+    solution, *_ = np.linalg.lstsq(design * scale, shift * scale[:, 0], rcond=None)
+    miss = float(np.max(np.abs(design @ solution - shift)))
+    weights = [1.0] * 8
+    for index, k in enumerate(toggled):
+        weights[k] = 1.0 + solution[index] / (1 << k)
+        if weights[k] <= 0:
+            raise FitError(f"fine bit {k} would need a weight of {weights[k]:.3f}")
+    return [float(weight) for weight in weights], float(solution[-1]), miss
+
+
 def table_preset(table, target_hz):
     """Band and fine code of the table DCO nearest target_hz, well inside the fine range."""
     from .model_deck import table_frequency

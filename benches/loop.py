@@ -22,6 +22,7 @@ COSIM           = ROOT / "build/logic/bbpll_ctrl_cosim.so"
 START_ERROR_PS  = 250.0
 SETTLE_CYCLES   = 256
 SETTLE_STEPS    = 50
+MODEL_STEPS     = 500
 LOCK_CYCLES     = 19
 STEP_PS         = 30.0
 STEP_CYCLE      = 1
@@ -79,13 +80,26 @@ def fit_dco(corner, folder):
 # Model run beside the transistor run
 # ==============================================================================
 
-def model_fits(dco_fit, divider_fit, detector, band, fine):
-    """Fits of the loop model from this bench's own; None without a model."""
+def model_fits(dco_fit, divider_fit, detector, band, fine, record=None):
+    """Fits of the loop model from this bench's own; None without a model.
+
+    With the transistor run's record, the table DCO's fine bits are weighted
+    to the frequencies that the deck ran at the codes it held for whole
+    cycles.
+    """
     try:
-        from bbpll import model
+        from bbpll import model, model_fits as fitting
     except ImportError:
         return None
     fits = model.fits_from_loop(dco_fit, divider_fit, detector["balance"], detector["resolve"])
+    if record is not None:
+        if np.any(np.asarray(record["band"]) != band):
+            raise RuntimeError("the transistor run left its band, so its codes give no fine weights")
+        held = fitting.code_frequencies(np.asarray(record["error_ps"]) * 1e-12, record["fine"], MODULUS,
+                                        lockrun.REF_PERIOD, skip=(STEP_CYCLE,))
+        fits["dco"]["weights"], fits["dco"]["fine_offset"], fits["weight_miss"] = \
+            fitting.fine_weights(held, fits["dco"], band)
+        fits["held_codes"] = held
     # The band table is a fit of its own; its miss at the run's codes is kept for the log.
     fits["table_error"] = float(model.table_frequency(fits["dco"], band, fine)) / law_hz(dco_fit, band, fine) - 1.0
     return fits
@@ -116,7 +130,10 @@ def model_step_run(corner, fits, band, fine, start_error_ps, folder, attempts=3,
     """The loop model from the same codes and start error, with the same step.
 
     The request is corrected by the first error that the model actually
-    shows, because its start timing missed by up to 3 ps at tt.
+    shows, because its start timing missed by up to 3 ps at tt. The run
+    takes 500 steps a DCO cycle, because at 50 the DCO edge that launched
+    the first feedback edge could land a whole step (3 ps) late, and the
+    correction then moved every later edge 3 ps early.
     """
     from bbpll import model
 
@@ -126,7 +143,8 @@ def model_step_run(corner, fits, band, fine, start_error_ps, folder, attempts=3,
     request, cpu, sim = start_error_ps, 0.0, 0.0
     for _ in range(attempts):
         run = model.preset_start(corner, fits, folder, "step", MODULUS, "track", request * 1e-12,
-                                 cycles=LOCK_CYCLES, band=band, fine=fine, edges=edges)
+                                 cycles=LOCK_CYCLES, band=band, fine=fine, edges=edges,
+                                 max_step=1.0 / (TARGET_HZ * MODEL_STEPS))
         cpu, sim = cpu + run["cpu_s"], sim + run["sim_ns"]
         record = run["cycles"]
         if record["error"][window].size < LOCK_CYCLES:
@@ -238,7 +256,7 @@ def main():
           f"{np.mean(settled['fine'][-loop.LOCK_JUDGED:]):.2f}, {settled['sim_ns']:.0f} ns")
 
     # Model run beside it
-    model_fit = model_fits(law, divider_fit, detector, band, fine)
+    model_fit = model_fits(law, divider_fit, detector, band, fine, figures)
     model = None
     failed = False
     if model_fit is not None:
@@ -275,6 +293,11 @@ def main():
     else:
         print(f"# model run: start error {model['error_ps'][0]:.2f} ps, band table miss "
               f"{model_fit['table_error'] * 1e6:.1f} ppm, {model['sim_ns']:.0f} ns")
+        print("# model run: fine bit weights " + " ".join(f"{weight:.3f}" for weight in model_fit["dco"]["weights"])
+              + f" (bit 0 first), offset {model_fit['dco']['fine_offset']:.3f}, largest miss "
+              f"{model_fit['weight_miss']:.3f} codes, from the deck at fine "
+              + ", ".join(f"{code} ({hz / 1e9:.5f} GHz, {count} cycles)"
+                          for code, (hz, count) in model_fit["held_codes"].items()))
     print(f"# step of {STEP_PS:g} ps at cycle {STEP_CYCLE}; response = (error before the step - error) / step")
     print("# cycle  error_ps  late  fine  lock  response  model_ps  model_fine  model_response")
     for k in range(figures["error_ps"].size):

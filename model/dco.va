@@ -54,6 +54,18 @@ module dco(vdda, vss, band4, band3, band2, band1, band0,
     parameter real f_hi_24 = 1e9, f_hi_25 = 1e9, f_hi_26 = 1e9, f_hi_27 = 1e9;
     parameter real f_hi_28 = 1e9, f_hi_29 = 1e9, f_hi_30 = 1e9, f_hi_31 = 1e9;
 
+    // fine bit weights, each relative to its binary weight, and the code
+    // offset that keeps the weighted code equal to the plain one at the
+    // code where they were measured
+    parameter real weight_0    = 1.0 from (0:inf);
+    parameter real weight_1    = 1.0 from (0:inf);
+    parameter real weight_2    = 1.0 from (0:inf);
+    parameter real weight_3    = 1.0 from (0:inf);
+    parameter real weight_4    = 1.0 from (0:inf);
+    parameter real weight_5    = 1.0 from (0:inf);
+    parameter real weight_6    = 1.0 from (0:inf);
+    parameter real weight_7    = 1.0 from (0:inf);
+    parameter real fine_offset = 0.0;
     // start
     parameter real phase0     = 0.0;
     parameter real t_start    = 0.0   from [0:inf);
@@ -89,9 +101,11 @@ module dco(vdda, vss, band4, band3, band2, band1, band0,
         soft = 0.05 * max(swing, 0.1);
         band = 16 * bit(V(band4), level, soft) + 8 * bit(V(band3), level, soft) + 4 * bit(V(band2), level, soft)
              + 2 * bit(V(band1), level, soft) + bit(V(band0), level, soft);
-        fine = 128 * bit(V(fine7), level, soft) + 64 * bit(V(fine6), level, soft) + 32 * bit(V(fine5), level, soft)
-             + 16 * bit(V(fine4), level, soft) + 8 * bit(V(fine3), level, soft) + 4 * bit(V(fine2), level, soft)
-             + 2 * bit(V(fine1), level, soft) + bit(V(fine0), level, soft);
+        fine = fine_offset
+             + 128 * weight_7 * bit(V(fine7), level, soft) + 64 * weight_6 * bit(V(fine6), level, soft)
+             + 32 * weight_5 * bit(V(fine5), level, soft) + 16 * weight_4 * bit(V(fine4), level, soft)
+             + 8 * weight_3 * bit(V(fine3), level, soft) + 4 * weight_2 * bit(V(fine2), level, soft)
+             + 2 * weight_1 * bit(V(fine1), level, soft) + weight_0 * bit(V(fine0), level, soft);
 
         // =====================================================================
         // Frequency

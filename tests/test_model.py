@@ -42,11 +42,15 @@ def sources(prefix, band, fine):
     return "\n".join(lines)
 
 
-def instance(prefix, phase0=0.3, t_start=1e-9):
+def weighted():
+    return dict(table(), weights=[1.15, 1.03, 1.02, 1.01, 0.7, 1.0, 1.0, 1.0], fine_offset=4.5)
+
+
+def instance(prefix, phase0=0.3, t_start=1e-9, dco_table=None):
     pins = " ".join([f"{prefix}band{k}" for k in range(4, -1, -1)] + [f"{prefix}fine{k}" for k in range(7, -1, -1)])
     return f"""n{prefix}dco vdda 0 {pins} {prefix}ck {prefix}out {prefix}table
 .model {prefix}table dco
-{model_deck.dco_parameters(table(), phase0, t_start)}
+{model_deck.dco_parameters(dco_table or table(), phase0, t_start)}
 c{prefix}ck {prefix}ck 0 0.15f
 a{prefix}clock [{prefix}ck] [{prefix}ck_d] sense"""
 
@@ -56,13 +60,14 @@ a{prefix}clock [{prefix}ck] [{prefix}ck_d] sense"""
 # ==============================================================================
 
 @pytest.mark.skipif(not TOOLS, reason="ngspice or openvaf missing")
-@pytest.mark.parametrize("band, fine", CODES)
-def test_table_dco_runs_at_the_table_frequency_with_fixed_edge_lag(tmp_path, band, fine):
+@pytest.mark.parametrize("band, fine, dco_table", [(band, fine, table) for band, fine in CODES for table in (None,)]
+                         + [(16, 143, weighted()), (16, 144, weighted())])
+def test_table_dco_runs_at_the_table_frequency_with_fixed_edge_lag(tmp_path, band, fine, dco_table):
     compile_model(tmp_path)
     text = f"""table dco at band {band}, fine {fine}
 vdda vdda 0 0.7
 {sources('u', band, fine)}
-{instance('u')}
+{instance('u', dco_table=dco_table)}
 .model sense adc_bridge(in_low=0.35 in_high=0.35 rise_delay=1e-12 fall_delay=1e-12)
 .option method=trap
 .tran 3.07692p 21n 0 3.07692p
@@ -73,7 +78,7 @@ eprvcd uck_d > dco.vcd
 .end
 """
     signals = run(tmp_path, text, "dco")
-    frequency = float(model_deck.table_frequency(table(), band, fine))
+    frequency = float(model_deck.table_frequency(dco_table or table(), band, fine))
     rises = signals["uck_d"].edges("rise")
     rises = rises[rises > 1.3e-9]
     assert rises.size > 20

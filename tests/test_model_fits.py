@@ -56,6 +56,88 @@ def test_table_frequency_at_fine_ends_and_middle():
     assert model_deck.table_frequency(flat, 20, 128) == pytest.approx(middle, rel=1e-12)
 
 
+# ==============================================================================
+# Fine bit weights from the held codes of a run
+# ==============================================================================
+
+def test_code_frequencies_from_slews_of_held_codes():
+    # 26 DCO periods of 153.94 ps at fine 143 and 153.85 ps at fine 144
+    period, modulus = 4e-9, 26
+    fine = np.array([144, 144, 143, 143, 143, 143, 144, 144, 144])
+    slew = {143: 26 * 153.94e-12 - period, 144: 26 * 153.85e-12 - period}
+    error = [2e-12, -28e-12]
+    for k in range(1, fine.size - 1):
+        error.append(error[-1] + slew[int(fine[k])])
+    # the cycle of a code change runs part of its time at the old code
+    error = np.array(error)
+    error[3:] += 1e-12
+    held = model_fits.code_frequencies(error, fine, modulus, period, skip=(1,))
+    assert held[143][0] == pytest.approx(1 / 153.94e-12, rel=1e-9)
+    assert held[144][0] == pytest.approx(1 / 153.85e-12, rel=1e-9)
+    assert held[143][1] == 3 and held[144][1] == 2
+
+
+def test_code_frequencies_skip_the_step_and_refuse_garbled_records():
+    fine = np.full(4, 143)
+    error = np.array([0.0, -30e-12, -28e-12, -26e-12])
+    held = model_fits.code_frequencies(error, fine, 26, 4e-9, skip=(2,))
+    assert held[143][1] == 1
+    assert held[143][0] == pytest.approx(26 / (4e-9 + 2e-12), rel=1e-12)
+    with pytest.raises(FitError):
+        model_fits.code_frequencies(error[:3], fine, 26, 4e-9)
+    with pytest.raises(FitError):
+        model_fits.code_frequencies([0.0, np.nan, 1e-12], [1, 1, 1], 26, 4e-9)
+    with pytest.raises(FitError):
+        model_fits.code_frequencies([0.0, 1e-12, 2e-12], [1, 2, 3], 26, 4e-9)
+
+
+def test_fine_weights_recover_a_doubled_bit():
+    table = known_table()
+    weighted = dict(table, weights=[2.0, 1, 1, 1, 1, 1, 1, 1], fine_offset=-1.0)
+    codes = (142, 143)
+    held = {code: (float(model_deck.table_frequency(weighted, 16, code)), 4) for code in codes}
+    weights, offset, miss = model_fits.fine_weights(held, table, 16)
+    assert weights[0] == pytest.approx(2.0, abs=1e-3)
+    assert weights[1:] == [1.0] * 7
+    assert miss < 1e-3
+    fitted = dict(table, weights=weights, fine_offset=offset)
+    for code in codes:
+        assert model_deck.table_frequency(fitted, 16, code) == pytest.approx(held[code][0], rel=1e-8)
+
+
+def test_fine_weights_of_a_binary_bank_are_one_and_a_carry_is_met():
+    table = known_table()
+    held = {code: (float(model_deck.table_frequency(table, 16, code)), 2) for code in (142, 143, 144, 145)}
+    weights, offset, miss = model_fits.fine_weights(held, table, 16)
+    assert weights == pytest.approx([1.0] * 8, abs=1e-6)
+    assert offset == pytest.approx(0.0, abs=1e-4)
+    # a short carry from 143 to 144, half a code, is met within the bits' freedom
+    slow = dict(held)
+    for code in (144, 145):
+        slow[code] = (float(model_deck.table_frequency(dict(table, weights=[1.0] * 8, fine_offset=-0.5),
+                                                        16, code)), 2)
+    weights, offset, miss = model_fits.fine_weights(slow, table, 16)
+    fitted = dict(table, weights=weights, fine_offset=offset)
+    step = model_deck.weighted_code(fitted, 144) - model_deck.weighted_code(fitted, 143)
+    assert step == pytest.approx(0.5, abs=1e-3)
+    assert miss < 1e-3
+
+
+def test_fine_weights_refuse_codes_outside_the_band():
+    table = known_table()
+    with pytest.raises(FitError):
+        model_fits.fine_weights({143: (1e12, 1)}, table, 16)
+    with pytest.raises(FitError):
+        model_fits.fine_weights({}, table, 16)
+
+
+def test_weighted_code_needs_whole_codes():
+    table = dict(known_table(), weights=[1.0] * 8, fine_offset=0.0)
+    with pytest.raises(model_deck.ModelError):
+        model_deck.weighted_code(table, 143.5)
+    assert model_deck.weighted_code(table, 143) == 143.0
+
+
 def test_table_with_two_fine_bands_fits_a_line():
     table = dict(known_table(), curve=[-0.3, 0.1, 0.0], bend=[0.0, 0.0, 0.0])
     fit = model_fits.fit_dco_table(table_points(table, codes=(128,), bands=(0, 31)))
