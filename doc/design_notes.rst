@@ -227,11 +227,40 @@ Single measure in a batch deck
    A test deck with one .meas and no .print stopped with "incomplete or
    empty netlist". The test decks carry two measures.
 
-Coarser step in the transistor deck
-   A probe run at a 3 ps max step instead of 1.9 ps cost 20% less but moved
-   the DCO's frequency at the reset codes by 0.08%, and its preset codes came
-   one cycle late, for a reason not found (the logic library was republished
-   during that run). The transistor deck stays at 1.9 ps.
+Model agreement lost at a 3 ps max step
+   At a 3 ps max step the transistor run at tt started at fine 144 instead
+   of 143 and slewed at 143 after the reference step, 2.27 ps a cycle,
+   where the model slewed 3.35 ps. step_mismatch_pct read 24.0% against the
+   limit of 20%. Two causes were found. The deck's frequency at 143, taken
+   over whole reference cycles, was 0.022% above the probe's, because the
+   period is modulated by about 0.1 ps within each reference cycle and the
+   probe's window is short. And the model's first feedback period was
+   2.96 ps short in every run at every corner, because at 50 steps a DCO
+   cycle the DCO edge that launched the first feedback edge landed one step
+   late and the start correction moved every later edge early. The model's
+   fine bits are now weighted to the deck's own frequencies at the codes it
+   held for whole cycles, and the model run takes 500 steps a cycle. On the
+   same transistor record the figure went from 24.0% to 0.8%, and every
+   cycle of the model lies within 0.4 ps of the deck's.
+
+Loop bench over the CI budget
+   The whole sign-off run took 272 CPU minutes and 54 minutes of wall time,
+   of which the loop bench took 32 to 38 CPU minutes a corner. A 6 ns run of
+   the transistor deck with ngspice's rusage showed 3205 time points, every
+   one at the 1.9 ps max step, 3.5 Newton iterations a point and 91% of the
+   time in device loads. The time points, and so the CPU, follow 1/max step,
+   and raising trtol for the XSPICE bridges (xtrtol) changed nothing. At a
+   3 ps max step the same run took 2049 points, and the DCO's period at the
+   reset codes grew from 155.420 to 155.539 ps (0.077%). The whole bench at
+   3 ps took 1351 to 1501 CPU s a corner instead of about 2200, but the
+   preset codes moved by one to two codes with the deck's frequency. At
+   ss_hot the loop then started one code fast, slewed back from the 30 ps
+   step at 0.67 ps a cycle on the code next to the target, and was still
+   5.7 ps off after 19 cycles, so the lock rule failed. At ff_cold the start
+   missed the detector's balance by 10 ps. The deck stays at 1.9 ps. How
+   fast a bang-bang loop recovers from the step depends on where the target
+   lies between two codes, so a shorter run needs a start that places it,
+   which the probe does not yet do.
 
 Model run started 3 ps off the transistor run
    At tt the loop model put its first feedback edge at 3.90 ps when asked for
@@ -366,6 +395,30 @@ To save CPU the duty sweep was tried at 18 points a cycle. At ff_cold the run
 stopped at 75 ns with a time step too small on the bench clock driver. The
 sweep runs at 25 points a cycle, which completed at all three corners.
 
+Every other period widened with the range extension
+   The ext/mod2 and extb/c4b pull-down branches of the half flop shared their
+   middle node, so with ext the network decoded c2 OR mod2 OR NOT c4. Cell 3,
+   which runs free with ext, then blocked the half-cycle marker in every
+   other period, and the retimed clock at N = 13 was high for 7.03 and 11.03
+   DCO periods in turn (54% and 85%, the loop model's divider fit at tt). A
+   feedback edge more than 0.6 ns late then read early in every other cycle,
+   and the loop model declared a false lock at N = 13. The two branches now
+   have their own nodes. At N = 13 to 15 every period is high for 7, 8 and 9
+   DCO periods (54.3, 57.6 and 60.4% at tt, divider bench).
+
+Duty sweep judged one period a modulus
+   The duty sweep held about one output period after each restart and judged
+   only the first pulse, which was the 54% one, so divider_duty read 12.1%
+   with the alternation in place. The sweep now holds three whole periods
+   after each restart, checks that each holds N DCO edges, and judges the
+   duty of every one of the 42 periods.
+
+KLU in the divider bench
+   The four-period sweep took 801 CPU s at tt with the default sparse
+   solver. KLU gives the same edges for about a fifth less CPU, and the two
+   top-band transients are now one. Four periods a modulus still cost 433 to
+   652 s a corner, so the sweep judges three.
+
 5. Detector
 ===========
 
@@ -417,6 +470,13 @@ Mux path skew
   position of the output NAND and the START clock load on ref caused it. A
   mirrored output NAND and a dummy load on div bring the difference to about
   1 ps.
+
+Vernier codes moved by the time step
+   At a 4 ps maximum step the tdc bench gave codes 10, 24 and 37 at ff_cold
+   against 11, 24 and 38 at 1 ps. The arbiter decides on edges of a few
+   picoseconds, so its offset follows the step. The bench runs at 2.5 ps,
+   where every code and offset of the 1 ps run is kept at the four corners
+   checked.
 
 8. Logic
 ========
@@ -623,6 +683,49 @@ must now be at most twice the code accepted before it. A good monitor's
 calibration interval spans about 190 to 250 trim codes, so near the window
 its code grows by less than half from one trim code to the next, while a
 short interval's code jumps from a few laps into the window.
+
+Fine search biased fast by the restart latency
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With the divider's duty repaired, the model bench at tt still ran one cold
+start at N = 13 (start phase 0) for its whole 3.3 us without the lock flag;
+the other three phases locked after 2.23 to 2.81 us. The record of that run
+(loop model, tt, fitted to the transistor runs of the same corner) showed
+two causes.
+
+1. After a divider restart the first feedback edge comes from the (N+1)th
+   DCO edge after the release, and the divider delay (195 ps at N = 13, tt)
+   comes on top, so a search decision starts several hundred picoseconds
+   late. Over a 24-cycle wait one fine code (0.068%) moves the feedback by
+   only 65 ps, so decisions near the target read late and the search ended
+   fast: at code 120 to 126 where 115 makes 3.25 GHz at tt (4 to 11 codes),
+   at 148 where 142 holds at N = 26, and 8 codes fast at ff_cold, N = 13.
+2. The acquisition gear does not damp an 11-code start. Its integral slews
+   1/8 code a cycle and its proportional term is 2 codes, so the phase gains
+   about 1.3 ns while the integrator pulls the frequency in, and the fine
+   code swung between 104 and 128 with a period of about 240 cycles,
+   decaying too slowly for the lock rule within the run.
+
+From step 4 on, each search step now runs the DCO above the code it tests
+by the latency in codes, (140 ps + T_ref/N) / ((W + 1) 2.8 ps) for a wait
+of W cycles: 4 to 6 codes at the 24-cycle waits, 6 to 9 at the neighbour
+search's 16 cycles and 8 to 12 at step 4. A late reading then means a code
+below the target. The coarse steps are left biased, because at their 4- and
+8-cycle waits the latency's spread (50 to 500 ps over delay, duty and
+corner) is worth up to 35 codes, and the later steps are sized to undo
+their misreads. A first try corrected every step; at N = 14 with 50 ps of
+divider delay the coarse steps then read early and the acquisition started
+far below the target. A second try corrected only the final code; at N = 20,
+35% duty and 300 ps the W = 12 step misread, the next steps drifted past
+the 35% early window and the search walked away.
+
+The logic bench's behavioural divider now retimes the release by one DCO
+edge as the transistor divider does. With it, the former search failed
+three duty and delay cases; the present one passes all 425 checks, with the
+longest cold start 2.35 us. In the loop model the searches end at 116 and
+90 at N = 13 (tt, ff_cold) and at 142 at N = 26 (tt), and the N = 13 start
+at phase 0 locks after 2.10 us instead of none. The acquisition gear's
+damping of larger starts is unchanged.
 
 9. Loop model
 =============

@@ -133,10 +133,11 @@ transistor restart path did not meet that edge at ss_hot.
 
 The core holds its output low for a whole count of DCO periods and ends the
 high phase where the count reaches it. The transistor divider keeps a fixed
-low time over each range of N, and with the range extension its output
-alternates between two high times, 7.03 and 11.03 DCO periods at N = 13 (tt),
-so the core takes two low counts (6 and 2 there) that alternate from the
-first output period after a restart. The rise delay is the fitted delay less
+low time over each range of N. The core takes two low counts that alternate
+from the first output period after a restart, and the fit records both high
+times: before the range extension's pull-down branches were given their own
+nodes, the transistor output alternated between 7.03 and 11.03 DCO periods
+at N = 13 (tt); it now stays high for 7.03 periods in both. The rise delay is the fitted delay less
 the model's own lags, and the fall delay adds the common fraction of a period.
 The fit at N = 13 serves N = 13 to 15 and the one at N = 26 serves 16 to 26.
 Stretching a plain N/2 core to the fitted duty by its output delays instead
@@ -283,6 +284,19 @@ The model takes the loop bench's own fits at that corner: the DCO law scaled
 to the transistor deck's frequency at the run's codes, with the fine gain
 over three codes either side, the divider delay and duty from the transistor
 run, and the transistor detector's balance point.
+
+The table DCO is then fitted once more to the transistor run itself. Every
+fine code that the deck held for a whole reference cycle gives its frequency
+from that cycle's feedback period, and the fine bits that differ between
+those codes are weighted (``weight_0`` to ``weight_7`` and ``fine_offset`` of
+``model/dco.va``) to meet them in a least-squares sense. The deck's period
+is modulated by about 0.1 ps within each reference cycle, and its steps
+between neighbouring codes differ by up to half a code (143 to 144 at tt),
+which neither the point runs nor the probe resolve. With the DCO taken from
+the same run, the comparison judges the loop's decisions and timing: the
+detector, the logic's latency and gains, and the divider. The model run takes
+500 steps a DCO cycle, so that the DCO edge that launches the first feedback
+edge lands within 0.3 ps of its crossing.
 
 The figure is defined as follows.
 

@@ -58,6 +58,7 @@ module bbpll_ctrl (
   logic               run_cmd;
   logic               loss_clear;
   logic [3:0]         restarts;
+  logic [4:0]         modulus;
   logic [7:0]         band_step;
 
   logic               monitor_fail;
@@ -81,6 +82,7 @@ module bbpll_ctrl (
     .hold_acq       (hold_acq),
     .div_p          (div_p),
     .div_ext        (div_ext),
+    .modulus        (modulus),
     .beta_acq       (beta_acq),
     .alpha_acq      (alpha_acq),
     .beta_trk       (beta_trk),
@@ -250,6 +252,7 @@ module bbpll_ctrl (
     .start_cmd         (start_cmd),
     .restart_cmd       (restart_cmd),
     .divn_cmd          (divn_cmd),
+    .modulus           (modulus),
     .loss_clear        (loss_clear),
     .half_count        (half_count),
     .fine              (fine),

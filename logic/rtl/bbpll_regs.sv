@@ -16,6 +16,7 @@ module bbpll_regs (
   output logic               hold_acq,
   output logic [3:0]         div_p,
   output logic               div_ext,
+  output logic [4:0]         modulus,
   output logic [3:0]         beta_acq,
   output logic [7:0]         alpha_acq,
   output logic [3:0]         beta_trk,
@@ -177,6 +178,8 @@ module bbpll_regs (
   // ============================================================================
   // Divider modulus
   // ============================================================================
+
+  assign modulus = divn;
 
   always_comb begin
     if (divn >= 5'd16) begin

@@ -34,6 +34,7 @@ module bbpll_sequencer #(
   input  logic              start_cmd,
   input  logic              restart_cmd,
   input  logic              divn_cmd,
+  input  logic [4:0]        modulus,
   input  logic              loss_clear,
 
   // Feedback half periods, PI filter and lock detector
@@ -136,24 +137,91 @@ module bbpll_sequencer #(
   // ============================================================================
 
   // The first three fine steps wait four cycles, so errors up to 6% are read
-  // without wrap. A decision can be misread while the error is within the
-  // restart offset (up to one DCO period plus the divider delay) of the
-  // phase, so each later step is sized to undo a misread of the one before.
-  // The waits stop at 24 cycles because a feedback edge more than 35% of a
-  // period early reads as late at the narrowest feedback duty cycle.
+  // without wrap. A coarse decision can be misread while the error is within
+  // the restart latency (below) of the phase, so each later step is sized to
+  // undo a misread of the one before. The waits stop at 24 cycles because a
+  // feedback edge more than 35% of a period early reads as late at the
+  // narrowest feedback duty cycle.
+  function automatic logic [7:0] wait_of(input logic [3:0] step, input logic is_neighbour);
+    if (is_neighbour && step >= 4'd5) return 8'(NEIGHBOUR_WAIT);
+    case (step)
+      4'd0, 4'd1, 4'd2: return 8'(COARSE_WAIT);
+      4'd3:             return 8'(2 * COARSE_WAIT);
+      4'd4:             return 8'(FINE_WAIT / 2);
+      default:          return 8'(FINE_WAIT);
+    endcase
+  endfunction
+
+  // After a divider restart the first feedback edge comes late by the
+  // divider delay and by the retiming of the release to a DCO edge, about
+  // 140 ps plus one DCO period (T_ref/N) in the loop model's fits. A decision
+  // W cycles after the release reads late until the frequency error has
+  // moved the feedback that far, which at 0.07% a code (2.8 ps a cycle) is
+  // (140 ps + T_ref/N) / ((W + 1) 2.8 ps) codes: 4 to 6 codes at the 24-cycle
+  // waits. From step 4 on, each step runs the DCO that many codes above the
+  // code it tests, so that a late reading means a code below the target.
+  // The coarse steps are left as they are: at their 4- and 8-cycle waits the
+  // spread of the latency (50 to 500 ps) is worth up to 35 codes, and the
+  // later steps are sized to undo their misreads. latency_product is the
+  // numerator in code-cycles, 50 + 1429/N; the division by W + 1 uses the
+  // reciprocals of the parameter waits in 1/1024.
+  function automatic logic [7:0] latency_product(input logic [4:0] n);
+    case (n)
+      5'd13:   return 8'd160;
+      5'd14:   return 8'd152;
+      5'd15:   return 8'd145;
+      5'd16:   return 8'd139;
+      5'd17:   return 8'd134;
+      5'd18:   return 8'd129;
+      5'd19:   return 8'd125;
+      5'd20:   return 8'd121;
+      5'd21:   return 8'd118;
+      5'd22:   return 8'd115;
+      5'd23:   return 8'd112;
+      5'd24:   return 8'd110;
+      5'd25:   return 8'd107;
+      default: return 8'd105;
+    endcase
+  endfunction
+
+  localparam int RECIP_HALF      = 1024 / (FINE_WAIT / 2 + 1);
+  localparam int RECIP_FINE      = 1024 / (FINE_WAIT + 1);
+  localparam int RECIP_NEIGHBOUR = 1024 / (NEIGHBOUR_WAIT + 1);
+
+  function automatic logic signed [9:0] latency_codes(input logic [4:0] n, input logic [3:0] step,
+                                                      input logic is_neighbour);
+    logic [10:0] recip;
+    logic [18:0] scaled;
+    if (step < 4'd4)                       recip = '0;
+    else if (is_neighbour && step >= 4'd5) recip = 11'(RECIP_NEIGHBOUR);
+    else if (step == 4'd4)                 recip = 11'(RECIP_HALF);
+    else                                   recip = 11'(RECIP_FINE);
+    scaled = 19'(latency_product(n)) * 19'(recip) + 19'd512;
+    return 10'(scaled >> 10);
+  endfunction
+
+  // Code that the DCO runs at while the search tests code
+  function automatic logic [7:0] tested(input logic signed [9:0] code, input logic [4:0] n,
+                                        input logic [3:0] step, input logic is_neighbour);
+    logic signed [10:0] shifted;
+    shifted = 11'(code) + 11'(latency_codes(n, step, is_neighbour));
+    if (shifted > 11'sd255) return 8'd255;
+    else if (shifted < 0)   return 8'd0;
+    else                    return shifted[7:0];
+  endfunction
+
   always_comb begin
     case (fine_step)
-      4'd0:    begin fine_delta = 10'sd64; fine_wait = 8'(COARSE_WAIT);     end
-      4'd1:    begin fine_delta = 10'sd32; fine_wait = 8'(COARSE_WAIT);     end
-      4'd2:    begin fine_delta = 10'sd16; fine_wait = 8'(COARSE_WAIT);     end
-      4'd3:    begin fine_delta = 10'sd20; fine_wait = 8'(2 * COARSE_WAIT); end
-      4'd4:    begin fine_delta = 10'sd16; fine_wait = 8'(FINE_WAIT / 2);   end
-      4'd5:    begin fine_delta = 10'sd11; fine_wait = 8'(FINE_WAIT);       end
-      4'd6:    begin fine_delta = 10'sd6;  fine_wait = 8'(FINE_WAIT);       end
-      default: begin fine_delta = 10'sd3;  fine_wait = 8'(FINE_WAIT);       end
+      4'd0:    fine_delta = 10'sd64;
+      4'd1:    fine_delta = 10'sd32;
+      4'd2:    fine_delta = 10'sd16;
+      4'd3:    fine_delta = 10'sd20;
+      4'd4:    fine_delta = 10'sd16;
+      4'd5:    fine_delta = 10'sd11;
+      4'd6:    fine_delta = 10'sd6;
+      default: fine_delta = 10'sd3;
     endcase
-    if (neighbour && fine_step >= 4'd5)
-      fine_wait = 8'(NEIGHBOUR_WAIT);
+    fine_wait = wait_of(fine_step, neighbour);
 
     // Too few feedback edges means the DCO is slow: keep the bit
     band_next = band;
@@ -233,7 +301,7 @@ module bbpll_sequencer #(
     timer       <= '0;
     div_restart <= 1'b1;
     neighbour   <= is_neighbour;
-    load_code(start_code);
+    load_code(tested(10'(start_code), modulus, first_step, is_neighbour));
   endtask
 
   task automatic enter_acquisition(input logic [4:0] start_band, input logic [7:0] start_code);
@@ -471,7 +539,7 @@ module bbpll_sequencer #(
               fine_step   <= fine_step + 1'b1;
               div_restart <= 1'b1;
               state       <= S_FINE_RESTART;
-              load_code(search_next[7:0]);
+              load_code(tested(search_next, modulus, fine_step + 1'b1, neighbour));
             end else begin
               finish_fine_search(search_next[7:0]);
             end

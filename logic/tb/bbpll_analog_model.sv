@@ -28,6 +28,7 @@ module bbpll_analog_model #(
   real        period;
   logic       dco;
   logic       divided;
+  logic       restart_held;
   int         count;
   int         modulus;
   int         high_edges;
@@ -81,7 +82,9 @@ module bbpll_analog_model #(
   // Divider
   // ============================================================================
 
-  // Rises N DCO edges after release and stays high for the duty's share of N
+  // The release of a restart is retimed by one DCO edge, as in the
+  // transistor divider, so the output first rises at the (N+1)th DCO edge
+  // after the release. It stays high for the duty's share of N.
   always @* modulus = div_ext ? 8 + int'(div_p[2:0]) : 16 + int'(div_p);
   always @* begin
     high_edges = int'(duty * modulus + 0.5);
@@ -89,10 +92,15 @@ module bbpll_analog_model #(
     if (high_edges > modulus - 1) high_edges = modulus - 1;
   end
 
+  initial restart_held = 1'b0;
+
   always @(posedge dco or posedge div_restart) begin
     if (div_restart) begin
-      count   <= 0;
-      divided <= 1'b0;
+      restart_held <= 1'b1;
+      count        <= 0;
+      divided      <= 1'b0;
+    end else if (restart_held) begin
+      restart_held <= 1'b0;
     end else begin
       if (count + 1 >= modulus) begin
         count   <= 0;
