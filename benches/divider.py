@@ -149,6 +149,27 @@ def simulate(cfg, folder, name, frequency, segments, stop, points=50):
     return result, data, edges, spice.device_count(text)
 
 
+def restart_segments(period, moduli, periods):
+    """(assert, release, modulus) of each restart, each release half a clock
+    period after a clock edge, and the run's end. Each modulus runs its
+    periods plus one, with four clock periods to spare."""
+    segments = []
+    start = 0.0
+    for modulus in moduli:
+        release = (np.ceil((start + (FIRST_HOLD if not segments else HOLD)) / period) + 0.5) * period
+        segments.append((start, release, modulus))
+        start = release + (modulus * (periods + 1) + 4) * period
+    return segments, start
+
+
+def segment_run(cfg, folder, name, frequency, moduli, periods, points):
+    """One transient over the restarts of restart_segments, with its CPU printed."""
+    segments, stop = restart_segments(1 / frequency, moduli, periods)
+    result, data, edges, count = simulate(cfg, folder, name, frequency, segments, stop, points=points)
+    print(f"# transient {name}: cpu {result['cpu_s']:.1f} s, sim {stop * 1e9:.2f} ns, {points} points a cycle")
+    return segments, stop, data, edges, result["cpu_s"], count
+
+
 def window(times, start, stop):
     return times[(times > start) & (times < stop)]
 
@@ -176,19 +197,10 @@ def main():
     print(f"# transient dco_b31_f255: cpu {top_cpu:.1f} s, sim {top_sim * 1e9:.2f} ns")
 
     # top band, N = 13 and 26 in one run
-    period = 1 / top
-    segments = []
-    start = 0.0
-    for modulus in TOP_N:
-        release = (np.ceil((start + (FIRST_HOLD if not segments else HOLD)) / period) + 0.5) * period
-        segments.append((start, release, modulus))
-        start = release + (modulus * (PERIODS + 1) + 4) * period
-    stop = start
-    result, data, edges, count = simulate(cfg, folder, "top", top, segments, stop, points=TOP_POINTS)
-    cpu += result["cpu_s"]
+    segments, stop, data, edges, run_cpu, count = segment_run(cfg, folder, "top", top, TOP_N, PERIODS, TOP_POINTS)
+    cpu += run_cpu
     simulated += stop
     devices = max(devices, count)
-    print(f"# transient top: cpu {result['cpu_s']:.1f} s, sim {stop * 1e9:.2f} ns, {TOP_POINTS} points a cycle")
     clock_period = float(np.mean(np.diff(edges["ck_rise"])))
     errors = []
     delays = []
@@ -217,19 +229,11 @@ def main():
     # too small at ff_cold and ff_cold_rc_high, with the sine clock as with a
     # pulse, each time about three clock periods after a restart release.
     frequency = SWEEP_GHZ * 1e9
-    period = 1 / frequency
-    segments = []
-    start = 0.0
-    for modulus in SWEEP_N:
-        release = (np.ceil((start + (FIRST_HOLD if not segments else HOLD)) / period) + 0.5) * period
-        segments.append((start, release, modulus))
-        start = release + (modulus * (SWEEP_PERIODS + 1) + 4) * period
-    stop = start
-    result, data, edges, count = simulate(cfg, folder, "sweep", frequency, segments, stop, points=SWEEP_POINTS)
-    cpu += result["cpu_s"]
+    segments, stop, data, edges, run_cpu, count = segment_run(cfg, folder, "sweep", frequency, SWEEP_N,
+                                                              SWEEP_PERIODS, SWEEP_POINTS)
+    cpu += run_cpu
     simulated += stop
     devices = max(devices, count)
-    print(f"# transient sweep: cpu {result['cpu_s']:.1f} s, sim {stop * 1e9:.2f} ns, {SWEEP_POINTS} points a cycle")
     clock_period = float(np.mean(np.diff(edges["ck_rise"])))
     duties = {}
     first_delay = None

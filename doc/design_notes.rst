@@ -727,6 +727,18 @@ longest cold start 2.35 us. In the loop model the searches end at 116 and
 at phase 0 locks after 2.10 us instead of none. The acquisition gear's
 damping of larger starts is unchanged.
 
+Band move from an outer eighth missed the target
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+In the cold-start sweep at ff_cold, N = 14, start phase 0.5 did not lock in
+3.3 us (loop model). The band search's final count moved the band from 0 to
+1, the fine search there ended at about 30, in the lower outer eighth, and
+the search in band 0 started at step 4 from that code plus the band step
+known so far, 48 codes after reset. The target lay at 184: between bands 1
+and 0 at ff_cold the step is about 150 codes, and steps 4 to 7 reach only 36
+codes. The search after a band move now starts from code 128 at step 0, which
+costs about 30 cycles; the same start now locks after 2.45 us.
+
 9. Loop model
 =============
 

@@ -387,16 +387,16 @@ module bbpll_sequencer #(
     end else if ((code == 8'd255 && band == 5'd31) || (code == 8'd0 && band == 5'd0)) begin
       enter_band_fail();
     end else if ((code < 8'(FINE_LOW) || code > 8'(FINE_HIGH)) && step_allowed(up)) begin
-      // Outer eighth: move the band. The code found here gives the start
-      // of the next search and, with its result, the band step.
+      // Outer eighth: move the band. The code found here, with the next
+      // search's result, gives the band step. The next search spans the
+      // whole range: started from the step known so far (48 codes after
+      // reset), it missed the target by 106 codes between bands 1 and 0 at
+      // ff_cold, where the band step is about 150 codes.
       last_move     <= up ? 2'd1 : 2'd2;
       previous_band <= band;
       previous_code <= code;
       previous_ok   <= !pinned;
-      if (pinned)
-        start_fine_search(up ? band + 1'b1 : band - 1'b1, 1'b0, 4'd0, 8'd128);
-      else
-        start_fine_search(up ? band + 1'b1 : band - 1'b1, 1'b0, 4'd4, estimate_code(code, up));
+      start_fine_search(up ? band + 1'b1 : band - 1'b1, 1'b0, 4'd0, 8'd128);
     end else if (previous_ok && (previous_band == band + 1'b1 || band == previous_band + 1'b1)) begin
       learn_step(band, code, previous_band, previous_code);
       enter_acquisition(band, code);
