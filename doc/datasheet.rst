@@ -90,10 +90,10 @@ registers and logic ports).
 ==============
 
 The figures below come from one run of the project's sign-off command by the
-CI script on a clean clone of commit b5fe771 (2026-12-20). Every figure is a
+CI script on a clean clone of commit eff83d3 (2026-12-21). Every figure is a
 transistor-level simulation of the schematic netlists with estimated wire
-loads (schematic), a behavioural loop simulation (model) or RTL simulation.
-No layout was drawn or extracted.
+loads (schematic), a behavioural loop simulation fitted to transistor runs at
+the same corner (model), or RTL simulation. No layout was drawn or extracted.
 
 The figures of the locked rows are listed below.
 
@@ -101,23 +101,30 @@ The figures of the locked rows are listed below.
 Row (figure)                           Limit     tt       ss_hot   ff_cold  Source
 =====================================  ========  =======  =======  =======  =========================
 dco_fmin (GHz)                         <= 3.25   2.248    1.569    3.069    schematic, dco bench
-dco_fmax (GHz)                         >= 6.5    10.33    7.081    14.62    schematic, dco bench
+dco_fmax (GHz)                         >= 6.5    10.328   7.081    14.623   schematic, dco bench
 dco_band_overlap (%)                   >= 20     42.3     41.0     47.2     schematic, dco bench
 divider_at_top_band (errors)           0         0        0        0        schematic, divider bench
-divider_duty (distance from 50%, %)    <= 15     12.1     12.0     12.2     schematic, divider bench
+divider_duty (distance from 50%, %)    <= 15     12.13    12.02    12.23    schematic, divider bench
 output_glitches                        0         0        0        0        schematic, outbuf bench
-output_swing (% of vdd)                >= 90     100      99.2     100      schematic, outbuf bench
-tdc_lsb (ps)                           <= 3      1.818    2.500    1.481    schematic, tdc bench
+output_swing (% of vdd)                >= 90     100.0    99.1     100.0    schematic, outbuf bench
+tdc_lsb (ps)                           <= 3      1.82     2.50     1.48     schematic, tdc bench
 lock_typical, lock_every_corner        1         1        1        1        model, then schematic
-static_phase_error (ps)                <= 10     3.64     1.91     6.89     schematic, loop bench
-analog_power (mW)                      <= 13     0.466    0.430    0.510    schematic, loop bench
-logic_bench, logic_reset               0         0, 0                       RTL, logic bench
+static_phase_error (ps)                <= 10     3.66     0.08     4.15     schematic, loop bench
+analog_power (mW)                      <= 13     0.460    0.421    0.502    schematic, loop bench
+model_agreement (%)                    <= 20     2.11     1.09     2.22     schematic and model
+cold_start_n13 (us)                    <= 3      2.23     2.23     2.23     model, model bench
+cold_start_n26 (us)                    <= 3      1.91     2.17     1.91     model, model bench
+acquisition_bandwidth (MHz)            <= 25     16.3     17.2     16.9     model, model bench
+output_gated_until_lock (edges)        0         0        0        0        model, model bench
+gear_shift_glitches                    0         0        0        0        model, model bench
+jitter (ps rms)                        <= 5      6.31     5.90     7.41     estimate, noise bench
+logic_bench, logic_reset               0         0, 0     --       --       RTL, logic bench
 =====================================  ========  =======  =======  =======  =========================
 
-Analog power is judged at tt only. The other rows of the specification
-(monitor_inl, model_agreement, cold_start_n13, cold_start_n26,
-acquisition_bandwidth, output_gated_until_lock, gear_shift_glitches, jitter,
-flow_drc, flow_setup and flow_hold) have no bench yet and stand open.
+Analog power is judged at tt only. jitter is not met and stands in
+signoff/pending with its figures. monitor_inl (the monitor over
+mismatch seeds) and the three rows of the logic's OpenROAD flow have no bench
+yet and stand open.
 
 The stretch rows with doubled wire loads gave the figures below, in the same
 run.
@@ -126,91 +133,170 @@ run.
 Row (figure)                           Limit     tt       ss_hot   ff_cold
 =====================================  ========  =======  =======  =======
 dco_fmin_wire2 (GHz)                   <= 3.25   2.235    1.560    3.056
-dco_fmax_wire2 (GHz)                   >= 6.5    10.22    6.994    14.50
+dco_fmax_wire2 (GHz)                   >= 6.5    10.220   6.994    14.503
 dco_band_overlap_wire2 (%)             >= 20     42.6     41.4     47.3
-bbpd_offset_wire2 (ps)                 <= 10     0.13     none     0.32
-tdc_lsb_wire2 (ps)                     <= 3      1.818    2.222    1.481
+bbpd_offset_wire2 (ps)                 <= 10     0.22     --       0.49
+tdc_lsb_wire2 (ps)                     <= 3      1.82     2.22     1.48
+jitter_stretch (ps rms)                <= 4      6.31     5.90     7.41
 =====================================  ========  =======  =======  =======
 
-At ss_hot with doubled wire loads the detector bench stopped, because late
-was not at a rail between 8.2 and 12.0 ns (it sat between 0.52 and 0.67 V).
-That case has no figure and is an open weakness of the detector.
+At ss_hot with doubled wire loads the detector bench stops, because late is
+not at a rail within the window that the bench allows. That case has no
+figure and is an open weakness of the detector.
 
 4.1 Loop bench
 --------------
 
 The loop bench fits the behavioural DCO (band and fine code nearest 6.5 GHz,
-local fine gain, band ratio) and the divider (delay and duty at N = 26) from
-transistor runs at the corner. The settling run then starts from the preset
-codes in the tracking gear with a phase error of 250 ps at the detector
-inputs, with the behavioural DCO and divider, the transistor detector and the
-logic through d_cosim. The logic raises loss of lock, pulls the error in with
-the acquisition gear and declares lock again. A short transistor probe run
-then sets the divider release and the reference phase, and the whole
-transistor deck (711 devices, every analog block, the logic through d_cosim,
-the reference through 50 ohm with 20 ps edges, 60 fF on the output) runs 16
-reference cycles started in lock at the settling run's codes. The monitor is
-armed once in that run.
+local fine gain, band ratio) from transistor point runs and the detector's
+balance point from a bisection on the transistor detector. A short probe of
+the whole transistor deck measures the DCO's frequency in the deck, which
+sets the preset code and the reference phase. The whole transistor deck (711
+devices, every analog block, the logic through d_cosim, the reference through
+50 ohm with 20 ps edges, 60 fF on the output) then runs 19 reference cycles
+started in lock, and every reference edge from the second cycle on is moved
+30 ps late. The divider's delay and duty are fitted from that run. The
+settling run starts 250 ps off with the behavioural DCO and divider, the
+transistor detector and the logic, and must settle. The loop model runs
+beside the transistor run from the same codes, start error and step, with its
+fine bits weighted to the frequencies that the deck ran at the codes it held,
+and the two step responses give the model agreement figure. loop.locked is 1
+only when both runs pass the lock rule (the error over the final eight cycles
+bounded and not growing, the code moving, every code step moving the feedback
+period the right way) with no count or sign error. The bench is described in
+the loop bench chapter (doc/blocks/loop.rst).
 
 The loop figures at each corner are listed below.
 
 =========================================  ===========  ===========  ===========
 Figure                                     tt           ss_hot       ff_cold
 =========================================  ===========  ===========  ===========
-band, fine code at 6.5 GHz (fit)           16, 143      31, 129      8, 159
-settling run: start error (ps)             250.9        249.8        250.4
-settling run: settled at cycle             122          131          124
-settling run: lock flag from cycle         124          124          124
-settling run: final mean error (ps)        -2.44        -1.93        -2.54
-transistor run: DCO edges per cycle        26 (all 16)  26 (all 16)  26 (all 16)
-transistor run: sign errors                0            0            0
-transistor run: mean error (ps)            +3.64        +1.91        -6.89
-transistor run: power, monitor idle (mW)   0.466        0.430        0.510
-monitor code, error at that edge (ps)      70, +3.55    78, +8.49    49, -13.70
-CPU time of the bench (s)                  1304         1202         1345
+locked (loop.locked)                       1            1            1
+lock rule, transistor run                  1            1            1
+lock rule, settling run                    1            1            1
+settling run start error (ps)              250.4        97.1         249.9
+settling run settled at cycle              186          41           134
+count and sign errors                      0, 0         0, 0         0, 0
+static_error_ps                            3.66         0.08         4.15
+power_mw                                   0.460        0.421        0.502
+step_mismatch_pct                          2.11         1.09         2.22
+devices                                    711          711          711
+simulated time (ns)                        1343         1349         1347
+CPU (s)                                    2103         1895         2250
 =========================================  ===========  ===========  ===========
 
-The monitor codes follow the measured error. With the tdc bench's LSB and
-offset, the START-to-STOP interval of 129 ps at zero error at tt and the
-arbiter's lag of 3 to 4 LSB, a code of 70 at +3.6 ps is expected at tt. The
-offset calibration, which would remove the constant part, was not run in the
-loop.
-
-The lock transient at tt is plotted in lock_transient_tt.png beside this
-document.
+The lock transient at tt, from a run of the loop bench by hand before the
+last change to the fine search (which the bench, starting from PRESET codes,
+does not use), is plotted in lock_transient_tt.png beside this document. It shows
+the settling run (model) and then the transistor run (schematic) with the
+model run beside it.
 
 .. image:: lock_transient_tt.png
 
+4.2 Model bench
+---------------
+
+The model bench fits the loop model at each corner from transistor runs made
+in the same bench: the table DCO over all 32 bands at both fine ends and the
+fine shape at three bands, the divider's delay and duty at N = 13 and 26, and
+the detector's balance point. It then runs the model with the logic through
+d_cosim at 50 steps a DCO cycle: four cold starts (reset to the lock flag,
+band search included) at each of N = 13 and 26 from start phases a quarter
+DCO period apart, the acquisition gear's jitter transfer under a 2 ps
+sinusoidal reference phase modulation with seeded reference jitter, and two
+monitor calibrations on a behavioural monitor fitted from transistor runs of
+the monitor. The model is described in the loop model chapter
+(doc/blocks/model.rst).
+
+The model bench's figures at each corner are listed below.
+
+=========================================  ===========  ===========  ===========
+Figure                                     tt           ss_hot       ff_cold
+=========================================  ===========  ===========  ===========
+lock_time_n13_us                           2.230        2.230        2.230
+lock_time_n26_us                           1.910        2.166        1.910
+edges_before_lock                          0            0            0
+gear_shift_glitches                        0            0            0
+acq_bandwidth_mhz                          16.32        17.21        16.89
+calibration, good monitor: offset code     73           60           63
+calibration, good monitor: LSB (ps)        1.77         3.26         1.48
+calibration, bad monitor: cal_fail         1            1            1
+checks_failed                              0            0            0
+simulated time (ns)                        18814        19078        18705
+CPU (s)                                    1039         1119         1039
+=========================================  ===========  ===========  ===========
+
+The cold starts at every N from 13 to 26 run outside CI (``make
+cold-starts``) and are recorded in cold_starts.rst beside this document.
+The sweep of ``make cold-starts`` on the same logic (model, four start
+phases at every N from 13 to 26 at each corner, fits from the model bench's
+transistor runs at that corner) locked all 168 starts with band_fail clear
+and the feedback at the reference rate. The longest were 2.294 us at tt
+(N = 14), 2.230 us at ss_hot (N = 13) and 2.454 us at ff_cold (N = 14); the
+record is in cold_starts.rst.
 
 5. Operation
 ============
 
 After reset the logic is idle with the output gated. CTRL.start runs the band
 search (five binary steps, each counting feedback edges against the window
-length), the fine search (eight steps with divider restarts, the first three
-waiting 4 cycles), the acquisition gear (updates every fourth cycle on the
-mean of four decisions) and, once the lock rule holds, the tracking gear with
-the output enabled through the glitch-free gate. The lock rule is a balanced
-sign count: over 64 cycles the sum of signs is within +-16, the longest run is
-at most 16, the fine code is clear of the outer eighths and the feedback count
-is right. A PRESET write with the tracking bit followed by CTRL.start starts
-the loop in lock from given codes, which the transistor loop run uses.
+length, with a final count check that steps the band by one), the fine
+search (eight steps with divider restarts, the later ones run above the
+tested code by the restart latency in codes) and the acquisition gear, whose
+edge count is checked at every window end. Once the lock rule holds, the
+proportional term is carried into the integrator, the tracking gear takes
+over and the output is enabled through the glitch-free gate. The lock rule is
+a balanced sign count: over 64 cycles the sum of signs is within +-16, the
+longest run is at most 16, the fine code is clear of the outer eighths and
+the feedback count is right. A PRESET write followed by CTRL.start starts the
+loop in lock from given codes, which the transistor loop run uses.
 
 While locked, a fine code in an outer eighth steps the band toward the middle
 and moves the fine code by the band step learned during start-up. A run of
 more than 32 equal signs sets loss_of_lock and returns the loop to the
-acquisition gear with the output running. Every accepted DIVN write gates the
-output and restarts the search.
+acquisition gear with the output running. In the acquisition gear a count
+off by more than one, or a fine code held at an end, restarts the band search
+with the output gated, and the third restart sets band_fail. Every accepted
+DIVN write gates the output and restarts the search, and a DIVN write outside
+13 to 26 is refused with err. The registers are described in the register
+map (doc/registers.rst).
 
 6. Noise
 ========
 
-Phase noise and jitter have not been estimated yet. ngspice has no periodic
-noise analysis and its devices are silent in transient, so the jitter row will
-be an estimate from simulated sensitivities and device noise. The ASAP7 model
-cards hold no noise parameters, so such an estimate will use the BSIM-CMG
-default flicker and thermal noise parameters. No figure of a noiseless run is
-given as random jitter.
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the jitter is an estimate from simulated sensitivities and
+device noise, made by the noise bench at each corner. The DCO's impulse
+sensitivity comes from small charge kicks in one transient at the 6.5 GHz
+code, and its device noise from .noise at the cycle's bias points, with the
+BSIM-CMG default noise parameters because the ASAP7 model cards hold none.
+The detector's noise and linearised gain, and the tracking gear's limit cycle
+from the loop model at the largest fine step near the lock code, complete
+the budget (bbpll/noise.py), integrated from 100 kHz to 125 MHz at 6.5 GHz.
+
+The jitter by source, from the sign-off run of section 4, is listed below.
+
+=========================================  ===========  ===========  ===========
+Figure (ps rms)                            tt           ss_hot       ff_cold
+=========================================  ===========  ===========  ===========
+lock code fine step, largest (% of f)      0.0808       0.0733       0.0967
+free-running L(1 MHz) (dBc/Hz)             -77.6        -76.5        -77.9
+DCO thermal                                2.01         2.31         1.93
+DCO flicker                                0.11         0.11         0.11
+detector                                   0.011        0.025        0.020
+fine-step limit cycle                      5.98         5.43         7.16
+total (noise.jitter_ps)                    6.31         5.90         7.41
+CPU (s)                                    199          195          182
+=========================================  ===========  ===========  ===========
+
+The jitter row fails at every corner, and the limit cycle of the fine step
+dominates it, as the review of the first loop found (V1). The limit cycle
+scales with the fine step at about 74 ps rms per % of f, so the largest fine
+step crossed must stay below about 0.060% of f for 5 ps. The plot below shows
+the phase noise by source at ff_cold, the worst corner, from a run of the
+noise bench by hand (``python3 benches/noise_plot.py --corner ff_cold``).
+
+.. image:: phase_noise_ff_cold.png
 
 7. What was run and what was not
 ================================
@@ -218,21 +304,19 @@ given as random jitter.
 The runs behind this datasheet are listed below.
 
 - The sign-off run named in section 4, on a clean clone: the dco, divider,
-  outbuf, bbpd (wire loads doubled only), tdc and loop benches at tt, ss_hot
-  and ff_cold, the logic bench once, and the faults pi_sign_slip (logic
-  bench) and tdc_arbiter_swap (tdc bench), which both turned their rows from
-  passing to failing.
-- The benches of the dco, bbpd and outbuf were also run once each outside CI
-  at the crossings of the corner ranges (slow and cold; fast and hot at low
-  supply; passives against transistors), and the tdc bench at the first two.
-  The figures are in the block chapters. The divider and the loop were not
-  run at the crossings.
+  outbuf, bbpd, tdc, loop, model and noise benches at tt, ss_hot and
+  ff_cold, the dco, bbpd and tdc benches again with doubled wire loads, the
+  logic bench once, and the faults pi_sign_slip (logic bench) and
+  tdc_arbiter_swap (tdc bench), which both turned their rows from passing to
+  failing.
+- The benches of each block at the crossings of the corner ranges (slow and
+  cold, fast and hot at low supply, passives against transistors), recorded
+  in crossings.rst beside this document.
+- The cold starts at every N from 13 to 26 (``make cold-starts``) on the
+  logic of the sign-off run, recorded in cold_starts.rst.
 
 The following was not run: any layout, extraction, DRC or LVS; the monitor
-bench over mismatch seeds (monitor_inl) and the offset calibration in the
-loop; the model bench (cold starts, acquisition bandwidth, output gating,
-gear shifts); the noise bench and any phase-noise or jitter estimate; the
-comparison of model and transistors on a phase step (model_agreement); the
-OpenROAD flow of the logic; the faults for the fine-bank weights and the flow
-script; N = 13 in the loop bench.
-
+bench over mismatch seeds (monitor_inl); the OpenROAD flow of the logic and
+its fault; a sign-off row for the fault in the fine-bank weights, whose patch
+exists but whose row (jitter) fails without it; periodic noise analysis;
+and N = 13 in the loop bench.

@@ -262,6 +262,16 @@ Loop bench over the CI budget
    lies between two codes, so a shorter run needs a start that places it,
    which the probe does not yet do.
 
+   With the searches repaired, CI on a clean clone of eff83d3 took 2763 s
+   and 241 CPU minutes, both still above the budget of 40 minutes and 240
+   CPU minutes. The loop bench took 104 of them (32 to 37 a corner, and
+   about 44 minutes of wall time with eight benches sharing the cores), the
+   model bench 53, the divider bench 31, the DCO bench at both wire loads
+   19, the TDC and noise benches 10 each, and the rest about 8. For its
+   last 15 minutes the cold-start sweep ran beside it on three cores that
+   CI left idle. The wall time cannot fall below the loop bench's own CPU
+   time until its transistor run is shorter.
+
 Model run started 3 ps off the transistor run
    At tt the loop model put its first feedback edge at 3.90 ps when asked for
    0.86 ps, and step_mismatch_pct read 22.78%, mostly from that offset. The

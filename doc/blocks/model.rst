@@ -236,32 +236,34 @@ one, 1/(N x 250 MHz). ``make cold-starts`` runs the same starts at every N from
 ==========
 
 The figures below come from the model (not from the schematic), in the
-cold-start sweep of ``make cold-starts`` whose N = 13 and 26 starts are the
-model bench's eight cold starts. The logic library was the one built
-2026-12-20 21:54 UTC at tt and ss_hot, and the one built 2026-12-21 00:12 UTC
-at ff_cold. The bandwidth and monitor calibration figures of the bench were
-not part of these runs.
+sign-off run by CI on a clean clone of commit eff83d3: fits made in the
+bench at each corner, then the eight cold starts, the bandwidth run and the
+two monitor calibrations.
 
 =====================================  ===============  ===============  ===============
 Figure                                 tt               ss_hot           ff_cold
 =====================================  ===============  ===============  ===============
-lock_time_n13_us                       3.300 (false     3.300 (false     2.806
-                                       lock)            lock)
-lock_time_n26_us                       2.294            2.230            2.166
-edges_before_lock                      0                0 (N = 26)       0
-gear_shift_glitches                    0                0 (N = 26)       0
-band_fail, every start                 0                0                0
-worst lock over N = 13 to 26 (us)      3.300            3.300            3.300
-starts over 3 us, of 56                2                1                1
-fits, CPU (s)                          411              391              459
-bench cold starts, CPU (s)             295              355              331
+lock_time_n13_us                       2.230            2.230            2.230
+lock_time_n26_us                       1.910            2.166            1.910
+edges_before_lock                      0                0                0
+gear_shift_glitches                    0                0                0
+acq_bandwidth_mhz                      16.32            17.21            16.89
+checks_failed                          0                0                0
+CPU (s)                                1039             1119             1039
 =====================================  ===============  ===============  ===============
 
-At tt and ss_hot the start at N = 13, start phase 0, raised the lock flag
-(after 2.55 us at tt) and then lost one feedback edge in the next 64
-reference cycles, so the bench counts it as no lock. At ss_hot the edges and
-glitches of N = 13 to 19 were not recorded (see the cold-start record). The
-cold-start record lists every N.
+Every cold start locked with band_fail clear and its feedback at the
+reference rate, the N = 13 starts in 1.97 to 2.23 us and the N = 26 starts
+in 1.85 to 2.17 us. Before the fine search allowed for the restart latency
+(design notes, "Fine search biased fast by the restart latency"), the start
+at N = 13, phase 0, did not lock within 3.3 us at tt.
+
+The sweep of ``make cold-starts`` on the same logic (model, four start
+phases at every N from 13 to 26 at each corner, fits from the model bench's
+transistor runs at that corner) locked all 168 starts with band_fail clear
+and the feedback at the reference rate. The longest were 2.294 us at tt
+(N = 14), 2.230 us at ss_hot (N = 13) and 2.454 us at ff_cold (N = 14); the
+record is in the cold-start record (doc/cold_starts.rst).
 
 9. Settling run
 ===============

@@ -33,39 +33,51 @@ minimum, maximum, sum and sum of squares.
 ## Results
 
 The figures below come from one run of `signoff run signoff/bbpll.toml` by
-`.ci/run` on a clean clone of commit b5fe771 (2026-12-20, 8 cores, CI wall
-time 1735 s). "Schematic" means transistor-level simulation of the xschem
-netlists with estimated wire loads; no layout exists. "Model" means the
-behavioural loop in ngspice, and "RTL" the logic in Icarus and Verilator.
+`.ci/run` on a clean clone of commit eff83d3 (2026-12-21, 8 cores, CI wall
+time 2763 s, 241 CPU minutes, both above CI's budget of 40 minutes and 240
+CPU minutes; the loop bench takes 32 to 37 CPU minutes a corner, see the
+design notes, "Loop bench over the CI budget"). "Schematic" means transistor-level
+simulation of the xschem netlists with estimated wire loads; no layout
+exists. "Model" means the behavioural loop in ngspice fitted to transistor
+runs at the same corner, "estimate" the noise budget from simulated
+sensitivities and device noise, and "RTL" the logic in Icarus and Verilator.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| dco_fmin (GHz) | <= 3.25 | 2.248 | 1.569 | 3.069 | schematic, dco bench |
-| dco_fmax (GHz) | >= 6.5 | 10.33 | 7.081 | 14.62 | schematic, dco bench |
-| dco_band_overlap (%) | >= 20 | 42.3 | 41.0 | 47.2 | schematic, dco bench |
-| divider_at_top_band (count errors) | 0 | 0 | 0 | 0 | schematic, divider bench |
-| divider_duty (distance from 50%, %) | <= 15 | 12.1 | 12.0 | 12.2 | schematic, divider bench |
-| output_glitches | 0 | 0 | 0 | 0 | schematic, outbuf bench |
-| output_swing (% of vdd) | >= 90 | 100 | 99.2 | 100 | schematic, outbuf bench |
-| tdc_lsb (ps) | <= 3 | 1.818 | 2.500 | 1.481 | schematic, tdc bench |
-| lock_typical, lock_every_corner | 1 | 1 | 1 | 1 | model settling run, then schematic loop run |
-| static_phase_error (ps) | <= 10 | 3.64 | 1.91 | 6.89 | schematic loop run, 16 cycles |
-| analog_power (mW, 6.5 GHz) | <= 13 | 0.466 | 0.430 | 0.510 | schematic loop run, monitor idle |
-| loop count and sign errors | 0 | 0, 0 | 0, 0 | 0, 0 | schematic loop run |
-| monitor code at measured error (ps) | | 70 at +3.6 | 78 at +8.5 | 49 at -13.7 | schematic loop run |
-| logic_bench, logic_reset | 0 | 0, 0 | | | RTL, logic bench |
-| monitor_inl, model_agreement, cold starts, bandwidth, gating, gear shift, jitter, flow | | open | open | open | not built yet (signoff/pending) |
+| dco_fmin (GHz) | <= 3.25 | 2.248 | 1.569 | 3.069 | schematic |
+| dco_fmax (GHz) | >= 6.5 | 10.328 | 7.081 | 14.623 | schematic |
+| dco_band_overlap (%) | >= 20 | 42.3 | 41.0 | 47.2 | schematic |
+| divider_at_top_band (errors) | 0 | 0 | 0 | 0 | schematic |
+| divider_duty (distance from 50%, %) | <= 15 | 12.13 | 12.02 | 12.23 | schematic |
+| output_glitches | 0 | 0 | 0 | 0 | schematic |
+| output_swing (% of vdd) | >= 90 | 100.0 | 99.1 | 100.0 | schematic |
+| tdc_lsb (ps) | <= 3 | 1.82 | 2.50 | 1.48 | schematic |
+| lock_typical, lock_every_corner | 1 | 1 | 1 | 1 | model, then schematic |
+| static_phase_error (ps) | <= 10 | 3.66 | 0.08 | 4.15 | schematic |
+| analog_power (mW) | <= 13 (tt) | 0.460 | 0.421 | 0.502 | schematic |
+| model_agreement (%) | <= 20 | 2.11 | 1.09 | 2.22 | schematic and model |
+| cold_start_n13 (us) | <= 3 | 2.23 | 2.23 | 2.23 | model |
+| cold_start_n26 (us) | <= 3 | 1.91 | 2.17 | 1.91 | model |
+| acquisition_bandwidth (MHz) | <= 25 | 16.3 | 17.2 | 16.9 | model |
+| output_gated_until_lock (edges) | 0 | 0 | 0 | 0 | model |
+| gear_shift_glitches | 0 | 0 | 0 | 0 | model |
+| jitter (ps rms), not met | <= 5 | 6.31 | 5.90 | 7.41 | estimate |
+| logic_bench, logic_reset (failures, unknowns) | 0 | 0, 0 | | | RTL |
 
-The limit is held at every corner, except analog power, which the
-specification sets at tt. Nothing here is signed off: the run ends SIGNOFF
-OPEN, with the rows that are not built yet listed in `signoff/pending`.
+Every limit but jitter is held at every corner, analog power at tt, where
+the specification sets it. Nothing here is signed off: the run ends SIGNOFF
+OPEN. The jitter row is not met, and monitor_inl and the OpenROAD flow rows
+are not built yet; all of them are listed in `signoff/pending`, which CI
+prints.
 
 ![lock transient at tt](doc/lock_transient_tt.png)
 
-The plot shows the loop bench at tt in that run: the settling run from a
-start error of 251 ps (behavioural DCO and divider, transistor detector,
-logic through d_cosim), then the 16 reference cycles of the whole transistor
-deck, started in lock at N = 26.
+The plot shows the loop bench at tt, run by hand before the last change to
+the logic's fine search, which this bench does not use (it starts from
+PRESET codes): the settling run from a start error of 250 ps (behavioural DCO and divider,
+transistor detector, logic through d_cosim), then the 19 reference cycles of
+the whole transistor deck, started in lock at N = 26 with a 30 ps reference
+step, and the loop model beside it.
 
 ## Set-up and use
 
@@ -82,8 +94,9 @@ job, the loop bench at the typical corner, and prints its figures:
 make loop
 ```
 
-It takes about 22 minutes of one core: the block fits, a settling run of 200
-reference cycles and a transistor run of 16 cycles with its probe run.
+It takes about 35 minutes of one core: the block fits, a transistor probe
+run, a transistor run of 19 cycles with a reference step, a settling run of
+256 reference cycles and the loop model beside the transistor run.
 
 The second runs the tests:
 
