@@ -90,7 +90,8 @@ registers and logic ports).
 ==============
 
 The figures below come from one run of the project's sign-off command by the
-CI script on a clean clone of commit eff83d3 (2026-12-21). Every figure is a
+CI script on a clean clone of commit 2a0f2a6 (2026-12-21; a run on eff83d3,
+the same code, gave the same figures). Every figure is a
 transistor-level simulation of the schematic netlists with estimated wire
 loads (schematic), a behavioural loop simulation fitted to transistor runs at
 the same corner (model), or RTL simulation. No layout was drawn or extracted.
@@ -182,7 +183,7 @@ power_mw                                   0.460        0.421        0.502
 step_mismatch_pct                          2.11         1.09         2.22
 devices                                    711          711          711
 simulated time (ns)                        1343         1349         1347
-CPU (s)                                    2103         1895         2250
+CPU (s)                                    1993         1780         2093
 =========================================  ===========  ===========  ===========
 
 The lock transient at tt, from a run of the loop bench by hand before the
@@ -223,7 +224,7 @@ calibration, good monitor: LSB (ps)        1.77         3.26         1.48
 calibration, bad monitor: cal_fail         1            1            1
 checks_failed                              0            0            0
 simulated time (ns)                        18814        19078        18705
-CPU (s)                                    1039         1119         1039
+CPU (s)                                    997          1007         971
 =========================================  ===========  ===========  ===========
 
 The cold starts at every N from 13 to 26 run outside CI (``make
@@ -286,7 +287,7 @@ DCO flicker                                0.11         0.11         0.11
 detector                                   0.011        0.025        0.020
 fine-step limit cycle                      5.98         5.43         7.16
 total (noise.jitter_ps)                    6.31         5.90         7.41
-CPU (s)                                    199          195          182
+CPU (s)                                    178          172          158
 =========================================  ===========  ===========  ===========
 
 The jitter row fails at every corner, and the limit cycle of the fine step

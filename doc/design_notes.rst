@@ -269,8 +269,12 @@ Loop bench over the CI budget
    model bench 53, the divider bench 31, the DCO bench at both wire loads
    19, the TDC and noise benches 10 each, and the rest about 8. For its
    last 15 minutes the cold-start sweep ran beside it on three cores that
-   CI left idle. The wall time cannot fall below the loop bench's own CPU
-   time until its transistor run is shorter.
+   CI left idle. A second run on 2a0f2a6 (the same code, figures
+   identical), with nothing else on the machine, took 2568 s and 226 CPU
+   minutes, the loop bench 98 of them (30 to 35 a corner). The CPU budget
+   is then met and the wall time is still 2.8 minutes over. The wall time
+   cannot fall below the loop bench's own CPU time until its transistor run
+   is shorter.
 
 Model run started 3 ps off the transistor run
    At tt the loop model put its first feedback edge at 3.90 ps when asked for

@@ -236,7 +236,7 @@ one, 1/(N x 250 MHz). ``make cold-starts`` runs the same starts at every N from
 ==========
 
 The figures below come from the model (not from the schematic), in the
-sign-off run by CI on a clean clone of commit eff83d3: fits made in the
+sign-off run by CI on a clean clone of commit 2a0f2a6: fits made in the
 bench at each corner, then the eight cold starts, the bandwidth run and the
 two monitor calibrations.
 
@@ -249,7 +249,7 @@ edges_before_lock                      0                0                0
 gear_shift_glitches                    0                0                0
 acq_bandwidth_mhz                      16.32            17.21            16.89
 checks_failed                          0                0                0
-CPU (s)                                1039             1119             1039
+CPU (s)                                997              1007             971
 =====================================  ===============  ===============  ===============
 
 Every cold start locked with band_fail clear and its feedback at the

@@ -33,10 +33,11 @@ minimum, maximum, sum and sum of squares.
 ## Results
 
 The figures below come from one run of `signoff run signoff/bbpll.toml` by
-`.ci/run` on a clean clone of commit eff83d3 (2026-12-21, 8 cores, CI wall
-time 2763 s, 241 CPU minutes, both above CI's budget of 40 minutes and 240
-CPU minutes; the loop bench takes 32 to 37 CPU minutes a corner, see the
-design notes, "Loop bench over the CI budget"). "Schematic" means transistor-level
+`.ci/run` on a clean clone of commit 2a0f2a6 (2026-12-21, 8 cores, CI wall
+time 2568 s, 226 CPU minutes; an earlier run on eff83d3, the same code, gave
+the same figures). The wall time is above CI's budget of 40 minutes: the
+loop bench alone takes 30 to 35 CPU minutes a corner (design notes, "Loop
+bench over the CI budget"). "Schematic" means transistor-level
 simulation of the xschem netlists with estimated wire loads; no layout
 exists. "Model" means the behavioural loop in ngspice fitted to transistor
 runs at the same corner, "estimate" the noise budget from simulated
