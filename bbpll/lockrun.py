@@ -28,8 +28,7 @@ ADDRESS_CTRL, ADDRESS_PRESET, ADDRESS_MON_CTRL = 0x0, 0x4, 0x5
 RESET_BAND, RESET_FINE = 16, 128
 
 # The deck's time points sit at the max step, so its CPU follows 1/MAX_STEP.
-# A 3 ps step ran the DCO 0.08% slower and moved the preset codes, and the
-# 30 ps step then did not settle within the run at ss_hot.
+# At 2.5 and 3 ps the start missed its target by 7 to 10 ps at ff_cold.
 MAX_STEP = 1.9e-12
 
 CODE_BITS = ([f"band{k}" for k in range(4, -1, -1)] + [f"fine{k}" for k in range(7, -1, -1)]
@@ -340,16 +339,26 @@ def probe(corner, cosim_lib, band, fine, folder, ic, reset_period, preset_period
     if release < REF_FIRST + 0.5e-9:
         raise LockRunError(f"DCO periods of {reset_period * 1e12:.1f} and {preset_period * 1e12:.1f} ps need "
                            f"a release before the reset codes")
-    stop = start_edge + 4 * preset_period + 0.3e-9
+    # One more reference cycle gives a second feedback edge, so that the
+    # divider's delay and duty can be fitted from the probe.
+    stop = start_edge + REF_PERIOD + 4 * preset_period + 0.3e-9
     (folder / "lock_probe.txt").write_text(stimulus(REF_FIRST, _writes(band, fine), release))
     text = deck(corner, spice.netlist(), cosim_lib, stop, reference_edges(0.0, 64), ic, SAVED,
                 "lock_probe.txt", "lock_probe.raw")
     result = spice.run(text, folder, "lock_probe", tstop=stop, minutes=minutes)
     waves = read_raw_binary(folder / "lock_probe.raw")
     phase = start_phase(waves, vdd, release, modulus, 0.0)
+    ticks = _rises(waves, "v(xtop.ck_div)", vdd)
+    feedback = _rises(waves, "v(div_clk)", vdd)
+    feedback = feedback[feedback > release]
+    falls = crossings(_vector(waves, "time"), _vector(waves, "v(div_clk)"), vdd / 2, "fall")
+    try:
+        divider = behaviour.fit_divider(ticks[ticks > release], feedback, falls[falls > feedback[0]])
+    except behaviour.FitError as error:
+        raise LockRunError(f"divider fit from the probe run: {error}") from None
     return dict(waves=waves, release=release, band=band, fine=fine, modulus=modulus, vdd=vdd,
-                frequency=phase["frequency"], preset_frequency=phase["f_main"], cpu_s=result["cpu_s"],
-                sim_ns=stop * 1e9, deck=text)
+                frequency=phase["frequency"], preset_frequency=phase["f_main"], divider=divider,
+                cpu_s=result["cpu_s"], sim_ns=stop * 1e9, deck=text)
 
 
 def main(corner, cosim_lib, probed, band, fine, folder, ic, target_ps=0.0, cycles_in_lock=20, step_ps=30.0,
@@ -366,9 +375,10 @@ def main(corner, cosim_lib, probed, band, fine, folder, ic, target_ps=0.0, cycle
     ref_main = REF_FIRST + phase["shift"]
     release = phase["release"]
     writes = _writes(band, fine)
-    # The monitor is armed right after the start, because a conversion at
-    # ss_hot takes up to 12 reference cycles.
-    arm_cycle = START_CYCLE + 1
+    # MON_CTRL is written in the cycle before the start, so that mon_arm rises
+    # one cycle into lock and the first conversion starts in the next. At
+    # ss_hot a conversion takes about 42 ns (70 laps of 593 ps).
+    arm_cycle = CODES_CYCLE
     writes[arm_cycle] = (ADDRESS_MON_CTRL, monitor_run_word(*trim))
     (folder / "lock_main.txt").write_text(stimulus(ref_main, writes, release))
     # The run ends just after the last cycle's codes are read, 0.25 ns before its next edge.

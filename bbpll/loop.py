@@ -233,15 +233,26 @@ def recovery(response, step_cycle):
     return int(step_cycle + 1 + after[0]) if after.size else None
 
 
-def step_mismatch(transistor_ps, model_ps, step_cycle, step_ps, start_tolerance_ps=0.1):
+def decision_flip(late, step_cycle):
+    """First cycle after the step whose decision differs from the step cycle's, or None."""
+    late = np.asarray(late)
+    after = np.nonzero(late[step_cycle + 1:] != late[step_cycle])[0]
+    return int(step_cycle + 1 + after[0]) if after.size else None
+
+
+def step_mismatch(transistor_ps, model_ps, step_cycle, step_ps, start_tolerance_ps=0.1, decisions=None):
     """Largest difference of two step responses over the pull-in, in % of the step.
 
     Both records hold the error per reference cycle from the same first cycle
     in lock and start at the same error, with the step applied at step_cycle
     in both, so they are compared cycle by cycle with no shift and no offset.
     The window runs from the step cycle to the cycle at which the later of
-    the two has come back to the error before the step. After that the
-    decisions alternate and the two limit cycles run at unrelated phases.
+    the two has pulled the step in. After that the decisions alternate and
+    the two limit cycles run at unrelated phases. With decisions, a pair of
+    per-cycle detector decisions, a record has pulled in at its first
+    decision that differs from the step cycle's. Without them it has pulled
+    in when its error is back at the error before the step, which holds
+    only for a start at the detector's balance point.
     """
     size = min(len(transistor_ps), len(model_ps))
     if size != len(transistor_ps) or size != len(model_ps):
@@ -250,7 +261,14 @@ def step_mismatch(transistor_ps, model_ps, step_cycle, step_ps, start_tolerance_
     model, model_before = step_response(model_ps, step_cycle, step_ps)
     if abs(float(transistor_ps[0]) - float(model_ps[0])) > start_tolerance_ps:
         raise WaveformError("the two records do not start at the same error")
-    ends = [recovery(transistor, step_cycle), recovery(model, step_cycle)]
+    if decisions is None:
+        ends = [recovery(transistor, step_cycle), recovery(model, step_cycle)]
+    else:
+        if len(decisions) != 2 or any(len(late) != size for late in decisions):
+            raise WaveformError("the decisions must be two records as long as the errors")
+        if not all(set(np.unique(late)) <= {0, 1} for late in decisions):
+            raise WaveformError("a decision must be 0 or 1")
+        ends = [decision_flip(late, step_cycle) for late in decisions]
     if ends[0] is None and ends[1] is None:
         raise WaveformError("neither record comes back from the step")
     end = size - 1 if None in ends else max(ends)
@@ -262,3 +280,18 @@ def step_mismatch(transistor_ps, model_ps, step_cycle, step_ps, start_tolerance_
                 recovery_transistor=ends[0], recovery_model=ends[1],
                 transistor_before_ps=transistor_before, model_before_ps=model_before,
                 transistor=transistor, model=model)
+
+
+def next_start_request(tried):
+    """Next start request from (request, miss) pairs, by the secant of the last two.
+
+    At ss_hot three corrections by the whole miss left the model's start
+    0.28 ps off. The slope is kept between 0.25 and 4 so that one noisy pair
+    cannot throw the request far.
+    """
+    request, miss = tried[-1]
+    slope = 1.0
+    if len(tried) >= 2 and tried[-2][0] != request:
+        slope = (miss - tried[-2][1]) / (request - tried[-2][0])
+        slope = min(max(slope, 0.25), 4.0)
+    return request - miss / slope

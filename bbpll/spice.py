@@ -4,6 +4,7 @@
 import os
 import re
 import subprocess
+import threading
 import time
 from pathlib import Path
 
@@ -171,21 +172,35 @@ def run(deck, folder, name, tstop=None, minutes=30, extra_osdi=()):
     log_path = folder / f"{name}.log"
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     environment.pop("SPICE_USERINIT_DIR", None)
-    before = os.times()
     wall = time.time()
-    try:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
-    text = done.stdout + done.stderr
-    log_path.write_text(text)
-    after = os.times()
-    cpu = after.children_user + after.children_system - before.children_user - before.children_system
+
+    # The child is reaped by wait4, so that its CPU time stays its own when
+    # a bench runs two decks at once.
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        late = threading.Event()
+
+        def stop():
+            late.set()
+            process.kill()
+
+        timer = threading.Timer(minutes * 60, stop)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if late.is_set():
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes")
+    text = log_path.read_text(errors="replace")
+    cpu = usage.ru_utime + usage.ru_stime
     problems = [line.strip() for line in text.split("\n") if _FATAL.search(line)]
     failed = re.findall(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed)", text)
-    if done.returncode != 0 or problems:
-        raise SimulationError(f"{name}: ngspice exit {done.returncode}: {'; '.join(problems[:3])} (log {log_path})")
+    if process.returncode != 0 or problems:
+        raise SimulationError(f"{name}: ngspice exit {process.returncode}: {'; '.join(problems[:3])} "
+                              f"(log {log_path})")
     if failed:
         raise SimulationError(f"{name}: measure failed: {failed[:3]} (log {log_path})")
     values = {key.lower(): float(value) for key, value in _MEASURE.findall(text)}

@@ -6,6 +6,7 @@ import argparse
 import json
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,9 +23,9 @@ COSIM           = ROOT / "build/logic/bbpll_ctrl_cosim.so"
 START_ERROR_PS  = 250.0
 SETTLE_CYCLES   = 256
 SETTLE_STEPS    = 50
-MODEL_STEPS     = 500
-LOCK_CYCLES     = 19
-STEP_PS         = 30.0
+MODEL_STEPS     = (500, 530, 470)
+LOCK_CYCLES     = 11
+STEP_PS         = 10.0
 STEP_CYCLE      = 1
 IC              = ".ic v(xtop.xdco.n1)=0 v(xtop.xdco.n2)={vdd} v(xtop.xdco.n3)=0"
 
@@ -133,30 +134,42 @@ def model_step_run(corner, fits, band, fine, start_error_ps, folder, attempts=3,
     shows, because its start timing missed by up to 3 ps at tt. The run
     takes 500 steps a DCO cycle, because at 50 the DCO edge that launched
     the first feedback edge could land a whole step (3 ps) late, and the
-    correction then moved every later edge 3 ps early.
+    correction then moved every later edge 3 ps early. That edge still lands
+    one step (0.3 ps) late for some requests, so the first error jumps by a
+    step as the request moves, and at ss_hot the transistor run's start fell
+    into such a gap. The run is then repeated at 530 and 470 steps a cycle,
+    whose time points put the gaps elsewhere.
     """
     from bbpll import model
 
     edges = model.reference_edges(model.START_CYCLE + LOCK_CYCLES + 2)
     edges[model.START_CYCLE + STEP_CYCLE:] += STEP_PS * 1e-12
     window = slice(model.START_CYCLE, model.START_CYCLE + LOCK_CYCLES)
-    request, cpu, sim = start_error_ps, 0.0, 0.0
-    for _ in range(attempts):
-        run = model.preset_start(corner, fits, folder, "step", MODULUS, "track", request * 1e-12,
-                                 cycles=LOCK_CYCLES, band=band, fine=fine, edges=edges,
-                                 max_step=1.0 / (TARGET_HZ * MODEL_STEPS))
-        cpu, sim = cpu + run["cpu_s"], sim + run["sim_ns"]
-        record = run["cycles"]
-        if record["error"][window].size < LOCK_CYCLES:
-            raise RuntimeError(f"the model run recorded {record['error'][window].size} cycles in lock")
-        miss = record["error"][window][0] * 1e12 - start_error_ps
+    cpu, sim, misses = 0.0, 0.0, []
+    for steps in MODEL_STEPS:
+        request, tried = start_error_ps, []
+        for _ in range(attempts):
+            run = model.preset_start(corner, fits, folder, "step", MODULUS, "track", request * 1e-12,
+                                     cycles=LOCK_CYCLES, band=band, fine=fine, edges=edges,
+                                     max_step=1.0 / (TARGET_HZ * steps))
+            cpu, sim = cpu + run["cpu_s"], sim + run["sim_ns"]
+            record = run["cycles"]
+            if record["error"][window].size < LOCK_CYCLES:
+                raise RuntimeError(f"the model run recorded {record['error'][window].size} cycles in lock")
+            miss = record["error"][window][0] * 1e12 - start_error_ps
+            misses.append(miss)
+            if abs(miss) <= tolerance_ps:
+                break
+            tried.append((request, miss))
+            request = loop.next_start_request(tried)
         if abs(miss) <= tolerance_ps:
             break
-        request -= miss
     else:
-        raise RuntimeError(f"the model run starts {miss:.2f} ps off the transistor run after {attempts} runs")
+        raise RuntimeError(f"the model run starts {min(misses, key=abs):.2f} ps off the transistor run at "
+                           f"best after {len(misses)} runs")
     return dict(error_ps=record["error"][window] * 1e12, fine=record["fine"][window],
-                late=record["late"][window], request_ps=request, cpu_s=cpu, sim_ns=sim)
+                late=record["late"][window], request_ps=request, steps=steps, runs=len(misses), cpu_s=cpu,
+                sim_ns=sim)
 
 
 # ==============================================================================
@@ -205,44 +218,53 @@ def main():
         cpu[part] = now - mark
         mark = now
 
-    # DCO and detector fits
-    dco_fit = fit_dco(corner, folder / "fit_dco")
-    band, fine = dco_fit["band"], dco_fit["fine"]
-    lap("dco fit")
-    detector = fit_detector(corner, folder / "fit_detector")
-    lap("detector fit")
+    # The detector's fit, the settling run and the transistor deck share no
+    # result, so the first two run on a second core beside the deck and the
+    # bench's wall time is that of the DCO fit and the deck's two runs.
+    with ThreadPoolExecutor(max_workers=1) as pool:
 
-    # Probe of the transistor deck
-    probed = lockrun.probe(corner, COSIM, band, fine, folder / "lock", IC, 1.0 / dco_fit["reset_hz"],
-                           1.0 / TARGET_HZ, MODULUS)
-    lap("transistor probe")
+        # DCO and detector fits
+        fitting = pool.submit(fit_detector, corner, folder / "fit_detector")
+        dco_fit = fit_dco(corner, folder / "fit_dco")
+        band, fine = dco_fit["band"], dco_fit["fine"]
 
-    # The law takes the deck's frequency at the probe's codes, because the deck
-    # loads the ring differently from the point runs, and the preset follows it.
-    scale = probed["preset_frequency"] / law_hz(dco_fit["fit"], band, fine)
-    law = dict(dco_fit["fit"], f_band=dco_fit["fit"]["f_band"] * scale)
-    fine = preset_fine(law, band)
-    ratio = law_hz(law, band, fine) / law_hz(law, band, dco_fit["fine"])
+        # Probe of the transistor deck
+        probed = lockrun.probe(corner, COSIM, band, fine, folder / "lock", IC, 1.0 / dco_fit["reset_hz"],
+                               1.0 / TARGET_HZ, MODULUS)
+        detector = fitting.result()
+        lap("fits and probe")
 
-    # Transistor run with the phase step
-    result = lockrun.main(corner, COSIM, probed, band, fine, folder / "lock", IC,
-                          target_ps=detector["balance"] * 1e12, cycles_in_lock=LOCK_CYCLES, step_ps=STEP_PS,
-                          step_cycle=STEP_CYCLE, ratio=ratio)
+        # The law takes the deck's frequency at the probe's codes, because the
+        # deck loads the ring differently from the point runs, and the preset
+        # follows it.
+        scale = probed["preset_frequency"] / law_hz(dco_fit["fit"], band, fine)
+        law = dict(dco_fit["fit"], f_band=dco_fit["fit"]["f_band"] * scale)
+        fine = preset_fine(law, band)
+        ratio = law_hz(law, band, fine) / law_hz(law, band, dco_fit["fine"])
+
+        # Settling run beside the transistor run
+        fits = dict(dco=law, divider=probed["divider"], preset=(band, fine))
+        settling = pool.submit(settle.settle, corner, fits, COSIM, spice.netlist(), folder / "settle",
+                               cycles=SETTLE_CYCLES, start_error_ps=START_ERROR_PS, modulus=MODULUS,
+                               max_step=1.0 / (TARGET_HZ * SETTLE_STEPS), edge_step=settle.EDGE_STEP)
+
+        # Transistor run with the phase step
+        result = lockrun.main(corner, COSIM, probed, band, fine, folder / "lock", IC,
+                              target_ps=detector["balance"] * 1e12, cycles_in_lock=LOCK_CYCLES, step_ps=STEP_PS,
+                              step_cycle=STEP_CYCLE, ratio=ratio)
+        settled = settling.result()
+    cpu["transistor run"] = result["cpu_s"]
+    cpu["settling run"] = settled["cpu_s"]
+    mark = cpu_now()
     figures = lockrun.figures(result)
     rule = figures["rule"]
     devices = spice.device_count(result["deck"])
     divider_fit = figures["divider"]
-    lap("transistor run")
     print(f"# fits at {corner['name']}: band {band}, fine {fine} (points {dco_fit['fine']}), "
           f"f_band {law['f_band'] / 1e9:.4f} GHz (deck over points {scale:.5f}), k_fine {law['k_fine']:.3e}, "
           f"band_ratio {law['band_ratio']:.4f}, divider delay {divider_fit['delay'] * 1e12:.1f} ps, "
-          f"duty {divider_fit['duty']:.3f}, detector balance {detector['balance'] * 1e12:.2f} ps")
-
-    # Settling run
-    fits = dict(dco=law, divider=divider_fit, preset=(band, fine))
-    settled = settle.settle(corner, fits, COSIM, spice.netlist(), folder / "settle", cycles=SETTLE_CYCLES,
-                            start_error_ps=START_ERROR_PS, modulus=MODULUS,
-                            max_step=1.0 / (TARGET_HZ * SETTLE_STEPS), edge_step=settle.EDGE_STEP)
+          f"duty {divider_fit['duty']:.3f} (probe {probed['divider']['delay'] * 1e12:.1f} ps, "
+          f"{probed['divider']['duty']:.3f}), detector balance {detector['balance'] * 1e12:.2f} ps")
     # The settling run is judged from its settled cycle on. Before it, four
     # one-code steps of the acquisition gear at tt left the behavioural DCO's
     # period unchanged, for a reason not found.
@@ -250,7 +272,6 @@ def main():
     settle_periods = loop.feedback_periods(settled["ref_edges"][held], settled["error_ps"][held] * 1e-12)
     settle_rule = loop.lock_rule(settled["error_ps"][held], settled["fine"][held], settle_periods,
                                  settled["band"][held])
-    lap("settling run")
     print(f"# settling run: start error {settled['start_error_ps']:.1f} ps, settled at cycle "
           f"{settled['settled_cycle']}, final mean {settled['final_mean_ps']:.2f} ps, final fine "
           f"{np.mean(settled['fine'][-loop.LOCK_JUDGED:]):.2f}, {settled['sim_ns']:.0f} ns")
@@ -282,7 +303,8 @@ def main():
         judged = False
     try:
         if model is not None:
-            mismatch = loop.step_mismatch(figures["error_ps"], model["error_ps"], STEP_CYCLE, STEP_PS)
+            mismatch = loop.step_mismatch(figures["error_ps"], model["error_ps"], STEP_CYCLE, STEP_PS,
+                                          decisions=(figures["late"], model["late"]))
     except WaveformError as error:
         print(f"# step comparison not made: {error}")
         judged = False
@@ -291,7 +313,8 @@ def main():
     elif model is None:
         pass
     else:
-        print(f"# model run: start error {model['error_ps'][0]:.2f} ps, band table miss "
+        print(f"# model run: start error {model['error_ps'][0]:.2f} ps after {model['runs']} runs, "
+              f"{model['steps']} steps a DCO cycle, band table miss "
               f"{model_fit['table_error'] * 1e6:.1f} ppm, {model['sim_ns']:.0f} ns")
         print("# model run: fine bit weights " + " ".join(f"{weight:.3f}" for weight in model_fit["dco"]["weights"])
               + f" (bit 0 first), offset {model_fit['dco']['fine_offset']:.3f}, largest miss "

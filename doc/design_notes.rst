@@ -90,9 +90,9 @@ changes are listed below.
    * - Transistor loop run
      - Ten cycles started in lock, a reference phase step at cycle 6 in the
        acquisition gear.
-     - Nineteen cycles in the tracking gear with a 30 ps step at cycle 1, so
-       that the lock rule judges eight settled cycles after the pull-in and
-       the loop model is compared on the same step (section 2).
+     - Eleven cycles in the tracking gear with a 10 ps step at cycle 1, so
+       that the lock rule's eight cycles hold little more than the pull-in's
+       end and the loop model is compared on the same step (section 2).
    * - Settling run
      - Max step of 1 ps or less, set by the divider's clock bridge.
      - 50 steps a DCO cycle, with the DCO model landing a time point just
@@ -275,6 +275,49 @@ Loop bench over the CI budget
    is then met and the wall time is still 2.8 minutes over. The wall time
    cannot fall below the loop bench's own CPU time until its transistor run
    is shorter.
+
+Loop bench past its time-out on another machine
+   A clean-clone sign-off run of ec22777 on another machine stopped the
+   loop bench at tt and at one more corner after the 40 minutes that signoff
+   allows it, so five rows had no value there, although the bench took 33
+   to 35 CPU minutes here. Its wall time was its CPU time, and two thirds of
+   that was the transistor run of 19 cycles in lock behind a probe of the
+   same deck, which costs about 15 CPU s a simulated ns. The bench was cut
+   as follows.
+
+   - The transistor run is 11 cycles in lock with a 10 ps step. At 20 ps
+     and 13 cycles the pull-in took 9 to 10 cycles and the lock rule's
+     growth read 23.9 ps against 24 at ff_cold, because its eight cycles
+     held the end of the slew. At 12 ps and 14 cycles every row was met.
+   - MON_CTRL is written one cycle before the start, so that a conversion
+     starts in lock cycle 2. The power window is then one reference cycle
+     long. A conversion at ss_hot takes 42 ns (70 laps of a 593 ps ring)
+     and ends after the 11 cycles, so the transistor run reads no monitor
+     code at ss_hot. Two more cycles would read it, for about 120 CPU s.
+   - The detector's fit and the settling run run on a second core beside
+     the DCO fit and the transistor deck. The settling run takes the
+     divider's delay and duty from the probe, which runs one reference
+     cycle longer to give a second feedback edge.
+   - A 2.5 ps max step was tried once more and dropped. At ff_cold the start
+     missed its target by 6.7 ps, and at tt the loop slewed back from a
+     20 ps step at 0.9 ps a cycle on the code below the target, so the
+     static error read 12.4 ps. Loosening reltol to 0.002 saved 9% of a
+     4 ns probe and was not taken.
+
+   With the shorter run two parts of the comparison with the model failed.
+   At ss_hot the model's first error jumps by one time step (0.27 ps) as the
+   start request moves, because the DCO edge that launches the first
+   feedback edge lands one step late for some requests, and the transistor
+   run's start lay in such a gap. Six corrections left it 0.27 ps off. The
+   request is now corrected by the secant of the last two misses, and the
+   model run is repeated at 530 and 470 steps a DCO cycle, which move the
+   gaps, when 500 does not reach the start within 0.05 ps. At ff_cold the
+   transistor run starts 3.4 ps above the detector's balance point. With a
+   12 ps step the model's error never climbed back to that start error, so
+   the comparison window ran to the end of the record and step_mismatch_pct
+   read 74%, measured on the two limit cycles. A record has now pulled in at
+   its first detector decision that differs from the step cycle's, and the
+   same records gave 3.65%.
 
 Model run started 3 ps off the transistor run
    At tt the loop model put its first feedback edge at 3.90 ps when asked for

@@ -307,3 +307,60 @@ def test_tracking_loop_step_agrees_with_itself_and_not_with_a_slower_gain():
     slower, _, _ = tracking_loop(cycles=40, lsb_ps=LSB_PS * 0.6, step_ps=STEP_PS, step_cycle=STEP_CYCLE)
     assert loop.step_mismatch(errors, errors, STEP_CYCLE, STEP_PS)["mismatch_pct"] == 0.0
     assert loop.step_mismatch(errors, slower, STEP_CYCLE, STEP_PS)["mismatch_pct"] > 20.0
+
+
+def test_start_request_follows_a_model_that_moves_half_as_far():
+    def miss(request):
+        return 0.5 * (request - 3.0)
+
+    tried = [(0.0, miss(0.0))]
+    tried.append((loop.next_start_request(tried), miss(loop.next_start_request(tried))))
+    assert tried[1][0] == pytest.approx(1.5)
+    assert loop.next_start_request(tried) == pytest.approx(3.0)
+
+
+def test_start_request_slope_is_bounded():
+    tried = [(0.0, -1.0), (1.0, -1.0 + 1e-6)]
+    assert loop.next_start_request(tried) == pytest.approx(1.0 + (1.0 - 1e-6) / 0.25)
+
+
+# A start 3 ps above the balance point: the error never climbs back to the
+# error before the step, but the decision flips when the step is pulled in.
+OFFSET_START = [3.0, 3.0, -9.0, -9.0, -6.0, -3.0, 0.5, 2.0, -1.0, -2.0, 1.0, 2.0]
+OFFSET_LATE = [1, 1, 0, 0, 0, 0, 1, 1, 0, 0, 1, 1]
+
+
+def test_decision_flip_ends_the_pull_in():
+    errors = np.array(OFFSET_START)
+    decisions = (np.array(OFFSET_LATE), np.array(OFFSET_LATE))
+    with pytest.raises(WaveformError):
+        loop.step_mismatch(errors, errors, STEP_CYCLE, 12.0)
+    result = loop.step_mismatch(errors, errors, STEP_CYCLE, 12.0, decisions=decisions)
+    assert result["window"] == (STEP_CYCLE, 6)
+    assert result["mismatch_pct"] == 0.0
+
+
+def test_later_decision_flip_sets_the_window_in_both_orders():
+    errors = np.array(OFFSET_START)
+    slower = np.array([3.0, 3.0, -9.0, -9.0, -7.5, -6.0, -4.5, -3.0, 0.5, 2.0, -1.0, -2.0])
+    slower_late = np.array([1, 1, 0, 0, 0, 0, 0, 0, 1, 1, 0, 0])
+    late = np.array(OFFSET_LATE)
+    for first, second in (((errors, late), (slower, slower_late)), ((slower, slower_late), (errors, late))):
+        result = loop.step_mismatch(first[0], second[0], STEP_CYCLE, 12.0, decisions=(first[1], second[1]))
+        assert result["window"] == (STEP_CYCLE, 8)
+        # largest gap at cycle 6: 0.5 against -4.5 ps
+        assert result["mismatch_pct"] == pytest.approx(5.0 / 12.0 * 100)
+
+
+def test_garbled_decisions_fail():
+    errors = np.array(OFFSET_START)
+    late = np.array(OFFSET_LATE)
+    with pytest.raises(WaveformError):
+        loop.step_mismatch(errors, errors, STEP_CYCLE, 12.0, decisions=(late, late[:-1]))
+    with pytest.raises(WaveformError):
+        loop.step_mismatch(errors, errors, STEP_CYCLE, 12.0, decisions=(late, 2 * late))
+    with pytest.raises(WaveformError):
+        loop.step_mismatch(errors, errors, STEP_CYCLE, 12.0, decisions=(late,))
+    never = np.array([1, 1] + [0] * 10)
+    with pytest.raises(WaveformError):
+        loop.step_mismatch(errors, errors, STEP_CYCLE, 12.0, decisions=(never, never))

@@ -11,14 +11,19 @@ DECK = "tiny deck\nr1 a 0 1k\n.end\n"
 TSTOP = 1e-9
 
 
-def fake_ngspice(tmp_path, monkeypatch, log, code=0):
-    """An ngspice on PATH that prints log and exits with code."""
+def script_ngspice(tmp_path, monkeypatch, body):
+    """An ngspice on PATH that runs the given shell lines."""
     folder = tmp_path / "bin"
     folder.mkdir()
     script = folder / "ngspice"
-    script.write_text(f"#!/bin/sh\ncat <<'LOG'\n{log}\nLOG\nexit {code}\n")
+    script.write_text(f"#!/bin/sh\n{body}\n")
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def fake_ngspice(tmp_path, monkeypatch, log, code=0):
+    """An ngspice on PATH that prints log and exits with code."""
+    script_ngspice(tmp_path, monkeypatch, f"cat <<'LOG'\n{log}\nLOG\nexit {code}")
 
 
 def test_clean_log_gives_its_measures(tmp_path, monkeypatch):
@@ -79,6 +84,35 @@ c1 b 0 1p
 {extra}
 .end
 """
+
+
+def test_run_past_its_minutes_fails(tmp_path, monkeypatch):
+    script_ngspice(tmp_path, monkeypatch, "exec sleep 30")
+    with pytest.raises(spice.SimulationError, match="ran past"):
+        spice.run(DECK, tmp_path / "run", "slow", tstop=TSTOP, minutes=0.01)
+
+
+def test_cpu_is_the_run_own(tmp_path, monkeypatch):
+    """A busy child that ends during the run must not add its CPU time to the run's."""
+    import subprocess
+    import threading
+
+    script_ngspice(tmp_path, monkeypatch, "sleep 1.5\necho 't_end = 9.995e-10'")
+    spent = {}
+
+    def busy():
+        before = os.times()
+        subprocess.run(["python3", "-c", "import time\nend = time.process_time() + 0.5\n"
+                        "while time.process_time() < end: pass"])
+        after = os.times()
+        spent["cpu"] = after.children_user - before.children_user
+
+    worker = threading.Thread(target=busy)
+    worker.start()
+    result = spice.run(DECK, tmp_path / "run", "quiet", tstop=TSTOP)
+    worker.join()
+    assert spent["cpu"] > 0.25
+    assert result["cpu_s"] < 0.2
 
 
 def test_real_failed_measure(tmp_path):

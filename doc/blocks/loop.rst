@@ -30,11 +30,11 @@ DCO points          transistor dco alone, band search at fine     97       band,
 Detector bisection  transistor bbpd, one reference edge           32       balance point
 Probe               whole deck, reset then preset codes,          711      DCO frequency in the deck, start
                     divider held until a release                           phase of the transistor run
-Transistor run      whole deck, 19 cycles in lock, step of        711      lock rule, counts, signs, static
-                    30 ps at cycle 1                                       error, power, monitor, divider
+Transistor run      whole deck, 11 cycles in lock, step of        711      lock rule, counts, signs, static
+                    10 ps at cycle 1                                       error, power, monitor, divider
                                                                            fit, step response
 Settling run        behavioural DCO and divider, transistor       26       settling from 250 ps
-                    bbpd, 256 cycles
+                    bbpd, 256 cycles, beside the transistor run
 Model run           loop model, same codes, start and step        0        step response of the model
 ==================  ============================================  =======  ==================================
 
@@ -53,11 +53,13 @@ scaled until the law meets the probe's DCO frequency in the deck at the same
 codes. The preset of the transistor run, the settling run and the model run
 is the scaled law's code nearest 6.5 GHz in that band.
 
-The divider's delay (modulo one DCO period) and duty come from the 19
-feedback edges of the transistor run itself, and the detector's balance point
-from a bisection on the transistor bbpd (``model_fits.fit_detector``). The
-settling run and the model run take these fits. Nothing is carried in from
-another bench.
+The divider's delay (modulo one DCO period) and duty come from the feedback
+edges of the transistor run itself for the model run, and from the probe's
+two feedback edges for the settling run, which is started beside the
+transistor run on a second core and so cannot wait for it. The two fits
+agreed within 0.3 ps and 0.001 of duty at every corner. The detector's
+balance point comes from a bisection on the transistor bbpd
+(``model_fits.fit_detector``). Nothing is carried in from another bench.
 
 3. Start in lock
 ================
@@ -80,8 +82,18 @@ start phase allows for the DCO's frequency before, between and after them
 (``lockrun.start_phase``, tested on synthetic edges with the release before
 and after the changes).
 
-The step moves every reference edge from cycle 1 on by 30 ps late, so the
-error falls by 30 ps in that cycle and the tracking gear pulls it back.
+MON_CTRL is written in cycle 3, so that mon_arm rises one cycle into lock
+and the monitor's first conversion starts in lock cycle 2. The conversion
+ends inside the run at tt (after 26 ns) and ff_cold (17 ns). At ss_hot it
+takes 42 ns (70 laps of a 593 ps ring) and ends after the run, so no code is
+read there.
+
+The step moves every reference edge from cycle 1 on by 10 ps late, so the
+error falls by 10 ps in that cycle and the tracking gear pulls it back. The
+step is sized to the run: the tracking gear slews 2.3 to 3.2 ps a cycle on
+the code below the target at the three corners, so 10 ps is pulled in
+within about six cycles, and the lock rule's eight cycles hold the end of
+the slew and the limit cycle after it.
 
 4. Lock rule
 ============
@@ -143,24 +155,30 @@ moved every later edge 3 ps early.
 
 1. Each record holds the phase error at the detector inputs, one value per
    reference cycle from the first cycle in lock, so the two are aligned by
-   cycle with no time shift. The model run is repeated with its request
-   corrected until its first error is within 0.05 ps of the transistor
-   run's, and records that start more than 0.1 ps apart fail.
+   cycle with no time shift. The model run is repeated, up to six times,
+   with its request corrected by the secant of its last two misses
+   (``loop.next_start_request``) until its first error is within 0.05 ps of
+   the transistor run's, and records that start more than 0.1 ps apart
+   fail.
 2. Each response is ``(before - error) / step``, where ``before`` is the
    record's error in the cycle before the step. It is about 1 in the step
    cycle and 0 once the step is pulled in.
 3. The window runs from the step cycle to the cycle in which the later of the
-   two responses first comes back to zero or below. After that the decisions
-   alternate and the two limit cycles run at unrelated phases, so a
+   two records has pulled the step in, which is its first detector decision
+   that differs from the decision in the step cycle. After that the
+   decisions alternate and the two limit cycles run at unrelated phases, so a
    cycle-by-cycle difference there would measure the limit cycle and not the
-   response.
+   response. The error climbing back to the error before the step is not
+   used, because it marks the pull-in only for a start at the detector's
+   balance point, and at ff_cold the start lies 3.4 ps above it.
 4. The figure is the largest absolute difference of the two responses over
    the window, in percent of the step.
 
 On known records a response scaled by 1.5 gives 50%, a response one cycle
 late gives 100%, and a response of the wrong sign gives 200%. Records of
-unequal length, a missing value, a zero step, records that start apart or
-records that never come back fail.
+unequal length, a missing value, a zero step, records that start apart,
+decisions that are not 0 or 1 or not as long as the errors, and records
+that never come back fail.
 
 A first form took each response from the record's own mean over its final
 eight cycles. At ss_hot the model's overshoot after the pull-in raised that
@@ -179,12 +197,11 @@ trace on first use, which took 14 s instead of 0.15 s on a file of 130 MB.
 7. Results
 ==========
 
-The figures below come from one run of ``benches/loop.py`` at each corner
+The figures below come from one run of ``benches/loop.py`` by hand at each
+corner on the code of the revision that added this section's figures
 (schematic for the transistor run, model for the settling and model runs; no
-layout exists). The runs were made with the logic before its last change
-(design notes, "Fine search biased fast by the restart latency"), which
-alters only the fine search of a cold start; all three runs start from
-PRESET codes and use no search.
+layout exists). The three runs were made at the same time, each with its
+second core for the detector fit and the settling run.
 
 =============================================  ========  ========  ========
 Figure                                         tt        ss_hot    ff_cold
@@ -195,29 +212,30 @@ k_fine (per code)                              7.15e-4   5.77e-4   8.47e-4
 divider delay (ps)                             132.7     7.3       116.7
 divider duty                                   0.617     0.618     0.617
 detector balance (ps)                          0.43      -0.04     -0.19
-settling run start (ps)                        250.4     97.1      249.9
-settling run settled at cycle                  186       41        134
+settling run start (ps)                        250.4     97.2      249.6
+settling run settled at cycle                  186       41        136
 transistor start error (ps)                    0.86      -1.36     3.18
 lock rule, transistor run                      pass      pass      pass
 lock rule, settling run                        pass      pass      pass
 count and sign errors                          0, 0      0, 0      0, 0
 locked                                         1         1         1
-static_error_ps                                3.66      0.08      4.15
-power_mw                                       0.460     0.421     0.502
-step_mismatch_pct                              2.11      1.09      2.22
+static_error_ps                                1.75      0.96      2.24
+power_mw                                       0.448     0.404     0.488
+step_mismatch_pct                              3.20      2.77      3.58
+comparison window (cycles)                     1 to 6    1 to 6    1 to 7
+monitor code in the transistor run             62        none      52
 =============================================  ========  ========  ========
 
-The static error is the mean over the transistor run's final eight cycles,
-after the step is pulled in. The power is averaged from the first cycle in
-lock until mon_arm rises. The divider delay is modulo one DCO period.
+The static error is the mean over the transistor run's final eight cycles
+(3 to 10), which hold the last cycles of the pull-in and the limit cycle
+after it. The power is averaged over lock cycle 0, before mon_arm rises.
+The divider delay is modulo one DCO period.
 
 With the model's fine bits weighted to the deck's held codes and 500 steps a
-DCO cycle, the model's error follows the transistor run's within 0.7 ps
-through the pull-in (cycles 1 to 13) at every corner (the plot at tt is
-``doc/lock_transient_tt.png``). After it the two part at ss_hot and ff_cold,
-by up to 7 and 12 ps over cycles 13 to 18, where one of them held a code a
-cycle longer than the other. step_mismatch_pct is taken over the window of
-section 5, which ended at cycle 12 (13 at ff_cold).
+DCO cycle, the model's error follows the transistor run's within 0.4 ps
+through the pull-in at every corner (the plot at tt is
+``doc/lock_transient_tt.png``). After it the two part at ff_cold by up to
+5.4 ps, where the model stepped its code a cycle before the deck.
 
 The settling run at ss_hot starts 97 ps off instead of 250 ps. Its start is
 set from a probe run with the reset codes until the logic's PRESET codes
@@ -225,33 +243,31 @@ arrive, and at ss_hot the reset band runs 30% slower than the preset band.
 This miss is open, and the settling figures at ss_hot show lock from 97 ps
 only.
 
-In every run the transistor loop pulled the step in within 11 to 13 cycles.
+The transistor run at ff_cold starts 3.4 ps above the detector's balance
+point, where the other corners start within 1.4 ps of it. The cause was
+not found.
 
 8. CPU
 ======
 
-The CPU of each part, in seconds of one core, is given below for the runs of
-section 7. Up to eight simulations shared the machine's eight cores at the
-time.
+The CPU of each part, in seconds of one core, and the bench's wall time are
+given below for the runs of section 7. Six simulations shared the machine's
+eight cores for most of the time.
 
-=====================  ======  ======  =======
-Part                   tt      ss_hot  ff_cold
-=====================  ======  ======  =======
-DCO points             31      44      43
-detector bisection     35      34      34
-probe (17.9 ns)        295     244     312
-transistor run         1573    1341    1679
-settling run           360     381     328
-model run              15      19      15
-whole bench            2310    2066    2413
-=====================  ======  ======  =======
+========================================  ======  ======  =======
+Part                                      tt      ss_hot  ff_cold
+========================================  ======  ======  =======
+DCO and detector fits, probe (21.9 ns)    373     344     381
+transistor run (61 ns)                    942     813     1052
+settling run (1084 ns, second core)       315     326     319
+model run                                 13      21      12
+whole bench, CPU                          1645    1506    1766
+whole bench, wall                         1310    1155    1422
+========================================  ======  ======  =======
 
-The bench takes 34 to 40 CPU minutes, above the aim of 30 minutes, and about
-as long in wall time, close to the 40 minutes that signoff allows it. Two
-thirds of it is the transistor run, whose length is set by the step. The
-tracking gear needs 11 to 13 cycles to pull in 30 ps, and the lock rule needs
-eight settled cycles after that, so 19 cycles in lock are run, and the
-logic's start takes four cycles before them. The probe repeats those four
-cycles, because the start phase cannot be set without them. A coarser time
-step in the transistor deck was tried and dropped (design notes, "Loop bench
-over the CI budget").
+The transistor deck costs about 15 CPU s a simulated ns. Its two runs set
+the bench's wall time, 19 to 24 minutes, against the 40 minutes that
+signoff allows it. The probe repeats the four cycles of the logic's start,
+because the start phase cannot be set without them. A coarser time step in
+the deck was tried twice and dropped (design notes, "Loop bench over the CI
+budget" and "Loop bench past its time-out on another machine").

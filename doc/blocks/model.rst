@@ -281,7 +281,7 @@ The loop bench runs the model beside its transistor run and prints
 ``step_mismatch_pct`` (row model_agreement, at most 20%). Both runs start
 from PRESET in the tracking gear at the same band and fine code, with the
 first feedback edge at the same error (the transistor run's first error), and
-every reference edge from the second cycle in lock on is moved 30 ps late.
+every reference edge from the second cycle in lock on is moved 12 ps late.
 The model takes the loop bench's own fits at that corner: the DCO law scaled
 to the transistor deck's frequency at the run's codes, with the fine gain
 over three codes either side, the divider delay and duty from the transistor
@@ -298,7 +298,10 @@ which neither the point runs nor the probe resolve. With the DCO taken from
 the same run, the comparison judges the loop's decisions and timing: the
 detector, the logic's latency and gains, and the divider. The model run takes
 500 steps a DCO cycle, so that the DCO edge that launches the first feedback
-edge lands within 0.3 ps of its crossing.
+edge lands within 0.3 ps of its crossing. Because that edge lands one step
+late for some start requests, the reachable start errors have gaps of one
+step, and a start that falls in one is run again at 530 or 470 steps a
+cycle.
 
 The figure is defined as follows.
 
@@ -306,11 +309,13 @@ The figure is defined as follows.
    reference cycle from the first cycle in lock, so the two are aligned by
    cycle with no time shift.
 2. The model run is repeated with its request corrected until its first
-   error is within 0.05 ps of the transistor run's. Each response is
+   error is within 0.05 ps of the transistor run's (loop bench chapter,
+   section 5). Each response is
    (before - error) / step, with the record's error in the cycle before the
    step.
-3. The window runs from the step cycle to the first cycle in which the later
-   of the two responses is back at zero or below. After it the decisions
-   alternate and the two limit cycles run at unrelated phases.
+3. The window runs from the step cycle to the cycle in which the later of
+   the two records first decides the other way from its decision in the step
+   cycle, which ends its pull-in. After it the decisions alternate and the
+   two limit cycles run at unrelated phases.
 4. The figure is the largest absolute difference of the responses over the
    window, in percent of the step.

@@ -33,13 +33,16 @@ minimum, maximum, sum and sum of squares.
 ## Results
 
 The figures below come from one run of `signoff run signoff/bbpll.toml` by
-`.ci/run` on a clean clone of commit 2a0f2a6 (2026-12-21, 8 cores, CI wall
-time 2568 s, 226 CPU minutes; an earlier run on eff83d3, the same code, gave
-the same figures). The wall time is above CI's budget of 40 minutes: the
-loop bench alone takes 30 to 35 CPU minutes a corner (design notes, "Loop
-bench over the CI budget"). "Schematic" means transistor-level
-simulation of the xschem netlists with estimated wire loads; no layout
-exists. "Model" means the behavioural loop in ngspice fitted to transistor
+`.ci/run` on a clean clone of commit 2a0f2a6 (2026-12-21, 8 cores), except
+the five rows of the loop bench (lock_typical, lock_every_corner,
+static_phase_error, analog_power, model_agreement). After that run the loop
+bench was shortened, because on another machine it ran past the 40 minutes
+that signoff allows it (design notes, "Loop bench past its time-out on
+another machine"), and its rows come from runs of the new bench by hand at
+each corner (loop bench chapter, section 7). No other bench's code changed
+since 2a0f2a6 apart from how it takes ngspice's CPU time. "Schematic"
+means transistor-level simulation of the xschem netlists with estimated
+wire loads; no layout exists. "Model" means the behavioural loop in ngspice fitted to transistor
 runs at the same corner, "estimate" the noise budget from simulated
 sensitivities and device noise, and "RTL" the logic in Icarus and Verilator.
 
@@ -54,9 +57,9 @@ sensitivities and device noise, and "RTL" the logic in Icarus and Verilator.
 | output_swing (% of vdd) | >= 90 | 100.0 | 99.1 | 100.0 | schematic |
 | tdc_lsb (ps) | <= 3 | 1.82 | 2.50 | 1.48 | schematic |
 | lock_typical, lock_every_corner | 1 | 1 | 1 | 1 | model, then schematic |
-| static_phase_error (ps) | <= 10 | 3.66 | 0.08 | 4.15 | schematic |
-| analog_power (mW) | <= 13 (tt) | 0.460 | 0.421 | 0.502 | schematic |
-| model_agreement (%) | <= 20 | 2.11 | 1.09 | 2.22 | schematic and model |
+| static_phase_error (ps) | <= 10 | 1.75 | 0.96 | 2.24 | schematic |
+| analog_power (mW) | <= 13 (tt) | 0.448 | 0.404 | 0.488 | schematic |
+| model_agreement (%) | <= 20 | 3.20 | 2.77 | 3.58 | schematic and model |
 | cold_start_n13 (us) | <= 3 | 2.23 | 2.23 | 2.23 | model |
 | cold_start_n26 (us) | <= 3 | 1.91 | 2.17 | 1.91 | model |
 | acquisition_bandwidth (MHz) | <= 25 | 16.3 | 17.2 | 16.9 | model |
@@ -73,12 +76,11 @@ prints.
 
 ![lock transient at tt](doc/lock_transient_tt.png)
 
-The plot shows the loop bench at tt, run by hand before the last change to
-the logic's fine search, which this bench does not use (it starts from
-PRESET codes): the settling run from a start error of 250 ps (behavioural DCO and divider,
-transistor detector, logic through d_cosim), then the 19 reference cycles of
-the whole transistor deck, started in lock at N = 26 with a 30 ps reference
-step, and the loop model beside it.
+The plot shows the loop bench at tt, from the run by hand of section 7 of
+the loop bench chapter: the settling run from a start error of 250 ps
+(behavioural DCO and divider, transistor detector, logic through d_cosim),
+then the 11 reference cycles of the whole transistor deck, started in lock
+at N = 26 with a 10 ps reference step, and the loop model beside it.
 
 ## Set-up and use
 
@@ -95,9 +97,10 @@ job, the loop bench at the typical corner, and prints its figures:
 make loop
 ```
 
-It takes about 35 minutes of one core: the block fits, a transistor probe
-run, a transistor run of 19 cycles with a reference step, a settling run of
-256 reference cycles and the loop model beside the transistor run.
+It takes about 27 CPU minutes and 22 minutes of wall time on two cores:
+the block fits, a transistor probe run, a transistor run of 11 cycles with a
+reference step, a settling run of 256 reference cycles beside it on the
+second core, and the loop model.
 
 The second runs the tests:
 
