@@ -90,16 +90,11 @@ registers and logic ports).
 ==============
 
 The figures below come from one run of the project's sign-off command by the
-CI script on a clean clone of commit 2a0f2a6 (2026-12-21; a run on eff83d3,
-the same code, gave the same figures), except those of the loop bench
-(section 4.1). That bench was shortened after the run, because on another
-machine it ran past the 40 minutes that signoff allows it, and its figures
-come from runs of the new bench by hand at each corner. No other bench's
-code changed since 2a0f2a6 apart from how it takes ngspice's CPU time. Every
-figure is a
-transistor-level simulation of the schematic netlists with estimated wire
-loads (schematic), a behavioural loop simulation fitted to transistor runs at
-the same corner (model), or RTL simulation. No layout was drawn or extracted.
+CI script on a clean clone of commit 253364a (2026-12-21, CI wall time
+2040 s, 210 CPU minutes on 8 cores). Every figure is a transistor-level
+simulation of the schematic netlists with estimated wire loads (schematic), a
+behavioural loop simulation fitted to transistor runs at the same corner
+(model), or RTL simulation. No layout was drawn or extracted.
 
 The figures of the locked rows are listed below.
 
@@ -173,8 +168,8 @@ bounded and not growing, the code moving, every code step moving the feedback
 period the right way) with no count or sign error. The bench is described in
 the loop bench chapter (doc/blocks/loop.rst).
 
-The loop figures at each corner, from runs of the bench by hand (loop bench
-chapter, section 7), are listed below.
+The loop figures at each corner are listed below. The runs of the bench by
+hand in the loop bench chapter (section 7) gave the same figures.
 
 =========================================  ===========  ===========  ===========
 Figure                                     tt           ss_hot       ff_cold
@@ -191,13 +186,12 @@ step_mismatch_pct                          3.20         2.77         3.58
 monitor code in the transistor run         62           none         52
 devices                                    711          711          711
 simulated time (ns)                        1283         1382         1287
-CPU (s)                                    1645         1506         1766
-wall time (s)                              1310         1155         1422
+CPU (s)                                    1700         1553         1814
 =========================================  ===========  ===========  ===========
 
 At ss_hot the monitor's conversion (42 ns) ends after the transistor run,
-so no code is read there. The lock transient at tt, from the same run by
-hand, is plotted in lock_transient_tt.png beside this document. It shows
+so no code is read there. The lock transient at tt, from the run by hand,
+is plotted in lock_transient_tt.png beside this document. It shows
 the settling run (model) and then the transistor run (schematic) with the
 model run beside it.
 
@@ -233,7 +227,7 @@ calibration, good monitor: LSB (ps)        1.77         3.26         1.48
 calibration, bad monitor: cal_fail         1            1            1
 checks_failed                              0            0            0
 simulated time (ns)                        18814        19078        18705
-CPU (s)                                    997          1007         971
+CPU (s)                                    999          1004         967
 =========================================  ===========  ===========  ===========
 
 The cold starts at every N from 13 to 26 run outside CI (``make
@@ -296,7 +290,7 @@ DCO flicker                                0.11         0.11         0.11
 detector                                   0.011        0.025        0.020
 fine-step limit cycle                      5.98         5.43         7.16
 total (noise.jitter_ps)                    6.31         5.90         7.41
-CPU (s)                                    178          172          158
+CPU (s)                                    176          195          188
 =========================================  ===========  ===========  ===========
 
 The jitter row fails at every corner, and the limit cycle of the fine step

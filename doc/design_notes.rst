@@ -319,6 +319,10 @@ Loop bench past its time-out on another machine
    its first detector decision that differs from the step cycle's, and the
    same records gave 3.65%.
 
+   CI on a clean clone of 253364a, with nothing else on the machine, then
+   took 2040 s and 210 CPU minutes. The loop bench took 84 of them (26 to 30
+   a corner), and its figures were those of the runs by hand.
+
 Model run started 3 ps off the transistor run
    At tt the loop model put its first feedback edge at 3.90 ps when asked for
    0.86 ps, and step_mismatch_pct read 22.78%, mostly from that offset. The

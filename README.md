@@ -33,14 +33,9 @@ minimum, maximum, sum and sum of squares.
 ## Results
 
 The figures below come from one run of `signoff run signoff/bbpll.toml` by
-`.ci/run` on a clean clone of commit 2a0f2a6 (2026-12-21, 8 cores), except
-the five rows of the loop bench (lock_typical, lock_every_corner,
-static_phase_error, analog_power, model_agreement). After that run the loop
-bench was shortened, because on another machine it ran past the 40 minutes
-that signoff allows it (design notes, "Loop bench past its time-out on
-another machine"), and its rows come from runs of the new bench by hand at
-each corner (loop bench chapter, section 7). No other bench's code changed
-since 2a0f2a6 apart from how it takes ngspice's CPU time. "Schematic"
+`.ci/run` on a clean clone of commit 253364a (2026-12-21, 8 cores, CI wall
+time 2040 s, 210 CPU minutes; the loop bench's rows are the same as in the
+runs of that bench by hand in the loop bench chapter, section 7). "Schematic"
 means transistor-level simulation of the xschem netlists with estimated
 wire loads; no layout exists. "Model" means the behavioural loop in ngspice fitted to transistor
 runs at the same corner, "estimate" the noise budget from simulated
@@ -77,7 +72,7 @@ prints.
 ![lock transient at tt](doc/lock_transient_tt.png)
 
 The plot shows the loop bench at tt, from the run by hand of section 7 of
-the loop bench chapter: the settling run from a start error of 250 ps
+the loop bench chapter, whose figures the sign-off run repeated: the settling run from a start error of 250 ps
 (behavioural DCO and divider, transistor detector, logic through d_cosim),
 then the 11 reference cycles of the whole transistor deck, started in lock
 at N = 26 with a 10 ps reference step, and the loop model beside it.
