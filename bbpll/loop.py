@@ -227,12 +227,6 @@ def step_response(error_ps, step_cycle, step_ps):
     return (before - error_ps) / step_ps, before
 
 
-def recovery(response, step_cycle):
-    """First cycle after the step at which the response is back across zero, or None."""
-    after = np.nonzero(np.asarray(response)[step_cycle + 1:] <= 0)[0]
-    return int(step_cycle + 1 + after[0]) if after.size else None
-
-
 def decision_flip(late, step_cycle):
     """First cycle after the step whose decision differs from the step cycle's, or None."""
     late = np.asarray(late)
@@ -240,19 +234,19 @@ def decision_flip(late, step_cycle):
     return int(step_cycle + 1 + after[0]) if after.size else None
 
 
-def step_mismatch(transistor_ps, model_ps, step_cycle, step_ps, start_tolerance_ps=0.1, decisions=None):
+def step_mismatch(transistor_ps, model_ps, step_cycle, step_ps, decisions, start_tolerance_ps=0.1):
     """Largest difference of two step responses over the pull-in, in % of the step.
 
     Both records hold the error per reference cycle from the same first cycle
     in lock and start at the same error, with the step applied at step_cycle
     in both, so they are compared cycle by cycle with no shift and no offset.
-    The window runs from the step cycle to the cycle at which the later of
-    the two has pulled the step in. After that the decisions alternate and
-    the two limit cycles run at unrelated phases. With decisions, a pair of
-    per-cycle detector decisions, a record has pulled in at its first
-    decision that differs from the step cycle's. Without them it has pulled
-    in when its error is back at the error before the step, which holds
-    only for a start at the detector's balance point.
+    decisions holds the two records' detector decisions per cycle. A record
+    has pulled the step in at its first decision that differs from the step
+    cycle's, and the window runs from the step cycle to the later of the two.
+    After that the decisions alternate and the two limit cycles run at
+    unrelated phases. The error climbing back to the error before the step
+    is not used, because that marks the pull-in only for a start at the
+    detector's balance point.
     """
     size = min(len(transistor_ps), len(model_ps))
     if size != len(transistor_ps) or size != len(model_ps):
@@ -261,14 +255,11 @@ def step_mismatch(transistor_ps, model_ps, step_cycle, step_ps, start_tolerance_
     model, model_before = step_response(model_ps, step_cycle, step_ps)
     if abs(float(transistor_ps[0]) - float(model_ps[0])) > start_tolerance_ps:
         raise WaveformError("the two records do not start at the same error")
-    if decisions is None:
-        ends = [recovery(transistor, step_cycle), recovery(model, step_cycle)]
-    else:
-        if len(decisions) != 2 or any(len(late) != size for late in decisions):
-            raise WaveformError("the decisions must be two records as long as the errors")
-        if not all(set(np.unique(late)) <= {0, 1} for late in decisions):
-            raise WaveformError("a decision must be 0 or 1")
-        ends = [decision_flip(late, step_cycle) for late in decisions]
+    if len(decisions) != 2 or any(len(late) != size for late in decisions):
+        raise WaveformError("the decisions must be two records as long as the errors")
+    if not all(set(np.unique(late)) <= {0, 1} for late in decisions):
+        raise WaveformError("a decision must be 0 or 1")
+    ends = [decision_flip(late, step_cycle) for late in decisions]
     if ends[0] is None and ends[1] is None:
         raise WaveformError("neither record comes back from the step")
     end = size - 1 if None in ends else max(ends)

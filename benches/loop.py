@@ -304,7 +304,7 @@ def main():
     try:
         if model is not None:
             mismatch = loop.step_mismatch(figures["error_ps"], model["error_ps"], STEP_CYCLE, STEP_PS,
-                                          decisions=(figures["late"], model["late"]))
+                                          (figures["late"], model["late"]))
     except WaveformError as error:
         print(f"# step comparison not made: {error}")
         judged = False

@@ -241,30 +241,36 @@ def step_record():
     return np.array(PULL_IN + LIMIT)
 
 
+def mismatch(first, second, step_cycle=STEP_CYCLE, step_ps=STEP_PS, balance_ps=0.0):
+    """step_mismatch with each record's decisions taken against a balance point."""
+    decisions = tuple((np.asarray(record) > balance_ps).astype(int) for record in (first, second))
+    return loop.step_mismatch(first, second, step_cycle, step_ps, decisions)
+
+
 def test_identical_responses_agree():
     record = step_record()
-    result = loop.step_mismatch(record, record, STEP_CYCLE, STEP_PS)
+    result = mismatch(record, record)
     assert result["mismatch_pct"] == 0.0
     assert result["window"] == (STEP_CYCLE, len(PULL_IN))
 
 
 def test_response_scaled_by_one_and_a_half():
     record = step_record()
-    result = loop.step_mismatch(record, 1.5 * record, STEP_CYCLE, STEP_PS)
+    result = mismatch(record, 1.5 * record)
     assert result["mismatch_pct"] == pytest.approx(50.0)
 
 
 def test_response_one_cycle_late():
     record = step_record()
     late = np.concatenate([record[:1], record[:-1]])
-    result = loop.step_mismatch(record, late, STEP_CYCLE, STEP_PS)
+    result = mismatch(record, late)
     assert result["mismatch_pct"] == pytest.approx(100.0)
     assert result["window"] == (STEP_CYCLE, len(PULL_IN) + 1)
 
 
 def test_swapped_sign_is_caught():
     record = step_record()
-    result = loop.step_mismatch(record, -record, STEP_CYCLE, STEP_PS)
+    result = mismatch(record, -record)
     assert result["mismatch_pct"] == pytest.approx(200.0)
 
 
@@ -272,7 +278,7 @@ def test_slower_response_sets_the_window_in_both_orders():
     fast = step_record()
     slow = np.array([0.0, 0.0, -30.0, -30.0, -27.0, -21.0, -15.0, -9.0, -3.0] + LIMIT[:-2])
     for first, second in ((fast, slow), (slow, fast)):
-        result = loop.step_mismatch(first, second, STEP_CYCLE, STEP_PS)
+        result = mismatch(first, second)
         assert result["window"] == (STEP_CYCLE, 9)
         assert result["mismatch_pct"] == pytest.approx(10.0 / 30 * 100)
 
@@ -280,33 +286,39 @@ def test_slower_response_sets_the_window_in_both_orders():
 def test_records_that_start_apart_fail():
     record = step_record()
     with pytest.raises(WaveformError):
-        loop.step_mismatch(record, record + 4.0, STEP_CYCLE, STEP_PS)
+        mismatch(record, record + 4.0)
+
+
+def test_pull_in_just_before_the_end_is_judged():
+    # the decision in cycle len - 3 flips in the cycle after it
+    record = step_record()
+    assert mismatch(record, record, step_cycle=len(record) - 3)["window"] == (len(record) - 3, len(record) - 2)
 
 
 def test_step_mismatch_garbled_input_fails():
     record = step_record()
     with pytest.raises(WaveformError):
-        loop.step_mismatch(record, record[:-1], STEP_CYCLE, STEP_PS)
+        mismatch(record, record[:-1])
     broken = record.copy()
     broken[5] = np.nan
     with pytest.raises(WaveformError):
-        loop.step_mismatch(record, broken, STEP_CYCLE, STEP_PS)
+        mismatch(record, broken)
     with pytest.raises(WaveformError):
-        loop.step_mismatch(record, record, STEP_CYCLE, 0.0)
+        mismatch(record, record, step_ps=0.0)
     with pytest.raises(WaveformError):
-        loop.step_mismatch(record, record, 0, STEP_PS)
+        mismatch(record, record, step_cycle=0)
     with pytest.raises(WaveformError):
-        loop.step_mismatch(record, record, len(record) - 3, STEP_PS)
+        mismatch(record, record, step_cycle=len(record) - 1)
     runaway = np.concatenate([record[:3], -30.0 - 5.0 * np.arange(len(record) - 3)])
     with pytest.raises(WaveformError):
-        loop.step_mismatch(runaway, runaway, STEP_CYCLE, STEP_PS)
+        mismatch(runaway, runaway)
 
 
 def test_tracking_loop_step_agrees_with_itself_and_not_with_a_slower_gain():
     errors, _, _ = tracking_loop(cycles=40, step_ps=STEP_PS, step_cycle=STEP_CYCLE)
     slower, _, _ = tracking_loop(cycles=40, lsb_ps=LSB_PS * 0.6, step_ps=STEP_PS, step_cycle=STEP_CYCLE)
-    assert loop.step_mismatch(errors, errors, STEP_CYCLE, STEP_PS)["mismatch_pct"] == 0.0
-    assert loop.step_mismatch(errors, slower, STEP_CYCLE, STEP_PS)["mismatch_pct"] > 20.0
+    assert mismatch(errors, errors, balance_ps=2.0)["mismatch_pct"] == 0.0
+    assert mismatch(errors, slower, balance_ps=2.0)["mismatch_pct"] > 20.0
 
 
 def test_start_request_follows_a_model_that_moves_half_as_far():
@@ -333,9 +345,8 @@ OFFSET_LATE = [1, 1, 0, 0, 0, 0, 1, 1, 0, 0, 1, 1]
 def test_decision_flip_ends_the_pull_in():
     errors = np.array(OFFSET_START)
     decisions = (np.array(OFFSET_LATE), np.array(OFFSET_LATE))
-    with pytest.raises(WaveformError):
-        loop.step_mismatch(errors, errors, STEP_CYCLE, 12.0)
-    result = loop.step_mismatch(errors, errors, STEP_CYCLE, 12.0, decisions=decisions)
+    assert np.all(errors[STEP_CYCLE:] < errors[STEP_CYCLE - 1])
+    result = loop.step_mismatch(errors, errors, STEP_CYCLE, 12.0, decisions)
     assert result["window"] == (STEP_CYCLE, 6)
     assert result["mismatch_pct"] == 0.0
 
@@ -346,7 +357,7 @@ def test_later_decision_flip_sets_the_window_in_both_orders():
     slower_late = np.array([1, 1, 0, 0, 0, 0, 0, 0, 1, 1, 0, 0])
     late = np.array(OFFSET_LATE)
     for first, second in (((errors, late), (slower, slower_late)), ((slower, slower_late), (errors, late))):
-        result = loop.step_mismatch(first[0], second[0], STEP_CYCLE, 12.0, decisions=(first[1], second[1]))
+        result = loop.step_mismatch(first[0], second[0], STEP_CYCLE, 12.0, (first[1], second[1]))
         assert result["window"] == (STEP_CYCLE, 8)
         # largest gap at cycle 6: 0.5 against -4.5 ps
         assert result["mismatch_pct"] == pytest.approx(5.0 / 12.0 * 100)
@@ -356,11 +367,11 @@ def test_garbled_decisions_fail():
     errors = np.array(OFFSET_START)
     late = np.array(OFFSET_LATE)
     with pytest.raises(WaveformError):
-        loop.step_mismatch(errors, errors, STEP_CYCLE, 12.0, decisions=(late, late[:-1]))
+        loop.step_mismatch(errors, errors, STEP_CYCLE, 12.0, (late, late[:-1]))
     with pytest.raises(WaveformError):
-        loop.step_mismatch(errors, errors, STEP_CYCLE, 12.0, decisions=(late, 2 * late))
+        loop.step_mismatch(errors, errors, STEP_CYCLE, 12.0, (late, 2 * late))
     with pytest.raises(WaveformError):
-        loop.step_mismatch(errors, errors, STEP_CYCLE, 12.0, decisions=(late,))
+        loop.step_mismatch(errors, errors, STEP_CYCLE, 12.0, (late,))
     never = np.array([1, 1] + [0] * 10)
     with pytest.raises(WaveformError):
-        loop.step_mismatch(errors, errors, STEP_CYCLE, 12.0, decisions=(never, never))
+        loop.step_mismatch(errors, errors, STEP_CYCLE, 12.0, (never, never))
