@@ -88,3 +88,47 @@ clean:
 .PHONY: crossings
 crossings: netlists
 	$(PYTHON) benches/crossings.py --jobs 2
+
+# ==============================================================================
+# DCO tuning plot (outside CI)
+# ==============================================================================
+# About 2.5 CPU minutes a corner; make -j3 runs the corners side by side.
+
+.PHONY: dco-plot
+
+DCO_PLOT_CORNERS := tt ss_hot ff_cold
+
+dco-plot: $(foreach corner,$(DCO_PLOT_CORNERS),$(BUILD)/run/dco_plot_$(corner)/dco_points.json)
+	$(PYTHON) benches/dco_plot.py
+
+$(BUILD)/run/dco_plot_%/dco_points.json: netlists
+	@mkdir -p $(@D)
+	set -o pipefail; cd $(@D) && SIGNOFF_DIR=$(CURDIR)/$(@D) $(PYTHON) $(CURDIR)/benches/dco.py --corner $* | tee bench.out
+
+# ==============================================================================
+# Monitor over 30 mismatch seeds (outside CI)
+# ==============================================================================
+# About 50 to 65 CPU minutes a corner. Failed seeds are recorded, so
+# the sweep goes on past a bench that exits non-zero.
+
+.PHONY: monitor-seeds
+
+MONITOR_SEED_CORNERS := tt ss_hot
+
+monitor-seeds: netlists
+	for corner in $(MONITOR_SEED_CORNERS); do \
+	  SIGNOFF_DIR=$(CURDIR)/$(BUILD)/run/monitor_seeds_$$corner $(PYTHON) benches/monitor.py --corner $$corner \
+	    --seeds 1-30 --jobs 3 --hold no --record $(BUILD)/run/monitor_seeds_$$corner.json; done
+	$(PYTHON) benches/monitor.py --report $(foreach corner,$(MONITOR_SEED_CORNERS),$(BUILD)/run/monitor_seeds_$(corner).json)
+
+# ==============================================================================
+# Loop with doubled wire loads (outside CI)
+# ==============================================================================
+# The loop bench at tt with every wire load doubled, about 35 CPU minutes.
+
+.PHONY: loop-wire2
+
+loop-wire2: setup all
+	@mkdir -p $(BUILD)/run/loop_wire2
+	set -o pipefail; cd $(BUILD)/run/loop_wire2 && SIGNOFF_DIR=$(CURDIR)/$(BUILD)/run/loop_wire2 SIGNOFF_WIRE=2 \
+	  $(PYTHON) $(CURDIR)/benches/loop.py --corner tt | tee bench.out

@@ -7,9 +7,11 @@ from pathlib import Path
 from bbpll import picks, spice
 
 PORTS = ("vdda vss band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 "
-         "ck_div ck_out").split()
+         "track3 track2 track1 track0 ck_div ck_out").split()
 BANDS = 32
 FINES = 256
+TRACKS = 16
+TRACK_MID = 8
 
 # Ring nodes inside the cell and their start-up values, as fractions of vdd
 START = {"n1": 0.0, "n2": 1.0, "n3": 0.0}
@@ -18,8 +20,12 @@ START = {"n1": 0.0, "n2": 1.0, "n3": 0.0}
 FIRST_EDGE = 4
 LAST_EDGE = 9
 
-# Longest time step; coarser steps stop ASAP7 decks with "timestep too small"
-MAX_STEP = 5e-12
+# Longest time step. 8 ps ran clean at band 0 at tt and ss_hot and moved f
+# by 0.04% against 2.5 ps; a 17 ps step stopped with "timestep too small".
+MAX_STEP = 8e-12
+
+# Time steps a guessed period
+STEPS = 60
 
 
 class DcoError(ValueError):
@@ -30,16 +36,13 @@ class DcoError(ValueError):
 # Deck of one operating point
 # ==============================================================================
 
-def _code_sources(band, fine):
+def _code_sources(band, fine, track=TRACK_MID):
     lines = []
-    for bit in range(5):
-        level = "{vdd}" if band >> bit & 1 else "0"
-        lines.append(f"Vband{bit} sband{bit} 0 {level}")
-        lines.append(f"Rband{bit} sband{bit} band{bit} {{1k*rscale}}")
-    for bit in range(8):
-        level = "{vdd}" if fine >> bit & 1 else "0"
-        lines.append(f"Vfine{bit} sfine{bit} 0 {level}")
-        lines.append(f"Rfine{bit} sfine{bit} fine{bit} {{1k*rscale}}")
+    for name, code, bits in (("band", band, 5), ("fine", fine, 8), ("track", track, 4)):
+        for bit in range(bits):
+            level = "{vdd}" if code >> bit & 1 else "0"
+            lines.append(f"V{name}{bit} s{name}{bit} 0 {level}")
+            lines.append(f"R{name}{bit} s{name}{bit} {name}{bit} {{1k*rscale}}")
     return lines
 
 
@@ -58,24 +61,24 @@ def _loads():
     return lines
 
 
-def deck(values, band, fine, period, netlist=None, step=None):
-    """Deck text of one (band, fine) point, sized for a guessed period."""
-    check_code(band, fine)
+def deck(values, band, fine, period, netlist=None, step=None, track=TRACK_MID, steps=STEPS):
+    """Deck text of one (band, fine, track) point, sized for a guessed period."""
+    check_code(band, fine, track)
     if not period > 0:
         raise DcoError(f"period guess {period} is not positive")
     netlist = Path(netlist or spice.netlist()).resolve()
     stop = period * (LAST_EDGE + 2)
     window = (period * FIRST_EDGE, period * LAST_EDGE)
-    step = min(step or period / 60, MAX_STEP)
+    step = min(step or period / steps, MAX_STEP)
     vdd = float(values["vdd"])
     start = " ".join(f"v(x1.{node})={level * vdd:g}" for node, level in START.items())
     half = vdd / 2
     lines = [
-        f"* dco point band {band} fine {fine}",
+        f"* dco point band {band} fine {fine} track {track}",
         spice.header(values),
         f".include {netlist}",
         "Vdda vdda 0 {vdd}",
-        *_code_sources(band, fine),
+        *_code_sources(band, fine, track),
         "X1 " + " ".join(["vdda", "0"] + PORTS[2:]) + " dco",
         *_loads(),
         f".ic {start}",
@@ -83,6 +86,7 @@ def deck(values, band, fine, period, netlist=None, step=None):
         f".tran {step:.4g} {stop:.4g} uic",
         f".meas tran t_first when v(ck_div)={half:g} rise={FIRST_EDGE}",
         f".meas tran t_last when v(ck_div)={half:g} rise={LAST_EDGE}",
+        f".meas tran span trig v(ck_div) val={half:g} rise={FIRST_EDGE} targ v(ck_div) val={half:g} rise={LAST_EDGE}",
         f".meas tran supply avg i(vdda) from={window[0]:.6g} to={window[1]:.6g}",
         f".meas tran t_end find time at={stop * 0.9995:.6g}",
         ".end",
@@ -90,18 +94,20 @@ def deck(values, band, fine, period, netlist=None, step=None):
     return "\n".join(lines) + "\n", stop
 
 
-def check_code(band, fine):
+def check_code(band, fine, track=TRACK_MID):
     if not (isinstance(band, int) and 0 <= band < BANDS):
         raise DcoError(f"band {band!r} outside 0..{BANDS - 1}")
     if not (isinstance(fine, int) and 0 <= fine < FINES):
         raise DcoError(f"fine {fine!r} outside 0..{FINES - 1}")
+    if not (isinstance(track, int) and 0 <= track < TRACKS):
+        raise DcoError(f"track {track!r} outside 0..{TRACKS - 1}")
 
 
 # ==============================================================================
 # Point runs
 # ==============================================================================
 
-def point(values, band, fine, folder, guess=4e9, netlist=None):
+def point(values, band, fine, folder, guess=4e9, netlist=None, track=TRACK_MID, steps=STEPS):
     """Frequency (Hz), supply power (W), CPU and simulated time of one point.
 
     The window is sized from the guessed frequency, and the supply current
@@ -112,9 +118,9 @@ def point(values, band, fine, folder, guess=4e9, netlist=None):
     """
     period = 1.0 / guess
     step = None
-    name = f"dco_b{band:02d}_f{fine:03d}"
+    name = f"dco_b{band:02d}_f{fine:03d}_t{track:02d}"
     for attempt in range(5):
-        text, stop = deck(values, band, fine, period, netlist, step)
+        text, stop = deck(values, band, fine, period, netlist, step, track, steps)
         picks.check_passives(text)
         try:
             result = spice.run(text, folder, name, tstop=stop, minutes=5)
@@ -122,15 +128,17 @@ def point(values, band, fine, folder, guess=4e9, netlist=None):
             message = str(error)
             if attempt == 4:
                 raise
-            if "t_first" in message or "t_last" in message:
+            if "t_first" in message or "t_last" in message or "span" in message:
                 period *= 1.6
             elif "Timestep too small" in message:
-                step = min(period / 60, MAX_STEP) / 4
+                step = min(period / steps, MAX_STEP) / 4
             else:
                 raise
             continue
         measures = result["values"]
-        span = measures["t_last"] - measures["t_first"]
+        # The log prints about seven digits, so two absolute edge times near
+        # 1 ns would resolve f only to 0.0013%, a tenth of a tracking LSB.
+        span = measures["span"]
         if not span > 0:
             raise DcoError(f"{name}: edges out of order")
         frequency = (LAST_EDGE - FIRST_EDGE) / span
@@ -139,9 +147,9 @@ def point(values, band, fine, folder, guess=4e9, netlist=None):
                     deck=result["deck"])
 
 
-def frequency(values, band, fine, folder, guess=4e9, netlist=None):
+def frequency(values, band, fine, folder, guess=4e9, netlist=None, track=TRACK_MID):
     """Frequency (Hz) of the transistor DCO at one code and corner."""
-    return point(values, band, fine, folder, guess, netlist)["frequency"]
+    return point(values, band, fine, folder, guess, netlist, track)["frequency"]
 
 
 # ==============================================================================
@@ -189,8 +197,13 @@ def fine_step_pct(slow, fast, steps=FINES - 1):
     """Mean fine LSB of one band as % of frequency, from its two ends."""
     slow, fast = float(slow), float(fast)
     if not (slow > 0 and fast > slow and math.isfinite(fast)):
-        raise DcoError(f"fine range {slow} to {fast} is not increasing")
+        raise DcoError(f"code range {slow} to {fast} is not increasing")
     return ((fast / slow) ** (1.0 / steps) - 1.0) * 100.0
+
+
+def track_step_pct(slow, fast, steps=TRACKS - 1):
+    """Mean tracking LSB as % of frequency, from the two ends of the bank."""
+    return fine_step_pct(slow, fast, steps)
 
 
 def nearest_band(low, high, target):

@@ -79,6 +79,57 @@ def decisions(time, value, edges, vdd, settle, margin=0.1):
     return levels
 
 
+def _entry(time, value, index, level):
+    """Crossing of level between samples index and index + 1."""
+    t0, t1, v0, v1 = time[index], time[index + 1], value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def transition(time, value, start, stop, vdd, margin=0.1):
+    """When a decision output leaves its old rail and settles at its new one.
+
+    Judged from start (the clock edge) to stop. The output must end within
+    margin*vdd of a rail. Returns (left, settled, high): the time after start
+    at which it first left the band of the rail it held at start, the time
+    after start at which it last entered the band of its final rail, and
+    whether that rail is vdd. left and settled are None when the output never
+    left its rail.
+    """
+    time, value = _check(time, value)
+    if not vdd > 0 or not 0 < margin < 0.5:
+        raise WaveformError("vdd must be positive and margin between 0 and 0.5")
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise WaveformError(f"window {start:.4g} to {stop:.4g} s lies outside the record")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise WaveformError(f"too few samples from {start:.4g} to {stop:.4g} s")
+    time, value = time[inside], value[inside]
+    high_level, low_level = (1 - margin) * vdd, margin * vdd
+
+    if value[-1] > high_level:
+        high, outside = True, value <= high_level
+    elif value[-1] < low_level:
+        high, outside = False, value >= low_level
+    else:
+        raise WaveformError(f"output at {value[-1]:.3f} V, not at a rail, at {time[-1]:.4g} s")
+    if not np.any(outside):
+        return None, None, high
+    last = np.nonzero(outside)[0][-1]
+    settled = _entry(time, value, last, high_level if high else low_level) - start
+
+    # The first departure from the band held at the edge, or the edge itself
+    # when the output sat between the bands there.
+    if value[0] > high_level:
+        away = np.nonzero(value <= high_level)[0]
+        left = _entry(time, value, away[0] - 1, high_level) - start
+    elif value[0] < low_level:
+        away = np.nonzero(value >= low_level)[0]
+        left = _entry(time, value, away[0] - 1, low_level) - start
+    else:
+        left = 0.0
+    return left, settled, high
+
+
 # ==============================================================================
 # Gated clock
 # ==============================================================================

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import isf, spice
+from . import dco, isf, spice
 from .waveform import crossings
 
 # .noise sweep, one point a decade
@@ -161,6 +161,7 @@ def _nodesets(vdd, band, fine, n1):
     guesses.update({f"x1.vn{k}": 0.0 for k in range(3)})
     guesses.update({f"x1.bandb{k}": vdd * (1 - (band >> k & 1)) for k in range(5)})
     guesses.update({f"x1.fineb{k}": vdd * (1 - (fine >> k & 1)) for k in range(8)})
+    guesses.update({f"x1.trackb{k}": vdd * (1 - (dco.TRACK_MID >> k & 1)) for k in range(4)})
     clock = 0.0 if n1 < vdd / 2 else vdd
     guesses.update({"x1.tap": vdd - clock, "ck_div": clock, "ck_out": clock})
     guesses.update({load: vdd - clock for load in ("ld1", "ld2", "lo1")})

@@ -62,7 +62,8 @@ def top_band_drive(values, folder, netlist=None):
     guess = TOP_GUESS
     measured = None
     for _ in range(2):
-        result = dco.point(values, dco.BANDS - 1, dco.FINES - 1, folder, guess=guess, netlist=netlist)
+        result = dco.point(values, dco.BANDS - 1, dco.FINES - 1, folder, guess=guess, netlist=netlist,
+                           track=dco.TRACKS - 1)
         cpu += float(result["cpu_s"])
         simulated += float(result["sim_s"])
         measured = result.get("frequency")

@@ -280,22 +280,32 @@ def rms_sensitivity(phases, sensitivity):
 # Fine steps near the lock code
 # ==============================================================================
 
-def _fine_drivers(band, codes, period, vdd):
-    """Code sources through 1 kohm: the band fixed, the fine code stepping
-    through `codes` with 10 ps ramps at each segment start."""
+def _fine_drivers(band, codes, period, vdd, fine=None):
+    """Code sources through 1 kohm: the band fixed, and the fine code stepping
+    through `codes` with 10 ps ramps at each segment start. With fine given,
+    the fine code is held there and the tracking code steps through `codes`;
+    otherwise the tracking code is held at its middle."""
     lines = []
-    for bit in range(5):
-        level = vdd if band >> bit & 1 else 0.0
-        lines += [f"Vband{bit} sband{bit} 0 {level:g}", f"Rband{bit} sband{bit} band{bit} {{1k*rscale}}"]
+    held = {"band": (band, 5)}
+    if fine is None:
+        stepped, width = "fine", 8
+        held["track"] = (dco.TRACK_MID, 4)
+    else:
+        stepped, width = "track", 4
+        held["fine"] = (fine, 8)
+    for name, (code, bits) in held.items():
+        for bit in range(bits):
+            level = vdd if code >> bit & 1 else 0.0
+            lines += [f"V{name}{bit} s{name}{bit} 0 {level:g}", f"R{name}{bit} s{name}{bit} {name}{bit} {{1k*rscale}}"]
     starts = segment_starts(len(codes), period)
-    for bit in range(8):
+    for bit in range(width):
         points = [f"0 {vdd * (codes[0] >> bit & 1):g}"]
         for k in range(1, len(codes)):
             before, after = codes[k - 1] >> bit & 1, codes[k] >> bit & 1
             if before != after:
                 points += [f"{starts[k]:.9e} {vdd * before:g}", f"{starts[k] + 10e-12:.9e} {vdd * after:g}"]
-        lines += [f"Vfine{bit} sfine{bit} 0 PWL({' '.join(points)})",
-                  f"Rfine{bit} sfine{bit} fine{bit} {{1k*rscale}}"]
+        lines += [f"V{stepped}{bit} s{stepped}{bit} 0 PWL({' '.join(points)})",
+                  f"R{stepped}{bit} s{stepped}{bit} {stepped}{bit} {{1k*rscale}}"]
     return lines
 
 
@@ -304,19 +314,24 @@ def segment_starts(count, period):
     return [0.0] + [(START_CYCLES + k * HOLD) * period for k in range(1, count)]
 
 
-def steps_deck(values, band, codes, period, netlist, data="steps.txt"):
-    """Transient of the DCO stepping through fine codes. Returns (text, stop)."""
+def steps_deck(values, band, codes, period, netlist, data="steps.txt", fine=None):
+    """Transient of the DCO stepping through fine codes, or through tracking
+    codes at a held fine code. Returns (text, stop)."""
     for code in codes:
-        dco.check_code(band, code)
+        if fine is None:
+            dco.check_code(band, code)
+        else:
+            dco.check_code(band, fine, code)
     if len(codes) < 2:
-        raise IsfError("need at least two fine codes")
+        raise IsfError("need at least two codes")
     vdd = float(values["vdd"])
     stop = (START_CYCLES + len(codes) * HOLD) * period
     step = period / STEPS_PER_CYCLE
     start = " ".join(f"v(x1.{node})={level * vdd:g}" for node, level in dco.START.items())
-    lines = [f"* dco fine steps, band {band}, codes {codes[0]} to {codes[-1]}",
+    kind = "fine" if fine is None else f"tracking (fine {fine})"
+    lines = [f"* dco {kind} steps, band {band}, codes {codes[0]} to {codes[-1]}",
              spice.header(values), f".include {Path(netlist).resolve()}", "Vdda vdda 0 {vdd}",
-             *_fine_drivers(band, codes, period, vdd),
+             *_fine_drivers(band, codes, period, vdd, fine),
              "X1 " + " ".join(["vdda", "0"] + dco.PORTS[2:]) + " dco",
              *dco._loads(),
              f".ic {start}",

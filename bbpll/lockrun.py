@@ -26,12 +26,14 @@ ADDRESS_CTRL, ADDRESS_PRESET, ADDRESS_MON_CTRL = 0x0, 0x4, 0x5
 
 # codes that the logic drives from its first reference edge until the start
 RESET_BAND, RESET_FINE = 16, 128
+TRACK_MID = 8
 
 # The deck's time points sit at the max step, so its CPU follows 1/MAX_STEP.
 # At 2.5 and 3 ps the start missed its target by 7 to 10 ps at ff_cold.
 MAX_STEP = 1.9e-12
 
 CODE_BITS = ([f"band{k}" for k in range(4, -1, -1)] + [f"fine{k}" for k in range(7, -1, -1)]
+             + [f"track{k}" for k in range(3, -1, -1)]
              + [f"div_p{k}" for k in range(3, -1, -1)] + ["div_ext", "div_restart", "out_en", "mon_arm", "mon_cal"]
              + [f"mon_trim_a{k}" for k in range(5, -1, -1)] + [f"mon_trim_b{k}" for k in range(5, -1, -1)])
 FLAG_BITS = ["lock", "loss_of_lock"]
@@ -51,6 +53,11 @@ def preset_word(band, fine):
     if not (0 <= band <= 31 and 0 <= fine <= 255):
         raise LockRunError(f"preset codes out of range: band {band}, fine {fine}")
     return band | (fine << 5) | (1 << 13)
+
+
+def code_word(fine, track):
+    """Fine and tracking codes as one word in tracking LSB, four to a fine code."""
+    return 4 * np.asarray(fine, dtype=int) + np.asarray(track, dtype=int) - TRACK_MID
 
 
 def monitor_run_word(trim_a, trim_b):
@@ -117,7 +124,7 @@ def reference_pwl(edges, tstop):
 
 def deck(corner, netlist, cosim_lib, tstop, ref_edges, ic, saved, stimulus_file, raw, max_step=MAX_STEP):
     """The whole transistor deck: analog top, logic by d_cosim, 50 ohm reference, 60 fF load."""
-    ports = ["ref", "clk_out"] + CODE_BITS[:17] + ["div_ext", "div_restart", "out_en", "late", "div_clk",
+    ports = ["ref", "clk_out"] + CODE_BITS[:21] + ["div_ext", "div_restart", "out_en", "late", "div_clk",
                                                    "mon_arm", "mon_cal"] \
         + [f"mon_trim_a{k}" for k in range(5, -1, -1)] + [f"mon_trim_b{k}" for k in range(5, -1, -1)] \
         + ["mon_done"] + MON_CODE
@@ -188,7 +195,8 @@ write {raw} {' '.join(saved)}
 
 SAVED = (["v(ref)", "v(div_clk)", "v(late)", "v(clk_out)", "v(xtop.ck_div)", "v(xtop.divb)", "v(mon_done)",
           "v(mon_arm)", "v(lock)", "i(vdda)"]
-         + [f"v({name})" for name in [f"fine{k}" for k in range(7, -1, -1)] + [f"band{k}" for k in range(4, -1, -1)]]
+         + [f"v({name})" for name in [f"fine{k}" for k in range(7, -1, -1)] + [f"track{k}" for k in range(3, -1, -1)]
+                                       + [f"band{k}" for k in range(4, -1, -1)]]
          + [f"v({name})" for name in MON_CODE] + ["v(xtop.xmonitor.start)", "v(xtop.xmonitor.stop)"])
 
 
@@ -292,7 +300,7 @@ def start_phase(probe, vdd, release, modulus, target, ratio=1.0):
 
 
 def cycles(waves, vdd, first_edge):
-    """Per reference cycle from first_edge: error (s), late, fine, band, lock."""
+    """Per reference cycle from first_edge: error (s), late, fine, track, band, lock."""
     time = _vector(waves, "time")
     ref_edges = _rises(waves, "v(ref)", vdd)
     ref_edges = ref_edges[ref_edges > first_edge - REF_PERIOD / 2]
@@ -304,8 +312,9 @@ def cycles(waves, vdd, first_edge):
     late = (np.interp(sample, time, _vector(waves, "v(late)")) > vdd / 2).astype(int)
     lock = (np.interp(sample, time, _vector(waves, "v(lock)")) > vdd / 2).astype(int)
     fine = _bus_at(waves, [f"fine{k}" for k in range(7, -1, -1)], sample, vdd)
+    track = _bus_at(waves, [f"track{k}" for k in range(3, -1, -1)], sample, vdd)
     band = _bus_at(waves, [f"band{k}" for k in range(4, -1, -1)], sample, vdd)
-    return dict(ref_edges=ref_edges, error=errors, late=late, lock=lock, fine=fine, band=band)
+    return dict(ref_edges=ref_edges, error=errors, late=late, lock=lock, fine=fine, track=track, band=band)
 
 
 # ==============================================================================
@@ -416,7 +425,8 @@ def figures(result):
     errors_ps = record["error"] * 1e12
     if np.any(np.isnan(errors_ps)):
         raise LockRunError("a reference cycle of the transistor run has no feedback edge near it")
-    signs = sign_errors(errors_ps, record["late"], record["fine"], result["dead_zone_ps"])
+    word = code_word(record["fine"], record["track"])
+    signs = sign_errors(errors_ps, record["late"], word, result["dead_zone_ps"])
     falls = crossings(time, _vector(waves, "v(div_clk)"), vdd / 2, "fall")
     try:
         divider = behaviour.fit_divider(ticks[ticks > result["first_edge"] - REF_PERIOD / 2], feedback,
@@ -424,7 +434,7 @@ def figures(result):
     except behaviour.FitError as error:
         raise LockRunError(f"divider fit from the transistor run: {error}") from None
     periods = feedback_periods(record["ref_edges"], record["error"])
-    rule = lock_rule(errors_ps, record["fine"], periods, record["band"])
+    rule = lock_rule(errors_ps, word, periods, record["band"])
 
     # monitor idle: from the first cycle in lock until mon_arm rises
     armed = _rises(waves, "v(mon_arm)", vdd)
@@ -446,5 +456,5 @@ def figures(result):
                        edge_ns=float(ref_edges[measured] * 1e9))
     return dict(count_errors=counts_wrong, counts=counts, sign_errors=signs, rule=rule, divider=divider,
                 static_error_ps=rule["mean_ps"], error_ps=errors_ps, periods=periods,
-                power_mw=power * 1e3, monitor=monitor, fine=record["fine"], late=record["late"],
+                power_mw=power * 1e3, monitor=monitor, fine=record["fine"], track=record["track"], late=record["late"],
                 band=record["band"], lock=record["lock"])

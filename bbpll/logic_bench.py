@@ -20,10 +20,10 @@ SUMMARY_KEYS = ("logic.failures", "logic.known_misses", "logic.reset_unknowns", 
 
 # Smoke deck measures and the rule each must meet
 SMOKE_RULES = {
-    "fine_start": ("preset fine code taken",           lambda v: v["fine_start"] == 128),
-    "fine_up":    ("fine code rises while late",       lambda v: v["fine_up"] > v["fine_start"]),
-    "fine_down":  ("fine code falls while early",      lambda v: v["fine_down"] < v["fine_up"]),
-    "fine_again": ("fine code rises again",            lambda v: v["fine_again"] > v["fine_down"]),
+    "word_start": ("preset fine and tracking codes taken", lambda v: v["word_start"] == 4 * 128 + 8),
+    "word_up":    ("code word rises while late",       lambda v: v["word_up"] > v["word_start"]),
+    "word_down":  ("code word falls while early",      lambda v: v["word_down"] < v["word_up"]),
+    "word_again": ("code word rises again",            lambda v: v["word_again"] > v["word_down"]),
     "band_end":   ("preset band held",                 lambda v: v["band_end"] == 16),
     "divp_end":   ("div_p for N = 20",                 lambda v: v["divp_end"] == 4),
     "divext_end": ("div_ext clear for N = 20",         lambda v: v["divext_end"] == 0),

@@ -98,19 +98,20 @@ def cold_start(corner, fits, folder, name, modulus, start_phase=0.0, run_us=3.3,
 
 
 def preset_start(corner, fits, folder, name, modulus, gear, start_error, cycles=200, band=None, fine=None,
-                 edges=None, extra_writes=(), monitor=None, max_step=None, ctrl=0x1):
+                 edges=None, extra_writes=(), monitor=None, max_step=None, ctrl=0x1, settled=False):
     """Start from PRESET codes in the tracking or acquisition gear, with the
     feedback start_error seconds late at the detector in START_CYCLE. The
     codes default to the table's nearest to N times the reference. edges may
     carry phase modulation or a phase step after START_CYCLE. ctrl is the
-    CTRL word written at the start (bit 0 start)."""
+    CTRL word written at the start (bit 0 start). settled starts a tracking
+    run in the fine tracking gear at once."""
     if band is None or fine is None:
         band, fine = model_fits.table_preset(fits["dco"], modulus / REF_PERIOD)
     if edges is None:
         edges = reference_edges(START_CYCLE + cycles + 1)
     edges = np.asarray(edges, dtype=float)
     start = start_timing(corner, fits, modulus, edges, band, fine, start_error)
-    writes = _writes(list(preset_writes(modulus, band, fine, gear, ctrl)) + list(extra_writes))
+    writes = _writes(list(preset_writes(modulus, band, fine, gear, ctrl, settled)) + list(extra_writes))
     run = simulate(corner, fits, folder, name, modulus, edges, writes, start=start, monitor=monitor,
                    max_step=max_step)
     result = summarise(run)

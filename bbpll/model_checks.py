@@ -109,18 +109,19 @@ def step_jitter(record, table, first=0, modulus=MODULUS):
     A noiseless DCO holding its code must give exactly N DCO periods a cycle,
     so what is left is timing error that the time step adds.
     """
-    record = {key: np.asarray(record[key])[first:] for key in ("fine", "band", "error", "ref_edges")}
-    fine, band = np.asarray(record["fine"]), np.asarray(record["band"])
+    record = {key: np.asarray(record[key])[first:] for key in ("fine", "track", "band", "error", "ref_edges")}
+    fine, track, band = record["fine"], record["track"], record["band"]
     error = np.asarray(record["error"], dtype=float)
     edges = np.asarray(record["ref_edges"], dtype=float)
-    steady = (fine[1:-1] == fine[:-2]) & (fine[2:] == fine[1:-1]) & (band[1:-1] == band[:-2])
+    word = 4 * fine.astype(int) + track.astype(int)
+    steady = (word[1:-1] == word[:-2]) & (word[2:] == word[1:-1]) & (band[1:-1] == band[:-2])
     steady &= np.isfinite(error[1:-1]) & np.isfinite(error[2:])
     index = np.nonzero(steady)[0] + 1
     if index.size < 16:
         raise CheckError(f"only {index.size} cycles with a steady code to judge the time step")
     feedback = edges + error
     period = feedback[index + 1] - feedback[index]
-    expected = modulus / model.table_frequency(table, band[index], fine[index])
+    expected = modulus / model.table_frequency(table, band[index], fine[index], track[index])
     return float(np.sqrt(np.mean((period - expected) ** 2)))
 
 

@@ -38,14 +38,16 @@ INPUTS = (["rst_n", "ref_d", "late_d", "div_d", "mon_done_d"] + [f"mon_code{k}_d
           + ["reg_we"] + [f"reg_addr{k}" for k in range(3, -1, -1)] + [f"reg_wdata{k}" for k in range(15, -1, -1)])
 BAND = [f"band{k}_d" for k in range(4, -1, -1)]
 FINE = [f"fine{k}_d" for k in range(7, -1, -1)]
+TRACK = [f"track{k}_d" for k in range(3, -1, -1)]
+TRACK_MID = 8
 STATE = [f"state{k}_d" for k in range(3, -1, -1)]
 MONITOR_OUT = ["mon_arm_d", "mon_cal_d"] + [f"mon_trim_a{k}_d" for k in range(5, -1, -1)] \
     + [f"mon_trim_b{k}_d" for k in range(5, -1, -1)]
 MONITOR_IN = ["mon_done_d"] + [f"mon_code{k}_d" for k in range(6, -1, -1)]
 FLAGS = ["lock_d", "loss_of_lock_d", "band_fail_d", "cal_fail_d", "err_d"]
-OUTPUTS = (BAND + FINE + [f"div_p{k}_d" for k in range(3, -1, -1)] + ["div_ext_d", "div_restart_d", "out_en_d"]
+OUTPUTS = (BAND + FINE + TRACK + [f"div_p{k}_d" for k in range(3, -1, -1)] + ["div_ext_d", "div_restart_d", "out_en_d"]
            + MONITOR_OUT + FLAGS + STATE)
-RECORDED = ["rst_n", "div_d", "late_d", "clk_d", "out_en_d", "div_restart_d"] + FLAGS + STATE + BAND + FINE
+RECORDED = ["rst_n", "div_d", "late_d", "clk_d", "out_en_d", "div_restart_d"] + FLAGS + STATE + BAND + FINE + TRACK
 
 
 class ModelError(RuntimeError):
@@ -56,16 +58,16 @@ class ModelError(RuntimeError):
 # Register words and write lists
 # ==============================================================================
 
-def preset_word(band, fine, track=False, align=False):
+def preset_word(band, fine, track=False, align=False, settled=False):
     if not (0 <= band <= 31 and 0 <= fine <= 255):
         raise ModelError(f"preset codes out of range: band {band}, fine {fine}")
-    return band | (fine << 5) | (int(bool(track)) << 13) | (int(bool(align)) << 14)
+    return band | (fine << 5) | (int(bool(track)) << 13) | (int(bool(align)) << 14) | (int(bool(settled)) << 15)
 
 
-def gear_word(beta, alpha):
-    if not (0 <= beta <= 15 and 0 <= alpha <= 255):
-        raise ModelError(f"gear gains out of range: beta {beta}, alpha {alpha}")
-    return beta | (alpha << 4)
+def gear_word(beta, alpha, code=TRACK_MID):
+    if not (0 <= beta <= 15 and 0 <= alpha <= 255 and 0 <= code <= 15):
+        raise ModelError(f"gear fields out of range: beta {beta}, alpha {alpha}, code {code}")
+    return beta | (alpha << 4) | (code << 12)
 
 
 def cold_writes(modulus):
@@ -73,19 +75,21 @@ def cold_writes(modulus):
     return [(RESET_CYCLES, ADDRESS["DIVN"], modulus), (RESET_CYCLES + 1, ADDRESS["CTRL"], 0x1)]
 
 
-def preset_writes(modulus, band, fine, gear, ctrl=0x1):
+def preset_writes(modulus, band, fine, gear, ctrl=0x1, settled=False):
     """Writes of a PRESET start in the tracking or the acquisition gear.
 
     The tracking start is written at START_CYCLE, so the first update uses the
     decision of that cycle. The acquisition start restarts the divider for two
     cycles, so it is written four cycles ahead and the bench's own release
-    comes after the logic's.
+    comes after the logic's. With settled, the tracking start skips the
+    coarse tracking gear.
     """
     if gear not in ("track", "acquire"):
         raise ModelError(f"gear must be track or acquire, not {gear!r}")
     start = START_CYCLE if gear == "track" else START_CYCLE - 4
+    word = preset_word(band, fine, track=gear == "track", settled=settled and gear == "track")
     return [(RESET_CYCLES, ADDRESS["DIVN"], modulus),
-            (RESET_CYCLES + 1, ADDRESS["PRESET"], preset_word(band, fine, track=gear == "track")),
+            (RESET_CYCLES + 1, ADDRESS["PRESET"], word),
             (start, ADDRESS["CTRL"], ctrl)]
 
 
@@ -177,6 +181,8 @@ def dco_parameters(table, phase0=0.0, t_start=0.0):
     if "weights" in table:
         words += [f"weight_{k}={value:.9e}" for k, value in enumerate(table["weights"])]
         words += [f"fine_offset={table['fine_offset']:.9e}"]
+    if "track_weight" in table:
+        words += [f"track_weight={table['track_weight']:.9e}"]
     words += [f"phase0={phase0:.12f}", f"t_start={t_start:.9e}", f"edge_step={EDGE_STEP:.3e}"]
     lines, line = [], "+"
     for word in words:
@@ -267,7 +273,7 @@ cw_ref ref 0 {{0.15f*wire*cscale}}
 * DCO
 * ==============================================================================
 ndco vdda 0 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ ck_div ck_out dco_fit
++ track3 track2 track1 track0 ck_div ck_out dco_fit
 .model dco_fit dco
 {dco_parameters(fits['dco'], phase0, t_start)}
 cw_ck_div ck_div 0 {{0.15f*wire*cscale}}
@@ -306,8 +312,8 @@ alogic {bus(INPUTS)}
 + {bus(OUTPUTS)} logic
 .model logic d_cosim(simulation="{Path(fits.get('cosim', COSIM)).resolve()}" delay={LOGIC_DELAY:.3e})
 {monitor_text}
-acodes {bus(BAND + FINE)}
-+ [band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0] drive
+acodes {bus(BAND + FINE + TRACK)}
++ [band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 track3 track2 track1 track0] drive
 .model drive dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={EDGE:.3e} t_fall={EDGE:.3e}
 +                       input_load=0)
 
@@ -367,10 +373,11 @@ def weighted_code(table, fine):
     return weighted
 
 
-def table_frequency(table, band, fine):
+def table_frequency(table, band, fine, track=TRACK_MID):
     """Frequency of the table DCO at whole codes, as model/dco.va computes it."""
     band = np.asarray(band, dtype=float)
-    x = weighted_code(table, fine) / 255.0
+    tracking = table.get("track_weight", 0.25) * (np.asarray(track, dtype=float) - TRACK_MID)
+    x = (weighted_code(table, fine) + tracking) / 255.0
     t = band / 31.0
     k0 = np.clip(np.floor(band), 0, 30).astype(int)
     frac = band - k0

@@ -16,6 +16,9 @@ REF_PERIOD = 4e-9
 FINE_BANDS = (0, 16, 31)
 FINE_CODES = (64, 128, 192)
 
+# fine codes per tracking code by design, four tracking units to a fine unit
+TRACK_WEIGHT = 0.25
+
 
 # ==============================================================================
 # DCO band table
@@ -89,62 +92,79 @@ def fit_dco_table(points):
     return table
 
 
-def code_frequencies(error, fine, modulus, ref_period, skip=()):
-    """DCO frequency at each fine code that held for a whole reference cycle.
+def code_frequencies(error, fine, modulus, ref_period, skip=(), track=None):
+    """DCO frequency at each code that held for a whole reference cycle.
 
     error[k] is the feedback edge less reference edge k (s) and fine[k] the
-    code sampled at edge k, which the DCO runs from just after edge k. A
-    cycle (k, k+1] counts only when fine[k - 1] equals fine[k], so that no
-    code change falls inside it. Cycles ending at an edge in skip (a
-    reference step) are left out. Returns code: (Hz, cycles).
+    code sampled at edge k, which the DCO runs from just after edge k. With
+    track given, a code is the pair (fine, track). A cycle (k, k+1] counts
+    only when the code at k - 1 equals the code at k, so that no code change
+    falls inside it. Cycles ending at an edge in skip (a reference step) are
+    left out. Returns code: (Hz, cycles).
     """
     error = np.asarray(error, dtype=float)
     fine = np.asarray(fine)
     if error.ndim != 1 or error.shape != fine.shape or error.size < 3:
         raise FitError("error and fine must be equal records of at least three cycles")
+    if track is not None:
+        track = np.asarray(track)
+        if track.shape != fine.shape:
+            raise FitError("track and fine must be equal records")
+        codes = [(int(a), int(b)) for a, b in zip(fine, track)]
+    else:
+        codes = [int(a) for a in fine]
     if not (np.all(np.isfinite(error)) and ref_period > 0 and modulus > 0):
         raise FitError("error, period and modulus must be finite and positive where needed")
     periods = {}
     for k in range(1, error.size - 1):
-        if fine[k - 1] != fine[k] or k + 1 in skip:
+        if codes[k - 1] != codes[k] or k + 1 in skip:
             continue
-        periods.setdefault(int(fine[k]), []).append(ref_period + error[k + 1] - error[k])
+        periods.setdefault(codes[k], []).append(ref_period + error[k + 1] - error[k])
     if not periods:
-        raise FitError("no fine code held for a whole reference cycle")
+        raise FitError("no code held for a whole reference cycle")
     return {code: (float(modulus / np.mean(values)), len(values)) for code, values in sorted(periods.items())}
 
 
 def fine_weights(frequencies, table, band):
-    """Fine bit weights and code offset that put the table DCO on the measured
-    frequencies at the given codes of one band.
+    """Fine bit weights, tracking weight and code offset that put the table
+    DCO on the measured frequencies at the given codes of one band.
 
-    frequencies maps fine code to (Hz, cycles). Only the bits that differ
-    between the codes are weighted; the rest keep their binary weight. The
-    fit is least squares in codes, each code weighted by the root of its
-    cycles, and of the fits that meet the codes equally well the smallest
-    change from binary weights is taken. Weighted bits give equal steps
-    wherever a bit toggles, so codes such as 142 to 145 can be met only on
-    average. Returns (weights, offset, largest miss in codes).
+    frequencies maps a fine code, or a (fine, track) pair, to (Hz, cycles).
+    Only the fine bits that differ between the codes are weighted, the rest
+    keep their binary weight, and the tracking weight (fine codes per
+    tracking code, nominally 1/4) is fitted only when the tracking code
+    differs. The fit is least squares in fine codes, each code weighted by
+    the root of its cycles, and of the fits that meet the codes equally well
+    the smallest change from the nominal weights is taken. Weighted bits give
+    equal steps wherever a bit toggles, so codes such as 142 to 145 can be met
+    only on average. Returns (weights, offset, largest miss in fine codes,
+    tracking weight).
     """
-    from .model_deck import table_frequency
-    plain = {key: value for key, value in table.items() if key not in ("weights", "fine_offset")}
-    codes = sorted(frequencies)
-    if not codes or any(not 0 <= code <= 255 for code in codes):
+    from .model_deck import TRACK_MID, table_frequency
+    plain = {key: value for key, value in table.items() if key not in ("weights", "fine_offset", "track_weight")}
+    keys = sorted(frequencies)
+    pairs = [key if isinstance(key, tuple) else (key, TRACK_MID) for key in keys]
+    if not pairs or any(not (0 <= fine <= 255 and 0 <= track <= 15) for fine, track in pairs):
         raise FitError("fine codes missing or out of range")
     grid = np.linspace(0.0, 255.0, 25501)
     curve = table_frequency(plain, np.full(grid.size, band), grid)
     if np.any(np.diff(curve) <= 0):
         raise FitError(f"band {band}: the table does not rise with the fine code")
     targets, cycles = [], []
-    for code in codes:
-        value, count = frequencies[code]
+    for key, (fine, track) in zip(keys, pairs):
+        value, count = frequencies[key]
         cycles.append(count)
         if not (math.isfinite(value) and curve[0] <= value <= curve[-1]):
-            raise FitError(f"fine {code}: {value} Hz is outside band {band} of the table")
+            raise FitError(f"code {key}: {value} Hz is outside band {band} of the table")
         targets.append(float(np.interp(value, curve, grid)))
-    toggled = [k for k in range(8) if len({code >> k & 1 for code in codes}) > 1]
-    design = np.array([[code >> k & 1 for k in toggled] + [1.0] for code in codes], dtype=float)
-    shift = np.array(targets) - np.array(codes, dtype=float)
+    fines = [fine for fine, _ in pairs]
+    tracks = np.array([track - TRACK_MID for _, track in pairs], dtype=float)
+    toggled = [k for k in range(8) if len({fine >> k & 1 for fine in fines}) > 1]
+    columns = [[fine >> k & 1 for k in toggled] for fine in fines]
+    moved = len(set(tracks)) > 1
+    design = np.array([row + ([tracks[index]] if moved else []) + [1.0] for index, row in enumerate(columns)],
+                      dtype=float)
+    shift = np.array(targets) - np.array(fines, dtype=float) - TRACK_WEIGHT * tracks
     scale = np.sqrt(np.array(cycles, dtype=float))[:, None]
     solution, *_ = np.linalg.lstsq(design * scale, shift * scale[:, 0], rcond=None)
     miss = float(np.max(np.abs(design @ solution - shift)))
@@ -153,7 +173,10 @@ def fine_weights(frequencies, table, band):
         weights[k] = 1.0 + solution[index] / (1 << k)
         if weights[k] <= 0:
             raise FitError(f"fine bit {k} would need a weight of {weights[k]:.3f}")
-    return [float(weight) for weight in weights], float(solution[-1]), miss
+    track_weight = TRACK_WEIGHT + (float(solution[len(toggled)]) if moved else 0.0)
+    if track_weight <= 0:
+        raise FitError(f"the tracking code would need a weight of {track_weight:.3f}")
+    return [float(weight) for weight in weights], float(solution[-1]), miss, track_weight
 
 
 def table_preset(table, target_hz):
@@ -210,6 +233,7 @@ def divider_deck(corner, band, fine, modulus, release, tstop, netlist):
     pins = behaviour.modulus_pins(modulus)
     codes = [(f"band{k}", (band >> k) & 1) for k in range(4, -1, -1)] \
         + [(f"fine{k}", (fine >> k) & 1) for k in range(7, -1, -1)] \
+        + [(f"track{k}", (8 >> k) & 1) for k in range(3, -1, -1)] \
         + [(name, bit) for name, bit in zip(["p3", "p2", "p1", "p0", "ext"], pins)]
     sources = "\n".join(f"v{name} {name}_s 0 {{{'vdd' if bit else '0'}}}\nr{name} {name}_s {name} {{1k*rscale}}"
                         for name, bit in codes)
@@ -220,7 +244,8 @@ vdda vdda 0 {{vdd}}
 {sources}
 vrestart restart_s 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 20e-12:.6e} 0)
 rrestart restart_s restart {{1k*rscale}}
-xdco vdda 0 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ck_div ck_out dco
+xdco vdda 0 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ track3 track2 track1 track0 ck_div ck_out dco
 xdivider vdda 0 ck_div p3 p2 p1 p0 ext restart div_raw divider
 xretimer vdda 0 ck_div div_raw div divb retimer
 xbbpd vdda 0 ref div divb late bbpd

@@ -6,6 +6,8 @@ import json
 import subprocess
 from pathlib import Path
 
+from .rst import simple_table
+
 CORNERS = ("tt", "ss_hot", "ff_cold")
 LIMIT_US = 3.0
 RUN_US = 3.3
@@ -46,11 +48,7 @@ def _table(rows, phases):
         flags = [row["band_fail"] for row in group if row["band_fail"] is not None]
         cells.append(str(max(flags)) if len(flags) == len(group) else "n/r")
         body.append(cells)
-    widths = [max(len(line[k]) for line in [header] + body) for k in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(name.ljust(width) for name, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip() for cells in body]
-    return lines + [rule]
+    return simple_table(header, body)
 
 
 def write(folder, target, root=None):

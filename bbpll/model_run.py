@@ -8,7 +8,7 @@ import numpy as np
 
 from . import spice, vcd
 from .loop import cycle_offsets
-from .model_deck import (BAND, CLOCK_LAG, COSIM, DIVIDER_LAG, EDGE, FINE, OSDI, PRESET_DCO_EDGE, REF_PERIOD,
+from .model_deck import (BAND, CLOCK_LAG, COSIM, DIVIDER_LAG, EDGE, FINE, TRACK, OSDI, PRESET_DCO_EDGE, REF_PERIOD,
                          RESET_CYCLES, START_CYCLE, STATE, STEPS_PER_CYCLE, ModelError, check_edges, deck,
                          divider_delays, reference_lag, register_table, restart_sync, sample_table,
                          table_frequency)
@@ -106,6 +106,7 @@ def cycles(run):
     sample, crossings = sample[keep], crossings[keep]
     record = dict(ref_edges=edges[keep], error=cycle_offsets(crossings, feedback, REF_PERIOD),
                   band=vcd.bus(signals, BAND, sample), fine=vcd.bus(signals, FINE, sample),
+                  track=vcd.bus(signals, TRACK, sample),
                   seq_state=vcd.bus(signals, STATE, sample))
     for name in ("late", "lock", "loss_of_lock", "out_en", "band_fail", "cal_fail", "err"):
         record[name] = signals[f"{name}_d"].at(sample)

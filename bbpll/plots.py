@@ -8,6 +8,11 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 
+def code_word(run):
+    """Fine and tracking codes as one code in fine LSB, four tracking codes to one."""
+    return np.asarray(run["fine"], dtype=float) + (np.asarray(run["track"], dtype=float) - 8) / 4
+
+
 def lock_transient(summary, path):
     """Settling run, then the transistor run with its phase step beside the model's."""
     settle, lock, model = summary["settle"], summary["lock"], summary.get("model")
@@ -21,17 +26,17 @@ def lock_transient(summary, path):
     settle_error.axhline(0, color="0.6", lw=0.5)
     settle_error.set_ylabel("phase error (ps)")
     settle_error.set_title("settling run: behavioural DCO and divider", fontsize=8)
-    settle_code.step(cycles, settle["fine"], where="post", lw=0.7, color="C0")
-    settle_code.set_ylabel("fine code")
+    settle_code.step(cycles, code_word(settle), where="post", lw=0.7, color="C0")
+    settle_code.set_ylabel("fine + track/4")
     settle_code.set_xlabel("reference cycle")
 
     # step runs
     cycles = np.arange(len(lock["error_ps"]))
     step_error.plot(cycles, lock["error_ps"], ".-", ms=3, lw=0.8, color="C1", label="transistors")
-    step_code.step(cycles, lock["fine"], where="post", lw=0.8, color="C1")
+    step_code.step(cycles, code_word(lock), where="post", lw=0.8, color="C1")
     if model is not None:
         step_error.plot(cycles, model["error_ps"][:cycles.size], ".--", ms=3, lw=0.8, color="C2", label="model")
-        step_code.step(cycles, model["fine"][:cycles.size], where="post", lw=0.8, color="C2")
+        step_code.step(cycles, code_word(model)[:cycles.size], where="post", lw=0.8, color="C2")
     step_error.axhline(0, color="0.6", lw=0.5)
     step_error.legend(fontsize=7)
     step_error.set_title("started in lock, reference step", fontsize=8)

@@ -35,16 +35,16 @@ INPUTS = (["rst_n", "ref_d", "late_d", "div_clk_d"] + ["low_d"] * 8
           + ["reg_we"] + [f"reg_addr{k}" for k in range(3, -1, -1)]
           + [f"reg_wdata{k}" for k in range(15, -1, -1)])
 OUTPUTS = ([f"band{k}_d" for k in range(4, -1, -1)] + [f"fine{k}_d" for k in range(7, -1, -1)]
-           + [f"div_p{k}_d" for k in range(3, -1, -1)]
+           + [f"track{k}_d" for k in range(3, -1, -1)] + [f"div_p{k}_d" for k in range(3, -1, -1)]
            + ["div_ext_d", "div_restart_d", "out_en_d", "mon_arm_d", "mon_cal_d"]
            + [f"mon_trim_a{k}_d" for k in range(5, -1, -1)] + [f"mon_trim_b{k}_d" for k in range(5, -1, -1)]
            + ["lock_d", "loss_of_lock_d"] + STATUS_OUTPUTS)
 ANALOG_OUTPUTS = ([f"band{k}" for k in range(4, -1, -1)] + [f"fine{k}" for k in range(7, -1, -1)]
-                  + [f"div_p{k}" for k in range(3, -1, -1)]
+                  + [f"track{k}" for k in range(3, -1, -1)] + [f"div_p{k}" for k in range(3, -1, -1)]
                   + ["div_ext", "div_restart", "lock", "loss_of_lock"])
 DRIVEN = [name + "_d" if name != "div_restart" else "div_restart_any_d" for name in ANALOG_OUTPUTS]
 SAVED = ["ref", "div", "late", "lock", "loss_of_lock"] + [f"fine{k}" for k in range(7, -1, -1)] \
-    + [f"band{k}" for k in range(4, -1, -1)]
+    + [f"track{k}" for k in range(3, -1, -1)] + [f"band{k}" for k in range(4, -1, -1)]
 
 
 class SettleError(RuntimeError):
@@ -141,7 +141,7 @@ cw_ref ref 0 {{0.15f*wire*cscale}}
 * Behavioural DCO and divider
 * ==============================================================================
 ndco vdda 0 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ ck_div ck_out dco_fit
++ track3 track2 track1 track0 ck_div ck_out dco_fit
 .model dco_fit dco f_band={dco['f_band']:.9e} k_fine={dco['k_fine']:.9e}
 + band_ratio={dco['band_ratio']:.9e} band_ref={dco['band_ref']} phase0={phase0:.9f} edge_step={edge_step:.3e}
 cw_ck_div ck_div 0 {{0.15f*wire*cscale}}
@@ -227,7 +227,7 @@ def _vector(waves, name):
 
 
 def cycles_from_waves(waves, vdd, first_cycle):
-    """Per reference cycle: phase error (s), fine code, band, late, lock, loss_of_lock."""
+    """Per reference cycle: phase error (s), fine and tracking codes, band, late, lock, loss_of_lock."""
     time = _vector(waves, "time")
     level = vdd / 2
     ref_edges = crossings(time, _vector(waves, "ref"), level, "rise")
@@ -247,8 +247,9 @@ def cycles_from_waves(waves, vdd, first_cycle):
         return np.interp(sample, time, _vector(waves, name))
 
     fine = decode(np.column_stack([at(f"fine{k}") for k in range(7, -1, -1)]), level)
+    track = decode(np.column_stack([at(f"track{k}") for k in range(3, -1, -1)]), level)
     band = decode(np.column_stack([at(f"band{k}") for k in range(4, -1, -1)]), level)
-    return dict(ref_edges=ref_edges, error=errors, fine=fine, band=band,
+    return dict(ref_edges=ref_edges, error=errors, fine=fine, track=track, band=band,
                 late=(at("late") > level).astype(int), lock=(at("lock") > level).astype(int),
                 loss_of_lock=(at("loss_of_lock") > level).astype(int))
 
@@ -358,7 +359,7 @@ def settle(corner, fits, cosim_lib, bbpd_netlist_path, folder, cycles=160, start
 
     # device_count takes the OSDI DCO's N line for a transistor
     return dict(
-        error_ps=errors_ps, fine=record["fine"], band=record["band"], late=record["late"],
+        error_ps=errors_ps, fine=record["fine"], track=record["track"], band=record["band"], late=record["late"],
         lock=record["lock"], loss_of_lock=record["loss_of_lock"], ref_edges=record["ref_edges"],
         start_error_ps=float(errors_ps[0]), probe_error_ps=float(error0 * 1e12),
         settled=at is not None, settled_cycle=at,

@@ -18,6 +18,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from bbpll import picks  # noqa: E402
+from bbpll.rst import simple_table  # noqa: E402
 
 ROOT    = Path(__file__).resolve().parent.parent
 LIMITS  = ROOT / "signoff/bbpll.limits.toml"
@@ -38,7 +39,19 @@ CROSSINGS = {
                             about="fast transistors, slow passives"),
 }
 
+# The monitor bench runs at the fast and hot crossing alone, where the lap
+# counter leaks most and the rings run fastest against the front end.
+MONITOR_CROSSINGS = {
+    "ff_hot":          dict(process="ff", vdd=0.735, temp=110, rscale=0.85, cscale=0.85, wire=1,
+                            about="fast and hot at high supply"),
+}
+MONITOR_FIGURES = ("inl_lsb", "calibrated", "seeds", "lsb_max_ps", "hold_ns", "hold_margin", "cpu_s")
+
 _FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.M)
+
+
+def _table(header, lines):
+    return "\n".join(simple_table(header, lines))
 
 
 def _stamp():
@@ -67,7 +80,7 @@ def rows(bench, limits=LIMITS):
 # ==============================================================================
 
 def environment(name):
-    values = CROSSINGS[name]
+    values = {**CROSSINGS, **MONITOR_CROSSINGS}[name]
     env = dict(os.environ, SIGNOFF_CORNER=name)
     for key in ("process", "vdd", "temp", "rscale", "cscale", "wire"):
         env[f"SIGNOFF_{key.upper()}"] = str(values[key])
@@ -83,7 +96,10 @@ def run_one(bench, name):
     env["SIGNOFF_DIR"] = str(folder)
     started = time.time()
     try:
-        done = subprocess.run([sys.executable, str(ROOT / "benches" / f"{bench}.py")], cwd=ROOT, env=env,
+        # The monitor bench runs its seeds one at a time here, so that it takes
+        # one core like the other benches.
+        extra = ["--jobs", "1"] if bench == "monitor" else []
+        done = subprocess.run([sys.executable, str(ROOT / "benches" / f"{bench}.py")] + extra, cwd=ROOT, env=env,
                               capture_output=True, text=True, timeout=MINUTES * 60)
         status, stdout, stderr = done.returncode, done.stdout, done.stderr
     except subprocess.TimeoutExpired as expired:
@@ -128,16 +144,8 @@ def _number(value):
     return f"{value:.4g}"
 
 
-def _table(header, lines):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *lines)]
-    rule = "  ".join("=" * width for width in widths)
-    body = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    body += ["  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines]
-    return "\n".join(body + [rule])
-
-
-EXTRA = {"dco": ("fine_step_pct_max", "power_mw"), "divider": ("top_ghz", "retimer_margin_pct"),
-         "bbpd": ("decision_ps",), "outbuf": ("power_mw",), "tdc": ("lsb_rings_ps", "period_a_ps")}
+EXTRA = {"dco": ("fine_step_pct_max", "track_step_pct_max", "power_mw"), "divider": ("top_ghz", "retimer_margin_pct"),
+         "bbpd": ("decision_ps", "late_settle_ps", "late_move_ps"), "outbuf": ("power_mw",), "tdc": ("lsb_rings_ps", "period_a_ps")}
 
 
 def report(record, limits=LIMITS):
@@ -176,8 +184,8 @@ def report(record, limits=LIMITS):
     figures = _table(["Row or figure", "Unit", "Limit"] + names + ["Worst"], lines)
 
     runs = []
-    for bench in BENCHES:
-        for name in names:
+    for bench in BENCHES + ("monitor",):
+        for name in (list(MONITOR_CROSSINGS) if bench == "monitor" else names):
             item = results.get((bench, name))
             if item is None:
                 continue
@@ -195,6 +203,16 @@ def report(record, limits=LIMITS):
                        f"{values['rscale']:g}", f"{values['cscale']:g}", f"{values['wire']:g}"]
                       for name, values in CROSSINGS.items()]
     crossings = _table(["Crossing", "Process", "vdd V", "Temp C", "rscale", "cscale", "wire"], crossing_lines)
+
+    monitor_lines = []
+    for name in MONITOR_CROSSINGS:
+        item = results.get(("monitor", name))
+        if item is None:
+            monitor_lines.append([name, "not run"] + [""] * len(MONITOR_FIGURES))
+            continue
+        monitor_lines.append([name, item["status"]] + [_number(item["figures"].get(figure))
+                                                        for figure in MONITOR_FIGURES])
+    monitor = _table(["Crossing", "Exit"] + list(MONITOR_FIGURES), monitor_lines)
 
     failed = [item for item in record["results"] if item["status"] != 0]
     notes = []
@@ -243,11 +261,20 @@ typical corner are left out). A row marked (miss) was not met, and a bench
 that exited non-zero meets none of its rows. The last column holds the worst
 figure over the crossings against the row's limit. The figures without a row
 are printed for reference and are not judged. The detector bench has no
-binding row at single wire loads.
+binding row at single wire loads. It exits non-zero when late is not at a
+rail by its settle limit (1965 ps, half of what the reference period leaves
+after the setup of the logic's flops), so its exit status is that check.
 
 {figures}
 
 {chr(10).join(chr(10) + part for part in summary).strip()}
+
+The monitor bench (three mismatch seeds, each trimmed by the logic's own
+search, and the lap counter's hold) was run at the crossing below, with the
+figures that it printed. Its inl_lsb is judged above only where it was run.
+A seed that fails its calibration makes the bench exit non-zero.
+
+{monitor}
 
 3. Runs
 =======
@@ -271,8 +298,8 @@ The cost of each run is given below, from the bench's own figures.
 def main():
     parser = argparse.ArgumentParser(description="run the block benches at the corner crossings")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
-    parser.add_argument("--bench", action="append", choices=BENCHES)
-    parser.add_argument("--crossing", action="append", choices=list(CROSSINGS))
+    parser.add_argument("--bench", action="append", choices=BENCHES + ("monitor",))
+    parser.add_argument("--crossing", action="append", choices=list(CROSSINGS) + list(MONITOR_CROSSINGS))
     parser.add_argument("--report-only", action="store_true", help="rewrite the report from the last results")
     arguments = parser.parse_args()
     FOLDER.mkdir(parents=True, exist_ok=True)
@@ -280,10 +307,13 @@ def main():
     if arguments.report_only:
         record = json.loads(RESULTS.read_text())
     else:
-        jobs = [(bench, name) for name in (arguments.crossing or CROSSINGS)
-                for bench in (arguments.bench or BENCHES)]
+        jobs = [(bench, name) for name in (arguments.crossing or CROSSINGS) if name in CROSSINGS
+                for bench in (arguments.bench or BENCHES) if bench in BENCHES]
+        if not arguments.bench or "monitor" in arguments.bench:
+            jobs += [("monitor", name) for name in (arguments.crossing or MONITOR_CROSSINGS)
+                     if name in MONITOR_CROSSINGS]
         # The slowest benches go first, so the two workers finish together.
-        order = {"divider": 0, "tdc": 1, "dco": 2, "outbuf": 3, "bbpd": 4}
+        order = {"monitor": -1, "divider": 0, "tdc": 1, "dco": 2, "outbuf": 3, "bbpd": 4}
         jobs.sort(key=lambda job: order[job[0]])
         previous = json.loads(RESULTS.read_text()) if RESULTS.is_file() else dict(results=[], sweeps=[])
         record = dict(results=[item for item in previous["results"]

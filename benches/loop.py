@@ -21,8 +21,13 @@ MODULUS         = 26
 TARGET_HZ       = MODULUS * 250e6
 COSIM           = ROOT / "build/logic/bbpll_ctrl_cosim.so"
 START_ERROR_PS  = 250.0
-SETTLE_CYCLES   = 256
-SETTLE_STEPS    = 50
+# The settling run ends inside the coarse tracking gear (255 cycles after the
+# PRESET start), the gear in which the transistor run starts from it.
+SETTLE_CYCLES   = 248
+# Not a whole number: with the longest step exactly a 50th of the 6.5 GHz
+# period, the time points fell on the DCO model's crossings and some feedback
+# edges came one step (3.1 ps) late.
+SETTLE_STEPS    = 50.5
 MODEL_STEPS     = (500, 530, 470)
 LOCK_CYCLES     = 11
 STEP_PS         = 10.0
@@ -97,8 +102,8 @@ def model_fits(dco_fit, divider_fit, detector, band, fine, record=None):
         if np.any(np.asarray(record["band"]) != band):
             raise RuntimeError("the transistor run left its band, so its codes give no fine weights")
         held = fitting.code_frequencies(np.asarray(record["error_ps"]) * 1e-12, record["fine"], MODULUS,
-                                        lockrun.REF_PERIOD, skip=(STEP_CYCLE,))
-        fits["dco"]["weights"], fits["dco"]["fine_offset"], fits["weight_miss"] = \
+                                        lockrun.REF_PERIOD, skip=(STEP_CYCLE,), track=record["track"])
+        fits["dco"]["weights"], fits["dco"]["fine_offset"], fits["weight_miss"], fits["dco"]["track_weight"] = \
             fitting.fine_weights(held, fits["dco"], band)
         fits["held_codes"] = held
     # The band table is a fit of its own; its miss at the run's codes is kept for the log.
@@ -167,7 +172,7 @@ def model_step_run(corner, fits, band, fine, start_error_ps, folder, attempts=3,
     else:
         raise RuntimeError(f"the model run starts {min(misses, key=abs):.2f} ps off the transistor run at "
                            f"best after {len(misses)} runs")
-    return dict(error_ps=record["error"][window] * 1e12, fine=record["fine"][window],
+    return dict(error_ps=record["error"][window] * 1e12, fine=record["fine"][window], track=record["track"][window],
                 late=record["late"][window], request_ps=request, steps=steps, runs=len(misses), cpu_s=cpu,
                 sim_ns=sim)
 
@@ -270,7 +275,8 @@ def main():
     # period unchanged, for a reason not found.
     held = slice(settled["settled_cycle"] or 0, None)
     settle_periods = loop.feedback_periods(settled["ref_edges"][held], settled["error_ps"][held] * 1e-12)
-    settle_rule = loop.lock_rule(settled["error_ps"][held], settled["fine"][held], settle_periods,
+    settle_word = lockrun.code_word(settled["fine"], settled["track"])
+    settle_rule = loop.lock_rule(settled["error_ps"][held], settle_word[held], settle_periods,
                                  settled["band"][held])
     print(f"# settling run: start error {settled['start_error_ps']:.1f} ps, settled at cycle "
           f"{settled['settled_cycle']}, final mean {settled['final_mean_ps']:.2f} ps, final fine "
@@ -317,17 +323,18 @@ def main():
               f"{model['steps']} steps a DCO cycle, band table miss "
               f"{model_fit['table_error'] * 1e6:.1f} ppm, {model['sim_ns']:.0f} ns")
         print("# model run: fine bit weights " + " ".join(f"{weight:.3f}" for weight in model_fit["dco"]["weights"])
-              + f" (bit 0 first), offset {model_fit['dco']['fine_offset']:.3f}, largest miss "
-              f"{model_fit['weight_miss']:.3f} codes, from the deck at fine "
+              + f" (bit 0 first), tracking weight {model_fit['dco']['track_weight']:.4f}, offset "
+              f"{model_fit['dco']['fine_offset']:.3f}, largest miss {model_fit['weight_miss']:.3f} codes, from the "
+              f"deck at (fine, track) "
               + ", ".join(f"{code} ({hz / 1e9:.5f} GHz, {count} cycles)"
                           for code, (hz, count) in model_fit["held_codes"].items()))
     print(f"# step of {STEP_PS:g} ps at cycle {STEP_CYCLE}; response = (error before the step - error) / step")
-    print("# cycle  error_ps  late  fine  lock  response  model_ps  model_fine  model_response")
+    print("# cycle  error_ps  late  fine  track  lock  response  model_ps  model_codes  model_response")
     for k in range(figures["error_ps"].size):
         line = (f"# {k:5d}  {figures['error_ps'][k]:8.2f}  {figures['late'][k]:4d}  {figures['fine'][k]:4d}  "
-                f"{figures['lock'][k]:4d}  {response[k]:8.3f}")
+                f"{figures['track'][k]:5d}  {figures['lock'][k]:4d}  {response[k]:8.3f}")
         if model is not None:
-            line += f"  {model['error_ps'][k]:8.2f}  {model['fine'][k]:10d}"
+            line += f"  {model['error_ps'][k]:8.2f}  {model['fine'][k]:7d}, {model['track'][k]:2d}"
             line += f"  {mismatch['model'][k]:14.3f}" if mismatch is not None else ""
         print(line)
     monitor = figures["monitor"]

@@ -15,16 +15,18 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bbpll import dco, device_noise, isf, model, noise, picks, spice  # noqa: E402
+from bbpll.model_fits import TRACK_WEIGHT  # noqa: E402
 from bbpll.waveform import WaveformError, crossings  # noqa: E402
 
 TARGET_HZ  = 6.5e9
 MODULUS    = 26
 PHASES     = 12          # kicks on each ring node
 SIDE_CODES = 4           # fine codes swept on each side of the lock code
+TRACK_CODES = list(range(4, 13))   # tracking codes swept at the lock code, where the limit cycle runs
 
 # Limit-cycle runs of the loop model, in reference cycles after the start.
 # The limit cycle changes by a factor of two with where 6.5 GHz falls between
-# two fine codes, and that point moves with temperature and supply, so the
+# two tracking codes, and that point moves with temperature and supply, so the
 # worst of FRACTIONS is taken.
 LIMIT_CYCLES  = 130
 SETTLE_CYCLES = 40
@@ -112,6 +114,15 @@ def fine_sweep(values, band, centre, folder, netlist, account):
     raise isf.IsfError(f"6.5 GHz not inside the fine codes {codes[0]} to {codes[-1]} of band {band}")
 
 
+def track_sweep(values, band, fine, folder, netlist, account):
+    """Frequencies of the tracking codes at the lock code, in one transient."""
+    text, stop = isf.steps_deck(values, band, TRACK_CODES, 1 / TARGET_HZ, netlist, fine=fine)
+    run(text, folder, "track_steps", account, "tracking steps", "steps.txt", tstop=stop)
+    table = isf.read_table(Path(folder) / "steps.txt", 2)
+    return isf.segment_frequencies(table[:, 0], table[:, 1], float(values["vdd"]) / 2, len(TRACK_CODES),
+                                   1 / TARGET_HZ)
+
+
 # ==============================================================================
 # DCO phase noise
 # ==============================================================================
@@ -184,35 +195,40 @@ def detector(values, folder, netlist, account):
 def limit_fits(band, fine, frequency, step):
     """Loop model fits for the limit cycle.
 
-    Only the DCO is measured here. The divider delay and the detector's
-    balance point move the mean phase error and not the limit cycle, so
-    nominal values stand in for them.
+    Only the DCO is measured here. Its table steps uniformly by `step` at
+    every tracking code, four to a fine code, and holds `frequency` at the
+    lock code with the tracking code in its middle. The divider delay and the
+    detector's balance point move the mean phase error and not the limit
+    cycle, so nominal values stand in for them.
     """
     divider = {modulus: dict(delay=NOMINAL_DIVIDER_DELAY, duty=0.5, modulus=modulus) for modulus in (13, 26)}
-    return dict(dco=noise.uniform_table(band, fine, frequency, step), divider=divider,
-                detector=dict(balance=0.0, resolve=NOMINAL_RESOLVE))
+    fine_step = (1 + step) ** round(1 / TRACK_WEIGHT) - 1
+    table = dict(noise.uniform_table(band, fine, frequency, fine_step), track_weight=TRACK_WEIGHT)
+    return dict(dco=table, divider=divider, detector=dict(balance=0.0, resolve=NOMINAL_RESOLVE))
 
 
 def limit_cycle(values, band, fine, step, fraction, folder, account):
     """Phase error per reference cycle of the noiseless loop model in the
-    tracking gear, started in lock at N = 26 with the largest fine step.
+    fine tracking gear, started in lock at N = 26 with the largest tracking
+    step.
 
-    fraction places 6.5 GHz between two fine codes (0 on code `fine`, 0.5
-    midway to the code below it).
+    fraction places 6.5 GHz between two tracking codes (0 on the middle code,
+    0.5 midway to the code below it).
     """
     fits = limit_fits(band, fine, TARGET_HZ * (1 + step) ** fraction, step)
     result = model.preset_start(values, fits, folder, "limit_cycle", MODULUS, "track", 0.0,
-                                cycles=LIMIT_CYCLES, band=band, fine=fine,
+                                cycles=LIMIT_CYCLES, band=band, fine=fine, settled=True,
                                 max_step=model.max_step_for(MODULUS, LIMIT_STEPS))
     account.add("limit cycle", result["cpu_s"], result["sim_ns"] * 1e-9)
     record = result["cycles"]
     first = model.START_CYCLE + SETTLE_CYCLES
     error = np.asarray(record["error"][first:], dtype=float)
-    codes = np.asarray(record["fine"][first:])
+    codes = np.asarray(record["track"][first:])
     if error.size < LIMIT_CYCLES - SETTLE_CYCLES or not np.all(np.isfinite(error)):
         raise isf.IsfError("the limit-cycle run lost its feedback edges")
-    if not (np.all(record["lock"][first:] == 1) and np.all(record["band"][first:] == band)):
-        raise isf.IsfError("the limit-cycle run left lock or its band")
+    if not (np.all(record["lock"][first:] == 1) and np.all(record["band"][first:] == band)
+            and np.all(record["fine"][first:] == fine)):
+        raise isf.IsfError("the limit-cycle run left lock, its band or its fine code")
     return error, codes
 
 
@@ -241,6 +257,11 @@ def main():
     print(f"# lock code: band {band}, fine {fine} after {points} point runs")
     print("# fine steps (%): " + ", ".join(f"{a}-{b} {s * 100:.4f}" for a, b, s in zip(codes, codes[1:], relative)))
 
+    tracking = track_sweep(values, band, fine, folder, netlist, account)
+    track_relative = isf.steps(tracking)
+    print("# tracking steps (%): " + ", ".join(f"{a}-{b} {s * 100:.4f}" for a, b, s in
+                                               zip(TRACK_CODES, TRACK_CODES[1:], track_relative)))
+
     kicks, phases, sensitivity, reference = impulse_sensitivity(values, band, fine, period, folder, netlist, account)
     sources = bias_sources(values, band, fine, kicks, phases, reference, period, folder, netlist, account)
     polarity = device_noise.devices(Path(netlist).read_text(), "dco")
@@ -254,6 +275,9 @@ def main():
         "fine_step_pct_max": 100 * isf.largest_step(frequencies),
         "fine_step_pct_min": 100 * float(np.min(relative)),
         "fine_step_pct_mean": 100 * ((frequencies[-1] / frequencies[0]) ** (1 / (len(codes) - 1)) - 1),
+        "track_step_pct_max": 100 * isf.largest_step(tracking),
+        "track_step_pct_min": 100 * float(np.min(track_relative)),
+        "track_step_pct_mean": 100 * ((tracking[-1] / tracking[0]) ** (1 / (len(TRACK_CODES) - 1)) - 1),
     }
     for node in isf.NODES:
         figures[f"isf_rms_{node}_ps_per_fc"] = isf.rms_sensitivity(*sensitivity[node]) * 1e-3
@@ -264,20 +288,21 @@ def main():
     figures["detector_window_ps"] = pd["window"] * 1e12
 
     summary = dict(corner=values["name"], band=band, fine=fine, codes=codes, frequencies=list(frequencies),
+                   track_codes=TRACK_CODES, track_frequencies=list(tracking),
                    dco_white=white, dco_flicker=flicker, detector=pd,
                    sensitivity={node: [list(p), list(h)] for node, (p, h) in sensitivity.items()})
-    step = isf.largest_step(frequencies)
+    step = isf.largest_step(tracking)
     runs = [limit_cycle(values, band, fine, step, fraction, folder, account) for fraction in FRACTIONS]
     worst, quantisation, spread = noise.worst_rms([error for error, _ in runs])
     error, visited = runs[worst]
     crossed = np.concatenate([run_codes for _, run_codes in runs])
-    if crossed.min() < codes[0] or crossed.max() > codes[-1]:
-        raise isf.IsfError(f"the limit cycle crossed codes {crossed.min()} to {crossed.max()}, "
+    if crossed.min() < TRACK_CODES[0] or crossed.max() > TRACK_CODES[-1]:
+        raise isf.IsfError(f"the limit cycle crossed tracking codes {crossed.min()} to {crossed.max()}, "
                            f"outside the measured steps")
     budget = noise.solve(white, flicker, pd["sigma"], pd["flicker"], quantisation, step)
-    print("# limit cycle at the largest step, ps rms by lock point: "
+    print("# limit cycle at the largest tracking step, ps rms by lock point: "
           + ", ".join(f"{fraction:.3f} {value * 1e12:.2f}" for fraction, value in zip(FRACTIONS, spread)))
-    print(f"# worst limit cycle: codes {int(visited.min())} to {int(visited.max())}, {error.size} cycles, "
+    print(f"# worst limit cycle: tracking codes {int(visited.min())} to {int(visited.max())}, {error.size} cycles, "
           f"{np.ptp(error) * 1e12:.2f} ps peak to peak")
     figures["quantisation_best_ps"] = min(spread) * 1e12
     for part, value in budget["parts"].items():

@@ -19,6 +19,7 @@ T_RESET    = 0.5e-9                      # reset released, from the window start
 T_START    = 1.0e-9                      # start source edge, from the window start
 INTERVALS  = (20e-12, 40e-12, 60e-12)    # stop source edge after the start source edge
 LAPS_PS    = 270                         # ring B time per ps of interval, worst crossing is 261
+OFFSET     = 12e-12                      # arbiter decides with ring B up to 10 ps ahead at ss_hot
 TAIL       = 1.5e-9                      # first lap, settling and margin
 SETTLE     = 0.5e-9                      # code must be stable this long before the window ends
 MAX_STEP   = 2.5e-12                     # longest time step, see below
@@ -36,6 +37,15 @@ def driver(name, source, out):
             f"C{name}w {out} 0 {{0.15f*wire*cscale}}\n")
 
 
+def counter_nodeset(vdd):
+    """The lap counter's latches and its clock chain from bit to bit gave the
+    monitor bench a singular operating point at ff_cold for some seeds."""
+    levels = {"m": 0.0, "mb": vdd, "mk": 0.0, "s": vdd, "sk": vdd}
+    nodes = ["v(xtdc.xcounter.ckb)=0"] + [f"v(xtdc.xcounter.{name}{bit})={level:g}" for bit in range(7)
+                                          for name, level in levels.items()]
+    return ".nodeset " + " ".join(nodes)
+
+
 def trim_lines(prefix, value):
     lines = []
     for bit, level in zip(range(tdc.TRIM_BITS - 1, -1, -1), tdc.trim_bits(value)):
@@ -48,7 +58,7 @@ def windows():
     """Start and end time of each conversion, long enough for the worst corner."""
     bounds, begin = [], 0.0
     for interval in INTERVALS:
-        length = np.ceil((T_START + interval * LAPS_PS + TAIL) / 0.1e-9) * 0.1e-9
+        length = np.ceil((T_START + (interval + OFFSET) * LAPS_PS + TAIL) / 0.1e-9) * 0.1e-9
         bounds.append((begin, begin + length))
         begin += length
     return bounds
@@ -105,6 +115,8 @@ Vrst   rst_src   0 pwl {reset}
 {loads}
 Xtdc vdda 0 start stop rst {trims_a} {trims_b} done {" ".join(CODE_NAMES)} tdc
 
+* reset state of the counter, a start for its operating point
+{counter_nodeset(float(cfg["vdd"]))}
 * The arbiter's decision moves with the time step. Against a 1 ps step, 4 ps
 * moved two codes at ff_cold, and 2.5 ps none at any corner.
 .tran 1p {t_stop:.4e} 0 {MAX_STEP:.2e}

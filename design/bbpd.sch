@@ -112,7 +112,7 @@ C {devices/lab_pin.sym} 1660 490 0 1 {name=l65 lab=q}
 C {devices/lab_pin.sym} 1620 520 0 0 {name=l66 lab=outb}
 C {devices/lab_pin.sym} 1660 550 0 1 {name=l67 lab=sq}
 C {devices/lab_pin.sym} 1660 520 0 1 {name=l68 lab=vss}
-T {NAND nfin=1: series pair, q settles well inside the 100 ps window} 1580 570 0 0 0.2 0.2 {}
+T {NAND nfin=1: series pair, late settles within 150 ps at ss_hot with doubled wire loads, against 1965 ps allowed} 1580 570 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 2000 520 0 0 {name=N18 model=nmos_slvt nfin=1 l=21n}
 C {devices/lab_pin.sym} 2020 490 0 1 {name=l69 lab=sq}
 C {devices/lab_pin.sym} 1980 520 0 0 {name=l70 lab=qb}
@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 1660 750 0 1 {name=l89 lab=late}
 C {devices/lab_pin.sym} 1620 780 0 0 {name=l90 lab=qb}
 C {devices/lab_pin.sym} 1660 810 0 1 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 1660 780 0 1 {name=l92 lab=vss}
-T {buffer nfin=2: drives 1 fF and the logic bridge in well under 100 ps} 1580 830 0 0 0.2 0.2 {}
+T {buffer nfin=2: drives 1 fF and the logic input, a larger one only shortens the hold margin of the logic} 1580 830 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 2000 780 0 0 {name=N24 model=pmos_rvt nfin=2 l=21n}
 C {devices/lab_pin.sym} 2020 750 0 1 {name=l93 lab=late}
 C {devices/lab_pin.sym} 1980 780 0 0 {name=l94 lab=qb}

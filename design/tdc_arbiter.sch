@@ -48,17 +48,17 @@ C {devices/lab_pin.sym} 1320 30 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=l24 lab=vss}
 T {ring B isolation, nfin=1: small load, matches the clock path} 1260 50 0 0 0.12 0.12 {}
 C {asap7/pfet.sym} 1560 0 0 0 {name=N7 model=pmos_rvt nfin=2 l=21n}
-C {devices/lab_pin.sym} 1580 -30 0 1 {name=l25 lab=bd}
+C {devices/lab_pin.sym} 1580 -30 0 1 {name=l25 lab=bm}
 C {devices/lab_pin.sym} 1540 0 0 0 {name=l26 lab=b1}
 C {devices/lab_pin.sym} 1580 30 0 1 {name=l27 lab=vdda}
 C {devices/lab_pin.sym} 1580 0 0 1 {name=l28 lab=vdda}
-T {data buffer, nfin=2: same stage as the clock path} 1520 50 0 0 0.12 0.12 {}
+T {data NOR, pmos nfin=2 in series: bd is b cut to a pulse of the delay bdl} 1520 50 0 0 0.12 0.12 {}
 C {asap7/nfet.sym} 1820 0 0 0 {name=N8 model=nmos_rvt nfin=2 l=21n}
 C {devices/lab_pin.sym} 1840 -30 0 1 {name=l29 lab=bd}
 C {devices/lab_pin.sym} 1800 0 0 0 {name=l30 lab=b1}
 C {devices/lab_pin.sym} 1840 30 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1840 0 0 1 {name=l32 lab=vss}
-T {data buffer, nfin=2: same stage as the clock path} 1780 50 0 0 0.12 0.12 {}
+T {data NOR n, nfin=2: same falling edge as the clock path} 1780 50 0 0 0.12 0.12 {}
 C {asap7/pfet.sym} 0 220 0 0 {name=N9 model=pmos_rvt nfin=1 l=21n}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l33 lab=ffx1}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l34 lab=bd}
@@ -173,3 +173,59 @@ C {asap7/wire.sym} -300 1120 0 0 {name=Cw11}
 C {devices/lab_pin.sym} -300 1120 0 1 {name=l103 lab=done}
 C {asap7/wire.sym} -260 1120 0 0 {name=Cw12}
 C {devices/lab_pin.sym} -260 1120 0 1 {name=l104 lab=rst_n}
+C {asap7/pfet.sym} 0 700 0 0 {name=N24 model=pmos_rvt nfin=1 l=80n}
+C {devices/lab_pin.sym} 20 670 0 1 {name=l200 lab=bx1}
+C {devices/lab_pin.sym} -20 700 0 0 {name=l201 lab=b1}
+C {devices/lab_pin.sym} 20 730 0 1 {name=l202 lab=vdda}
+C {devices/lab_pin.sym} 20 700 0 1 {name=l203 lab=vdda}
+T {pulse delay, l=80n: about 20 ps a stage, pulse far wider than the LSB} -40 750 0 0 0.12 0.12 {}
+C {asap7/nfet.sym} 260 700 0 0 {name=N25 model=nmos_rvt nfin=1 l=80n}
+C {devices/lab_pin.sym} 280 670 0 1 {name=l204 lab=bx1}
+C {devices/lab_pin.sym} 240 700 0 0 {name=l205 lab=b1}
+C {devices/lab_pin.sym} 280 730 0 1 {name=l206 lab=vss}
+C {devices/lab_pin.sym} 280 700 0 1 {name=l207 lab=vss}
+T {pulse delay, l=80n: about 20 ps a stage} 220 750 0 0 0.12 0.12 {}
+C {asap7/pfet.sym} 520 700 0 0 {name=N26 model=pmos_rvt nfin=1 l=80n}
+C {devices/lab_pin.sym} 540 670 0 1 {name=l208 lab=bx2}
+C {devices/lab_pin.sym} 500 700 0 0 {name=l209 lab=bx1}
+C {devices/lab_pin.sym} 540 730 0 1 {name=l210 lab=vdda}
+C {devices/lab_pin.sym} 540 700 0 1 {name=l211 lab=vdda}
+T {pulse delay, l=80n} 480 750 0 0 0.12 0.12 {}
+C {asap7/nfet.sym} 780 700 0 0 {name=N27 model=nmos_rvt nfin=1 l=80n}
+C {devices/lab_pin.sym} 800 670 0 1 {name=l212 lab=bx2}
+C {devices/lab_pin.sym} 760 700 0 0 {name=l213 lab=bx1}
+C {devices/lab_pin.sym} 800 730 0 1 {name=l214 lab=vss}
+C {devices/lab_pin.sym} 800 700 0 1 {name=l215 lab=vss}
+T {pulse delay, l=80n} 740 750 0 0 0.12 0.12 {}
+C {asap7/pfet.sym} 1040 700 0 0 {name=N28 model=pmos_rvt nfin=1 l=80n}
+C {devices/lab_pin.sym} 1060 670 0 1 {name=l216 lab=bdl}
+C {devices/lab_pin.sym} 1020 700 0 0 {name=l217 lab=bx2}
+C {devices/lab_pin.sym} 1060 730 0 1 {name=l218 lab=vdda}
+C {devices/lab_pin.sym} 1060 700 0 1 {name=l219 lab=vdda}
+T {pulse delay, l=80n: bdl is b delayed} 1000 750 0 0 0.12 0.12 {}
+C {asap7/nfet.sym} 1300 700 0 0 {name=N29 model=nmos_rvt nfin=1 l=80n}
+C {devices/lab_pin.sym} 1320 670 0 1 {name=l220 lab=bdl}
+C {devices/lab_pin.sym} 1280 700 0 0 {name=l221 lab=bx2}
+C {devices/lab_pin.sym} 1320 730 0 1 {name=l222 lab=vss}
+C {devices/lab_pin.sym} 1320 700 0 1 {name=l223 lab=vss}
+T {pulse delay, l=80n: bdl is b delayed} 1260 750 0 0 0.12 0.12 {}
+C {asap7/pfet.sym} 1560 700 0 0 {name=N30 model=pmos_rvt nfin=2 l=21n}
+C {devices/lab_pin.sym} 1580 670 0 1 {name=l224 lab=bd}
+C {devices/lab_pin.sym} 1540 700 0 0 {name=l225 lab=bdl}
+C {devices/lab_pin.sym} 1580 730 0 1 {name=l226 lab=bm}
+C {devices/lab_pin.sym} 1580 700 0 1 {name=l227 lab=vdda}
+T {data NOR p, series with N7: ends the pulse when bdl rises} 1520 750 0 0 0.12 0.12 {}
+C {asap7/nfet.sym} 1820 700 0 0 {name=N31 model=nmos_rvt nfin=2 l=21n}
+C {devices/lab_pin.sym} 1840 670 0 1 {name=l228 lab=bd}
+C {devices/lab_pin.sym} 1800 700 0 0 {name=l229 lab=bdl}
+C {devices/lab_pin.sym} 1840 730 0 1 {name=l230 lab=vss}
+C {devices/lab_pin.sym} 1840 700 0 1 {name=l231 lab=vss}
+T {data NOR n: ends the pulse when bdl rises} 1780 750 0 0 0.12 0.12 {}
+C {asap7/wire.sym} 100 1120 0 0 {name=Cw13}
+C {devices/lab_pin.sym} 100 1120 0 1 {name=l232 lab=bm}
+C {asap7/wire.sym} 140 1120 0 0 {name=Cw14}
+C {devices/lab_pin.sym} 140 1120 0 1 {name=l233 lab=bx1}
+C {asap7/wire.sym} 180 1120 0 0 {name=Cw15}
+C {devices/lab_pin.sym} 180 1120 0 1 {name=l234 lab=bx2}
+C {asap7/wire.sym} 220 1120 0 0 {name=Cw16}
+C {devices/lab_pin.sym} 220 1120 0 1 {name=l235 lab=bdl}

@@ -12,11 +12,13 @@ bbpll fabric clock synthesiser, datasheet
 bbpll is an integer-N bang-bang digital PLL on ASAP7 FinFETs at 0.7 V. It
 multiplies a 250 MHz reference by N = 13 to 26 to give 3.25 to 6.5 GHz and
 drives the fabric clock tree of a network-switch chip (60 fF). A three-stage
-ring DCO is tuned by a 5-bit band code and an 8-bit fine code. A StrongARM
-detector clocked by the reference decides each cycle whether the retimed
-feedback edge is early or late, and a PI filter in the logic turns that sign
-into the fine code. The logic runs at 250 MHz and holds the start-up
-sequencer (band search, fine search), the PI filter with an acquisition and a
+ring DCO is tuned by a 5-bit band code, an 8-bit fine code and a 4-bit
+tracking code whose step is a quarter of the fine step (about 0.018% of f). A
+StrongARM detector clocked by the reference decides each cycle whether the
+retimed feedback edge is early or late, and a PI filter in the logic turns
+that sign into the fine code (acquisition) or the tracking code (tracking).
+The logic runs at 250 MHz and holds the start-up sequencer (band search, fine
+search), the PI filter with an acquisition gear and a coarse and a fine
 tracking gear, lock and loss-of-lock detection, the monitor controller and
 the register block.
 
@@ -42,7 +44,7 @@ The blocks are listed below.
 ==============  =========  ====================================================
 Block           Devices    Function
 ==============  =========  ====================================================
-dco             97         three-stage starved ring, band and fine banks
+dco             109        three-stage starved ring, band, fine and tracking banks
 div23           53         TSPC 2/3 cell of the divider chain
 div_ext         68         restart synchroniser, range extension, output flop
 divider         280        four div23 and div_ext, N = 8 to 31 (SPICE)
@@ -51,12 +53,12 @@ bbpd            26         StrongARM detector with NAND SR latch
 outbuf          54         synchroniser, latch clock gate, taper into 60 fF
 mon_front       56         START and STOP flops, delay D, calibration mux
 tdc_ring        20         triggered ring with a 6-bit trim load
-tdc_arbiter     23         end-of-conversion flop
-lap_counter     100        7-bit TSPC ripple counter
+tdc_arbiter     31         end-of-conversion flop on a pulse of ring B
+lap_counter     130        7-bit static ripple counter with keepers
 tdc_nor         4          lap clock gate
 monitor_inv     2          TDC reset from arm
-monitor         221        front end, two rings, arbiter, counter (SPICE)
-bbpll_analog    711        every analog block (SPICE)
+monitor         263        front end, two rings, arbiter, counter (SPICE)
+bbpll_analog    761        every analog block (SPICE)
 ==============  =========  ====================================================
 
 3. Ports
@@ -71,7 +73,7 @@ Port                                  Dir     Description
 vdda, vss                             supply  0.7 V analog supply, measured for power
 ref                                   in      250 MHz reference, through 50 ohm
 clk_out                               out     fabric clock into 60 fF
-band[4:0], fine[7:0]                  in      DCO codes; higher is faster
+band[4:0], fine[7:0], track[3:0]      in      DCO codes; higher is faster
 div_p[3:0], div_ext                   in      divider modulus (N >= 16: p = N - 16;
                                               N <= 15: ext = 1, p = N - 8)
 div_restart                           in      holds the divider; released on a ref edge
@@ -244,21 +246,24 @@ record is in cold_starts.rst.
 
 After reset the logic is idle with the output gated. CTRL.start runs the band
 search (five binary steps, each counting feedback edges against the window
-length, with a final count check that steps the band by one), the fine
-search (eight steps with divider restarts, the later ones run above the
-tested code by the restart latency in codes) and the acquisition gear, whose
-edge count is checked at every window end. Once the lock rule holds, the
-proportional term is carried into the integrator, the tracking gear takes
-over and the output is enabled through the glitch-free gate. The lock rule is
-a balanced sign count: over 64 cycles the sum of signs is within +-16, the
+length, with a final count check that steps the band by one), the fine search
+(eight steps with divider restarts, the later ones run above the tested code
+by the restart latency in codes) and the acquisition gear, whose edge count
+is checked at every window end. Once the lock rule holds, the proportional
+term is carried into the integrator, the tracking gear takes over and the
+output is enabled through the glitch-free gate. The tracking gear moves the
+tracking code and carries into the fine code when the tracking code passes an
+end. For its first 255 cycles (the coarse tracking gear) it steps four
+tracking codes at a time, one fine LSB, and then one. The lock rule is a
+balanced sign count: over 64 cycles the sum of signs is within +-16, the
 longest run is at most 16, the fine code is clear of the outer eighths and
 the feedback count is right. A PRESET write followed by CTRL.start starts the
 loop in lock from given codes, which the transistor loop run uses.
 
 While locked, a fine code in an outer eighth steps the band toward the middle
 and moves the fine code by the band step learned during start-up. A run of
-more than 32 equal signs sets loss_of_lock and returns the loop to the
-acquisition gear with the output running. In the acquisition gear a count
+more than 64 equal signs in the fine tracking gear sets loss_of_lock and
+returns the loop to the acquisition gear with the output running. In the acquisition gear a count
 off by more than one, or a fine code held at an end, restarts the band search
 with the output gated, and the third restart sets band_fail. Every accepted
 DIVN write gates the output and restarts the search, and a DIVN write outside

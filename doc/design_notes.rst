@@ -33,9 +33,11 @@ changes are listed below.
        R8.
    * - dco fine LSB
      - At most 0.04% of f.
-     - 0.065 to 0.081% (dco bench). The fine range must cover the largest
-       band step of 12%. The quantisation part of the jitter budget doubles;
-       the jitter row waits for the noise bench.
+     - 0.065 to 0.081% (dco bench), because the fine range must cover the
+       largest band step of 12%. A four-bit tracking bank of one quarter of
+       the fine unit was added below it (0.0166 to 0.0197% a code on average
+       over the corners, dco bench), and the tracking gear moves it instead
+       of the fine code (section 8).
    * - dco ring length
      - Twice the minimum length where speed allows.
      - Ring inverters at 21 nm, because at 42 nm the ring's own delay took half
@@ -58,9 +60,12 @@ changes are listed below.
    * - Loss of lock
      - A run of equal signs longer than twice the tracking gear's longest run
        (about 8).
-     - A run longer than 32, twice the lock rule's 16, and not checked for
-       255 cycles after a gear shift. With 8, the tracking gear raised loss of
-       lock while it pulled in the phase left by the acquisition gear.
+     - A run longer than 64 in the fine tracking gear, and not checked in the
+       255 cycles of the coarse tracking gear after a gear shift. With 8, the
+       tracking gear raised loss of lock while it pulled in the phase left by
+       the acquisition gear. The limit was 32 until the tracking bank came,
+       and with a quarter of the step the fine gear ran 34 equal decisions
+       in the logic bench's 8% drift (section 8).
    * - Detector inputs
      - A plain StrongARM on div and divb.
      - div and divb each enter through one inverter, crossed over, which
@@ -95,8 +100,16 @@ changes are listed below.
        end and the loop model is compared on the same step (section 2).
    * - Settling run
      - Max step of 1 ps or less, set by the divider's clock bridge.
-     - 50 steps a DCO cycle, with the DCO model landing a time point just
-       past each output crossing (section 9).
+     - 50.5 steps a DCO cycle, with the DCO model landing a time point just
+       past each output crossing (sections 8 and 9). A whole number of steps
+       let the time points fall on the crossings.
+   * - Tracking gear
+     - One tracking gear on the fine code, 1 LSB proportional and 1/16 LSB
+       integral.
+     - The tracking gear moves the tracking bank and carries into the fine
+       code on overflow. For 255 cycles after it is entered its gains are
+       four times larger (a coarse tracking gear with the former step), then
+       1 and 1/16 tracking LSB (section 8).
    * - Jitter budget
      - Limit cycle from one model run at the largest fine step.
      - The worst of eight lock points an eighth of a code apart, because the
@@ -346,12 +359,13 @@ Period check failed in the settling run's acquisition
    was not found. The settling run is now judged from its settled cycle on.
 
 Open weaknesses
-   At ss_hot with doubled wire loads the detector's late output sat between
-   0.52 and 0.67 V for 4 ns in its bench, which a stronger SR latch output
-   must fix. The DCO needs band 31 for 6.5 GHz at ss_hot and tops out at
-   7.08 GHz there, so an extracted layout (0.45 to 0.8 of the schematic's
-   speed) would miss the top of the range. The acquisition gear's ringing of
-   the first loop is repaired by its new gains (section 8).
+   At ss_hot with doubled wire loads the detector's late output reaches its
+   rail 149 ps after the reference edge. It does not hang, and the logic
+   reads it 4 ns later (section 15). The DCO needs band 31 for 6.5 GHz at
+   ss_hot and tops out at 7.08 GHz there, so an extracted layout (0.45 to 0.8
+   of the schematic's speed) would miss the top of the range. The
+   acquisition gear's ringing of the first loop is repaired by its new gains
+   (section 8).
 
 3. Oscillator
 =============
@@ -800,6 +814,50 @@ and 0 at ff_cold the step is about 150 codes, and steps 4 to 7 reach only 36
 codes. The search after a band move now starts from code 128 at step 0, which
 costs about 30 cycles; the same start now locks after 2.45 us.
 
+Tracking gear too slow on the tracking bank
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With the tracking bank, the tracking gear first stepped the tracking code
+alone, 1 tracking LSB proportional and 1/16 integral, from the gear shift on.
+The logic bench failed 30 checks. A PRESET start in the tracking gear begins
+with up to 250 ps of phase error, and at 0.7 ps a cycle the gear took about 75
+cycles to cross it, overshot to -175 ps on the integrator it had wound up, and
+raised loss of lock (runs of 177 equal decisions). The cold starts failed the
+same way after the acquisition gear. The gear's gains are now four times
+larger for the 255 cycles after it is entered, the former tracking step, in
+which the loss-of-lock rule is already off. After that window the tracking
+LSB gains apply. PRESET.settled starts in the fine gear at once, for the
+limit-cycle runs of the noise bench.
+
+Settling run failed the period check on one time step
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With the tracking bank the settling run failed the lock rule's period check
+once at ff_cold and ten times at tt with doubled wire loads (``make
+loop-wire2``). A code step of one or two tracking codes moves the feedback
+period by 0.7 to 1.5 ps, and in those cycles the period came out about 3 ps
+off, one longest time step of the deck (3.08 ps), at the same codes every
+time (word 537 read 5.04 ps long in seven of eight cycles, against 3.0 ps for
+536). The longest step was exactly a 50th of the 6.5 GHz period, so the time
+points fell on the DCO model's crossings, and the model's landing point past
+a crossing was sometimes taken one step late. With 50.5 steps a period the
+same settling run (tt, doubled wire loads, 248 cycles) had no period error
+in 72 checks, against 4 in 76 at 50 steps, for 5% more CPU. The settling run
+now takes 50.5 steps a period and ends after 248 cycles, inside the coarse
+tracking gear in which the transistor run starts from it. The former fine
+steps (2.8 ps) were as large as the error, so it could have failed the check
+before, but it did not in any run on record. The loop model's own runs still
+take whole numbers of steps a DCO period.
+
+The behavioural DCO of the logic bench drew 0.2 ps of random jitter a half
+period. It now draws 0.1 ps, the new ring's own at tt (-83.2 dBc/Hz at
+1 MHz from 6.5 GHz, noise bench), which is 0.72 ps rms a reference cycle at
+N = 26, about the fine gear's slew of 0.7 ps a cycle. With it the 8% drift
+case raised loss of lock on a run of 34 equal decisions at the loss-of-lock
+limit of 32. The limit is now 64 in the fine gear, 45 ps of phase at its
+step where 32 were 90 ps at the former step, and the logic bench passes all
+425 checks.
+
 9. Loop model
 =============
 
@@ -1058,3 +1116,285 @@ Trim search accepted a wrong vernier
    (STOP 3 ps after START), both without cal_fail. The logic now checks the
    code at load 0, its conversion time and the growth of the kept code
    (section 8), and both cases set cal_fail in the loop model at every corner.
+
+13. Oscillator for jitter and range margin
+==========================================
+
+Fine step too coarse for the jitter limit
+   The first loop's fine LSB of 0.061 to 0.081% of f moved the phase 2.4 to
+   3.2 ps a reference cycle, and the tracking gear's limit cycle alone took
+   most of the 5 ps limit. A tracking bank of four binary pfet MOS capacitors
+   was added on n2 below the fine bank. Its unit is a quarter of the fine
+   unit (nfin=1 against 4, both at L=36n), so one fine LSB equals four
+   tracking LSB. The ring was scaled by about four so that the tracking unit
+   is a whole fin. The tracking step is 0.016 to 0.020% of f at bands 0, 16
+   and 31 at the three corners (dco bench).
+
+Ring scaled by four missed the bottom of the range
+   With every device four times wider (ring inverters nfin=192, always-on
+   nfin=28, band capacitors at L=21n), band 0 ran at 3.10 GHz at ff_cold with
+   wire=2, above the 2.95 GHz that keeps 10% below 3.25 GHz. The end points
+   of the variants below were run with wire=2 (band 31 at fine 255 and track
+   15 at ss_hot, band 0 at fine 0 and track 0 at ff_cold, dco point runs).
+
+   ====================================================  ========  ========  ==============
+   Variant                                               top GHz   bottom    overlap 0-1 %
+                                                                   GHz       at ss_hot
+   ====================================================  ========  ========  ==============
+   scaled by four                                        7.18      3.10      41.5
+   always-on nfin=26                                     7.11      2.91      37.2
+   ring nfin=160                                         7.77      3.42      46.3
+   ring nfin=144                                         8.10      3.61      48.8
+   band capacitors L=42n, half the fins                  7.43      3.20      43.4
+   band capacitors L=42n, three quarters of the fins     7.30      3.01      39.9
+   ring 160, band capacitors L=42n, always-on 24         7.64      2.73      31.9
+   ring 160, band capacitors L=42n, always-on 26 (kept)  7.71      2.92      37.0
+   ====================================================  ========  ========  ==============
+
+   The ring inverters were mostly their own load, so fewer fins raised both
+   ends. Band capacitors at L=42n give twice the on-state capacitance per fin
+   for the same off-state overhead, and a smaller always-on device lowers the
+   bottom alone. The kept variant has both ends about 10% or more beyond the
+   range with wire=2 and the band overlap above 35% at the corners. With
+   1.05 fF more on every net (wire=8) the top at ss_hot fell from 7.74 to
+   7.53 GHz, 2.6%.
+
+Ring at twice the minimum length
+   Ring inverters at L=42n gave a top of 5.32 GHz at ss_hot with wire=2
+   (nfin=160) and 6.07 GHz (nfin=96), both below 6.5 GHz. The ring stays at
+   L=21n. The banks, which set the current, stay at L=96n. The larger ring
+   draws 0.46 mW at 6.5 GHz at tt, against 0.14 mW before.
+
+Tracking step lost in the printed edge times
+   ngspice prints .meas results to about seven digits. The frequency came
+   from the difference of two absolute edge times near 1 ns, which resolved
+   about 0.0013% of f, less than a tenth of a tracking LSB. The point deck
+   now measures the span of the five periods itself (trig and targ), which
+   resolves about 0.0001%.
+
+Bench cost with the larger cell
+   The bench grew from 67 to about 75 points and from 103 to 115 devices.
+   Side by side at tt on a loaded machine the first cell's bench took 205 s
+   and the new one 243 s. The band table now runs at 50 steps a guessed
+   period instead of 60 with a longest step of 8 ps instead of 5 ps, guesses
+   the fast end of each band 15% above the slow end and starts band 0 from a
+   guess by process letter. That leaves about 47,000 time points at tt
+   against 49,000 for the first bench. The tracking and fine MSB points run
+   at 100 steps, because at 50 the step placement moved f by up to 0.012%
+   from deck to deck, 0.7 of a tracking LSB.
+
+14. Monitor under mismatch
+==========================
+
+False early decision at the top of the range
+   The first monitor bench run at tt (seed 1) ended its conversion of the
+   +60 ps interval (190 ps) on the first lap. The arbiter flop read the
+   previous high half of ring B as a catch-up, because the flop still saw
+   ring B high about 20 ps after it fell, and the interval was within 20 ps
+   of half a ring period. The tdc bench never went above 60 ps of interval,
+   so it did not show this. The arbiter now cuts ring B to a pulse that
+   starts at its rising edge and ends three inverters later (l=80n), through
+   a NOR of the buffered ring B and its delayed copy. The flop reads ring B
+   high only just after a rising edge, so a false decision needs an interval
+   close to a whole ring period. The decision offset moved from about +5 ps
+   to -5 ps at tt and -7.5 ps at ss_hot (ring B must lead), which adds a few
+   laps to each conversion. The tdc bench's windows got 12 ps of interval
+   more for those laps.
+
+Trim search stride at ff_cold
+   The logic's trim search, run on the measured ring periods of seed 1 at
+   ff_cold, moved the load by 4 codes from code 23 and read 64. The rule that
+   the kept code is at most twice the code accepted before it then failed the
+   search. The binary trims of the two rings do not add up evenly, so a stride
+   of 4 can change the step far more than four times the mean trim code. The
+   load now moves 8 codes below code 6, 4 codes below code 12 and one code
+   from code 12 on. Seed 1 then calibrated at code 63.
+
+Ring periods from one shared trigger
+   The bench's first ring run started both rings from one driver. The rings
+   pulled each other through its output, and the period difference came out
+   1.43 ps against 1.60 ps in a conversion at ff_cold. Each ring now has its
+   own trigger driver, as START and STOP are separate nets, and the two
+   figures agree within 0.01 ps.
+
+Trimmed LSB above 2.5 ps at ss_hot
+   The search keeps the largest trim load whose calibration code is at most
+   76. One trim code moves the vernier step by about a third of the LSB
+   (0.84 ps against 2.5 ps at ss_hot), so the kept code lies anywhere from
+   about 57 to 76 and the LSB at ss_hot from 2.5 to 3.3 ps (2.63 to 3.23 ps
+   over the three CI seeds). A higher target does not fit, because the
+   calibration interval at ss_hot is 2.1 times the one at ff_cold while the
+   +-60 ps range and the 7-bit counter are fixed. At ff_cold a code above 76
+   at calibration puts +60 ps past code 127. Meeting 2.5 ps needs a finer
+   trim step near the end of the search (a fine trim on one ring) together
+   with a calibration interval that moves less over the corners, or a code
+   taken modulo 128 in the logic. Neither was built, so the logic bench keeps
+   its known miss for this case. The INL row does not depend on it.
+
+Lap counter lost its code at fast and hot
+   The dynamic counter (seven TSPC toggle flops) lost a bit 30 ns after done
+   at ff, 0.735 V, 110 C (section 15). Once done holds the count gate low,
+   the state node of bit 0 floats, and every higher bit has floating nodes
+   in whichever level the bit below left its clock. Leakage at 110 C moves
+   them within tens of nanoseconds, and a state node that drifts across the
+   threshold clocks the bits above. Every bit is now a static master-slave
+   flop of transmission gates, in which each latch closes a keeper inverter
+   through a transmission gate in the other clock phase, so every node is
+   driven at either clock level. Bit 0 is clocked by the count gate and a
+   local inverter, every other bit by the buffered state of the bit below
+   and its complement. In reset an nfet clears the master node and a pfet
+   sets the slave node (see the next note). The counter has 130
+   transistors against 100. The hold run now counts at 270 ps a
+   pulse, under the fastest lap of ring B at ff_cold (about 312 ps at trim
+   0), and kept codes 85 and 42 for the whole 51 ns window at ff_cold and at
+   ff, 0.735 V, 110 C (monitor bench, seed 1 mismatch). The tdc bench gave
+   the same codes as before at tt, ss_hot and ff_cold.
+
+Counter operating point at ff_cold
+   The first static counter cleared only the master node in reset, and the
+   slave followed through the clock, which is high in reset. Its operating
+   point failed in the hold run at ff_cold for seed 1 (a singular matrix
+   inside one device, after gmin and source stepping), and in the tdc bench
+   at ss, 0.665 V, 0 C (crossings run), where the old counter had solved.
+   The latches of seven bits and the clock chain from bit to bit leave the
+   solver many states to try from zero. A .nodeset of the reset state fixed
+   the hold run but not the tdc bench at ss, 0.665 V, 0 C, and an rshunt of
+   1e12 ohm fixed that one but broke the tdc bench at ff_cold. Every bit
+   now also has a pfet that sets its slave node in reset (nfin=1, from a
+   reset inverter of nfin=2), so the reset state no longer depends on the
+   clocks. The operating point then solved at ss, 0.665 V, 0 C and at
+   ff_cold with and without rshunt. The hold run and the tdc bench keep the
+   .nodeset of the reset state, and neither sets rshunt.
+
+Mismatch draws moved with the counter
+   The bench drew one Gaussian a device from one generator, cell after
+   cell. The new counter is drawn before the rings and has 30 devices more,
+   so every ring draw of every seed moved and the CI seeds became other
+   dies. Each subcircuit now has a generator of its own, seeded by the seed
+   and the subcircuit's name, so a change to one cell leaves the draws of
+   the others alone. The figures of the block document come from these
+   draws.
+
+Trim search stopped at a carry of ring A
+   With the new draws, seed 2 at tt failed its trim search. Ring A's period
+   moved by 1.6 ps from trim 31 to 32 against 0.58 ps a code elsewhere,
+   because the 32-fin varactor and the five below it take separate
+   threshold draws. The code jumped from 41 to 78 in one step, the search
+   kept 41 and failed it against the lower limit of 48. When a one-code
+   step now reads a code too large, the search tries the other ring's
+   one-code step from the kept trims before it ends. Seed 2 then moved ring
+   B from 32 to 34 and calibrated at code 63 (tt, transistors). The logic
+   bench has a case with ring A 1.2 ps slow at that carry, which the old
+   search failed and the new one passes at trims 32 and 34.
+
+Hold run and ring runs with fewer time points
+   Two cuts of the monitor bench's CPU time failed and were taken back. A
+   25 ps longest step in the hold run stopped with the time step too small
+   at ring_b, 0.78 ns into the run at ff_cold, so the run keeps 10 ps. Ring
+   segments of 3.8 periods in place of 4.8 gave the same periods within
+   0.005 ps at ss_hot, but at ff, 0.735 V, 110 C a ring ran slower than the
+   period guess for its process letter and a segment held two edges, so the
+   segments stay at 4.8 periods. A longest step of 5 ps in the long run
+   moved the LSB by 0.003 ps and the decision threshold by 0.44 ps against 4
+   ps (ss_hot, seed 2), and the long run keeps 4 ps.
+
+Trimmed LSB at ss_hot, three search rules
+   Three rules were tried in the search model on ring periods that the
+   monitor bench measured (8 dies at ss_hot, 13 at tt, 3 at ff_cold). Keeping
+   the largest code at most 78, the most that the 7-bit counter leaves at
+   ff_cold, gave 2.62 to 3.39 ps at ss_hot. Letting the limit rise to 96
+   when the calibration conversion lasts more than 40 ns (slow rings) gave
+   2.27 to 2.97 ps, with +60 ps at code 118. It was not run at ff, 0.665 V,
+   110 C, where the rings are slow and the calibration interval short, and
+   by estimate it would put +60 ps past code 127 there. Keeping the
+   smallest code of at least 84 gave 1.78 to 2.31 ps, but put +60 ps at
+   code 148 at ss_hot and 152 at ff_cold. The cause is the trim step. One
+   code moves the step by 0.84 ps at ss_hot, a third of the target, so the
+   kept step spreads by 0.84 ps whatever the window. With +60 ps inside the
+   counter the step at ss_hot is at least (S + 60 ps)/126 for a
+   calibration interval S of about 210 ps, which leaves room for a trim
+   step of about 0.35 ps. The present varactors are one fin at the shortest
+   length, so a finer step needs a weaker coupling of the unit load (a fin
+   through a series capacitor, say), and a range of +-3 sigma (about +-31
+   ps at ss_hot) then needs more than six binary bits. Six weights in powers
+   of three on each ring give 729 steps of their difference, which would
+   cover both. The window must also follow the corner, or the calibration
+   interval must move less over the corners than its 2.1 times from ff_cold
+   to ss_hot. None of this was built, and the logic bench keeps its known
+   miss.
+
+Monitor bench CPU time
+   The long run now stops when done rises, since nothing after it is used,
+   which saved about 18 % of each long run. Two of three seeds at ss_hot
+   still ran a second long conversion, because the long run's threshold
+   moved the search by a code or two (357 CPU seconds for the corner). A
+   pilot conversion of about 12 laps at the trims found first now sets the
+   model's threshold before the long run (6 to 8 CPU seconds a seed), and
+   no CI seed ran a second long conversion after it. The corners then took
+   233, 263 and 250 CPU seconds at tt, ss_hot and ff_cold, with the
+   same trims, codes, LSB and INL as without the pilot. The figure at
+   ff_cold includes the hold run (about 40 s). The monitor decks were
+   checked for a transient run twice (section 15): the front-end deck took
+   16.8 s with a .tran line and run, and 16.5 s with tran in the control
+   section, one transient each.
+
+INL over the limit for one die at tt
+   In the 30-seed sweep (make monitor-seeds) every seed calibrated at tt
+   and ss_hot, but seed 4 at tt has an INL of 1.59 LSB against 1.5. Its
+   error is the same at every skew, 2.7 ps, which is the difference between
+   the div and ref paths of the front-end mux under mismatch. Over the 30
+   seeds that difference has a mean of 0.54 ps and a sigma of 0.89 ps at tt
+   (0.74 and 1.40 ps at ss_hot, where the LSB is larger and the worst seed
+   reads 1.39 LSB). The mean is the mux's residual skew, and removing it
+   would bring seed 4 to about 1.25 LSB. Each device of the mux takes one
+   threshold draw, so splitting the mux devices into repeated instances
+   would also bring the sigma down. Neither was done, and the CI seeds (1
+   to 3) are not affected.
+
+15. Detector latency
+====================
+
+Late output read as a hang
+   At ss_hot with doubled wire loads the detector bench stopped with late
+   not stable from 100 ps after the ref edge to the next edge (range 0.525 to
+   0.665 V), and an earlier note read this as late sitting between the rails
+   for 4 ns. The waveform shows late still rising through 0.52 V at the start
+   of that window and within 10% of its rail 112 ps after the ref crossing,
+   where it stays until the next edge. The range was taken over the whole
+   window. The 100 ps window followed from no requirement. The logic reads
+   late at the next rising edge of ref, 4 ns later, so the bench's settle
+   limit is now half of what that period leaves after the setup of the
+   logic's flops (1965 ps), and the bench times late in every run. The
+   slowest case was 149 ps, next to the balance point at ss_hot with doubled
+   wire loads, so the cell was not resized. The earlier note (section 2) is
+   corrected in place.
+
+Balance point moved by the SR latch's state
+   The SR latch's operating point is its balanced state at tt (q = qb =
+   0.33 V) and a rail at ss_hot and ff_cold, so the bisection starts from a
+   different level of late at each corner. With the latch set before the
+   edge the balance point moves by 0.18 to 0.30 ps between the two levels,
+   because the NAND gates load outa and outb differently in their two
+   states. The timing runs next to the balance point therefore step out from
+   the bisection's last bracket until late moves. The offset keeps the
+   operating point's start, as the loop's detector fit does.
+
+Detector decks ran their transient twice
+   A deck with a .tran line and a .control section that calls run makes
+   ngspice in batch mode run the transient twice, once for the line and once
+   for run. The detector's decks now start the transient from the control
+   section with tran, which halved their CPU time (2.3 s against 4.7 s for
+   one decision at ss_hot). The other decks of this pattern run one
+   transient each: the logs of the loop, settling, divider, tdc and loop
+   model runs say that the simulation ran from the control section, and the
+   outbuf bench's steady deck took the same CPU (58 and 61 s) with its
+   transient moved into the control section. The doubling depends on the
+   deck, and the others were left as they are.
+
+Lap counter hold at fast and hot
+   At ff, 0.735 V, 110 C the monitor bench's hold run (seed 1 mismatch,
+   codes 85 and 42) lost a bit 30 ns after done. The logic reads the code at
+   most 12 ns after done, so the margin is 2.5 times, under the three times
+   the bench asks for. At ff_cold the code held for the whole 50 ns window.
+   The counter was not changed. Weak keepers on the state nodes that float
+   while the clock is held would make it static.

@@ -155,9 +155,7 @@ Each was checked against the logic as built, in the logic bench.
 The first complete loop was read as a whole (netlists, benches, logic and
 waveforms) and its blocks were rerun at the corners and crossings, with ring
 mismatch, doubled wire loads and the logic bench at extreme feedback duty. The
-findings and the way each is handled are listed below. V1, V2 (circuit part),
-V8, V9 and the detector latency of V11 are circuit work that comes with the
-doubled-wire loads, and their rows stay open until then.
+findings and the way each is handled are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -172,25 +170,34 @@ doubled-wire loads, and their rows stay open until then.
      - A fine LSB of 0.061 to 0.081% of f gives a tracking limit cycle of
        3.5 to 4.5 ps rms with no noise at all, most of the 5 ps jitter limit.
      - high
-     - Not repaired yet. The noise bench shows the share of each source: the
-       limit cycle at the largest fine step crossed is 5.4 to 7.2 ps of a
-       total of 5.9 to 7.4 ps. A tracking step of at most 0.03% of f comes
-       with the DCO redesign.
-     - jitter row (noise bench, open), phase noise by source plot, fault
-       dco_fine_weight (open until the jitter row is met)
+     - A 4-bit tracking bank of a quarter of the fine unit below the fine
+       bank (0.017 to 0.019% of f a code, dco bench), moved by the tracking
+       gear, which carries into the fine code on overflow. The ring's banks
+       are four times and its inverters 3.3 times wider, at 3.3 times the
+       current. The limit cycle fell to 1.6 to 1.7 ps and the jitter to 1.9
+       to 2.0 ps at the three corners (noise bench). A coarse tracking gear
+       of the former step runs for 255 cycles after each entry, because the
+       fine gear alone pulled in a PRESET start too slowly.
+     - jitter and jitter_stretch rows (noise bench), dco bench tracking
+       steps, fault dco_track_weight, phase noise by source plot
    * - V2
      - Under 10 mV threshold mismatch the vernier stops converting in 8 of
        20 seeds at the reset trims, and the trim search abandons exactly
        those parts on a time-out.
      - high
-     - Logic part repaired: the search starts with ring A heaviest, counts a
-       time-out as a code too large, and rejects a wrapped vernier or a
-       short interval (load-0 window and time limit, doubling rule). A
-       trimmed step of 2.5 ps at ss_hot needs a shorter front-end delay or
-       finer trims, which come with the monitor's circuit work.
-     - logic bench: start trims that never convert, mismatch sweep over
-       three sigma, faulty verniers (the 2.5 ps step is a listed miss);
-       model bench calibration runs; monitor_inl (open)
+     - The search starts with ring A heaviest, counts a time-out as a code
+       too large, rejects a wrapped vernier or a short interval, and tries
+       the other ring's trim when one code reads too large. The trim range
+       covers about 4.7 sigma of the ring mismatch at tt (monitor bench),
+       and every seed calibrated in the monitor bench (3 a corner in CI, 30
+       at tt and ss_hot outside CI). Not met: a trimmed LSB of at most
+       2.5 ps at ss_hot (2.75 to 3.62 ps over 30 seeds). One trim code
+       moves the LSB by about 0.84 ps there, and three search rules, each
+       recorded with its figures in the design notes, either stayed above
+       2.5 ps or pushed +60 ps past the 7-bit counter. A finer trim and a
+       calibration interval that moves less over the corners are needed.
+     - monitor_inl (monitor bench, CI seeds), make monitor-seeds record,
+       logic bench trim cases (the 2.5 ps step is a listed miss)
    * - V3
      - loop.locked reads the lock flag that PRESET sets, so a loop drifting
        40 ps a cycle prints 1.
@@ -239,15 +246,23 @@ doubled-wire loads, and their rows stay open until then.
      - The dynamic lap counter holds its code about 32 ns at fast-hot, 2.7
        times the logic's read time.
      - medium
-     - Not repaired yet. Comes with the monitor's circuit work.
-     - monitor bench at ff_cold and the fast-hot crossing (open)
+     - A static ripple counter of transmission-gate master-slave flops with
+       keepers (130 devices). It held codes 85 and 42 through the whole
+       51 ns window at ff_cold and at ff, 0.735 V, 110 C, 4.25 times the
+       logic's 12 ns read time.
+     - monitor bench hold run at ff_cold (CI), fast-hot crossing (make
+       crossings)
    * - V9
      - The DCO's top band has about 9% margin at ss_hot and the bottom band
        5.5% at ff_cold.
      - medium
-     - Not repaired yet. The crossings keep the range (7.10 GHz and
-       3.07 GHz at the tightest). Comes with the DCO redesign.
-     - dco rows and their doubled-wire rows
+     - Ring inverters of 160 fins instead of 4 x 48 (they are mostly their
+       own load), band capacitors at L = 42 nm for more on-state capacitance
+       at the same off-state load, and an always-on bank of 26 fins. With
+       doubled wire loads the top band reaches 7.71 GHz at ss_hot and the
+       bottom band 2.92 GHz at ff_cold (dco bench), and the crossings keep
+       7.75 and 2.92 GHz.
+     - dco rows and their doubled-wire rows, make crossings
    * - V10
      - The acquisition gear rings about +-60 ps for 90 cycles before lock.
      - medium
@@ -262,7 +277,11 @@ doubled-wire loads, and their rows stay open until then.
      - low
      - The held proportional term goes into the integrator at the shift,
        the offset keeps its fraction, MON_SUM and MON_SUMSQ are 24 and 32
-       bits wide. The detector latency comes with the detector's circuit
-       work.
+       bits wide. late never hung: it settles 149 ps after the reference
+       edge at ss_hot with doubled wire loads, against the 3.93 ns that the
+       logic allows before it samples late at the next reference edge less a
+       70 ps flop setup. The detector bench's window is now half of that
+       time and the bench fails when late leaves its rail before the next
+       edge. No sizing was changed.
      - gear_shift_glitches; logic bench gear-shift and monitor cases;
-       bbpd_offset_wire2 (stretch)
+       bbpd_offset_wire2 (stretch, now printed at every corner)

@@ -83,40 +83,59 @@ N        div_ext div_p
 2.3 GEAR_ACQ and GEAR_TRK
 -------------------------
 
-Both gear registers share the layout below. The integrator holds eight
-fraction bits below the fine code, and the gains are given per detector
-decision.
+Both gear registers share the layout below. The integrator holds the whole
+frequency word, the fine code and the tracking code together, with eight
+fraction bits below the fine code. One fine LSB is four tracking LSB, and
+the gains are given per detector decision.
 
 ===== ===== ======== ======== ==================================================
 Bits  Field ACQ rst. TRK rst. Description
 ===== ===== ======== ======== ==================================================
-3:0   beta  2        1        proportional gain, 1/4 LSB (ACQ) or 1 LSB (TRK)
-11:4  alpha 32       4        integral gain, 1/256 LSB (ACQ) or 1/64 LSB (TRK)
+3:0   beta  2        1        proportional gain, 1/4 fine LSB (ACQ) or 1
+                              tracking LSB (TRK)
+11:4  alpha 32       4        integral gain, 1/256 fine LSB (ACQ) or 1/64
+                              tracking LSB (TRK)
+15:12 code  -        8        GEAR_TRK only: tracking code loaded with every
+                              fine code (starts, fine search)
 ===== ===== ======== ======== ==================================================
 
 The acquisition gear updates every fourth cycle on the sum of four decisions,
-and its proportional term holds until the next update. At the reset gains,
-four agreeing decisions move the fine code 2 LSB through the proportional term
-and 1/2 LSB through the integrator. The tracking gear updates every cycle by
-1 LSB through the proportional term and 1/16 LSB through the integrator.
+and its proportional term holds until the next update. It moves the fine
+code and holds the tracking code. At the reset gains, four agreeing decisions
+move the fine code 2 LSB through the proportional term and 1/2 LSB through
+the integrator.
+
+The tracking gear updates every cycle and moves the tracking code. At the
+reset gains it steps 1 tracking LSB through the proportional term and 1/16
+tracking LSB through the integrator. A tracking code that would pass 15 or 0
+carries one fine code and moves back by four, so the fine code moves only on
+a tracking overflow. For the first 255 cycles after it is entered (the
+coarse tracking gear) both tracking gains are four times larger, which is
+the step of one fine LSB. The coarse gear pulls in the phase left by the
+acquisition gear, a divider restart or a PRESET start, and the loss-of-lock
+rule is not applied during it.
 
 At the shift from the acquisition to the tracking gear the held proportional
-term is added to the integrator, so the shift moves the fine code by no more
-than the tracking gear's own step (about 1 LSB).
+term is added to the integrator, so the shift moves the frequency word by no
+more than the coarse tracking gear's own step (about 1 fine LSB).
 
 2.4 PRESET
 ----------
 
 The fields of PRESET are listed below.
 
-===== ===== ===== ==============================================================
-Bits  Field Reset Description
-===== ===== ===== ==============================================================
-4:0   band  16    band code at start, and manual band
-12:5  fine  128   fine code at start
-13    track 0     start in the tracking gear, locked, output enabled
-14    align 0     with track, restart the divider before tracking starts
-===== ===== ===== ==============================================================
+===== ======= ===== ============================================================
+Bits  Field   Reset Description
+===== ======= ===== ============================================================
+4:0   band    16    band code at start, and manual band
+12:5  fine    128   fine code at start
+13    track   0     start in the tracking gear, locked, output enabled
+14    align   0     with track, restart the divider before tracking starts
+15    settled 0     with track, start in the fine tracking gear at once,
+                    without the coarse tracking gear
+===== ======= ===== ============================================================
+
+The tracking code at start is GEAR_TRK.code.
 
 2.5 MON_CTRL
 ------------
@@ -143,12 +162,13 @@ Writing 1 to a W1C bit clears it. The fields of STATUS are listed below.
 Bits  Field        Access Description
 ===== ============ ====== =======================================================
 0     lock         R      lock declared
-1     loss_of_lock W1C    a run of equal decisions over 32 cycles in tracking
+1     loss_of_lock W1C    a run of equal decisions over 64 cycles in the fine
+                          tracking gear
 2     band_fail    R      no band reaches the target, output gated
 3     cal_fail     W1C    a monitor conversion or trim search failed
 4     err          W1C    DIVN write outside 13 to 26
 9:5   band         R      current band code
-15:10 fine         R      current fine code, bits 7:2
+13:10 track        R      current tracking code
 ===== ============ ====== =======================================================
 
 loss_of_lock and band_fail are also cleared by the next start, restart or
@@ -245,18 +265,25 @@ steps stay active.
 
 CTRL.trim starts a search of both ring trims in calibration mode. It begins
 with all of the trim load on ring A (trim_a = 63, trim_b = 0), so that ring A
-is the slower ring whatever the mismatch, and moves the load to ring B one
-trim code at a time, which shrinks the vernier step and raises the code. A
-load k gives trim_a = 63 - floor(k/2) and trim_b = ceil(k/2). The search keeps
-the largest load whose calibration code is at most 76. A conversion that
-times out counts as a code too large, and so does a code lower than the one
-before, which means that the lap counter wrapped. Below code 14 the load moves
-8 codes at a time, and below code 24 it moves 4. When the search succeeds,
-both trims are written to MON_CTRL and a calibration follows.
+is the slower ring whatever the mismatch, and moves the load to ring B, which
+shrinks the vernier step and raises the code. The search keeps the largest
+calibration code that is at most 76. A conversion that times out counts as a
+code too large, and so does a code lower than the one before, which means that
+the lap counter wrapped. Below code 6 a step takes 4 codes off ring A and puts
+4 on ring B, and below code 12 it moves 2 and 2. From code 12 on a step moves
+one ring by one code, ring B when the load (63 - trim_a + trim_b) is even and
+ring A when it is odd, because the binary trims of the two rings do not add up
+evenly, and a stride of 4 near code 24 can more than double the code. When a
+one-code step reads a code too large, the other ring's one-code step from the
+kept trims is tried before the search ends. Under mismatch the carry of one
+ring from 32 to 31 can move the step by three codes' worth, and the other
+ring's step then keeps the search going. When the search succeeds, both trims
+are written to MON_CTRL and a calibration follows.
 
 The upper limit of 76 keeps a +60 ps error inside the 7-bit counter at the
 fast corner, where the calibration interval is shortest (92 ps). It leaves the
-trimmed step at the slow corner between 2.56 and 3.4 ps.
+trimmed step at the slow corner between 2.75 and 3.62 ps over 30 mismatch
+seeds (document Monitor over 30 mismatch seeds).
 
 The search sets cal_fail and leaves MON_CTRL and MON_OFS unchanged when any of
 the conditions below holds.
@@ -305,8 +332,9 @@ The output bits are listed below.
 ======= ================
 Bits    Signal
 ======= ================
-42:38   band[4:0]
-37:30   fine[7:0]
+46:42   band[4:0]
+41:34   fine[7:0]
+33:30   track[3:0]
 29:26   div_p[3:0]
 25      div_ext
 24      div_restart

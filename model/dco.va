@@ -9,13 +9,15 @@
 
 module dco(vdda, vss, band4, band3, band2, band1, band0,
            fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0,
-           ck_div, ck_out);
+           track3, track2, track1, track0, ck_div, ck_out);
     inout vdda, vss;
     input band4, band3, band2, band1, band0;
     input fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0;
+    input track3, track2, track1, track0;
     output ck_div, ck_out;
     electrical vdda, vss, band4, band3, band2, band1, band0;
     electrical fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0;
+    electrical track3, track2, track1, track0;
     electrical ck_div, ck_out;
     electrical phase;
 
@@ -66,6 +68,8 @@ module dco(vdda, vss, band4, band3, band2, band1, band0,
     parameter real weight_6    = 1.0 from (0:inf);
     parameter real weight_7    = 1.0 from (0:inf);
     parameter real fine_offset = 0.0;
+    // fine codes per tracking code, the tracking code counted from its middle
+    parameter real track_weight = 0.25 from [0:inf);
     // start
     parameter real phase0     = 0.0;
     parameter real t_start    = 0.0   from [0:inf);
@@ -105,7 +109,9 @@ module dco(vdda, vss, band4, band3, band2, band1, band0,
              + 128 * weight_7 * bit(V(fine7), level, soft) + 64 * weight_6 * bit(V(fine6), level, soft)
              + 32 * weight_5 * bit(V(fine5), level, soft) + 16 * weight_4 * bit(V(fine4), level, soft)
              + 8 * weight_3 * bit(V(fine3), level, soft) + 4 * weight_2 * bit(V(fine2), level, soft)
-             + 2 * weight_1 * bit(V(fine1), level, soft) + weight_0 * bit(V(fine0), level, soft);
+             + 2 * weight_1 * bit(V(fine1), level, soft) + weight_0 * bit(V(fine0), level, soft)
+             + track_weight * (8 * bit(V(track3), level, soft) + 4 * bit(V(track2), level, soft)
+                               + 2 * bit(V(track1), level, soft) + bit(V(track0), level, soft) - 8);
 
         // =====================================================================
         // Frequency

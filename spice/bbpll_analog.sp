@@ -4,6 +4,7 @@
 .subckt bbpll_analog vdda vss ref clk_out
 + band4 band3 band2 band1 band0
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ track3 track2 track1 track0
 + div_p3 div_p2 div_p1 div_p0 div_ext div_restart out_en late div_clk
 + mon_arm mon_cal mon_trim_a5 mon_trim_a4 mon_trim_a3 mon_trim_a2 mon_trim_a1 mon_trim_a0
 + mon_trim_b5 mon_trim_b4 mon_trim_b3 mon_trim_b2 mon_trim_b1 mon_trim_b0
@@ -11,7 +12,8 @@
 
 * oscillator
 xdco vdda vss band4 band3 band2 band1 band0
-+ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ck_div ck_out dco
++ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ track3 track2 track1 track0 ck_div ck_out dco
 
 * feedback path
 xdivider vdda vss ck_div div_p3 div_p2 div_p1 div_p0 div_ext div_restart div_raw divider

@@ -233,12 +233,15 @@ def test_cycles_from_waves_known_errors_and_codes():
              "v(lock)": np.zeros_like(time), "v(loss_of_lock)": np.zeros_like(time)}
     for k in range(8):
         waves[f"v(fine{k})"] = np.full_like(time, 0.7 * ((131 >> k) & 1))
+    for k in range(4):
+        waves[f"v(track{k})"] = np.full_like(time, 0.7 * ((11 >> k) & 1))
     for k in range(5):
         waves[f"v(band{k})"] = np.full_like(time, 0.7 * ((17 >> k) & 1))
     record = settle.cycles_from_waves(waves, 0.7, 6)
     assert record["error"][:3] == pytest.approx([30e-12, -12e-12, 5e-12], abs=0.05e-12)
     assert record["late"][:3].tolist() == [1, 0, 1]
     assert set(record["fine"].tolist()) == {131} and set(record["band"].tolist()) == {17}
+    assert set(record["track"].tolist()) == {11}
     del waves["v(div)"]
     with pytest.raises(settle.SettleError):
         settle.cycles_from_waves(waves, 0.7, 6)

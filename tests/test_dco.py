@@ -1,7 +1,10 @@
 # ------------------------------------------------------------------------------
 # tests/test_dco.py    band overlap, fine step and DCO deck checks
 # ------------------------------------------------------------------------------
+import importlib.util
+import json
 import math
+from pathlib import Path
 
 import pytest
 
@@ -103,6 +106,30 @@ def test_fine_step_rejects_bad_range(slow, fast):
 
 
 # ==============================================================================
+# Tracking step
+# ==============================================================================
+
+def test_tracking_step_of_known_bank():
+    slow = 6.5e9
+    fast = slow * 1.0002 ** 15
+    assert dco.track_step_pct(slow, fast) == pytest.approx(0.02, rel=1e-6)
+
+
+def test_tracking_step_is_a_quarter_of_a_fine_step_over_the_same_span():
+    # 15 tracking LSB span 15/4 fine LSB when the weights are exactly 1:4
+    slow = 5.0e9
+    fine = dco.fine_step_pct(slow, slow * 1.0008 ** 255)
+    track = dco.track_step_pct(slow, slow * 1.0002 ** 15)
+    assert fine / track == pytest.approx(4.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("slow, fast", [(6.51e9, 6.50e9), (6.5e9, 6.5e9), (math.nan, 6.5e9), (None, 6.5e9)])
+def test_tracking_step_rejects_bad_ends(slow, fast):
+    with pytest.raises((dco.DcoError, TypeError)):
+        dco.track_step_pct(slow, fast)
+
+
+# ==============================================================================
 # Band and fine code for a target
 # ==============================================================================
 
@@ -144,20 +171,89 @@ def test_fine_code_bad_points_fail(points, target):
 
 def test_deck_sets_codes_and_start_state():
     values = spice.corner("tt")
-    text, stop = dco.deck(values, 5, 128, 200e-12, netlist="/nonexistent/cells.spice")
+    text, stop = dco.deck(values, 5, 128, 200e-12, netlist="/nonexistent/cells.spice", track=6)
     assert "Vband0 sband0 0 {vdd}" in text
     assert "Vband1 sband1 0 0" in text
     assert "Vband2 sband2 0 {vdd}" in text
     assert "Vband4 sband4 0 0" in text
     assert "Vfine7 sfine7 0 {vdd}" in text
     assert "Vfine6 sfine6 0 0" in text
+    assert "Vtrack0 strack0 0 0" in text
+    assert "Vtrack1 strack1 0 {vdd}" in text
+    assert "Vtrack2 strack2 0 {vdd}" in text
+    assert "Vtrack3 strack3 0 0" in text
+    assert "Rtrack3 strack3 track3 {1k*rscale}" in text
     assert "v(x1.n1)=0 v(x1.n2)=0.7 v(x1.n3)=0" in text
-    ports = "X1 vdda 0 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0"
-    assert ports + " ck_div ck_out dco" in text
+    ports = ("X1 vdda 0 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 "
+             "track3 track2 track1 track0 ck_div ck_out dco")
+    assert ports in text
+    assert f"trig v(ck_div) val=0.35 rise={dco.FIRST_EDGE} targ v(ck_div) val=0.35 rise={dco.LAST_EDGE}" in text
     assert stop == pytest.approx(200e-12 * (dco.LAST_EDGE + 2))
 
 
-@pytest.mark.parametrize("band, fine", [(32, 0), (-1, 0), (0, 256), (0, 1.5)])
-def test_deck_rejects_codes_out_of_range(band, fine):
+def test_ports_follow_the_cell_pin_order():
+    assert dco.PORTS[:2] == ["vdda", "vss"]
+    assert dco.PORTS[-6:] == ["track3", "track2", "track1", "track0", "ck_div", "ck_out"]
+    assert len(dco.PORTS) == 2 + 5 + 8 + 4 + 2
+
+
+def test_tracking_code_defaults_to_the_middle():
+    assert dco.TRACK_MID == 8 and dco.TRACKS == 16
+    sources = "\n".join(dco._code_sources(3, 200))
+    assert "Vtrack3 strack3 0 {vdd}" in sources
+    for bit in range(3):
+        assert f"Vtrack{bit} strack{bit} 0 0" in sources
+    text, _ = dco.deck(spice.corner("tt"), 3, 200, 200e-12, netlist="/nonexistent/cells.spice")
+    assert "Vtrack3 strack3 0 {vdd}" in text and "Vtrack2 strack2 0 0" in text
+
+
+@pytest.mark.parametrize("band, fine, track", [(32, 0, 8), (-1, 0, 8), (0, 256, 8), (0, 1.5, 8),
+                                               (0, 0, 16), (0, 0, -1), (0, 0, 2.0)])
+def test_deck_rejects_codes_out_of_range(band, fine, track):
     with pytest.raises(dco.DcoError):
-        dco.deck(spice.corner("tt"), band, fine, 200e-12, netlist="/nonexistent/cells.spice")
+        dco.deck(spice.corner("tt"), band, fine, 200e-12, netlist="/nonexistent/cells.spice", track=track)
+
+
+# ==============================================================================
+# Tuning plot input
+# ==============================================================================
+
+def _plot_module():
+    path = Path(__file__).resolve().parent.parent / "benches" / "dco_plot.py"
+    spec = importlib.util.spec_from_file_location("dco_plot", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def _points(tmp_path, **change):
+    record = dict(corner="tt", wire=1, low_hz=[2e9 + 0.2e9 * band for band in range(32)],
+                  high_hz=[2.4e9 + 0.2e9 * band for band in range(32)])
+    record.update(change)
+    path = tmp_path / "dco_points.json"
+    path.write_text(json.dumps(record))
+    return path
+
+
+def test_plot_reads_a_band_table(tmp_path):
+    record = _plot_module().load(_points(tmp_path), "tt")
+    assert record["low_hz"][31] == pytest.approx(8.2e9)
+    assert record["high_hz"][0] == pytest.approx(2.4e9)
+
+
+@pytest.mark.parametrize("change", [
+    dict(corner="ss_hot"),
+    dict(low_hz=[2e9] * 31),
+    dict(high_hz=[1e9] * 32),
+    dict(low_hz=None),
+])
+def test_plot_rejects_a_garbled_table(tmp_path, change):
+    plot = _plot_module()
+    with pytest.raises((plot.PlotError, TypeError)):
+        plot.load(_points(tmp_path, **change), "tt")
+
+
+def test_plot_rejects_a_missing_run(tmp_path):
+    plot = _plot_module()
+    with pytest.raises(plot.PlotError):
+        plot.load(tmp_path / "none.json", "tt")

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from bbpll.detector import balance_point, decisions, glitches, smallest_swing
+from bbpll.detector import balance_point, decisions, glitches, smallest_swing, transition
 from bbpll.waveform import WaveformError
 
 VDD    = 0.7
@@ -81,6 +81,64 @@ def test_decisions_refuses_missing_input():
     value[10] = np.nan
     with pytest.raises(WaveformError):
         decisions(time, value, [0.0], VDD, 100e-12)
+
+
+# ==============================================================================
+# Transition
+# ==============================================================================
+
+def ramp(points, stop=400e-12):
+    """Piecewise-linear waveform through (time, volts) corners."""
+    time = np.arange(0, stop, STEP)
+    corners_t, corners_v = zip(*points)
+    return time, np.interp(time, corners_t, corners_v)
+
+
+def test_transition_times_a_rising_output():
+    # 10% of vdd at 126 ps, 90% at 174 ps, edge at 50 ps
+    time, value = ramp([(0, 0), (120e-12, 0), (180e-12, VDD)])
+    left, settled, high = transition(time, value, 50e-12, 390e-12, VDD)
+    assert high
+    assert left == pytest.approx(76e-12, abs=0.2e-12)
+    assert settled == pytest.approx(124e-12, abs=0.2e-12)
+
+
+def test_transition_times_a_falling_output():
+    time, value = ramp([(0, VDD), (60e-12, VDD), (260e-12, 0)])
+    left, settled, high = transition(time, value, 10e-12, 390e-12, VDD)
+    assert not high
+    assert left == pytest.approx(70e-12, abs=0.2e-12)
+    assert settled == pytest.approx(230e-12, abs=0.2e-12)
+
+
+def test_transition_of_an_output_that_stays():
+    time, value = ramp([(0, VDD), (400e-12, VDD)])
+    assert transition(time, value, 50e-12, 390e-12, VDD) == (None, None, True)
+
+
+def test_transition_counts_a_dip_back_to_the_same_rail():
+    time, value = ramp([(0, 0), (100e-12, 0), (110e-12, 0.3), (120e-12, 0)])
+    left, settled, high = transition(time, value, 0.0, 390e-12, VDD)
+    assert not high
+    assert left == pytest.approx(100e-12 + 0.07 / 0.3 * 10e-12, abs=0.2e-12)
+    assert settled == pytest.approx(110e-12 + 0.23 / 0.3 * 10e-12, abs=0.2e-12)
+
+
+def test_transition_refuses_an_output_between_rails():
+    time, value = ramp([(0, 0), (120e-12, 0), (180e-12, 0.4)])
+    with pytest.raises(WaveformError):
+        transition(time, value, 50e-12, 390e-12, VDD)
+
+
+def test_transition_refuses_garbled_input():
+    time, value = ramp([(0, 0), (120e-12, 0), (180e-12, VDD)])
+    with pytest.raises(WaveformError):
+        transition(time, value, 50e-12, 500e-12, VDD)
+    with pytest.raises(WaveformError):
+        transition(time, value[:-1], 50e-12, 390e-12, VDD)
+    value[100] = np.nan
+    with pytest.raises(WaveformError):
+        transition(time, value, 50e-12, 390e-12, VDD)
 
 
 # ==============================================================================

@@ -43,9 +43,11 @@ def level(time, changes, initial=0.0):
     return np.interp(time, points, levels)
 
 
-def waveforms(late=1):
+def waveforms(late=1, track_toggles=False):
     """A run in lock with the feedback OFFSET late, one feedback period of 25 DCO edges
-    and a supply current that steps when the monitor is armed."""
+    and a supply current that steps when the monitor is armed. The codes hold,
+    unless track_toggles, which moves the tracking code between 8 and 9 at
+    every reference edge."""
     total = FIRST_CYCLE + CYCLES
     stop = REF_FIRST + total * REF_PERIOD
     time = np.arange(0.0, stop, 1e-12)
@@ -70,6 +72,11 @@ def waveforms(late=1):
              "i(vdda)": np.where(time < arm, IDLE_CURRENT, ARMED_CURRENT)}
     for k in range(8):
         waves[f"v(fine{k})"] = np.full_like(time, VDD * ((141 >> k) & 1))
+    track = np.full_like(time, 8.0)
+    if track_toggles:
+        track = 8.0 + (np.floor((time - REF_FIRST) / REF_PERIOD) % 2 == 1)
+    for k in range(4):
+        waves[f"v(track{k})"] = VDD * ((track.astype(int) >> k) & 1)
     for k in range(5):
         waves[f"v(band{k})"] = np.full_like(time, VDD * ((16 >> k) & 1))
     for k in range(7):
@@ -118,6 +125,13 @@ def test_stuck_code_is_not_locked(known):
     rule = known["rule"]
     assert not rule["locked"]
     assert rule["code_moves"] == 0 and rule["judged"] == 8
+
+
+def test_moving_tracking_code_counts_as_code_moves():
+    waves, first_edge = waveforms(track_toggles=True)
+    figures = lockrun.figures(result_of(waves, first_edge))
+    assert set(figures["track"]) == {8, 9}
+    assert figures["rule"]["code_moves"] >= 6
 
 
 def test_monitor_conversion_read_at_its_edge(known):

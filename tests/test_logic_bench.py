@@ -21,7 +21,7 @@ logic.band_distance_max = 1
 logic.sim_ns = 344146
 """
 
-GOOD_SMOKE = dict(fine_start=128, fine_up=131, fine_down=127, fine_again=131, band_end=16,
+GOOD_SMOKE = dict(word_start=520, word_up=523, word_down=519, word_again=523, band_end=16,
                   divp_end=4, divext_end=0, out_en_end=1, lock_end=1, lol_end=0)
 
 
@@ -136,18 +136,18 @@ def test_good_smoke_passes():
     assert logic_bench.smoke_failures(GOOD_SMOKE) == []
 
 
-def test_fine_code_moving_the_wrong_way_fails():
-    values = dict(GOOD_SMOKE, fine_up=125, fine_down=131, fine_again=125)
+def test_code_word_moving_the_wrong_way_fails():
+    values = dict(GOOD_SMOKE, word_up=517, word_down=523, word_again=517)
     failed = logic_bench.smoke_failures(values)
-    assert "fine code rises while late" in failed
-    assert "fine code falls while early" in failed
+    assert "code word rises while late" in failed
+    assert "code word falls while early" in failed
 
 
 def test_swapped_rise_and_fall_both_orders():
-    rising = dict(GOOD_SMOKE, fine_up=131, fine_down=127)
-    falling = dict(GOOD_SMOKE, fine_up=127, fine_down=131)
+    rising = dict(GOOD_SMOKE, word_up=523, word_down=519)
+    falling = dict(GOOD_SMOKE, word_up=519, word_down=523)
     assert logic_bench.smoke_failures(rising) == []
-    assert "fine code rises while late" in logic_bench.smoke_failures(falling)
+    assert "code word rises while late" in logic_bench.smoke_failures(falling)
 
 
 def test_wrong_divider_code_fails():

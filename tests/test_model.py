@@ -36,9 +36,10 @@ def run(folder, text, name):
     return vcd.read(folder / f"{name}.vcd")
 
 
-def sources(prefix, band, fine):
+def sources(prefix, band, fine, track=8):
     lines = [f"v{prefix}b{k} {prefix}band{k} 0 {0.7 if band >> k & 1 else 0}" for k in range(5)]
     lines += [f"v{prefix}f{k} {prefix}fine{k} 0 {0.7 if fine >> k & 1 else 0}" for k in range(8)]
+    lines += [f"v{prefix}t{k} {prefix}track{k} 0 {0.7 if track >> k & 1 else 0}" for k in range(4)]
     return "\n".join(lines)
 
 
@@ -47,7 +48,8 @@ def weighted():
 
 
 def instance(prefix, phase0=0.3, t_start=1e-9, dco_table=None):
-    pins = " ".join([f"{prefix}band{k}" for k in range(4, -1, -1)] + [f"{prefix}fine{k}" for k in range(7, -1, -1)])
+    pins = " ".join([f"{prefix}band{k}" for k in range(4, -1, -1)] + [f"{prefix}fine{k}" for k in range(7, -1, -1)]
+                    + [f"{prefix}track{k}" for k in range(3, -1, -1)])
     return f"""n{prefix}dco vdda 0 {pins} {prefix}ck {prefix}out {prefix}table
 .model {prefix}table dco
 {model_deck.dco_parameters(dco_table or table(), phase0, t_start)}
@@ -60,13 +62,14 @@ a{prefix}clock [{prefix}ck] [{prefix}ck_d] sense"""
 # ==============================================================================
 
 @pytest.mark.skipif(not TOOLS, reason="ngspice or openvaf missing")
-@pytest.mark.parametrize("band, fine, dco_table", [(band, fine, table) for band, fine in CODES for table in (None,)]
-                         + [(16, 143, weighted()), (16, 144, weighted())])
-def test_table_dco_runs_at_the_table_frequency_with_fixed_edge_lag(tmp_path, band, fine, dco_table):
+@pytest.mark.parametrize("band, fine, dco_table, track", [(band, fine, None, 8) for band, fine in CODES]
+                         + [(16, 143, weighted(), 8), (16, 144, weighted(), 8), (16, 143, None, 2),
+                            (16, 143, dict(table(), track_weight=0.3), 13)])
+def test_table_dco_runs_at_the_table_frequency_with_fixed_edge_lag(tmp_path, band, fine, dco_table, track):
     compile_model(tmp_path)
-    text = f"""table dco at band {band}, fine {fine}
+    text = f"""table dco at band {band}, fine {fine}, track {track}
 vdda vdda 0 0.7
-{sources('u', band, fine)}
+{sources('u', band, fine, track)}
 {instance('u', dco_table=dco_table)}
 .model sense adc_bridge(in_low=0.35 in_high=0.35 rise_delay=1e-12 fall_delay=1e-12)
 .option method=trap
@@ -78,7 +81,10 @@ eprvcd uck_d > dco.vcd
 .end
 """
     signals = run(tmp_path, text, "dco")
-    frequency = float(model_deck.table_frequency(dco_table or table(), band, fine))
+    frequency = float(model_deck.table_frequency(dco_table or table(), band, fine, track))
+    if track != 8:
+        assert frequency != pytest.approx(float(model_deck.table_frequency(dco_table or table(), band, fine)),
+                                          rel=1e-5)
     rises = signals["uck_d"].edges("rise")
     rises = rises[rises > 1.3e-9]
     assert rises.size > 20

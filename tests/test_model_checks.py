@@ -68,12 +68,16 @@ def test_step_jitter_of_a_clean_record_is_zero_and_sees_added_jitter():
     dco = table()
     cycles = 200
     fine = np.where(np.arange(cycles) % 8 < 4, 120, 121)
+    track = np.where(np.arange(cycles) % 16 < 8, 8, 11)
     band = np.full(cycles, 15)
-    period = 26 / model_deck.table_frequency(dco, band, fine)
+    period = 26 / model_deck.table_frequency(dco, band, fine, track)
     feedback = 1e-9 + np.concatenate([[0.0], np.cumsum(period[:-1])])
     edges = 1e-9 + 4e-9 * np.arange(cycles)
-    record = dict(fine=fine, band=band, ref_edges=edges, error=feedback - edges)
+    record = dict(fine=fine, track=track, band=band, ref_edges=edges, error=feedback - edges)
     assert model_checks.step_jitter(record, dco) < 1e-16
+    # a tracking code left out of the expected period is seen
+    untracked = dict(record, track=np.full(cycles, 8))
+    assert model_checks.step_jitter(untracked, dco) > 1e-12
     noisy = dict(record, error=record["error"] + np.random.default_rng(1).normal(0, 1e-12, cycles))
     assert model_checks.step_jitter(noisy, dco) == pytest.approx(math.sqrt(2) * 1e-12, rel=0.2)
     start = dict(record, error=record["error"] + np.where(np.arange(cycles) < 20, 6e-12, 0.0) * (np.arange(cycles) % 2))
@@ -83,7 +87,7 @@ def test_step_jitter_of_a_clean_record_is_zero_and_sees_added_jitter():
 
 def test_step_jitter_needs_steady_codes():
     cycles = 40
-    record = dict(fine=np.arange(cycles) % 2 + 100, band=np.full(cycles, 15),
+    record = dict(fine=np.arange(cycles) % 2 + 100, track=np.full(cycles, 8), band=np.full(cycles, 15),
                   ref_edges=4e-9 * np.arange(cycles), error=np.zeros(cycles))
     with pytest.raises(CheckError):
         model_checks.step_jitter(record, table())

@@ -96,7 +96,7 @@ def test_fine_weights_recover_a_doubled_bit():
     weighted = dict(table, weights=[2.0, 1, 1, 1, 1, 1, 1, 1], fine_offset=-1.0)
     codes = (142, 143)
     held = {code: (float(model_deck.table_frequency(weighted, 16, code)), 4) for code in codes}
-    weights, offset, miss = model_fits.fine_weights(held, table, 16)
+    weights, offset, miss, _ = model_fits.fine_weights(held, table, 16)
     assert weights[0] == pytest.approx(2.0, abs=1e-3)
     assert weights[1:] == [1.0] * 7
     assert miss < 1e-3
@@ -108,7 +108,7 @@ def test_fine_weights_recover_a_doubled_bit():
 def test_fine_weights_of_a_binary_bank_are_one_and_a_carry_is_met():
     table = known_table()
     held = {code: (float(model_deck.table_frequency(table, 16, code)), 2) for code in (142, 143, 144, 145)}
-    weights, offset, miss = model_fits.fine_weights(held, table, 16)
+    weights, offset, miss, _ = model_fits.fine_weights(held, table, 16)
     assert weights == pytest.approx([1.0] * 8, abs=1e-6)
     assert offset == pytest.approx(0.0, abs=1e-4)
     # a short carry from 143 to 144, half a code, is met within the bits' freedom
@@ -116,11 +116,37 @@ def test_fine_weights_of_a_binary_bank_are_one_and_a_carry_is_met():
     for code in (144, 145):
         slow[code] = (float(model_deck.table_frequency(dict(table, weights=[1.0] * 8, fine_offset=-0.5),
                                                         16, code)), 2)
-    weights, offset, miss = model_fits.fine_weights(slow, table, 16)
+    weights, offset, miss, _ = model_fits.fine_weights(slow, table, 16)
     fitted = dict(table, weights=weights, fine_offset=offset)
     step = model_deck.weighted_code(fitted, 144) - model_deck.weighted_code(fitted, 143)
     assert step == pytest.approx(0.5, abs=1e-3)
     assert miss < 1e-3
+
+
+def test_code_frequencies_key_fine_and_tracking_pairs():
+    fine = np.array([143, 143, 143, 143, 143])
+    track = np.array([8, 9, 9, 9, 10])
+    error = np.array([0.0, -1e-12, -2e-12, -3e-12, -4e-12])
+    held = model_fits.code_frequencies(error, fine, 26, 4e-9, track=track)
+    assert set(held) == {(143, 9)}
+    assert held[(143, 9)][1] == 2
+    with pytest.raises(FitError):
+        model_fits.code_frequencies(error, fine, 26, 4e-9, track=track[:4])
+
+
+def test_fine_weights_recover_the_tracking_weight():
+    table = known_table()
+    true = dict(table, weights=[1.0] * 8, fine_offset=0.0, track_weight=0.3)
+    pairs = [(143, 6), (143, 9), (143, 12), (144, 7), (144, 10)]
+    held = {pair: (float(model_deck.table_frequency(true, 16, pair[0], pair[1])), 3) for pair in pairs}
+    weights, offset, miss, track_weight = model_fits.fine_weights(held, table, 16)
+    assert track_weight == pytest.approx(0.3, abs=1e-3)
+    assert miss < 1e-3
+    # one tracking code only: the weight stays at the design's quarter
+    single = {(143, 9): held[(143, 9)], (144, 9): (float(model_deck.table_frequency(true, 16, 144, 9)), 3)}
+    assert model_fits.fine_weights(single, table, 16)[3] == 0.25
+    with pytest.raises(FitError):
+        model_fits.fine_weights({(143, 16): held[(143, 9)]}, table, 16)
 
 
 def test_fine_weights_refuse_codes_outside_the_band():

@@ -7,27 +7,37 @@ dco
 The DCO is a three-stage inverter ring (n1, n2, n3) whose stages are starved
 from both rails. Each stage has its own footer bank between the source of its
 nfet and vss, and its own header bank between the source of its pfet and vdda.
-A bank holds one always-on device of nfin=7 and five slices of nfin=1, 2, 4, 8
-and 16, all at L=96n, switched by band0 to band4 (the header slices through a
-local inverter per band bit). The drive of a stage therefore grows linearly
+A bank holds one always-on device of nfin=26 and five slices of nfin=4, 8, 16,
+32 and 64, all at L=96n, switched by band0 to band4 (the header slices through
+a local inverter per band bit). The drive of a stage therefore grows linearly
 with the band code. Per-stage banks keep the rails of the three stages apart,
 so every node still swings close to the rails between transitions.
 
 The band code also switches one MOS capacitor per bit on each ring node
-(pfet, gate on the node, source and drain on bandb). A band bit at 1 turns
-that channel off, so the node capacitance falls while the drive rises. This
-makes the low bands steeper and balances the fine step in % across the bands.
+(pfet of nfin=4, 8, 16, 32 and 64 at L=42n, gate on the node, source and drain
+on bandb). A band bit at 1 turns that channel off, so the node capacitance
+falls while the drive rises. This makes the low bands steeper and keeps the
+fine step in % within 12% across the bands. At L=42n a fin gives twice the
+on-state capacitance of L=21n for the same off-state overhead, which widens
+the range at both ends.
 
-The fine bank is eight pfet MOS capacitors of nfin=1 to 128 at L=36n, all on
-n2 so that their weights stay binary. Each bit is driven by a local inverter of
-one fin per four capacitor fins, so the kick-back of the ring does not move the
-capacitor's source and drain. A fine bit at 1 turns its channel off, so fine
-code 255 is the fastest and the band and fine codes both raise the frequency.
+Two banks of pfet MOS capacitors at L=36n on n2 set the frequency within a
+band. The fine bank has eight binary bits of nfin=4 to 512. The tracking bank
+below it has four binary bits of nfin=1 to 8, so its unit is exactly one
+quarter of the fine unit and one fine LSB equals four tracking LSB. Every bit
+is driven by a local inverter of one fin per four capacitor fins (at least
+one), so the kick-back of the ring does not move the capacitor's source and
+drain. Tracking bit 2 and fine bit 0 are the same device with the same
+driver, so a carry that moves the fine code up by one and the tracking code
+down by four leaves the ring unchanged. A bit at 1 turns its channel off, so
+the band, fine and tracking codes all raise the frequency.
 
-The ring inverters are nfin=48 at L=21n. At twice the minimum length the
-ring's own delay took half of the top-band period, and the band range could
-then not be reached without band steps of 15% or more. The banks, which set
-the current and so most of the flicker noise, are at L=96n.
+The ring inverters are nfin=160 at L=21n. They are mostly their own load, and
+160 fins rather than 192 raised the top band by 8% at ss_hot. At L=42n the
+top band fell below 6.5 GHz at ss_hot, so the ring stays at the minimum
+length. The banks, which set the current and so most of the flicker noise,
+are at L=96n. The ring draws about 0.46 mW at 6.5 GHz at tt, which raises its
+current about 3.3 times over the first cell for a lower thermal noise.
 
 n1 drives a tap inverter (nfin=4), which restores the swing and feeds the two
 output drivers (nfin=4) of ck_div and ck_out. Both outputs are in phase with
@@ -42,13 +52,15 @@ vdda            in     0.7 V supply
 vss             in     ground
 band4..band0    in     band code, binary, 1 = vdda, higher is faster
 fine7..fine0    in     fine code, binary, 1 = vdda, higher is faster
+track3..track0  in     tracking code, binary, 1 = vdda, higher is faster,
+                       one LSB is a quarter of a fine LSB, mid code 8
 ck_div          out    to the divider's first TSPC cell and the retimer
 ck_out          out    to the output buffer's first stage
 ==============  =====  ==================================================
 
-The cell holds 97 transistors: 6 in the ring, 36 in the banks, 15 band
-capacitors, 8 fine capacitors, 26 in the code inverters and 6 in the output
-buffers.
+The cell holds 109 transistors: 6 in the ring, 36 in the banks, 15 band
+capacitors, 8 fine capacitors, 4 tracking capacitors, 34 in the code
+inverters and 6 in the output buffers.
 
 2. Start-up
 -----------
@@ -68,68 +80,140 @@ start from a DC point).
 ----------
 
 The figures below come from the schematic (transistors) with
-``python3 benches/dco.py --corner CORNER``. Every point starts from the
-initial conditions above and is measured over the rising edges 4 to 9 of
-ck_div, with the codes driven through 1 kΩ·rscale and ck_div and ck_out
-loaded by two and one inverters of nfin=2. The power is that of the cell
-alone at the code nearest 6.5 GHz.
+``python3 benches/dco.py --corner CORNER``, and with wire=2 from the same
+command with ``SIGNOFF_WIRE=2``. Every
+point starts from the initial conditions above and is measured over the
+rising edges 4 to 9 of ck_div, with the codes driven through 1 kΩ·rscale and
+ck_div and ck_out loaded by two and one inverters of nfin=2. The band table
+runs every band with fine 0 and track 0 and with fine 255 and track 15, so
+fmin is band 0 at fine 0 and track 0 and fmax is band 31 at fine 255 and
+track 15. The power is that of the cell alone at the code nearest 6.5 GHz,
+with track 8.
 
-==========================  =======  =======  =======  ===========
-Figure                      tt       ss_hot   ff_cold  tt, wire=2
-==========================  =======  =======  =======  ===========
-dco.fmin_ghz                2.248    1.569    3.069    2.235
-dco.fmax_ghz                10.33    7.081    14.62    10.22
-dco.overlap_min_pct         42.3     41.0     47.2     42.6
-dco.fine_step_pct_b0        0.074    0.073    0.081    0.074
-dco.fine_step_pct_b16       0.068    0.065    0.074    0.068
-dco.fine_step_pct_b31       0.065    0.061    0.070    0.065
-dco.fine_msb_step_pct       0.057    0.042    0.043    0.052
-band and fine at 6.5 GHz    16, 142  30, 160  8, 159   16, 155
-dco.power_mw                0.139    0.116    0.167    0.142
-dco.cpu_s                   106      111      114      79
-==========================  =======  =======  =======  ===========
+The tracking step is the mean LSB across the bank, from track 0 and track 15
+at fine 128 (the lock point) at bands 0, 16 and 31. The band table runs at 50
+time steps a guessed period, and the tracking and fine MSB points at 100,
+because the adaptive step placement moves the frequency by up to 0.012% from
+deck to deck at 50 steps and by 0.005% at 100. The tracking step is then good
+to about 2%.
 
-The bench simulates 117 to 220 ns over 67 to 70 points on 103 transistors
-(the cell and its three load inverters).
+The results at single wire loads are given below.
 
-The crossings of the corner ranges were run at their critical points only
-(band 0 and 1 at both fine ends, band 31 at fine 255), as shown below.
+==========================  =======  =======  =======
+Figure                      tt       ss_hot   ff_cold
+==========================  =======  =======  =======
+dco.fmin_ghz                2.183    1.540    2.918
+dco.fmax_ghz                11.26    7.737    15.90
+dco.overlap_min_pct         37.8     36.8     42.0
+dco.fine_step_pct_b0        0.0751   0.0741   0.0818
+dco.fine_step_pct_b16       0.0718   0.0685   0.0780
+dco.fine_step_pct_b31       0.0704   0.0665   0.0762
+dco.track_step_pct_b0       0.0177   0.0180   0.0197
+dco.track_step_pct_b16      0.0175   0.0169   0.0192
+dco.track_step_pct_b31      0.0175   0.0166   0.0191
+dco.track_step_pct_max      0.0177   0.0180   0.0197
+dco.fine_msb_step_pct       0.076    0.070    0.085
+band and fine at 6.5 GHz    15, 131  27, 141  8, 151
+dco.power_mw                0.463    0.377    0.574
+==========================  =======  =======  =======
 
-==============================  ========  ========  ==============
-Case                            fmin GHz  fmax GHz  overlap 0-1 %
-==============================  ========  ========  ==============
-ss, 0.665 V, 0 C                1.696     7.496     31.7
-ff, 0.665 V, 110 C              2.280     10.94     50.1
-ss_hot with passives at 0.85    1.572     7.108     40.9
-ff_cold with passives at 1.15   3.065     14.56     47.3
-==============================  ========  ========  ==============
+The results with doubled wire loads are given below. The range keeps more
+than 10% margin at both ends at every corner (fmin at most 2.95 GHz, fmax at
+least 7.15 GHz).
 
-The frequency at three fine codes for five bands at tt is given below
-(GHz, transistors, tt, ``--table``).
+==========================  =======  =======  =======
+Figure, wire=2              tt       ss_hot   ff_cold
+==========================  =======  =======  =======
+dco.fmin_ghz                2.179    1.537    2.915
+dco.fmax_ghz                11.23    7.707    15.86
+dco.overlap_min_pct         37.7     36.9     42.1
+dco.fine_step_pct_max       0.0751   0.0741   0.0818
+dco.track_step_pct_b0       0.0180   0.0178   0.0190
+dco.track_step_pct_b16      0.0175   0.0168   0.0191
+dco.track_step_pct_b31      0.0176   0.0167   0.0191
+dco.track_step_pct_max      0.0180   0.0178   0.0191
+band and fine at 6.5 GHz    15, 135  27, 147  8, 153
+dco.power_mw                0.466    0.380    0.577
+==========================  =======  =======  =======
+
+The bench simulates 119 to 224 ns over about 75 points on 115 transistors
+(the cell and its three load inverters), about 47,000 time points at tt
+against 49,000 for the first cell's bench. Its CPU time is 216 to 255 s a
+corner on a machine loaded with 5 to 8 runs on 8 cores. Side by side on that
+machine at tt, the first cell's bench took 205 s and this one 243 s before
+the band table's longest time step was raised from 5 to 8 ps, which took
+6% of the time points off at tt and 13% at ss_hot.
+
+The carries the loop makes near lock were run at band 16 (``--carry``, 200
+time steps a period) and are given below. A fine LSB carry moves the fine
+code from 128 to 129 and the tracking code from 12 to 8. A fine MSB carry
+moves the fine code from 127 to 128 and the tracking code from 8 to 4. The
+local fine step is the mean over fine codes 120 to 136 at track 8.
+
+=================================  ========  ========  ========
+Figure (band 16, fine 128)         tt        ss_hot    ff_cold
+=================================  ========  ========  ========
+tracking step, % of f a code       0.01764   0.01684   0.01911
+fine LSB carry, % of f             0         0         0
+fine MSB carry, % of f             +0.0065   +0.0051   +0.0102
+local fine step, % of f            0.0691    0.0662    0.0748
+fine step / tracking step          3.92      3.93      3.91
+=================================  ========  ========  ========
+
+The LSB carry is exact because tracking bit 2 and fine bit 0 are the same
+device with the same driver. The MSB carry is the fine bank's own error at
+code 128, 0.30 to 0.53 of a tracking LSB. The local fine step spans that
+carry, which lowers its ratio to the tracking step.
+
+The frequency at three fine codes for five bands at tt is given below (GHz,
+transistors, tt, ``--table``). Fine 0 runs with track 0, fine 128 with track
+8 and fine 255 with track 15.
 
 =====  ======  ========  ========
 Band   fine 0  fine 128  fine 255
 =====  ======  ========  ========
-0      2.248   2.431     2.716
-8      4.243   4.578     5.074
-16     5.974   6.436     7.099
-24     7.520   8.093     8.897
-31     8.757   9.417     10.33
+0      2.183   2.363     2.643
+8      4.326   4.681     5.211
+16     6.221   6.731     7.470
+24     7.967   8.619     9.546
+31     9.411   10.18     11.26
 =====  ======  ========  ========
+
+The crossings of the corner ranges (``make crossings``, the dco bench at
+each crossing) are listed in the corner crossings document. Every DCO row was
+met there, with the smallest band overlap of 28.2% at slow and cold and the
+highest fmin of 2.917 GHz at fast transistors with slow passives. The
+tracking step reached 0.021% of f at fast and hot at low supply.
+
+The tuning curves of the three corners (every band at both fine ends) are
+drawn below by ``make dco-plot``, from the dco bench at tt, ss_hot and
+ff_cold with single wire loads.
+
+.. image:: ../dco_tuning.png
+   :width: 640
 
 4. Limitations
 --------------
 
-The band steps are linear in drive, not geometric. At tt a step is 12% at
-band 0 and falls to 1.5% at band 31, so the fine range must cover the
-largest step. It spans 17 to 21%, and the fine LSB is 0.065 to 0.075% of f
-against the 0.04% of the jitter budget. The band capacitors keep the fine
-step within 15% over the bands.
+The band steps are linear in drive, not geometric. At tt a step is 13% at
+band 0 and falls to 2.2% at band 30, so the fine range must cover the
+largest step. It spans 18.5 to 23% of f, and the fine LSB is 0.066 to 0.082%
+of f. The loop therefore tracks on the tracking bank, whose step is 0.017 to
+0.019% of f at the three corners.
 
 The fine characteristic is convex (about 40% of the range below code 128 and
 60% above), so the fine gain near the lock point must be taken from the
-fitted curve and not from the end points. The step at the carry from 127 to
-128 is positive but about 0.6 of a mean LSB.
+fitted curve and not from the end points. At band 16 at tt the LSB is
+0.054% of f at codes 3 to 4 and 0.069% near code 128.
 
-Noise was not simulated. The noise analysis will use BSIM-CMG default flicker
-parameters, because the model cards hold none.
+The tracking step is measured across the whole bank. Its bits 0 and 1 have
+one-fin inverters, stiffer than one fin per four capacitor fins, so they may
+weigh a little more than a quarter and an eighth of bit 2. A single tracking
+LSB (0.017% of f) is below what the bench resolves in one pair of runs.
+
+With 1.05 fF more on every net (wire=8) the top at ss_hot fell from 7.74 to
+7.53 GHz (2.6%), so the range margin does not rest on the 0.15 fF wire
+estimate.
+
+Noise was not simulated in this bench. The noise analysis uses BSIM-CMG
+default flicker parameters, because the model cards hold none.

@@ -11,7 +11,7 @@ Loop bench
 
 The loop bench (``benches/loop.py``) closes the loop at one corner with two
 runs that together stand in for a whole transistor run from a phase error to
-lock. The transistor run simulates the whole analog top (711 devices) with the
+lock. The transistor run simulates the whole analog top (761 devices) with the
 logic through d_cosim. It starts in lock, takes a reference phase step and is
 judged by the lock rule. The settling run uses the behavioural DCO and divider
 with the transistor detector, starts 250 ps off and must settle. The loop model
@@ -25,16 +25,16 @@ The runs are listed below in the order in which the bench makes them.
 ==================  ============================================  =======  ==================================
 Run                 Content                                       Devices  Gives
 ==================  ============================================  =======  ==================================
-DCO points          transistor dco alone, band search at fine     97       band, fine gain, band ratio
+DCO points          transistor dco alone, band search at fine     115      band, fine gain, band ratio
                     128, fine codes around the target
 Detector bisection  transistor bbpd, one reference edge           32       balance point
-Probe               whole deck, reset then preset codes,          711      DCO frequency in the deck, start
+Probe               whole deck, reset then preset codes,          761      DCO frequency in the deck, start
                     divider held until a release                           phase of the transistor run
-Transistor run      whole deck, 11 cycles in lock, step of        711      lock rule, counts, signs, static
+Transistor run      whole deck, 11 cycles in lock, step of        761      lock rule, counts, signs, static
                     10 ps at cycle 1                                       error, power, monitor, divider
                                                                            fit, step response
 Settling run        behavioural DCO and divider, transistor       26       settling from 250 ps
-                    bbpd, 256 cycles, beside the transistor run
+                    bbpd, 248 cycles, beside the transistor run
 Model run           loop model, same codes, start and step        0        step response of the model
 ==================  ============================================  =======  ==================================
 
@@ -65,12 +65,20 @@ balance point comes from a bisection on the transistor bbpd
 ================
 
 The logic leaves reset at the first reference edge and drives the reset codes
-(band 16, fine 128). It puts the PRESET band on the DCO one edge after the
-write and the fine code two edges after it. PRESET is written in cycle 1 and
-CTRL.start in cycle 4, which is the first cycle in lock, so the DCO runs one
-whole cycle at the preset codes and the tracking gear starts from the preset
-code with a clean integral, as in the loop model. The bench fails if the DCO
-is not at the preset codes in the first cycle in lock.
+(band 16, fine 128, tracking code 8). It puts the PRESET band on the DCO one
+edge after the write and the fine code two edges after it. PRESET is written
+in cycle 1 and CTRL.start in cycle 4, which is the first cycle in lock, so the
+DCO runs one whole cycle at the preset codes and the tracking gear starts
+from the preset code with a clean integral, as in the loop model. The
+tracking code starts at GEAR_TRK.code, 8 after reset. The bench fails if the
+DCO is not at the preset codes in the first cycle in lock.
+
+A PRESET start enters the coarse tracking gear, whose steps are four
+tracking codes (one fine LSB), and its 255 cycles outlast every run of this
+bench. The transistor run, the settling run and the model run are therefore
+all judged in the coarse tracking gear. The fine tracking gear, one tracking
+code a step, runs only in the loop model (noise bench limit cycle, model
+bench) and the logic bench.
 
 The start error is set by the bench. The probe holds the divider in restart
 until a release about N DCO periods before the start edge and runs to the
@@ -111,13 +119,14 @@ cycles judged                        at least 8  final cycles
 largest \|error\|                     25 ps       final 8 cycles
 spread (largest minus smallest)      24 ps       final 8 cycles
 growth (linear trend times length)   24 ps       final 8 cycles
-fine code changes                    at least 2  whole run
+code changes (fine and tracking)     at least 2  whole run
 code steps with the period checked   at least 2  whole run
 period moved the wrong way           0           whole run
 ===================================  ==========  ============================
 
-The feedback period that starts in cycle k runs at the code of cycle k,
-because the logic updates the code just after the reference edge. A code step
+The codes are judged as one word, four times the fine code plus the
+tracking code. The feedback period that starts in cycle k runs at the code of
+cycle k, because the logic updates the code just after the reference edge. A code step
 up must shorten that period against the one before, and a step down must
 lengthen it. Steps across a band change are not checked.
 
@@ -139,9 +148,11 @@ the code in ways that the period check does not follow (section 7).
 
 The model run uses the loop model (``bbpll.model``) with this bench's fits:
 the scaled DCO law as a band table, the divider fit at N = 26 and the
-detector's balance point. The table's fine bits are then weighted to the
-frequencies that the transistor deck ran at the codes it held for whole
-reference cycles (``model_fits.code_frequencies`` and ``fine_weights``),
+detector's balance point. The table's fine bits and its tracking weight
+(fine codes per tracking code, 1/4 by design) are then fitted to the
+frequencies that the transistor deck ran at the (fine, tracking) codes it held
+for whole reference cycles (``model_fits.code_frequencies`` and
+``fine_weights``),
 because the deck's steps between neighbouring codes differ by up to half a
 code and its period is modulated within each reference cycle, which the
 point runs and the probe do not resolve. The model run starts from PRESET in

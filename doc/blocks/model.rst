@@ -25,7 +25,8 @@ The blocks of the deck are listed below.
 Block           File                      Connection
 ==============  ========================  =============================================
 reference       deck                      PWL through 50 ohm x rscale, 20 ps ramps
-DCO             ``model/dco.va``          band and fine codes through 20 ps dac_bridges
+DCO             ``model/dco.va``          band, fine and tracking codes through 20 ps
+                                          dac_bridges
 divider         ``model/divider.sp``      core and restart flop, clocked from ck_div
 detector        ``model/detector.sp``     flop on the digital feedback
 output gate     ``model/outbuf.sp``       clocked from ck_out by an adc_bridge
@@ -57,8 +58,14 @@ has linear band steps (12% at band 0 falling to 1.5% at band 31), which a
 geometric law cannot follow. The fine gain doubles across the fine range of
 each band (0.053 to 0.09% per LSB at band 16, tt), hence the two shape terms.
 
+The tracking code enters as a fraction of a fine code: x is taken at
+fine + track_weight (track - 8), with track_weight 1/4 by design (four
+tracking units make one fine unit in the cell). It is fitted to the
+transistor run in the loop bench, and the other benches keep 1/4.
+
 With ``use_table = 0`` the geometric law of the settling run applies, with
-f_band, k_fine, band_ratio and band_ref as before.
+f_band, k_fine, band_ratio and band_ref as before, and the tracking code
+entering the fine code in the same way.
 
 The start and step parameters are listed below.
 
@@ -279,19 +286,21 @@ loop bench.
 
 The loop bench runs the model beside its transistor run and prints
 ``step_mismatch_pct`` (row model_agreement, at most 20%). Both runs start
-from PRESET in the tracking gear at the same band and fine code, with the
+from PRESET in the coarse tracking gear at the same band and fine code, with the
 first feedback edge at the same error (the transistor run's first error), and
-every reference edge from the second cycle in lock on is moved 12 ps late.
+every reference edge from the second cycle in lock on is moved 10 ps late.
 The model takes the loop bench's own fits at that corner: the DCO law scaled
 to the transistor deck's frequency at the run's codes, with the fine gain
 over three codes either side, the divider delay and duty from the transistor
 run, and the transistor detector's balance point.
 
 The table DCO is then fitted once more to the transistor run itself. Every
-fine code that the deck held for a whole reference cycle gives its frequency
-from that cycle's feedback period, and the fine bits that differ between
-those codes are weighted (``weight_0`` to ``weight_7`` and ``fine_offset`` of
-``model/dco.va``) to meet them in a least-squares sense. The deck's period
+pair of fine and tracking codes that the deck held for a whole reference
+cycle gives its frequency from that cycle's feedback period, and the fine
+bits that differ between those codes, and the tracking weight when the
+tracking code differs, are weighted (``weight_0`` to ``weight_7``,
+``track_weight`` and ``fine_offset`` of ``model/dco.va``) to meet them in a
+least-squares sense. The deck's period
 is modulated by about 0.1 ps within each reference cycle, and its steps
 between neighbouring codes differ by up to half a code (143 to 144 at tt),
 which neither the point runs nor the probe resolve. With the DCO taken from

@@ -18,8 +18,8 @@ Three sources are combined, each simulated at the corner of the run:
   function (ISF) of the ring node that each device drives;
 * the detector's input-referred noise, turned into timing noise by the slope
   of its input edge;
-* the limit cycle of the tracking gear, from the noiseless loop model run at
-  the largest fine step near the lock code.
+* the limit cycle of the fine tracking gear, from the noiseless loop model
+  run at the largest tracking step near the lock code.
 
 The budget (bbpll/noise.py) linearises the detector with a gain set by the
 timing error it sees, high-passes the DCO noise by the loop's error transfer,
@@ -30,17 +30,19 @@ as root sum of squares.
 2. Method
 ---------
 
-2.1 Lock code and fine steps
-^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+2.1 Lock code, fine and tracking steps
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The band whose fine code 128 lies nearest 6.5 GHz is found by bisection over
 DCO point runs, and the fine code by one secant step. One transient then
-steps the fine code through the nine codes around it. Each code is held for
-six cycles and its last four periods are timed, which gives the eight steps
-that the loop crosses near its lock code. The tracking gear's limit cycle
-spans four codes, and temperature and supply move the lock code further, so
-the window is four codes each side. Any such window holds one carry into
-bit 3 or above, where a slip in the weight of a low bit shows.
+steps the fine code through the nine codes around it, with the tracking code
+at its middle (8). Each code is held for six cycles and its last four periods
+are timed. A second transient steps the tracking code from 4 to 12 at the
+lock code in the same way, which gives the eight tracking steps that the
+fine tracking gear crosses in lock. Its limit cycle spans four codes (6 to
+9), so the window covers it with two codes either side. The fine steps are
+printed for the record, because in lock the fine code moves only when the
+tracking code overflows.
 
 2.2 Impulse sensitivity
 ^^^^^^^^^^^^^^^^^^^^^^^
@@ -109,19 +111,22 @@ because div and divb move in opposite senses.
 2.5 Limit cycle
 ^^^^^^^^^^^^^^^
 
-The loop model runs noiseless in the tracking gear, started by PRESET in lock
-at N = 26 with the codes of section 2.1. Its DCO band steps by the largest
-fine step of section 2.1 at every code, because the design review (R8, V1)
-holds the jitter budget at the largest fine step. The divider delay (40 ps)
-and the detector balance point (0 ps) are nominal, because they move the mean
-phase error and not the limit cycle. Each run lasts 130 reference cycles
-after the start at 10 steps a DCO cycle, and the phase error of the last 90
-is kept.
+The loop model runs noiseless in the fine tracking gear, started by PRESET in
+lock at N = 26 with the codes of section 2.1 and PRESET.settled set, so that
+the coarse tracking gear is skipped. Its DCO steps by the largest tracking
+step of section 2.1 at every tracking code (four to a fine code), because the
+design review (R8, V1) holds the jitter budget at the largest step. The
+divider delay (40 ps) and the detector balance point (0 ps) are nominal,
+because they move the mean phase error and not the limit cycle. Each run
+lasts 130 reference cycles after the start at 10 steps a DCO cycle, and the
+phase error of the last 90 is kept. The run fails if the fine code or the
+band moves.
 
 The limit cycle changes by about a factor of two with the point where
-6.5 GHz falls between two fine codes, and that point moves with temperature
-and supply while the loop tracks. The bench therefore runs eight lock points,
-an eighth of a code apart, and takes the worst as the quantisation part.
+6.5 GHz falls between two tracking codes, and that point moves with
+temperature and supply while the loop tracks. The bench therefore runs eight
+lock points, an eighth of a code apart, and takes the worst as the
+quantisation part.
 
 2.6 Budget
 ^^^^^^^^^^
@@ -132,10 +137,10 @@ parameters are listed below.
 =============================  ==========================================
 Parameter                      Value
 =============================  ==========================================
-proportional gain beta_t       1 LSB per decision
-integral gain alpha_t          1/16 LSB per decision
+proportional gain beta_t       1 tracking LSB per decision
+integral gain alpha_t          1/16 tracking LSB per decision
 latency                        one reference cycle
-fine step                      largest step of section 2.1
+code step                      largest tracking step of section 2.1
 detector gain                  sqrt(2/pi)/sigma
 =============================  ==========================================
 
@@ -154,46 +159,48 @@ loop model. They are estimates from simulated sensitivities and device noise.
 ===============================  =========  =========  =========
 Figure                           tt         ss_hot     ff_cold
 ===============================  =========  =========  =========
-band, fine at 6.5 GHz            16, 142    31, 128    8, 158
-fine_step_pct_max                0.081      0.073      0.097
-fine_step_pct_min                0.041      0.031      0.053
-isf_rms_n1_ps_per_fc             3.69       4.10       3.53
-isf_rms_n2_ps_per_fc             3.95       4.35       3.78
-isf_rms_n3_ps_per_fc             4.83       5.36       4.66
-dco_free_dbc_1mhz                -77.6      -76.5      -77.9
-dco_flicker_corner_mhz           0.041      0.031      0.046
+band, fine at 6.5 GHz            15, 130    27, 140    8, 150
+fine_step_pct_max                0.072      0.069      0.082
+track_step_pct_max               0.0220     0.0210     0.0272
+track_step_pct_min               0.0112     0.0085     0.0084
+track_step_pct_mean              0.0177     0.0166     0.0194
+isf_rms_n1_ps_per_fc             0.99       1.16       0.93
+isf_rms_n2_ps_per_fc             1.05       1.24       0.96
+isf_rms_n3_ps_per_fc             1.38       1.60       1.21
+dco_free_dbc_1mhz                -83.2      -81.7      -83.8
+dco_flicker_corner_mhz           0.043      0.031      0.048
 detector_sigma_ps                0.016      0.035      0.027
-dco_thermal_ps                   2.01       2.31       1.93
-dco_flicker_ps                   0.11       0.11       0.11
-detector_ps                      0.011      0.025      0.020
-quantisation_ps                  5.98       5.43       7.16
-quantisation_best_ps             3.05       2.77       3.65
-jitter_ps                        6.31       5.90       7.41
-loop_bandwidth_mhz               42.4       41.2       43.2
-cpu_s                            193        192        184
+dco_thermal_ps                   1.06       1.29       0.98
+dco_flicker_ps                   0.06       0.07       0.05
+detector_ps                      0.010      0.021      0.021
+quantisation_ps                  1.63       1.55       1.66
+quantisation_best_ps             0.83       0.79       1.03
+jitter_ps                        1.95       2.02       1.93
+loop_bandwidth_mhz               37.0       33.1       46.5
+cpu_s                            247        253        244
 ===============================  =========  =========  =========
 
-Each corner simulates 4.56 us, of which 4.52 us are the eight limit-cycle
+Each corner simulates 4.57 us, of which 4.52 us are the eight limit-cycle
 runs of the loop model and the rest transistor transients. The largest
-transistor deck holds 103 devices (the DCO with its three load inverters).
+transistor deck holds 115 devices (the DCO with its three load inverters).
 
-The jitter row (5 ps) fails at every corner, and the limit cycle alone
-exceeds it at its worst lock point, as design review V1 found. At its best
-lock point the limit cycle is 2.8 to 3.7 ps. The DCO's thermal noise,
-high-passed by a loop of about 42 MHz, is the second part. Flicker noise with
-the default parameters has its corner near 40 kHz, and the detector is
-negligible.
+The jitter row (5 ps) and its stretch goal (4 ps) are met at every corner.
+The limit cycle of the tracking step and the DCO's thermal noise are of the
+same size. The limit cycle fell from 5.4 to 7.2 ps at the fine step of the
+former loop to 1.6 to 1.7 ps. The ring, with banks four times and
+inverters 3.3 times wider than before, draws 3.3 times its former current,
+gained 5 to 6 dB at 1 MHz and dropped its thermal part from 1.9 to 2.3 ps to
+1.0 to 1.3 ps. Flicker noise with the
+default parameters has its corner near 40 kHz, and the detector is
+negligible. The tracking steps in the window range from 0.008 to 0.027%,
+against the dco bench's mean step of 0.017 to 0.019%, and the budget takes
+the largest.
 
-The limit cycle scales with the fine step at about 74 ps rms per % of f.
-With the DCO noise of today's ring, the largest fine step crossed must stay
-below about 0.060% of f at every corner for 5 ps, and below about 0.044% for
-the stretch goal of 4 ps.
+The plot below shows the phase noise by source at ss_hot, the corner of the
+largest jitter, from a run by hand (``python3 benches/noise_plot.py --corner
+ss_hot``). The limit cycle is the periodogram of its worst run.
 
-The plot below shows the phase noise by source at ff_cold, the worst corner,
-from the run of the table (``python3 benches/noise_plot.py --corner
-ff_cold``). The limit cycle is the periodogram of its worst run.
-
-.. image:: ../phase_noise_ff_cold.png
+.. image:: ../phase_noise_ss_hot.png
 
 4. Runs outside CI
 ------------------
@@ -215,27 +222,35 @@ The rms sensitivity of each node moved by less than 2% in every row. The
 limit cycle was run once at ss_hot at 50 steps a DCO cycle against the
 bench's 10, at two lock points, and agreed within 0.001 ps.
 
-5. Fault dco_fine_weight
-------------------------
+5. Faults in the DCO weights
+----------------------------
 
-The fault (tests/cases/faults/dco_fine_weight.patch) draws the fine bit 2
-capacitor with the weight of bit 1. Carries into bit 2 then step down, and
-carries above it step by about twice the largest nominal step. The bench was
-run once at ss_hot on a patched copy of the tree, with the results below.
+The fault dco_track_weight (tests/cases/faults/dco_track_weight.patch) draws
+the tracking bit 0 capacitor with the fine unit (nfin=4) instead of the
+tracking unit (nfin=1). Every step that sets bit 0 then moves the DCO by
+about four tracking steps and every step that clears it falls back by about
+two. The fault dco_fine_weight (tests/cases/faults/dco_fine_weight.patch)
+draws the fine bit 2 capacitor with the weight of bit 1. The bench was run
+once at tt on a patched copy of the tree for each, with the results below.
 
-==============================  ==========  ===========
-Figure at ss_hot                nominal     with fault
-==============================  ==========  ===========
-fine code at 6.5 GHz            128         126
-fine_step_pct_max               0.073       0.137
-fine_step_pct_min               0.031       -0.074
-quantisation_ps                 5.43        10.25
-jitter_ps                       5.90        10.50
-==============================  ==========  ===========
+==============================  ==========  ================  ================
+Figure at tt                    nominal     dco_track_weight  dco_fine_weight
+==============================  ==========  ================  ================
+fine code at 6.5 GHz            130         131               128
+fine_step_pct_max               0.072       0.071             0.201
+fine_step_pct_min               0.067       0.067             -0.056
+track_step_pct_max              0.0220      0.0729            0.0218
+track_step_pct_min              0.0112      -0.0417           0.0116
+quantisation_ps                 1.63        5.39              1.61
+jitter_ps                       1.95        5.49              1.93
+==============================  ==========  ================  ================
 
-The fault has no entry in the sign-off configuration, because the jitter row
-already fails at every corner without it, so it cannot turn a passing row
-into a failing one.
+dco_track_weight fails the jitter row and stands in the sign-off
+configuration. dco_fine_weight no longer moves the jitter row, because the
+fine code moves only when the tracking code overflows, and the tracking bank
+spans two fine codes either way of its middle, more than the largest fine
+step error of the slip. No row of the specification bounds the fine steps,
+so it stands in signoff/pending as a fault that no row catches.
 
 6. Limitations
 --------------
@@ -245,5 +260,6 @@ simulated. Noise that reaches all three ring nodes through a shared code node
 (the band and fine inverters) is counted as independent at each node, and
 the parametric modulation of the fine capacitors by the noise of their
 drivers is not seen by .noise at a frozen bias point. The limit cycle assumes
-one uniform fine step, the largest in the window, at every code. The
+one uniform tracking step, the largest in the window, at every code, and no
+tracking overflow. The
 linearised detector treats the limit cycle as if it were noise.

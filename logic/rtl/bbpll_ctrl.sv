@@ -16,6 +16,7 @@ module bbpll_ctrl (
   output logic [15:0] reg_rdata,
   output logic [4:0]  band,
   output logic [7:0]  fine,
+  output logic [3:0]  track,
   output logic [3:0]  div_p,
   output logic        div_ext,
   output logic        div_restart,
@@ -42,9 +43,11 @@ module bbpll_ctrl (
   logic [7:0]         alpha_acq;
   logic [3:0]         beta_trk;
   logic [7:0]         alpha_trk;
+  logic [3:0]         track_start;
   logic [4:0]         preset_band;
   logic [7:0]         preset_fine;
   logic               preset_track;
+  logic               preset_settled;
   logic               preset_align;
   logic               preset_armed;
   logic [1:0]         mon_samples;
@@ -87,9 +90,11 @@ module bbpll_ctrl (
     .alpha_acq      (alpha_acq),
     .beta_trk       (beta_trk),
     .alpha_trk      (alpha_trk),
+    .track_start    (track_start),
     .preset_band    (preset_band),
     .preset_fine    (preset_fine),
     .preset_track   (preset_track),
+    .preset_settled (preset_settled),
     .preset_align   (preset_align),
     .preset_armed   (preset_armed),
     .mon_samples    (mon_samples),
@@ -109,6 +114,7 @@ module bbpll_ctrl (
     .band_fail      (band_fail),
     .band           (band),
     .fine           (fine),
+    .track          (track),
     .seq_state      (seq_state),
     .restarts       (restarts),
     .band_step      (band_step),
@@ -166,6 +172,7 @@ module bbpll_ctrl (
   logic signed [9:0] filter_step_codes;
   logic              filter_acq;
   logic              filter_trk;
+  logic              filter_coarse;
   logic              window_clear;
   logic              window_enable;
   logic              window_full;
@@ -202,17 +209,20 @@ module bbpll_ctrl (
     .late       (late),
     .load       (filter_load),
     .load_code  (filter_code),
+    .load_track (track_start),
     .step       (filter_step),
     .step_codes (filter_step_codes),
     .nudge      (filter_nudge),
     .nudge_up   (filter_nudge_up),
     .run_acq    (filter_acq),
     .run_trk    (filter_trk),
+    .coarse     (filter_coarse),
     .beta_acq   (beta_acq),
     .alpha_acq  (alpha_acq),
     .beta_trk   (beta_trk),
     .alpha_trk  (alpha_trk),
-    .fine       (fine)
+    .fine       (fine),
+    .track      (track)
   );
 
   bbpll_lock_detect lock_detect (
@@ -247,6 +257,7 @@ module bbpll_ctrl (
     .preset_band       (preset_band),
     .preset_fine       (preset_fine),
     .preset_track      (preset_track),
+    .preset_settled    (preset_settled),
     .preset_align      (preset_align),
     .preset_armed      (preset_armed),
     .start_cmd         (start_cmd),
@@ -273,6 +284,7 @@ module bbpll_ctrl (
     .filter_nudge_up   (filter_nudge_up),
     .filter_acq        (filter_acq),
     .filter_trk        (filter_trk),
+    .filter_coarse     (filter_coarse),
     .window_clear      (window_clear),
     .window_enable     (window_enable),
     .band              (band),

@@ -14,7 +14,7 @@ module bbpll_ctrl_cosim (
   input  logic [7:0] in_23_16,
   input  logic [7:0] in_15_8,
   input  logic [7:0] in_7_0,
-  output logic [2:0] out_42_40,
+  output logic [6:0] out_46_40,
   output logic [7:0] out_39_32,
   output logic [7:0] out_31_24,
   output logic [7:0] out_23_16,
@@ -23,7 +23,7 @@ module bbpll_ctrl_cosim (
 );
 
   logic [32:0] cosim_in;
-  logic [42:0] cosim_out;
+  logic [46:0] cosim_out;
 
   logic        rst_n;
   logic        ref_clk;
@@ -37,6 +37,7 @@ module bbpll_ctrl_cosim (
 
   logic [4:0]  band;
   logic [7:0]  fine;
+  logic [3:0]  track;
   logic [3:0]  div_p;
   logic        div_ext;
   logic        div_restart;
@@ -56,10 +57,10 @@ module bbpll_ctrl_cosim (
   assign {rst_n, ref_clk, late, div_clk, mon_done, mon_code,
           reg_we, reg_addr, reg_wdata} = cosim_in;
 
-  assign cosim_out = {band, fine, div_p, div_ext, div_restart, out_en,
+  assign cosim_out = {band, fine, track, div_p, div_ext, div_restart, out_en,
                       mon_arm, mon_cal, mon_trim_a, mon_trim_b,
                       lock, loss_of_lock, band_fail, cal_fail, err, seq_state};
-  assign {out_42_40, out_39_32, out_31_24, out_23_16, out_15_8, out_7_0} = cosim_out;
+  assign {out_46_40, out_39_32, out_31_24, out_23_16, out_15_8, out_7_0} = cosim_out;
 
   bbpll_ctrl control (
     .ref_clk      (ref_clk),
@@ -74,6 +75,7 @@ module bbpll_ctrl_cosim (
     .reg_rdata    (),
     .band         (band),
     .fine         (fine),
+    .track        (track),
     .div_p        (div_p),
     .div_ext      (div_ext),
     .div_restart  (div_restart),

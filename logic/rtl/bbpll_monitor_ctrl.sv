@@ -53,7 +53,11 @@ module bbpll_monitor_ctrl #(
   logic signed [23:0] value_sum;
   logic [31:0]        value_sumsq;
   logic               searching;
-  logic [6:0]         load;          // ring B load above ring A, in trim codes plus 63
+  logic [5:0]         search_a;      // trims on trial
+  logic [5:0]         search_b;
+  logic [5:0]         keep_a;        // trims of the last code accepted
+  logic [5:0]         keep_b;
+  logic               swapped;       // trial moves the other ring after an overshoot
   logic [3:0]         stride;
   logic               stride_one;
   logic [6:0]         load_code;
@@ -63,20 +67,22 @@ module bbpll_monitor_ctrl #(
   logic [14:0]        magnitude;
   logic [29:0]        product;
   logic [31:0]        square;
-  logic [5:0]         search_a;
-  logic [5:0]         search_b;
+  logic               at_start;
   logic               too_large;
   logic               load0_bad;
   logic [5:0]         trim_limit;
   logic [3:0]         next_stride;
+  logic [12:0]        next_trial;    // {possible, trim_a, trim_b} after an accepted code
+  logic [12:0]        usual_trial;   // single steps from the kept trims
+  logic [12:0]        other_trial;
+  logic               trial_even;    // total load of the trial trims is even
+  logic               keep_even;
 
   assign value        = $signed({1'b0, mon_code, 8'd0}) - $signed({1'b0, offset});
   assign magnitude    = value[15] ? 15'(-value) : value[14:0];
   assign product      = 30'(magnitude) * 30'(magnitude);
   assign square       = 32'(product >> 8);
   assign sample_total = 9'(1) << log2_samples;
-  assign search_a     = 6'(7'd63 - (load >> 1));
-  assign search_b     = 6'((load + 7'd1) >> 1);
   assign mon_trim_a   = searching ? search_a : trim_a_set;
   assign mon_trim_b   = searching ? search_b : trim_b_set;
 
@@ -84,13 +90,19 @@ module bbpll_monitor_ctrl #(
   // Trim search
   // ============================================================================
   // The search starts with ring A carrying all of the trim load and moves it
-  // to ring B one code at a time, which shrinks the vernier step and raises
-  // the calibration code. It keeps the largest load whose code is at most
-  // TRIM_HIGH. A conversion that times out (ring B no faster than ring A) or
-  // whose code falls (the lap counter wrapped) counts as a code too large.
-  // Far below the target the load moves by 8 or 4 codes at once. The ratio
-  // of the calibration interval to the step of one trim code, 190 to 230
-  // over the corners, keeps such a stride short of a wrap.
+  // to ring B, which shrinks the vernier step and raises the calibration
+  // code. It keeps the largest code at most TRIM_HIGH. A conversion that
+  // times out (ring B no faster than ring A) or whose code falls (the lap
+  // counter wrapped) counts as a code too large. Below code 6 each trial
+  // moves 4 codes off ring A and 4 onto ring B, and below code 12 two and
+  // two. From code 12 on a trial moves one ring by one code, ring B when the
+  // total load (63 - trim_a + trim_b) is even and ring A when it is odd.
+  //
+  // The binary trims do not add up evenly under mismatch. At the carry from
+  // 32 to 31 one ring can move by three codes' worth, which doubled the code
+  // of a die at tt in the monitor bench and left it below TRIM_LOW. So when a
+  // one-code trial reads too large, the other ring's one-code move from the
+  // kept trims is tried before the search ends.
   //
   // At load 0 the step is the whole trim range less the ring mismatch, and a
   // good vernier counts 2 to 12 laps there within a few cycles. The search
@@ -108,16 +120,33 @@ module bbpll_monitor_ctrl #(
   // laps until the step nears zero or turns negative, and then jump into the
   // window in one load.
 
+  assign at_start   = search_a == 6'd63 && search_b == 6'd0;
   assign too_large  = int'(mon_code) > TRIM_HIGH || mon_code < load_code;
   assign load0_bad  = int'(mon_code) < LOAD0_LOW || int'(mon_code) > LOAD0_HIGH;
-  assign trim_limit = (load == 0) ? 6'(LOAD0_CYCLES - 1) : 6'(TIMEOUT - 1);
+  assign trim_limit = at_start ? 6'(LOAD0_CYCLES - 1) : 6'(TIMEOUT - 1);
+
+  assign trial_even = search_a[0] ^ search_b[0];
+  assign keep_even  = keep_a[0] ^ keep_b[0];
+
+  // one ring moved by one code, {possible, trim_a, trim_b}
+  function automatic logic [12:0] single_step(input logic [5:0] a, input logic [5:0] b, input logic move_b);
+    if (move_b && b != 6'd63) return {1'b1, a, 6'(b + 6'd1)};
+    if (!move_b && a != 6'd0) return {1'b1, 6'(a - 6'd1), b};
+    return {1'b0, a, b};
+  endfunction
 
   always_comb begin
-    if (stride_one || mon_code >= 7'd24) next_stride = 4'd1;
-    else if (mon_code >= 7'd14)          next_stride = 4'd4;
+    if (stride_one || mon_code >= 7'd12) next_stride = 4'd1;
+    else if (mon_code >= 7'd6)           next_stride = 4'd4;
     else                                 next_stride = 4'd8;
-    if (8'(load) + 8'(next_stride) > 8'd126)
-      next_stride = 4'(7'd126 - load);
+    if (next_stride > 4'd1 && (search_a < 6'(next_stride >> 1) || search_b > 6'd63 - 6'(next_stride >> 1)))
+      next_stride = 4'd1;
+    if (next_stride > 4'd1)
+      next_trial = {1'b1, 6'(search_a - 6'(next_stride >> 1)), 6'(search_b + 6'(next_stride >> 1))};
+    else
+      next_trial = single_step(search_a, search_b, trial_even);
+    usual_trial = single_step(keep_a, keep_b, keep_even);
+    other_trial = single_step(keep_a, keep_b, !keep_even);
   end
 
   // ============================================================================
@@ -146,7 +175,11 @@ module bbpll_monitor_ctrl #(
       trim_a_found <= 6'd35;
       trim_b_found <= 6'd32;
       searching    <= 1'b0;
-      load         <= '0;
+      search_a     <= 6'd63;
+      search_b     <= '0;
+      keep_a       <= 6'd63;
+      keep_b       <= '0;
+      swapped      <= 1'b0;
       stride       <= '0;
       stride_one   <= 1'b0;
       load_code    <= '0;
@@ -181,7 +214,11 @@ module bbpll_monitor_ctrl #(
             mode       <= MODE_TRIM;
             mon_cal    <= 1'b1;
             searching  <= 1'b1;
-            load       <= '0;
+            search_a   <= 6'd63;
+            search_b   <= '0;
+            keep_a     <= 6'd63;
+            keep_b     <= '0;
+            swapped    <= 1'b0;
             stride     <= '0;
             stride_one <= 1'b0;
             load_code  <= '0;
@@ -223,26 +260,34 @@ module bbpll_monitor_ctrl #(
 
             case (mode)
               MODE_TRIM: begin
-                if (load == 0 && (!done_sync || load0_bad)) begin
+                if (at_start && (!done_sync || load0_bad)) begin
                   fail      <= 1'b1;
                   searching <= 1'b0;
                   mon_cal   <= 1'b0;
                   state     <= IDLE;
-                end else if (load != 0 && (!done_sync || too_large)) begin
-                  if (stride > 4'd1) begin
-                    load       <= load - 7'(stride) + 1'b1;
+                end else if (!at_start && (!done_sync || too_large)) begin
+                  // back to the kept trims: a one-code step after a long
+                  // stride, the other ring after a one-code step, else done
+                  if (stride > 4'd1 && usual_trial[12]) begin
+                    {search_a, search_b} <= usual_trial[11:0];
                     stride     <= 4'd1;
                     stride_one <= 1'b1;
+                  end else if (stride > 4'd1 || swapped || !other_trial[12]) begin
+                    finish_trim(keep_a, keep_b, load_code, prior_code);
                   end else begin
-                    finish_trim(load - 1'b1, load_code, prior_code);
+                    {search_a, search_b} <= other_trial[11:0];
+                    swapped <= 1'b1;
                   end
-                end else if (load == 7'd126) begin
-                  finish_trim(load, mon_code, load_code);
+                end else if (!next_trial[12]) begin
+                  finish_trim(search_a, search_b, mon_code, load_code);
                 end else begin
                   prior_code <= load_code;
                   load_code  <= mon_code;
+                  keep_a     <= search_a;
+                  keep_b     <= search_b;
+                  swapped    <= 1'b0;
                   stride     <= next_stride;
-                  load       <= load + 7'(next_stride);
+                  {search_a, search_b} <= next_trial[11:0];
                 end
               end
 
@@ -299,14 +344,16 @@ module bbpll_monitor_ctrl #(
     end
   end
 
-  // Keep the trims of the chosen load and calibrate with them, or fail when
-  // its code lies outside the window or more than doubles the code before
-  task automatic finish_trim(input logic [6:0] chosen, input logic [6:0] code, input logic [6:0] previous);
-    load <= chosen;
+  // Keep the chosen trims and calibrate with them, or fail when their code
+  // lies outside the window or more than doubles the code before
+  task automatic finish_trim(input logic [5:0] chosen_a, input logic [5:0] chosen_b, input logic [6:0] code,
+                             input logic [6:0] previous);
+    search_a <= chosen_a;
+    search_b <= chosen_b;
     if (int'(code) >= TRIM_LOW && int'(code) <= TRIM_HIGH && int'(code) <= 2 * int'(previous)) begin
       trim_found   <= 1'b1;
-      trim_a_found <= 6'(7'd63 - (chosen >> 1));
-      trim_b_found <= 6'((chosen + 7'd1) >> 1);
+      trim_a_found <= chosen_a;
+      trim_b_found <= chosen_b;
       mode         <= MODE_CAL;
     end else begin
       fail      <= 1'b1;

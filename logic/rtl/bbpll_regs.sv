@@ -21,9 +21,11 @@ module bbpll_regs (
   output logic [7:0]         alpha_acq,
   output logic [3:0]         beta_trk,
   output logic [7:0]         alpha_trk,
+  output logic [3:0]         track_start,
   output logic [4:0]         preset_band,
   output logic [7:0]         preset_fine,
   output logic               preset_track,
+  output logic               preset_settled,
   output logic               preset_align,
   output logic               preset_armed,
   output logic [1:0]         mon_samples,
@@ -49,6 +51,7 @@ module bbpll_regs (
   input  logic               band_fail,
   input  logic [4:0]         band,
   input  logic [7:0]         fine,
+  input  logic [3:0]         track,
   input  logic [3:0]         seq_state,
   input  logic [3:0]         restarts,
   input  logic [7:0]         band_step,
@@ -124,9 +127,11 @@ module bbpll_regs (
       alpha_acq    <= 8'd32;
       beta_trk     <= 4'd1;
       alpha_trk    <= 8'd4;
+      track_start  <= 4'd8;
       preset_band  <= 5'd16;
       preset_fine  <= 8'd128;
-      preset_track <= 1'b0;
+      preset_track   <= 1'b0;
+      preset_settled <= 1'b0;
       preset_align <= 1'b0;
       mon_samples  <= 2'd1;
       trim_a       <= 6'd35;
@@ -138,8 +143,8 @@ module bbpll_regs (
         case (reg_addr)
           ADDR_CTRL:     {hold_reg, manual_reg} <= {reg_wdata[4], reg_wdata[2]};
           ADDR_GEAR_ACQ: {alpha_acq, beta_acq} <= reg_wdata[11:0];
-          ADDR_GEAR_TRK: {alpha_trk, beta_trk} <= reg_wdata[11:0];
-          ADDR_PRESET:   {preset_align, preset_track, preset_fine, preset_band} <= reg_wdata[14:0];
+          ADDR_GEAR_TRK: {track_start, alpha_trk, beta_trk} <= reg_wdata;
+          ADDR_PRESET:   {preset_settled, preset_align, preset_track, preset_fine, preset_band} <= reg_wdata;
           ADDR_MON_CTRL: {trim_b, trim_a, mon_samples} <= reg_wdata[15:2];
           default: ;
         endcase
@@ -200,10 +205,10 @@ module bbpll_regs (
       ADDR_CTRL:         reg_rdata = {11'd0, hold_reg, 1'b0, manual_reg, 2'd0};
       ADDR_DIVN:         reg_rdata = {11'd0, divn};
       ADDR_GEAR_ACQ:     reg_rdata = {4'd0, alpha_acq, beta_acq};
-      ADDR_GEAR_TRK:     reg_rdata = {4'd0, alpha_trk, beta_trk};
-      ADDR_PRESET:       reg_rdata = {1'b0, preset_align, preset_track, preset_fine, preset_band};
+      ADDR_GEAR_TRK:     reg_rdata = {track_start, alpha_trk, beta_trk};
+      ADDR_PRESET:       reg_rdata = {preset_settled, preset_align, preset_track, preset_fine, preset_band};
       ADDR_MON_CTRL:     reg_rdata = {trim_b, trim_a, mon_samples, 2'd0};
-      ADDR_STATUS:       reg_rdata = {fine[7:2], band, err, cal_fail, band_fail, loss_of_lock, lock};
+      ADDR_STATUS:       reg_rdata = {2'd0, track, band, err, cal_fail, band_fail, loss_of_lock, lock};
       ADDR_CODES:        reg_rdata = {3'd0, band, fine};
       ADDR_MON_MIN:      reg_rdata = monitor_min;
       ADDR_MON_MAX:      reg_rdata = monitor_max;

@@ -4,7 +4,7 @@
 `timescale 1ns/1ps
 
 module bbpll_sequencer #(
-  parameter int LOSS_RUN       = 32,
+  parameter int LOSS_RUN       = 64,
   parameter int PIN_CYCLES     = 32,
   parameter int FINE_LOW       = 32,
   parameter int FINE_HIGH      = 223,
@@ -29,6 +29,7 @@ module bbpll_sequencer #(
   input  logic [4:0]        preset_band,
   input  logic [7:0]        preset_fine,
   input  logic              preset_track,
+  input  logic              preset_settled,
   input  logic              preset_align,
   input  logic              preset_armed,
   input  logic              start_cmd,
@@ -57,6 +58,7 @@ module bbpll_sequencer #(
   output logic              filter_nudge_up,
   output logic              filter_acq,
   output logic              filter_trk,
+  output logic              filter_coarse,
   output logic              window_clear,
   output logic              window_enable,
 
@@ -120,6 +122,7 @@ module bbpll_sequencer #(
   // after they are decided, together with the band.
   assign filter_acq        = state == S_ACQ || (state == S_TRACK && boost);
   assign filter_trk        = state == S_TRACK && !boost;
+  assign filter_coarse     = settle != 0;
   assign filter_step       = step_pending;
   assign filter_step_codes = step_up ? -10'($signed({2'b0, band_step - (band_step >> 3)}))
                                      :  10'($signed({2'b0, band_step})) + 10'($signed({2'b0, band_step >> 2}));
@@ -657,7 +660,7 @@ module bbpll_sequencer #(
           state       <= S_ACQ_RESTART;
         end else begin
           div_restart <= 1'b0;
-          settle      <= '0;
+          settle      <= preset_settled ? '0 : 8'(GEAR_SETTLE);
           state       <= S_TRACK;
         end
       end else if (start_cmd && preset_armed && !manual_band) begin

@@ -9,6 +9,7 @@ module bbpll_analog_model #(
   input  logic       ref_clk,
   input  logic [4:0] band,
   input  logic [7:0] fine,
+  input  logic [3:0] track,
   input  logic [3:0] div_p,
   input  logic       div_ext,
   input  logic       div_restart,
@@ -22,7 +23,7 @@ module bbpll_analog_model #(
   real  scale      = 1.0;     // DCO frequency against the tt table
   real  duty       = 0.5;     // feedback high time as a share of its period
   real  delay_ns   = 0.1;     // divider and retimer delay after the DCO edge
-  real  jitter_ps  = 0.2;
+  real  jitter_ps  = 0.1;     // per half period, the transistor ring's own at tt
   real  code_delay = 0.3;
 
   real        period;
@@ -35,6 +36,7 @@ module bbpll_analog_model #(
   int         seed;
   logic [4:0] band_seen;
   logic [7:0] fine_seen;
+  logic [3:0] track_seen;
 
   // Phase error of the last feedback edge against the nearest reference edge
   real        ref_rise;
@@ -59,18 +61,21 @@ module bbpll_analog_model #(
   endfunction
 
   // Codes reach the DCO a little after the ref edge
-  always @(band or fine) begin
-    band_seen <= #(code_delay) band;
-    fine_seen <= #(code_delay) fine;
+  always @(band or fine or track) begin
+    band_seen  <= #(code_delay) band;
+    fine_seen  <= #(code_delay) fine;
+    track_seen <= #(code_delay) track;
   end
 
-  always @* period = 1.0 / frequency_ghz(band_seen, real'(fine_seen), scale);
+  // Four tracking codes make one fine code
+  always @* period = 1.0 / frequency_ghz(band_seen, real'(fine_seen) + (real'(track_seen) - 8.0) / 4.0, scale);
 
   initial begin
     seed      = SEED;
     dco       = 1'b0;
     band_seen = 5'd16;
     fine_seen = 8'd128;
+    track_seen = 4'd8;
     forever begin
       real half;
       half = period / 2.0 + jitter_ps * 1.0e-3 * $dist_normal(seed, 0, 1000) / 1000.0;

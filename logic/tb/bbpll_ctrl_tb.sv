@@ -41,6 +41,7 @@ module bbpll_ctrl_tb;
 
   logic [4:0]  band;
   logic [7:0]  fine;
+  logic [3:0]  track;
   logic [3:0]  div_p;
   logic        div_ext;
   logic        div_restart;
@@ -108,6 +109,7 @@ module bbpll_ctrl_tb;
     .reg_rdata    (reg_rdata),
     .band         (band),
     .fine         (fine),
+    .track        (track),
     .div_p        (div_p),
     .div_ext      (div_ext),
     .div_restart  (div_restart),
@@ -128,6 +130,7 @@ module bbpll_ctrl_tb;
     .ref_clk     (ref_clk),
     .band        (band),
     .fine        (fine),
+    .track       (track),
     .div_p       (div_p),
     .div_ext     (div_ext),
     .div_restart (div_restart),
@@ -166,23 +169,25 @@ module bbpll_ctrl_tb;
     if (seq_state == ST_FINE_RESTART && band_searched < 0)
       band_searched <= band;
 
-  // Largest fine step at a shift from the acquisition to the tracking gear,
-  // from the last acquisition code to the first tracking code
+  // Largest step of the frequency word (fine * 4 + track, in tracking LSB)
+  // at a shift from the acquisition to the tracking gear
   logic [3:0] state_before;
-  logic [7:0] fine_before;
+  int         word_before;
   logic       shifted = 1'b0;
   int         shift_step_max = 0;
   int         shifts = 0;
   always @(posedge ref_clk) begin
+    int word;
     #0.5;
+    word = 4 * int'(fine) + int'(track);
     if (shifted) begin
       shifts++;
-      if ((int'(fine) - int'(fine_before)) > shift_step_max) shift_step_max = int'(fine) - int'(fine_before);
-      if ((int'(fine_before) - int'(fine)) > shift_step_max) shift_step_max = int'(fine_before) - int'(fine);
+      if (word - word_before > shift_step_max) shift_step_max = word - word_before;
+      if (word_before - word > shift_step_max) shift_step_max = word_before - word;
     end
     shifted      = state_before == ST_ACQ && seq_state == ST_TRACK;
     state_before = seq_state;
-    fine_before  = fine;
+    word_before  = word;
   end
 
   // ============================================================================
@@ -228,7 +233,7 @@ module bbpll_ctrl_tb;
   endtask
 
   function automatic int unknown_outputs();
-    return $countbits({band, fine, div_p, div_ext, div_restart, out_en, mon_arm, mon_cal, mon_trim_a,
+    return $countbits({band, fine, track, div_p, div_ext, div_restart, out_en, mon_arm, mon_cal, mon_trim_a,
                        mon_trim_b, lock, loss_of_lock, band_fail, cal_fail, err, seq_state}, 'x, 'z);
   endfunction
 
@@ -248,6 +253,7 @@ module bbpll_ctrl_tb;
     monitor.interval_ps  = 128.1;
     monitor.trim_ps      = 0.6;
     monitor.mismatch_ps  = 0.0;
+    monitor.carry_a_ps   = 0.0;
     monitor.lap_ns       = 0.416;
     monitor.armed_laps.delete();
     cycles(3);
@@ -572,7 +578,7 @@ module bbpll_ctrl_tb;
       check(distance <= 1, $sformatf("cold start N=%0d: band search within one of band %0d (%0d)",
                                      n, right, band_searched));
     end
-    check(shift_step_max <= 2, $sformatf("gear shift: fine moves at most 2 LSB (%0d in %0d shifts)",
+    check(shift_step_max <= 8, $sformatf("gear shift: word moves at most 2 fine LSB, 8 tracking LSB (%0d in %0d shifts)",
                                          shift_step_max, shifts));
 
     cold_start(26, 0.72, "cold start N=26 slow DCO", lock_ns);
@@ -741,6 +747,18 @@ module bbpll_ctrl_tb;
             $sformatf("trim search at %s: code %0d, +60 ps reads %0.0f, step %0.2f ps", name, code, largest,
                       lsb_ps));
     end
+
+    // Ring A 1.2 ps slower at its carry from 32 to 31 than the even trim
+    // gives, as a die at tt in the monitor bench. Its step there takes the
+    // code from 40 past 76, so the search moves ring B instead.
+    reset_dut();
+    monitor.mismatch_ps = 2.0;
+    monitor.carry_a_ps  = 1.2;
+    trim_search(lsb_ps, code);
+    read_reg(MON_CTRL, data);
+    check(cal_fail === 1'b0 && code >= 48 && code <= 76 && data[9:4] == 6'd32 && data[15:10] == 6'd34,
+          $sformatf("trim search past a 1.2 ps carry of ring A: trims %0d and %0d, code %0d, step %0.2f ps",
+                    data[9:4], data[15:10], code, lsb_ps));
 
     // Both edges of the load 0 window at ss_hot, where ring B laps slowest
     for (int index = 0; index < 2; index++) begin

@@ -24,6 +24,7 @@ module tdc_monitor_model #(
   real interval_ps = 128.1;
   real trim_ps     = 0.6;
   real mismatch_ps = 0.0;    // ring A minus ring B at equal trims
+  real carry_a_ps  = 0.0;    // ring A slower by this from trim 32 up, beyond the even trim
   real lap_ns      = 0.416;
   real start_ns    = 4.0;
   real error_sigma = 3.0;
@@ -40,7 +41,7 @@ module tdc_monitor_model #(
   localparam int LAPS_MAX = 1024;
 
   function automatic real step_ps(input int trim_a, input int trim_b);
-    return mismatch_ps + trim_ps * (trim_a - trim_b);
+    return mismatch_ps + trim_ps * (trim_a - trim_b) + ((trim_a >= 32) ? carry_a_ps : 0.0);
   endfunction
 
   function automatic real period_b_ps(input int trim_b);
@@ -57,23 +58,7 @@ module tdc_monitor_model #(
   // than ring B still ends there once its edge has walked back into the
   // previous high half of ring B. Laps are -1 when no edge ends it within
   // LAPS_MAX laps.
-  task automatic convert(input real interval, input real period_a, input real period_b,
-                         output int laps, output real time_ps);
-    real first_b;
-    real edge_a;
-    real phase;
-    first_b = interval + period_b / 2.0;
-    laps    = -1;
-    time_ps = 0.0;
-    for (int lap = 0; lap < LAPS_MAX && laps < 0; lap++) begin
-      edge_a = period_a / 2.0 + lap * period_a;
-      phase  = edge_a - first_b;
-      if (phase >= 0.0 && phase - period_b * $floor(phase / period_b) < period_b / 2.0) begin
-        laps    = int'($floor((phase + period_b / 2.0) / period_b));
-        time_ps = edge_a;
-      end
-    end
-  endtask
+  `include "vernier_convert.svh"
 
   initial begin
     seed      = SEED;

@@ -7,10 +7,11 @@
 bbpll is the fabric clock synthesiser of a network-switch chip: an integer-N
 bang-bang digital PLL on ASAP7 FinFETs at 0.7 V that makes 3.25 to 6.5 GHz
 from a 250 MHz reference (N = 13 to 26). A three-stage ring DCO is tuned by a
-5-bit band code and an 8-bit fine code. A StrongARM detector clocked by the
-reference decides each cycle whether the retimed feedback edge is early or
-late, and a PI filter with acquisition and tracking gears turns that sign into
-the fine code. A monitor measures the phase error between reference and
+5-bit band code, an 8-bit fine code and a 4-bit tracking code of a quarter of
+the fine step. A StrongARM detector clocked by the reference decides each
+cycle whether the retimed feedback edge is early or late, and a PI filter
+with acquisition and tracking gears turns that sign into the fine code and,
+once locked, into the tracking code. A monitor measures the phase error between reference and
 feedback one edge at a time with a vernier ring TDC, and the logic keeps its
 minimum, maximum, sum and sum of squares.
 
@@ -22,7 +23,8 @@ minimum, maximum, sum and sum of squares.
                  │ StrongARM │        │ searches, PI filter, │◄─┤ vernier TDC │
                  └─────▲─────┘        │ lock, monitor, regs  ├─►│             │
                        │ div, divb    └──┬──────┬──────┬─────┘  └─────────────┘
-                 ┌─────┴─────┐           │band  │fine  │N, restart, out_en
+                 ┌─────┴─────┐           │band  │fine, │N, restart, out_en
+                 │           │           │      │track │
                  │  retimer  │◄── dco    ▼      ▼      │
                  └─────▲─────┘        ┌─────────────┐  │   ┌────────────┐
                  ┌─────┴─────┐  dco   │     dco     ├──┼──►│   outbuf   ├──► clk_out (60 fF)
@@ -94,7 +96,7 @@ make loop
 
 It takes about 27 CPU minutes and 22 minutes of wall time on two cores:
 the block fits, a transistor probe run, a transistor run of 11 cycles with a
-reference step, a settling run of 256 reference cycles beside it on the
+reference step, a settling run of 248 reference cycles beside it on the
 second core, and the loop model.
 
 The second runs the tests:
