@@ -256,12 +256,12 @@ findings and the way each is handled are listed below.
      - The DCO's top band has about 9% margin at ss_hot and the bottom band
        5.5% at ff_cold.
      - medium
-     - Ring inverters of 160 fins instead of 4 x 48 (they are mostly their
+     - Ring inverters of 176 fins instead of 4 x 48 (they are mostly their
        own load), band capacitors at L = 42 nm for more on-state capacitance
        at the same off-state load, and an always-on bank of 26 fins. With
-       doubled wire loads the top band reaches 7.71 GHz at ss_hot and the
-       bottom band 2.92 GHz at ff_cold (dco bench), and the crossings keep
-       7.75 and 2.92 GHz.
+       doubled wire loads the top band reaches 7.41 GHz at ss_hot and the
+       bottom band 2.79 GHz at ff_cold (dco point runs). At 160 fins the top
+       band at ff_cold (15.9 GHz) outran the divider's count at N = 13.
      - dco rows and their doubled-wire rows, make crossings
    * - V10
      - The acquisition gear rings about +-60 ps for 90 cycles before lock.
