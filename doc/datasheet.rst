@@ -92,86 +92,136 @@ registers and logic ports).
 ==============
 
 The figures below come from one run of the project's sign-off command by the
-CI script on a clean clone of commit 253364a (2026-12-21, CI wall time
-2040 s, 210 CPU minutes on 8 cores). Every figure is a transistor-level
-simulation of the schematic netlists with estimated wire loads (schematic), a
-behavioural loop simulation fitted to transistor runs at the same corner
-(model), or RTL simulation. No layout was drawn or extracted.
+CI script on a clean clone of commit f0312d0 (2026-12-21, CI wall time 2901
+s, 274 CPU minutes, over the budget of 40 minutes and 240 CPU minutes; the
+run ended SIGNOFF FAIL). Every figure is a transistor-level simulation of the
+schematic netlists with estimated wire loads (schematic), a behavioural loop
+simulation fitted to transistor runs at the same corner (model), an estimate
+from simulated sensitivities and device noise, or RTL simulation. No layout
+was drawn or extracted.
 
 The figures of the locked rows are listed below.
 
 =====================================  ========  =======  =======  =======  =========================
 Row (figure)                           Limit     tt       ss_hot   ff_cold  Source
 =====================================  ========  =======  =======  =======  =========================
-dco_fmin (GHz)                         <= 3.25   2.248    1.569    3.069    schematic, dco bench
-dco_fmax (GHz)                         >= 6.5    10.328   7.081    14.623   schematic, dco bench
-dco_band_overlap (%)                   >= 20     42.3     41.0     47.2     schematic, dco bench
+dco_fmin (GHz)                         <= 3.25   2.081    1.466    2.789    schematic, dco bench
+dco_fmax (GHz)                         >= 6.5    10.816   7.427    15.288   schematic, dco bench
+dco_band_overlap (%)                   >= 20     35.4     34.3     40.1     schematic, dco bench
 divider_at_top_band (errors)           0         0        0        0        schematic, divider bench
 divider_duty (distance from 50%, %)    <= 15     12.13    12.02    12.23    schematic, divider bench
 output_glitches                        0         0        0        0        schematic, outbuf bench
 output_swing (% of vdd)                >= 90     100.0    99.1     100.0    schematic, outbuf bench
-tdc_lsb (ps)                           <= 3      1.82     2.50     1.48     schematic, tdc bench
+tdc_lsb (ps)                           <= 3      1.74     2.50     1.48     schematic, tdc bench
+monitor_inl (LSB)                      <= 1.5    0.62     0.55     0.72     schematic, monitor bench
 lock_typical, lock_every_corner        1         1        1        1        model, then schematic
-static_phase_error (ps)                <= 10     1.75     0.96     2.24     schematic, loop bench
-analog_power (mW)                      <= 13     0.448    0.404    0.488    schematic, loop bench
-model_agreement (%)                    <= 20     3.20     2.77     3.58     schematic and model
-cold_start_n13 (us)                    <= 3      2.23     2.23     2.23     model, model bench
-cold_start_n26 (us)                    <= 3      1.91     2.17     1.91     model, model bench
-acquisition_bandwidth (MHz)            <= 25     16.3     17.2     16.9     model, model bench
+static_phase_error (ps)                <= 10     2.29     1.88     0.07     schematic, loop bench
+analog_power (mW)                      <= 13     0.801    0.689    0.939    schematic, loop bench
+model_agreement (%)                    <= 20     2.71     8.18     1.06     schematic and model
+cold_start_n13 (us)                    <= 3      2.10     2.36     2.42     model, model bench
+cold_start_n26 (us)                    <= 3      2.04     2.04     2.04     model, model bench
+acquisition_bandwidth (MHz)            <= 25     17.2     17.3     none     model, model bench
 output_gated_until_lock (edges)        0         0        0        0        model, model bench
 gear_shift_glitches                    0         0        0        0        model, model bench
-jitter (ps rms)                        <= 5      6.31     5.90     7.41     estimate, noise bench
+jitter (ps rms)                        <= 5      1.91     1.91     2.01     estimate, noise bench
 logic_bench, logic_reset               0         0, 0     --       --       RTL, logic bench
 =====================================  ========  =======  =======  =======  =========================
 
-Analog power is judged at tt only. jitter is not met and stands in
-signoff/pending with its figures. monitor_inl (the monitor over
-mismatch seeds) and the three rows of the logic's OpenROAD flow have no bench
-yet and stand open.
+Analog power is judged at tt only. acquisition_bandwidth has no figure at
+ff_cold, because the model bench's bandwidth run stopped on its own check of
+the time step (0.174 ps rms against 0.1 ps, design notes, "Acquisition
+bandwidth run failed its time-step check at ff_cold"), so the sign-off run
+ends SIGNOFF FAIL. The three rows of the logic's OpenROAD flow have no bench
+yet and stand open in signoff/pending.
 
-The stretch rows with doubled wire loads gave the figures below, in the same
-run.
+The stretch rows with doubled wire loads and the stretch goal of the jitter
+gave the figures below, in the same run.
 
 =====================================  ========  =======  =======  =======
 Row (figure)                           Limit     tt       ss_hot   ff_cold
 =====================================  ========  =======  =======  =======
-dco_fmin_wire2 (GHz)                   <= 3.25   2.235    1.560    3.056
-dco_fmax_wire2 (GHz)                   >= 6.5    10.220   6.994    14.503
-dco_band_overlap_wire2 (%)             >= 20     42.6     41.4     47.3
-bbpd_offset_wire2 (ps)                 <= 10     0.22     --       0.49
-tdc_lsb_wire2 (ps)                     <= 3      1.82     2.22     1.48
-jitter_stretch (ps rms)                <= 4      6.31     5.90     7.41
+dco_fmin_wire2 (GHz)                   <= 3.25   2.079    1.463    2.786
+dco_fmax_wire2 (GHz)                   >= 6.5    10.785   7.401    15.252
+dco_band_overlap_wire2 (%)             >= 20     35.6     34.4     40.2
+bbpd_offset_wire2 (ps)                 <= 10     0.22     1.63     0.49
+tdc_lsb_wire2 (ps)                     <= 3      1.82     2.50     1.48
+jitter_stretch (ps rms)                <= 4      1.91     1.91     2.01
 =====================================  ========  =======  =======  =======
 
-At ss_hot with doubled wire loads the detector bench stops, because late is
-not at a rail within the window that the bench allows. That case has no
-figure and is an open weakness of the detector.
+4.1 Doubled wire loads
+----------------------
 
-4.1 Loop bench
+No analog layout exists on ASAP7, so the estimated wire load of every local
+net (0.15 fF) is doubled in place of extraction. The table below sets the
+figures with wire = 1 and wire = 2 side by side. They come from the sign-off
+run above, except (a) the detector offset with wire = 1, from one run of the
+detector bench by hand at each corner (the sign-off configuration runs the
+detector bench with doubled wire loads only), and (b) the loop's static error
+with wire = 2, from ``make loop-wire2`` (the loop bench by hand at tt with
+every wire load doubled) on the cell with ring inverters of 160 fins, one
+revision before the sign-off run. It locked, with a model agreement of
+5.57%.
+
+==============================  ========  =======  =========  =========  ==========  ==========
+Figure                          tt, 1     tt, 2    ss_hot, 1  ss_hot, 2  ff_cold, 1  ff_cold, 2
+==============================  ========  =======  =========  =========  ==========  ==========
+DCO fmin (GHz)                  2.081     2.079    1.466      1.463      2.789       2.786
+DCO fmax (GHz)                  10.816    10.785   7.427      7.401      15.288      15.252
+DCO smallest band overlap (%)   35.4      35.6     34.3       34.4       40.1        40.2
+DCO tracking step, largest (%)  0.0174    0.0173   0.0173     0.0175     0.0185      0.0190
+TDC LSB (ps)                    1.74      1.82     2.50       2.50       1.48        1.48
+detector offset (ps)            0.19 (a)  0.22     0.54 (a)   1.63       0.35 (a)    0.49
+loop static error (ps)          2.29      3.73 (b)  --         --         --          --
+==============================  ========  =======  =========  =========  ==========  ==========
+
+Doubled wire loads move the DCO's range by 0.2 to 0.4%, its tracking step by
+less than 4% and the TDC's LSB by at most 0.08 ps. The top band keeps 14% (7.40 GHz)
+above 6.5 GHz at ss_hot and the bottom band 14% (2.79 GHz) below 3.25 GHz at
+ff_cold with doubled wire loads. The detector's balance point moves by at
+most 1.1 ps, and the loop's static error at tt rises from 2.3 to 3.7 ps,
+against its limit of 10 ps.
+
+4.2 Monitor under mismatch
+--------------------------
+
+The monitor bench draws a threshold offset of 10 mV sigma for every FinFET of
+the monitor, trims each seed with the logic's own trim search in Icarus on
+the seed's measured ring periods, and takes the INL over +-60 ps after offset
+calibration against the seed's own LSB. The sign-off run uses seeds 1 to 3 at
+every corner (row monitor_inl above). ``make monitor-seeds`` ran seeds 1 to 30
+at tt and ss_hot outside CI (monitor_seeds.rst beside this document): every
+seed calibrated, the worst INL was 1.59 LSB at tt (seed 4, over the limit of
+1.5) and 1.39 LSB at ss_hot, and the trimmed LSB was 1.66 to 2.39 ps at tt and
+2.75 to 3.62 ps at ss_hot. The trimmed LSB at ss_hot stays above the 2.5 ps
+that the review of the first loop asked for (design review V2). The static
+lap counter held its code through the bench's 51 ns window at ff_cold and at
+ff, 0.735 V, 110 C (4.25 times the logic's 12 ns read time).
+
+4.3 Loop bench
 --------------
 
 The loop bench fits the behavioural DCO (band and fine code nearest 6.5 GHz,
 local fine gain, band ratio) from transistor point runs and the detector's
 balance point from a bisection on the transistor detector. A short probe of
 the whole transistor deck measures the DCO's frequency in the deck, which
-sets the preset code and the reference phase. The whole transistor deck (711
+sets the preset code and the reference phase. The whole transistor deck (761
 devices, every analog block, the logic through d_cosim, the reference through
 50 ohm with 20 ps edges, 60 fF on the output) then runs 11 reference cycles
-started in lock, and every reference edge from the second cycle on is moved
-10 ps late. The divider's delay and duty are fitted from that run. The
+started in lock in the coarse tracking gear, and every reference edge from the
+second cycle on is moved 10 ps late. The divider's delay and duty are fitted from that run. The
 settling run starts 250 ps off with the behavioural DCO and divider, the
 transistor detector and the logic, and must settle. It runs on a second core
 beside the transistor run, with the divider fitted from the probe. The loop model runs
 beside the transistor run from the same codes, start error and step, with its
-fine bits weighted to the frequencies that the deck ran at the codes it held,
+fine bits and tracking weight fitted to the frequencies that the deck ran at
+the codes it held,
 and the two step responses give the model agreement figure. loop.locked is 1
 only when both runs pass the lock rule (the error over the final eight cycles
 bounded and not growing, the code moving, every code step moving the feedback
 period the right way) with no count or sign error. The bench is described in
 the loop bench chapter (doc/blocks/loop.rst).
 
-The loop figures at each corner are listed below. The runs of the bench by
-hand in the loop bench chapter (section 7) gave the same figures.
+The loop figures at each corner are listed below.
 
 =========================================  ===========  ===========  ===========
 Figure                                     tt           ss_hot       ff_cold
@@ -179,27 +229,27 @@ Figure                                     tt           ss_hot       ff_cold
 locked (loop.locked)                       1            1            1
 lock rule, transistor run                  1            1            1
 lock rule, settling run                    1            1            1
-settling run start error (ps)              250.4        97.2         249.6
-settling run settled at cycle              186          41           136
+settling run start error (ps)              250.3        250.5        249.2
+settling run settled at cycle              95           99           89
 count and sign errors                      0, 0         0, 0         0, 0
-static_error_ps                            1.75         0.96         2.24
-power_mw                                   0.448        0.404        0.488
-step_mismatch_pct                          3.20         2.77         3.58
-monitor code in the transistor run         62           none         52
-devices                                    711          711          711
-simulated time (ns)                        1283         1382         1287
-CPU (s)                                    1700         1553         1814
+static_error_ps                            2.29         1.88         0.07
+power_mw                                   0.801        0.689        0.939
+step_mismatch_pct                          2.71         8.18         1.06
+monitor code in the transistor run         69           none         58
+devices                                    761          761          761
+simulated time (ns)                        1253         1627         1256
+CPU (s)                                    1900         1793         2023
 =========================================  ===========  ===========  ===========
 
-At ss_hot the monitor's conversion (42 ns) ends after the transistor run,
-so no code is read there. The lock transient at tt, from the run by hand,
-is plotted in lock_transient_tt.png beside this document. It shows
-the settling run (model) and then the transistor run (schematic) with the
-model run beside it.
+At ss_hot the monitor's conversion ends after the transistor run, so no code
+is read there. The lock transient at tt is plotted below from the loop
+bench's record of the same sign-off run (``bbpll.plots.lock_transient`` on its
+loop.json). It shows the settling run (model) and then the transistor run
+(schematic) with the model run beside it.
 
 .. image:: lock_transient_tt.png
 
-4.2 Model bench
+4.4 Model bench
 ---------------
 
 The model bench fits the loop model at each corner from transistor runs made
@@ -219,27 +269,24 @@ The model bench's figures at each corner are listed below.
 =========================================  ===========  ===========  ===========
 Figure                                     tt           ss_hot       ff_cold
 =========================================  ===========  ===========  ===========
-lock_time_n13_us                           2.230        2.230        2.230
-lock_time_n26_us                           1.910        2.166        1.910
+lock_time_n13_us                           2.102        2.358        2.422
+lock_time_n26_us                           2.038        2.038        2.038
 edges_before_lock                          0            0            0
 gear_shift_glitches                        0            0            0
-acq_bandwidth_mhz                          16.32        17.21        16.89
+acq_bandwidth_mhz                          17.22        17.32        none
 calibration, good monitor: offset code     73           60           63
 calibration, good monitor: LSB (ps)        1.77         3.26         1.48
 calibration, bad monitor: cal_fail         1            1            1
-checks_failed                              0            0            0
-simulated time (ns)                        18814        19078        18705
-CPU (s)                                    999          1004         967
+checks_failed                              0            0            1
+simulated time (ns)                        18241        19209        18709
+CPU (s)                                    1163         1173         1133
 =========================================  ===========  ===========  ===========
 
 The cold starts at every N from 13 to 26 run outside CI (``make
-cold-starts``) and are recorded in cold_starts.rst beside this document.
-The sweep of ``make cold-starts`` on the same logic (model, four start
-phases at every N from 13 to 26 at each corner, fits from the model bench's
-transistor runs at that corner) locked all 168 starts with band_fail clear
-and the feedback at the reference rate. The longest were 2.294 us at tt
-(N = 14), 2.230 us at ss_hot (N = 13) and 2.454 us at ff_cold (N = 14); the
-record is in cold_starts.rst.
+cold-starts``) and are recorded in cold_starts.rst beside this document. That
+sweep (168 starts, all locked) was made on the logic before the tracking bank
+and was not run again on the present logic, whose cold starts at N = 13 and
+26 are the model bench's above.
 
 5. Operation
 ============
@@ -279,33 +326,36 @@ device noise, made by the noise bench at each corner. The DCO's impulse
 sensitivity comes from small charge kicks in one transient at the 6.5 GHz
 code, and its device noise from .noise at the cycle's bias points, with the
 BSIM-CMG default noise parameters because the ASAP7 model cards hold none.
-The detector's noise and linearised gain, and the tracking gear's limit cycle
-from the loop model at the largest fine step near the lock code, complete
-the budget (bbpll/noise.py), integrated from 100 kHz to 125 MHz at 6.5 GHz.
+The detector's noise and linearised gain, and the fine tracking gear's limit
+cycle from the loop model at the largest tracking step near the lock code,
+complete the budget (bbpll/noise.py), integrated from 100 kHz to 125 MHz at
+6.5 GHz.
 
 The jitter by source, from the sign-off run of section 4, is listed below.
 
 =========================================  ===========  ===========  ===========
 Figure (ps rms)                            tt           ss_hot       ff_cold
 =========================================  ===========  ===========  ===========
-lock code fine step, largest (% of f)      0.0808       0.0733       0.0967
-free-running L(1 MHz) (dBc/Hz)             -77.6        -76.5        -77.9
-DCO thermal                                2.01         2.31         1.93
-DCO flicker                                0.11         0.11         0.11
-detector                                   0.011        0.025        0.020
-fine-step limit cycle                      5.98         5.43         7.16
-total (noise.jitter_ps)                    6.31         5.90         7.41
-CPU (s)                                    176          195          188
+lock code tracking step, largest (% of f)  0.0218       0.0193       0.0238
+free-running L(1 MHz) (dBc/Hz)             -83.6        -81.9        -84.0
+DCO thermal                                1.02         1.27         0.96
+DCO flicker                                0.06         0.06         0.06
+detector                                   0.010        0.021        0.018
+tracking-step limit cycle                  1.61         1.43         1.76
+total (noise.jitter_ps)                    1.91         1.91         2.01
+CPU (s)                                    203          221          229
 =========================================  ===========  ===========  ===========
 
-The jitter row fails at every corner, and the limit cycle of the fine step
-dominates it, as the review of the first loop found (V1). The limit cycle
-scales with the fine step at about 74 ps rms per % of f, so the largest fine
-step crossed must stay below about 0.060% of f for 5 ps. The plot below shows
-the phase noise by source at ff_cold, the worst corner, from a run of the
-noise bench by hand (``python3 benches/noise_plot.py --corner ff_cold``).
+The jitter row (5 ps) and its stretch goal (4 ps) are met at every corner.
+The tracking bank's limit cycle and the DCO's thermal noise are the two
+parts of about equal size, and flicker and detector noise are small. On the
+first cell, with the tracking gear on the fine code, the same bench gave 6.31,
+5.90 and 7.41 ps. The plot below shows the phase noise by source at ss_hot,
+the corner of the largest jitter, from a run of the noise bench by hand on
+the cell with ring inverters of 160 fins (``python3 benches/noise_plot.py
+--corner ss_hot``, 2.02 ps).
 
-.. image:: phase_noise_ff_cold.png
+.. image:: phase_noise_ss_hot.png
 
 7. What was run and what was not
 ================================
@@ -313,21 +363,29 @@ noise bench by hand (``python3 benches/noise_plot.py --corner ff_cold``).
 The runs behind this datasheet are listed below.
 
 - The sign-off run named in section 4, on a clean clone: the dco, divider,
-  outbuf, bbpd, tdc, loop, model and noise benches at tt, ss_hot and
-  ff_cold, the dco, bbpd and tdc benches again with doubled wire loads, the
-  logic bench once, and the faults pi_sign_slip (logic bench) and
-  tdc_arbiter_swap (tdc bench), which both turned their rows from passing to
-  failing.
-- The benches of each block at the crossings of the corner ranges (slow and
-  cold, fast and hot at low supply, passives against transistors), recorded
-  in crossings.rst beside this document.
-- The cold starts at every N from 13 to 26 (``make cold-starts``) on the
-  logic of the sign-off run, recorded in cold_starts.rst.
-- The shortened loop bench by hand at tt, ss_hot and ff_cold, on the code of
-  the revision that added its figures (section 4.1).
+  outbuf, tdc, monitor, loop, model and noise benches at tt, ss_hot and
+  ff_cold, the dco, bbpd and tdc benches with doubled wire loads, the logic
+  bench once, and the faults pi_sign_slip (logic bench) and tdc_arbiter_swap
+  (tdc bench), which both turned their rows from passing to failing, and
+  dco_track_weight (noise bench), which did not: its patch changed the DCO's
+  schematic but the fault's copy kept the netlist built before it, so the
+  noise bench ran the nominal cell. The fault now remakes the netlists
+  (``build = "make netlists"``); that was not run in a sign-off run.
+- ``make loop-wire2`` (the loop bench at tt with doubled wire loads) and the
+  detector bench with wire = 1 at each corner, by hand (section 4.1).
+- ``make monitor-seeds`` (30 mismatch seeds at tt and ss_hot), recorded in
+  monitor_seeds.rst.
+- The benches of the DCO, the monitor, the TDC and the detector at the
+  crossings of the corner ranges, recorded in crossings.rst, on the cells of
+  this revision except the DCO's ring inverters, which went from 160 to 176
+  fins after the DCO crossings were run.
+- The noise bench by hand on the cell with ring inverters of 160 fins, with
+  the faults dco_track_weight and dco_fine_weight applied at tt.
 
-The following was not run: any layout, extraction, DRC or LVS; the monitor
-bench over mismatch seeds (monitor_inl); the OpenROAD flow of the logic and
-its fault; a sign-off row for the fault in the fine-bank weights, whose patch
-exists but whose row (jitter) fails without it; periodic noise analysis;
-and N = 13 in the loop bench.
+The following was not run: any layout, extraction, DRC or LVS; the OpenROAD
+flow of the logic and its fault; periodic noise analysis; N = 13 in the loop
+bench; the fine tracking gear on transistors (the transistor run lasts 11
+cycles of the coarse tracking gear); the cold starts over every N on the
+present logic; the crossings of the divider and output buffer with the new
+DCO; mismatch in any block but the monitor. The fault dco_fine_weight is not
+caught by any row and stands in signoff/pending as a listed miss.

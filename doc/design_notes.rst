@@ -829,6 +829,21 @@ which the loss-of-lock rule is already off. After that window the tracking
 LSB gains apply. PRESET.settled starts in the fine gear at once, for the
 limit-cycle runs of the noise bench.
 
+Acquisition bandwidth run failed its time-step check at ff_cold
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+In the sign-off run of commit f0312d0 the model bench's acquisition
+bandwidth run at ff_cold stopped on its own check that the time step adds at
+most 0.1 ps rms to the feedback edges: it added 0.174 ps, so
+acquisition_bandwidth had no figure there. The same check gave 0.35 fs at tt
+and 0.44 fs at ss_hot. A record of that run at tt on the previous commit
+showed the cause: one feedback edge in about 1100 cycles came 1.65 ps late,
+the DCO model's landing point past a crossing taken one step late, as in the
+settling run above. At 50.5 steps a DCO period the run by hand gave 0.33 fs
+at ff_cold but 0.134 ps at tt, so a non-whole number of steps moves the
+fault and does not remove it. The model DCO's edge landing must be mended,
+which was not done. The check and its 0.1 ps limit were left as they are.
+
 Logic bench case that passes on its jitter sequence
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
@@ -1213,15 +1228,15 @@ Jitter with the tracking bank and the larger ring
    The noise bench on the first cell gave 6.31, 5.90 and 7.41 ps rms at tt,
    ss_hot and ff_cold, of which the fine-step limit cycle was 5.98, 5.43 and
    7.16 ps and the DCO's thermal noise 2.01, 2.31 and 1.93 ps. With the
-   tracking bank, the fine tracking gear and the ring described above, one
-   run at each corner (``python3 benches/noise.py --corner CORNER``) gave
-   1.95, 2.02 and 1.93 ps, of which the limit cycle at the largest tracking
-   step is 1.63, 1.55 and 1.66 ps and the thermal part 1.06, 1.29 and
-   0.98 ps (L(1 MHz) of -83.2, -81.7 and -83.8 dBc/Hz against -77.6, -76.5
-   and -77.9 before). This first attempt met the 5 ps row and the 4 ps
-   stretch goal at every corner, so the ring current was not raised
-   further. The ring draws 0.46 mW at 6.5 GHz at tt, about 3.5% of the
-   analog power limit.
+   tracking bank, the fine tracking gear and the ring described above (at 160
+   fins, before the change to 176 in the note above), one run at each corner
+   (``python3 benches/noise.py --corner CORNER``) gave 1.95, 2.02 and 1.93
+   ps, of which the limit cycle at the largest tracking step is 1.63, 1.55
+   and 1.66 ps and the thermal part 1.06, 1.29 and 0.98 ps (L(1 MHz) of
+   -83.2, -81.7 and -83.8 dBc/Hz against -77.6, -76.5 and -77.9 before). This
+   first attempt met the 5 ps row and the 4 ps stretch goal at every corner,
+   so the ring current was not raised further. The ring draws 0.46 mW at 6.5
+   GHz at tt, about 3.5% of the analog power limit.
 
 14. Monitor under mismatch
 ==========================

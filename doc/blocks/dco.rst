@@ -32,12 +32,13 @@ driver, so a carry that moves the fine code up by one and the tracking code
 down by four leaves the ring unchanged. A bit at 1 turns its channel off, so
 the band, fine and tracking codes all raise the frequency.
 
-The ring inverters are nfin=160 at L=21n. They are mostly their own load, and
-160 fins rather than 192 raised the top band by 8% at ss_hot. At L=42n the
-top band fell below 6.5 GHz at ss_hot, so the ring stays at the minimum
-length. The banks, which set the current and so most of the flicker noise,
-are at L=96n. The ring draws about 0.46 mW at 6.5 GHz at tt, which raises its
-current about 3.3 times over the first cell for a lower thermal noise.
+The ring inverters are nfin=176 at L=21n. They are mostly their own load, and
+fewer fins than the 192 of a plain scaling raise the top band at ss_hot. At
+160 fins the top band at ff_cold reached 15.9 GHz, where the divider missed
+its count at N = 13, and 176 fins bring it to 15.3 GHz. At L=42n the top
+band fell below 6.5 GHz at ss_hot, so the ring stays at the minimum length. The banks, which set the current and so most of the flicker noise,
+are at L=96n. The cell draws about 0.49 mW at 6.5 GHz at tt, 3.5 times the
+first cell, for a lower thermal noise.
 
 n1 drives a tap inverter (nfin=4), which restores the swing and feeds the two
 output drivers (nfin=4) of ck_div and ck_out. Both outputs are in phase with
@@ -97,55 +98,55 @@ because the adaptive step placement moves the frequency by up to 0.012% from
 deck to deck at 50 steps and by 0.005% at 100. The tracking step is then good
 to about 2%.
 
-The results at single wire loads are given below.
+The results at single wire loads are given below. They come from the dco
+bench in the sign-off run of commit f0312d0 (the datasheet names the run).
 
 ==========================  =======  =======  =======
 Figure                      tt       ss_hot   ff_cold
 ==========================  =======  =======  =======
-dco.fmin_ghz                2.183    1.540    2.918
-dco.fmax_ghz                11.26    7.737    15.90
-dco.overlap_min_pct         37.8     36.8     42.0
-dco.fine_step_pct_b0        0.0751   0.0741   0.0818
-dco.fine_step_pct_b16       0.0718   0.0685   0.0780
-dco.fine_step_pct_b31       0.0704   0.0665   0.0762
-dco.track_step_pct_b0       0.0177   0.0180   0.0197
-dco.track_step_pct_b16      0.0175   0.0169   0.0192
-dco.track_step_pct_b31      0.0175   0.0166   0.0191
-dco.track_step_pct_max      0.0177   0.0180   0.0197
-dco.fine_msb_step_pct       0.076    0.070    0.085
-band and fine at 6.5 GHz    15, 131  27, 141  8, 151
-dco.power_mw                0.463    0.377    0.574
+dco.fmin_ghz                2.081    1.466    2.789
+dco.fmax_ghz                10.82    7.427    15.29
+dco.overlap_min_pct         35.4     34.3     40.1
+dco.fine_step_pct_b0        0.0730   0.0720   0.0795
+dco.fine_step_pct_b16       0.0695   0.0663   0.0755
+dco.fine_step_pct_b31       0.0679   0.0642   0.0736
+dco.track_step_pct_b0       0.0174   0.0173   0.0183
+dco.track_step_pct_b16      0.0170   0.0164   0.0185
+dco.track_step_pct_b31      0.0169   0.0161   0.0184
+dco.track_step_pct_max      0.0174   0.0173   0.0185
+dco.fine_msb_step_pct       0.071    0.067    0.078
+band and fine at 6.5 GHz    16, 136  28, 165  9, 132
+dco.power_mw                0.491    0.396    0.615
 ==========================  =======  =======  =======
 
-The results with doubled wire loads are given below. The range keeps more
-than 10% margin at both ends at every corner (fmin at most 2.95 GHz, fmax at
-least 7.15 GHz).
+The results with doubled wire loads, from the same run, are given below. The
+range keeps more than 10% margin at both ends at every corner (fmin at most
+2.95 GHz, fmax at least 7.15 GHz).
 
 ==========================  =======  =======  =======
 Figure, wire=2              tt       ss_hot   ff_cold
 ==========================  =======  =======  =======
-dco.fmin_ghz                2.179    1.537    2.915
-dco.fmax_ghz                11.23    7.707    15.86
-dco.overlap_min_pct         37.7     36.9     42.1
-dco.fine_step_pct_max       0.0751   0.0741   0.0818
-dco.track_step_pct_b0       0.0180   0.0178   0.0190
-dco.track_step_pct_b16      0.0175   0.0168   0.0191
-dco.track_step_pct_b31      0.0176   0.0167   0.0191
-dco.track_step_pct_max      0.0180   0.0178   0.0191
-band and fine at 6.5 GHz    15, 135  27, 147  8, 153
-dco.power_mw                0.466    0.380    0.577
+dco.fmin_ghz                2.079    1.463    2.786
+dco.fmax_ghz                10.78    7.401    15.25
+dco.overlap_min_pct         35.6     34.4     40.2
+dco.fine_step_pct_max       0.0731   0.0720   0.0795
+dco.track_step_pct_b0       0.0173   0.0175   0.0190
+dco.track_step_pct_b16      0.0169   0.0163   0.0185
+dco.track_step_pct_b31      0.0170   0.0161   0.0185
+dco.track_step_pct_max      0.0173   0.0175   0.0190
+band and fine at 6.5 GHz    16, 140  29, 135  9, 135
+dco.power_mw                0.495    0.407    0.619
 ==========================  =======  =======  =======
 
-The bench simulates 119 to 224 ns over about 75 points on 115 transistors
-(the cell and its three load inverters), about 47,000 time points at tt
-against 49,000 for the first cell's bench. Its CPU time is 216 to 255 s a
-corner on a machine loaded with 5 to 8 runs on 8 cores. Side by side on that
-machine at tt, the first cell's bench took 205 s and this one 243 s before
-the band table's longest time step was raised from 5 to 8 ps, which took
-6% of the time points off at tt and 13% at ss_hot.
+The bench simulates about 75 points on 115 transistors (the cell and its
+three load inverters). In the sign-off run it took 186 to 206 CPU s a
+corner. The band table runs at 50 time steps a guessed period with a longest
+step of 8 ps. Raising the longest step from 5 to 8 ps took 6% of the time
+points off at tt and 13% at ss_hot.
 
 The carries the loop makes near lock were run at band 16 (``--carry``, 200
-time steps a period) and are given below. A fine LSB carry moves the fine
+time steps a period) on the cell with ring inverters of 160 fins, before
+they went to 176, and are given below. A fine LSB carry moves the fine
 code from 128 to 129 and the tracking code from 12 to 8. A fine MSB carry
 moves the fine code from 127 to 128 and the tracking code from 8 to 4. The
 local fine step is the mean over fine codes 120 to 136 at track 8.
@@ -166,7 +167,7 @@ code 128, 0.30 to 0.53 of a tracking LSB. The local fine step spans that
 carry, which lowers its ratio to the tracking step.
 
 The frequency at three fine codes for five bands at tt is given below (GHz,
-transistors, tt, ``--table``). Fine 0 runs with track 0, fine 128 with track
+transistors, tt, ``--table``, on the cell with ring inverters of 160 fins). Fine 0 runs with track 0, fine 128 with track
 8 and fine 255 with track 15.
 
 =====  ======  ========  ========
@@ -180,14 +181,16 @@ Band   fine 0  fine 128  fine 255
 =====  ======  ========  ========
 
 The crossings of the corner ranges (``make crossings``, the dco bench at
-each crossing) are listed in the corner crossings document. Every DCO row was
+each crossing, on the cell with ring inverters of 160 fins) are listed in
+the corner crossings document. Every DCO row was
 met there, with the smallest band overlap of 28.2% at slow and cold and the
 highest fmin of 2.917 GHz at fast transistors with slow passives. The
 tracking step reached 0.021% of f at fast and hot at low supply.
 
 The tuning curves of the three corners (every band at both fine ends) are
-drawn below by ``make dco-plot``, from the dco bench at tt, ss_hot and
-ff_cold with single wire loads.
+drawn below by ``benches/dco_plot.py`` from the dco bench's points of the
+sign-off run at tt, ss_hot and ff_cold with single wire loads (``make
+dco-plot`` runs the bench and the script by hand).
 
 .. image:: ../dco_tuning.png
    :width: 640
@@ -197,9 +200,10 @@ ff_cold with single wire loads.
 
 The band steps are linear in drive, not geometric. At tt a step is 13% at
 band 0 and falls to 2.2% at band 30, so the fine range must cover the
-largest step. It spans 18.5 to 23% of f, and the fine LSB is 0.066 to 0.082%
-of f. The loop therefore tracks on the tracking bank, whose step is 0.017 to
-0.019% of f at the three corners.
+largest step. The fine LSB is 0.064 to 0.080% of f (sign-off run), so the
+loop tracks on the tracking bank, whose step is 0.016 to 0.019% of f at the
+three corners. The band step figures are from the cell with ring inverters of
+160 fins.
 
 The fine characteristic is convex (about 40% of the range below code 128 and
 60% above), so the fine gain near the lock point must be taken from the
@@ -212,8 +216,8 @@ weigh a little more than a quarter and an eighth of bit 2. A single tracking
 LSB (0.017% of f) is below what the bench resolves in one pair of runs.
 
 With 1.05 fF more on every net (wire=8) the top at ss_hot fell from 7.74 to
-7.53 GHz (2.6%), so the range margin does not rest on the 0.15 fF wire
-estimate.
+7.53 GHz (2.6%) on the cell with ring inverters of 160 fins, so the range
+margin does not rest on the 0.15 fF wire estimate.
 
 Noise was not simulated in this bench. The noise analysis uses BSIM-CMG
 default flicker parameters, because the model cards hold none.

@@ -209,9 +209,12 @@ trace on first use, which took 14 s instead of 0.15 s on a file of 130 MB.
 ==========
 
 The figures below come from one run of ``benches/loop.py`` by hand at each
-corner on the code of the revision that added this section's figures
-(schematic for the transistor run, model for the settling and model runs; no
-layout exists). The three runs were made at the same time, each with its
+corner on the first cell, before the tracking bank (commit 253364a;
+schematic for the transistor run, model for the settling and model runs; no
+layout exists). The figures of the present cell, from the sign-off run, are
+in the datasheet, section 4.3, and the runs by hand on the present logic are
+described in the design notes (section 8, "Settling run failed the period
+check on one time step"). The three runs were made at the same time, each with its
 second core for the detector fit and the settling run.
 
 =============================================  ========  ========  ========
@@ -262,7 +265,9 @@ not found.
 ======
 
 The CPU of each part, in seconds of one core, and the bench's wall time are
-given below for the runs of section 7. Six simulations shared the machine's
+given below for the runs of section 7, on the first cell. In the sign-off
+run of the present cell the bench took 1900, 1793 and 2023 CPU s at tt,
+ss_hot and ff_cold. Six simulations shared the machine's
 eight cores for most of the time.
 
 ========================================  ======  ======  =======

@@ -152,32 +152,33 @@ iterates until it changes by less than one part in 10^9.
 3. Results
 ----------
 
-The figures below come from one run of ``python3 benches/noise.py --corner
-CORNER`` at each corner, on the schematic netlists (no layout exists) and the
-loop model. They are estimates from simulated sensitivities and device noise.
+The figures below come from the noise bench of the sign-off run of commit
+f0312d0 at each corner (the datasheet names the run), on the schematic
+netlists (no layout exists) and the loop model. They are estimates from
+simulated sensitivities and device noise.
 
 ===============================  =========  =========  =========
 Figure                           tt         ss_hot     ff_cold
 ===============================  =========  =========  =========
-band, fine at 6.5 GHz            15, 130    27, 140    8, 150
-fine_step_pct_max                0.072      0.069      0.082
-track_step_pct_max               0.0220     0.0210     0.0272
-track_step_pct_min               0.0112     0.0085     0.0084
-track_step_pct_mean              0.0177     0.0166     0.0194
-isf_rms_n1_ps_per_fc             0.99       1.16       0.93
-isf_rms_n2_ps_per_fc             1.05       1.24       0.96
-isf_rms_n3_ps_per_fc             1.38       1.60       1.21
-dco_free_dbc_1mhz                -83.2      -81.7      -83.8
-dco_flicker_corner_mhz           0.043      0.031      0.048
+band, fine at 6.5 GHz            16, 135    29, 128    9, 131
+fine_step_pct_max                0.071      0.072      0.076
+track_step_pct_max               0.0218     0.0193     0.0238
+track_step_pct_min               0.0114     0.0079     0.0076
+track_step_pct_mean              0.0171     0.0156     0.0181
+isf_rms_n1_ps_per_fc             0.94       1.10       0.84
+isf_rms_n2_ps_per_fc             1.00       1.16       0.89
+isf_rms_n3_ps_per_fc             1.25       1.50       1.16
+dco_free_dbc_1mhz                -83.6      -81.9      -84.0
+dco_flicker_corner_mhz           0.043      0.030      0.047
 detector_sigma_ps                0.016      0.035      0.027
-dco_thermal_ps                   1.06       1.29       0.98
-dco_flicker_ps                   0.06       0.07       0.05
-detector_ps                      0.010      0.021      0.021
-quantisation_ps                  1.63       1.55       1.66
-quantisation_best_ps             0.83       0.79       1.03
-jitter_ps                        1.95       2.02       1.93
-loop_bandwidth_mhz               37.0       33.1       46.5
-cpu_s                            247        253        244
+dco_thermal_ps                   1.02       1.27       0.96
+dco_flicker_ps                   0.06       0.06       0.06
+detector_ps                      0.010      0.021      0.018
+quantisation_ps                  1.61       1.43       1.76
+quantisation_best_ps             0.82       0.73       0.90
+jitter_ps                        1.91       1.91       2.01
+loop_bandwidth_mhz               37.4       31.9       39.1
+cpu_s                            203        221        229
 ===============================  =========  =========  =========
 
 Each corner simulates 4.57 us, of which 4.52 us are the eight limit-cycle
@@ -186,21 +187,21 @@ transistor deck holds 115 devices (the DCO with its three load inverters).
 
 The jitter row (5 ps) and its stretch goal (4 ps) are met at every corner.
 The limit cycle of the tracking step and the DCO's thermal noise are of the
-same size. The limit cycle fell from 5.4 to 7.2 ps at the fine step of the
-former loop to 1.6 to 1.7 ps. The ring, with banks four times and
-inverters 3.3 times wider than before, draws 3.3 times its former current,
-gained 5 to 6 dB at 1 MHz and dropped its thermal part from 1.9 to 2.3 ps to
-1.0 to 1.3 ps. Flicker noise with the
-default parameters has its corner near 40 kHz, and the detector is
-negligible. The tracking steps in the window range from 0.008 to 0.027%,
-against the dco bench's mean step of 0.017 to 0.019%, and the budget takes
-the largest.
+same size. On the first cell, with the tracking gear on the fine code, the
+limit cycle was 5.4 to 7.2 ps and the thermal part 1.9 to 2.3 ps (6.31, 5.90
+and 7.41 ps in all). The present ring, with banks four times and inverters
+3.7 times wider than before, gained 5 to 6 dB at 1 MHz. Flicker noise with
+the default parameters has its corner near 40 kHz, and the detector is
+negligible. The tracking steps in the window of section 2.1 range more
+widely than the dco bench's mean step of 0.016 to 0.019%, and the budget
+takes the largest.
 
-The plot below shows the phase noise by source at ss_hot, the corner of the
-largest jitter, from a run by hand (``python3 benches/noise_plot.py --corner
-ss_hot``). The limit cycle is the periodogram of its worst run.
+The plot below shows the phase noise by source at ff_cold, the corner of the
+largest jitter, from the noise bench of the same sign-off run (``python3
+benches/noise_plot.py --corner ff_cold --summary`` on its noise_summary.json).
+The limit cycle is the periodogram of its worst run.
 
-.. image:: ../phase_noise_ss_hot.png
+.. image:: ../phase_noise_ff_cold.png
 
 4. Runs outside CI
 ------------------
@@ -231,7 +232,9 @@ tracking unit (nfin=1). Every step that sets bit 0 then moves the DCO by
 about four tracking steps and every step that clears it falls back by about
 two. The fault dco_fine_weight (tests/cases/faults/dco_fine_weight.patch)
 draws the fine bit 2 capacitor with the weight of bit 1. The bench was run
-once at tt on a patched copy of the tree for each, with the results below.
+once at tt on a patched copy of the tree for each, on the cell with ring
+inverters of 160 fins, with the results below. The sign-off run plants
+dco_track_weight at every corner (datasheet).
 
 ==============================  ==========  ================  ================
 Figure at tt                    nominal     dco_track_weight  dco_fine_weight

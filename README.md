@@ -35,49 +35,59 @@ minimum, maximum, sum and sum of squares.
 ## Results
 
 The figures below come from one run of `signoff run signoff/bbpll.toml` by
-`.ci/run` on a clean clone of commit 253364a (2026-12-21, 8 cores, CI wall
-time 2040 s, 210 CPU minutes; the loop bench's rows are the same as in the
-runs of that bench by hand in the loop bench chapter, section 7). "Schematic"
-means transistor-level simulation of the xschem netlists with estimated
-wire loads; no layout exists. "Model" means the behavioural loop in ngspice fitted to transistor
-runs at the same corner, "estimate" the noise budget from simulated
-sensitivities and device noise, and "RTL" the logic in Icarus and Verilator.
+`.ci/run` on a clean clone of commit f0312d0 (2026-12-21, 8 cores, CI wall
+time 2901 s, 274 CPU minutes, over the budget of 40 minutes and 240 CPU
+minutes; the run ended SIGNOFF FAIL).
+"Schematic" means transistor-level simulation of the xschem netlists with
+estimated wire loads; no layout exists. "Model" means the behavioural loop in
+ngspice fitted to transistor runs at the same corner, "estimate" the noise
+budget from simulated sensitivities and device noise, and "RTL" the logic in
+Icarus and Verilator.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| dco_fmin (GHz) | <= 3.25 | 2.248 | 1.569 | 3.069 | schematic |
-| dco_fmax (GHz) | >= 6.5 | 10.328 | 7.081 | 14.623 | schematic |
-| dco_band_overlap (%) | >= 20 | 42.3 | 41.0 | 47.2 | schematic |
+| dco_fmin (GHz) | <= 3.25 | 2.081 | 1.466 | 2.789 | schematic |
+| dco_fmax (GHz) | >= 6.5 | 10.816 | 7.427 | 15.288 | schematic |
+| dco_band_overlap (%) | >= 20 | 35.4 | 34.3 | 40.1 | schematic |
 | divider_at_top_band (errors) | 0 | 0 | 0 | 0 | schematic |
 | divider_duty (distance from 50%, %) | <= 15 | 12.13 | 12.02 | 12.23 | schematic |
 | output_glitches | 0 | 0 | 0 | 0 | schematic |
 | output_swing (% of vdd) | >= 90 | 100.0 | 99.1 | 100.0 | schematic |
-| tdc_lsb (ps) | <= 3 | 1.82 | 2.50 | 1.48 | schematic |
+| tdc_lsb (ps) | <= 3 | 1.74 | 2.50 | 1.48 | schematic |
+| monitor_inl (LSB) | <= 1.5 | 0.62 | 0.55 | 0.72 | schematic |
 | lock_typical, lock_every_corner | 1 | 1 | 1 | 1 | model, then schematic |
-| static_phase_error (ps) | <= 10 | 1.75 | 0.96 | 2.24 | schematic |
-| analog_power (mW) | <= 13 (tt) | 0.448 | 0.404 | 0.488 | schematic |
-| model_agreement (%) | <= 20 | 3.20 | 2.77 | 3.58 | schematic and model |
-| cold_start_n13 (us) | <= 3 | 2.23 | 2.23 | 2.23 | model |
-| cold_start_n26 (us) | <= 3 | 1.91 | 2.17 | 1.91 | model |
-| acquisition_bandwidth (MHz) | <= 25 | 16.3 | 17.2 | 16.9 | model |
+| static_phase_error (ps) | <= 10 | 2.29 | 1.88 | 0.07 | schematic |
+| analog_power (mW) | <= 13 (tt) | 0.801 | 0.689 | 0.939 | schematic |
+| model_agreement (%) | <= 20 | 2.71 | 8.18 | 1.06 | schematic and model |
+| cold_start_n13 (us) | <= 3 | 2.10 | 2.36 | 2.42 | model |
+| cold_start_n26 (us) | <= 3 | 2.04 | 2.04 | 2.04 | model |
+| acquisition_bandwidth (MHz), no figure at ff_cold | <= 25 | 17.2 | 17.3 | none | model |
 | output_gated_until_lock (edges) | 0 | 0 | 0 | 0 | model |
 | gear_shift_glitches | 0 | 0 | 0 | 0 | model |
-| jitter (ps rms), not met | <= 5 | 6.31 | 5.90 | 7.41 | estimate |
+| jitter (ps rms) | <= 5 | 1.91 | 1.91 | 2.01 | estimate |
 | logic_bench, logic_reset (failures, unknowns) | 0 | 0, 0 | | | RTL |
 
-Every limit but jitter is held at every corner, analog power at tt, where
-the specification sets it. Nothing here is signed off: the run ends SIGNOFF
-OPEN. The jitter row is not met, and monitor_inl and the OpenROAD flow rows
-are not built yet; all of them are listed in `signoff/pending`, which CI
-prints.
+Every limit with a figure is held at every corner, analog power at tt, where
+the specification sets it, and so is the stretch goal of 4 ps rms of jitter.
+The run ends SIGNOFF FAIL: at ff_cold the model bench's acquisition bandwidth
+run stopped on its own check that the time step adds at most 0.1 ps rms to
+the feedback edges (0.174 ps), so acquisition_bandwidth has no figure there
+(design notes, "Acquisition bandwidth run failed its time-step check at
+ff_cold"). The three rows of the logic's OpenROAD flow and its fault are not
+built yet, and the planted fault dco_fine_weight is caught by no row; these
+are listed in `signoff/pending`, which CI prints. The fault dco_track_weight
+was not caught in that run, because its copy kept the DCO netlist built
+before the patch; it now remakes the netlists, which no sign-off run has
+tried yet.
 
 ![lock transient at tt](doc/lock_transient_tt.png)
 
-The plot shows the loop bench at tt, from the run by hand of section 7 of
-the loop bench chapter, whose figures the sign-off run repeated: the settling run from a start error of 250 ps
+The plot shows the loop bench at tt in the sign-off run above, drawn from
+its record: the settling run from a start error of 250 ps
 (behavioural DCO and divider, transistor detector, logic through d_cosim),
 then the 11 reference cycles of the whole transistor deck, started in lock
-at N = 26 with a 10 ps reference step, and the loop model beside it.
+in the coarse tracking gear at N = 26 with a 10 ps reference step, and the
+loop model beside it.
 
 ## Set-up and use
 
@@ -94,7 +104,7 @@ job, the loop bench at the typical corner, and prints its figures:
 make loop
 ```
 
-It takes about 27 CPU minutes and 22 minutes of wall time on two cores:
+It takes about 32 CPU minutes and 25 minutes of wall time on two cores:
 the block fits, a transistor probe run, a transistor run of 11 cycles with a
 reference step, a settling run of 248 reference cycles beside it on the
 second core, and the loop model.
