@@ -158,9 +158,10 @@ run above, except (a) the detector offset with wire = 1, from one run of the
 detector bench by hand at each corner (the sign-off configuration runs the
 detector bench with doubled wire loads only), and (b) the loop's static error
 with wire = 2, from ``make loop-wire2`` (the loop bench by hand at tt with
-every wire load doubled) on the cell with ring inverters of 160 fins, one
-revision before the sign-off run. It locked, with a model agreement of
-5.57%.
+every wire load doubled) on commit f0312d0. It locked, but the 10 ps
+reference step was not yet pulled in at the end of the 11-cycle transistor
+run (-3.9 ps in the last cycle), which sets most of the figure. On the cell
+with ring inverters of 160 fins the same run gave 3.73 ps.
 
 ==============================  ========  =======  =========  =========  ==========  ==========
 Figure                          tt, 1     tt, 2    ss_hot, 1  ss_hot, 2  ff_cold, 1  ff_cold, 2
@@ -171,15 +172,17 @@ DCO smallest band overlap (%)   35.4      35.6     34.3       34.4       40.1   
 DCO tracking step, largest (%)  0.0174    0.0173   0.0173     0.0175     0.0185      0.0190
 TDC LSB (ps)                    1.74      1.82     2.50       2.50       1.48        1.48
 detector offset (ps)            0.19 (a)  0.22     0.54 (a)   1.63       0.35 (a)    0.49
-loop static error (ps)          2.29      3.73 (b)  --         --         --          --
+loop static error (ps)          2.29      9.22 (b)  --         --         --          --
 ==============================  ========  =======  =========  =========  ==========  ==========
 
 Doubled wire loads move the DCO's range by 0.2 to 0.4%, its tracking step by
 less than 4% and the TDC's LSB by at most 0.08 ps. The top band keeps 14% (7.40 GHz)
 above 6.5 GHz at ss_hot and the bottom band 14% (2.79 GHz) below 3.25 GHz at
 ff_cold with doubled wire loads. The detector's balance point moves by at
-most 1.1 ps, and the loop's static error at tt rises from 2.3 to 3.7 ps,
-against its limit of 10 ps.
+most 1.1 ps. The loop's static error at tt rises from 2.3 to 9.2 ps, near
+its limit of 10 ps, because the transistor run with doubled wire loads
+started further from its lock code and had not pulled in its step by the
+last cycle.
 
 4.2 Monitor under mismatch
 --------------------------
