@@ -109,7 +109,7 @@ module bbpll_pi_filter #(
     logic signed [19:0] code;
     logic [7:0]         fine_next;
     code      = ((value + 20'(TRACK_UNIT / 2)) >>> TRACK_SHIFT)
-              - 20'(fine_now) * 20'(TRACK_PER_FINE) + 20'(TRACK_MID);
+              - $signed({12'd0, fine_now}) * 20'(TRACK_PER_FINE) + 20'(TRACK_MID);
     fine_next = fine_now;
     if (code > 20'(TRACK_TOP) && fine_now != 8'd255) begin
       fine_next = fine_now + 8'd1;
