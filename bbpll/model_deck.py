@@ -20,11 +20,14 @@ STEPS_PER_CYCLE = 50
 
 # The DCO model bounds its time step to land EDGE_STEP past each output
 # crossing, so the adc_bridge on its clock fires a fixed CLOCK_LAG after the
-# crossing (1 ps bridge floor, the landing and the 100 ohm output into the
-# wire load) whatever the step. DIVIDER_LAG is the rest of the path to the
+# crossing (1 ps bridge floor and the landing) whatever the step. The clock
+# nodes carry no capacitor: 0.15 fF behind the 100 ohm output holds a charge
+# far below chgtol, so the time step never saw its trap ringing, which after
+# a breakpoint left a node on the wrong side of the threshold at the landing
+# point and the bridge fired one step late. DIVIDER_LAG is the rest of the path to the
 # divider's output event besides rise_delay (flop and gates of the core).
 EDGE_STEP   = 0.05e-12
-CLOCK_LAG   = 1.048e-12
+CLOCK_LAG   = 1.0495e-12
 DIVIDER_LAG = 2.0e-12
 
 # PRESET starts: DIVN in cycle 2, PRESET in 3, the DCO released at edge 5,
@@ -276,8 +279,8 @@ ndco vdda 0 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fi
 + track3 track2 track1 track0 ck_div ck_out dco_fit
 .model dco_fit dco
 {dco_parameters(fits['dco'], phase0, t_start)}
-cw_ck_div ck_div 0 {{0.15f*wire*cscale}}
-cw_ck_out ck_out 0 {{0.15f*wire*cscale}}
+* No wire capacitor on ck_div or ck_out: behind the 100 ohm output it rang
+* under trap steps and moved crossings past the bridge by a step.
 aclock [ck_div ck_out] [ck_div_d ck_out_d] clock_sense
 .model clock_sense adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)
 

@@ -144,8 +144,7 @@ ndco vdda 0 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fi
 + track3 track2 track1 track0 ck_div ck_out dco_fit
 .model dco_fit dco f_band={dco['f_band']:.9e} k_fine={dco['k_fine']:.9e}
 + band_ratio={dco['band_ratio']:.9e} band_ref={dco['band_ref']} phase0={phase0:.9f} edge_step={edge_step:.3e}
-cw_ck_div ck_div 0 {{0.15f*wire*cscale}}
-cw_ck_out ck_out 0 {{0.15f*wire*cscale}}
+* no capacitor on ck_div or ck_out, as in the loop model deck
 xdivider vdda 0 ck_div div_p3 div_p2 div_p1 div_p0 div_ext div_restart div divb divider_model_pair
 + rise_delay={divider['rise_delay']:.6e} fall_delay={divider['fall_delay']:.6e} edge={EDGE:.3e}
 cw_div div 0 {{0.15f*wire*cscale}}

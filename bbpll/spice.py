@@ -153,9 +153,16 @@ _FATAL = re.compile(r"(?m)^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep t
 
 
 def spiceinit(folder, extra_osdi=()):
+    # Runs of one folder can start side by side, so the file is replaced whole.
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", f"osdi {OSDI}"]
     lines += [f"osdi {path}" for path in extra_osdi]
-    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+    text = "\n".join(lines) + "\n"
+    path = Path(folder) / ".spiceinit"
+    if path.is_file() and path.read_text() == text:
+        return
+    spare = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    spare.write_text(text)
+    os.replace(spare, path)
 
 
 def run(deck, folder, name, tstop=None, minutes=30, extra_osdi=()):

@@ -20,7 +20,7 @@ FIRST_HOLD    = 0.35e-9
 TOP_N         = (13, 26)
 SWEEP_N       = range(13, 27)
 PERIODS       = 3
-SWEEP_PERIODS = 3
+SWEEP_PERIODS = 2
 TOP_POINTS    = 50
 SWEEP_POINTS  = 25
 
@@ -221,7 +221,9 @@ def main():
     figures["restart_delay_spread_ps"] = picks.spread(delays, "restart delays") * 1e12
     figures["top_ghz"] = top / 1e9
 
-    # duty over N = 13 to 26 at 6.5 GHz, every period of three after each restart
+    # duty over N = 13 to 26 at 6.5 GHz, both periods after each restart
+    # The range extension alternates two high times, so two periods hold
+    # every pattern. The top-band run keeps three periods at N = 13 and 26.
     # Releases sit on one clock phase, so every modulus sees the same restart
     # delay and a wrong first count shows as a delay step of whole periods.
     # The sweep runs at 25 points a cycle because it checks whole-period counts

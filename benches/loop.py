@@ -24,10 +24,10 @@ START_ERROR_PS  = 250.0
 # The settling run ends inside the coarse tracking gear (255 cycles after the
 # PRESET start), the gear in which the transistor run starts from it.
 SETTLE_CYCLES   = 248
-# Not a whole number: with the longest step exactly a 50th of the 6.5 GHz
-# period, the time points fell on the DCO model's crossings and some feedback
-# edges came one step (3.1 ps) late.
-SETTLE_STEPS    = 50.5
+# The transistor detector sets the deck's cost. At 25.5 steps a DCO period
+# the run at tt took 187 CPU seconds against 343 at 50.5, settled in the same
+# cycle and ended 0.28 ps nearer zero, a tenth of a tracking step.
+SETTLE_STEPS    = 25.5
 MODEL_STEPS     = (500, 530, 470)
 LOCK_CYCLES     = 11
 STEP_PS         = 10.0

@@ -7,6 +7,8 @@ import json
 import math
 import os
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -36,6 +38,10 @@ SETTLE_CYCLES = 40
 LIMIT_STEPS = 10
 FRACTIONS     = [k / 8 for k in range(8)]
 
+# Independent runs share a few cores, one ngspice thread each, so that the
+# bench's wall time stays short when signoff reruns it under a fault.
+WORKERS = 4
+
 NOMINAL_DIVIDER_DELAY = 40e-12
 NOMINAL_RESOLVE       = 60e-12
 
@@ -47,11 +53,13 @@ class Account:
         self.cpu = {}
         self.simulated = 0.0
         self.devices = 0
+        self.lock = threading.Lock()
 
     def add(self, part, cpu, simulated=0.0, devices=0):
-        self.cpu[part] = self.cpu.get(part, 0.0) + cpu
-        self.simulated += simulated
-        self.devices = max(self.devices, devices)
+        with self.lock:
+            self.cpu[part] = self.cpu.get(part, 0.0) + cpu
+            self.simulated += simulated
+            self.devices = max(self.devices, devices)
 
 
 def run(text, folder, name, account, part, output, tstop=None):
@@ -116,9 +124,9 @@ def fine_sweep(values, band, centre, folder, netlist, account):
 
 def track_sweep(values, band, fine, folder, netlist, account):
     """Frequencies of the tracking codes at the lock code, in one transient."""
-    text, stop = isf.steps_deck(values, band, TRACK_CODES, 1 / TARGET_HZ, netlist, fine=fine)
-    run(text, folder, "track_steps", account, "tracking steps", "steps.txt", tstop=stop)
-    table = isf.read_table(Path(folder) / "steps.txt", 2)
+    text, stop = isf.steps_deck(values, band, TRACK_CODES, 1 / TARGET_HZ, netlist, data="track_steps.txt", fine=fine)
+    run(text, folder, "track_steps", account, "tracking steps", "track_steps.txt", tstop=stop)
+    table = isf.read_table(Path(folder) / "track_steps.txt", 2)
     return isf.segment_frequencies(table[:, 0], table[:, 1], float(values["vdd"]) / 2, len(TRACK_CODES),
                                    1 / TARGET_HZ)
 
@@ -130,11 +138,14 @@ def track_sweep(values, band, fine, folder, netlist, account):
 def impulse_sensitivity(values, band, fine, period, folder, netlist, account):
     """ISF of each ring node and the node waveforms of the reference run."""
     kicks = isf.plan(period, PHASES)
-    waves = {}
-    for kicked, name in ((False, "isf_reference"), (True, "isf_kicked")):
+
+    def one(kicked, name):
         text, stop = isf.deck(values, band, fine, kicks, period, netlist, kicked=kicked, data=f"{name}.txt")
         run(text, folder, name, account, "impulse sensitivity", f"{name}.txt", tstop=stop)
-        waves[name] = isf.read_table(Path(folder) / f"{name}.txt", 5)
+        return name, isf.read_table(Path(folder) / f"{name}.txt", 5)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        waves = dict(pool.map(one, (False, True), ("isf_reference", "isf_kicked")))
     reference, kicked = waves["isf_reference"], waves["isf_kicked"]
     level = float(values["vdd"]) / 2
     phases, deltas = isf.shifts((reference[:, 0], reference[:, 1]), (kicked[:, 0], kicked[:, 1]), kicks, level,
@@ -207,7 +218,7 @@ def limit_fits(band, fine, frequency, step):
     return dict(dco=table, divider=divider, detector=dict(balance=0.0, resolve=NOMINAL_RESOLVE))
 
 
-def limit_cycle(values, band, fine, step, fraction, folder, account):
+def limit_cycle(values, band, fine, step, fraction, folder, account, name="limit_cycle"):
     """Phase error per reference cycle of the noiseless loop model in the
     fine tracking gear, started in lock at N = 26 with the largest tracking
     step.
@@ -216,7 +227,7 @@ def limit_cycle(values, band, fine, step, fraction, folder, account):
     0.5 midway to the code below it).
     """
     fits = limit_fits(band, fine, TARGET_HZ * (1 + step) ** fraction, step)
-    result = model.preset_start(values, fits, folder, "limit_cycle", MODULUS, "track", 0.0,
+    result = model.preset_start(values, fits, folder, name, MODULUS, "track", 0.0,
                                 cycles=LIMIT_CYCLES, band=band, fine=fine, settled=True,
                                 max_step=model.max_step_for(MODULUS, LIMIT_STEPS))
     account.add("limit cycle", result["cpu_s"], result["sim_ns"] * 1e-9)
@@ -257,12 +268,15 @@ def main():
     print(f"# lock code: band {band}, fine {fine} after {points} point runs")
     print("# fine steps (%): " + ", ".join(f"{a}-{b} {s * 100:.4f}" for a, b, s in zip(codes, codes[1:], relative)))
 
-    tracking = track_sweep(values, band, fine, folder, netlist, account)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        sweeping = pool.submit(track_sweep, values, band, fine, folder, netlist, account)
+        kicks, phases, sensitivity, reference = impulse_sensitivity(values, band, fine, period, folder, netlist,
+                                                                     account)
+        tracking = sweeping.result()
     track_relative = isf.steps(tracking)
     print("# tracking steps (%): " + ", ".join(f"{a}-{b} {s * 100:.4f}" for a, b, s in
                                                zip(TRACK_CODES, TRACK_CODES[1:], track_relative)))
 
-    kicks, phases, sensitivity, reference = impulse_sensitivity(values, band, fine, period, folder, netlist, account)
     sources = bias_sources(values, band, fine, kicks, phases, reference, period, folder, netlist, account)
     polarity = device_noise.devices(Path(netlist).read_text(), "dco")
     white, flicker = dco_rates(kicks, phases, sensitivity, sources, polarity)
@@ -292,7 +306,9 @@ def main():
                    dco_white=white, dco_flicker=flicker, detector=pd,
                    sensitivity={node: [list(p), list(h)] for node, (p, h) in sensitivity.items()})
     step = isf.largest_step(tracking)
-    runs = [limit_cycle(values, band, fine, step, fraction, folder, account) for fraction in FRACTIONS]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = list(pool.map(lambda item: limit_cycle(values, band, fine, step, item[1], folder, account,
+                                                      f"limit_cycle_{item[0]}"), enumerate(FRACTIONS)))
     worst, quantisation, spread = noise.worst_rms([error for error, _ in runs])
     error, visited = runs[worst]
     crossed = np.concatenate([run_codes for _, run_codes in runs])

@@ -100,9 +100,10 @@ changes are listed below.
        end and the loop model is compared on the same step (section 2).
    * - Settling run
      - Max step of 1 ps or less, set by the divider's clock bridge.
-     - 50.5 steps a DCO cycle, with the DCO model landing a time point just
-       past each output crossing (sections 8 and 9). A whole number of steps
-       let the time points fall on the crossings.
+     - 25.5 steps a DCO cycle, with the DCO model landing a time point just
+       past each output crossing (sections 8 and 9). The model's clock nodes
+       carry no capacitor, whose trap ringing let some crossings land a step
+       late.
    * - Tracking gear
      - One tracking gear on the fine code, 1 LSB proportional and 1/16 LSB
        integral.
@@ -841,8 +842,12 @@ showed the cause: one feedback edge in about 1100 cycles came 1.65 ps late,
 the DCO model's landing point past a crossing taken one step late, as in the
 settling run above. At 50.5 steps a DCO period the run by hand gave 0.33 fs
 at ff_cold but 0.134 ps at tt, so a non-whole number of steps moves the
-fault and does not remove it. The model DCO's edge landing must be mended,
-which was not done. The check and its 0.1 ps limit were left as they are.
+fault and does not remove it. The check and its 0.1 ps limit were left as
+they are. The landing was mended later by taking the wire capacitor off the
+model's clock nodes (section 9), after which the same run at ff_cold gave
+0.0004 ps and a bandwidth of 16.7 MHz. At 25 steps a DCO period it gave
+0.0003 to 0.0007 ps at the three corners for the same CPU time, because the
+landings and the digital events, not the longest step, set the time points.
 
 Logic bench case that passes on its jitter sequence
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -876,7 +881,9 @@ now takes 50.5 steps a period and ends after 248 cycles, inside the coarse
 tracking gear in which the transistor run starts from it. The former fine
 steps (2.8 ps) were as large as the error, so it could have failed the check
 before, but it did not in any run on record. The loop model's own runs still
-take whole numbers of steps a DCO period.
+take whole numbers of steps a DCO period. The late landings were later
+traced to the wire capacitor on the model's clock node (see the note on model
+crossings one step late after a breakpoint), which both decks now leave out.
 
 The behavioural DCO of the logic bench drew 0.2 ps of random jitter a half
 period. It now draws 0.1 ps, the new ring's own at tt (-83.2 dBc/Hz at
@@ -947,16 +954,24 @@ Edge timing at 50 steps a cycle
    steps a DCO period the divider and gate clocks moved by 1.0 to 4.1 ps from
    edge to edge, more than one tracking step of the loop. The DCO model now
    bounds its time step to land 0.05 ps past each of its output crossings, and
-   the bridge then fires 1.048 ps after every crossing within 2 fs. The
+   the bridge then fires 1.0495 ps after every crossing within 1 fs. The
    detector is a flop on the digital feedback, clocked from the given
    reference crossings, so it sees no step error at all.
 
-Bound step ignored next to other breakpoints
+Model crossings one step late after a breakpoint
    In the whole deck about one DCO crossing in a thousand still landed up to
    one max step late, each within 25 ps after a reference edge or another
-   event. A test deck with four DCO models in one netlist missed more often.
-   The miss is left in the model (it moves a feedback edge only when it falls
-   on the launching DCO edge), and the model's tests run one DCO a deck.
+   event, and at ff_cold the bandwidth run's feedback periods carried 0.174 ps
+   rms of it, over its 0.1 ps check. The first note put it on ngspice ignoring
+   the bound next to other breakpoints. The cause was the 0.15 fF wire
+   capacitor on the model's clock nodes behind its 100 ohm output: its charge
+   is far below chgtol, so the time step never saw its trap ringing, and after
+   a breakpoint the node sat on the wrong side of the threshold at the landing
+   point, so the bridge fired one step later. The model's clock nodes carry no
+   capacitor now (the fitted divider delay holds the real load), and the same
+   bandwidth run at ff_cold, on the fits of the sign-off run of f0312d0, gives
+   0.0004 ps rms (model_checks.bandwidth, by hand). The bridge lag is
+   1.0495 ps within 1 fs.
 
 Start error off by up to 0.6 ps
    PRESET starts came out 0.55 to 0.62 ps from the requested start error. The
@@ -1453,3 +1468,55 @@ Lap counter hold at fast and hot
    the bench asks for. At ff_cold the code held for the whole 50 ns window.
    The counter was not changed. Weak keepers on the state nodes that float
    while the clock is held would make it static.
+
+16. Sign-off run time
+=====================
+
+CI over its budget with the tracking bank
+   CI on a clean clone of f0312d0 took 2901 s and 274 CPU minutes on this
+   machine, and 2495 s and 246 CPU minutes in the sign-off run of the
+   following commit, both over the budget of 40 minutes and 240 CPU minutes.
+   The loop bench took 95 of the CPU minutes, the model bench 58, the
+   divider bench 30 and the DCO bench at both wire loads 19. The faults ran
+   for 6 to 9 minutes after the rows, because signoff gives each planted
+   copy two benches at a time and the noise bench, which the tracking-weight
+   fault reruns at three corners, took about 250 s a corner in sequence.
+   The following was changed.
+
+   - The settling run takes 25.5 steps a DCO period instead of 50.5 (section
+     9). Its transistor detector sets its cost. At tt it took 187 CPU s
+     against 343, settled in the same cycle and ended 0.28 ps nearer zero.
+   - The divider sweep checks two periods after each restart instead of
+     three, because the range extension alternates two high times. At tt
+     the duty error stayed at 12.125% and the bench took 497 CPU s against
+     595 in CI.
+   - The noise bench runs its independent decks side by side (the tracking
+     sweep beside the two impulse-sensitivity runs, and the eight
+     limit-cycle runs four at a time), one ngspice thread each. At tt its
+     wall time fell from about 200 s to 116 s for the same CPU time and the
+     same figures. The .spiceinit file of a run folder is now replaced
+     whole, so that runs that start together never read it half written.
+
+   Tried and not taken:
+
+   - A 2.2 ps max step in the transistor loop deck (by hand at every corner).
+     It cut the transistor run by a fifth and started within 0.1 ps of the
+     target at ff_cold, but the deck's frequency moved with the step and the
+     preset landed one fine code higher at ss_hot and ff_cold. At ss_hot the loop
+     then recovered from the 10 ps step at 1.8 ps a cycle, the step
+     comparison with the model found no return within the eleven cycles and
+     model_agreement had no figure, and the static error read 9.43 ps. The
+     deck stays at 1.9 ps.
+   - KLU in the DCO point, detector, output buffer and noise decks. Timed
+     on single decks with other runs on the machine, the change was within
+     the spread of repeated runs (a DCO point took 2.2 to 3.9 s either way),
+     and the DCO bench at tt took 186 CPU s with it against 186 in CI.
+   - 25 steps a DCO period in the loop model. The bandwidth run took the
+     same CPU time as at 50 (section 9), because the landings past each
+     crossing and the digital events set the time points.
+   - The DCO point window from the third to the seventh rising edge instead
+     of the fourth to the ninth. It saved a fifth of a point run but moved
+     the frequency by up to 0.09% at band 16 (tt), more than a fine step.
+   - ngspice options on a 6 ns run of the transistor loop deck: abstol,
+     vntol, reltol, chgtol and bypass left the Newton iterations at 3.4 to
+     3.5 a point, with 92% of the time in device loads.

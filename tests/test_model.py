@@ -53,7 +53,6 @@ def instance(prefix, phase0=0.3, t_start=1e-9, dco_table=None):
     return f"""n{prefix}dco vdda 0 {pins} {prefix}ck {prefix}out {prefix}table
 .model {prefix}table dco
 {model_deck.dco_parameters(dco_table or table(), phase0, t_start)}
-c{prefix}ck {prefix}ck 0 0.15f
 a{prefix}clock [{prefix}ck] [{prefix}ck_d] sense"""
 
 

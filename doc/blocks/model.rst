@@ -103,13 +103,14 @@ act as jitter at the detector.
 The DCO model removes this with ``$bound_step``. It computes the time to its
 next output crossing from its phase and bounds the step to that plus
 ``edge_step`` (0.05 ps in the deck), so a time point lands just past every
-crossing whatever the max step. The bridge then fires a fixed 1.048 ps after
-the crossing (its 1 ps floor, the landing and the 100 ohm output into the wire
-load). A DCO-only run at 50 steps a cycle kept that lag within 2 fs over 450
-edges, against 1.0 to 4.1 ps without the bound. The same run with a 0.25 ps
-max step spread the edges over 0.25 ps at 12 times the CPU. In the whole deck
-7 of 8049 crossings of a 150-cycle tracking run (tt, N = 26) still landed up to
-one max step late, each within 25 ps after a reference edge or another event.
+crossing whatever the max step. The bridge then fires a fixed 1.0495 ps after
+the crossing (its 1 ps floor and the landing). A DCO-only run at 50 steps a
+cycle keeps that lag within 1 fs, against 1.0 to 4.1 ps without the bound.
+The same run with a 0.25 ps max step spread the edges over 0.25 ps at 12 times
+the CPU. The clock nodes carry no wire capacitor: 0.15 fF behind the 100 ohm
+output rang under trap steps unseen by the step control, since its charge is
+below chgtol, and after a breakpoint left about one crossing in a thousand a
+max step late.
 ngspice then takes a step that the bound does not limit. Such a miss moves a
 feedback edge only when it falls on the DCO edge that launches it.
 
