@@ -92,9 +92,9 @@ registers and logic ports).
 ==============
 
 The figures below come from one run of the project's sign-off command by the
-CI script on a clean clone of commit f0312d0 (2026-12-21, CI wall time 2901
-s, 274 CPU minutes, over the budget of 40 minutes and 240 CPU minutes; the
-run ended SIGNOFF FAIL). Every figure is a transistor-level simulation of the
+CI script on a clean clone of commit f548c23 (2026-12-21, CI wall time 2506
+s and 220 CPU minutes, with an OpenROAD run of the logic on the same machine
+for most of it; the run ended SIGNOFF OPEN). Every figure is a transistor-level simulation of the
 schematic netlists with estimated wire loads (schematic), a behavioural loop
 simulation fitted to transistor runs at the same corner (model), an estimate
 from simulated sensitivities and device noise, or RTL simulation. No layout
@@ -117,22 +117,19 @@ monitor_inl (LSB)                      <= 1.5    0.62     0.55     0.72     sche
 lock_typical, lock_every_corner        1         1        1        1        model, then schematic
 static_phase_error (ps)                <= 10     2.29     1.88     0.07     schematic, loop bench
 analog_power (mW)                      <= 13     0.801    0.689    0.939    schematic, loop bench
-model_agreement (%)                    <= 20     2.71     8.18     1.06     schematic and model
+model_agreement (%)                    <= 20     4.10     6.88     1.06     schematic and model
 cold_start_n13 (us)                    <= 3      2.10     2.36     2.42     model, model bench
 cold_start_n26 (us)                    <= 3      2.04     2.04     2.04     model, model bench
-acquisition_bandwidth (MHz)            <= 25     17.2     17.3     none     model, model bench
+acquisition_bandwidth (MHz)            <= 25     17.2     17.3     16.7     model, model bench
 output_gated_until_lock (edges)        0         0        0        0        model, model bench
 gear_shift_glitches                    0         0        0        0        model, model bench
 jitter (ps rms)                        <= 5      1.91     1.91     2.01     estimate, noise bench
 logic_bench, logic_reset               0         0, 0     --       --       RTL, logic bench
 =====================================  ========  =======  =======  =======  =========================
 
-Analog power is judged at tt only. acquisition_bandwidth has no figure at
-ff_cold, because the model bench's bandwidth run stopped on its own check of
-the time step (0.174 ps rms against 0.1 ps, design notes, "Acquisition
-bandwidth run failed its time-step check at ff_cold"), so the sign-off run
-ends SIGNOFF FAIL. The three rows of the logic's OpenROAD flow have no bench
-yet and stand open in signoff/pending.
+Analog power is judged at tt only. The three rows of the logic's OpenROAD
+flow have no bench yet and stand open in signoff/pending, so the sign-off run
+ends SIGNOFF OPEN.
 
 The stretch rows with doubled wire loads and the stretch goal of the jitter
 gave the figures below, in the same run.
@@ -232,16 +229,16 @@ Figure                                     tt           ss_hot       ff_cold
 locked (loop.locked)                       1            1            1
 lock rule, transistor run                  1            1            1
 lock rule, settling run                    1            1            1
-settling run start error (ps)              250.3        250.5        249.2
+settling run start error (ps)              250.1        249.2        249.2
 settling run settled at cycle              95           99           89
 count and sign errors                      0, 0         0, 0         0, 0
 static_error_ps                            2.29         1.88         0.07
 power_mw                                   0.801        0.689        0.939
-step_mismatch_pct                          2.71         8.18         1.06
+step_mismatch_pct                          4.10         6.88         1.06
 monitor code in the transistor run         69           none         58
 devices                                    761          761          761
-simulated time (ns)                        1253         1627         1256
-CPU (s)                                    1900         1793         2023
+simulated time (ns)                        1253         1350         1256
+CPU (s)                                    1524         1485         1671
 =========================================  ===========  ===========  ===========
 
 At ss_hot the monitor's conversion ends after the transistor run, so no code
@@ -276,13 +273,13 @@ lock_time_n13_us                           2.102        2.358        2.422
 lock_time_n26_us                           2.038        2.038        2.038
 edges_before_lock                          0            0            0
 gear_shift_glitches                        0            0            0
-acq_bandwidth_mhz                          17.22        17.32        none
+acq_bandwidth_mhz                          17.22        17.32        16.67
 calibration, good monitor: offset code     73           60           63
 calibration, good monitor: LSB (ps)        1.77         3.26         1.48
 calibration, bad monitor: cal_fail         1            1            1
-checks_failed                              0            0            1
-simulated time (ns)                        18241        19209        18709
-CPU (s)                                    1163         1173         1133
+checks_failed                              0            0            0
+simulated time (ns)                        18241        19209        18773
+CPU (s)                                    1008         1034         998
 =========================================  ===========  ===========  ===========
 
 The cold starts at every N from 13 to 26 run outside CI (``make
@@ -346,19 +343,19 @@ DCO flicker                                0.06         0.06         0.06
 detector                                   0.010        0.021        0.018
 tracking-step limit cycle                  1.61         1.43         1.76
 total (noise.jitter_ps)                    1.91         1.91         2.01
-CPU (s)                                    203          221          229
+CPU (s)                                    219          215          228
 =========================================  ===========  ===========  ===========
 
 The jitter row (5 ps) and its stretch goal (4 ps) are met at every corner.
 The tracking bank's limit cycle and the DCO's thermal noise are the two
 parts of about equal size, and flicker and detector noise are small. On the
 first cell, with the tracking gear on the fine code, the same bench gave 6.31,
-5.90 and 7.41 ps. The plot below shows the phase noise by source at ss_hot,
-the corner of the largest jitter, from a run of the noise bench by hand on
-the cell with ring inverters of 160 fins (``python3 benches/noise_plot.py
---corner ss_hot``, 2.02 ps).
+5.90 and 7.41 ps. The plot below shows the phase noise by source at ff_cold,
+the corner of the largest jitter, from the noise bench of the sign-off run
+of f0312d0, whose noise figures equal those above (``python3
+benches/noise_plot.py --corner ff_cold --summary`` on its noise_summary.json).
 
-.. image:: phase_noise_ss_hot.png
+.. image:: phase_noise_ff_cold.png
 
 7. What was run and what was not
 ================================
@@ -368,12 +365,9 @@ The runs behind this datasheet are listed below.
 - The sign-off run named in section 4, on a clean clone: the dco, divider,
   outbuf, tdc, monitor, loop, model and noise benches at tt, ss_hot and
   ff_cold, the dco, bbpd and tdc benches with doubled wire loads, the logic
-  bench once, and the faults pi_sign_slip (logic bench) and tdc_arbiter_swap
-  (tdc bench), which both turned their rows from passing to failing, and
-  dco_track_weight (noise bench), which did not: its patch changed the DCO's
-  schematic but the fault's copy kept the netlist built before it, so the
-  noise bench ran the nominal cell. The fault now remakes the netlists
-  (``build = "make netlists"``); that was not run in a sign-off run.
+  bench once, and the faults pi_sign_slip (logic_bench, 32 failures),
+  tdc_arbiter_swap (tdc_lsb, 40 ps) and dco_track_weight (jitter, 5.68 ps at
+  ff_cold), each of which turned its row from passing to failing.
 - ``make loop-wire2`` (the loop bench at tt with doubled wire loads) and the
   detector bench with wire = 1 at each corner, by hand (section 4.1).
 - ``make monitor-seeds`` (30 mismatch seeds at tt and ss_hot), recorded in

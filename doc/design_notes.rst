@@ -1520,3 +1520,10 @@ CI over its budget with the tracking bank
    - ngspice options on a 6 ns run of the transistor loop deck: abstol,
      vntol, reltol, chgtol and bypass left the Newton iterations at 3.4 to
      3.5 a point, with 92% of the time in device loads.
+
+   CI on a clean clone of f548c23 then took 2506 s and 220 CPU minutes and
+   ended SIGNOFF OPEN, with an OpenROAD run of the logic on the same machine
+   for most of it. The rows took 2240 s, the last of them the loop bench at
+   ff_cold (1671 CPU s, its settling run 180), and the faults 221 s. The
+   wall time is above the budget on a shared machine, and the loop bench,
+   whose fits, probe and transistor run follow one another, sets it.

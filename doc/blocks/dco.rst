@@ -99,7 +99,7 @@ deck to deck at 50 steps and by 0.005% at 100. The tracking step is then good
 to about 2%.
 
 The results at single wire loads are given below. They come from the dco
-bench in the sign-off run of commit f0312d0 (the datasheet names the run).
+bench in the sign-off run of commit f0312d0, and the same in the run of f548c23 that the datasheet names.
 
 ==========================  =======  =======  =======
 Figure                      tt       ss_hot   ff_cold

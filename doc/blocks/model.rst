@@ -244,31 +244,33 @@ one, 1/(N x 250 MHz). ``make cold-starts`` runs the same starts at every N from
 ==========
 
 The figures below come from the model (not from the schematic), in the
-sign-off run by CI on a clean clone of commit 2a0f2a6: fits made in the
+sign-off run by CI on a clean clone of commit f548c23: fits made in the
 bench at each corner, then the eight cold starts, the bandwidth run and the
 two monitor calibrations.
 
 =====================================  ===============  ===============  ===============
 Figure                                 tt               ss_hot           ff_cold
 =====================================  ===============  ===============  ===============
-lock_time_n13_us                       2.230            2.230            2.230
-lock_time_n26_us                       1.910            2.166            1.910
+lock_time_n13_us                       2.102            2.358            2.422
+lock_time_n26_us                       2.038            2.038            2.038
 edges_before_lock                      0                0                0
 gear_shift_glitches                    0                0                0
-acq_bandwidth_mhz                      16.32            17.21            16.89
+acq_bandwidth_mhz                      17.22            17.32            16.67
+acq_step_jitter_fs                     0.35             0.44             0.88
 checks_failed                          0                0                0
-CPU (s)                                997              1007             971
+CPU (s)                                1008             1034             998
 =====================================  ===============  ===============  ===============
 
 Every cold start locked with band_fail clear and its feedback at the
-reference rate, the N = 13 starts in 1.97 to 2.23 us and the N = 26 starts
-in 1.85 to 2.17 us. Before the fine search allowed for the restart latency
+reference rate, the N = 13 starts in 1.91 to 2.42 us and the N = 26 starts
+in 1.85 to 2.04 us. Before the fine search allowed for the restart latency
 (design notes, "Fine search biased fast by the restart latency"), the start
 at N = 13, phase 0, did not lock within 3.3 us at tt.
 
-The sweep of ``make cold-starts`` on the same logic (model, four start
-phases at every N from 13 to 26 at each corner, fits from the model bench's
-transistor runs at that corner) locked all 168 starts with band_fail clear
+The sweep of ``make cold-starts`` on the logic of commit 2a0f2a6, before the
+tracking bank (model, four start phases at every N from 13 to 26 at each
+corner, fits from the model bench's transistor runs at that corner), locked
+all 168 starts with band_fail clear
 and the feedback at the reference rate. The longest were 2.294 us at tt
 (N = 14), 2.230 us at ss_hot (N = 13) and 2.454 us at ff_cold (N = 14); the
 record is in the cold-start record (doc/cold_starts.rst).

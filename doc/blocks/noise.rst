@@ -153,7 +153,7 @@ iterates until it changes by less than one part in 10^9.
 ----------
 
 The figures below come from the noise bench of the sign-off run of commit
-f0312d0 at each corner (the datasheet names the run), on the schematic
+f0312d0 at each corner, and the same in the run of f548c23 that the datasheet names, on the schematic
 netlists (no layout exists) and the loop model. They are estimates from
 simulated sensitivities and device noise.
 

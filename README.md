@@ -35,9 +35,9 @@ minimum, maximum, sum and sum of squares.
 ## Results
 
 The figures below come from one run of `signoff run signoff/bbpll.toml` by
-`.ci/run` on a clean clone of commit f0312d0 (2026-12-21, 8 cores, CI wall
-time 2901 s, 274 CPU minutes, over the budget of 40 minutes and 240 CPU
-minutes; the run ended SIGNOFF FAIL).
+`.ci/run` on a clean clone of commit f548c23 (2026-12-21, 8 cores, CI wall
+time 2506 s and 220 CPU minutes, with an OpenROAD run of the logic on the
+same machine for most of it; the run ended SIGNOFF OPEN).
 "Schematic" means transistor-level simulation of the xschem netlists with
 estimated wire loads; no layout exists. "Model" means the behavioural loop in
 ngspice fitted to transistor runs at the same corner, "estimate" the noise
@@ -58,10 +58,10 @@ Icarus and Verilator.
 | lock_typical, lock_every_corner | 1 | 1 | 1 | 1 | model, then schematic |
 | static_phase_error (ps) | <= 10 | 2.29 | 1.88 | 0.07 | schematic |
 | analog_power (mW) | <= 13 (tt) | 0.801 | 0.689 | 0.939 | schematic |
-| model_agreement (%) | <= 20 | 2.71 | 8.18 | 1.06 | schematic and model |
+| model_agreement (%) | <= 20 | 4.10 | 6.88 | 1.06 | schematic and model |
 | cold_start_n13 (us) | <= 3 | 2.10 | 2.36 | 2.42 | model |
 | cold_start_n26 (us) | <= 3 | 2.04 | 2.04 | 2.04 | model |
-| acquisition_bandwidth (MHz), no figure at ff_cold | <= 25 | 17.2 | 17.3 | none | model |
+| acquisition_bandwidth (MHz) | <= 25 | 17.2 | 17.3 | 16.7 | model |
 | output_gated_until_lock (edges) | 0 | 0 | 0 | 0 | model |
 | gear_shift_glitches | 0 | 0 | 0 | 0 | model |
 | jitter (ps rms) | <= 5 | 1.91 | 1.91 | 2.01 | estimate |
@@ -69,16 +69,11 @@ Icarus and Verilator.
 
 Every limit with a figure is held at every corner, analog power at tt, where
 the specification sets it, and so is the stretch goal of 4 ps rms of jitter.
-The run ends SIGNOFF FAIL: at ff_cold the model bench's acquisition bandwidth
-run stopped on its own check that the time step adds at most 0.1 ps rms to
-the feedback edges (0.174 ps), so acquisition_bandwidth has no figure there
-(design notes, "Acquisition bandwidth run failed its time-step check at
-ff_cold"). The three rows of the logic's OpenROAD flow and its fault are not
-built yet, and the planted fault dco_fine_weight is caught by no row; these
-are listed in `signoff/pending`, which CI prints. The fault dco_track_weight
-was not caught in that run, because its copy kept the DCO netlist built
-before the patch; it now remakes the netlists, which no sign-off run has
-tried yet.
+The run ends SIGNOFF OPEN. The three rows of the logic's OpenROAD flow and
+its fault are not built yet, and the planted fault dco_fine_weight is caught
+by no row; these are listed in `signoff/pending`, which CI prints. The
+faults pi_sign_slip, tdc_arbiter_swap and dco_track_weight each turned their
+row from passing to failing.
 
 ![lock transient at tt](doc/lock_transient_tt.png)
 
@@ -104,7 +99,7 @@ job, the loop bench at the typical corner, and prints its figures:
 make loop
 ```
 
-It takes about 32 CPU minutes and 25 minutes of wall time on two cores:
+It takes about 26 CPU minutes and 23 minutes of wall time on two cores:
 the block fits, a transistor probe run, a transistor run of 11 cycles with a
 reference step, a settling run of 248 reference cycles beside it on the
 second core, and the loop model.
