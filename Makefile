@@ -132,3 +132,31 @@ loop-wire2: setup all
 	@mkdir -p $(BUILD)/run/loop_wire2
 	set -o pipefail; cd $(BUILD)/run/loop_wire2 && SIGNOFF_DIR=$(CURDIR)/$(BUILD)/run/loop_wire2 SIGNOFF_WIRE=2 \
 	  $(PYTHON) $(CURDIR)/benches/loop.py --corner tt | tee bench.out
+
+# ==============================================================================
+# Transistor and fin counts of the analog blocks
+# ==============================================================================
+
+.PHONY: inventory
+
+inventory: netlists
+	$(PYTHON) -m bbpll.inventory --output doc/inventory.rst
+
+# ==============================================================================
+# Logic flow on ASAP7 (outside CI)
+# ==============================================================================
+# ORFS from synthesis to the routed GDS, under build/flow, about 55 CPU
+# minutes and 30 minutes of wall time on two threads. The plot uses the
+# klayout module of the flow's own Python.
+
+.PHONY: flow flow-plot
+
+FLOW_RESULTS := $(BUILD)/flow/results/asap7/bbpll_ctrl/base
+FLOW_PYTHON  ?= $(or $(PYTHON_EXE),python3)
+
+flow:
+	@mkdir -p $(BUILD)/run/flow
+	set -o pipefail; SIGNOFF_DIR=$(CURDIR)/$(BUILD)/run/flow $(PYTHON) benches/flow.py | tee $(BUILD)/run/flow/bench.out
+
+flow-plot:
+	$(FLOW_PYTHON) flow/plot.py $(FLOW_RESULTS)/6_final.gds doc/flow_layout.png

@@ -82,7 +82,7 @@ def run_folder(bench, corner_name=None):
 # Device count
 # ==============================================================================
 
-def _logical_lines(text):
+def logical_lines(text):
     lines = []
     for raw in text.split("\n"):
         if raw.startswith("+") and lines:
@@ -99,7 +99,7 @@ def device_count(text, include_dirs=()):
     def read(body, base):
         current = None
         control = False
-        for line in _logical_lines(body):
+        for line in logical_lines(body):
             words = line.split()
             head = words[0].lower()
             # .control blocks hold commands such as noise, not devices

@@ -495,6 +495,18 @@ KLU in the divider bench
    top-band transients are now one. Four periods a modulus still cost 433 to
    652 s a corner, so the sweep judges three.
 
+Divider miscounts at the top band at fast and cold with slow passives
+   ``make crossings`` on the DCO with ring inverters of 176 fins (8065de2)
+   drove the divider from the top band, 15.27 GHz, at ff, 0.735 V, 0 C with
+   passives 15% slow (ff_cold_rc_high), and the divider miscounted three
+   times. At the locked ff_cold corner (passives 15% fast) the top band runs
+   at 15.30 GHz and the count is clean, and the divider alone passed up to
+   15.55 GHz there, so the slow passives cost it about 0.3 GHz. The
+   operating range never asks for more than 7.2 GHz, but the top band is
+   what the row drives it with. Not mended. A faster first divider stage, or
+   a top band closer to the range (which the bottom band at ff_cold, 2.79
+   GHz against 2.95, leaves little room for), would mend it.
+
 5. Detector
 ===========
 
@@ -1527,3 +1539,45 @@ CI over its budget with the tracking bank
    ff_cold (1671 CPU s, its settling run 180), and the faults 221 s. The
    wall time is above the budget on a shared machine, and the loop bench,
    whose fits, probe and transistor run follow one another, sets it.
+
+17. Logic flow
+==============
+
+Setup slack at the slow corner
+   The first flow run, at 40% utilisation, a placement density of 0.60 and a
+   1000 ps budget on every input, ended with -324 ps of setup slack at the
+   slow corner. The worst path ran from late through the PI filter's
+   arithmetic, about 3.3 ns at the slow corner. The detector's late reaches
+   its rail at most 149 ps after the reference edge (section 15), so late
+   now has a 300 ps budget. Paths from mon_code into the monitor's sum of
+   squares missed by 140 ps. The TDC freezes mon_code as mon_done rises and
+   the logic reads it on the third edge after, so those paths are checked
+   over two cycles. With 35% utilisation, a density of 0.45 and a 30 ps hold
+   margin the routed logic has +201.9 ps of setup slack (slow) and +25.1 ps
+   of hold slack (fast). The global route's estimate had read -6.6 ps.
+
+Slack of each corner
+   The flow's stock reports give the worst slack over both corners together,
+   and this OpenSTA's report_worst_slack takes no corner. A hook at the end
+   of the flow (flow/final_corners.tcl) writes the worst setup and hold slack
+   of each corner after extraction, which the bench reads, and an
+   unconstrained run shows there as INF, which fails the bench.
+
+Cell count with fill
+   One bench run printed 25016 cells, because the cell type report counts
+   the fill cells added after routing. The bench now counts the report's
+   total less its fill cells, which equals the flow's instance count.
+
+Flow too slow for CI
+   The flow takes 54 CPU minutes and 30 minutes of wall time on two threads
+   (``make flow``, twice with identical results on 5991845's logic), 40 of
+   the CPU minutes in detailed routing of 10229 cells, whose first two passes
+   route the whole block. The sign-off run already takes 220 CPU minutes of
+   its 240, so the flow is not a bench of the sign-off configuration yet.
+   The logic is large for what it does. Synthesised one module at a time
+   into generic gates, the sequencer is about 2900 gates, the monitor
+   controller 2700 and the PI filter 2100, with 714 flops in all. The PI
+   filter multiplies 20-bit words by a sign and by the gains, and the
+   sequencer multiplies for the restart latency, where shifts and a
+   conditional negate would do. Cutting the logic is the way to bring the
+   flow into CI.

@@ -181,11 +181,12 @@ Band   fine 0  fine 128  fine 255
 =====  ======  ========  ========
 
 The crossings of the corner ranges (``make crossings``, the dco bench at
-each crossing, on the cell with ring inverters of 160 fins) are listed in
-the corner crossings document. Every DCO row was
-met there, with the smallest band overlap of 28.2% at slow and cold and the
-highest fmin of 2.917 GHz at fast transistors with slow passives. The
-tracking step reached 0.021% of f at fast and hot at low supply.
+each crossing on the present cell) are listed in the corner crossings
+document. Every DCO row was met there, with the smallest band overlap of
+25.3% at slow and cold, the highest fmin of 2.788 GHz at fast transistors
+with slow passives and the lowest fmax of 7.434 GHz at slow and hot with
+fast passives. The tracking step reached 0.0197% of f at fast and hot at low
+supply.
 
 The tuning curves of the three corners (every band at both fine ends) are
 drawn below by ``benches/dco_plot.py`` from the dco bench's points of the

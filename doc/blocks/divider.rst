@@ -75,7 +75,10 @@ from two DCO periods after the release to the first output edge. The chain
 counts in that window but out and the retimer outputs do not switch.
 
 The cost is almost all in the sweep (350 to 540 CPU seconds for four periods,
-1421 DCO periods at 25 points a cycle, about a fifth less for three). At 18 points a cycle the sweep stopped with a time step
+1421 DCO periods at 25 points a cycle). The sweep now checks two periods after
+each restart, because the range extension alternates two high times, which
+took 497 CPU seconds for the whole bench at tt against 595 with three. At 18
+points a cycle the sweep stopped with a time step
 too small at ff_cold, about three clock periods after a restart release, so it
 stays at 25.
 
@@ -83,5 +86,8 @@ stays at 25.
 ------------------
 
 The same bench was run once at ff, 0.735 V, 0 C with passives at 1.15 (the
-crossing ff_cold_rc_high, top band 14.59 GHz). It gave no count error, a
-duty error of 12.21% (N = 16) and a retimer margin of 39.33%.
+crossing ff_cold_rc_high) with the DCO of ring inverters of 176 fins, whose
+top band runs at 15.27 GHz there. The divider miscounted three times in the
+top-band run, so divider_at_top_band is missed at that crossing (design
+notes, section 4). The duty error was 12.21% (N = 16) and the retimer margin
+39.1%. With the earlier DCO (top band 14.59 GHz) it gave no count error.

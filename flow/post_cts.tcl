@@ -1,0 +1,9 @@
+# ------------------------------------------------------------------------------
+# flow/post_cts.tcl    timing repair against the built clock tree
+# ------------------------------------------------------------------------------
+set ::clock_tree_built 1
+source $::env(BBPLL_SDC)
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose

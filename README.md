@@ -69,9 +69,13 @@ Icarus and Verilator.
 
 Every limit with a figure is held at every corner, analog power at tt, where
 the specification sets it, and so is the stretch goal of 4 ps rms of jitter.
-The run ends SIGNOFF OPEN. The three rows of the logic's OpenROAD flow and
-its fault are not built yet, and the planted fault dco_fine_weight is caught
-by no row; these are listed in `signoff/pending`, which CI prints. The
+The run ends SIGNOFF OPEN. The three rows of the logic's OpenROAD flow are
+met by `make flow` (0 violations after routing, worst setup slack +201.9 ps
+at the slow corner, worst hold slack +25.1 ps at the fast corner, 10229
+cells, 1121 um^2), but the flow takes 54 CPU minutes and is not yet a bench
+of the sign-off run. They stand in `signoff/pending`, which CI prints, with
+the flow-script fault, the planted fault dco_fine_weight that no row
+catches, and the divider's miscount at the top band at one corner crossing. The
 faults pi_sign_slip, tdc_arbiter_swap and dco_track_weight each turned their
 row from passing to failing.
 
@@ -111,4 +115,9 @@ make test
 ```
 
 `make signoff` runs the whole sign-off, and `.ci/run` does all of this on a
-clean clone.
+clean clone. `make flow` takes the logic through the stock
+OpenROAD-flow-scripts flow under `$FLOW_HOME` (about 55 CPU minutes on two
+threads), and `make flow-plot` draws the routed logic with the klayout
+module of `$PYTHON_EXE`. Longer runs outside CI (`make crossings`,
+`make monitor-seeds`, `make cold-starts`, `make loop-wire2`, `make dco-plot`,
+`make inventory`) record their results in doc/.
