@@ -1536,9 +1536,12 @@ CI over its budget with the tracking bank
    CI on a clean clone of f548c23 then took 2506 s and 220 CPU minutes and
    ended SIGNOFF OPEN, with an OpenROAD run of the logic on the same machine
    for most of it. The rows took 2240 s, the last of them the loop bench at
-   ff_cold (1671 CPU s, its settling run 180), and the faults 221 s. The
-   wall time is above the budget on a shared machine, and the loop bench,
-   whose fits, probe and transistor run follow one another, sets it.
+   ff_cold (1671 CPU s, its settling run 180), and the faults 221 s. CI on
+   a clean clone of b726471, whose benches are the same, with nothing else
+   on the machine, took 2285 s and 233 CPU minutes (rows 1954 s, faults
+   280 s), inside the budget by 5% of the wall time and 3% of the CPU. The
+   loop bench, whose fits, probe and transistor run follow one another,
+   sets the wall time.
 
 17. Logic flow
 ==============
@@ -1570,9 +1573,9 @@ Cell count with fill
 
 Flow too slow for CI
    The flow takes 54 CPU minutes and 30 minutes of wall time on two threads
-   (``make flow``, twice with identical results on 5991845's logic), 40 of
+   (``make flow``, three times with identical figures on the same logic), 40 of
    the CPU minutes in detailed routing of 10229 cells, whose first two passes
-   route the whole block. The sign-off run already takes 220 CPU minutes of
+   route the whole block. The sign-off run already takes 220 to 233 CPU minutes of
    its 240, so the flow is not a bench of the sign-off configuration yet.
    The logic is large for what it does. Synthesised one module at a time
    into generic gates, the sequencer is about 2900 gates, the monitor

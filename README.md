@@ -35,9 +35,9 @@ minimum, maximum, sum and sum of squares.
 ## Results
 
 The figures below come from one run of `signoff run signoff/bbpll.toml` by
-`.ci/run` on a clean clone of commit f548c23 (2026-12-21, 8 cores, CI wall
-time 2506 s and 220 CPU minutes, with an OpenROAD run of the logic on the
-same machine for most of it; the run ended SIGNOFF OPEN).
+`.ci/run` on a clean clone of commit b726471 (2026-12-22, 8 cores with
+nothing else running, CI wall time 2285 s and 233 CPU minutes; the run ended
+SIGNOFF OPEN).
 "Schematic" means transistor-level simulation of the xschem netlists with
 estimated wire loads; no layout exists. "Model" means the behavioural loop in
 ngspice fitted to transistor runs at the same corner, "estimate" the noise
