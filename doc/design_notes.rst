@@ -1582,5 +1582,8 @@ Flow too slow for CI
    controller 2700 and the PI filter 2100, with 714 flops in all. The PI
    filter multiplies 20-bit words by a sign and by the gains, and the
    sequencer multiplies for the restart latency, where shifts and a
-   conditional negate would do. Cutting the logic is the way to bring the
-   flow into CI.
+   conditional negate would do. Before mapping (yosys proc, wreduce and
+   alumacc on each module), the PI filter holds 14 adders or comparators of
+   20 bits, 11 multiply-accumulate cells and 25 multiplexers of 20 bits, and
+   the monitor controller keeps its sums in registers of 24 and 32 bits.
+   Cutting the logic is the way to bring the flow into CI.
