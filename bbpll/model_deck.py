@@ -24,8 +24,9 @@ STEPS_PER_CYCLE = 50
 # nodes carry no capacitor: 0.15 fF behind the 100 ohm output holds a charge
 # far below chgtol, so the time step never saw its trap ringing, which after
 # a breakpoint left a node on the wrong side of the threshold at the landing
-# point and the bridge fired one step late. DIVIDER_LAG is the rest of the path to the
-# divider's output event besides rise_delay (flop and gates of the core).
+# point and the bridge fired one step late. DIVIDER_LAG is the rest of the
+# path to the divider's output event besides rise_delay (flop and gates of the
+# core).
 EDGE_STEP   = 0.05e-12
 CLOCK_LAG   = 1.0495e-12
 DIVIDER_LAG = 2.0e-12
