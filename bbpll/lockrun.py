@@ -122,8 +122,35 @@ def reference_pwl(edges, tstop):
     return "\n+ ".join(points)
 
 
-def deck(corner, netlist, cosim_lib, tstop, ref_edges, ic, saved, stimulus_file, raw, max_step=MAX_STEP):
-    """The whole transistor deck: analog top, logic by d_cosim, 50 ohm reference, 60 fF load."""
+def monitor_text(tdc):
+    """Include lines of the monitor, or its front end alone in place of it.
+
+    Without the TDC the front end still loads the reference and feedback as
+    in the full top, and the outputs that the TDC would drive are held low.
+    """
+    if tdc:
+        return f".include {ROOT / 'spice/tdc.sp'}\n.include {ROOT / 'spice/monitor.sp'}"
+    codes = " ".join(f"c{k}" for k in range(6, -1, -1))
+    held = "\n".join(f"r{name} {name} vss {{1k*rscale}}" for name in ["done"] + codes.split())
+    return f"""* monitor front end, vernier TDC left out
+.subckt monitor vdda vss ref div arm cal
++ ta5 ta4 ta3 ta2 ta1 ta0 tb5 tb4 tb3 tb2 tb1 tb0
++ done {codes}
+xfront vdda vss ref div arm cal start stop mon_front
+xreset vdda vss arm tdc_rst monitor_inv
+cw_start   start   0 {{0.15f*wire*cscale}}
+cw_stop    stop    0 {{0.15f*wire*cscale}}
+cw_tdc_rst tdc_rst 0 {{0.15f*wire*cscale}}
+{held}
+.ends monitor"""
+
+
+def deck(corner, netlist, cosim_lib, tstop, ref_edges, ic, saved, stimulus_file, raw, max_step=MAX_STEP, tdc=True):
+    """The whole transistor deck: analog top, logic by d_cosim, 50 ohm reference, 60 fF load.
+
+    With tdc False the monitor's vernier TDC is left out, which takes a
+    quarter of the transistors and of the CPU.
+    """
     ports = ["ref", "clk_out"] + CODE_BITS[:21] + ["div_ext", "div_restart", "out_en", "late", "div_clk",
                                                    "mon_arm", "mon_cal"] \
         + [f"mon_trim_a{k}" for k in range(5, -1, -1)] + [f"mon_trim_b{k}" for k in range(5, -1, -1)] \
@@ -137,8 +164,7 @@ def deck(corner, netlist, cosim_lib, tstop, ref_edges, ic, saved, stimulus_file,
     return f"""bbpll loop on transistors, started in lock
 {spice.header(corner)}.include {Path(netlist).resolve()}
 .include {ROOT / 'spice/divider.sp'}
-.include {ROOT / 'spice/tdc.sp'}
-.include {ROOT / 'spice/monitor.sp'}
+{monitor_text(tdc)}
 .include {ROOT / 'spice/bbpll_analog.sp'}
 
 * ==============================================================================
@@ -352,8 +378,9 @@ def probe(corner, cosim_lib, band, fine, folder, ic, reset_period, preset_period
     # divider's delay and duty can be fitted from the probe.
     stop = start_edge + REF_PERIOD + 4 * preset_period + 0.3e-9
     (folder / "lock_probe.txt").write_text(stimulus(REF_FIRST, _writes(band, fine), release))
+    # The monitor is never armed in the probe, so its TDC is left out.
     text = deck(corner, spice.netlist(), cosim_lib, stop, reference_edges(0.0, 64), ic, SAVED,
-                "lock_probe.txt", "lock_probe.raw")
+                "lock_probe.txt", "lock_probe.raw", tdc=False)
     result = spice.run(text, folder, "lock_probe", tstop=stop, minutes=minutes)
     waves = read_raw_binary(folder / "lock_probe.raw")
     phase = start_phase(waves, vdd, release, modulus, 0.0)
@@ -371,12 +398,13 @@ def probe(corner, cosim_lib, band, fine, folder, ic, reset_period, preset_period
 
 
 def main(corner, cosim_lib, probed, band, fine, folder, ic, target_ps=0.0, cycles_in_lock=20, step_ps=30.0,
-         step_cycle=1, ratio=1.0, trim=(35, 32), dead_zone_ps=3.0, minutes=40):
+         step_cycle=1, ratio=1.0, trim=(35, 32), dead_zone_ps=3.0, minutes=40, tdc=True):
     """Transistor run started in lock at (band, fine), with a reference phase step.
 
     The first cycle in lock starts target_ps from its reference edge, and
     every reference edge from step_cycle on is moved late by step_ps. ratio
     is the DCO frequency at (band, fine) over that at the probe's codes.
+    Without the TDC (tdc False) no conversion ends and no power is taken.
     """
     folder = Path(folder)
     vdd, modulus = probed["vdd"], probed["modulus"]
@@ -393,7 +421,8 @@ def main(corner, cosim_lib, probed, band, fine, folder, ic, target_ps=0.0, cycle
     # The run ends just after the last cycle's codes are read, 0.25 ns before its next edge.
     tstop = ref_main + (START_CYCLE + cycles_in_lock) * REF_PERIOD - 0.15e-9 + max(step_ps, 0.0) * 1e-12
     edges = reference_edges(phase["shift"], 64, step_ps * 1e-12, START_CYCLE + step_cycle)
-    text = deck(corner, spice.netlist(), cosim_lib, tstop, edges, ic, SAVED, "lock_main.txt", "lock_main.raw")
+    text = deck(corner, spice.netlist(), cosim_lib, tstop, edges, ic, SAVED, "lock_main.txt", "lock_main.raw",
+                tdc=tdc)
     result = spice.run(text, folder, "lock_main", tstop=tstop, minutes=minutes)
     waves = read_raw_binary(folder / "lock_main.raw")
     first_edge = ref_main + START_CYCLE * REF_PERIOD
@@ -406,7 +435,7 @@ def main(corner, cosim_lib, probed, band, fine, folder, ic, target_ps=0.0, cycle
                            f"cycle in lock, not at the preset {band}, {fine}")
     return dict(record=record, waves=waves, phase=phase, first_edge=first_edge,
                 arm_edge=ref_main + arm_cycle * REF_PERIOD, deck=text, modulus=modulus,
-                dead_zone_ps=dead_zone_ps, vdd=vdd, step_ps=step_ps, step_cycle=step_cycle, preset=(band, fine),
+                dead_zone_ps=dead_zone_ps, vdd=vdd, step_ps=step_ps, step_cycle=step_cycle, preset=(band, fine), tdc=tdc,
                 cpu_s=result["cpu_s"], sim_ns=tstop * 1e9)
 
 
@@ -441,7 +470,9 @@ def figures(result):
     armed = armed[armed > result["first_edge"]]
     if armed.size == 0:
         raise LockRunError("mon_arm never rose in the transistor run")
-    power = average_power(time, _vector(waves, "i(vdda)"), vdd, result["first_edge"], armed[0])
+    power = float("nan")
+    if result.get("tdc", True):
+        power = average_power(time, _vector(waves, "i(vdda)"), vdd, result["first_edge"], armed[0])
 
     done = _rises(waves, "v(mon_done)", vdd)
     done = done[done > result["arm_edge"]]

@@ -16,7 +16,7 @@ REF_FIRST   = 1e-9
 EDGE        = 20e-12
 LOGIC_DELAY = 50e-12
 RESET_CYCLES = 2
-STEPS_PER_CYCLE = 50
+STEPS_PER_CYCLE = 30     # worst lock times as at 50 steps at every corner (25 moved tt N = 13 by 0.13 us)
 
 # The DCO model bounds its time step to land EDGE_STEP past each output
 # crossing, so the adc_bridge on its clock fires a fixed CLOCK_LAG after the

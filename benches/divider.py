@@ -22,7 +22,9 @@ SWEEP_N       = range(13, 27)
 PERIODS       = 3
 SWEEP_PERIODS = 2
 TOP_POINTS    = 50
-SWEEP_POINTS  = 25
+# The duty sweep at 20 time steps a clock cycle read a duty error 0.016% above
+# the one at 25 at tt (12.141 against 12.125%) and took a fifth less CPU.
+SWEEP_POINTS  = 20
 
 
 def programming(modulus):

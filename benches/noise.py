@@ -22,15 +22,18 @@ from bbpll.waveform import WaveformError, crossings  # noqa: E402
 
 TARGET_HZ  = 6.5e9
 MODULUS    = 26
-PHASES     = 12          # kicks on each ring node
+# Eight kicks a ring node gave the DCO's thermal jitter within 1% of twelve
+# at ff_cold (0.954 against 0.963 ps) for half the impulse-sensitivity CPU.
+PHASES     = 8           # kicks on each ring node
 SIDE_CODES = 4           # fine codes swept on each side of the lock code
 TRACK_CODES = list(range(4, 13))   # tracking codes swept at the lock code, where the limit cycle runs
 
 # Limit-cycle runs of the loop model, in reference cycles after the start.
 # The limit cycle changes by a factor of two with where 6.5 GHz falls between
 # two tracking codes, and that point moves with temperature and supply, so the
-# worst of FRACTIONS is taken.
-LIMIT_CYCLES  = 130
+# worst of FRACTIONS is taken. Sixty cycles after the settling ones gave the
+# same worst limit cycle as ninety at ff_cold (1.763 ps rms).
+LIMIT_CYCLES  = 100
 SETTLE_CYCLES = 40
 
 # The model DCO lands a time point just after each crossing, so 10 steps a

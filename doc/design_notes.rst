@@ -1525,7 +1525,8 @@ CI over its budget with the tracking bank
      and the DCO bench at tt took 186 CPU s with it against 186 in CI.
    - 25 steps a DCO period in the loop model. The bandwidth run took the
      same CPU time as at 50 (section 9), because the landings past each
-     crossing and the digital events set the time points.
+     crossing and the digital events set the time points. This no longer
+     held once the clock nodes lost their capacitor (below).
    - The DCO point window from the third to the seventh rising edge instead
      of the fourth to the ninth. It saved a fifth of a point run but moved
      the frequency by up to 0.09% at band 16 (tt), more than a fine step.
@@ -1542,6 +1543,47 @@ CI over its budget with the tracking bank
    280 s), inside the budget by 5% of the wall time and 3% of the CPU. The
    loop bench, whose fits, probe and transistor run follow one another,
    sets the wall time.
+
+CPU for the logic flow
+   The logic flow needs about 40 CPU minutes of CI's 240 (section 17), so
+   the benches were cut further. Each change was run by hand at the corners
+   named, and every other figure comes from the sign-off run.
+
+   - The loop bench leaves the monitor's vernier TDC, 207 of the deck's 761
+     transistors, out of the probe at every corner and out of the
+     transistor run at ss_hot and ff_cold. The monitor is never armed in the
+     probe, and the power row is held at tt only. The front end stays, so the
+     reference and the feedback see the same load, and the TDC's outputs to
+     the logic are held low. At ss_hot the bench took 1081 CPU s against
+     1389 in the sign-off run of b726471, with the same static error
+     (1.877 ps), the same model agreement (6.88%) and lock. No conversion
+     ends in the transistor run at ss_hot and ff_cold now, and no power is
+     printed there.
+   - The model bench runs its cold starts at 30 steps a DCO period and its
+     bandwidth and calibration runs at 20, instead of 50. At every corner the
+     worst lock times stayed at 2.102, 2.358 and 2.422 us (N = 13, tt,
+     ss_hot, ff_cold) and 2.038 us (N = 26), the bandwidth read 16.95, 17.44
+     and 16.87 MHz against 17.22, 17.32 and 16.67 MHz, the step jitter
+     stayed below 0.45 fs, and both calibration runs gave the same codes,
+     trims and flags. At 25 steps the worst lock time at N = 13 rose to
+     2.230 us at tt, and at 15 steps the bandwidth moved by 0.84 MHz at
+     ff_cold. Two of the 24 single cold starts locked one 64 ns window apart
+     from the 50-step runs and six ended one fine code apart, because the
+     DCO phase differs by 1 to 5 ps between step counts from the first
+     cycle after reset, even between 50 and 51 steps, and the bang-bang
+     decisions turn that into a different dither. The loop model runs took
+     145 to 240 CPU s less a corner, timed with other runs on the machine.
+     A divider fit at N = 13 with a 5 ps step moved the fitted delay by
+     1.07 ps at tt and was not taken.
+   - The divider sweep takes 20 time steps a clock cycle instead of 25. At
+     tt the duty error read 12.141% against 12.125% and the sweep took 293
+     CPU s against 361.
+   - The noise bench kicks each ring node at eight phases instead of twelve
+     and keeps 60 limit-cycle cycles instead of 90. At ff_cold the DCO's
+     thermal jitter read 0.954 ps against 0.963, the worst limit cycle
+     1.763 ps against 1.763, the jitter 2.006 ps against 2.010, and the bench
+     took 155 CPU s against 253. The noise bench also runs under the
+     tracking-weight fault, so this counts twice.
 
 17. Logic flow
 ==============
@@ -1587,3 +1629,59 @@ Flow too slow for CI
    20 bits, 11 multiply-accumulate cells and 25 multiplexers of 20 bits, and
    the monitor controller keeps its sums in registers of 24 and 32 bits.
    Cutting the logic is the way to bring the flow into CI.
+
+Logic area by exact rewrites
+   The logic mapped to 8473 cells in the flow's synthesis. The sequencer
+   multiplied a modulus table by a reciprocal for the restart latency and
+   copied the end of the fine search at each place that calls it, and the
+   lock rule took a running maximum of the three slots' sign runs. The
+   sequencer now reads tables of the rounded products, computed while the
+   design is elaborated, and shares one end of search, and the lock rule
+   compares each run with its limit. Every register keeps its name, width,
+   reset value and next state. ``make equiv`` proves the logic equivalent to
+   a gold copy (by default the committed RTL) with yosys (flattened,
+   async2sync, equiv_make, equiv_simple, equiv_induct): 1944 of 1944 equiv
+   cells were proven against the RTL of 9a9d606, and a gold copy with one
+   constant changed in the PI filter left 42 unproven and failed. The logic
+   bench printed the same lines as before. The flow's synthesis now maps
+   7767 cells (956 um^2 against 1018).
+
+   A first version of the tables, a constant function filling a packed
+   array, passed the proof but evaluated to zeros in Icarus, and the logic
+   bench failed three checks. The tables are plain vectors now, and the
+   logic bench runs after every rewrite as well as the proof.
+
+   A rewrite of the PI filter into one shared sum, clamp and rounding for
+   its three commands saved another 500 cells and was also proven
+   equivalent, but it put the filter's arithmetic in series. The routed
+   logic then missed setup by 683 ps at the slow corner on filter.fine, and
+   the rewrite was dropped.
+
+Flow CPU with padding and shared pin access
+   Detailed routing holds most of the flow's CPU, most of it in the two
+   passes that route the whole block. At 55% utilisation and a density of
+   0.65 the flow took 58 CPU minutes against 54, a layer capacity
+   adjustment of 0.5 saved 3 minutes in detailed routing and cost 1 in
+   global routing, routing on M2 to M5 alone made the first pass slower
+   (16.2 against 15.0 minutes), and one tie cell for all the flops' set
+   inputs (SKIP_REPAIR_TIE_FANOUT) made it slower too (15.9 against 13.8).
+   Pin access could go. A free site on each side of every cell cut pin
+   access in global routing from 3.6 to 0.5 CPU minutes, and detailed
+   routing now reuses those access points, because no repair runs after
+   global routing any more. On the committed logic of 9a9d606 that lowered
+   the setup slack at the slow corner from +201.9 to +90.6 ps and the flow
+   took 44.1 CPU minutes against 54.6. With the rewritten logic, ``make
+   flow`` gave 0 violations after routing, +64.7 ps (slow) and +1612.2 ps
+   (fast) of setup slack, +82.5 ps (slow) and +25.4 ps (fast) of hold slack,
+   9582 cells and 1064 um^2, in 43.6 CPU minutes and 25 minutes of wall
+   time on two threads, 31.6 of them in detailed routing. These runs shared
+   the machine with other routes, and repeated passes varied by up to 15%.
+
+   With the cuts of section 16 the sign-off run takes about 200 CPU
+   minutes, so the flow would bring CI to about 244 of its 240, and it would
+   start last, after every analog bench, and end past the 40 minutes of wall
+   time. The flow is still not a bench of the sign-off run. Its rows and
+   the flow-script fault stay in signoff/pending. The monitor controller is
+   now the largest block (about 3450 of the cells synthesised one module at
+   a time, with 287 flops), and its result copies of the four sums and its
+   15 by 15 squarer are the next cuts.

@@ -25,3 +25,24 @@ $(LOGIC_COSIM): $(LOGIC_RTL) logic/rtl/bbpll_ctrl_cosim.sv logic/tb/check_cosim_
 
 logic-bench:
 	$(PYTHON) benches/logic.py
+
+# ==============================================================================
+# Equivalence with a gold copy of the RTL
+# ==============================================================================
+# The gold defaults to the committed RTL. Point EQUIV_GOLD at another folder
+# holding the same files to compare against it instead.
+
+EQUIV_GOLD ?= $(BUILD)/equiv/gold
+
+.PHONY: equiv
+
+equiv:
+	@mkdir -p $(BUILD)/equiv
+	@if [ "$(EQUIV_GOLD)" = "$(BUILD)/equiv/gold" ]; then \
+	  mkdir -p $(EQUIV_GOLD) && \
+	  for file in $(LOGIC_RTL); do git show HEAD:$$file > $(EQUIV_GOLD)/$$(basename $$file) || exit 1; done; \
+	fi
+	yosys -q -l $(BUILD)/equiv/equiv.log -p "read_slang --top bbpll_ctrl \
+	  $(addprefix $(EQUIV_GOLD)/,$(notdir $(LOGIC_RTL))); design -stash gold; \
+	  read_slang --top bbpll_ctrl $(LOGIC_RTL); design -stash gate; script logic/equiv.ys"
+	@grep -E 'Found [0-9]+ .equiv cells|Of those cells' $(BUILD)/equiv/equiv.log

@@ -105,6 +105,22 @@ def test_supply_current_averaged_until_the_monitor_is_armed(known):
     assert known["power_mw"] == pytest.approx(-IDLE_CURRENT * VDD * 1e3, rel=1e-3)
 
 
+def test_no_power_without_the_tdc():
+    waves, first_edge = waveforms()
+    figures = lockrun.figures(dict(result_of(waves, first_edge), tdc=False))
+    assert np.isnan(figures["power_mw"])
+    assert figures["static_error_ps"] == pytest.approx(5.0, abs=0.05)
+
+
+def test_monitor_without_tdc_keeps_the_front_end():
+    full = lockrun.monitor_text(True)
+    front = lockrun.monitor_text(False)
+    assert "spice/tdc.sp" in full and "spice/monitor.sp" in full
+    assert ".include" not in front and "mon_front" in front and "monitor_inv" in front
+    assert " tdc\n" not in front and "tdc_ring" not in front
+    assert all(f"r{name} {name} vss" in front for name in ["done"] + [f"c{k}" for k in range(7)])
+
+
 def test_period_of_25_edges_is_a_count_error(known):
     assert known["count_errors"] == 1
     assert known["counts"][SHORT_PERIOD] == MODULUS - 1

@@ -13,6 +13,7 @@ from bbpll import model_deck, model_run, vcd
 ROOT = Path(__file__).resolve().parent.parent
 CODES = [(0, 0), (3, 115), (16, 143), (31, 255)]
 TOOLS = shutil.which("ngspice") and shutil.which("openvaf")
+STEP  = 3.07692e-12               # 50 steps a cycle of 6.5 GHz
 
 
 def table():
@@ -61,10 +62,12 @@ a{prefix}clock [{prefix}ck] [{prefix}ck_d] sense"""
 # ==============================================================================
 
 @pytest.mark.skipif(not TOOLS, reason="ngspice or openvaf missing")
-@pytest.mark.parametrize("band, fine, dco_table, track", [(band, fine, None, 8) for band, fine in CODES]
-                         + [(16, 143, weighted(), 8), (16, 144, weighted(), 8), (16, 143, None, 2),
-                            (16, 143, dict(table(), track_weight=0.3), 13)])
-def test_table_dco_runs_at_the_table_frequency_with_fixed_edge_lag(tmp_path, band, fine, dco_table, track):
+@pytest.mark.parametrize("band, fine, dco_table, track, step", [(band, fine, None, 8, STEP) for band, fine in CODES]
+                         + [(16, 143, weighted(), 8, STEP), (16, 144, weighted(), 8, STEP), (16, 143, None, 2, STEP),
+                            (16, 143, dict(table(), track_weight=0.3), 13, STEP),
+                            (16, 143, None, 8, model_run.max_step_for(26)),
+                            (3, 115, None, 8, model_run.max_step_for(13))])
+def test_table_dco_runs_at_the_table_frequency_with_fixed_edge_lag(tmp_path, band, fine, dco_table, track, step):
     compile_model(tmp_path)
     text = f"""table dco at band {band}, fine {fine}, track {track}
 vdda vdda 0 0.7
@@ -72,7 +75,7 @@ vdda vdda 0 0.7
 {instance('u', dco_table=dco_table)}
 .model sense adc_bridge(in_low=0.35 in_high=0.35 rise_delay=1e-12 fall_delay=1e-12)
 .option method=trap
-.tran 3.07692p 21n 0 3.07692p
+.tran {step:.5e} 21n 0 {step:.5e}
 .control
 run
 eprvcd uck_d > dco.vcd
@@ -89,7 +92,7 @@ eprvcd uck_d > dco.vcd
     assert rises.size > 20
     count = np.round((rises - 1e-9) * frequency + 0.3)
     lag = rises - (1e-9 + (count - 0.3) / frequency)
-    # every crossing, at 50 steps a cycle of 6.5 GHz, leaves the bridge CLOCK_LAG later
+    # every crossing leaves the bridge CLOCK_LAG later, whatever the step
     assert np.ptp(lag) < 0.01e-12, np.round(lag * 1e12, 4)
     assert np.mean(lag) == pytest.approx(model_deck.CLOCK_LAG, abs=0.01e-12)
 

@@ -28,11 +28,12 @@ Run                 Content                                       Devices  Gives
 DCO points          transistor dco alone, band search at fine     115      band, fine gain, band ratio
                     128, fine codes around the target
 Detector bisection  transistor bbpd, one reference edge           32       balance point
-Probe               whole deck, reset then preset codes,          761      DCO frequency in the deck, start
-                    divider held until a release                           phase of the transistor run
-Transistor run      whole deck, 11 cycles in lock, step of        761      lock rule, counts, signs, static
-                    10 ps at cycle 1                                       error, power, monitor, divider
-                                                                           fit, step response
+Probe               whole deck less the monitor's TDC, reset      556      DCO frequency in the deck, start
+                    then preset codes, divider held until a                phase of the transistor run
+                    release
+Transistor run      whole deck (tt) or less the TDC (ss_hot,      761,     lock rule, counts, signs, static
+                    ff_cold), 11 cycles in lock, step of          556      error, power and monitor (tt),
+                    10 ps at cycle 1                                       divider fit, step response
 Settling run        behavioural DCO and divider, transistor       26       settling from 250 ps
                     bbpd, 248 cycles, beside the transistor run
 Model run           loop model, same codes, start and step        0        step response of the model
@@ -91,10 +92,14 @@ start phase allows for the DCO's frequency before, between and after them
 and after the changes).
 
 MON_CTRL is written in cycle 3, so that mon_arm rises one cycle into lock
-and the monitor's first conversion starts in lock cycle 2. The conversion
-ends inside the run at tt (after 26 ns) and ff_cold (17 ns). At ss_hot it
-takes 42 ns (70 laps of a 593 ps ring) and ends after the run, so no code is
-read there.
+and the monitor's first conversion starts in lock cycle 2. At tt the
+conversion ends inside the run (after 26 ns). The vernier TDC, 207 of the 761
+transistors, is left out of the probe, where the monitor is never armed, and
+of the transistor run at ss_hot and ff_cold, where no power row is held. The
+front end stays, so the reference and the feedback carry the same load, and
+the TDC's outputs to the logic are held low. This saves a quarter of those
+runs' CPU. At ss_hot a conversion would take 42 ns (70 laps of a 593 ps ring)
+and end after the run anyway.
 
 The step moves every reference edge from cycle 1 on by 10 ps late, so the
 error falls by 10 ps in that cycle and the tracking gear pulls it back. The

@@ -93,10 +93,11 @@ after each of them. Before both were done the start error came out up to
 3. Time step and edge timing
 ============================
 
-The deck runs with trap at 50 steps a DCO period at N x 250 MHz (3.08 ps at
-N = 26, 6.15 ps at N = 13). An adc_bridge fires on the first time point past
-its threshold, so at these steps the clock edges seen by the divider and the
-gate would move by up to one step, 3 to 6 ps, from edge to edge. That is more
+The deck runs with trap. Cold starts take 30 steps a DCO period at
+N x 250 MHz (5.13 ps at N = 26, 10.26 ps at N = 13), and the bandwidth and
+calibration runs 20 (7.69 ps at N = 26). An adc_bridge fires on the first time
+point past its threshold, so at these steps the clock edges seen by the divider
+and the gate would move by up to one step, 5 to 10 ps, from edge to edge. That is more
 than the 2.4 to 3.2 ps a tracking step moves the phase in a cycle, and it would
 act as jitter at the detector.
 
@@ -121,7 +122,9 @@ before its dac_bridge. Both event times are exact, so the decision has no step
 error and a phase modulation of a few ps in the edge list reaches the detector
 as given. No finer step is needed in any run. A PRESET run at 10 steps a cycle
 gave the same decisions and codes over 150 cycles as one at 50, with phase
-errors within 0.1 ps, at half the CPU. The deck stays at 50 steps a cycle.
+errors within 0.1 ps, at half the CPU. The step counts of the bench were
+chosen against runs at 50 steps a cycle, at every corner (design notes,
+section 16).
 XSPICE clamps every gate and bridge delay below 1 ps to 1 ps, which the
 divider's lags include.
 

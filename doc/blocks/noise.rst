@@ -48,8 +48,8 @@ tracking code overflows.
 ^^^^^^^^^^^^^^^^^^^^^^^
 
 The DCO runs at its lock code with the loads of the dco bench. Small charge
-kicks are injected into n1, n2 and n3 in turn, twelve phases on each node,
-36 kicks in one transient. The kick parameters are listed below.
+kicks are injected into n1, n2 and n3 in turn, eight phases on each node,
+24 kicks in one transient. The kick parameters are listed below.
 
 =======================  =============================================
 Parameter                Value
@@ -118,8 +118,8 @@ step of section 2.1 at every tracking code (four to a fine code), because the
 design review (R8, V1) holds the jitter budget at the largest step. The
 divider delay (40 ps) and the detector balance point (0 ps) are nominal,
 because they move the mean phase error and not the limit cycle. Each run
-lasts 130 reference cycles after the start at 10 steps a DCO cycle, and the
-phase error of the last 90 is kept. The run fails if the fine code or the
+lasts 100 reference cycles after the start at 10 steps a DCO cycle, and the
+phase error of the last 60 is kept. The run fails if the fine code or the
 band moves.
 
 The limit cycle changes by about a factor of two with the point where

@@ -53,7 +53,7 @@ module bbpll_lock_detect #(
   logic [7:0]        run_next;
   logic [7:0]        longest_now;
   logic signed [8:0] total;
-  logic [7:0]        longest;
+  logic              runs_short;
   logic [7:0]        edges;
   logic [7:0]        slip_diff;
 
@@ -72,15 +72,16 @@ module bbpll_lock_detect #(
   always_comb begin
     total = 9'(window_sum) + 9'(sign_now) + 9'($signed(slot_sum[0])) + 9'($signed(slot_sum[1]))
           + 9'($signed(slot_sum[2]));
-    longest = longest_now;
+    // The longest run is within the limit when every run is
+    runs_short = longest_now <= 8'(LOCK_RUN_MAX);
     for (int slot = 0; slot < 3; slot++)
-      if (slot_run[slot] > longest) longest = slot_run[slot];
+      if (slot_run[slot] > 8'(LOCK_RUN_MAX)) runs_short = 1'b0;
     edges = feedback_count - slot_mark[2];
   end
 
   assign count_good = edges >= 8'(LOCK_WINDOW - 1) && edges <= 8'(LOCK_WINDOW + 1);
   assign balanced   = total <= 9'(LOCK_SUM_MAX) && total >= -9'(LOCK_SUM_MAX)
-                   && longest <= 8'(LOCK_RUN_MAX)
+                   && runs_short
                    && !window_outer && !fine_outer && slot_outer == 3'b000
                    && count_good;
   assign outer_full = window_all_outer && fine_outer && slot_all_outer == 3'b111;

@@ -112,6 +112,12 @@ module bbpll_sequencer #(
   logic signed [9:0] fine_delta;
   logic signed [9:0] search_next;
   logic [4:0]        band_next;
+  logic              beyond;
+  logic [7:0]        finish_code;
+  logic [8:0]        learned;
+  logic              neighbour_up;
+  logic [7:0]        neighbour_code;
+  logic [7:0]        next_load;
 
   // The band search counts both edges of the feedback, so a window of W
   // cycles resolves 1/(2W) of the frequency whatever the duty cycle.
@@ -191,16 +197,29 @@ module bbpll_sequencer #(
   localparam int RECIP_FINE      = 1024 / (FINE_WAIT + 1);
   localparam int RECIP_NEIGHBOUR = 1024 / (NEIGHBOUR_WAIT + 1);
 
+  // The products are rounded once for every modulus while the design is
+  // elaborated, so the search reads tables and no multiplier is built.
+  function automatic logic [7:0] rounded_latency(input logic [7:0] product, input int recip);
+    logic [18:0] scaled;
+    scaled = 19'(product) * 19'(recip) + 19'd512;
+    return 8'(scaled >> 10);
+  endfunction
+
+  function automatic logic [255:0] latency_table(input int recip);
+    for (int n = 0; n < 32; n++)
+      latency_table[8 * n +: 8] = rounded_latency(latency_product(5'(n)), recip);
+  endfunction
+
+  localparam logic [255:0] LATENCY_HALF      = latency_table(RECIP_HALF);
+  localparam logic [255:0] LATENCY_FINE      = latency_table(RECIP_FINE);
+  localparam logic [255:0] LATENCY_NEIGHBOUR = latency_table(RECIP_NEIGHBOUR);
+
   function automatic logic signed [9:0] latency_codes(input logic [4:0] n, input logic [3:0] step,
                                                       input logic is_neighbour);
-    logic [10:0] recip;
-    logic [18:0] scaled;
-    if (step < 4'd4)                       recip = '0;
-    else if (is_neighbour && step >= 4'd5) recip = 11'(RECIP_NEIGHBOUR);
-    else if (step == 4'd4)                 recip = 11'(RECIP_HALF);
-    else                                   recip = 11'(RECIP_FINE);
-    scaled = 19'(latency_product(n)) * 19'(recip) + 19'd512;
-    return 10'(scaled >> 10);
+    if (step < 4'd4)                       return '0;
+    else if (is_neighbour && step >= 4'd5) return 10'(LATENCY_NEIGHBOUR[8 * n +: 8]);
+    else if (step == 4'd4)                 return 10'(LATENCY_HALF[8 * n +: 8]);
+    else                                   return 10'(LATENCY_FINE[8 * n +: 8]);
   endfunction
 
   // Code that the DCO runs at while the search tests code
@@ -232,6 +251,28 @@ module bbpll_sequencer #(
       band_next[band_bit] = 1'b0;
 
     search_next = clamp_search(late ? fine_code + fine_delta : fine_code - fine_delta);
+
+    // The search ends early while still beyond an end of the fine range
+    beyond      = fine_step >= 4'd4 && ((fine_code == 10'sd255 && late) || (fine_code == 10'sd0 && !late));
+    finish_code = beyond ? fine_code[7:0] : search_next[7:0];
+
+    if (neighbour)
+      learned = learned_step(home_band, home_code, band, finish_code, band_step);
+    else
+      learned = learned_step(band, finish_code, previous_band, previous_code, band_step);
+
+    // Expected code one band up or down
+    neighbour_up = (finish_code >= 8'd128 && band != 5'd31) || band == 5'd0;
+    if (neighbour_up)
+      neighbour_code = (finish_code > band_step) ? finish_code - band_step : 8'd0;
+    else
+      neighbour_code = (9'(finish_code) + 9'(band_step) > 9'd255) ? 8'd255 : finish_code + band_step;
+
+    // One code under test for the next search step or the neighbour search
+    if (beyond || fine_step == 4'd7)
+      next_load = tested(10'(neighbour_code), modulus, 4'd4, 1'b1);
+    else
+      next_load = tested(search_next, modulus, fine_step + 1'b1, neighbour);
   end
 
   // Half a band step in half periods of the check window. The band steps are
@@ -279,7 +320,7 @@ module bbpll_sequencer #(
     last_move   <= 2'd0;
     previous_ok <= 1'b0;
     if (manual_band)
-      start_fine_search(preset_band, 1'b0, 4'd0, 8'd128);
+      start_fine_search(preset_band, 1'b0, 4'd0, 8'd128, 8'd128);
     else
       enter_band_search();
   endtask
@@ -296,7 +337,8 @@ module bbpll_sequencer #(
   endtask
 
   task automatic start_fine_search(input logic [4:0] start_band, input logic is_neighbour,
-                                   input logic [3:0] first_step, input logic [7:0] start_code);
+                                   input logic [3:0] first_step, input logic [7:0] start_code,
+                                   input logic [7:0] first_load);
     state       <= S_FINE_RESTART;
     band        <= start_band;
     fine_step   <= first_step;
@@ -304,7 +346,7 @@ module bbpll_sequencer #(
     timer       <= '0;
     div_restart <= 1'b1;
     neighbour   <= is_neighbour;
-    load_code(tested(10'(start_code), modulus, first_step, is_neighbour));
+    load_code(first_load);
   endtask
 
   task automatic enter_acquisition(input logic [4:0] start_band, input logic [7:0] start_code);
@@ -359,37 +401,29 @@ module bbpll_sequencer #(
       return band != 5'd0 && last_move != 2'd1;
   endfunction
 
-  // Expected code one band up or down
-  function automatic logic [7:0] estimate_code(input logic [7:0] code, input logic up);
-    if (up)
-      return (code > band_step) ? code - band_step : 8'd0;
-    else
-      return (9'(code) + 9'(band_step) > 9'd255) ? 8'd255 : code + band_step;
-  endfunction
-
-  // Band step from the target's codes on two adjacent bands. A pinned code
-  // only bounds the step from below.
-  task automatic learn_step(input logic [4:0] band_a, input logic [7:0] code_a,
-                            input logic [4:0] band_b, input logic [7:0] code_b);
+  // Band step from the target's codes on two adjacent bands, {valid, step}.
+  // A pinned code only bounds the step from below.
+  function automatic logic [8:0] learned_step(input logic [4:0] band_a, input logic [7:0] code_a,
+                                              input logic [4:0] band_b, input logic [7:0] code_b,
+                                              input logic [7:0] known);
     logic [7:0] step;
     logic       bound;
     step  = (band_b > band_a) ? code_a - code_b : code_b - code_a;
     bound = code_a == 8'd0 || code_a == 8'd255 || code_b == 8'd0 || code_b == 8'd255;
-    if (step != 0 && step <= 8'd200 && (!bound || step > band_step))
-      band_step <= step;
-  endtask
+    return {step != 0 && step <= 8'd200 && (!bound || step > known), step};
+  endfunction
 
-  task automatic finish_fine_search(input logic [7:0] code);
+  task automatic finish_fine_search();
     logic up;
     logic pinned;
-    up     = code > 8'(FINE_HIGH);
-    pinned = code == 8'd0 || code == 8'd255;
+    up     = finish_code > 8'(FINE_HIGH);
+    pinned = finish_code == 8'd0 || finish_code == 8'd255;
     if (neighbour) begin
-      learn_step(home_band, home_code, band, code);
+      if (learned[8]) band_step <= learned[7:0];
       enter_acquisition(home_band, home_code);
-    end else if ((code == 8'd255 && band == 5'd31) || (code == 8'd0 && band == 5'd0)) begin
+    end else if ((finish_code == 8'd255 && band == 5'd31) || (finish_code == 8'd0 && band == 5'd0)) begin
       enter_band_fail();
-    end else if ((code < 8'(FINE_LOW) || code > 8'(FINE_HIGH)) && step_allowed(up)) begin
+    end else if ((finish_code < 8'(FINE_LOW) || finish_code > 8'(FINE_HIGH)) && step_allowed(up)) begin
       // Outer eighth: move the band. The code found here, with the next
       // search's result, gives the band step. The next search spans the
       // whole range: started from the step known so far (48 codes after
@@ -397,20 +431,17 @@ module bbpll_sequencer #(
       // ff_cold, where the band step is about 150 codes.
       last_move     <= up ? 2'd1 : 2'd2;
       previous_band <= band;
-      previous_code <= code;
+      previous_code <= finish_code;
       previous_ok   <= !pinned;
-      start_fine_search(up ? band + 1'b1 : band - 1'b1, 1'b0, 4'd0, 8'd128);
+      start_fine_search(up ? band + 1'b1 : band - 1'b1, 1'b0, 4'd0, 8'd128, 8'd128);
     end else if (previous_ok && (previous_band == band + 1'b1 || band == previous_band + 1'b1)) begin
-      learn_step(band, code, previous_band, previous_code);
-      enter_acquisition(band, code);
+      if (learned[8]) band_step <= learned[7:0];
+      enter_acquisition(band, finish_code);
     end else begin
       // Neighbour search starts from the current step estimate, at step 4
       home_band <= band;
-      home_code <= code;
-      if ((code >= 8'd128 && band != 5'd31) || band == 5'd0)
-        start_fine_search(band + 1'b1, 1'b1, 4'd4, estimate_code(code, 1'b1));
-      else
-        start_fine_search(band - 1'b1, 1'b1, 4'd4, estimate_code(code, 1'b0));
+      home_code <= finish_code;
+      start_fine_search(neighbour_up ? band + 1'b1 : band - 1'b1, 1'b1, 4'd4, neighbour_code, next_load);
     end
   endtask
 
@@ -496,11 +527,11 @@ module bbpll_sequencer #(
                   || (band == 5'd31 && count_delta < 8'(2 * CHECK_WINDOW - CHECK_WINDOW / 4)))
                 enter_band_fail();
               else if (count_delta >= 8'(2 * CHECK_WINDOW + 2) && band != 5'd0)
-                start_fine_search(band - 1'b1, 1'b0, 4'd0, 8'd128);
+                start_fine_search(band - 1'b1, 1'b0, 4'd0, 8'd128, 8'd128);
               else if (count_delta <= 8'(2 * CHECK_WINDOW) - half_step(band) && band != 5'd31)
-                start_fine_search(band + 1'b1, 1'b0, 4'd0, 8'd128);
+                start_fine_search(band + 1'b1, 1'b0, 4'd0, 8'd128, 8'd128);
               else
-                start_fine_search(band, 1'b0, 4'd0, 8'd128);
+                start_fine_search(band, 1'b0, 4'd0, 8'd128, 8'd128);
             end else if (band_bit != 3'd0) begin
               band     <= band_next | (5'd1 << (band_bit - 1'b1));
               band_bit <= band_bit - 1'b1;
@@ -533,18 +564,14 @@ module bbpll_sequencer #(
           timer <= timer + 1'b1;
           if (timer == fine_wait) begin
             timer <= '0;
-            if (fine_step >= 4'd4
-                && ((fine_code == 10'sd255 && late) || (fine_code == 10'sd0 && !late))) begin
-              // Still beyond the end of the fine range: no need for the last steps
-              finish_fine_search(fine_code[7:0]);
-            end else if (fine_step != 4'd7) begin
+            if (beyond || fine_step == 4'd7) begin
+              finish_fine_search();
+            end else begin
               fine_code   <= search_next;
               fine_step   <= fine_step + 1'b1;
               div_restart <= 1'b1;
               state       <= S_FINE_RESTART;
-              load_code(tested(search_next, modulus, fine_step + 1'b1, neighbour));
-            end else begin
-              finish_fine_search(search_next[7:0]);
+              load_code(next_load);
             end
           end
         end
