@@ -1677,11 +1677,29 @@ Flow CPU with padding and shared pin access
    time on two threads, 31.6 of them in detailed routing. These runs shared
    the machine with other routes, and repeated passes varied by up to 15%.
 
-   With the cuts of section 16 the sign-off run takes about 200 CPU
-   minutes, so the flow would bring CI to about 244 of its 240, and it would
-   start last, after every analog bench, and end past the 40 minutes of wall
-   time. The flow is still not a bench of the sign-off run. Its rows and
-   the flow-script fault stay in signoff/pending. The monitor controller is
-   now the largest block (about 3450 of the cells synthesised one module at
-   a time, with 287 flops), and its result copies of the four sums and its
-   15 by 15 squarer are the next cuts.
+   With the cuts of section 16, CI on a clean clone of d715dba, without the
+   flow, took 1591 s and 158 CPU minutes (SIGNOFF OPEN, the flow rows
+   pending), against 2285 s and 233 CPU minutes for b726471. The flow then
+   became a bench of the sign-off run. Signoff starts its jobs in the order
+   of the specification's rows, eight at a time, so the flow starts after
+   every analog bench, about 700 s into the rows. On two threads it would
+   end past CI's 40 minutes, so flow/run.sh gives it four. In the sign-off
+   run of 6b185ac it took 2736 CPU s and 1144 s of wall time with the same
+   figures as ``make flow``, the rows took 1848 s, and CI took 2123 s and
+   226 CPU minutes, the other benches taking about a tenth more CPU than
+   without the flow beside them.
+
+Flow fault
+   The planted flow fault created the reference clock on a port that does
+   not exist (tests/cases/faults/flow_clock_port.patch). The flow then stops
+   after synthesis and the flow bench exits 1, which signoff counts as a
+   crash and not a catch (sign-off run of 6b185ac). That patch stays as a
+   listed miss in signoff/pending. A fault that a flow row catches must let
+   the flow end with a failing figure, which takes a whole flow run even when
+   detailed routing stops early, and CI has no room for it beside the rows.
+   The flow fault of the configuration is therefore flow_script
+   (tests/cases/faults/flow_route_iterations.patch, a debugging limit of
+   -droute_end_iter 1 left in the configuration, which stops detailed
+   routing after two passes), which runs in the release run only. By hand
+   its patched copy's flow bench printed 119 route violations, so flow_drc
+   fails on it, and took 2319 CPU s and 876 s of wall time on four threads.

@@ -271,9 +271,9 @@ not found.
 
 The CPU of each part, in seconds of one core, and the bench's wall time are
 given below for the runs of section 7, on the first cell. In the sign-off
-run of the present cell the bench took 1900, 1793 and 2023 CPU s at tt,
-ss_hot and ff_cold. Six simulations shared the machine's
-eight cores for most of the time.
+run of the present cell (6b185ac) the bench took 1267, 939 and 1075 CPU s at
+tt, ss_hot and ff_cold, with the TDC left out at ss_hot and ff_cold. Six
+simulations shared the machine's eight cores for most of the time.
 
 ========================================  ======  ======  =======
 Part                                      tt      ss_hot  ff_cold
