@@ -1687,7 +1687,14 @@ Flow CPU with padding and shared pin access
    run of 6b185ac it took 2736 CPU s and 1144 s of wall time with the same
    figures as ``make flow``, the rows took 1848 s, and CI took 2123 s and
    226 CPU minutes, the other benches taking about a tenth more CPU than
-   without the flow beside them.
+   without the flow beside them. CI on a clean clone of a771568, whose
+   benches are those of 6b185ac, ended SIGNOFF PASS with the same figures
+   but took 2708 s and 286 CPU minutes, over the budget. Every bench took
+   about a third more CPU than in the run of 6b185ac (the loop bench at tt
+   1629 against 1267 s, the DCO bench at tt 192 against 128 s), so the
+   machine itself ran that much slower. With the flow the sign-off run has
+   no margin against that spread, and the budget holds only on the faster
+   of the two measurements.
 
 Flow fault
    The planted flow fault created the reference clock on a port that does

@@ -35,9 +35,12 @@ minimum, maximum, sum and sum of squares.
 ## Results
 
 The figures below come from one run of `signoff run signoff/bbpll.toml` by
-`.ci/run` on a clean clone of commit b726471 (2026-12-22, 8 cores with
-nothing else running, CI wall time 2285 s and 233 CPU minutes; the run ended
-SIGNOFF OPEN).
+`.ci/run` on a clean clone of commit a771568 (2026-12-22, 8 cores with
+nothing else running, CI wall time 2708 s and 286 CPU minutes; the run
+ended SIGNOFF PASS). That run is over CI's budget of 40 minutes and 240 CPU
+minutes; a run of 6b185ac with the same benches gave the same figures in
+2123 s and 226 CPU minutes on the same machine, every bench about a third
+faster.
 "Schematic" means transistor-level simulation of the xschem netlists with
 estimated wire loads; no layout exists. "Model" means the behavioural loop in
 ngspice fitted to transistor runs at the same corner, "estimate" the noise
@@ -50,34 +53,36 @@ Icarus and Verilator.
 | dco_fmax (GHz) | >= 6.5 | 10.816 | 7.427 | 15.288 | schematic |
 | dco_band_overlap (%) | >= 20 | 35.4 | 34.3 | 40.1 | schematic |
 | divider_at_top_band (errors) | 0 | 0 | 0 | 0 | schematic |
-| divider_duty (distance from 50%, %) | <= 15 | 12.13 | 12.02 | 12.23 | schematic |
+| divider_duty (distance from 50%, %) | <= 15 | 12.14 | 12.00 | 12.22 | schematic |
 | output_glitches | 0 | 0 | 0 | 0 | schematic |
 | output_swing (% of vdd) | >= 90 | 100.0 | 99.1 | 100.0 | schematic |
 | tdc_lsb (ps) | <= 3 | 1.74 | 2.50 | 1.48 | schematic |
 | monitor_inl (LSB) | <= 1.5 | 0.62 | 0.55 | 0.72 | schematic |
 | lock_typical, lock_every_corner | 1 | 1 | 1 | 1 | model, then schematic |
 | static_phase_error (ps) | <= 10 | 2.29 | 1.88 | 0.07 | schematic |
-| analog_power (mW) | <= 13 (tt) | 0.801 | 0.689 | 0.939 | schematic |
-| model_agreement (%) | <= 20 | 4.10 | 6.88 | 1.06 | schematic and model |
+| analog_power (mW) | <= 13 (tt) | 0.801 | | | schematic |
+| model_agreement (%) | <= 20 | 4.10 | 6.88 | 1.05 | schematic and model |
 | cold_start_n13 (us) | <= 3 | 2.10 | 2.36 | 2.42 | model |
 | cold_start_n26 (us) | <= 3 | 2.04 | 2.04 | 2.04 | model |
-| acquisition_bandwidth (MHz) | <= 25 | 17.2 | 17.3 | 16.7 | model |
+| acquisition_bandwidth (MHz) | <= 25 | 17.0 | 17.4 | 16.9 | model |
 | output_gated_until_lock (edges) | 0 | 0 | 0 | 0 | model |
 | gear_shift_glitches | 0 | 0 | 0 | 0 | model |
-| jitter (ps rms) | <= 5 | 1.91 | 1.91 | 2.01 | estimate |
+| jitter (ps rms) | <= 5 | 1.90 | 1.90 | 2.01 | estimate |
 | logic_bench, logic_reset (failures, unknowns) | 0 | 0, 0 | | | RTL |
+| flow_drc (violations after routing) | 0 | 0 | | | routed logic |
+| flow_setup, flow_hold (worst slack, slow and fast, ps) | >= 0 | +64.7, +25.4 | | | routed logic |
 
-Every limit with a figure is held at every corner, analog power at tt, where
-the specification sets it, and so is the stretch goal of 4 ps rms of jitter.
-The run ends SIGNOFF OPEN. The three rows of the logic's OpenROAD flow are
-met by `make flow` (0 violations after routing, worst setup slack +201.9 ps
-at the slow corner, worst hold slack +25.1 ps at the fast corner, 10229
-cells, 1121 um^2), but the flow takes 54 CPU minutes and is not yet a bench
-of the sign-off run. They stand in `signoff/pending`, which CI prints, with
-the flow-script fault, the planted fault dco_fine_weight that no row
-catches, and the divider's miscount at the top band at one corner crossing. The
-faults pi_sign_slip, tdc_arbiter_swap and dco_track_weight each turned their
-row from passing to failing.
+Every limit is held at every corner, analog power at tt, where the
+specification sets it, and so is the stretch goal of 4 ps rms of jitter.
+The logic's rows come from the stock OpenROAD flow of bbpll_ctrl (9582
+cells, 1064 um^2; setup slack +64.7 ps slow and +1612.2 ps fast, hold slack
++82.5 ps slow and +25.4 ps fast, 5% derate), which the sign-off run makes on
+four threads. The faults pi_sign_slip, tdc_arbiter_swap and dco_track_weight
+each turned their row from passing to failing. The flow fault flow_script
+runs with `--release` only, because it needs a whole flow run that CI's CPU
+budget cannot hold. `signoff/pending`, which CI prints, lists the planted
+faults dco_fine_weight and flow_clock_port that no row catches and the
+divider's miscount at the top band at one corner crossing.
 
 ![lock transient at tt](doc/lock_transient_tt.png)
 
@@ -103,7 +108,7 @@ job, the loop bench at the typical corner, and prints its figures:
 make loop
 ```
 
-It takes about 26 CPU minutes and 23 minutes of wall time on two cores:
+It takes about 21 CPU minutes and 17 minutes of wall time on two cores:
 the block fits, a transistor probe run, a transistor run of 11 cycles with a
 reference step, a settling run of 248 reference cycles beside it on the
 second core, and the loop model.
@@ -116,8 +121,9 @@ make test
 
 `make signoff` runs the whole sign-off, and `.ci/run` does all of this on a
 clean clone. `make flow` takes the logic through the stock
-OpenROAD-flow-scripts flow under `$FLOW_HOME` (about 55 CPU minutes on two
-threads), and `make flow-plot` draws the routed logic with the klayout
-module of `$PYTHON_EXE`. Longer runs outside CI (`make crossings`,
+OpenROAD-flow-scripts flow under `$FLOW_HOME` (about 45 CPU minutes on four
+threads), `make flow-plot` draws the routed logic with the klayout module of
+`$PYTHON_EXE`, and `make equiv` proves the logic equivalent to the committed
+RTL with yosys. Longer runs outside CI (`make crossings`,
 `make monitor-seeds`, `make cold-starts`, `make loop-wire2`, `make dco-plot`,
 `make inventory`) record their results in doc/.
