@@ -342,8 +342,9 @@ def main():
             line += f"  {mismatch['model'][k]:14.3f}" if mismatch is not None else ""
         print(line)
     monitor = figures["monitor"]
-    print(f"# monitor: code {monitor['code']} at the reference edge with {monitor['error_ps']:.2f} ps "
-          f"measured at the detector inputs")
+    if monitor["done"]:
+        print(f"# monitor: code {monitor['code']} at the reference edge with {monitor['error_ps']:.2f} ps "
+              f"measured at the detector inputs")
     print("# cpu_s by part: " + ", ".join(f"{part} {seconds:.0f}" for part, seconds in cpu.items()))
 
     print(f"locked = {locked}")
