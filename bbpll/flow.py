@@ -28,6 +28,9 @@ _AREA = re.compile(r"^Design area (\d+(?:\.\d+)?) um\^2 \d+(?:\.\d+)?% utilizati
 _AREA_LIKE = re.compile(r"^Design area", re.M)
 _CELL_ROW = re.compile(r"^  (\S.*?)\s+(\d+)\s+\d+(?:\.\d+)?\s*$")
 _CELL_REPORT = "Cell type report:"
+_UNCONSTRAINED = re.compile(r"^unconstrained endpoints (\d+)$")
+_UNCONSTRAINED_WARNING = re.compile(r"^Warning: There (?:is|are) (\d+) unconstrained endpoints?\.$")
+_ENDPOINT = re.compile(r"^  \S+$")
 
 
 def report_paths(work):
@@ -36,11 +39,42 @@ def report_paths(work):
     logs = work / "logs" / PLATFORM / DESIGN / VARIANT
     reports = work / "reports" / PLATFORM / DESIGN / VARIANT
     return {
+        "unconstrained": reports / "2_floorplan_unconstrained.rpt",
         "route_log": logs / "5_2_route.log",
         "route_drc": reports / "5_route_drc.rpt",
         "corners":   reports / "6_finish_corners.rpt",
         "final_log": logs / "6_report.log",
     }
+
+
+# ==============================================================================
+# Constraints
+# ==============================================================================
+
+def unconstrained_endpoints(text):
+    """Count of endpoints with no constrained path, from 2_floorplan_unconstrained.rpt.
+
+    The count line must agree with the endpoints listed below it and with
+    OpenSTA's own warning, which is left out when the count is zero.
+    """
+    counts, warnings, endpoints = [], [], []
+    for line in text.splitlines():
+        if match := _UNCONSTRAINED.match(line):
+            counts.append(int(match.group(1)))
+        elif match := _UNCONSTRAINED_WARNING.match(line):
+            warnings.append(int(match.group(1)))
+        elif _ENDPOINT.match(line):
+            endpoints.append(line.strip())
+        else:
+            raise FlowReportError(f"unconstrained endpoint report line does not parse: {line.strip()}")
+    if len(counts) != 1:
+        raise FlowReportError(f"unconstrained endpoint report has {len(counts)} count lines, not one")
+    count = counts[0]
+    if len(endpoints) != count:
+        raise FlowReportError(f"unconstrained endpoint report counts {count} but lists {len(endpoints)}")
+    if warnings != ([count] if count else []):
+        raise FlowReportError(f"unconstrained endpoint report counts {count} but OpenSTA warned of {warnings or 'none'}")
+    return count
 
 
 # ==============================================================================
@@ -147,13 +181,21 @@ def _read(path):
         raise FlowReportError(f"cannot read {path}: {error.strerror}") from None
 
 
-def figures(work):
-    """Bench figures of the flow run whose WORK_HOME is work."""
+def floorplan_figures(work):
+    """Bench figures of the flow run whose WORK_HOME is work, up to floorplan."""
     paths = report_paths(work)
+    return {"unconstrained_endpoints": unconstrained_endpoints(_read(paths["unconstrained"]))}
+
+
+def figures(work):
+    """Bench figures of the whole flow run whose WORK_HOME is work."""
+    paths = report_paths(work)
+    early = floorplan_figures(work)
     violations = route_violations(_read(paths["route_log"]), _read(paths["route_drc"]))
     slacks = corner_slacks(_read(paths["corners"]))
     cells, area = design_size(_read(paths["final_log"]))
     return {
+        **early,
         "route_violations":    violations,
         "setup_slack_ps":      min(slacks[("max", corner)] for corner in CORNERS),
         "hold_slack_ps":       min(slacks[("min", corner)] for corner in CORNERS),

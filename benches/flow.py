@@ -24,22 +24,39 @@ class BenchError(RuntimeError):
     pass
 
 
-def run_flow(folder):
-    # Make would take an earlier run's stages as up to date, so the work
-    # folder is emptied and every stage runs again.
-    shutil.rmtree(WORK, ignore_errors=True)
-    log_path = folder / "flow.log"
+def run_stage(target, log_path, deadline):
+    command = [str(RUN_SCRIPT)] + ([target] if target else [])
     environment = dict(os.environ, FLOW_WORK=str(WORK))
     try:
-        with open(log_path, "w") as log:
-            done = subprocess.run([str(RUN_SCRIPT)], cwd=ROOT, env=environment, stdout=log,
-                                  stderr=subprocess.STDOUT, timeout=MINUTES * 60)
+        with open(log_path, "a") as log:
+            done = subprocess.run(command, cwd=ROOT, env=environment, stdout=log,
+                                  stderr=subprocess.STDOUT, timeout=max(deadline - time.time(), 1))
     except subprocess.TimeoutExpired:
         raise BenchError(f"flow ran past {MINUTES} minutes (log {log_path})") from None
     except OSError as error:
         raise BenchError(f"flow: {error}") from None
     if done.returncode != 0:
         raise BenchError(f"flow exit {done.returncode} (log {log_path})")
+
+
+def run_flow(folder):
+    """Figures of the flow, which stops after floorplan if an endpoint is unconstrained."""
+    # Make would take an earlier run's stages as up to date, so the work
+    # folder is emptied and every stage runs again.
+    shutil.rmtree(WORK, ignore_errors=True)
+    log_path = folder / "flow.log"
+    log_path.unlink(missing_ok=True)
+    deadline = time.time() + MINUTES * 60
+
+    # Floorplan and its timing check
+    run_stage("floorplan", log_path, deadline)
+    early = flow.floorplan_figures(WORK)
+    if early["unconstrained_endpoints"] > 0:
+        return early
+
+    # Rest of the flow
+    run_stage(None, log_path, deadline)
+    return flow.figures(WORK)
 
 
 def main():
@@ -50,8 +67,7 @@ def main():
     folder = spice.run_folder("flow").resolve()
     wall = time.time()
     try:
-        run_flow(folder)
-        result = flow.figures(WORK)
+        result = run_flow(folder)
     except (BenchError, flow.FlowReportError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1

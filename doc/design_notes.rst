@@ -1704,9 +1704,68 @@ Flow fault
    listed miss in signoff/pending. A fault that a flow row catches must let
    the flow end with a failing figure, which takes a whole flow run even when
    detailed routing stops early, and CI has no room for it beside the rows.
-   The flow fault of the configuration is therefore flow_script
-   (tests/cases/faults/flow_route_iterations.patch, a debugging limit of
-   -droute_end_iter 1 left in the configuration, which stops detailed
-   routing after two passes), which runs in the release run only. By hand
-   its patched copy's flow bench printed 119 route violations, so flow_drc
-   fails on it, and took 2319 CPU s and 876 s of wall time on four threads.
+   The route-iteration fault (tests/cases/faults/flow_route_iterations.patch,
+   a debugging limit of -droute_end_iter 1 left in the configuration, which
+   stops detailed routing after two passes) was therefore the flow fault of
+   the configuration of a771568, in the release run only. By hand its
+   patched copy's flow bench printed 119 route violations, so flow_drc fails
+   on it, and took 2319 CPU s and 876 s of wall time on four threads. It
+   stays in the release run as flow_route_iterations.
+
+Unconstrained endpoints after floorplan
+   A hook at the end of floorplan (flow/unconstrained.tcl) runs OpenSTA's
+   check for unconstrained endpoints and writes the count and the endpoints
+   to 2_floorplan_unconstrained.rpt, which the bench reads as
+   unconstrained_endpoints. The bench runs the flow up to floorplan first
+   and goes on to placement and routing only when the count is 0. Otherwise
+   it prints only the count and its run times and exits 0, and the flow rows it leaves out
+   cannot be judged and fail. A missing or garbled report fails the bench.
+   On the current logic the check found no unconstrained endpoint, and make
+   went on from the floorplan to placement.
+
+   The flow fault flow_script now creates the feedback clock on a port
+   named div_clock (tests/cases/faults/flow_feedback_clock_port.patch), so
+   div_clk is a virtual clock. The check then finds 46 unconstrained
+   endpoints in the two feedback edge counters. Each counter has 8 binary,
+   7 Gray and 8 first synchroniser registers, because synthesis merges the
+   top Gray bit with the top binary bit. check_setup -verbose -unconstrained_endpoints
+   lists the same pins, and report_checks -unconstrained shows the paths
+   into them as unconstrained. By hand the patched copy's flow bench printed
+   unconstrained_endpoints = 46 and exited 0 after floorplan, in 45 CPU s
+   and 44 s of wall time, so flow_unconstrained fails on it in CI. The
+   route-iteration fault stays in the release run as flow_route_iterations,
+   caught by flow_drc.
+
+Squarer and filter products cut
+   The monitor controller squared each 15-bit value in one cycle and kept
+   its smallest, largest, sum and sum of squares twice, once while running
+   and once as the result. A run now keeps the codes instead: their
+   smallest and largest (7 bits each), their sum (the calibration's
+   code_sum) and the sum of their squares (22 bits, a 7 by 7 square a
+   sample). With v = 256 c - offset and n samples, MON_MIN, MON_MAX and
+   MON_SUM follow at the last conversion, and 65536 sum c^2 + offset
+   (n offset - 512 sum c), the sum of v^2, is formed over 15 ref cycles
+   after it, one offset bit a cycle in a 40-bit register. MON_SUMSQ is that
+   sum over 256 rounded down once, where it was the sum of each square
+   rounded down. At 256 samples both give the same value, and at fewer
+   the new one is the exact floor. The logic bench's expected value for
+   16 samples is now computed the same way, and the run of 256 full-scale
+   samples reads 1015824384 as before. The PI filter's products by the
+   decision sign, the sum of four decisions, the coarse gain and 64 are
+   conditional negates and shifts, the rounding constant and the tracking
+   code's share are one bias shared by the three fine-code updates, and the
+   proportional term of the tracking gear is added in whole tracking LSB.
+   Each command keeps its own adders. ``make equiv`` proved 1916 of 1916
+   equiv cells against a gold copy of the committed RTL with the new
+   monitor controller in place of the old, and the logic bench printed 0
+   failures, 0 reset unknowns and the same 426 checks and known miss.
+   Mapped one module at a time with yosys (synth, abc at 4000 ps, the
+   ASAP7 RVT SS libraries), the monitor controller went from 2541 to 2089
+   cells (287 to 236 flops), the PI filter from 1602 to 1388, and the
+   logic from 6652 to 5919. The flow's synthesis now maps 6704 cells
+   (834 um^2). ``make flow`` on a copy of the working tree, with the flow
+   files of a8f6d19, gave 0 violations after routing, +61.3 ps (slow) and
+   +1554.8 ps (fast) of setup slack, +79.1 ps (slow) and +24.1 ps (fast) of
+   hold slack, 8255 cells and 927 um^2, in 993.6 CPU s and 398.6 s of wall
+   time on four threads, 716 CPU s of them in detailed routing, against
+   9582 cells and 43.6 CPU minutes on two threads before.

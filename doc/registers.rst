@@ -202,6 +202,14 @@ The offset is the exact mean of the calibration codes for every sample count.
 Neither sum saturates: 256 samples of 127 codes give 8.3e6 in MON_SUM and
 1.06e9 in MON_SUMSQ, inside their 24 and 32 bits.
 
+MON_SUMSQ is the sum of the squared values over 256, rounded down once for
+the whole run, so it is exact to its last bit for every sample count. The
+monitor forms it from the codes' sum and sum of squares in 15 ref cycles
+after the run's last conversion, and MON_SUMSQ reads partial values over
+those cycles. MON_MIN, MON_MAX and MON_SUM take their values at the last
+conversion. A command written before the 15 cycles end is ignored, as one
+written during the conversions is.
+
 3. Start and sequencer states
 =============================
 

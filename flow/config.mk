@@ -42,6 +42,14 @@ export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # ==============================================================================
+# Early timing check
+# ==============================================================================
+# The bench reads the count of unconstrained endpoints after floorplan and
+# routes only when it is zero.
+
+export POST_FLOORPLAN_TCL     = $(PROJECT_DIR)/flow/unconstrained.tcl
+
+# ==============================================================================
 # Timing repair
 # ==============================================================================
 # Repair after the clock tree runs in post_cts.tcl, once the port budgets

@@ -16,10 +16,11 @@ def case(name):
     return (CASES / name).read_text()
 
 
-def work_tree(root, route="route_clean", corners="corners_slow_worst"):
+def work_tree(root, route="route_clean", corners="corners_slow_worst", unconstrained="unconstrained_none"):
     """A WORK_HOME holding the case files under the flow's own names."""
     paths = flow.report_paths(root)
     sources = {
+        "unconstrained": f"{unconstrained}.rpt",
         "route_log": f"{route}.log",
         "route_drc": f"{route}_drc.rpt",
         "corners":   f"{corners}.rpt",
@@ -38,16 +39,17 @@ def work_tree(root, route="route_clean", corners="corners_slow_worst"):
 def test_known_figures(tmp_path):
     work_tree(tmp_path)
     assert flow.figures(tmp_path) == {
-        "route_violations":    0,
-        "setup_slack_ps":      -24.60,
-        "hold_slack_ps":       18.72,
-        "setup_slack_slow_ps": -24.60,
-        "setup_slack_fast_ps": 1388.15,
-        "hold_slack_slow_ps":  61.05,
-        "hold_slack_fast_ps":  18.72,
-        "cells":               10077,
-        "area_um2":            1112.0,
-        "devices":             10077,
+        "unconstrained_endpoints": 0,
+        "route_violations":        0,
+        "setup_slack_ps":          -24.60,
+        "hold_slack_ps":           18.72,
+        "setup_slack_slow_ps":     -24.60,
+        "setup_slack_fast_ps":     1388.15,
+        "hold_slack_slow_ps":      61.05,
+        "hold_slack_fast_ps":      18.72,
+        "cells":                   10077,
+        "area_um2":                1112.0,
+        "devices":                 10077,
     }
 
 
@@ -69,7 +71,7 @@ def test_violations_left_by_the_last_pass(tmp_path):
 
 
 def test_missing_report_fails(tmp_path):
-    for key in ("route_log", "route_drc", "corners", "final_log"):
+    for key in ("unconstrained", "route_log", "route_drc", "corners", "final_log"):
         paths = work_tree(tmp_path / key)
         paths[key].unlink()
         with pytest.raises(FlowReportError):
@@ -80,6 +82,47 @@ def test_run_with_nothing_constrained_fails(tmp_path):
     work_tree(tmp_path, corners="corners_unconstrained")
     with pytest.raises(FlowReportError, match="no constrained path"):
         flow.figures(tmp_path)
+
+
+def test_floorplan_figures_need_only_the_floorplan_report(tmp_path):
+    paths = work_tree(tmp_path, unconstrained="unconstrained_feedback")
+    for key in ("route_log", "route_drc", "corners", "final_log"):
+        paths[key].unlink()
+    assert flow.floorplan_figures(tmp_path) == {"unconstrained_endpoints": 46}
+    with pytest.raises(FlowReportError):
+        flow.figures(tmp_path)
+
+
+def test_missing_floorplan_report_fails(tmp_path):
+    with pytest.raises(FlowReportError, match="cannot read"):
+        flow.floorplan_figures(tmp_path)
+
+
+# ==============================================================================
+# Constraints
+# ==============================================================================
+
+def test_unconstrained_endpoints_are_counted():
+    assert flow.unconstrained_endpoints(case("unconstrained_feedback.rpt")) == 46
+    assert flow.unconstrained_endpoints(case("unconstrained_none.rpt")) == 0
+
+
+def test_garbled_or_inconsistent_unconstrained_report_fails():
+    text = case("unconstrained_feedback.rpt")
+    with pytest.raises(FlowReportError, match="does not parse"):
+        flow.unconstrained_endpoints(text.replace("endpoints 46", "endpoints forty-six"))
+    with pytest.raises(FlowReportError, match="does not parse"):
+        flow.unconstrained_endpoints(text + "Error: STA-0000 unexpected\n")
+    with pytest.raises(FlowReportError, match="lists 45"):
+        flow.unconstrained_endpoints(text.replace("  falling_edge_count.gray_meta[7]$_DFF_PN0_/D\n", ""))
+    with pytest.raises(FlowReportError, match="warned of"):
+        flow.unconstrained_endpoints(text.replace("There are 46", "There are 47"))
+    with pytest.raises(FlowReportError, match="warned of"):
+        flow.unconstrained_endpoints(case("unconstrained_none.rpt") + "Warning: There is 1 unconstrained endpoint.\n")
+    with pytest.raises(FlowReportError, match="2 count lines"):
+        flow.unconstrained_endpoints(case("unconstrained_none.rpt") * 2)
+    with pytest.raises(FlowReportError, match="0 count lines"):
+        flow.unconstrained_endpoints("")
 
 
 # ==============================================================================

@@ -97,22 +97,25 @@ def test_cpu_is_the_run_own(tmp_path, monkeypatch):
     import subprocess
     import threading
 
-    script_ngspice(tmp_path, monkeypatch, "sleep 1.5\necho 't_end = 9.995e-10'")
+    script_ngspice(tmp_path, monkeypatch, "sleep 2.5\necho 't_end = 9.995e-10'")
     spent = {}
 
+    # The fork of a large test process is charged to the child, up to a
+    # few tenths of a second under load, so the busy child spends a second.
     def busy():
         before = os.times()
-        subprocess.run(["python3", "-c", "import time\nend = time.process_time() + 0.5\n"
+        subprocess.run(["python3", "-c", "import time\nend = time.process_time() + 1.0\n"
                         "while time.process_time() < end: pass"])
         after = os.times()
-        spent["cpu"] = after.children_user - before.children_user
+        spent["cpu"] = (after.children_user + after.children_system
+                        - before.children_user - before.children_system)
 
     worker = threading.Thread(target=busy)
     worker.start()
     result = spice.run(DECK, tmp_path / "run", "quiet", tstop=TSTOP)
     worker.join()
-    assert spent["cpu"] > 0.25
-    assert result["cpu_s"] < 0.2
+    assert spent["cpu"] > 0.9
+    assert result["cpu_s"] < 0.5
 
 
 def test_real_failed_measure(tmp_path):

@@ -36,7 +36,7 @@ module bbpll_monitor_ctrl #(
   output logic [31:0]        result_sumsq    // 1/256 code squared
 );
 
-  typedef enum logic [1:0] {IDLE, ARM, DISARM} state_t;
+  typedef enum logic [1:0] {IDLE, ARM, DISARM, SQUARE} state_t;
   typedef enum logic [1:0] {MODE_CAL, MODE_RUN, MODE_TRIM} mode_t;
 
   state_t state;
@@ -48,10 +48,10 @@ module bbpll_monitor_ctrl #(
   logic [8:0]         sample_count;
   logic [8:0]         sample_total;
   logic [14:0]        code_sum;
-  logic signed [15:0] value_min;
-  logic signed [15:0] value_max;
-  logic signed [23:0] value_sum;
-  logic [31:0]        value_sumsq;
+  logic [21:0]        code_sumsq;
+  logic [6:0]         code_min;
+  logic [6:0]         code_max;
+  logic [7:0]         sumsq_low;     // fraction bits of the sum of squares
   logic               searching;
   logic [5:0]         search_a;      // trims on trial
   logic [5:0]         search_b;
@@ -63,10 +63,12 @@ module bbpll_monitor_ctrl #(
   logic [6:0]         load_code;
   logic [6:0]         prior_code;
 
-  logic signed [15:0] value;
-  logic [14:0]        magnitude;
-  logic [29:0]        product;
-  logic [31:0]        square;
+  logic [14:0]        code_total;
+  logic [21:0]        code_sumsq_total;
+  logic [6:0]         low_code;
+  logic [6:0]         high_code;
+  logic [23:0]        offset_total;
+  logic [39:0]        square_step;
   logic               at_start;
   logic               too_large;
   logic               load0_bad;
@@ -78,10 +80,6 @@ module bbpll_monitor_ctrl #(
   logic               trial_even;    // total load of the trial trims is even
   logic               keep_even;
 
-  assign value        = $signed({1'b0, mon_code, 8'd0}) - $signed({1'b0, offset});
-  assign magnitude    = value[15] ? 15'(-value) : value[14:0];
-  assign product      = 30'(magnitude) * 30'(magnitude);
-  assign square       = 32'(product >> 8);
   assign sample_total = 9'(1) << log2_samples;
   assign mon_trim_a   = searching ? search_a : trim_a_set;
   assign mon_trim_b   = searching ? search_b : trim_b_set;
@@ -150,6 +148,26 @@ module bbpll_monitor_ctrl #(
   end
 
   // ============================================================================
+  // Accumulation
+  // ============================================================================
+  // A run keeps the codes, not the values: their smallest, largest, sum and
+  // sum of squares. A value is v = 256 c - offset, so with n samples
+  //
+  //   sum v   = 256 sum c - n offset
+  //   sum v^2 = 65536 sum c^2 + offset (n offset - 512 sum c)
+  //
+  // The square of a code is 7 bits by 7. The product with the offset takes
+  // 15 ref cycles after the last conversion, one offset bit a cycle from the
+  // top, and MON_SUMSQ is the sum of squares over 256 rounded down.
+
+  assign code_total       = code_sum + 15'(mon_code);
+  assign code_sumsq_total = code_sumsq + 22'(14'(mon_code) * 14'(mon_code));
+  assign low_code         = (mon_code < code_min) ? mon_code : code_min;
+  assign high_code        = (mon_code > code_max) ? mon_code : code_max;
+  assign offset_total     = 24'(offset) << log2_samples;
+  assign square_step      = offset[4'd14 - timer[3:0]] ? 40'(offset_total) - 40'({code_sum, 9'd0}) : '0;
+
+  // ============================================================================
   // Conversions
   // ============================================================================
 
@@ -187,11 +205,11 @@ module bbpll_monitor_ctrl #(
       timer        <= '0;
       sample_count <= '0;
       code_sum     <= '0;
+      code_sumsq   <= '0;
+      code_min     <= '0;
+      code_max     <= '0;
+      sumsq_low    <= '0;
       offset       <= '0;
-      value_min    <= '0;
-      value_max    <= '0;
-      value_sum    <= '0;
-      value_sumsq  <= '0;
       result_min   <= '0;
       result_max   <= '0;
       result_sum   <= '0;
@@ -206,10 +224,9 @@ module bbpll_monitor_ctrl #(
           timer        <= '0;
           sample_count <= '0;
           code_sum     <= '0;
-          value_min    <= 16'sh7fff;
-          value_max    <= -16'sh8000;
-          value_sum    <= '0;
-          value_sumsq  <= '0;
+          code_sumsq   <= '0;
+          code_min     <= 7'h7f;
+          code_max     <= '0;
           if (trim_start) begin
             mode       <= MODE_TRIM;
             mon_cal    <= 1'b1;
@@ -316,16 +333,17 @@ module bbpll_monitor_ctrl #(
                   state <= IDLE;
                 end else begin
                   sample_count <= sample_count + 1'b1;
-                  if (value < value_min) value_min <= value;
-                  if (value > value_max) value_max <= value;
-                  value_sum   <= value_sum + 24'(value);
-                  value_sumsq <= value_sumsq + square;
+                  code_sum     <= code_total;
+                  code_sumsq   <= code_sumsq_total;
+                  code_min     <= low_code;
+                  code_max     <= high_code;
                   if (sample_count + 1'b1 == sample_total) begin
-                    result_min   <= (value < value_min) ? value : value_min;
-                    result_max   <= (value > value_max) ? value : value_max;
-                    result_sum   <= value_sum + 24'(value);
-                    result_sumsq <= value_sumsq + square;
-                    state        <= IDLE;
+                    result_min <= $signed({1'b0, low_code, 8'd0}) - $signed({1'b0, offset});
+                    result_max <= $signed({1'b0, high_code, 8'd0}) - $signed({1'b0, offset});
+                    result_sum <= 24'({code_total, 8'd0}) - offset_total;
+                    // 65536 sum c^2, shifted 15 times on the way
+                    {result_sumsq, sumsq_low} <= 40'({code_sumsq_total, 1'b0});
+                    state      <= SQUARE;
                   end
                 end
               end
@@ -336,6 +354,16 @@ module bbpll_monitor_ctrl #(
             mon_arm   <= 1'b0;
             mon_cal   <= 1'b0;
             state     <= IDLE;
+          end
+        end
+
+        // sum v^2 = 65536 sum c^2 + offset (n offset - 512 sum c)
+        SQUARE: begin
+          timer <= timer + 1'b1;
+          {result_sumsq, sumsq_low} <= {result_sumsq[30:0], sumsq_low, 1'b0} + square_step;
+          if (timer == 6'd14) begin
+            timer <= '0;
+            state <= IDLE;
           end
         end
 

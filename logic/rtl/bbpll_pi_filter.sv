@@ -35,6 +35,8 @@ module bbpll_pi_filter #(
   localparam int FRACTION    = 8;
   localparam int TRACK_UNIT  = (1 << FRACTION) / TRACK_PER_FINE;
   localparam int TRACK_SHIFT = $clog2(TRACK_UNIT);
+  localparam int STEP_BITS   = 20 - TRACK_SHIFT;
+  localparam int GAIN_SHIFT  = $clog2(TRACK_PER_FINE);
   localparam int TRACK_MID   = 8;
   localparam int TRACK_TOP   = 15;
   localparam int INTEG_MIN   = -TRACK_MID * TRACK_UNIT;
@@ -47,14 +49,15 @@ module bbpll_pi_filter #(
   logic [1:0]         phase;
   logic signed [3:0]  sign_acc;
 
-  logic signed [1:0]  sign_now;
   logic signed [3:0]  sign_sum;
   logic signed [19:0] track_offset;
+  logic signed [19:0] code_bias;     // rounding less the tracking code's share
   logic signed [19:0] acq_integ;
   logic signed [19:0] acq_prop;
-  logic signed [19:0] trk_gain;
+  logic signed [19:0] trk_alpha;
+  logic [STEP_BITS-1:0] trk_beta;   // proportional term, tracking LSB
   logic signed [19:0] trk_integ;
-  logic signed [19:0] trk_prop;
+  logic signed [STEP_BITS-1:0] trk_steps;  // word and proportional term, tracking LSB
   logic signed [19:0] stepped;
   logic signed [19:0] acq_base;
   logic [11:0]        trk_codes;
@@ -62,34 +65,52 @@ module bbpll_pi_filter #(
   // ============================================================================
   // Gear arithmetic
   // ============================================================================
+  // The gains are powers of two or small words, so every product below is a
+  // shift, a conditional negate or a short sum of shifts.
 
-  assign sign_now     = late ? 2'sd1 : -2'sd1;
-  assign sign_sum     = sign_acc + 4'(sign_now);
-  assign track_offset = (20'(track) - 20'sd8) * 20'(TRACK_UNIT);
+  assign sign_sum     = late ? sign_acc + 4'sd1 : sign_acc - 4'sd1;
+  assign track_offset = 20'($signed({~track[3], track[2:0]})) <<< TRACK_SHIFT;
+  assign code_bias    = 20'sd128 - track_offset;
 
   // Acquisition: every fourth cycle on the sum of four decisions, alpha in
   // 1/256 LSB and beta in 1/4 LSB a decision. The tracking code is held.
-  assign acq_base  = !nudge  ? integ
-                   : nudge_up ? clamp_integ(integ + 20'(NUDGE_CODES << FRACTION))
-                   :            clamp_integ(integ - 20'(NUDGE_CODES << FRACTION));
-  assign acq_integ = clamp_integ(acq_base + 20'(sign_sum) * $signed({12'd0, alpha_acq}));
-  assign acq_prop  = 20'(sign_sum) * $signed({16'd0, beta_acq}) * 20'sd64;
+  assign acq_base  = !nudge ? integ
+                   : clamp_integ(integ + (nudge_up ? 20'(NUDGE_CODES << FRACTION) : -20'(NUDGE_CODES << FRACTION)));
+  assign acq_integ = clamp_integ(acq_base + times_sign(alpha_acq, sign_sum));
+  assign acq_prop  = times_sign(8'(beta_acq), sign_sum) <<< 6;
 
   // Tracking: every cycle, alpha in 1/64 and beta in whole tracking LSB,
   // both four times larger in the coarse tracking gear. The first tracking
   // update takes the acquisition gear's proportional term into the
   // integrator, so the gear shift moves the word by no more than the
   // tracking gear's own step.
-  assign trk_gain  = coarse ? 20'(TRACK_PER_FINE) : 20'sd1;
-  assign trk_integ = clamp_integ(integ + held_prop + 20'(sign_now) * $signed({12'd0, alpha_trk}) * trk_gain);
-  assign trk_prop  = 20'(sign_now) * $signed({16'd0, beta_trk}) * 20'(TRACK_UNIT) * trk_gain;
-  assign trk_codes = tracking_codes(trk_integ + trk_prop, fine);
+  assign trk_alpha = coarse ? 20'(alpha_trk) <<< GAIN_SHIFT : 20'(alpha_trk);
+  assign trk_beta  = coarse ? STEP_BITS'(beta_trk) << GAIN_SHIFT : STEP_BITS'(beta_trk);
+  assign trk_integ = clamp_integ(integ + held_prop + (trk_alpha ^ {20{!late}}) + 20'(!late));
+
+  // The proportional term is whole tracking LSB, so it adds to the word
+  // rounded to tracking LSB: the bits above TRACK_SHIFT plus the bit below.
+  assign trk_steps = trk_integ[19:TRACK_SHIFT] + (trk_beta ^ {STEP_BITS{!late}})
+                   + STEP_BITS'(trk_integ[TRACK_SHIFT - 1]) + STEP_BITS'(!late);
+  assign trk_codes = tracking_codes(trk_steps, fine);
 
   assign stepped   = clamp_integ(integ + (20'(step_codes) <<< FRACTION));
 
+  // Gain of at most 255 times a decision sum of -8 to 7, as the sum of its
+  // shifts. The product fits in 12 bits and is sign-extended.
+  function automatic logic signed [19:0] times_sign(input logic [7:0]        gain,
+                                                    input logic signed [3:0] sign);
+    logic signed [11:0] low;
+    logic signed [11:0] high;
+    low  = (sign[0] ? 12'(gain) : 12'sd0) + (sign[1] ? 12'(gain) <<< 1 : 12'sd0);
+    high = (sign[2] ? 12'(gain) <<< 2 : 12'sd0) - (sign[3] ? 12'(gain) <<< 3 : 12'sd0);
+    return 20'(low + high);
+  endfunction
+
+  // Word plus code_bias to the fine code, rounded and clamped
   function automatic logic [7:0] clamp_code(input logic signed [19:0] value);
     logic signed [19:0] rounded;
-    rounded = (value + 20'sd128) >>> FRACTION;
+    rounded = value >>> FRACTION;
     if (rounded < 0)        return 8'd0;
     else if (rounded > 255) return 8'd255;
     else                    return rounded[7:0];
@@ -104,22 +125,21 @@ module bbpll_pi_filter #(
   // Word to fine and tracking codes with the fine code held. A tracking
   // code past either end carries one fine code and moves back by four, so
   // the carry happens rarely and the tracking bank sets the limit cycle.
-  function automatic logic [11:0] tracking_codes(input logic signed [19:0] value,
+  function automatic logic [11:0] tracking_codes(input logic signed [STEP_BITS-1:0] steps,
                                                  input logic [7:0]         fine_now);
-    logic signed [19:0] code;
+    logic signed [15:0] code;
     logic [7:0]         fine_next;
-    code      = ((value + 20'(TRACK_UNIT / 2)) >>> TRACK_SHIFT)
-              - $signed({12'd0, fine_now}) * 20'(TRACK_PER_FINE) + 20'(TRACK_MID);
+    code      = 16'(steps) - ($signed(16'(fine_now)) <<< GAIN_SHIFT) + 16'(TRACK_MID);
     fine_next = fine_now;
-    if (code > 20'(TRACK_TOP) && fine_now != 8'd255) begin
+    if (code > 16'(TRACK_TOP) && fine_now != 8'd255) begin
       fine_next = fine_now + 8'd1;
-      code      = code - 20'(TRACK_PER_FINE);
+      code      = code - 16'(TRACK_PER_FINE);
     end else if (code < 0 && fine_now != 8'd0) begin
       fine_next = fine_now - 8'd1;
-      code      = code + 20'(TRACK_PER_FINE);
+      code      = code + 16'(TRACK_PER_FINE);
     end
     if (code < 0)                    code = '0;
-    else if (code > 20'(TRACK_TOP))  code = 20'(TRACK_TOP);
+    else if (code > 16'(TRACK_TOP))  code = 16'(TRACK_TOP);
     return {fine_next, code[3:0]};
   endfunction
 
@@ -138,12 +158,12 @@ module bbpll_pi_filter #(
     end else if (load) begin
       fine      <= load_code;
       track     <= load_track;
-      integ     <= (20'(load_code) <<< FRACTION) + (20'(load_track) - 20'sd8) * 20'(TRACK_UNIT);
+      integ     <= (20'(load_code) <<< FRACTION) + (20'($signed({~load_track[3], load_track[2:0]})) <<< TRACK_SHIFT);
       held_prop <= '0;
       phase     <= '0;
       sign_acc  <= '0;
     end else if (step) begin
-      fine      <= clamp_code(stepped - track_offset);
+      fine      <= clamp_code(stepped + code_bias);
       integ     <= stepped;
       held_prop <= '0;
       phase     <= '0;
@@ -154,10 +174,10 @@ module bbpll_pi_filter #(
       if (phase == 2'd3) begin
         integ     <= acq_integ;
         held_prop <= acq_prop;
-        fine      <= clamp_code(acq_integ + acq_prop - track_offset);
+        fine      <= clamp_code(acq_integ + acq_prop + code_bias);
       end else if (nudge) begin
         integ <= acq_base;
-        fine  <= clamp_code(acq_base + held_prop - track_offset);
+        fine  <= clamp_code(acq_base + held_prop + code_bias);
       end
     end else if (run_trk) begin
       integ     <= trk_integ;

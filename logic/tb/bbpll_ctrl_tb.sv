@@ -881,7 +881,7 @@ module bbpll_ctrl_tb;
         if (v < low) low = v;
         if (v > high) high = v;
         sum += v;
-        sumsq += (longint'(v) * v) >>> 8;
+        sumsq += longint'(v) * v;
       end
       check(codes.size() == 16, $sformatf("accumulate: %0d conversions", codes.size()));
       check(high > low, $sformatf("accumulate: codes spread from %0.2f to %0.2f", low / 256.0, high / 256.0));
@@ -895,8 +895,8 @@ module bbpll_ctrl_tb;
             $sformatf("accumulate: sum %0d, expected %0d", $signed({value_high[7:0], value}), sum));
       read_reg(MON_SUMSQ, value);
       read_reg(MON_SUMSQ_HI, value_high);
-      check(longint'({value_high, value}) == sumsq,
-            $sformatf("accumulate: sum of squares %0d, expected %0d", {value_high, value}, sumsq));
+      check(longint'({value_high, value}) == sumsq >>> 8,
+            $sformatf("accumulate: sum of squares %0d, expected %0d", {value_high, value}, sumsq >>> 8));
     end
 
     // ------------------------------------------------------------------
