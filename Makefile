@@ -145,7 +145,7 @@ inventory: netlists
 # ==============================================================================
 # Logic flow on ASAP7 (outside CI)
 # ==============================================================================
-# ORFS from synthesis to the routed GDS, under build/flow, about 55 CPU
+# ORFS from synthesis to the routed GDS, under build/flow, 17 to 45 CPU
 # minutes and 30 minutes of wall time on two threads. The plot uses the
 # klayout module of the flow's own Python.
 

@@ -1585,6 +1585,21 @@ CPU for the logic flow
      took 155 CPU s against 253. The noise bench also runs under the
      tracking-weight fault, so this counts twice.
 
+CI within 200 CPU minutes
+   CI's budget is 40 minutes on 8 cores and 200 CPU minutes. CI on a clean
+   clone of 6211e8c, with the smaller logic and the flow fault caught at
+   floorplan, took 961 s and 99.7 CPU minutes (rows 778 s, faults 159 s),
+   with every analog figure equal to the run of a771568. The loop bench took
+   582, 429 and 491 CPU s at tt, ss_hot and ff_cold, against 1267, 939 and
+   1075 in the run of 6b185ac, and the dco bench 76 CPU s a run against 128,
+   with the same benches. The flow took 1022 CPU s, the model bench 352 to
+   361 a corner, the divider bench 142 to 165 and the monitor bench 87 to
+   110. Bench by bench, the machine ran 2.2 to 2.8 times faster than
+   on the days of 6b185ac and a771568, so on such a day the same commit
+   would take roughly 220 to 280 CPU minutes. The loop and model benches
+   hold about half of the analog CPU, and they are where a cut must come
+   from before the budget holds on a slow day as well.
+
 17. Logic flow
 ==============
 

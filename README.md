@@ -35,12 +35,12 @@ minimum, maximum, sum and sum of squares.
 ## Results
 
 The figures below come from one run of `signoff run signoff/bbpll.toml` by
-`.ci/run` on a clean clone of commit a771568 (2026-12-22, 8 cores with
-nothing else running, CI wall time 2708 s and 286 CPU minutes; the run
-ended SIGNOFF PASS). That run is over CI's budget of 40 minutes and 240 CPU
-minutes; a run of 6b185ac with the same benches gave the same figures in
-2123 s and 226 CPU minutes on the same machine, every bench about a third
-faster.
+`.ci/run` on a clean clone of commit 6211e8c (2026-12-22, 8 cores with
+nothing else running, CI wall time 961 s and 99.7 CPU minutes, inside CI's
+budget of 40 minutes and 200 CPU minutes; the run ended SIGNOFF OPEN, with
+only the rows of signoff/pending open). Earlier runs of the same analog
+benches on machines of this kind took 2.2 to 2.8 times as much CPU, so the budget's
+margin rests on the machine's speed on the day.
 "Schematic" means transistor-level simulation of the xschem netlists with
 estimated wire loads; no layout exists. "Model" means the behavioural loop in
 ngspice fitted to transistor runs at the same corner, "estimate" the noise
@@ -69,29 +69,28 @@ Icarus and Verilator.
 | gear_shift_glitches | 0 | 0 | 0 | 0 | model |
 | jitter (ps rms) | <= 5 | 1.90 | 1.90 | 2.01 | estimate |
 | logic_bench, logic_reset (failures, unknowns) | 0 | 0, 0 | | | RTL |
+| flow_unconstrained (endpoints after floorplan) | 0 | 0 | | | logic flow |
 | flow_drc (violations after routing) | 0 | 0 | | | routed logic |
-| flow_setup, flow_hold (worst slack, slow and fast, ps) | >= 0 | +64.7, +25.4 | | | routed logic |
+| flow_setup, flow_hold (worst slack, slow and fast, ps) | >= 0 | +61.3, +24.1 | | | routed logic |
+| monitor_lsb_trimmed (ps) | <= 3 | 2.22 | 3.62 | 1.59 | schematic, not met |
+| duty_monitor_error, _range_low, _range_high | | | | | not built |
 
-Every limit is held at every corner, analog power at tt, where the
+Every other limit is held at every corner, analog power at tt, where the
 specification sets it, and so is the stretch goal of 4 ps rms of jitter.
-The logic's rows come from the stock OpenROAD flow of bbpll_ctrl (9582
-cells, 1064 um^2; setup slack +64.7 ps slow and +1612.2 ps fast, hold slack
-+82.5 ps slow and +25.4 ps fast, 5% derate), which the sign-off run makes on
-four threads. The faults pi_sign_slip, tdc_arbiter_swap and dco_track_weight
-each turned their row from passing to failing. The flow fault flow_script
-runs with `--release` only, because it needs a whole flow run that CI's CPU
-budget cannot hold. `signoff/pending`, which CI prints, lists the planted
-faults dco_fine_weight and flow_clock_port that no row catches and the
-divider's miscount at the top band at one corner crossing.
-
-![lock transient at tt](doc/lock_transient_tt.png)
-
-The plot shows the loop bench at tt in the sign-off run above, drawn from
-its record: the settling run from a start error of 250 ps
-(behavioural DCO and divider, transistor detector, logic through d_cosim),
-then the 11 reference cycles of the whole transistor deck, started in lock
-in the coarse tracking gear at N = 26 with a 10 ps reference step, and the
-loop model beside it.
+The monitor's LSB after the logic's own trim search misses 3 ps at ss_hot,
+and the duty-cycle monitor is not built yet; both stand in
+`signoff/pending`, which CI prints.
+The logic's rows come from the stock OpenROAD flow of bbpll_ctrl (8255
+cells, 927 um^2; setup slack +61.3 ps slow and +1554.8 ps fast, hold slack
++79.1 ps slow and +24.1 ps fast, 5% derate), which the sign-off run makes on
+four threads after a check for unconstrained endpoints at floorplan. The
+faults pi_sign_slip, tdc_arbiter_swap, dco_track_weight and flow_script (the
+feedback clock created on a port that does not exist, caught at floorplan)
+each turned their row from passing to failing. The route-iteration fault
+flow_route_iterations runs with `--release` only, because it needs a whole
+flow run. `signoff/pending` also lists the planted faults dco_fine_weight
+and flow_clock_port that no row catches and the divider's miscount at the
+top band at one corner crossing.
 
 ## Set-up and use
 
@@ -108,7 +107,8 @@ job, the loop bench at the typical corner, and prints its figures:
 make loop
 ```
 
-It takes about 21 CPU minutes and 17 minutes of wall time on two cores:
+It takes 10 to 27 CPU minutes, depending on the machine, and about half
+that in wall time on two cores (582 CPU s in the sign-off run above):
 the block fits, a transistor probe run, a transistor run of 11 cycles with a
 reference step, a settling run of 248 reference cycles beside it on the
 second core, and the loop model.
@@ -121,8 +121,8 @@ make test
 
 `make signoff` runs the whole sign-off, and `.ci/run` does all of this on a
 clean clone. `make flow` takes the logic through the stock
-OpenROAD-flow-scripts flow under `$FLOW_HOME` (about 45 CPU minutes on four
-threads), `make flow-plot` draws the routed logic with the klayout module of
+OpenROAD-flow-scripts flow under `$FLOW_HOME` (17 CPU minutes on four
+threads in the sign-off run above), `make flow-plot` draws the routed logic with the klayout module of
 `$PYTHON_EXE`, and `make equiv` proves the logic equivalent to the committed
 RTL with yosys. Longer runs outside CI (`make crossings`,
 `make monitor-seeds`, `make cold-starts`, `make loop-wire2`, `make dco-plot`,
