@@ -285,3 +285,104 @@ findings and the way each is handled are listed below.
        edge. No sizing was changed.
      - gear_shift_glitches; logic bench gear-shift and monitor cases;
        bbpd_offset_wire2 (stretch, now printed at every corner)
+4. Review of the IP as built
+============================
+
+The IP as built, with the logic's flow in the sign-off run, was reviewed by
+reading its netlists, benches, logic and flow scripts and the loop bench's
+records, with short runs of its own cells and logic. The findings and the
+way each is handled are listed below. "Open" marks a finding whose fix is
+not yet in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 35 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - model_agreement compares the loop model with the transistor run that
+       set its fine and tracking weights, so the two agree by construction
+       and a fine-weight slip moves both.
+     - high
+     - Open. The model is to take every parameter from block runs made
+       before the transistor run it is compared with.
+     - model_agreement; fault dco_fine_weight (listed miss)
+   * - W2
+     - static_phase_error is the signed mean of cycles 3 to 10 after the
+       bench's own 10 ps step, in the coarse tracking gear.
+     - high
+     - Open. A window with no step in the fine tracking gear, over whole
+       limit-cycle periods, with the step after it.
+     - static_phase_error; make loop-wire2 at three corners
+   * - W3
+     - Loss of lock misses DCO steps of 1% and more and a halved or stopped
+       reference, because the edge count runs in the acquisition gear only.
+     - high
+     - Open. The edge count in every gear, a slip or a count off by more
+       than one sets loss_of_lock, and a reference-activity check in the
+       feedback domain.
+     - logic bench cases with detection bounds
+   * - W4
+     - The trimmed monitor LSB reaches 3.62 ps at ss_hot, and the INL is
+       judged at 13 skews with an offset that the logic never applies.
+     - high
+     - Open. A trim search aimed at the operating corner, INL from the
+       logic's own calibrated codes at every code step, symmetric
+       calibration legs.
+     - monitor_lsb_trimmed (open in signoff/pending), monitor_inl, make
+       monitor-seeds
+   * - W5
+     - late leaves its rail 17 ps after the reference edge at ff_cold,
+       inside the hold window of the flops that sample it on that edge.
+     - medium
+     - Open. late taken on an edge well away from its change, with the
+       model's latency to match.
+     - flow_hold; loop bench latency
+   * - W6
+     - div_clk is constrained at 4 ns but runs at up to 1.2 GHz in the band
+       search, and the Gray crossing is bounded by the reference period.
+     - medium
+     - Open. div_clk at about 830 ps and a datapath-only bound of one
+       source period on the crossing.
+     - flow_setup
+   * - W7
+     - The divider divides N = 13 by 14 at the 15.27 GHz top band at ff,
+       0.735 V, 0 C with slow passives.
+     - medium
+     - Open. A faster first cell.
+     - divider_at_top_band at the crossing (listed in signoff/pending),
+       make crossings
+   * - W8
+     - The DCO's supply pushing of about 3% per 10 mV is stated nowhere.
+     - medium
+     - Open. Pushing at each corner and the jitter per mV of supply noise
+       in the datasheet.
+     - dco bench and noise bench figures (printed, no row)
+   * - W9
+     - The DCO's phase noise sits within about 2 dB of a ring's thermal
+       bound and rests on one method.
+     - medium
+     - Open. A transient cross-check at tt with seeded noise sources.
+     - noise bench or a make target, recorded
+   * - W10
+     - CI at its budget with the flow fault outside it, and a logic larger
+       than its job.
+     - medium
+     - The PI filter's products became shifts and conditional negates and
+       the monitor keeps a 7 by 7 square of the code, with the sum of
+       squares formed after the run (9582 to 8255 routed cells). The flow
+       stops at floorplan on an unconstrained endpoint, so the flow fault
+       runs in CI. CI took 961 s and 99.7 CPU minutes.
+     - flow_unconstrained and fault flow_script in CI; CI time in the
+       datasheet
+   * - W11
+     - Gating closes with the code change, the monitor has no interlock
+       with lock, a failed trim leaves the search flag set, rst_n has no
+       synchroniser, and power is averaged over one cycle.
+     - low
+     - Open.
+     - logic bench cases, logic_reset, analog_power
