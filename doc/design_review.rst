@@ -285,6 +285,7 @@ findings and the way each is handled are listed below.
        edge. No sizing was changed.
      - gear_shift_glitches; logic bench gear-shift and monitor cases;
        bbpd_offset_wire2 (stretch, now printed at every corner)
+
 4. Review of the IP as built
 ============================
 
