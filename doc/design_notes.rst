@@ -1784,3 +1784,53 @@ Squarer and filter products cut
    hold slack, 8255 cells and 927 um^2, in 993.6 CPU s and 398.6 s of wall
    time on four threads, 716 CPU s of them in detailed routing, against
    9582 cells and 43.6 CPU minutes on two threads before.
+
+Feedback clock rate
+   div_clk was created at the 4000 ps reference period, but in the band
+   search the top band at ff_cold divided by N = 13 runs at about 1.18 GHz.
+   It is now created at 830 ps. The crossing from div_clk to ref_clk is
+   bounded by one div_clk period of datapath alone (set_max_delay
+   -ignore_clock_latency, the OpenSTA form of a datapath-only bound), and
+   hold across stays unchecked. Paths from ref_clk into the div_clk domain
+   keep their bound of one reference period. On a copy of the working tree
+   with the logic of 34a0f9a, the flow bench gave the figures below. The
+   edge counters met setup at 830 ps with +158.8 ps at the slow corner, and
+   the Gray crossing had +669.1 ps against its bound.
+
+   The following table lists the figures of that run.
+
+   ==========================  ==========
+   Figure                      Value
+   ==========================  ==========
+   Unconstrained endpoints     0
+   Route violations            0
+   Setup slack, slow           +55.06 ps
+   Setup slack, fast           +466.02 ps
+   Hold slack, slow            +83.53 ps
+   Hold slack, fast            +26.04 ps
+   Cells                       8247
+   Area                        926 um^2
+   CPU time, four threads      1200.8 s
+   Wall time                   476.1 s
+   ==========================  ==========
+
+Reference clock slip at floorplan
+   The SDC now sets the port budgets only when ref_clk has a source port.
+   Without one it prints a warning and leaves the ports without budgets, so
+   the flow reaches the timing check after floorplan, which reports the
+   reference domain's registers and the ports as unconstrained. The good
+   design's constraints are unchanged. flow_script now uses
+   flow_clock_port.patch, flow_feedback_clock uses
+   flow_feedback_clock_port.patch, and both are caught by
+   flow_unconstrained. flow_route_iterations moves from the release run to
+   CI, whose budget now holds a second whole flow run. On copies of the
+   working tree with a first version of the stopped-reference watch in the
+   logic (not committed), the patched flow benches printed the figures in
+   the table below and exited 0 after floorplan.
+
+   ===============================  =============  ======  ======
+   Patch                            Unconstrained  CPU     Wall
+   ===============================  =============  ======  ======
+   flow_clock_port.patch            697            57.4 s  55.4 s
+   flow_feedback_clock_port.patch   60             53.5 s  48.2 s
+   ===============================  =============  ======  ======

@@ -6,6 +6,7 @@ source /opt/signoff/sdc.tcl
 current_design bbpll_ctrl
 
 set ref_period    4000
+set div_period    830
 set port_budget   1000
 set detector_out  300
 set analog_load   5
@@ -16,7 +17,7 @@ set input_driver  BUFx2_ASAP7_75t_R
 # ==============================================================================
 
 create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
-create_clock -name div_clk -period $ref_period [get_ports div_clk]
+create_clock -name div_clk -period $div_period [get_ports div_clk]
 set_clock_uncertainty -setup 100 [all_clocks]
 set_clock_uncertainty -hold  20  [all_clocks]
 
@@ -27,13 +28,19 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # ==============================================================================
 # Feedback crossing
 # ==============================================================================
-# div_clk clocks only the two feedback edge counters (both edges). Their Gray
-# codes reach ref_clk through two-flop synchronisers, and div_clk's phase is
-# free during acquisition, so the clocks are asynchronous. Setup across is
-# bounded to one period, which keeps the Gray bits one code apart at the first
-# stage, and hold across is not checked. The reset reaches the counters from
-# the ref_clk side and is bounded the same way.
-set_max_delay $ref_period -ignore_clock_latency -from [get_clocks div_clk] -to [get_clocks ref_clk]
+# div_clk clocks the two feedback edge counters (both edges) and the
+# stopped-reference watch. It is created at 830 ps, the rate of the top band
+# at ff_cold divided by N = 13 during the band search.
+#
+# The clocks are asynchronous, because div_clk's phase is free during
+# acquisition. The Gray codes reach ref_clk through two-flop synchronisers,
+# and the path from div_clk is bounded by one div_clk period of datapath
+# alone, which keeps the Gray bits at the first stage at most one code apart.
+# OpenSTA has no -datapath_only, and -ignore_clock_latency is its form of
+# that bound. Paths from ref_clk (the reset and the reference toggle) are
+# bounded by one reference period the same way. Hold across is not checked,
+# because the synchronisers take any arrival time.
+set_max_delay $div_period -ignore_clock_latency -from [get_clocks div_clk] -to [get_clocks ref_clk]
 set_max_delay $ref_period -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks div_clk]
 set_false_path -hold -from [get_clocks div_clk] -to [get_clocks ref_clk]
 set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks div_clk]
@@ -58,16 +65,24 @@ set_timing_derate -late  -net_delay  1.05
 # and every port is budgeted against ref_clk. Budgets count from the mean
 # arrival of ref_clk at the registers once the tree is built.
 
-set outside [at_mean_arrival ref_clk]
-set_input_delay  {*}$outside -max $port_budget $data_inputs
-set_input_delay  {*}$outside -min 0            $data_inputs
-set_output_delay {*}$outside -max $port_budget [all_outputs]
-set_output_delay {*}$outside -min 0            [all_outputs]
+# A ref_clk without a source port reaches no register, and no budget can
+# count from it. The ports are then left unbudgeted with a warning, so the
+# timing check after floorplan reports them unconstrained instead of the
+# flow stopping here.
+if {[llength [get_property [get_clocks ref_clk] sources]]} {
+    set outside [at_mean_arrival ref_clk]
+    set_input_delay  {*}$outside -max $port_budget $data_inputs
+    set_input_delay  {*}$outside -min 0            $data_inputs
+    set_output_delay {*}$outside -max $port_budget [all_outputs]
+    set_output_delay {*}$outside -min 0            [all_outputs]
 
-# The detector's late output reaches its rail at most 149 ps after the
-# reference edge (ss_hot with doubled wire loads), so it gets a budget of
-# about twice that instead of the bus budget.
-set_input_delay  {*}$outside -max $detector_out [get_ports late]
+    # The detector's late output reaches its rail at most 149 ps after the
+    # reference edge (ss_hot with doubled wire loads), so it gets a budget of
+    # about twice that instead of the bus budget.
+    set_input_delay  {*}$outside -max $detector_out [get_ports late]
+} else {
+    puts "Warning: ref_clk has no source port, so the ports are left without budgets."
+}
 
 # The TDC freezes mon_code as mon_done rises and holds it until the next
 # arm, and the monitor reads it on the third ref_clk edge after mon_done,
