@@ -13,14 +13,17 @@ from .waveform import crossings
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Register timeline, in reference cycles from the first reference edge. The
-# logic puts the PRESET band on the DCO one edge after the write and the fine
-# code two edges after it. CTRL.start follows one cycle later, in the first
-# cycle in lock, so that the DCO runs a whole cycle at the preset codes first.
-RESET_CYCLES = 1
-PRESET_CYCLE = 1
-CODES_CYCLE  = 3
-START_CYCLE  = 4
+# Register timeline, in reference cycles from the first reference edge. rst_n
+# rises before that edge, and the logic's reset synchroniser holds it in reset
+# through edges 0 and 1. The logic puts the PRESET band on the DCO one edge
+# after the write and the fine code two edges after it. CTRL.start follows one
+# cycle later, in the first cycle in lock, so that the DCO runs a whole cycle
+# at the preset codes first.
+RESET_RELEASE = REF_FIRST / 2
+RESET_CYCLES  = 2
+PRESET_CYCLE  = 2
+CODES_CYCLE   = 4
+START_CYCLE   = 5
 
 ADDRESS_CTRL, ADDRESS_PRESET, ADDRESS_MON_CTRL = 0x0, 0x4, 0x5
 
@@ -68,8 +71,8 @@ def monitor_run_word(trim_a, trim_b):
 def reference_edges(shift, count, step=0.0, step_index=None):
     """Rising reference edges: the first at REF_FIRST, the rest moved by shift.
 
-    The logic leaves reset and takes its reset codes at the first edge, so
-    that edge stays put and the DCO runs the same way up to it in every run.
+    The logic takes its reset codes at the first edge, so that edge stays
+    put and the DCO runs the same way up to it in every run.
     A phase step moves every edge from step_index on by step.
     """
     edges = REF_FIRST + REF_PERIOD * np.arange(count)
@@ -86,11 +89,11 @@ def stimulus(ref_first, writes, release):
 
     writes maps a reference cycle to (address, data). A write is set up at the
     falling reference edge before its cycle's rising edge, ref_first being
-    where cycle 0 would lie after the shift. hold keeps the divider in restart
-    until release, which sets the start phase.
+    where cycle 0 would lie after the shift. rst_n rises at RESET_RELEASE,
+    before the first edge, which the shift leaves in place. hold keeps the
+    divider in restart until release, which sets the start phase.
     """
-    events = {0.0: (0, 0, 0, 0)}
-    events[ref_first + (RESET_CYCLES - 0.5) * REF_PERIOD] = (1, 0, 0, 0)
+    events = {0.0: (0, 0, 0, 0), RESET_RELEASE: (1, 0, 0, 0)}
     for cycle, (address, data) in sorted(writes.items()):
         if cycle < RESET_CYCLES:
             raise LockRunError("a register write during reset")

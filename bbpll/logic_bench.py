@@ -14,6 +14,8 @@ _PLACE = re.compile(r"\s+at -?[0-9.]+ ns$")
 _KNOWN = " [known miss]"
 _LOCK = re.compile(r"^pass  .*lock within 3 us \((\d+) ns\)", re.M)
 _SUMMARY_LIKE = re.compile(r"^logic\.", re.M)
+_DETECT = re.compile(r"^detect (.+?)\s+(-?\d+(?:\.\d+)?) ns, bound (\d+(?:\.\d+)?) ns\s*$", re.M)
+_DETECT_LIKE = re.compile(r"^detect ", re.M)
 
 SUMMARY_KEYS = ("logic.failures", "logic.known_misses", "logic.reset_unknowns", "logic.band_distance_max",
                 "logic.sim_ns")
@@ -65,6 +67,13 @@ def parse_testbench(text):
     if not lock_ns:
         raise LogicBenchError("testbench log has no lock time")
 
+    # Detection times of the supervision cases, -1 when nothing was detected
+    detections = [(name, float(found), float(bound)) for name, found, bound in _DETECT.findall(text)]
+    if len(detections) != len(_DETECT_LIKE.findall(text)):
+        raise LogicBenchError("testbench log has a detection line that does not parse")
+    if not detections:
+        raise LogicBenchError("testbench log has no detection time")
+
     return dict(
         failures=int(summary["logic.failures"]),
         known_misses=int(summary["logic.known_misses"]),
@@ -75,6 +84,7 @@ def parse_testbench(text):
         failed=failed,
         missed=missed,
         lock_ns=lock_ns,
+        detections=detections,
     )
 
 
@@ -92,9 +102,20 @@ def figures(result, smoke):
         known_misses=result["known_misses"],
         band_distance_max=result["band_distance_max"],
         lock_ns_max=max(result["lock_ns"]),
+        detect_cases=len(result["detections"]),
+        detect_missed=sum(1 for _, found, bound in result["detections"] if found < 0 or found > bound),
+        detect_share_max_pct=detection_share_max(result["detections"]),
         cosim_failures=len(smoke),
         sim_ns=result["sim_ns"],
     )
+
+
+def detection_share_max(detections):
+    """Largest detection time as a percentage of its bound, over the cases detected."""
+    shares = [100.0 * found / bound for _, found, bound in detections if found >= 0 and bound > 0]
+    if not shares:
+        raise LogicBenchError("no supervision case was detected")
+    return max(shares)
 
 
 def smoke_failures(values):

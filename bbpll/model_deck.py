@@ -15,8 +15,12 @@ REF_PERIOD  = 4e-9
 REF_FIRST   = 1e-9
 EDGE        = 20e-12
 LOGIC_DELAY = 50e-12
-RESET_CYCLES = 2
 STEPS_PER_CYCLE = 30     # worst lock times as at 50 steps at every corner (25 moved tt N = 13 by 0.13 us)
+
+# rst_n rises before the first reference edge, and the logic's reset
+# synchroniser holds it in reset through edges 0 and 1, so it acts first at
+# edge RESET_CYCLES.
+RESET_CYCLES = 2
 
 # The DCO model bounds its time step to land EDGE_STEP past each output
 # crossing, so the adc_bridge on its clock fires a fixed CLOCK_LAG after the
@@ -31,8 +35,8 @@ EDGE_STEP   = 0.05e-12
 CLOCK_LAG   = 1.0495e-12
 DIVIDER_LAG = 2.0e-12
 
-# PRESET starts: DIVN in cycle 2, PRESET in 3, the DCO released at edge 5,
-# the start error set at START_CYCLE
+# PRESET starts: DIVN in cycle 2 (on the divider from edge 3), PRESET in 3,
+# the DCO released at edge 5, the start error set at START_CYCLE
 PRESET_DCO_EDGE = 5
 START_CYCLE = 10
 
@@ -128,16 +132,22 @@ def reference_pwl(edges, vdd_name="vdd"):
     return points
 
 
+def reset_release(edges):
+    """Time at which rst_n rises: midway between time zero and the first edge."""
+    return 0.5 * float(check_edges(edges)[0])
+
+
 def register_table(edges, writes, release=0.0):
     """d_source rows for [rst_n reg_we reg_addr[3:0] reg_wdata[15:0] hold].
 
     A write is set up midway between the edge before its cycle and the
-    cycle's own edge, where the logic samples it. Reset is held for
-    RESET_CYCLES cycles. hold keeps the divider in restart until release.
+    cycle's own edge, where the logic samples it. rst_n rises before the
+    first edge and the logic stays in reset for RESET_CYCLES cycles. hold
+    keeps the divider in restart until release.
     """
     edges = check_edges(edges)
     setup = np.concatenate([[edges[0] - 0.5 * (edges[1] - edges[0])], 0.5 * (edges[:-1] + edges[1:])])
-    events = {0.0: (0, 0, 0, 0), float(setup[RESET_CYCLES]): (1, 0, 0, 0)}
+    events = {0.0: (0, 0, 0, 0), reset_release(edges): (1, 0, 0, 0)}
     cycles = [cycle for cycle, _, _ in writes]
     if len(set(cycles)) != len(cycles):
         raise ModelError("two register writes in one cycle")

@@ -9,9 +9,8 @@ import numpy as np
 from . import spice, vcd
 from .loop import cycle_offsets
 from .model_deck import (BAND, CLOCK_LAG, COSIM, DIVIDER_LAG, EDGE, FINE, TRACK, OSDI, PRESET_DCO_EDGE, REF_PERIOD,
-                         RESET_CYCLES, START_CYCLE, STATE, STEPS_PER_CYCLE, ModelError, check_edges, deck,
-                         divider_delays, reference_lag, register_table, restart_sync, sample_table,
-                         table_frequency)
+                         START_CYCLE, STATE, STEPS_PER_CYCLE, ModelError, check_edges, deck, divider_delays,
+                         reference_lag, register_table, reset_release, restart_sync, sample_table, table_frequency)
 
 
 # ==============================================================================
@@ -89,7 +88,7 @@ def simulate(corner, fits, folder, name, modulus, edges, writes, tstop=None, sta
         (folder / f"{name}.vcd").unlink()
     return dict(signals=signals, edges=edges, tstop=end, cpu_s=result["cpu_s"], sim_ns=end * 1e9,
                 modulus=modulus, max_step=max_step, start=start, deck=result["deck"],
-                reset_release=float(0.5 * (edges[RESET_CYCLES - 1] + edges[RESET_CYCLES])),
+                reset_release=reset_release(edges),
                 reference_lag=reference_lag(corner))
 
 

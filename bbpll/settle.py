@@ -25,9 +25,12 @@ LOGIC_DELAY = 50e-12
 # the transient stopped with "timestep too small".
 MAX_STEP = 0.987e-12
 
-# reset and register timeline, in reference cycles
-RESET_CYCLES = 2
-START_CYCLE = 6
+# Reset and register timeline, in reference cycles. rst_n rises before the
+# first reference edge, and the logic's reset synchroniser holds it in reset
+# through edges 0 and 1.
+RESET_RELEASE = REF_FIRST / 2
+RESET_CYCLES  = 2
+START_CYCLE   = 6
 
 # Flags and sequencer state that the logic reports; the settling run leaves them digital
 STATUS_OUTPUTS = ["band_fail_d", "cal_fail_d", "err_d"] + [f"state{k}_d" for k in range(3, -1, -1)]
@@ -71,13 +74,15 @@ def default_writes(modulus, band, fine):
 def source_table(writes, release):
     """d_source lines: reset for RESET_CYCLES, one write a cycle, divider hold.
 
-    Register changes are placed on falling reference edges, half a cycle away
-    from the edge that the logic samples. The bench holds the divider in restart
-    from time zero until release, which sets the start phase error.
+    rst_n rises at RESET_RELEASE. Register changes are placed on falling
+    reference edges, half a cycle away from the edge that the logic samples.
+    The bench holds the divider in restart from time zero until release, which
+    sets the start phase error.
     """
     if RESET_CYCLES + len(writes) > START_CYCLE:
         raise SettleError(f"{len(writes)} writes do not fit before cycle {START_CYCLE}")
-    events = [(0.0, dict(reset_n=0, we=0, address=0, data=0))]
+    events = [(0.0, dict(reset_n=0, we=0, address=0, data=0)),
+              (RESET_RELEASE, dict(reset_n=1, we=0, address=0, data=0))]
     for index, (address, data) in enumerate(writes):
         if not (0 <= address <= 15 and 0 <= data <= 0xFFFF):
             raise SettleError(f"register write ({address}, {data}) out of range")
@@ -337,8 +342,9 @@ def settle(corner, fits, cosim_lib, bbpd_netlist_path, folder, cycles=160, start
         raise SettleError(f"start error {start_error_ps} ps needs a divider release outside the probe run")
     moved = np.interp([index - 1 - fraction, index - fraction], np.arange(ticks.size), ticks)
     release_main = float(np.mean(moved))
-    if release_main < REF_FIRST + RESET_CYCLES * REF_PERIOD:
-        raise SettleError("the divider release would come before the end of reset")
+    # DIVN, the first write, reaches the divider one edge after it is taken
+    if release_main < REF_FIRST + (RESET_CYCLES + 1) * REF_PERIOD:
+        raise SettleError("the divider release would come before the modulus reaches the divider")
 
     (folder / "writes.txt").write_text(source_table(writes, release_main))
     tstop = REF_FIRST + (START_CYCLE + cycles + 0.9) * REF_PERIOD

@@ -21,13 +21,13 @@ T_STOP     = 260e-12    # one decision, doubled while late is still moving
 TOLERANCE  = 0.1e-12
 REF_PERIOD = 4e-9
 
-# The logic's flops take late straight on the next rising ref edge, one
+# The logic takes late into one flop on the falling ref edge, half a
 # reference period after the edge that made the decision. SETUP is the
 # largest data setup of the kit's flops with asynchronous reset at ss
 # (DFFASRHQNx1, 69 ps). late must be at a rail within half of what is left,
-# and the other half is kept for the logic's own path from late to its flops.
+# and the other half is kept for the logic's own path from late to that flop.
 SETUP      = 70e-12
-SAMPLE     = REF_PERIOD - SETUP
+SAMPLE     = REF_PERIOD / 2 - SETUP
 SETTLE     = SAMPLE / 2
 
 

@@ -16,8 +16,8 @@ sys.path.insert(0, str(ROOT))
 from bbpll import logic_bench, spice  # noqa: E402
 
 RTL = [ROOT / "logic/rtl" / name for name in
-       ("bbpll_edge_count.sv", "bbpll_regs.sv", "bbpll_pi_filter.sv", "bbpll_lock_detect.sv",
-        "bbpll_sequencer.sv", "bbpll_monitor_ctrl.sv", "bbpll_ctrl.sv")]
+       ("bbpll_sync.sv", "bbpll_edge_count.sv", "bbpll_regs.sv", "bbpll_pi_filter.sv", "bbpll_lock_detect.sv",
+        "bbpll_ref_watch.sv", "bbpll_sequencer.sv", "bbpll_monitor_ctrl.sv", "bbpll_ctrl.sv")]
 TESTBENCH = [ROOT / "logic/tb" / name for name in
              ("bbpll_analog_model.sv", "tdc_monitor_model.sv", "bbpll_ctrl_tb.sv")]
 TB_INCLUDE = ROOT / "logic/tb"
@@ -111,6 +111,8 @@ def main():
         print(f"# known miss: {name}")
     for name in smoke:
         print(f"# cosim smoke failed: {name}")
+    for name, found, bound in result["detections"]:
+        print(f"# detected: {name} in {found:.1f} ns, bound {bound:.0f} ns")
     print("devices = 0")
     for name, value in logic_bench.figures(result, smoke).items():
         print(f"{name} = {value:.0f}")

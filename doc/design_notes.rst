@@ -1446,7 +1446,8 @@ Late output read as a hang
    window. The 100 ps window followed from no requirement. The logic reads
    late at the next rising edge of ref, 4 ns later, so the bench's settle
    limit is now half of what that period leaves after the setup of the
-   logic's flops (1965 ps), and the bench times late in every run. The
+   logic's flops (1965 ps, 965 ps since the falling-edge flop of section
+   18), and the bench times late in every run. The
    slowest case was 149 ps, next to the balance point at ss_hot with doubled
    wire loads, so the cell was not resized. The earlier note (section 2) is
    corrected in place.
@@ -1834,3 +1835,102 @@ Reference clock slip at floorplan
    flow_clock_port.patch            697            57.4 s  55.4 s
    flow_feedback_clock_port.patch   60             53.5 s  48.2 s
    ===============================  =============  ======  ======
+
+18. Lock supervision and the logic's timing
+===========================================
+
+Loss of lock at 1% and more
+   In the tracking gear the only loss rule was a run of more than 64 equal
+   decisions. Beyond about 1% of frequency error the feedback slips, the
+   decisions alternate and the runs stay short, so DCO steps of 1 to 5% and
+   a halved reference kept lock. The feedback edge count now runs in both
+   gears. A 64-cycle count off by more than one or a slip of two cycles
+   sets loss_of_lock, but at 1% a slip of two takes 200 cycles and the
+   64-cycle count moves by 0.64 edges only. The falling feedback edges lie
+   35 to 65% of a period from the reference edges in lock, so their count
+   over a 16-cycle quarter is exact, and a quarter that does not hold 16 of
+   them is taken as a loss. An error e then shows within 1/(2e) cycles plus
+   a quarter. The logic bench measured 72 to 264 ns for DCO steps of 1 to
+   5% and reference jumps of 2%, against a bound of two count windows
+   (512 ns).
+
+Stopped reference watch aliased at half rate
+   The first watch synchronised a toggle of ref_clk into div_clk and
+   flagged a stopped reference after 16 feedback edges without a change.
+   The logic bench's case of aliased decisions in acquisition feeds the
+   feedback at half the reference rate, where the toggle is sampled at the
+   same level every time. The watch flagged a stopped reference, every
+   restart cleared the restart count, and band_fail was never reached (two
+   failures). The watch now counts reference edges modulo 16 through a Gray
+   crossing (the edge counter with its clocks swapped), which aliases only
+   at a feedback period of 16 reference periods, far below the slowest band
+   over N = 26. The logic bench saw the stopped reference in 78 ns.
+
+Gate before a restart
+   A DIVN write or a restart moved the band in the same cycle as out_en
+   fell, so the gate closed 0 to 60 ps before the codes reached the DCO.
+   Such a command while the output runs now gates the output for one cycle
+   (sequencer state 9) and the divider takes a new ratio one cycle after
+   the write. The first version still failed the logic bench's two DIVN
+   cases, because the tracking gear's own update at the write edge moved
+   the tracking code. The filter is now held at that edge.
+
+Decision taken on the falling edge
+   late leaves its rail 17 to 39 ps after the rising reference edge, inside
+   the hold window of the flops that sampled it on that edge, and the clock
+   tree delays the flops further, but the flow bounded only late's maximum
+   delay. Three attempts were made.
+
+   1. One flop on the falling edge took late, 2 ns from any change. The
+      flow bench missed setup by -1108 ps at the slow corner, because the
+      filter arithmetic after late takes about 2.9 ns there and half a
+      period was left (36 endpoints in the fine, tracking, integrator and
+      filter_code registers).
+   2. late was read on the rising edge again, with a minimum input delay of
+      17 ps (the smallest late_move_ps) counted from ref_clk at the port, so
+      that the hold check sees the tree's insertion delay. The hold repair
+      after the clock tree needed buffers on late's cone, which runs
+      through full adders, and OpenROAD stopped with ODB-1200
+      (InsertBufferBeforeLoads: a load pin on the adder's other output), a
+      fault of the tool with multi-output cells. A minimum and a maximum
+      delay on one port and edge also share one reference, so the maximum
+      budget lost its count from the mean clock arrival.
+   3. The falling-edge flop is back, and the PI filter and the sequencer's
+      fine search form their next state for both decisions from their
+      registered state, so that late only selects one. ``make equiv``
+      proved the restructured filter and sequencer equivalent to the
+      version before it (with late on the rising edge in both).
+
+   A decision made at rising edge k is taken at k + 1/2 and acted on at
+   k + 1, so the loop's latency of one reference cycle is unchanged, in the
+   loop model and in the noise budget alike. The detector bench's settle
+   limit becomes half of the 1930 ps left before the falling edge, 965 ps.
+   At tt the bench passed with late settled 75.5 ps after the edge
+   (benches/bbpd.py at tt on the working tree, schematic).
+
+Calibration failure left the trim search running
+   A calibration that read code 0 or 127 after a trim search ended with
+   the search flag still set, so mon_trim_a and mon_trim_b kept the search
+   trims and later writes of MON_CTRL did not act. The flag is now cleared
+   on that failure. The logic bench's case fails on the old logic (trims
+   33 and 30 against 20 and 40 written).
+
+Monitor run across a loss of lock
+   A 3% step during a run of 256 samples ended with cal_fail and zero
+   results, which read as data. A run that starts in lock now stops when
+   lock falls, sets cal_fail and STATUS.mon_abort, and marks MON_MIN above
+   MON_MAX. The logic bench saw the abort 116 ns after the step.
+
+Reset synchroniser
+   rst_n reached every flop without a synchroniser. It now releases through
+   two ref flops, so the logic acts from the third rising edge after rst_n
+   rises. The Icarus reset test drives unknown values on every input except
+   ref_clk during reset, and found no unknown output or register read after
+   it.
+
+Cold start at 65% duty and N = 24 again
+   This case of the logic bench depends on the behavioural DCO's jitter
+   sequence (section 8). The modulus delay and the reset synchroniser moved
+   the DCO's phase at the fine search by a fraction of a period, and the
+   case ended as described there, without lock in 3 us. It stays in the
+   bench as a listed miss and was not mended.

@@ -323,10 +323,14 @@ not yet in the design.
      - Loss of lock misses DCO steps of 1% and more and a halved or stopped
        reference, because the edge count runs in the acquisition gear only.
      - high
-     - Open. The edge count in every gear, a slip or a count off by more
-       than one sets loss_of_lock, and a reference-activity check in the
-       feedback domain.
-     - logic bench cases with detection bounds
+     - The edge count runs in both gears. In the tracking gear a count off
+       by more than one, a slip, or a 16-cycle quarter without exactly 16
+       falling feedback edges clears lock and sets loss_of_lock. A watch in
+       the feedback domain counts reference edges and gates the output when
+       they stop.
+     - logic bench cases with detection bounds: DCO steps of 1 to 5%
+       (72 to 264 ns against 512 ns), reference jumps, a halved and a
+       stopped reference, a monitor run, DIVN writes and a restart
    * - W4
      - The trimmed monitor LSB reaches 3.62 ps at ss_hot, and the INL is
        judged at 13 skews with an offset that the logic never applies.
@@ -340,15 +344,17 @@ not yet in the design.
      - late leaves its rail 17 ps after the reference edge at ff_cold,
        inside the hold window of the flops that sample it on that edge.
      - medium
-     - Open. late taken on an edge well away from its change, with the
-       model's latency to match.
-     - flow_hold; loop bench latency
+     - late is taken by a flop on the falling reference edge, 2 ns from any
+       change of it. The PI filter and the sequencer form their next state
+       for both decisions, so half a period holds the path from that flop.
+       The loop's latency is unchanged.
+     - flow_setup, flow_hold; detector bench settle limit (965 ps)
    * - W6
      - div_clk is constrained at 4 ns but runs at up to 1.2 GHz in the band
        search, and the Gray crossing is bounded by the reference period.
      - medium
-     - Open. div_clk at about 830 ps and a datapath-only bound of one
-       source period on the crossing.
+     - div_clk is created at 830 ps, and the crossing is bounded by one
+       div_clk period of datapath alone (-ignore_clock_latency).
      - flow_setup
    * - W7
      - The divider divides N = 13 by 14 at the 15.27 GHz top band at ff,
@@ -385,5 +391,8 @@ not yet in the design.
        with lock, a failed trim leaves the search flag set, rst_n has no
        synchroniser, and power is averaged over one cycle.
      - low
-     - Open.
-     - logic bench cases, logic_reset, analog_power
+     - Logic parts fixed: one gated cycle before a code or modulus change,
+       a monitor run aborted and flagged on a loss of lock, the search flag
+       cleared on a failed calibration, a reset synchroniser, and a reset
+       test with unknown inputs. Power over several cycles is open.
+     - logic bench cases, logic_reset; analog_power (open)

@@ -14,6 +14,10 @@ effect at the ref edge where reg_we is high, and reg_rdata follows reg_addr
 without a clock. Every register is 16 bits wide. Fields not listed read as
 zero and ignore writes.
 
+rst_n is asserted asynchronously and released through two ref flops, so the
+logic acts from the third rising ref edge after rst_n rises. A write must
+come no earlier than that edge.
+
 The register map is given below.
 
 ======= ============= ======= ===================================================
@@ -70,8 +74,9 @@ Bits  Field  Reset Description
 ===== ====== ===== =============================================================
 
 A write outside 13 to 26 is refused and sets STATUS.err. A valid write while
-the loop runs gates the output, clears lock and restarts from the band search.
-The divider is programmed as in the table below.
+the loop runs gates the output, clears lock and restarts from the band search
+(section 3). The divider takes the new ratio one ref cycle after the write,
+and is programmed as in the table below.
 
 ======== ======= ==================
 N        div_ext div_p
@@ -112,8 +117,8 @@ carries one fine code and moves back by four, so the fine code moves only on
 a tracking overflow. For the first 255 cycles after it is entered (the
 coarse tracking gear) both tracking gains are four times larger, which is
 the step of one fine LSB. The coarse gear pulls in the phase left by the
-acquisition gear, a divider restart or a PRESET start, and the loss-of-lock
-rule is not applied during it.
+acquisition gear, a divider restart or a PRESET start, and the rule of equal
+decisions for loss of lock (section 3.1) is not applied during it.
 
 At the shift from the acquisition to the tracking gear the held proportional
 term is added to the integrator, so the shift moves the frequency word by no
@@ -162,18 +167,22 @@ Writing 1 to a W1C bit clears it. The fields of STATUS are listed below.
 Bits  Field        Access Description
 ===== ============ ====== =======================================================
 0     lock         R      lock declared
-1     loss_of_lock W1C    a run of equal decisions over 64 cycles in the fine
-                          tracking gear
+1     loss_of_lock W1C    lock lost in the tracking gear (section 3.1) or a
+                          stopped reference while locked
 2     band_fail    R      no band reaches the target, output gated
-3     cal_fail     W1C    a monitor conversion or trim search failed
+3     cal_fail     W1C    a monitor conversion or trim search failed, or a run
+                          was aborted
 4     err          W1C    DIVN write outside 13 to 26
 9:5   band         R      current band code
 13:10 track        R      current tracking code
+14    ref_stop     W1C    the reference stopped (section 3.2)
+15    mon_abort    W1C    a monitor run that started in lock lost it and was
+                          aborted
 ===== ============ ====== =======================================================
 
 loss_of_lock and band_fail are also cleared by the next start, restart or
-valid DIVN write. cal_fail is also cleared by the next calibrate or run
-command, and err by a valid DIVN write.
+valid DIVN write. cal_fail and mon_abort are also cleared by the next
+calibrate or run command, and err by a valid DIVN write.
 
 2.7 Read-only registers
 -----------------------
@@ -201,6 +210,11 @@ Address Bits   Description
 The offset is the exact mean of the calibration codes for every sample count.
 Neither sum saturates: 256 samples of 127 codes give 8.3e6 in MON_SUM and
 1.06e9 in MON_SUMSQ, inside their 24 and 32 bits.
+
+A run that starts in lock stops at the cycle in which lock falls. It sets
+cal_fail and mon_abort, and writes MON_MIN = 32767 and MON_MAX = -32768, a
+pair with the minimum above the maximum that no run produces. MON_SUM and
+MON_SUMSQ keep the values of the last run that finished.
 
 MON_SUMSQ is the sum of the squared values over 256, rounded down once for
 the whole run, so it is exact to its last bit for every sample count. The
@@ -241,7 +255,14 @@ Value State
 6     acquisition gear
 7     tracking gear, or the acquisition gains after a band step in lock
 8     band failure, output gated
+9     one cycle with the output gated before a restart
 ===== ==================================================================
+
+A start, restart or valid DIVN write while the output runs, and a restart
+from the acquisition gear in lock, first clears out_en and lock and holds
+every code for one ref cycle (state 9). The codes and the divider ratio move
+at the next edge, so the output buffer is gated a whole reference period
+before the DCO changes.
 
 The shift from the acquisition to the tracking gear is the change of seq_state
 from 6 to 7 with lock high. lock rises when the lock rule holds over the last
@@ -256,6 +277,46 @@ start, or after the last lock, sets band_fail instead. A band step in the
 acquisition gear needs a count in agreement and the fine code in an outer
 eighth through a whole window. A cycle slip in the acquisition gear moves the
 integrator 4 codes in the direction that the slip shows.
+
+3.1 Loss of lock
+----------------
+
+In the tracking gear, lock is cleared, loss_of_lock set and the acquisition
+gear entered with the output running when any of the conditions below holds.
+The feedback edges are counted in the acquisition and tracking gears.
+
+=================================================================  ===============
+Condition                                                          Detected after
+=================================================================  ===============
+more than 64 equal decisions, after the coarse tracking gear       64 cycles
+a 64-cycle window with a feedback count off by more than one       64 cycles
+a quarter window (16 cycles) without exactly 16 falling feedback   1/(2e) cycles
+edges
+a slip of two feedback cycles since the last quarter mark          2/e cycles
+=================================================================  ===============
+
+In lock the falling feedback edges lie 35 to 65% of a period from the
+reference edges, so a frequency error e moves one onto a reference edge
+within 1/(2e) cycles plus a quarter window. The loss of lock during the 255
+cycles of the coarse tracking gear is taken from the counts only. The logic
+bench measured 72 to 264 ns for DCO steps of 1 to 5% and reference jumps of
+2%, and 142 ns for a halved reference (logic bench of this revision, RTL).
+
+3.2 Stopped reference
+---------------------
+
+The reference edges are counted modulo 16 and passed to the feedback clock as
+a Gray code. When 16 feedback edges pass with no change, the feedback domain
+clears out_en and lock at once and sets loss_of_lock if lock was high. The
+feedback keeps running at the held codes, so at 250 MHz this takes about
+70 ns (78 ns in the logic bench). The held sequencer outputs do not move
+while the reference is stopped, so the gates cannot glitch.
+
+When the reference returns, the sequencer sees the flag on its third edge,
+sets loss_of_lock and STATUS.ref_stop and starts a band search with the
+output gated. The feedback domain lifts its own gate only after eight
+reference counts, by which time the sequencer holds out_en low itself. The
+output stays gated until lock is declared again.
 
 4. Holding the acquisition gear
 ===============================
@@ -359,4 +420,6 @@ Bits    Signal
 3:0     seq_state[3:0]
 ======= ================
 
-All outputs change on the rising edge of ref.
+All outputs change on the rising edge of ref, except that out_en, lock and
+loss_of_lock are also gated from div_clk while the reference is stopped
+(section 3.2).

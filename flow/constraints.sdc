@@ -78,8 +78,14 @@ if {[llength [get_property [get_clocks ref_clk] sources]]} {
 
     # The detector's late output reaches its rail at most 149 ps after the
     # reference edge (ss_hot with doubled wire loads), so it gets a budget of
-    # about twice that instead of the bus budget.
+    # about twice that. The logic takes it on the falling edge, 2 ns away
+    # from any change, so its minimum delay of 0 holds no hazard.
     set_input_delay  {*}$outside -max $detector_out [get_ports late]
+
+    # ref_lost, a div_clk flop, gates out_en, lock and loss_of_lock. It rises
+    # only while the reference is stopped and falls only after the sequencer
+    # has gated those outputs itself, so no reference edge sees it move.
+    set_false_path -from [get_clocks div_clk] -to [get_ports {out_en lock loss_of_lock}]
 } else {
     puts "Warning: ref_clk has no source port, so the ports are left without budgets."
 }

@@ -14,6 +14,9 @@ pass  cold start N=26: lock within 3 us (2590 ns)
 FAIL  cold start N=20: lock within 3 us (-1 ns)            at 9120.0 ns
 FAIL  trim search at ss_hot: step 3.36 ps at most 2.5 ps [known miss]
 pass  hold_acq cleared: tracking gear [known miss, passed]
+detect DCO step +1%                              264.0 ns, bound 512 ns
+detect reference stopped                          78.0 ns, bound 100 ns
+detect DIVN 20 to 26 while locked                  0.0 ns, bound 0 ns
 logic.failures = 2
 logic.known_misses = 1
 logic.reset_unknowns = 3
@@ -65,6 +68,37 @@ def test_worst_lock_time_in_either_order():
     swapped = LOG.replace("2342", "TMP").replace("2590", "2342").replace("TMP", "2590")
     assert max(logic_bench.parse_testbench(LOG)["lock_ns"]) == 2590.0
     assert max(logic_bench.parse_testbench(swapped)["lock_ns"]) == 2590.0
+
+
+def test_detections_known_answer():
+    result = logic_bench.parse_testbench(LOG)
+    assert result["detections"][0] == ("DCO step +1%", 264.0, 512.0)
+    assert logic_bench.detection_share_max(result["detections"]) == pytest.approx(78.0)
+
+
+def test_detection_share_max_in_either_order():
+    cases = [("a", 264.0, 512.0), ("b", 78.0, 100.0)]
+    assert logic_bench.detection_share_max(cases) == pytest.approx(78.0)
+    assert logic_bench.detection_share_max(cases[::-1]) == pytest.approx(78.0)
+
+
+def test_missed_detection_is_counted():
+    result = logic_bench.parse_testbench(LOG.replace("264.0 ns, bound 512", " -1.0 ns, bound 512")
+                                         .replace("78.0 ns, bound 100", "178.0 ns, bound 100"))
+    figures = logic_bench.figures(result, [])
+    assert figures["detect_missed"] == 2
+    assert figures["detect_cases"] == 3
+
+
+def test_garbled_detection_fails():
+    with pytest.raises(logic_bench.LogicBenchError):
+        logic_bench.parse_testbench(LOG.replace("78.0 ns, bound 100 ns", "78.0 us, bound 100 ns"))
+
+
+def test_log_without_detections_fails():
+    text = "\n".join(line for line in LOG.splitlines() if not line.startswith("detect")) + "\n"
+    with pytest.raises(logic_bench.LogicBenchError):
+        logic_bench.parse_testbench(text)
 
 
 def test_failure_count_must_agree_with_fail_lines():

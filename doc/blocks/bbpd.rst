@@ -43,22 +43,22 @@ N25, N26    dummy inverter on q  rvt        2     loads q as the late inverter l
 2. Timing of late
 -----------------
 
-The logic takes late with no retiming flop. late goes straight into the PI filter, the lock detector and the sequencer, whose flops all clock on the rising edge of ref_clk, so a decision made at one reference edge is read at the next one, a reference period (4 ns) later. In the loop's transistor deck, ref and late reach the logic (d_cosim) through adc_bridge models with equal 1 ps delays at vdd/2, and the logic reads the level that late held before that edge. In the loop model the detector model delays late by the transistor detector's fitted resolution time, and the logic reads it in the same way.
+The logic takes late into one flop on the falling edge of ref_clk, and the PI filter, the lock detector and the sequencer read that flop at the next rising edge. A decision made at one reference edge is taken half a period later and acted on a reference period (4 ns) later, as it would be with flops on the rising edge. The filter and the sequencer form their next state for both decisions from their registered state, and late only selects one, so half a period is enough for the path from the flop. In the loop's transistor deck, ref and late reach the logic (d_cosim) through adc_bridge models with equal 1 ps delays at vdd/2. In the loop model the detector model delays late by the transistor detector's fitted resolution time and holds it for the period.
 
 The settle limit of late (SETTLE in the bench) is derived from that sampling time as given below.
 
 ===================================================================  =======
 Item                                                                 Value
 ===================================================================  =======
-Reference period, from the decision's edge to the logic's next edge  4000 ps
+Half a period, from the decision's edge to the falling edge          2000 ps
 Setup allowed (DFFASRHQNx1 at ss needs at most 69 ps)                70 ps
-Time left for late and the logic's input path                        3930 ps
-Settle limit of late, half of the time left                          1965 ps
+Time left for late and the logic's input path                        1930 ps
+Settle limit of late, half of the time left                          965 ps
 ===================================================================  =======
 
-The other half is kept for the logic's own path from the late pin through the filter arithmetic to its flops. That path is checked by the logic's flow, which is not built yet. The StrongARM precharges while ref is low, and the SR latch holds late through it.
+The other half is kept for the path from the late pin to the flop, which the logic's flow checks against a 300 ps input budget on late. The StrongARM precharges while ref is low, and the SR latch holds late through it, so late is steady at the falling edge.
 
-On the hold side, late first leaves its old rail 17 to 39 ps after the ref crossing (late_move_ps in section 3). The kit's flops need about 17 to 26 ps of hold at 20 ps clock and 40 ps data slews (up to 74 ps at ss with the slowest slews), and the logic's clock tree will delay ref_clk at its flops further. late must therefore be given to the logic's flow as an input on ref_clk with that minimum delay, so that the flow repairs hold on it. No such run was made.
+late first leaves its old rail 17 to 39 ps after the ref crossing (late_move_ps in section 3), about 2 ns from the falling edge that takes it, so the hold time of the kit's flops and the insertion delay of the logic's clock tree leave no hazard. Flops on the rising edge needed 17 to 26 ps of hold at 20 ps clock and 40 ps data slews (up to 74 ps at ss with the slowest slews) behind the tree's delay, which the late input would not have met. A minimum input delay of 17 ps from the port with the flow's hold repair was tried instead, and OpenROAD stopped in that repair (design notes, section 18).
 
 3. Results
 ----------
@@ -82,7 +82,7 @@ sim_ns           15.60   15.60   15.86    15.60   15.60   15.86
 cpu_s            37.8    40.6    42.0     39.2    42.1    43.7
 ===============  ======  ======  =======  ======  ======  =======
 
-The bench fails when late is not within 10% of a rail at the settle limit in any run, or when it leaves its rail between the settle limit and the next edge of the 250 MHz run. Every run above passed. The slowest case, 149 ps at ss_hot with doubled wire loads, is 8% of the settle limit, so the sizes were not changed. A stronger late inverter or SR latch would only shorten late_move_ps and with it the hold margin of section 2.
+The bench fails when late is not within 10% of a rail at the settle limit in any run, or when it leaves its rail between the settle limit and the next edge of the 250 MHz run. Every run above passed with the settle limit of 1965 ps that the logic's earlier sampling on the rising edge set. With the falling-edge flop the limit is 965 ps, and the bench at tt and wire 1 passed again with the figures of the table (settle_limit_ps = 965). The other corners were not rerun with the new limit. The slowest case, 149 ps at ss_hot with doubled wire loads, is 15% of the new limit, so the sizes were not changed.
 
 The runs of the bench are a bisection of the source skew from -30 to 30 ps down to 0.1 ps, one or two runs on each side next to the balance point started from the opposite level of late (so that late moves in both directions where the StrongARM resolves slowest), and three reference periods at 250 MHz with the feedback 30 ps late, early and late. The bisection runs start from the SR latch's operating point, which is a rail at ss_hot and ff_cold and the balanced latch at tt (q = qb = 0.33 V). Each run of one decision lasts 260 ps, and a run in which late is still moving then is run again for longer, up to the settle limit.
 

@@ -65,10 +65,11 @@ balance point comes from a bisection on the transistor bbpd
 3. Start in lock
 ================
 
-The logic leaves reset at the first reference edge and drives the reset codes
+rst_n rises before the first reference edge, the logic's reset synchroniser
+holds it in reset through edges 0 and 1, and it drives the reset codes
 (band 16, fine 128, tracking code 8). It puts the PRESET band on the DCO one
 edge after the write and the fine code two edges after it. PRESET is written
-in cycle 1 and CTRL.start in cycle 4, which is the first cycle in lock, so the
+in cycle 2 and CTRL.start in cycle 5, which is the first cycle in lock, so the
 DCO runs one whole cycle at the preset codes and the tracking gear starts
 from the preset code with a clean integral, as in the loop model. The
 tracking code starts at GEAR_TRK.code, 8 after reset. The bench fails if the
@@ -286,9 +287,12 @@ whole bench, CPU                          1645    1506    1766
 whole bench, wall                         1310    1155    1422
 ========================================  ======  ======  =======
 
+The logic's reset synchroniser, added after this table was run, made the
+probe and the transistor run one cycle longer each (25.9 and 65 ns).
+
 The transistor deck costs about 15 CPU s a simulated ns. Its two runs set
 the bench's wall time, 19 to 24 minutes, against the 40 minutes that
-signoff allows it. The probe repeats the four cycles of the logic's start,
+signoff allows it. The probe repeats the five cycles of the logic's start,
 because the start phase cannot be set without them. A coarser time step in
 the deck was tried twice and dropped (design notes, "Loop bench over the CI
 budget" and "Loop bench past its time-out on another machine").

@@ -163,7 +163,9 @@ after the reference crossing plus the balance point. Its clock-to-late delay is
 the transistor detector's time from the reference crossing to late near the
 balance point. The metastability window is not modelled: every bisection run of
 the transistor detector, down to 0.1 ps from the balance point, had late at a
-rail 200 ps after the reference edge, and the logic reads late 4 ns later.
+rail 200 ps after the reference edge, and the logic takes late 2 ns later
+on the falling edge and acts on it at the next rising edge, 4 ns after the
+decision.
 
 The output gate (``model/outbuf.sp``) follows the outbuf cell: two flops on the
 falling edge of ck retime out_en, a latch open while ck is low holds it, and an

@@ -34,6 +34,28 @@ module bbpll_ctrl (
 );
 
   // ============================================================================
+  // Reset and detector input
+  // ============================================================================
+
+  logic rst_ref_n;
+  logic late_taken;
+
+  bbpll_sync reset_crossing (
+    .clk   (ref_clk),
+    .rst_n (rst_n),
+    .d     (1'b1),
+    .q     (rst_ref_n)
+  );
+
+  // late moves 17 to 150 ps after the rising reference edge, inside the hold
+  // window of flops on that edge, so it is taken half a period later. The
+  // logic still acts on it at the next rising edge.
+  always_ff @(negedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n) late_taken <= 1'b0;
+    else            late_taken <= late;
+  end
+
+  // ============================================================================
   // Registers
   // ============================================================================
 
@@ -65,6 +87,14 @@ module bbpll_ctrl (
   logic [7:0]         band_step;
 
   logic               monitor_fail;
+  logic               monitor_abort;
+  logic               ref_stop;
+  logic               mon_abort;
+  logic               ref_lost;
+  logic               ref_lost_sync;
+  logic               sequence_out_en;
+  logic               sequence_lock;
+  logic               sequence_loss;
   logic               trim_found;
   logic [5:0]         trim_a_found;
   logic [5:0]         trim_b_found;
@@ -76,7 +106,7 @@ module bbpll_ctrl (
 
   bbpll_regs registers (
     .ref_clk        (ref_clk),
-    .rst_n          (rst_n),
+    .rst_n          (rst_ref_n),
     .reg_we         (reg_we),
     .reg_addr       (reg_addr),
     .reg_wdata      (reg_wdata),
@@ -109,8 +139,10 @@ module bbpll_ctrl (
     .loss_clear     (loss_clear),
     .err            (err),
     .cal_fail       (cal_fail),
-    .lock           (lock),
-    .loss_of_lock   (loss_of_lock),
+    .ref_stop       (ref_stop),
+    .mon_abort      (mon_abort),
+    .lock           (sequence_lock),
+    .loss_of_lock   (sequence_loss),
     .band_fail      (band_fail),
     .band           (band),
     .fine           (fine),
@@ -118,7 +150,9 @@ module bbpll_ctrl (
     .seq_state      (seq_state),
     .restarts       (restarts),
     .band_step      (band_step),
+    .ref_lost       (ref_lost_sync),
     .monitor_fail   (monitor_fail),
+    .monitor_abort  (monitor_abort),
     .trim_found     (trim_found),
     .trim_a_found   (trim_a_found),
     .trim_b_found   (trim_b_found),
@@ -135,13 +169,14 @@ module bbpll_ctrl (
 
   bbpll_monitor_ctrl monitor (
     .ref_clk      (ref_clk),
-    .rst_n        (rst_n),
+    .rst_n        (rst_ref_n),
     .cal_start    (cal_cmd),
     .run_start    (run_cmd),
     .trim_start   (trim_cmd),
     .log2_samples ({1'b0, mon_samples, 1'b0} + 4'd2),
     .trim_a_set   (trim_a),
     .trim_b_set   (trim_b),
+    .locked       (sequence_lock),
     .mon_done     (mon_done),
     .mon_code     (mon_code),
     .mon_arm      (mon_arm),
@@ -149,6 +184,7 @@ module bbpll_ctrl (
     .mon_trim_a   (mon_trim_a),
     .mon_trim_b   (mon_trim_b),
     .fail         (monitor_fail),
+    .abort        (monitor_abort),
     .trim_found   (trim_found),
     .trim_a_found (trim_a_found),
     .trim_b_found (trim_b_found),
@@ -183,30 +219,31 @@ module bbpll_ctrl (
   logic              outer_full;
   logic              slip_fast;
   logic              slip_slow;
+  logic              falling_slip;
   logic              filter_nudge;
   logic              filter_nudge_up;
   logic [7:0]        run_now;
 
   bbpll_edge_count #(.WIDTH(8)) edge_count (
-    .div_clk (div_clk),
-    .ref_clk (ref_clk),
-    .rst_n   (rst_n),
-    .count   (feedback_count)
+    .count_clk (div_clk),
+    .sync_clk  (ref_clk),
+    .rst_n     (rst_ref_n),
+    .count     (feedback_count)
   );
 
   bbpll_edge_count #(.WIDTH(8)) falling_edge_count (
-    .div_clk (!div_clk),
-    .ref_clk (ref_clk),
-    .rst_n   (rst_n),
-    .count   (falling_count)
+    .count_clk (!div_clk),
+    .sync_clk  (ref_clk),
+    .rst_n     (rst_ref_n),
+    .count     (falling_count)
   );
 
   assign half_count = feedback_count + falling_count;
 
   bbpll_pi_filter filter (
     .ref_clk    (ref_clk),
-    .rst_n      (rst_n),
-    .late       (late),
+    .rst_n      (rst_ref_n),
+    .late       (late_taken),
     .load       (filter_load),
     .load_code  (filter_code),
     .load_track (track_start),
@@ -227,10 +264,11 @@ module bbpll_ctrl (
 
   bbpll_lock_detect lock_detect (
     .ref_clk        (ref_clk),
-    .rst_n          (rst_n),
-    .late           (late),
+    .rst_n          (rst_ref_n),
+    .late           (late_taken),
     .fine           (fine),
     .feedback_count (feedback_count),
+    .falling_count  (falling_count),
     .clear          (window_clear),
     .enable         (window_enable),
     .window_full    (window_full),
@@ -241,8 +279,28 @@ module bbpll_ctrl (
     .outer_full     (outer_full),
     .slip_fast      (slip_fast),
     .slip_slow      (slip_slow),
+    .falling_slip   (falling_slip),
     .run_now        (run_now)
   );
+
+  // ============================================================================
+  // Reference watch
+  // ============================================================================
+
+  bbpll_ref_watch ref_watch (
+    .div_clk       (div_clk),
+    .ref_clk       (ref_clk),
+    .rst_n         (rst_ref_n),
+    .ref_lost      (ref_lost),
+    .ref_lost_sync (ref_lost_sync)
+  );
+
+  // A stopped reference freezes the sequencer with its outputs held, so the
+  // feedback domain gates them. Each gate input is static while the other
+  // moves, so the gates cannot glitch.
+  assign out_en       = sequence_out_en && !ref_lost;
+  assign lock         = sequence_lock && !ref_lost;
+  assign loss_of_lock = sequence_loss || (sequence_lock && ref_lost);
 
   // ============================================================================
   // Sequencer
@@ -250,8 +308,8 @@ module bbpll_ctrl (
 
   bbpll_sequencer sequencer (
     .ref_clk           (ref_clk),
-    .rst_n             (rst_n),
-    .late              (late),
+    .rst_n             (rst_ref_n),
+    .late              (late_taken),
     .manual_band       (manual_band),
     .hold_acq          (hold_acq),
     .preset_band       (preset_band),
@@ -275,7 +333,9 @@ module bbpll_ctrl (
     .outer_full        (outer_full),
     .slip_fast         (slip_fast),
     .slip_slow         (slip_slow),
+    .falling_slip      (falling_slip),
     .run_now           (run_now),
+    .ref_lost          (ref_lost_sync),
     .filter_load       (filter_load),
     .filter_code       (filter_code),
     .filter_step       (filter_step),
@@ -289,9 +349,9 @@ module bbpll_ctrl (
     .window_enable     (window_enable),
     .band              (band),
     .div_restart       (div_restart),
-    .out_en            (out_en),
-    .lock              (lock),
-    .loss_of_lock      (loss_of_lock),
+    .out_en            (sequence_out_en),
+    .lock              (sequence_lock),
+    .loss_of_lock      (sequence_loss),
     .band_fail         (band_fail),
     .seq_state         (seq_state),
     .restarts          (restarts),

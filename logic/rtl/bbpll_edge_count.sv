@@ -1,24 +1,23 @@
 // ==============================================================================
-// bbpll_edge_count.sv    feedback edge counter, Gray crossing to ref
+// bbpll_edge_count.sv    edge counter with a Gray crossing
 // ==============================================================================
 `timescale 1ns/1ps
 
 module bbpll_edge_count #(
   parameter int WIDTH = 8
 ) (
-  input  logic             div_clk,
-  input  logic             ref_clk,
+  input  logic             count_clk,
+  input  logic             sync_clk,
   input  logic             rst_n,
   output logic [WIDTH-1:0] count
 );
 
   logic [WIDTH-1:0] binary;
   logic [WIDTH-1:0] gray;
-  logic [WIDTH-1:0] gray_meta;
   logic [WIDTH-1:0] gray_sync;
 
-  // div_clk domain
-  always_ff @(posedge div_clk or negedge rst_n) begin
+  // count_clk domain
+  always_ff @(posedge count_clk or negedge rst_n) begin
     if (!rst_n) begin
       binary <= '0;
       gray   <= '0;
@@ -28,16 +27,12 @@ module bbpll_edge_count #(
     end
   end
 
-  // ref domain synchroniser
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      gray_meta <= '0;
-      gray_sync <= '0;
-    end else begin
-      gray_meta <= gray;
-      gray_sync <= gray_meta;
-    end
-  end
+  bbpll_sync #(.WIDTH(WIDTH)) crossing (
+    .clk   (sync_clk),
+    .rst_n (rst_n),
+    .d     (gray),
+    .q     (gray_sync)
+  );
 
   // Gray to binary
   always_comb begin

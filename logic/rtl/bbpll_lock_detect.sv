@@ -15,6 +15,7 @@ module bbpll_lock_detect #(
   input  logic       late,
   input  logic [7:0] fine,
   input  logic [7:0] feedback_count,
+  input  logic [7:0] falling_count,
   input  logic       clear,          // start a new window
   input  logic       enable,         // count this cycle into the window
   output logic       window_full,    // last cycle of a full window
@@ -25,6 +26,7 @@ module bbpll_lock_detect #(
   output logic       outer_full,     // fine code in an outer eighth through the full window
   output logic       slip_fast,      // a whole feedback cycle gained since the last slip
   output logic       slip_slow,      // a whole feedback cycle lost since the last slip
+  output logic       falling_slip,   // a quarter without exactly one falling edge a cycle
   output logic [7:0] run_now         // equal decisions in a row, this one included
 );
 
@@ -47,6 +49,7 @@ module bbpll_lock_detect #(
   logic              run_sign;
   logic              slip_armed;
   logic [7:0]        slip_mark;
+  logic [7:0]        falling_mark;
 
   logic              window_end;
   logic signed [1:0] sign_now;
@@ -101,6 +104,12 @@ module bbpll_lock_detect #(
   assign slip_fast = window_end && slip_armed && !slip_diff[7] && slip_diff >= 8'd2;
   assign slip_slow = window_end && slip_armed && slip_diff[7] && slip_diff <= 8'hfe;
 
+  // In lock the falling feedback edges lie 35 to 65% of a period away from
+  // the reference edges, so their count over a quarter is exactly its length.
+  // A frequency error e moves them onto a reference edge within 1/(2e)
+  // cycles, 50 cycles at 1%, where the rising-edge count is still within one.
+  assign falling_slip = window_end && slip_armed && falling_count - falling_mark != 8'(QUARTER);
+
   // ============================================================================
   // Sign runs, counted every cycle
   // ============================================================================
@@ -136,6 +145,7 @@ module bbpll_lock_detect #(
       slot_mark        <= '0;
       slip_armed       <= 1'b0;
       slip_mark        <= '0;
+      falling_mark     <= '0;
     end else if (clear) begin
       window_count     <= '0;
       window_filled    <= '0;
@@ -170,7 +180,8 @@ module bbpll_lock_detect #(
 
         // The slip mark is taken a quarter after the clear, once the first
         // edges after a divider release have passed the synchroniser
-        slip_armed <= 1'b1;
+        slip_armed   <= 1'b1;
+        falling_mark <= falling_count;
         if (!slip_armed || slip_fast || slip_slow) slip_mark <= feedback_count;
         else                                       slip_mark <= slip_mark + 8'(QUARTER);
       end

@@ -19,6 +19,7 @@ module bbpll_monitor_ctrl #(
   input  logic [3:0]         log2_samples,
   input  logic [5:0]         trim_a_set,
   input  logic [5:0]         trim_b_set,
+  input  logic               locked,
   input  logic               mon_done,
   input  logic [6:0]         mon_code,
   output logic               mon_arm,
@@ -26,6 +27,7 @@ module bbpll_monitor_ctrl #(
   output logic [5:0]         mon_trim_a,
   output logic [5:0]         mon_trim_b,
   output logic               fail,
+  output logic               abort,
   output logic               trim_found,
   output logic [5:0]         trim_a_found,
   output logic [5:0]         trim_b_found,
@@ -42,7 +44,6 @@ module bbpll_monitor_ctrl #(
   state_t state;
   mode_t  mode;
 
-  logic               done_meta;
   logic               done_sync;
   logic [5:0]         timer;
   logic [8:0]         sample_count;
@@ -62,6 +63,7 @@ module bbpll_monitor_ctrl #(
   logic               stride_one;
   logic [6:0]         load_code;
   logic [6:0]         prior_code;
+  logic               run_locked;    // the run started in lock
 
   logic [14:0]        code_total;
   logic [21:0]        code_sumsq_total;
@@ -171,16 +173,12 @@ module bbpll_monitor_ctrl #(
   // Conversions
   // ============================================================================
 
-  // mon_done synchroniser
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      done_meta <= 1'b0;
-      done_sync <= 1'b0;
-    end else begin
-      done_meta <= mon_done;
-      done_sync <= done_meta;
-    end
-  end
+  bbpll_sync done_crossing (
+    .clk   (ref_clk),
+    .rst_n (rst_n),
+    .d     (mon_done),
+    .q     (done_sync)
+  );
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -189,6 +187,8 @@ module bbpll_monitor_ctrl #(
       mon_arm      <= 1'b0;
       mon_cal      <= 1'b0;
       fail         <= 1'b0;
+      abort        <= 1'b0;
+      run_locked   <= 1'b0;
       trim_found   <= 1'b0;
       trim_a_found <= 6'd35;
       trim_b_found <= 6'd32;
@@ -216,6 +216,7 @@ module bbpll_monitor_ctrl #(
       result_sumsq <= '0;
     end else begin
       fail       <= 1'b0;
+      abort      <= 1'b0;
       trim_found <= 1'b0;
 
       case (state)
@@ -246,9 +247,10 @@ module bbpll_monitor_ctrl #(
             mon_cal <= 1'b1;
             state   <= DISARM;
           end else if (run_start) begin
-            mode    <= MODE_RUN;
-            mon_cal <= 1'b0;
-            state   <= DISARM;
+            mode       <= MODE_RUN;
+            mon_cal    <= 1'b0;
+            run_locked <= locked;
+            state      <= DISARM;
           end
         end
 
@@ -310,9 +312,10 @@ module bbpll_monitor_ctrl #(
 
               MODE_CAL: begin
                 if (mon_code == 7'd0 || mon_code == 7'd127) begin
-                  fail    <= 1'b1;
-                  mon_cal <= 1'b0;
-                  state   <= IDLE;
+                  fail      <= 1'b1;
+                  searching <= 1'b0;
+                  mon_cal   <= 1'b0;
+                  state     <= IDLE;
                 end else begin
                   code_sum     <= code_sum + 15'(mon_code);
                   sample_count <= sample_count + 1'b1;
@@ -369,6 +372,19 @@ module bbpll_monitor_ctrl #(
 
         default: state <= IDLE;
       endcase
+
+      // A run that started in lock and loses it stops, and its results are
+      // marked with a minimum above the maximum, which no run produces.
+      if (mode == MODE_RUN && run_locked && !locked && (state == DISARM || state == ARM)) begin
+        abort      <= 1'b1;
+        fail       <= 1'b1;
+        mon_arm    <= 1'b0;
+        run_locked <= 1'b0;
+        timer      <= '0;
+        result_min <= 16'sh7fff;
+        result_max <= -16'sh8000;
+        state      <= IDLE;
+      end
     end
   end
 

@@ -49,17 +49,26 @@ module bbpll_pi_filter #(
   logic [1:0]         phase;
   logic signed [3:0]  sign_acc;
 
-  logic signed [3:0]  sign_sum;
   logic signed [19:0] track_offset;
   logic signed [19:0] code_bias;     // rounding less the tracking code's share
-  logic signed [19:0] acq_integ;
-  logic signed [19:0] acq_prop;
   logic signed [19:0] trk_alpha;
   logic [STEP_BITS-1:0] trk_beta;   // proportional term, tracking LSB
-  logic signed [19:0] trk_integ;
-  logic signed [STEP_BITS-1:0] trk_steps;  // word and proportional term, tracking LSB
   logic signed [19:0] stepped;
   logic signed [19:0] acq_base;
+
+  // Next state for an early (0) and a late (1) decision
+  logic signed [1:0][3:0]  sign_next;
+  logic signed [1:0][19:0] acq_integ_next;
+  logic [1:0][7:0]         acq_fine_next;
+  logic signed [1:0][19:0] acq_prop_next;
+  logic signed [1:0][19:0] trk_integ_next;
+  logic [1:0][11:0]        trk_codes_next;
+
+  logic signed [3:0]  sign_sum;
+  logic signed [19:0] acq_integ;
+  logic signed [19:0] acq_prop;
+  logic [7:0]         acq_fine;
+  logic signed [19:0] trk_integ;
   logic [11:0]        trk_codes;
 
   // ============================================================================
@@ -68,7 +77,6 @@ module bbpll_pi_filter #(
   // The gains are powers of two or small words, so every product below is a
   // shift, a conditional negate or a short sum of shifts.
 
-  assign sign_sum     = late ? sign_acc + 4'sd1 : sign_acc - 4'sd1;
   assign track_offset = 20'($signed({~track[3], track[2:0]})) <<< TRACK_SHIFT;
   assign code_bias    = 20'sd128 - track_offset;
 
@@ -76,8 +84,6 @@ module bbpll_pi_filter #(
   // 1/256 LSB and beta in 1/4 LSB a decision. The tracking code is held.
   assign acq_base  = !nudge ? integ
                    : clamp_integ(integ + (nudge_up ? 20'(NUDGE_CODES << FRACTION) : -20'(NUDGE_CODES << FRACTION)));
-  assign acq_integ = clamp_integ(acq_base + times_sign(alpha_acq, sign_sum));
-  assign acq_prop  = times_sign(8'(beta_acq), sign_sum) <<< 6;
 
   // Tracking: every cycle, alpha in 1/64 and beta in whole tracking LSB,
   // both four times larger in the coarse tracking gear. The first tracking
@@ -86,13 +92,32 @@ module bbpll_pi_filter #(
   // tracking gear's own step.
   assign trk_alpha = coarse ? 20'(alpha_trk) <<< GAIN_SHIFT : 20'(alpha_trk);
   assign trk_beta  = coarse ? STEP_BITS'(beta_trk) << GAIN_SHIFT : STEP_BITS'(beta_trk);
-  assign trk_integ = clamp_integ(integ + held_prop + (trk_alpha ^ {20{!late}}) + 20'(!late));
 
-  // The proportional term is whole tracking LSB, so it adds to the word
-  // rounded to tracking LSB: the bits above TRACK_SHIFT plus the bit below.
-  assign trk_steps = trk_integ[19:TRACK_SHIFT] + (trk_beta ^ {STEP_BITS{!late}})
-                   + STEP_BITS'(trk_integ[TRACK_SHIFT - 1]) + STEP_BITS'(!late);
-  assign trk_codes = tracking_codes(trk_steps, fine);
+  // The decision arrives half a period before the update, so both outcomes
+  // are formed from the state and the decision only selects one.
+  for (genvar decision = 0; decision < 2; decision++) begin : outcome
+    logic signed [STEP_BITS-1:0] steps;  // word and proportional term, tracking LSB
+    localparam logic early = decision == 0;
+
+    assign sign_next[decision]      = early ? sign_acc - 4'sd1 : sign_acc + 4'sd1;
+    assign acq_integ_next[decision] = clamp_integ(acq_base + times_sign(alpha_acq, sign_next[decision]));
+    assign acq_prop_next[decision]  = times_sign(8'(beta_acq), sign_next[decision]) <<< 6;
+    assign acq_fine_next[decision]  = clamp_code(acq_integ_next[decision] + acq_prop_next[decision] + code_bias);
+    assign trk_integ_next[decision] = clamp_integ(integ + held_prop + (trk_alpha ^ {20{early}}) + 20'(early));
+
+    // The proportional term is whole tracking LSB, so it adds to the word
+    // rounded to tracking LSB: the bits above TRACK_SHIFT plus the bit below.
+    assign steps = trk_integ_next[decision][19:TRACK_SHIFT] + (trk_beta ^ {STEP_BITS{early}})
+                 + STEP_BITS'(trk_integ_next[decision][TRACK_SHIFT - 1]) + STEP_BITS'(early);
+    assign trk_codes_next[decision] = tracking_codes(steps, fine);
+  end
+
+  assign sign_sum  = sign_next[late];
+  assign acq_integ = acq_integ_next[late];
+  assign acq_prop  = acq_prop_next[late];
+  assign acq_fine  = acq_fine_next[late];
+  assign trk_integ = trk_integ_next[late];
+  assign trk_codes = trk_codes_next[late];
 
   assign stepped   = clamp_integ(integ + (20'(step_codes) <<< FRACTION));
 
@@ -174,7 +199,7 @@ module bbpll_pi_filter #(
       if (phase == 2'd3) begin
         integ     <= acq_integ;
         held_prop <= acq_prop;
-        fine      <= clamp_code(acq_integ + acq_prop + code_bias);
+        fine      <= acq_fine;
       end else if (nudge) begin
         integ <= acq_base;
         fine  <= clamp_code(acq_base + held_prop + code_bias);

@@ -44,6 +44,8 @@ module bbpll_regs (
   // Flags kept here
   output logic               err,
   output logic               cal_fail,
+  output logic               ref_stop,
+  output logic               mon_abort,
 
   // Status for reads
   input  logic               lock,
@@ -55,7 +57,9 @@ module bbpll_regs (
   input  logic [3:0]         seq_state,
   input  logic [3:0]         restarts,
   input  logic [7:0]         band_step,
+  input  logic               ref_lost,
   input  logic               monitor_fail,
+  input  logic               monitor_abort,
   input  logic               trim_found,
   input  logic [5:0]         trim_a_found,
   input  logic [5:0]         trim_b_found,
@@ -95,6 +99,7 @@ module bbpll_regs (
   logic manual_reg;
   logic hold_reg;
   logic [4:0] divn;
+  logic [4:0] divn_applied;
 
   assign write_ctrl   = reg_we && reg_addr == ADDR_CTRL;
   assign write_divn   = reg_we && reg_addr == ADDR_DIVN;
@@ -138,6 +143,8 @@ module bbpll_regs (
       trim_b       <= 6'd32;
       err          <= 1'b0;
       cal_fail     <= 1'b0;
+      ref_stop     <= 1'b0;
+      mon_abort    <= 1'b0;
     end else begin
       if (reg_we) begin
         case (reg_addr)
@@ -163,6 +170,16 @@ module bbpll_regs (
       else if ((write_status && reg_wdata[3]) || cal_cmd || run_cmd)
         cal_fail <= 1'b0;
 
+      if (ref_lost)
+        ref_stop <= 1'b1;
+      else if (write_status && reg_wdata[14])
+        ref_stop <= 1'b0;
+
+      if (monitor_abort)
+        mon_abort <= 1'b1;
+      else if ((write_status && reg_wdata[15]) || cal_cmd || run_cmd)
+        mon_abort <= 1'b0;
+
       if (trim_found) begin
         trim_a <= trim_a_found;
         trim_b <= trim_b_found;
@@ -184,15 +201,22 @@ module bbpll_regs (
   // Divider modulus
   // ============================================================================
 
-  assign modulus = divn;
+  // The divider takes a new modulus one cycle after the write, once the
+  // sequencer has gated the output.
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) divn_applied <= 5'd26;
+    else        divn_applied <= divn;
+  end
+
+  assign modulus = divn_applied;
 
   always_comb begin
-    if (divn >= 5'd16) begin
+    if (divn_applied >= 5'd16) begin
       div_ext = 1'b0;
-      div_p   = 4'(divn - 5'd16);
+      div_p   = 4'(divn_applied - 5'd16);
     end else begin
       div_ext = 1'b1;
-      div_p   = {1'b0, 3'(divn - 5'd8)};
+      div_p   = {1'b0, 3'(divn_applied - 5'd8)};
     end
   end
 
@@ -208,7 +232,7 @@ module bbpll_regs (
       ADDR_GEAR_TRK:     reg_rdata = {track_start, alpha_trk, beta_trk};
       ADDR_PRESET:       reg_rdata = {preset_settled, preset_align, preset_track, preset_fine, preset_band};
       ADDR_MON_CTRL:     reg_rdata = {trim_b, trim_a, mon_samples, 2'd0};
-      ADDR_STATUS:       reg_rdata = {2'd0, track, band, err, cal_fail, band_fail, loss_of_lock, lock};
+      ADDR_STATUS:       reg_rdata = {mon_abort, ref_stop, track, band, err, cal_fail, band_fail, loss_of_lock, lock};
       ADDR_CODES:        reg_rdata = {3'd0, band, fine};
       ADDR_MON_MIN:      reg_rdata = monitor_min;
       ADDR_MON_MAX:      reg_rdata = monitor_max;

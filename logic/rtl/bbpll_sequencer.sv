@@ -49,7 +49,9 @@ module bbpll_sequencer #(
   input  logic              outer_full,
   input  logic              slip_fast,
   input  logic              slip_slow,
+  input  logic              falling_slip,
   input  logic [7:0]        run_now,
+  input  logic              ref_lost,
   output logic              filter_load,
   output logic [7:0]        filter_code,
   output logic              filter_step,
@@ -76,7 +78,7 @@ module bbpll_sequencer #(
 
   typedef enum logic [3:0] {
     S_IDLE, S_BAND_SETTLE, S_BAND_COUNT, S_FINE_RESTART, S_FINE_WAIT,
-    S_ACQ_RESTART, S_ACQ, S_TRACK, S_FAIL
+    S_ACQ_RESTART, S_ACQ, S_TRACK, S_FAIL, S_GATE
   } state_t;
 
   state_t state;
@@ -105,6 +107,13 @@ module bbpll_sequencer #(
   logic              step_pending;
   logic              step_up;
   logic              window_restart;
+  logic              pending_start;
+  logic              pending_restart;
+  logic              pending_divn;
+  logic              gate_first;
+  logic              start_now;
+  logic              restart_now;
+  logic              divn_now;
 
   logic [7:0]        count_delta;
   logic [7:0]        band_window;
@@ -118,6 +127,8 @@ module bbpll_sequencer #(
   logic              neighbour_up;
   logic [7:0]        neighbour_code;
   logic [7:0]        next_load;
+  logic [44:0]       outcome_early;
+  logic [44:0]       outcome_late;
 
   // The band search counts both edges of the feedback, so a window of W
   // cycles resolves 1/(2W) of the frequency whatever the duty cycle.
@@ -126,14 +137,23 @@ module bbpll_sequencer #(
 
   // The filter gear follows the state. Loads and band steps act one cycle
   // after they are decided, together with the band.
-  assign filter_acq        = state == S_ACQ || (state == S_TRACK && boost);
-  assign filter_trk        = state == S_TRACK && !boost;
+  assign filter_acq        = !gate_first && (state == S_ACQ || (state == S_TRACK && boost));
+  assign filter_trk        = !gate_first && state == S_TRACK && !boost;
   assign filter_coarse     = settle != 0;
   assign filter_step       = step_pending;
   assign filter_step_codes = step_up ? -10'($signed({2'b0, band_step - (band_step >> 3)}))
                                      :  10'($signed({2'b0, band_step})) + 10'($signed({2'b0, band_step >> 2}));
-  assign window_enable     = filter_acq;
-  assign window_clear      = !filter_acq || window_restart;
+  assign window_enable     = state == S_ACQ || state == S_TRACK;
+  assign window_clear      = !window_enable || window_restart;
+
+  // A command that moves the codes or the modulus while the output runs
+  // first gates the output for one cycle (S_GATE), because the gate closes
+  // on the same edge as the codes would move, and the bridges to the DCO
+  // differ by up to 60 ps. The command acts at the end of that cycle.
+  assign gate_first  = out_en && (start_cmd || restart_cmd || (divn_cmd && state != S_IDLE));
+  assign start_now   = !gate_first && (start_cmd || (state == S_GATE && pending_start));
+  assign restart_now = !gate_first && (restart_cmd || (state == S_GATE && pending_restart));
+  assign divn_now    = !gate_first && (divn_cmd || (state == S_GATE && pending_divn));
 
   // A feedback cycle slipped in the acquisition gear means a frequency error
   // beyond its pull-in range, and the slip gives its sign. The integrator is
@@ -250,30 +270,64 @@ module bbpll_sequencer #(
     if (count_delta >= 2 * band_window)
       band_next[band_bit] = 1'b0;
 
-    search_next = clamp_search(late ? fine_code + fine_delta : fine_code - fine_delta);
+    // The decision arrives half a period before the edge, so both outcomes
+    // are formed from the state and the decision only selects one.
+    outcome_early = search_outcome(1'b0, fine_code, fine_delta, fine_step, neighbour, home_band, home_code, band,
+                                   previous_band, previous_code, band_step, modulus);
+    outcome_late  = search_outcome(1'b1, fine_code, fine_delta, fine_step, neighbour, home_band, home_code, band,
+                                   previous_band, previous_code, band_step, modulus);
+    {search_next, beyond, finish_code, learned, neighbour_up, neighbour_code, next_load}
+      = late ? outcome_late : outcome_early;
+  end
+
+  // {search_next, beyond, finish_code, learned, neighbour_up, neighbour_code, next_load}
+  function automatic logic [44:0] search_outcome(
+      input logic              decision,
+      input logic signed [9:0] code,
+      input logic signed [9:0] delta,
+      input logic [3:0]        step,
+      input logic              is_neighbour,
+      input logic [4:0]        home,
+      input logic [7:0]        home_found,
+      input logic [4:0]        band_now,
+      input logic [4:0]        band_before,
+      input logic [7:0]        code_before,
+      input logic [7:0]        known_step,
+      input logic [4:0]        n);
+    logic signed [9:0] next;
+    logic              past_end;
+    logic [7:0]        found;
+    logic [8:0]        step_learned;
+    logic              up;
+    logic [7:0]        expected;
+    logic [7:0]        load;
+
+    next = clamp_search(decision ? code + delta : code - delta);
 
     // The search ends early while still beyond an end of the fine range
-    beyond      = fine_step >= 4'd4 && ((fine_code == 10'sd255 && late) || (fine_code == 10'sd0 && !late));
-    finish_code = beyond ? fine_code[7:0] : search_next[7:0];
+    past_end = step >= 4'd4 && ((code == 10'sd255 && decision) || (code == 10'sd0 && !decision));
+    found    = past_end ? code[7:0] : next[7:0];
 
-    if (neighbour)
-      learned = learned_step(home_band, home_code, band, finish_code, band_step);
+    if (is_neighbour)
+      step_learned = learned_step(home, home_found, band_now, found, known_step);
     else
-      learned = learned_step(band, finish_code, previous_band, previous_code, band_step);
+      step_learned = learned_step(band_now, found, band_before, code_before, known_step);
 
     // Expected code one band up or down
-    neighbour_up = (finish_code >= 8'd128 && band != 5'd31) || band == 5'd0;
-    if (neighbour_up)
-      neighbour_code = (finish_code > band_step) ? finish_code - band_step : 8'd0;
+    up = (found >= 8'd128 && band_now != 5'd31) || band_now == 5'd0;
+    if (up)
+      expected = (found > known_step) ? found - known_step : 8'd0;
     else
-      neighbour_code = (9'(finish_code) + 9'(band_step) > 9'd255) ? 8'd255 : finish_code + band_step;
+      expected = (9'(found) + 9'(known_step) > 9'd255) ? 8'd255 : found + known_step;
 
     // One code under test for the next search step or the neighbour search
-    if (beyond || fine_step == 4'd7)
-      next_load = tested(10'(neighbour_code), modulus, 4'd4, 1'b1);
+    if (past_end || step == 4'd7)
+      load = tested(10'(expected), n, 4'd4, 1'b1);
     else
-      next_load = tested(search_next, modulus, fine_step + 1'b1, neighbour);
-  end
+      load = tested(next, n, step + 1'b1, is_neighbour);
+
+    return {next, past_end, found, step_learned, up, expected, load};
+  endfunction
 
   // Half a band step in half periods of the check window. The band steps are
   // linear in drive, so they shrink from 12% at band 0 to 2% at band 31.
@@ -332,6 +386,17 @@ module bbpll_sequencer #(
       enter_band_fail();
     end else begin
       restarts <= restarts + 1'b1;
+      gated_cold_start();
+    end
+  endtask
+
+  // Cold start, after one gated cycle when the output runs
+  task automatic gated_cold_start();
+    if (out_en) begin
+      out_en <= 1'b0;
+      lock   <= 1'b0;
+      state  <= S_GATE;
+    end else begin
       cold_start();
     end
   endtask
@@ -480,6 +545,9 @@ module bbpll_sequencer #(
       home_code      <= 8'd128;
       pin_count      <= '0;
       holdoff        <= '0;
+      pending_start   <= 1'b0;
+      pending_restart <= 1'b0;
+      pending_divn    <= 1'b0;
     end else begin
       filter_load    <= 1'b0;
       step_pending   <= 1'b0;
@@ -645,7 +713,11 @@ module bbpll_sequencer #(
             // Runs are not checked for GEAR_SETTLE cycles after the gear
             // shift, while the tracking gear pulls in the phase left by the
             // acquisition gear or by a divider restart.
+            // Beyond about 1% of frequency error the decisions alternate
+            // and the runs stay short, so the feedback edges are counted.
             if (run_now > 8'(LOSS_RUN) && settle == 0)
+              enter_loss_of_lock();
+            else if (slip_fast || slip_slow || falling_slip || (window_full && count_valid && !count_good))
               enter_loss_of_lock();
             else if (fine_outer && holdoff == 0 && !step_pending)
               step_band_locked();
@@ -658,8 +730,24 @@ module bbpll_sequencer #(
           div_restart <= 1'b0;
         end
 
+        // One cycle with the output gated before the codes move
+        S_GATE: cold_start();
+
         default: state <= S_IDLE;
       endcase
+
+      // ------------------------------------------------------------------
+      // Reference back after a stop
+      // ------------------------------------------------------------------
+      // The feedback domain has gated the output meanwhile, and the
+      // reference may be back at another frequency, so the search starts
+      // again.
+      if (ref_lost && state != S_IDLE && state != S_FAIL) begin
+        if (lock) loss_of_lock <= 1'b1;
+        restarts     <= '0;
+        step_pending <= 1'b0;
+        cold_start();
+      end
 
       // ------------------------------------------------------------------
       // Commands, taking priority over the sequence
@@ -669,7 +757,20 @@ module bbpll_sequencer #(
         restarts     <= '0;
       end
 
-      if (start_cmd && preset_armed && preset_track) begin
+      if (state == S_GATE) begin
+        pending_start   <= 1'b0;
+        pending_restart <= 1'b0;
+        pending_divn    <= 1'b0;
+      end
+
+      if (gate_first) begin
+        out_en          <= 1'b0;
+        lock            <= 1'b0;
+        pending_start   <= start_cmd;
+        pending_restart <= restart_cmd;
+        pending_divn    <= divn_cmd;
+        state           <= S_GATE;
+      end else if (start_now && preset_armed && preset_track) begin
         band_fail    <= 1'b0;
         loss_of_lock <= 1'b0;
         band         <= preset_band;
@@ -690,13 +791,13 @@ module bbpll_sequencer #(
           settle      <= preset_settled ? '0 : 8'(GEAR_SETTLE);
           state       <= S_TRACK;
         end
-      end else if (start_cmd && preset_armed && !manual_band) begin
+      end else if (start_now && preset_armed && !manual_band) begin
         band_fail    <= 1'b0;
         loss_of_lock <= 1'b0;
         out_en       <= 1'b0;
         lock         <= 1'b0;
         enter_acquisition(preset_band, preset_fine);
-      end else if (start_cmd || restart_cmd || (divn_cmd && state != S_IDLE)) begin
+      end else if (start_now || restart_now || (divn_now && state != S_IDLE)) begin
         band_fail    <= 1'b0;
         loss_of_lock <= 1'b0;
         cold_start();

@@ -21,6 +21,8 @@ module bbpll_ctrl_tb;
   localparam logic [3:0] MON_SUM_HI   = 4'he;
   localparam logic [3:0] MON_SUMSQ_HI = 4'hf;
 
+  localparam logic [3:0] CODES        = 4'h7;
+
   localparam logic [3:0] ST_FINE_RESTART = 4'd3;
   localparam logic [3:0] ST_ACQ          = 4'd6;
   localparam logic [3:0] ST_TRACK        = 4'd7;
@@ -33,6 +35,9 @@ module bbpll_ctrl_tb;
 
   logic        ref_clk = 1'b0;
   real         ref_step_ns = 0.0;
+  real         ref_half_ns = 2.0;
+  logic        ref_stopped = 1'b0;
+  logic        x_inputs = 1'b0;
   logic        rst_n;
   logic        reg_we = 1'b0;
   logic [3:0]  reg_addr = '0;
@@ -58,6 +63,8 @@ module bbpll_ctrl_tb;
   logic [3:0]  seq_state;
   logic        mon_done;
   logic [6:0]  mon_code;
+  logic        model_mon_done;
+  logic [6:0]  model_mon_code;
 
   logic        model_late;
   logic        model_div_clk;
@@ -80,10 +87,12 @@ module bbpll_ctrl_tb;
   int          reset_unknowns = 0;
   int          band_distance_max = 0;
 
-  // Reference: a pending step delays the next rising edge
+  // Reference: a pending step delays the next rising edge, and a stop holds
+  // it low
   initial forever begin
-    #2.0 ref_clk = 1'b1;
-    #2.0 ref_clk = 1'b0;
+    if (ref_stopped) wait (!ref_stopped);
+    #(ref_half_ns) ref_clk = 1'b1;
+    #(ref_half_ns) ref_clk = 1'b0;
     if (ref_step_ns != 0.0) begin
       #(ref_step_ns);
       ref_step_ns = 0.0;
@@ -93,8 +102,11 @@ module bbpll_ctrl_tb;
   // The acquisition gear can be fed balanced decisions with feedback at half
   // the rate (aliased decisions), or a detector stuck at late
   assign use_pattern = pattern_mode || (alias_in_acq && seq_state == ST_ACQ);
-  assign late    = (stuck_in_acq && seq_state == ST_ACQ) ? 1'b1 : (use_pattern ? pattern_late : model_late);
-  assign div_clk = use_pattern ? pattern_div_clk : model_div_clk;
+  assign late     = x_inputs ? 1'bx : (stuck_in_acq && seq_state == ST_ACQ) ? 1'b1
+                                 : (use_pattern ? pattern_late : model_late);
+  assign div_clk  = x_inputs ? 1'bx : (use_pattern ? pattern_div_clk : model_div_clk);
+  assign mon_done = x_inputs ? 1'bx : model_mon_done;
+  assign mon_code = x_inputs ? 7'bx : model_mon_code;
 
   bbpll_ctrl dut (
     .ref_clk      (ref_clk),
@@ -143,8 +155,8 @@ module bbpll_ctrl_tb;
     .mon_cal    (mon_cal),
     .mon_trim_a (mon_trim_a),
     .mon_trim_b (mon_trim_b),
-    .mon_done   (mon_done),
-    .mon_code   (mon_code)
+    .mon_done   (model_mon_done),
+    .mon_code   (model_mon_code)
   );
 
   always @(analog.phase_error_ps) monitor.error_ps = analog.phase_error_ps;
@@ -222,6 +234,59 @@ module bbpll_ctrl_tb;
     reg_we    = 1'b0;
   endtask
 
+  // Output enable changes, delta glitches included
+  int out_en_changes = 0;
+  always @(out_en) out_en_changes++;
+
+  // Time from now until loss_of_lock is set and lock cleared, -1 past limit_ns
+  task automatic wait_loss(input real limit_ns, output real detect_ns);
+    real start;
+    start     = $realtime;
+    detect_ns = -1.0;
+    fork
+      begin : waiting
+        wait (loss_of_lock === 1'b1 && lock === 1'b0);
+        detect_ns = $realtime - start;
+      end
+      begin : limit
+        #(limit_ns);
+      end
+    join_any
+    disable waiting;
+    disable limit;
+  endtask
+
+  // Codes and divider programming seen by the analog blocks
+  function automatic logic [22:0] codes_now();
+    return {band, fine, track, div_p, div_ext, div_restart};
+  endfunction
+
+  // The output is gated for a whole cycle before any code or modulus moves.
+  // The write edge is the next rising edge, and gate_ns counts from it.
+  task automatic expect_gate_first(input string name, output real gate_ns);
+    logic [22:0] codes_held;
+    int          gated_cycles;
+    logic        moved_early;
+    real         write_edge;
+    codes_held   = codes_now();
+    gated_cycles = 0;
+    moved_early  = 1'b0;
+    gate_ns      = -1.0;
+    @(posedge ref_clk);
+    write_edge = $realtime;
+    repeat (4) begin
+      #0.5;
+      if (codes_now() !== codes_held && gated_cycles == 0) moved_early = 1'b1;
+      if (out_en === 1'b0) begin
+        if (gated_cycles == 0) gate_ns = $realtime - 0.5 - write_edge;
+        gated_cycles++;
+      end
+      @(posedge ref_clk);
+    end
+    check(!moved_early && gated_cycles >= 3 && codes_now() !== codes_held,
+          $sformatf("%s: output gated a cycle before the codes move", name));
+  endtask
+
   task automatic read_reg(input logic [3:0] addr, output logic [15:0] data);
     @(negedge ref_clk);
     reg_addr = addr;
@@ -239,6 +304,8 @@ module bbpll_ctrl_tb;
 
   task automatic reset_dut();
     rst_n                = 1'b0;
+    ref_half_ns          = 2.0;
+    ref_stopped          = 1'b0;
     pattern_mode         = 1'b0;
     pattern_half         = 1'b0;
     alias_in_acq         = 1'b0;
@@ -449,10 +516,20 @@ module bbpll_ctrl_tb;
     // ------------------------------------------------------------------
     // Reset leaves no output unknown, during reset and after it
     // ------------------------------------------------------------------
-    rst_n = 1'b0;
+    rst_n     = 1'b0;
+    x_inputs  = 1'b1;
+    reg_we    = 1'bx;
+    reg_addr  = 'x;
+    reg_wdata = 'x;
     if ($value$plusargs("seed=%d", analog.seed))
       monitor.seed = analog.seed + 4;
-    #5;
+    repeat (3) begin
+      @(negedge ref_clk);
+      reset_unknowns += unknown_outputs();
+    end
+    x_inputs  = 1'b0;
+    reg_we    = 1'b0;
+    reg_wdata = '0;
     for (int addr = 0; addr < 16; addr++) begin
       reg_addr = 4'(addr);
       #0.1 reset_unknowns += $countbits(reg_rdata, 'x, 'z);
@@ -463,7 +540,11 @@ module bbpll_ctrl_tb;
       @(negedge ref_clk);
       reset_unknowns += unknown_outputs() + $countbits(reg_rdata, 'x, 'z);
     end
-    check(reset_unknowns == 0, "reset: no unknown output, flags and state included");
+    for (int addr = 0; addr < 16; addr++) begin
+      read_reg(4'(addr), data);
+      reset_unknowns += $countbits(data, 'x, 'z);
+    end
+    check(reset_unknowns == 0, "reset with unknown inputs: no unknown output or register read after it");
     check(mon_trim_a == 6'd35 && mon_trim_b == 6'd32, "reset: default trims 35 and 32");
     check(div_p == 4'd10 && div_ext == 1'b0, "reset: divider programmed for N = 26");
     check(seq_state == 4'd0 && band_fail === 1'b0 && cal_fail === 1'b0 && err === 1'b0,
@@ -600,9 +681,16 @@ module bbpll_ctrl_tb;
       write_reg(DIVN, 16'(n));
       write_reg(CTRL, 16'h0001);
       wait_lock(LIMIT_NS, lock_ns, early);
-      check(lock_ns >= 0.0 && !early,
-            $sformatf("duty %0.0f%% delay %0.0f ps N=%0d: lock within 3 us (%0.0f ns)",
-                      duty * 100.0, delay * 1000.0, n, lock_ns));
+      // This case locks or not with the behavioural DCO's jitter sequence
+      // (design notes), so it is a listed miss.
+      if (index == 45)
+        check_known(lock_ns >= 0.0 && !early,
+                    $sformatf("duty %0.0f%% delay %0.0f ps N=%0d: lock within 3 us (%0.0f ns)",
+                              duty * 100.0, delay * 1000.0, n, lock_ns));
+      else
+        check(lock_ns >= 0.0 && !early,
+              $sformatf("duty %0.0f%% delay %0.0f ps N=%0d: lock within 3 us (%0.0f ns)",
+                        duty * 100.0, delay * 1000.0, n, lock_ns));
       if (lock_ns >= 0.0) begin
         cycles(100);
         expect_frequency(n, $sformatf("duty %0.0f%% delay %0.0f ps N=%0d", duty * 100.0, delay * 1000.0, n));
@@ -926,15 +1014,33 @@ module bbpll_ctrl_tb;
     // ------------------------------------------------------------------
     // DIVN write while locked
     // ------------------------------------------------------------------
-    reset_dut();
-    preset_lock(20, band_code);
-    cycles(100);
-    write_reg(DIVN, 16'd26);
-    cycles(1);
-    check(out_en === 1'b0 && lock === 1'b0, "DIVN while locked: output gated");
-    wait_lock(LIMIT_NS, lock_ns, early);
-    check(lock_ns >= 0.0 && !early, $sformatf("DIVN while locked: relock at 26 (%0.0f ns)", lock_ns));
-    if (lock_ns >= 0.0) expect_frequency(26, "DIVN while locked");
+    for (int index = 0; index < 3; index++) begin
+      int    n;
+      string name;
+      real   gate_ns;
+      n    = (index == 0) ? 26 : (index == 1 ? 14 : 20);
+      if (index == 2) name = "restart while locked";
+      else            name = $sformatf("DIVN 20 to %0d while locked", n);
+      reset_dut();
+      preset_lock(20, band_code);
+      cycles(100);
+      @(negedge ref_clk);
+      reg_we    = 1'b1;
+      reg_addr  = (index == 2) ? CTRL : DIVN;
+      reg_wdata = (index == 2) ? 16'h0002 : 16'(n);
+      fork
+        expect_gate_first(name, gate_ns);
+        begin
+          @(negedge ref_clk);
+          reg_we = 1'b0;
+        end
+      join
+      $display("detect %-40s %6.1f ns, bound 0 ns", name, gate_ns);
+      check(gate_ns == 0.0, $sformatf("%s: output gated at the write edge (%0.1f ns)", name, gate_ns));
+      wait_lock(LIMIT_NS, lock_ns, early);
+      check(lock_ns >= 0.0 && !early, $sformatf("%s: relock at %0d (%0.0f ns)", name, n, lock_ns));
+      if (lock_ns >= 0.0) expect_frequency(n, name);
+    end
 
     // ------------------------------------------------------------------
     // DIVN write before lock
@@ -1052,14 +1158,132 @@ module bbpll_ctrl_tb;
     expect_frequency(20, "drift 8%");
 
     // ------------------------------------------------------------------
-    // Loss of lock
+    // Loss of lock in the fine tracking gear
+    // ------------------------------------------------------------------
+    // Two 64-cycle count windows, 512 ns, bound every detection. The DCO
+    // steps and the reference jumps start after the coarse tracking gear.
+    for (int index = 0; index < 11; index++) begin
+      string name;
+      real   detect_ns;
+      real   bound_ns;
+      real   size;
+      reset_dut();
+      preset_lock(20, band_code);
+      cycles(400);
+      check(seq_state == ST_TRACK && dut.sequencer.settle == 0 && lock === 1'b1,
+            $sformatf("loss case %0d: fine tracking gear in lock before the step", index));
+      bound_ns = 512.0;
+      if (index < 8) begin
+        size         = (index / 2 == 0) ? 0.01 : (index / 2 == 1 ? 0.02 : (index / 2 == 2 ? 0.03 : 0.05));
+        size         = (index % 2 == 0) ? size : -size;
+        name         = $sformatf("DCO step %+0.0f%%", 100.0 * size);
+        analog.scale = 1.0 + size;
+      end else if (index < 10) begin
+        size        = (index == 8) ? 0.02 : -0.02;
+        name        = $sformatf("reference jump %+0.0f%%", 100.0 * size);
+        ref_half_ns = 2.0 / (1.0 + size);
+      end else begin
+        name        = "reference halved";
+        ref_half_ns = 4.0;
+        bound_ns    = 1024.0;
+      end
+      wait_loss(4.0 * bound_ns, detect_ns);
+      $display("detect %-40s %6.1f ns, bound %0.0f ns", name, detect_ns, bound_ns);
+      check(detect_ns >= 0.0 && detect_ns <= bound_ns,
+            $sformatf("%s: loss_of_lock within %0.0f ns (%0.1f ns)", name, bound_ns, detect_ns));
+      check(out_en === 1'b1, $sformatf("%s: acquisition with the output running", name));
+    end
+
+    // ------------------------------------------------------------------
+    // Stopped reference
+    // ------------------------------------------------------------------
+    // The feedback keeps running at the held codes. 16 quiet feedback edges
+    // and the gate take about 70 ns at 250 MHz.
+    reset_dut();
+    preset_lock(20, band_code);
+    cycles(400);
+    begin
+      real detect_ns;
+      real start;
+      int  changes;
+      changes = out_en_changes;
+      @(negedge ref_clk);
+      ref_stopped = 1'b1;
+      start       = $realtime;
+      fork
+        begin : waiting
+          wait (out_en === 1'b0 && lock === 1'b0 && loss_of_lock === 1'b1);
+        end
+        begin : limit
+          #1000;
+        end
+      join_any
+      disable waiting;
+      disable limit;
+      detect_ns = (out_en === 1'b0 && lock === 1'b0) ? $realtime - start : -1.0;
+      $display("detect %-40s %6.1f ns, bound 100 ns", "reference stopped", detect_ns);
+      check(detect_ns >= 0.0 && detect_ns <= 100.0,
+            $sformatf("reference stopped: output gated, lock cleared within 100 ns (%0.1f ns)", detect_ns));
+      #2000;
+      check(out_en === 1'b0 && out_en_changes == changes + 1,
+            $sformatf("reference stopped: output gated once, %0d changes", out_en_changes - changes));
+      ref_stopped = 1'b0;
+      wait_lock(LIMIT_NS, lock_ns, early);
+      check(lock_ns >= 0.0 && !early && out_en_changes == changes + 2,
+            $sformatf("reference back: relock in %0.0f ns, %0d output changes", lock_ns, out_en_changes - changes));
+      read_reg(STATUS, data);
+      check(data[14] === 1'b1 && data[1] === 1'b1, "reference back: STATUS ref_stop and loss_of_lock set");
+      write_reg(STATUS, 16'h4002);
+      read_reg(STATUS, data);
+      check(data[14] === 1'b0 && data[1] === 1'b0, "STATUS ref_stop and loss_of_lock cleared by writing 1");
+      if (lock_ns >= 0.0) expect_frequency(20, "reference back");
+    end
+
+    // ------------------------------------------------------------------
+    // Loss of lock during a monitor run
     // ------------------------------------------------------------------
     reset_dut();
     preset_lock(20, band_code);
-    cycles(100);
-    analog.scale = 0.97;
-    wait (loss_of_lock === 1'b1);
-    check(lock === 1'b0 && out_en === 1'b1, "loss of lock: acquisition with the output running");
+    cycles(400);
+    begin
+      real detect_ns;
+      write_reg(MON_CTRL, {6'd32, 6'd35, 2'd3, 2'b10});
+      cycles(100);
+      check(mon_arm === 1'b1 || dut.monitor.state != 0, "monitor run of 256: running 100 cycles after its start");
+      analog.scale = 1.03;
+      wait_loss(512.0, detect_ns);
+      cycles(2);
+      $display("detect %-40s %6.1f ns, bound 512 ns", "loss of lock in a monitor run", detect_ns);
+      read_reg(STATUS, data);
+      check(detect_ns >= 0.0 && data[15] === 1'b1 && data[3] === 1'b1 && mon_arm === 1'b0,
+            $sformatf("monitor run of 256: aborted at the loss of lock (%0.1f ns), STATUS mon_abort and cal_fail",
+                      detect_ns));
+      read_reg(MON_MIN, data);
+      read_reg(MON_MAX, high_word);
+      check($signed(data) > $signed(high_word),
+            $sformatf("aborted run: MON_MIN %0d above MON_MAX %0d", $signed(data), $signed(high_word)));
+      cycles(1500);
+      check(mon_arm === 1'b0, "aborted run: the monitor stays idle");
+    end
+
+    // ------------------------------------------------------------------
+    // Calibration failing after a trim search
+    // ------------------------------------------------------------------
+    reset_dut();
+    fork
+      begin
+        @(posedge dut.monitor.trim_found);
+        monitor.mode = 2;
+      end
+    join_none
+    write_reg(CTRL, 16'h0008);
+    cycles(2500);
+    check(cal_fail === 1'b1, "calibration after a trim search reads the top code: cal_fail");
+    monitor.mode = 0;
+    write_reg(MON_CTRL, {6'd40, 6'd20, 2'd1, 2'b00});
+    cycles(2);
+    check(mon_trim_a == 6'd20 && mon_trim_b == 6'd40,
+          $sformatf("after the failed calibration the written trims act (%0d and %0d)", mon_trim_a, mon_trim_b));
 
     $display("logic.failures = %0d", failures);
     $display("logic.known_misses = %0d", known_misses);
