@@ -30,7 +30,8 @@ HOLD_STEP  = 10e-12      # 25 ps stopped on a step too small at ff_cold
 RANGE_PS   = 60e-12
 CELLS      = ["mon_front", "tdc_arbiter", "lap_counter", "tdc_nor", "monitor_inv"]
 RING_COPIES = {"tdc_ring_a": "tdc_ring", "tdc_ring_b": "tdc_ring"}
-RTL        = [ROOT / "logic/rtl/bbpll_monitor_ctrl.sv", ROOT / "logic/tb/monitor_trim_tb.sv"]
+RTL        = [ROOT / "logic/rtl/bbpll_sync.sv", ROOT / "logic/rtl/bbpll_monitor_ctrl.sv",
+              ROOT / "logic/tb/monitor_trim_tb.sv"]
 PASSES     = 4
 PILOT_LAPS = 12          # laps of the short conversion that first sets the model's threshold
 
