@@ -1934,3 +1934,49 @@ Cold start at 65% duty and N = 24 again
    the DCO's phase at the fine search by a fraction of a period, and the
    case ended as described there, without lock in 3 us. It stays in the
    bench as a listed miss and was not mended.
+
+Logic size with the supervision
+   The logic grew with the supervision and with both outcomes of the
+   decision formed ahead. The flop counts below are from a generic yosys
+   synthesis (synth -flatten) of each revision's RTL, and the cells and
+   area from the flow bench after routing. The figures of this revision
+   come from the flow bench on a copy of the working tree with the logic
+   as committed, which also gave 0 unconstrained endpoints and 0 route
+   violations, +58.34 ps (slow) and +480.27 ps (fast) of setup slack and
+   +70.73 ps (slow) and +22.75 ps (fast) of hold slack, in 2280.9 CPU s
+   and 871.1 s of wall time on four threads.
+
+   The following table lists the logic at three revisions.
+
+   ==================================  ======  =====  ==========  ==========
+   Logic                               Flops   Cells  Area        Flow CPU
+   ==================================  ======  =====  ==========  ==========
+   before the cut (a771568)            714     9582   1064 um^2   2616 s
+   after the cut (6211e8c)             660     8255   927 um^2    1022 s
+   with the supervision (ab01ed5)      723     10071  1119 um^2   2281 s
+   ==================================  ======  =====  ==========  ==========
+
+   The flow CPU of a771568 was taken on two threads, the others on four.
+   Of the 1816 cells added since the cut, 462 are hold buffers inserted by
+   the repair after the clock tree (the worst hold path after routing is a
+   synchroniser stage of the edge count), and the rest are the second copy
+   of the tracking and acquisition arithmetic and of the fine search's
+   step, the stopped-reference watch and the other new flags. The split of
+   those was not counted.
+   The flow CPU grew with the repair, which started from -66.3 ps of setup
+   slack (filter.fine[7]) and -64.6 ps of hold slack at the fast corner.
+
+Route-iteration fault out of CI
+   The clean-clone CI of 0fb6c95 caught all six faults, flow_route_iterations
+   by flow_drc with 154 violations, but that fault's whole flow run took
+   2494 CPU s and 1626 s of wall time. The run took 3476 s and 269 CPU
+   minutes in all, over CI's budget of 40 minutes and 200 CPU minutes, on a
+   day when every bench took about twice its CPU of the morning (the loop
+   bench at tt 1327 s against 582 s) and with its faults beside a release
+   run. The fault could stay only if the budget held it, so it was taken
+   out of the configuration and its patch removed. The two clock-port
+   faults stop at floorplan and stay. Without it the same run would still
+   have taken about 225 CPU minutes. The flow bench (2588 CPU s against
+   1022 s before the supervision) and the loop bench hold most of the
+   rest, and they are where the next cut must come from.
+

@@ -381,9 +381,11 @@ not yet in the design.
      - medium
      - The PI filter's products became shifts and conditional negates and
        the monitor keeps a 7 by 7 square of the code, with the sum of
-       squares formed after the run (9582 to 8255 routed cells). The flow
-       stops at floorplan on an unconstrained endpoint, so the flow fault
-       runs in CI. CI took 961 s and 99.7 CPU minutes.
+       squares formed after the run (9582 to 8255 routed cells, 10071 with
+       the later supervision and hold buffers). The flow stops at floorplan
+       on an unconstrained endpoint, so both clock-port faults run in CI.
+       CI took 961 s and 99.7 CPU minutes on 6211e8c, and 3476 s and 269
+       CPU minutes on 0fb6c95 on a slower day, over its budget (open).
      - flow_unconstrained and fault flow_script in CI; CI time in the
        datasheet
    * - W11

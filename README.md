@@ -35,12 +35,13 @@ minimum, maximum, sum and sum of squares.
 ## Results
 
 The figures below come from one run of `signoff run signoff/bbpll.toml` by
-`.ci/run` on a clean clone of commit 6211e8c (2026-12-22, 8 cores with
-nothing else running, CI wall time 961 s and 99.7 CPU minutes, inside CI's
-budget of 40 minutes and 200 CPU minutes; the run ended SIGNOFF OPEN, with
-only the rows of signoff/pending open). Earlier runs of the same analog
-benches on machines of this kind took 2.2 to 2.8 times as much CPU, so the budget's
-margin rests on the machine's speed on the day.
+`.ci/run` on a clean clone of commit 0fb6c95 (2026-12-22, 8 cores, CI wall
+time 3476 s and 269 CPU minutes, over CI's budget of 40 minutes and 200 CPU
+minutes, with its faults run beside a release run; the run ended SIGNOFF
+OPEN, with only the rows of signoff/pending open). The same benches took
+about half that CPU on this machine in the morning, so the budget's margin
+rests on the machine's speed on the day, and the flow and loop benches are
+where the next cut must come from.
 "Schematic" means transistor-level simulation of the xschem netlists with
 estimated wire loads; no layout exists. "Model" means the behavioural loop in
 ngspice fitted to transistor runs at the same corner, "estimate" the noise
@@ -59,11 +60,11 @@ Icarus and Verilator.
 | tdc_lsb (ps) | <= 3 | 1.74 | 2.50 | 1.48 | schematic |
 | monitor_inl (LSB) | <= 1.5 | 0.62 | 0.55 | 0.72 | schematic |
 | lock_typical, lock_every_corner | 1 | 1 | 1 | 1 | model, then schematic |
-| static_phase_error (ps) | <= 10 | 2.29 | 1.88 | 0.07 | schematic |
+| static_phase_error (ps) | <= 10 | 2.56 | 1.31 | 0.98 | schematic |
 | analog_power (mW) | <= 13 (tt) | 0.801 | | | schematic |
-| model_agreement (%) | <= 20 | 4.10 | 6.88 | 1.05 | schematic and model |
-| cold_start_n13 (us) | <= 3 | 2.10 | 2.36 | 2.42 | model |
-| cold_start_n26 (us) | <= 3 | 2.04 | 2.04 | 2.04 | model |
+| model_agreement (%) | <= 20 | 4.19 | 6.62 | 3.51 | schematic and model |
+| cold_start_n13 (us) | <= 3 | 2.11 | 2.37 | 2.43 | model |
+| cold_start_n26 (us) | <= 3 | 2.05 | 2.05 | 2.05 | model |
 | acquisition_bandwidth (MHz) | <= 25 | 17.0 | 17.4 | 16.9 | model |
 | output_gated_until_lock (edges) | 0 | 0 | 0 | 0 | model |
 | gear_shift_glitches | 0 | 0 | 0 | 0 | model |
@@ -71,7 +72,7 @@ Icarus and Verilator.
 | logic_bench, logic_reset (failures, unknowns) | 0 | 0, 0 | | | RTL |
 | flow_unconstrained (endpoints after floorplan) | 0 | 0 | | | logic flow |
 | flow_drc (violations after routing) | 0 | 0 | | | routed logic |
-| flow_setup, flow_hold (worst slack, slow and fast, ps) | >= 0 | +61.3, +24.1 | | | routed logic |
+| flow_setup, flow_hold (worst slack, slow and fast, ps) | >= 0 | +58.3, +22.8 | | | routed logic |
 | monitor_lsb_trimmed (ps) | <= 3 | 2.22 | 3.62 | 1.59 | schematic, not met |
 | duty_monitor_error, _range_low, _range_high | | | | | not built |
 
@@ -80,17 +81,20 @@ specification sets it, and so is the stretch goal of 4 ps rms of jitter.
 The monitor's LSB after the logic's own trim search misses 3 ps at ss_hot,
 and the duty-cycle monitor is not built yet; both stand in
 `signoff/pending`, which CI prints.
-The logic's rows come from the stock OpenROAD flow of bbpll_ctrl (8255
-cells, 927 um^2; setup slack +61.3 ps slow and +1554.8 ps fast, hold slack
-+79.1 ps slow and +24.1 ps fast, 5% derate), which the sign-off run makes on
+The logic's rows come from the stock OpenROAD flow of bbpll_ctrl (10071
+cells, 1119 um^2; setup slack +58.3 ps slow and +480.3 ps fast, hold slack
++70.7 ps slow and +22.8 ps fast, 5% derate), which the sign-off run makes on
 four threads after a check for unconstrained endpoints at floorplan. The
-faults pi_sign_slip, tdc_arbiter_swap, dco_track_weight and flow_script (the
-feedback clock created on a port that does not exist, caught at floorplan)
-each turned their row from passing to failing. The route-iteration fault
-flow_route_iterations runs with `--release` only, because it needs a whole
-flow run. `signoff/pending` also lists the planted faults dco_fine_weight
-and flow_clock_port that no row catches and the divider's miscount at the
-top band at one corner crossing.
+faults pi_sign_slip, tdc_arbiter_swap, dco_track_weight, flow_script (the
+reference clock created on a port that does not exist) and
+flow_feedback_clock (the same slip on the feedback clock), both caught at
+floorplan, each turned their row from passing to failing. `signoff/pending`
+also lists the planted fault dco_fine_weight that no row catches, a seed of
+the monitor that misses its INL outside the sign-off run, and the divider's
+miscount at the top band at one corner crossing. The sign-off run of
+0fb6c95 took 58 minutes and 269 CPU minutes on a day when every bench ran
+about twice as slow as in the morning, which is over CI's budget of 40
+minutes and 200 CPU minutes (datasheet, section 5).
 
 ## Set-up and use
 
@@ -121,7 +125,7 @@ make test
 
 `make signoff` runs the whole sign-off, and `.ci/run` does all of this on a
 clean clone. `make flow` takes the logic through the stock
-OpenROAD-flow-scripts flow under `$FLOW_HOME` (17 CPU minutes on four
+OpenROAD-flow-scripts flow under `$FLOW_HOME` (43 CPU minutes on four
 threads in the sign-off run above), `make flow-plot` draws the routed logic with the klayout module of
 `$PYTHON_EXE`, and `make equiv` proves the logic equivalent to the committed
 RTL with yosys. Longer runs outside CI (`make crossings`,
