@@ -296,8 +296,10 @@ module bbpll_ctrl (
   );
 
   // A stopped reference freezes the sequencer with its outputs held, so the
-  // feedback domain gates them. Each gate input is static while the other
-  // moves, so the gates cannot glitch.
+  // feedback domain gates them. For out_en and lock each gate input is static
+  // while the other moves, so they cannot glitch. loss_of_lock can show a
+  // hazard of a gate delay at the ref edge where the returning sequencer
+  // clears lock and sets its own flag, which a reader on ref never samples.
   assign out_en       = sequence_out_en && !ref_lost;
   assign lock         = sequence_lock && !ref_lost;
   assign loss_of_lock = sequence_loss || (sequence_lock && ref_lost);
