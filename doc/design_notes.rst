@@ -1980,3 +1980,26 @@ Route-iteration fault out of CI
    1022 s before the supervision) and the loop bench hold most of the
    rest, and they are where the next cut must come from.
 
+   CI on a clean clone of 5652925, with the same benches and five faults,
+   took 1413 s and 139 CPU minutes on 2026-12-23, within the budget. The
+   benches' CPU in that run, summed over the corners and variants, is
+   listed below.
+
+   =======================  =======
+   Bench                    CPU (s)
+   =======================  =======
+   loop                     2306
+   flow                     1586
+   model                    1416
+   dco (both wire loads)    590
+   divider                  581
+   monitor                  398
+   tdc (both wire loads)    380
+   noise                    235
+   outbuf, bbpd, logic      192
+   =======================  =======
+
+   The rows took 128 CPU minutes and 1198 s, the five faults 182 s. On a
+   day as slow as that of 0fb6c95 the same run would take about 250 CPU
+   minutes, so the budget holds only on the machine's faster days.
+

@@ -384,8 +384,9 @@ not yet in the design.
        squares formed after the run (9582 to 8255 routed cells, 10071 with
        the later supervision and hold buffers). The flow stops at floorplan
        on an unconstrained endpoint, so both clock-port faults run in CI.
-       CI took 961 s and 99.7 CPU minutes on 6211e8c, and 3476 s and 269
-       CPU minutes on 0fb6c95 on a slower day, over its budget (open).
+       CI took 961 s and 99.7 CPU minutes on 6211e8c, 3476 s and 269 CPU
+       minutes on 0fb6c95 on a slower day with a sixth fault since taken
+       out, and 1413 s and 139 CPU minutes on 5652925, within its budget.
      - flow_unconstrained and fault flow_script in CI; CI time in the
        datasheet
    * - W11
