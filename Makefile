@@ -122,16 +122,38 @@ monitor-seeds: netlists
 	$(PYTHON) benches/monitor.py --report $(foreach corner,$(MONITOR_SEED_CORNERS),$(BUILD)/run/monitor_seeds_$(corner).json)
 
 # ==============================================================================
+# Transient check of the DCO phase noise (outside CI)
+# ==============================================================================
+# The noise bench at tt, then the seeded transient check against its
+# summary, about 22 CPU minutes. NOISE_CHECK_DIR holds both runs.
+
+.PHONY: noise-check
+
+NOISE_CHECK_DIR ?= $(CURDIR)/$(BUILD)/run/noise_check
+
+noise-check: netlists
+	@mkdir -p $(NOISE_CHECK_DIR)/noise_tt $(NOISE_CHECK_DIR)/check_tt
+	set -o pipefail; SIGNOFF_DIR=$(NOISE_CHECK_DIR)/noise_tt $(PYTHON) benches/noise.py --corner tt \
+	  | tee $(NOISE_CHECK_DIR)/noise_tt/bench.out
+	set -o pipefail; SIGNOFF_DIR=$(NOISE_CHECK_DIR)/check_tt $(PYTHON) benches/noise_check.py --corner tt \
+	  --noise-summary $(NOISE_CHECK_DIR)/noise_tt/noise_summary.json | tee $(NOISE_CHECK_DIR)/check_tt/bench.out
+
+# ==============================================================================
 # Loop with doubled wire loads (outside CI)
 # ==============================================================================
-# The loop bench at tt with every wire load doubled, about 35 CPU minutes.
+# The loop bench with every wire load doubled at each corner, about 20 CPU
+# minutes a corner; make -j3 runs the corners side by side.
 
-.PHONY: loop-wire2
+LOOP_WIRE2_CORNERS := tt ss_hot ff_cold
 
-loop-wire2: setup all
-	@mkdir -p $(BUILD)/run/loop_wire2
-	set -o pipefail; cd $(BUILD)/run/loop_wire2 && SIGNOFF_DIR=$(CURDIR)/$(BUILD)/run/loop_wire2 SIGNOFF_WIRE=2 \
-	  $(PYTHON) $(CURDIR)/benches/loop.py --corner tt | tee bench.out
+.PHONY: loop-wire2 $(addprefix loop-wire2-,$(LOOP_WIRE2_CORNERS))
+
+loop-wire2: $(addprefix loop-wire2-,$(LOOP_WIRE2_CORNERS))
+
+$(addprefix loop-wire2-,$(LOOP_WIRE2_CORNERS)): loop-wire2-%: setup all
+	@mkdir -p $(BUILD)/run/loop_wire2_$*
+	set -o pipefail; cd $(BUILD)/run/loop_wire2_$* && SIGNOFF_DIR=$(CURDIR)/$(BUILD)/run/loop_wire2_$* SIGNOFF_WIRE=2 \
+	  $(PYTHON) $(CURDIR)/benches/loop.py --corner $* | tee bench.out
 
 # ==============================================================================
 # Transistor and fin counts of the analog blocks

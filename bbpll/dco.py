@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# bbpll/dco.py    DCO point runs, band overlap and fine step
+# bbpll/dco.py    DCO point runs, band overlap, steps and pushing
 # ------------------------------------------------------------------------------
 import math
 from pathlib import Path
@@ -26,6 +26,9 @@ MAX_STEP = 8e-12
 
 # Time steps a guessed period
 STEPS = 60
+
+# vdda offset either way of nominal for the pushing runs
+SUPPLY_STEP = 5e-3
 
 
 class DcoError(ValueError):
@@ -61,8 +64,12 @@ def _loads():
     return lines
 
 
-def deck(values, band, fine, period, netlist=None, step=None, track=TRACK_MID, steps=STEPS):
-    """Deck text of one (band, fine, track) point, sized for a guessed period."""
+def deck(values, band, fine, period, netlist=None, step=None, track=TRACK_MID, steps=STEPS, supply=None):
+    """Deck text of one (band, fine, track) point, sized for a guessed period.
+
+    supply (V) moves vdda alone, for the cell and its load inverters. The
+    code sources stay at {vdd}, because the codes come from the logic.
+    """
     check_code(band, fine, track)
     if not period > 0:
         raise DcoError(f"period guess {period} is not positive")
@@ -70,14 +77,17 @@ def deck(values, band, fine, period, netlist=None, step=None, track=TRACK_MID, s
     stop = period * (LAST_EDGE + 2)
     window = (period * FIRST_EDGE, period * LAST_EDGE)
     step = min(step or period / steps, MAX_STEP)
-    vdd = float(values["vdd"])
-    start = " ".join(f"v(x1.{node})={level * vdd:g}" for node, level in START.items())
-    half = vdd / 2
+    rail = rail_voltage(values, supply)
+    start = " ".join(f"v(x1.{node})={level * rail:g}" for node, level in START.items())
+    half = rail / 2
+
+    # A literal vdda holds under signoff too, whose header sets its own vdd.
+    source = "Vdda vdda 0 {vdd}" if supply is None else f"Vdda vdda 0 {rail:.6g}"
     lines = [
         f"* dco point band {band} fine {fine} track {track}",
         spice.header(values),
         f".include {netlist}",
-        "Vdda vdda 0 {vdd}",
+        source,
         *_code_sources(band, fine, track),
         "X1 " + " ".join(["vdda", "0"] + PORTS[2:]) + " dco",
         *_loads(),
@@ -94,6 +104,14 @@ def deck(values, band, fine, period, netlist=None, step=None, track=TRACK_MID, s
     return "\n".join(lines) + "\n", stop
 
 
+def rail_voltage(values, supply=None):
+    """vdda of a point run: the corner's vdd, or the moved supply."""
+    rail = float(values["vdd"] if supply is None else supply)
+    if not (math.isfinite(rail) and 0.3 < rail < 1.0):
+        raise DcoError(f"vdda {rail} V outside 0.3 to 1.0 V")
+    return rail
+
+
 def check_code(band, fine, track=TRACK_MID):
     if not (isinstance(band, int) and 0 <= band < BANDS):
         raise DcoError(f"band {band!r} outside 0..{BANDS - 1}")
@@ -107,20 +125,24 @@ def check_code(band, fine, track=TRACK_MID):
 # Point runs
 # ==============================================================================
 
-def point(values, band, fine, folder, guess=4e9, netlist=None, track=TRACK_MID, steps=STEPS):
+def point(values, band, fine, folder, guess=4e9, netlist=None, track=TRACK_MID, steps=STEPS, supply=None):
     """Frequency (Hz), supply power (W), CPU and simulated time of one point.
 
     The window is sized from the guessed frequency, and the supply current
     is averaged over five guessed periods, so pass a close guess when the
     power matters. A ring slower than the guess leaves edges missing, and
     the run is repeated with a window 1.6 times longer. A time step that
-    collapses is retried with a step four times finer.
+    collapses is retried with a step four times finer. supply moves vdda
+    alone (see deck).
     """
     period = 1.0 / guess
     step = None
+    rail = rail_voltage(values, supply)
     name = f"dco_b{band:02d}_f{fine:03d}_t{track:02d}"
+    if supply is not None:
+        name += f"_v{rail * 1e3:.1f}".replace(".", "p")
     for attempt in range(5):
-        text, stop = deck(values, band, fine, period, netlist, step, track, steps)
+        text, stop = deck(values, band, fine, period, netlist, step, track, steps, supply)
         picks.check_passives(text)
         try:
             result = spice.run(text, folder, name, tstop=stop, minutes=5)
@@ -142,14 +164,45 @@ def point(values, band, fine, folder, guess=4e9, netlist=None, track=TRACK_MID, 
         if not span > 0:
             raise DcoError(f"{name}: edges out of order")
         frequency = (LAST_EDGE - FIRST_EDGE) / span
-        power = -measures["supply"] * float(values["vdd"])
+        power = -measures["supply"] * rail
         return dict(frequency=frequency, power=power, cpu_s=result["cpu_s"], sim_s=stop,
-                    deck=result["deck"])
+                    deck=result["deck"], supply=rail)
 
 
 def frequency(values, band, fine, folder, guess=4e9, netlist=None, track=TRACK_MID):
     """Frequency (Hz) of the transistor DCO at one code and corner."""
     return point(values, band, fine, folder, guess, netlist, track)["frequency"]
+
+
+# ==============================================================================
+# Supply pushing
+# ==============================================================================
+
+def supplies(values, step=SUPPLY_STEP):
+    """vdda below and above the corner's nominal for the two pushing runs."""
+    vdd = rail_voltage(values)
+    return rail_voltage(values, vdd - step), rail_voltage(values, vdd + step)
+
+
+def supply_gain(f_low, f_high, v_low, v_high):
+    """Supply gain K_v (Hz/V) from two runs at one code, signed."""
+    try:
+        f_low, f_high, v_low, v_high = (float(value) for value in (f_low, f_high, v_low, v_high))
+    except (TypeError, ValueError):
+        raise DcoError("pushing runs must give numbers") from None
+    if not all(math.isfinite(value) for value in (f_low, f_high, v_low, v_high)):
+        raise DcoError("pushing runs hold a value that is not finite")
+    if not (f_low > 0 and f_high > 0):
+        raise DcoError(f"frequencies {f_low} and {f_high} Hz must be positive")
+    if not v_high > v_low:
+        raise DcoError(f"supply {v_high} V of the upper run is not above {v_low} V")
+    return (f_high - f_low) / (v_high - v_low)
+
+
+def pushing_pct_per_10mv(f_low, f_high, v_low, v_high):
+    """Frequency change per 10 mV of vdda, in % of the mean of the two runs."""
+    gain = supply_gain(f_low, f_high, v_low, v_high)
+    return gain * 10e-3 / ((f_low + f_high) / 2) * 100.0
 
 
 # ==============================================================================

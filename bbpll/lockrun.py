@@ -7,9 +7,9 @@ import numpy as np
 
 from . import behaviour, spice
 from .loop import (average_power, count_errors, cycle_offsets, decode, feedback_periods, lock_rule,
-                   sign_errors)
+                   sign_errors, static_error)
 from .settle import EDGE, LOGIC_DELAY, REF_FIRST, REF_PERIOD, STATUS_OUTPUTS, bus, read_raw_binary
-from .waveform import crossings
+from .waveform import WaveformError, crossings
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -25,7 +25,18 @@ PRESET_CYCLE  = 2
 CODES_CYCLE   = 4
 START_CYCLE   = 5
 
-ADDRESS_CTRL, ADDRESS_PRESET, ADDRESS_MON_CTRL = 0x0, 0x4, 0x5
+# The edges up to LEAD_EDGES come 1 ns apart. The logic only counts them,
+# and the deck's cost follows simulated time, so this saves 9 ns of each
+# run. The cycles from the band change to the start stay whole, so that
+# the probe times the DCO between the band and the fine change, and the DCO
+# runs the cycle before the start at the preset codes with the divider's
+# release inside it. With the band change 1 ns before the fine change, the
+# start at ss_hot missed the detector's balance by 6.8 ps.
+LEAD_PERIOD = 1e-9
+LEAD_EDGES  = CODES_CYCLE - 1
+
+ADDRESS_CTRL, ADDRESS_GEAR_TRK, ADDRESS_PRESET, ADDRESS_MON_CTRL = 0x0, 0x3, 0x4, 0x5
+GEAR_TRK_GAINS = 0x041    # GEAR_TRK's reset gains: beta 1, alpha 4
 
 # codes that the logic drives from its first reference edge until the start
 RESET_BAND, RESET_FINE = 16, 128
@@ -34,6 +45,9 @@ TRACK_MID = 8
 # The deck's time points sit at the max step, so its CPU follows 1/MAX_STEP.
 # At 2.5 and 3 ps the start missed its target by 7 to 10 ps at ff_cold.
 MAX_STEP = 1.9e-12
+
+# analog power is averaged over at least this many whole reference cycles
+POWER_CYCLES = 4
 
 CODE_BITS = ([f"band{k}" for k in range(4, -1, -1)] + [f"fine{k}" for k in range(7, -1, -1)]
              + [f"track{k}" for k in range(3, -1, -1)]
@@ -51,11 +65,11 @@ class LockRunError(RuntimeError):
 # Register writes
 # ==============================================================================
 
-def preset_word(band, fine):
-    """PRESET: band in 4:0, fine in 12:5, start in the tracking gear in 13."""
+def preset_word(band, fine, settled=False):
+    """PRESET: band in 4:0, fine in 12:5, start in the tracking gear in 13, the fine one with 15."""
     if not (0 <= band <= 31 and 0 <= fine <= 255):
         raise LockRunError(f"preset codes out of range: band {band}, fine {fine}")
-    return band | (fine << 5) | (1 << 13)
+    return band | (fine << 5) | (1 << 13) | (int(settled) << 15)
 
 
 def code_word(fine, track):
@@ -68,6 +82,12 @@ def monitor_run_word(trim_a, trim_b):
     return (1 << 1) | ((trim_a & 0x3F) << 4) | ((trim_b & 0x3F) << 10)
 
 
+def edge_time(cycle, ref_first=REF_FIRST):
+    """Time of reference edge cycle (fractions allowed) with edge 0 at ref_first, before any step."""
+    lead = min(cycle, LEAD_EDGES)
+    return ref_first + lead * LEAD_PERIOD + max(cycle - LEAD_EDGES, 0) * REF_PERIOD
+
+
 def reference_edges(shift, count, step=0.0, step_index=None):
     """Rising reference edges: the first at REF_FIRST, the rest moved by shift.
 
@@ -75,7 +95,7 @@ def reference_edges(shift, count, step=0.0, step_index=None):
     put and the DCO runs the same way up to it in every run.
     A phase step moves every edge from step_index on by step.
     """
-    edges = REF_FIRST + REF_PERIOD * np.arange(count)
+    edges = np.array([edge_time(k) for k in range(count)])
     edges[1:] += shift
     if step_index is not None:
         if not 1 <= step_index < count:
@@ -97,8 +117,8 @@ def stimulus(ref_first, writes, release):
     for cycle, (address, data) in sorted(writes.items()):
         if cycle < RESET_CYCLES:
             raise LockRunError("a register write during reset")
-        events[ref_first + (cycle - 0.5) * REF_PERIOD] = (1, 1, address, data)
-        events.setdefault(ref_first + (cycle + 0.5) * REF_PERIOD, (1, 0, 0, 0))
+        events[edge_time(cycle - 0.5, ref_first)] = (1, 1, address, data)
+        events.setdefault(edge_time(cycle + 0.5, ref_first), (1, 0, 0, 0))
     lines, state = [], (0, 0, 0, 0)
     for time in sorted(set(events) | {release}):
         state = events.get(time, state)
@@ -116,10 +136,11 @@ def stimulus(ref_first, writes, release):
 def reference_pwl(edges, tstop):
     """PWL text of a 50% reference with 20 ps edges, rising at the given times."""
     points = ["0 0"]
-    for edge in edges:
+    periods = np.append(np.diff(edges), REF_PERIOD)
+    for edge, period in zip(edges, periods):
         if edge - EDGE / 2 >= tstop:
             break
-        fall = edge + REF_PERIOD / 2
+        fall = edge + min(period, REF_PERIOD) / 2
         points += [f"{edge - EDGE / 2:.6e} 0", f"{edge + EDGE / 2:.6e} {{vdd}}",
                    f"{fall - EDGE / 2:.6e} {{vdd}}", f"{fall + EDGE / 2:.6e} 0"]
     return "\n+ ".join(points)
@@ -306,7 +327,7 @@ def start_phase(probe, vdd, release, modulus, target, ratio=1.0):
             return tick + shift * (1.0 - f_reset / f_middle)
         return last + (tick - last) / ratio + shift * (1.0 - f_reset / f_main)
 
-    start_edge = REF_FIRST + START_CYCLE * REF_PERIOD
+    start_edge = edge_time(START_CYCLE)
     if ticks[clocking] <= last:
         raise LockRunError("the first feedback edge of the probe run was clocked before the preset codes")
     best = None
@@ -350,27 +371,35 @@ def cycles(waves, vdd, first_edge):
 # Runs
 # ==============================================================================
 
-def _writes(band, fine):
-    return {PRESET_CYCLE: (ADDRESS_PRESET, preset_word(band, fine)), START_CYCLE: (ADDRESS_CTRL, 0x1)}
+def _writes(band, fine, settled=False, track=TRACK_MID, gains=GEAR_TRK_GAINS):
+    """PRESET, then GEAR_TRK with the tracking code that the idle logic loads with the fine code, then start."""
+    if not 0 <= track <= 15:
+        raise LockRunError(f"tracking code {track} out of range")
+    return {PRESET_CYCLE: (ADDRESS_PRESET, preset_word(band, fine, settled)),
+            PRESET_CYCLE + 1: (ADDRESS_GEAR_TRK, gains | (track << 12)),
+            START_CYCLE: (ADDRESS_CTRL, 0x1)}
 
 
 def probe(corner, cosim_lib, band, fine, folder, ic, reset_period, preset_period, modulus=26,
-          delay_guess=0.15e-9, minutes=30):
-    """Probe run with the reference unshifted, up to the first feedback edge after the divider release.
+          delay_guess=0.15e-9, minutes=30, settled=False):
+    """Probe run with the reference unshifted, up to the second feedback edge after the divider release.
 
     Returns the waveforms and the DCO's frequency in the deck at the reset
     codes and at (band, fine). The release is placed from guesses of the DCO
     period at both, so that the first feedback edge comes just before the
     start edge. The divider and retimer delay is guessed too, and the main
-    run's release and shift take out whatever the guesses missed.
+    run's release and shift take out whatever the guesses missed. The
+    tracking gear starts with no gains, so the codes hold, and the
+    frequency over the whole feedback period between the two edges is the
+    deck's at (band, fine) with every block running as in lock.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if not Path(cosim_lib).is_file():
         raise LockRunError(f"no logic library at {cosim_lib}")
     vdd = corner["vdd"]
-    start_edge = REF_FIRST + START_CYCLE * REF_PERIOD
-    change = REF_FIRST + CODES_CYCLE * REF_PERIOD + LOGIC_DELAY + EDGE
+    start_edge = edge_time(START_CYCLE)
+    change = edge_time(CODES_CYCLE) + LOGIC_DELAY + EDGE
     release = start_edge - delay_guess - (modulus + 0.5) * preset_period
     if release < change:
         release = change - (modulus + 0.5 - (start_edge - delay_guess - change) / preset_period) * reset_period
@@ -380,7 +409,7 @@ def probe(corner, cosim_lib, band, fine, folder, ic, reset_period, preset_period
     # One more reference cycle gives a second feedback edge, so that the
     # divider's delay and duty can be fitted from the probe.
     stop = start_edge + REF_PERIOD + 4 * preset_period + 0.3e-9
-    (folder / "lock_probe.txt").write_text(stimulus(REF_FIRST, _writes(band, fine), release))
+    (folder / "lock_probe.txt").write_text(stimulus(REF_FIRST, _writes(band, fine, settled, gains=0), release))
     # The monitor is never armed in the probe, so its TDC is left out.
     text = deck(corner, spice.netlist(), cosim_lib, stop, reference_edges(0.0, 64), ic, SAVED,
                 "lock_probe.txt", "lock_probe.raw", tdc=False)
@@ -395,50 +424,67 @@ def probe(corner, cosim_lib, band, fine, folder, ic, reset_period, preset_period
         divider = behaviour.fit_divider(ticks[ticks > release], feedback, falls[falls > feedback[0]])
     except behaviour.FitError as error:
         raise LockRunError(f"divider fit from the probe run: {error}") from None
-    return dict(waves=waves, release=release, band=band, fine=fine, modulus=modulus, vdd=vdd,
+    return dict(waves=waves, release=release, band=band, fine=fine, modulus=modulus, vdd=vdd, settled=settled,
                 frequency=phase["frequency"], preset_frequency=phase["f_main"], divider=divider,
+                cycle_frequency=cycle_frequency(waves, vdd, feedback, modulus, band, fine),
                 cpu_s=result["cpu_s"], sim_ns=stop * 1e9, deck=text)
 
 
-def main(corner, cosim_lib, probed, band, fine, folder, ic, target_ps=0.0, cycles_in_lock=20, step_ps=30.0,
-         step_cycle=1, ratio=1.0, trim=(35, 32), dead_zone_ps=3.0, minutes=40, tdc=True):
-    """Transistor run started in lock at (band, fine), with a reference phase step.
+def cycle_frequency(waves, vdd, feedback, modulus, band, fine, track=TRACK_MID):
+    """DCO frequency over the whole feedback period between the first two feedback edges, at held codes."""
+    if feedback.size < 2:
+        raise LockRunError("the probe run holds fewer than two feedback edges")
+    instants = [feedback[0] - 0.1e-9, 0.5 * (feedback[0] + feedback[1]), feedback[1] - 0.05e-9]
+    codes = zip(_bus_at(waves, [f"band{k}" for k in range(4, -1, -1)], instants, vdd),
+                _bus_at(waves, [f"fine{k}" for k in range(7, -1, -1)], instants, vdd),
+                _bus_at(waves, [f"track{k}" for k in range(3, -1, -1)], instants, vdd))
+    if any(tuple(code) != (band, fine, track) for code in codes):
+        raise LockRunError(f"the codes left {band}, {fine}, {track} between the probe's two feedback edges")
+    return float(modulus / (feedback[1] - feedback[0]))
 
-    The first cycle in lock starts target_ps from its reference edge, and
-    every reference edge from step_cycle on is moved late by step_ps. ratio
-    is the DCO frequency at (band, fine) over that at the probe's codes.
-    Without the TDC (tdc False) no conversion ends and no power is taken.
+
+def main(corner, cosim_lib, probed, band, fine, folder, ic, window, target_ps=0.0, cycles_in_lock=20, step_ps=30.0,
+         ratio=1.0, trim=(35, 32), dead_zone_ps=3.0, minutes=40, tdc=True, track=TRACK_MID):
+    """Transistor run started in lock at (band, fine, track), a quiet window, then a reference phase step.
+
+    The first cycle in lock starts target_ps from its reference edge. The
+    first window cycles in lock carry no step and the monitor stays idle, and
+    every reference edge from then on is moved late by step_ps. The gear is
+    the probe's (the fine tracking gear when it was settled). ratio is the
+    DCO frequency at (band, fine) over that at the probe's codes. Without the
+    TDC (tdc False) no conversion ends and no power is taken.
     """
     folder = Path(folder)
     vdd, modulus = probed["vdd"], probed["modulus"]
+    if not 4 <= window < cycles_in_lock:
+        raise LockRunError(f"a quiet window of {window} cycles in a run of {cycles_in_lock}")
     phase = start_phase(probed["waves"], vdd, probed["release"], modulus, target_ps * 1e-12, ratio)
     ref_main = REF_FIRST + phase["shift"]
     release = phase["release"]
-    writes = _writes(band, fine)
-    # MON_CTRL is written in the cycle before the start, so that mon_arm rises
-    # one cycle into lock and the first conversion starts in the next. At
-    # ss_hot a conversion takes about 42 ns (70 laps of 593 ps).
-    arm_cycle = CODES_CYCLE
+    writes = _writes(band, fine, probed.get("settled", False), track)
+    # MON_CTRL written three cycles before the step starts the first
+    # conversion at the step's edge, so the monitor is idle in the window.
+    arm_cycle = START_CYCLE + window - 3
     writes[arm_cycle] = (ADDRESS_MON_CTRL, monitor_run_word(*trim))
     (folder / "lock_main.txt").write_text(stimulus(ref_main, writes, release))
     # The run ends just after the last cycle's codes are read, 0.25 ns before its next edge.
-    tstop = ref_main + (START_CYCLE + cycles_in_lock) * REF_PERIOD - 0.15e-9 + max(step_ps, 0.0) * 1e-12
-    edges = reference_edges(phase["shift"], 64, step_ps * 1e-12, START_CYCLE + step_cycle)
+    tstop = edge_time(START_CYCLE + cycles_in_lock, ref_main) - 0.15e-9 + max(step_ps, 0.0) * 1e-12
+    edges = reference_edges(phase["shift"], 64, step_ps * 1e-12, START_CYCLE + window)
     text = deck(corner, spice.netlist(), cosim_lib, tstop, edges, ic, SAVED, "lock_main.txt", "lock_main.raw",
                 tdc=tdc)
     result = spice.run(text, folder, "lock_main", tstop=tstop, minutes=minutes)
     waves = read_raw_binary(folder / "lock_main.raw")
-    first_edge = ref_main + START_CYCLE * REF_PERIOD
+    first_edge = edge_time(START_CYCLE, ref_main)
     record = cycles(waves, vdd, first_edge)
     if record["error"].size < cycles_in_lock:
         raise LockRunError(f"{record['error'].size} cycles in lock recorded, {cycles_in_lock} run")
     record = {key: value[:cycles_in_lock] for key, value in record.items()}
-    if record["fine"][0] != fine or record["band"][0] != band:
-        raise LockRunError(f"the DCO runs at band {record['band'][0]}, fine {record['fine'][0]} in the first "
-                           f"cycle in lock, not at the preset {band}, {fine}")
-    return dict(record=record, waves=waves, phase=phase, first_edge=first_edge,
-                arm_edge=ref_main + arm_cycle * REF_PERIOD, deck=text, modulus=modulus,
-                dead_zone_ps=dead_zone_ps, vdd=vdd, step_ps=step_ps, step_cycle=step_cycle, preset=(band, fine), tdc=tdc,
+    if record["fine"][0] != fine or record["band"][0] != band or record["track"][0] != track:
+        raise LockRunError(f"the DCO runs at band {record['band'][0]}, fine {record['fine'][0]}, track "
+                           f"{record['track'][0]} in the first cycle in lock, not at the preset {band}, {fine}, {track}")
+    return dict(record=record, waves=waves, phase=phase, first_edge=first_edge, window=window, track=track,
+                arm_edge=edge_time(arm_cycle, ref_main), deck=text, modulus=modulus,
+                dead_zone_ps=dead_zone_ps, vdd=vdd, step_ps=step_ps, step_cycle=window, preset=(band, fine), tdc=tdc,
                 cpu_s=result["cpu_s"], sim_ns=tstop * 1e9)
 
 
@@ -468,14 +514,28 @@ def figures(result):
     periods = feedback_periods(record["ref_edges"], record["error"])
     rule = lock_rule(errors_ps, word, periods, record["band"])
 
-    # monitor idle: from the first cycle in lock until mon_arm rises
+    # Static error over whole limit-cycle periods of the quiet window; a
+    # window without one leaves it unknown, and the bench then fails
+    static, span, periods_held, static_note = float("nan"), None, 0, ""
+    try:
+        static, span, periods_held = static_error(errors_ps, record["late"], 0, result["window"])
+    except WaveformError as error:
+        static_note = str(error)
+
+    # Power over whole cycles with the output running and the monitor idle,
+    # from the second cycle in lock to the last edge before mon_arm rises
     armed = _rises(waves, "v(mon_arm)", vdd)
     armed = armed[armed > result["first_edge"]]
     if armed.size == 0:
         raise LockRunError("mon_arm never rose in the transistor run")
-    power = float("nan")
+    ref_edges = record["ref_edges"]
+    last = int(np.searchsorted(ref_edges, armed[0])) - 1
+    power, power_cycles = float("nan"), 0
     if result.get("tdc", True):
-        power = average_power(time, _vector(waves, "i(vdda)"), vdd, result["first_edge"], armed[0])
+        power_cycles = last - 1
+        if power_cycles < POWER_CYCLES:
+            raise LockRunError(f"{power_cycles} whole cycles with the monitor idle, {POWER_CYCLES} needed for power")
+        power = average_power(time, _vector(waves, "i(vdda)"), vdd, ref_edges[1], ref_edges[last])
 
     done = _rises(waves, "v(mon_done)", vdd)
     done = done[done > result["arm_edge"]]
@@ -489,6 +549,7 @@ def figures(result):
         monitor = dict(code=code, error_ps=float(errors_ps[measured]), done=True,
                        edge_ns=float(ref_edges[measured] * 1e9))
     return dict(count_errors=counts_wrong, counts=counts, sign_errors=signs, rule=rule, divider=divider,
-                static_error_ps=rule["mean_ps"], error_ps=errors_ps, periods=periods,
-                power_mw=power * 1e3, monitor=monitor, fine=record["fine"], track=record["track"], late=record["late"],
+                static_error_ps=static, static_span=span, static_periods=periods_held, static_note=static_note,
+                error_ps=errors_ps,
+                periods=periods, power_mw=power * 1e3, power_cycles=power_cycles, monitor=monitor, fine=record["fine"], track=record["track"], late=record["late"],
                 band=record["band"], lock=record["lock"])

@@ -206,6 +206,42 @@ def lock_rule(error_ps, fine, periods, band=None, judged=LOCK_JUDGED):
 
 
 # ==============================================================================
+# Static error
+# ==============================================================================
+
+def static_error(error_ps, late, first=0, stop=None):
+    """Mean error over the whole limit-cycle periods within cycles first to stop - 1.
+
+    A period of the bang-bang limit cycle runs from one change of the
+    decision to the next change the same way, so the mean is taken from the
+    first such change in the window up to the last. Changes from early (0) to
+    late (1) and from late to early are tried, and the way that holds more
+    periods (then the longer span) is taken; a window with no whole period
+    fails. Returns the mean (ps), the cycles it spans and the count of
+    periods.
+    """
+    error_ps = np.asarray(error_ps, dtype=float)
+    late = np.asarray(late)
+    if error_ps.ndim != 1 or late.shape != error_ps.shape:
+        raise WaveformError("errors and decisions need equal 1-D lengths")
+    stop = error_ps.size if stop is None else stop
+    if not 0 <= first < stop <= error_ps.size:
+        raise WaveformError(f"window {first} to {stop} lies outside the {error_ps.size} cycles")
+    if not (np.all(np.isfinite(error_ps[first:stop])) and set(np.unique(late[first:stop])) <= {0, 1}):
+        raise WaveformError("the window holds a missing or garbled error or decision")
+    best = None
+    for before in (0, 1):
+        changes = [k for k in range(first + 1, stop) if late[k - 1] == before and late[k] != before]
+        if len(changes) >= 2:
+            candidate = (len(changes) - 1, changes[-1] - changes[0], (changes[0], changes[-1]))
+            best = max(best, candidate) if best is not None else candidate
+    if best is None:
+        raise WaveformError(f"cycles {first} to {stop - 1} hold no whole limit-cycle period")
+    periods, _, span = best
+    return float(error_ps[span[0]:span[1]].mean()), span, periods
+
+
+# ==============================================================================
 # Step response agreement
 # ==============================================================================
 

@@ -197,6 +197,8 @@ def dco_parameters(table, phase0=0.0, t_start=0.0):
         words += [f"fine_offset={table['fine_offset']:.9e}"]
     if "track_weight" in table:
         words += [f"track_weight={table['track_weight']:.9e}"]
+    if "track_bits" in table:
+        words += [f"track_bit_{k}={value:.9e}" for k, value in enumerate(table["track_bits"])]
     words += [f"phase0={phase0:.12f}", f"t_start={t_start:.9e}", f"edge_step={EDGE_STEP:.3e}"]
     lines, line = [], "+"
     for word in words:
@@ -377,12 +379,24 @@ def weighted_code(table, fine):
     """Fine code as the table DCO sees it, with its bit weights if it has them."""
     if "weights" not in table:
         return np.asarray(fine, dtype=float)
-    code = np.asarray(fine)
+    return float(table["fine_offset"]) + weighted_bits(table["weights"], fine, "fine")
+
+
+def weighted_track(table, track):
+    """Tracking code as the table DCO sees it, with its bit weights if it has them."""
+    if "track_bits" not in table:
+        return np.asarray(track, dtype=float)
+    return weighted_bits(table["track_bits"], track, "tracking")
+
+
+def weighted_bits(weights, code, name):
+    """Sum of a whole code's bits, each at its binary weight times its own weight."""
+    code = np.asarray(code)
     if not np.all(code == np.round(code)):
-        raise ModelError("a weighted fine code must be a whole code")
+        raise ModelError(f"a weighted {name} code must be a whole code")
     code = np.round(code).astype(int)
-    weighted = np.full(code.shape, float(table["fine_offset"]))
-    for k, weight in enumerate(table["weights"]):
+    weighted = np.zeros(code.shape)
+    for k, weight in enumerate(weights):
         weighted = weighted + weight * (1 << k) * ((code >> k) & 1)
     return weighted
 
@@ -390,7 +404,7 @@ def weighted_code(table, fine):
 def table_frequency(table, band, fine, track=TRACK_MID):
     """Frequency of the table DCO at whole codes, as model/dco.va computes it."""
     band = np.asarray(band, dtype=float)
-    tracking = table.get("track_weight", 0.25) * (np.asarray(track, dtype=float) - TRACK_MID)
+    tracking = table.get("track_weight", 0.25) * (weighted_track(table, track) - TRACK_MID)
     x = (weighted_code(table, fine) + tracking) / 255.0
     t = band / 31.0
     k0 = np.clip(np.floor(band), 0, 30).astype(int)

@@ -140,8 +140,25 @@ def fine_weights(frequencies, table, band):
     only on average. Returns (weights, offset, largest miss in fine codes,
     tracking weight).
     """
+    fit = code_weights(frequencies, table, band, track_bits=False)
+    return fit["weights"], fit["fine_offset"], fit["miss"], fit["track_weight"]
+
+
+def code_weights(frequencies, table, band, track_bits=True):
+    """As fine_weights, with each tracking bit weighted on its own when
+    track_bits is set and the bit toggles between the codes.
+
+    A tracking bank whose bits are not in ratio steps unevenly: at tt the
+    DCO points stepped 0.66 MHz from track 7 to 8 and 1.1 to 1.35 MHz
+    elsewhere, and one tracking weight missed them by 0.095 fine codes
+    (65 ppm, 0.26 ps a reference cycle). Returns a dict of weights,
+    fine_offset, track_weight (the mean over the bank), track_bits (each
+    bit's weight relative to track_weight times its binary weight, absent
+    without track_bits) and miss (largest miss in fine codes).
+    """
     from .model_deck import TRACK_MID, table_frequency
-    plain = {key: value for key, value in table.items() if key not in ("weights", "fine_offset", "track_weight")}
+    plain = {key: value for key, value in table.items()
+             if key not in ("weights", "fine_offset", "track_weight", "track_bits")}
     keys = sorted(frequencies)
     pairs = [key if isinstance(key, tuple) else (key, TRACK_MID) for key in keys]
     if not pairs or any(not (0 <= fine <= 255 and 0 <= track <= 15) for fine, track in pairs):
@@ -158,13 +175,18 @@ def fine_weights(frequencies, table, band):
             raise FitError(f"code {key}: {value} Hz is outside band {band} of the table")
         targets.append(float(np.interp(value, curve, grid)))
     fines = [fine for fine, _ in pairs]
-    tracks = np.array([track - TRACK_MID for _, track in pairs], dtype=float)
+    tracks = [track for _, track in pairs]
+    centred = np.array([track - TRACK_MID for track in tracks], dtype=float)
     toggled = [k for k in range(8) if len({fine >> k & 1 for fine in fines}) > 1]
     columns = [[fine >> k & 1 for k in toggled] for fine in fines]
     moved = len(set(tracks)) > 1
-    design = np.array([row + ([tracks[index]] if moved else []) + [1.0] for index, row in enumerate(columns)],
-                      dtype=float)
-    shift = np.array(targets) - np.array(fines, dtype=float) - TRACK_WEIGHT * tracks
+    track_toggled = [k for k in range(4) if len({track >> k & 1 for track in tracks}) > 1] if track_bits else []
+    if track_toggled:
+        columns = [row + [track >> k & 1 for k in track_toggled] for row, track in zip(columns, tracks)]
+    elif moved:
+        columns = [row + [centred[index]] for index, row in enumerate(columns)]
+    design = np.array([row + [1.0] for row in columns], dtype=float)
+    shift = np.array(targets) - np.array(fines, dtype=float) - TRACK_WEIGHT * centred
     scale = np.sqrt(np.array(cycles, dtype=float))[:, None]
     solution, *_ = np.linalg.lstsq(design * scale, shift * scale[:, 0], rcond=None)
     miss = float(np.max(np.abs(design @ solution - shift)))
@@ -173,10 +195,25 @@ def fine_weights(frequencies, table, band):
         weights[k] = 1.0 + solution[index] / (1 << k)
         if weights[k] <= 0:
             raise FitError(f"fine bit {k} would need a weight of {weights[k]:.3f}")
-    track_weight = TRACK_WEIGHT + (float(solution[len(toggled)]) if moved else 0.0)
+    offset = float(solution[-1])
+    fit = dict(weights=[float(weight) for weight in weights], miss=miss)
+    if track_toggled:
+        # each bit's weight in fine codes; the mean over the bank is the tracking weight
+        codes_per_bit = [TRACK_WEIGHT * (1 << k) for k in range(4)]
+        for index, k in enumerate(track_toggled):
+            codes_per_bit[k] += float(solution[len(toggled) + index])
+        if min(codes_per_bit) <= 0:
+            raise FitError(f"a tracking bit would need a weight of {min(codes_per_bit):.3f} fine codes")
+        track_weight = sum(codes_per_bit) / 15.0
+        fit["track_bits"] = [codes / (track_weight * (1 << k)) for k, codes in enumerate(codes_per_bit)]
+        # the deck counts the weighted tracking code from TRACK_MID at track_weight
+        offset += TRACK_MID * (track_weight - TRACK_WEIGHT)
+    else:
+        track_weight = TRACK_WEIGHT + (float(solution[len(toggled)]) if moved else 0.0)
     if track_weight <= 0:
         raise FitError(f"the tracking code would need a weight of {track_weight:.3f}")
-    return [float(weight) for weight in weights], float(solution[-1]), miss, track_weight
+    fit.update(fine_offset=offset, track_weight=track_weight)
+    return fit
 
 
 def table_preset(table, target_hz):

@@ -58,22 +58,22 @@ def integrate(frequency, density, low=F_LOW, high=F_HIGH):
     if low < frequency[0] * (1 - 1e-12) or high > frequency[-1] * (1 + 1e-12):
         raise BudgetError(f"band {low:g} to {high:g} Hz is outside the grid "
                           f"{frequency[0]:g} to {frequency[-1]:g} Hz")
-    total = 0.0
-    for f1, f2, s1, s2 in zip(frequency[:-1], frequency[1:], density[:-1], density[1:]):
-        a, b = max(f1, low), min(f2, high)
-        if b <= a:
-            continue
-        if s1 <= 0 or s2 <= 0:
-            slope = (s2 - s1) / (f2 - f1)
-            total += (s1 + slope * (a - f1) + s1 + slope * (b - f1)) / 2 * (b - a)
-            continue
-        k = math.log(s2 / s1) / math.log(f2 / f1)
+    f1, f2, s1, s2 = frequency[:-1], frequency[1:], density[:-1], density[1:]
+    a, b = np.maximum(f1, low), np.minimum(f2, high)
+    inside = b > a
+    f1, f2, s1, s2, a, b = (values[inside] for values in (f1, f2, s1, s2, a, b))
+
+    # power law where both ends are positive, linear elsewhere
+    positive = (s1 > 0) & (s2 > 0)
+    slope = (s2 - s1) / (f2 - f1)
+    linear = (2 * s1 + slope * (a - f1 + b - f1)) / 2 * (b - a)
+    with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+        k = np.where(positive, np.log(s2 / s1) / np.log(f2 / f1), 0.0)
         at_a = s1 * (a / f1) ** k
-        if abs(k + 1) < 1e-9:
-            total += at_a * a * math.log(b / a)
-        else:
-            total += at_a * a / (k + 1) * ((b / a) ** (k + 1) - 1)
-    return total
+        inverse = np.abs(k + 1) < 1e-9
+        power = np.where(inverse, at_a * a * np.log(b / a),
+                         at_a * a / np.where(inverse, 1.0, k + 1) * ((b / a) ** (k + 1) - 1))
+    return float(np.sum(np.where(positive, power, linear)))
 
 
 def rms_ps(frequency, density, low=F_LOW, high=F_HIGH):
@@ -241,26 +241,29 @@ def detector_density(frequency, white_sigma, flicker=0.0, period=REF_PERIOD):
 
 
 def solve(dco_white, dco_flicker, detector_sigma, detector_flicker, quantisation, fine_step,
-          iterations=200, tolerance=1e-9, **loop):
+          iterations=200, tolerance=1e-9, supply_white=0.0, **loop):
     """Self-consistent detector gain and the jitter of each source.
 
     The detector sees the timing error plus its own noise, whose rms sigma
     sets the gain sqrt(2/pi)/sigma, and sigma depends on the loop that the
     gain closes. The limit cycle rms (quantisation, s) adds to sigma.
-    Returns a dict of figures in seconds, the gain, and the grid and
-    densities of each source at the output.
+    supply_white is the excess-time rate of supply noise (1/Hz, see
+    supply_rate), taken from F_LOW to F_HIGH only. Returns a dict of figures
+    in seconds, the gain, and the grid and densities of each source at the
+    output.
     """
     for name, value in (("quantisation", quantisation), ("fine_step", fine_step)):
         if not (math.isfinite(value) and value > 0):
             raise BudgetError(f"{name} {value} must be positive")
     grid = log_grid()
     free = dco_density(grid, dco_white, dco_flicker)
+    supply = dco_density(grid, supply_white, 0.0) * (grid >= F_LOW * (1 - 1e-12))
     detector = detector_density(grid, detector_sigma, detector_flicker)
     sigma = quantisation
     for _ in range(iterations):
         gain = bang_bang_gain(sigma)
         closed, error = transfers(grid, gain, fine_step, **loop)
-        seen = math.sqrt(quantisation ** 2 + integrate(grid, error * (free + detector), GRID_LOW, F_HIGH))
+        seen = math.sqrt(quantisation ** 2 + integrate(grid, error * (free + supply + detector), GRID_LOW, F_HIGH))
         if abs(seen - sigma) <= tolerance * sigma:
             sigma = seen
             break
@@ -277,8 +280,98 @@ def solve(dco_white, dco_flicker, detector_sigma, detector_flicker, quantisation
                  dco_flicker=math.sqrt(integrate(grid, flicker)),
                  detector=math.sqrt(integrate(grid, detector_out)),
                  quantisation=quantisation)
+    densities = dict(dco_thermal=thermal, dco_flicker=flicker, detector=detector_out)
+    if supply_white > 0:
+        densities["supply"] = error * supply
+        parts["supply"] = math.sqrt(integrate(grid, densities["supply"]))
     total = math.sqrt(sum(value ** 2 for value in parts.values()))
     return dict(parts=parts, total=total, sigma=sigma, gain=gain,
                 bandwidth=bandwidth(gain, fine_step, **loop), grid=grid,
-                densities=dict(dco_thermal=thermal, dco_flicker=flicker, detector=detector_out),
-                free_running=free)
+                densities=densities, free_running=free)
+
+
+# ==============================================================================
+# Supply noise
+# ==============================================================================
+
+def _check_supply(kv, volts, f_out):
+    for name, value in (("supply gain", kv), ("supply noise", volts), ("output frequency", f_out)):
+        if not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
+            raise BudgetError(f"{name} {value!r} is not a finite number")
+    if volts < 0 or f_out <= 0:
+        raise BudgetError(f"supply noise {volts} V at {f_out} Hz is out of range")
+
+
+def supply_rate(kv, rms, f_out=F_OUT, low=F_LOW, high=F_HIGH):
+    """Excess-time rate density (1/Hz) of white supply noise of rms volts
+    spread evenly from low to high, for a DCO of supply gain kv (Hz/V)."""
+    _check_supply(kv, rms, f_out)
+    if not 0 < low < high:
+        raise BudgetError(f"band {low} to {high} Hz is empty")
+    return (kv / f_out) ** 2 * rms ** 2 / (high - low)
+
+
+def error_transfer(detector_gain, fine_step, **loop):
+    """|1-H|^2 of the linearised loop as a function of frequency."""
+    open_loop([1e6], detector_gain, fine_step, **loop)
+    return lambda frequency: transfers(frequency, detector_gain, fine_step, **loop)[1]
+
+
+def _through(error, frequency):
+    if not callable(error):
+        raise BudgetError("the error transfer must be a function of frequency")
+    try:
+        values = np.asarray(error(frequency), dtype=float)
+    except (TypeError, ValueError):
+        raise BudgetError("the error transfer must return numbers") from None
+    if values.shape != np.shape(frequency) or not np.all(np.isfinite(values)) or np.any(values < 0):
+        raise BudgetError("the error transfer must return one finite power gain, not negative, a frequency")
+    return values
+
+
+def supply_jitter(kv, rms, error, f_out=F_OUT, low=F_LOW, high=F_HIGH):
+    """rms timing error (s) from white supply noise of rms volts over low to
+    high, through the error transfer error(f) = |1-H|^2."""
+    white = supply_rate(kv, rms, f_out, low, high)
+    grid = np.geomspace(low, high, GRID_POINTS)
+    density = _through(error, grid) * dco_density(grid, white, 0.0)
+    return math.sqrt(integrate(grid, density, low, high))
+
+
+def supply_tone(kv, amplitude, frequency, error, f_out=F_OUT):
+    """Peak timing error (s) from a supply tone of amplitude volts peak."""
+    _check_supply(kv, amplitude, f_out)
+    if not (isinstance(frequency, (int, float, np.floating)) and math.isfinite(frequency) and frequency > 0):
+        raise BudgetError(f"tone frequency {frequency!r} must be positive")
+    gain = _through(error, np.array([float(frequency)]))[0]
+    return abs(kv) * amplitude / (2 * math.pi * frequency * f_out) * math.sqrt(gain)
+
+
+def supply_tolerance(kv, limit, budget, fine_step, rel=1e-2, **loop):
+    """White supply noise (V rms, F_LOW to F_HIGH) that takes the total
+    jitter to limit, with the detector gain solved again at every level.
+
+    budget holds the other sources as solve takes them: dco_white,
+    dco_flicker, detector_sigma, detector_flicker and quantisation. A budget
+    already at the limit without supply noise tolerates none and gives 0.
+    """
+    if not (math.isfinite(limit) and limit > 0):
+        raise BudgetError(f"jitter limit {limit} must be positive")
+
+    def total(rms):
+        return solve(*budget, fine_step, supply_white=supply_rate(kv, rms), **loop)["total"]
+
+    if total(0.0) >= limit:
+        return 0.0
+    low, high = 0.0, 1e-6
+    while total(high) < limit:
+        low, high = high, high * 4
+        if high > 1.0:
+            raise BudgetError(f"the jitter stays below {limit} s up to 1 V of supply noise")
+    while high - low > rel * high:
+        middle = math.sqrt(low * high) if low > 0 else high / 4
+        if total(middle) < limit:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2

@@ -38,8 +38,11 @@ def lock_transient(summary, path):
         step_error.plot(cycles, model["error_ps"][:cycles.size], ".--", ms=3, lw=0.8, color="C2", label="model")
         step_code.step(cycles, code_word(model)[:cycles.size], where="post", lw=0.8, color="C2")
     step_error.axhline(0, color="0.6", lw=0.5)
+    if summary.get("step_cycle") is not None:
+        for axis in (step_error, step_code):
+            axis.axvline(summary["step_cycle"] - 0.5, color="0.6", lw=0.5, ls=":")
     step_error.legend(fontsize=7)
-    step_error.set_title("started in lock, reference step", fontsize=8)
+    step_error.set_title("fine tracking gear, quiet window, then reference step", fontsize=8)
     step_code.set_xlabel("cycle in lock")
 
     figure.suptitle(f"bbpll lock transient, N = 26, {summary['corner']}", fontsize=9)

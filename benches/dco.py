@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# benches/dco.py    DCO band table, overlap, fine and tracking steps, power
+# benches/dco.py    DCO band table, overlap, steps, power and pushing
 # ------------------------------------------------------------------------------
 import argparse
 import json
@@ -53,9 +53,10 @@ def main():
     simulated = 0.0
     figures = {}
 
-    def run(band, fine, guess, track=dco.TRACK_MID, steps=STEPS):
+    def run(band, fine, guess, track=dco.TRACK_MID, steps=STEPS, supply=None):
         nonlocal cpu, simulated
-        result = dco.point(values, band, fine, folder, guess=guess, netlist=netlist, track=track, steps=steps)
+        result = dco.point(values, band, fine, folder, guess=guess, netlist=netlist, track=track, steps=steps,
+                           supply=supply)
         cpu += result["cpu_s"]
         simulated += result["sim_s"]
         return result
@@ -96,17 +97,25 @@ def main():
     # Power at the code nearest the top output frequency
     band, fine = dco.nearest_band(low, high, TARGET)
     points = {0: low[band], dco.FINES - 1: high[band]}
-    for _ in range(3):
+    for attempt in range(3):
         nearest = run(band, fine, TARGET)
         points[fine] = nearest["frequency"]
         better = dco.fine_code_for(points, TARGET)
-        if better in points:
+        if better in points or attempt == 2:
             break
         fine = better
     figures["band_6g5"] = band
     figures["fine_6g5"] = fine
     figures["f_6g5_ghz"] = nearest["frequency"] / 1e9
     figures["power_mw"] = nearest["power"] * 1e3
+
+    # Supply pushing at the same code
+    spent = cpu
+    rails = dco.supplies(values)
+    pushed = [run(band, fine, nearest["frequency"], steps=STEPS_CODE, supply=rail)["frequency"] for rail in rails]
+    figures["pushing_pct_per_10mv"] = dco.pushing_pct_per_10mv(*pushed, *rails)
+    print(f"# pushing: vdda {rails[0]:.4g} and {rails[1]:.4g} V, codes at {values['vdd']:.4g} V, "
+          f"{pushed[0] / 1e9:.5g} and {pushed[1] / 1e9:.5g} GHz, cpu {cpu - spent:.1f} s")
 
     if arguments.table:
         for band in TABLE_BANDS:

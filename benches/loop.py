@@ -6,6 +6,7 @@ import argparse
 import json
 import os
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -21,17 +22,26 @@ MODULUS         = 26
 TARGET_HZ       = MODULUS * 250e6
 COSIM           = ROOT / "build/logic/bbpll_ctrl_cosim.so"
 START_ERROR_PS  = 250.0
-# The settling run ends inside the coarse tracking gear (255 cycles after the
-# PRESET start), the gear in which the transistor run starts from it.
-SETTLE_CYCLES   = 248
+# The settling run ends 17 cycles into the fine tracking gear, which follows
+# 255 cycles of the coarse one after the PRESET start, the gear in which the
+# transistor run starts.
+SETTLE_CYCLES   = 272
 # The transistor detector sets the deck's cost. At 25.5 steps a DCO period
 # the run at tt took 187 CPU seconds against 343 at 50.5, settled in the same
 # cycle and ended 0.28 ps nearer zero, a tenth of a tracking step.
 SETTLE_STEPS    = 25.5
 MODEL_STEPS     = (500, 530, 470)
-LOCK_CYCLES     = 11
-STEP_PS         = 10.0
-STEP_CYCLE      = 1
+# The transistor run starts settled in the fine tracking gear. Its first
+# WINDOW_CYCLES hold no step and give the static error over whole periods of
+# the limit cycle, then the step is pulled in at about 0.6 ps a cycle. At tt
+# the limit cycle took ten cycles, so twelve held no whole period.
+WINDOW_CYCLES   = 16
+STEP_PS         = 6.0
+STEP_CYCLE      = WINDOW_CYCLES
+LOCK_CYCLES     = WINDOW_CYCLES + 13
+# codes of the DCO points that fit the model's fine and tracking weights
+HELD_TRACKS     = tuple(range(4, 13))
+HELD_FINES      = (-1, 1)
 IC              = ".ic v(xtop.xdco.n1)=0 v(xtop.xdco.n2)={vdd} v(xtop.xdco.n3)=0"
 # The analog power row is held at tt alone, so only there does the transistor
 # run carry the monitor's TDC, take the power and end a conversion. Elsewhere
@@ -42,6 +52,27 @@ TDC_CORNERS     = ("tt",)
 def cpu_now():
     used = os.times()
     return used.user + used.system + used.children_user + used.children_system
+
+
+class Progress:
+    """A line on standard error as each stage starts and ends."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.started = {}
+        self.last = None
+
+    def start(self, stage):
+        self.started[stage] = (time.time(), cpu_now())
+        self.last = stage
+        print(f"loop {self.corner}: {stage} started", file=sys.stderr, flush=True)
+
+    def end(self, sim_ns, cpu_s=None, stage=None, note="done"):
+        stage = stage or self.last
+        wall, cpu = self.started.pop(stage, (time.time(), cpu_now()))
+        cpu_s = cpu_now() - cpu if cpu_s is None else cpu_s
+        print(f"loop {self.corner}: {stage} {note}, {sim_ns:.1f} ns simulated, {cpu_s:.0f} CPU s, "
+              f"{time.time() - wall:.0f} s", file=sys.stderr, flush=True)
 
 
 # ==============================================================================
@@ -86,33 +117,62 @@ def fit_dco(corner, folder):
                 sim_ns=sum(simulated) * 1e9)
 
 
+def held_points(corner, band, fine, scale, folder):
+    """The deck's frequency at the codes that the transistor run will hold.
+
+    DCO point runs at the preset fine code over the tracking codes of the
+    limit cycle and the step, and at the fine codes either side, are scaled by
+    the deck over the point runs at the probe's codes, because the deck loads
+    the ring differently. Returns (fine, track): (Hz, 1) and the simulated ns.
+    """
+    codes = [(fine, track) for track in HELD_TRACKS]
+    codes += [(fine + shift, lockrun.TRACK_MID) for shift in HELD_FINES if 0 <= fine + shift <= 255]
+    held, simulated = {}, 0.0
+    for code, track in codes:
+        point = dco.point(corner, band, code, folder, guess=TARGET_HZ, track=track)
+        held[(code, track)] = (point["frequency"] * scale, 1)
+        simulated += point["sim_s"]
+    return held, simulated * 1e9
+
+
 # ==============================================================================
 # Model run beside the transistor run
 # ==============================================================================
 
-def model_fits(dco_fit, divider_fit, detector, band, fine, record=None):
-    """Fits of the loop model from this bench's own; None without a model.
+def model_fits(dco_fit, divider_fit, detector, band, fine, held=None):
+    """Fits of the loop model from this bench's block runs; None without a model.
 
-    With the transistor run's record, the table DCO's fine bits are weighted
-    to the frequencies that the deck ran at the codes it held for whole
-    cycles.
+    held maps (fine, track) to the deck's frequency there, from DCO point
+    runs, and the table DCO's fine bits and tracking weight are fitted to it.
     """
     try:
         from bbpll import model, model_fits as fitting
     except ImportError:
         return None
     fits = model.fits_from_loop(dco_fit, divider_fit, detector["balance"], detector["resolve"])
-    if record is not None:
-        if np.any(np.asarray(record["band"]) != band):
-            raise RuntimeError("the transistor run left its band, so its codes give no fine weights")
-        held = fitting.code_frequencies(np.asarray(record["error_ps"]) * 1e-12, record["fine"], MODULUS,
-                                        lockrun.REF_PERIOD, skip=(STEP_CYCLE,), track=record["track"])
-        fits["dco"]["weights"], fits["dco"]["fine_offset"], fits["weight_miss"], fits["dco"]["track_weight"] = \
-            fitting.fine_weights(held, fits["dco"], band)
+    if held is not None:
+        weighted = fitting.code_weights(held, fits["dco"], band)
+        fits["weight_miss"] = weighted.pop("miss")
+        fits["dco"].update(weighted)
         fits["held_codes"] = held
     # The band table is a fit of its own; its miss at the run's codes is kept for the log.
     fits["table_error"] = float(model.table_frequency(fits["dco"], band, fine)) / law_hz(dco_fit, band, fine) - 1.0
     return fits
+
+
+def same_run_weights(fits, band, record):
+    """Fine and tracking weights that the transistor run's own periods would give.
+
+    Printed beside the model's weights as a diagnostic only, because the
+    model compared with that run must take nothing from it.
+    """
+    from bbpll import model_fits as fitting
+    if np.any(np.asarray(record["band"]) != band):
+        raise RuntimeError("the transistor run left its band, so its codes give no fine weights")
+    held = fitting.code_frequencies(np.asarray(record["error_ps"]) * 1e-12, record["fine"], MODULUS,
+                                    lockrun.REF_PERIOD, skip=(STEP_CYCLE,), track=record["track"])
+    weights, offset, miss, track_weight = fitting.fine_weights(held, fits["dco"], band)
+    return dict(weights=weights, offset=offset, miss=miss, track_weight=track_weight, held=held)
 
 
 def law_hz(law, band, fine):
@@ -136,8 +196,8 @@ def fit_detector(corner, folder):
     return model_fits.fit_detector(corner, folder)
 
 
-def model_step_run(corner, fits, band, fine, start_error_ps, folder, attempts=3, tolerance_ps=0.05):
-    """The loop model from the same codes and start error, with the same step.
+def model_step_run(corner, fits, band, fine, track, start_error_ps, folder, attempts=3, tolerance_ps=0.05):
+    """The loop model from the same codes, gear and start error, with the same window and step.
 
     The request is corrected by the first error that the model actually
     shows, because its start timing missed by up to 3 ps at tt. The run
@@ -160,7 +220,9 @@ def model_step_run(corner, fits, band, fine, start_error_ps, folder, attempts=3,
         for _ in range(attempts):
             run = model.preset_start(corner, fits, folder, "step", MODULUS, "track", request * 1e-12,
                                      cycles=LOCK_CYCLES, band=band, fine=fine, edges=edges,
-                                     max_step=1.0 / (TARGET_HZ * steps))
+                                     max_step=1.0 / (TARGET_HZ * steps), settled=True,
+                                     extra_writes=[(model.RESET_CYCLES + 2, "GEAR_TRK",
+                                                    lockrun.GEAR_TRK_GAINS | (track << 12))])
             cpu, sim = cpu + run["cpu_s"], sim + run["sim_ns"]
             record = run["cycles"]
             if record["error"][window].size < LOCK_CYCLES:
@@ -230,72 +292,97 @@ def main():
     # The detector's fit, the settling run and the transistor deck share no
     # result, so the first two run on a second core beside the deck and the
     # bench's wall time is that of the DCO fit and the deck's two runs.
+    progress = Progress(corner["name"])
     with ThreadPoolExecutor(max_workers=1) as pool:
 
         # DCO and detector fits
+        progress.start("block fits (DCO points, detector bisection)")
         fitting = pool.submit(fit_detector, corner, folder / "fit_detector")
         dco_fit = fit_dco(corner, folder / "fit_dco")
         band, fine = dco_fit["band"], dco_fit["fine"]
+        detector = fitting.result()
+        progress.end(dco_fit["sim_ns"] + detector["sim_ns"])
 
         # Probe of the transistor deck
+        progress.start("probe")
         probed = lockrun.probe(corner, COSIM, band, fine, folder / "lock", IC, 1.0 / dco_fit["reset_hz"],
-                               1.0 / TARGET_HZ, MODULUS)
-        detector = fitting.result()
-        lap("fits and probe")
+                               1.0 / TARGET_HZ, MODULUS, settled=True)
+        progress.end(probed["sim_ns"])
 
-        # The law takes the deck's frequency at the probe's codes, because the
-        # deck loads the ring differently from the point runs, and the preset
-        # follows it.
-        scale = probed["preset_frequency"] / law_hz(dco_fit["fit"], band, fine)
+        # The law takes the deck's frequency over a whole feedback period at
+        # the probe's codes, because the deck loads the ring differently from
+        # the point runs, and the preset follows it. Part of a period read
+        # 0.015% slower at ff_cold than the deck ran in lock.
+        scale = probed["cycle_frequency"] / law_hz(dco_fit["fit"], band, fine)
         law = dict(dco_fit["fit"], f_band=dco_fit["fit"]["f_band"] * scale)
         fine = preset_fine(law, band)
-        ratio = law_hz(law, band, fine) / law_hz(law, band, dco_fit["fine"])
+
+        # DCO points at the codes the run will hold, for the model's weights
+        progress.start("DCO points at the held codes")
+        held, held_ns = held_points(corner, band, fine, scale, folder / "held_points")
+        progress.end(held_ns)
+        lap("fits, probe and held-code points")
+
+        # The run starts settled, at the tracking code nearest the target, so
+        # that the slow integrator of the fine tracking gear has no way to go.
+        # At tt, a start at track 8 with the target 0.75 codes below drifted
+        # 0.19 ps a cycle for nine cycles with the integrator still on 8.
+        track = min(HELD_TRACKS, key=lambda code: abs(held[(fine, code)][0] - TARGET_HZ))
+        ratio = held[(fine, track)][0] / probed["cycle_frequency"]
 
         # Settling run beside the transistor run
+        progress.start("settling run (second core)")
         fits = dict(dco=law, divider=probed["divider"], preset=(band, fine))
         settling = pool.submit(settle.settle, corner, fits, COSIM, spice.netlist(), folder / "settle",
                                cycles=SETTLE_CYCLES, start_error_ps=START_ERROR_PS, modulus=MODULUS,
                                max_step=1.0 / (TARGET_HZ * SETTLE_STEPS), edge_step=settle.EDGE_STEP)
 
-        # Transistor run with the phase step
-        result = lockrun.main(corner, COSIM, probed, band, fine, folder / "lock", IC,
+        # Transistor run: quiet window, then the phase step
+        progress.start("transistor run")
+        result = lockrun.main(corner, COSIM, probed, band, fine, folder / "lock", IC, WINDOW_CYCLES,
                               target_ps=detector["balance"] * 1e12, cycles_in_lock=LOCK_CYCLES, step_ps=STEP_PS,
-                              step_cycle=STEP_CYCLE, ratio=ratio, tdc=corner["name"] in TDC_CORNERS)
+                              ratio=ratio, tdc=corner["name"] in TDC_CORNERS, track=track)
+        progress.end(result["sim_ns"], result["cpu_s"])
         settled = settling.result()
+        progress.end(settled["sim_ns"], settled["cpu_s"], "settling run (second core)")
     cpu["transistor run"] = result["cpu_s"]
     cpu["settling run"] = settled["cpu_s"]
     mark = cpu_now()
     figures = lockrun.figures(result)
     rule = figures["rule"]
     devices = spice.device_count(result["deck"])
-    divider_fit = figures["divider"]
+    divider_fit = probed["divider"]
     print(f"# fits at {corner['name']}: band {band}, fine {fine} (points {dco_fit['fine']}), "
           f"f_band {law['f_band'] / 1e9:.4f} GHz (deck over points {scale:.5f}), k_fine {law['k_fine']:.3e}, "
           f"band_ratio {law['band_ratio']:.4f}, divider delay {divider_fit['delay'] * 1e12:.1f} ps, "
-          f"duty {divider_fit['duty']:.3f} (probe {probed['divider']['delay'] * 1e12:.1f} ps, "
-          f"{probed['divider']['duty']:.3f}), detector balance {detector['balance'] * 1e12:.2f} ps")
+          f"duty {divider_fit['duty']:.3f} (probe; transistor run {figures['divider']['delay'] * 1e12:.1f} ps, "
+          f"{figures['divider']['duty']:.3f}), detector balance {detector['balance'] * 1e12:.2f} ps")
     # The settling run is judged from its settled cycle on. Before it, four
     # one-code steps of the acquisition gear at tt left the behavioural DCO's
     # period unchanged, for a reason not found.
-    held = slice(settled["settled_cycle"] or 0, None)
-    settle_periods = loop.feedback_periods(settled["ref_edges"][held], settled["error_ps"][held] * 1e-12)
+    after = slice(settled["settled_cycle"] or 0, None)
+    settle_periods = loop.feedback_periods(settled["ref_edges"][after], settled["error_ps"][after] * 1e-12)
     settle_word = lockrun.code_word(settled["fine"], settled["track"])
-    settle_rule = loop.lock_rule(settled["error_ps"][held], settle_word[held], settle_periods,
-                                 settled["band"][held])
+    settle_rule = loop.lock_rule(settled["error_ps"][after], settle_word[after], settle_periods,
+                                 settled["band"][after])
     print(f"# settling run: start error {settled['start_error_ps']:.1f} ps, settled at cycle "
           f"{settled['settled_cycle']}, final mean {settled['final_mean_ps']:.2f} ps, final fine "
           f"{np.mean(settled['fine'][-loop.LOCK_JUDGED:]):.2f}, {settled['sim_ns']:.0f} ns")
 
-    # Model run beside it
-    model_fit = model_fits(law, divider_fit, detector, band, fine, figures)
+    # Model run from the block fits alone, started at the transistor run's first error
+    model_fit = model_fits(law, divider_fit, detector, band, fine, held)
     model = None
     failed = False
     if model_fit is not None:
+        progress.start("model run")
         try:
-            model = model_step_run(corner, model_fit, band, fine, float(figures["error_ps"][0]), folder / "model")
+            model = model_step_run(corner, model_fit, band, fine, track, float(figures["error_ps"][0]),
+                                   folder / "model")
+            progress.end(model["sim_ns"], model["cpu_s"])
         except Exception as error:  # noqa: BLE001
             # The bench still prints the transistor and settling figures, then fails.
             print(f"# model run failed: {type(error).__name__}: {error}")
+            progress.end(0.0, note="failed")
             failed = True
     lap("model run")
 
@@ -327,11 +414,33 @@ def main():
               f"{model['steps']} steps a DCO cycle, band table miss "
               f"{model_fit['table_error'] * 1e6:.1f} ppm, {model['sim_ns']:.0f} ns")
         print("# model run: fine bit weights " + " ".join(f"{weight:.3f}" for weight in model_fit["dco"]["weights"])
-              + f" (bit 0 first), tracking weight {model_fit['dco']['track_weight']:.4f}, offset "
-              f"{model_fit['dco']['fine_offset']:.3f}, largest miss {model_fit['weight_miss']:.3f} codes, from the "
-              f"deck at (fine, track) "
+              + f" (bit 0 first), tracking weight {model_fit['dco']['track_weight']:.4f} with bit weights "
+              + " ".join(f"{weight:.3f}" for weight in model_fit["dco"].get("track_bits", [1.0] * 4))
+              + f" (bit 0 first), offset "
+              f"{model_fit['dco']['fine_offset']:.3f}, largest miss {model_fit['weight_miss']:.3f} codes, from DCO "
+              f"points scaled to the deck at (fine, track) "
+              + ", ".join(f"{code} ({hz / 1e9:.5f} GHz)" for code, (hz, _) in model_fit["held_codes"].items()))
+        print("# model parameters: DCO band law and held-code weights from DCO point runs scaled by the probe, "
+              "divider delay and duty from the probe, detector balance from its bisection, start error from the "
+              "transistor run's first cycle")
+    try:
+        diagnostic = same_run_weights(model_fit, band, figures) if model_fit is not None else None
+    except Exception as error:  # noqa: BLE001
+        print(f"# same-run diagnostic not formed: {type(error).__name__}: {error}")
+        diagnostic = None
+    if diagnostic is not None:
+        print("# same-run diagnostic (not used by the model): fine bit weights "
+              + " ".join(f"{weight:.3f}" for weight in diagnostic["weights"])
+              + f", tracking weight {diagnostic['track_weight']:.4f}, offset {diagnostic['offset']:.3f}, from the "
+              f"transistor run's periods at (fine, track) "
               + ", ".join(f"{code} ({hz / 1e9:.5f} GHz, {count} cycles)"
-                          for code, (hz, count) in model_fit["held_codes"].items()))
+                          for code, (hz, count) in diagnostic["held"].items()))
+    if figures["static_span"] is not None:
+        print(f"# static error over cycles {figures['static_span'][0]} to {figures['static_span'][1] - 1} "
+              f"({figures['static_periods']} limit-cycle periods) of the quiet window of {WINDOW_CYCLES} cycles")
+    else:
+        print(f"# static error not taken: {figures['static_note']}")
+        judged = False
     print(f"# step of {STEP_PS:g} ps at cycle {STEP_CYCLE}; response = (error before the step - error) / step")
     print("# cycle  error_ps  late  fine  track  lock  response  model_ps  model_codes  model_response")
     for k in range(figures["error_ps"].size):
@@ -355,10 +464,14 @@ def main():
         print(f"step_jump_model = {mismatch['jump_model']:.3f}")
     print_rule("lock", rule)
     print_rule("settle", settle_rule)
-    print(f"static_error_ps = {abs(figures['static_error_ps']):.3f}")
-    print(f"static_error_signed_ps = {figures['static_error_ps']:.3f}")
+    if np.isfinite(figures["static_error_ps"]):
+        print(f"static_error_ps = {abs(figures['static_error_ps']):.3f}")
+        print(f"static_error_signed_ps = {figures['static_error_ps']:.3f}")
+        print(f"static_periods = {figures['static_periods']}")
+    print(f"static_window_cycles = {WINDOW_CYCLES}")
     if np.isfinite(figures["power_mw"]):
         print(f"power_mw = {figures['power_mw']:.4f}")
+        print(f"power_cycles = {figures['power_cycles']}")
     else:
         print("# power: not taken, the monitor's TDC is left out at this corner")
     print(f"count_errors = {figures['count_errors']}")
@@ -376,11 +489,14 @@ def main():
         print("# monitor: no conversion, the TDC is left out at this corner")
     sim_ns = dco_fit["sim_ns"] + detector["sim_ns"] + probed["sim_ns"] + settled["sim_ns"] + result["sim_ns"]
     sim_ns += model["sim_ns"] if model is not None else 0.0
+    print(f"transistor_run_cycles = {lockrun.START_CYCLE + LOCK_CYCLES}")
+    print(f"transistor_run_cpu_s = {result['cpu_s']:.1f}")
     print(f"devices = {devices}")
     print(f"sim_ns = {sim_ns:.1f}")
     print(f"cpu_s = {cpu_now():.1f}")
 
     summary = dict(corner=corner["name"], dco=dco_fit, law=law, divider=divider_fit, detector=detector, cpu_s=cpu,
+                   step_cycle=STEP_CYCLE, held_codes={f"{code}": value for code, value in held.items()},
                    settle=plain({key: value for key, value in settled.items()}), settle_rule=settle_rule,
                    lock=plain({key: value for key, value in figures.items() if key != "periods"}),
                    model=plain(model) if model is not None else None,

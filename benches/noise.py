@@ -10,6 +10,7 @@ import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from time import process_time
 
 import numpy as np
 
@@ -47,6 +48,12 @@ WORKERS = 4
 
 NOMINAL_DIVIDER_DELAY = 40e-12
 NOMINAL_RESOLVE       = 60e-12
+
+# Supply noise cases
+SUPPLY_RMS   = 1e-3      # white, F_LOW to F_HIGH
+TONE_PEAK    = 1e-3
+TONE_HZ      = 50e6
+JITTER_LIMIT = 5e-12     # the jitter row
 
 
 class Account:
@@ -132,6 +139,17 @@ def track_sweep(values, band, fine, folder, netlist, account):
     table = isf.read_table(Path(folder) / "track_steps.txt", 2)
     return isf.segment_frequencies(table[:, 0], table[:, 1], float(values["vdd"]) / 2, len(TRACK_CODES),
                                    1 / TARGET_HZ)
+
+
+def supply_gain(values, band, fine, folder, netlist, account):
+    """K_v (Hz/V) at the lock code, vdda moved either way of nominal."""
+    rails = dco.supplies(values)
+    frequencies = []
+    for rail in rails:
+        point = dco.point(values, band, fine, folder, guess=TARGET_HZ, netlist=netlist, supply=rail)
+        account.add("supply pushing", point["cpu_s"], point["sim_s"])
+        frequencies.append(point["frequency"])
+    return dco.supply_gain(*frequencies, *rails)
 
 
 # ==============================================================================
@@ -273,9 +291,11 @@ def main():
 
     with ThreadPoolExecutor(max_workers=1) as pool:
         sweeping = pool.submit(track_sweep, values, band, fine, folder, netlist, account)
+        pushing = pool.submit(supply_gain, values, band, fine, folder, netlist, account)
         kicks, phases, sensitivity, reference = impulse_sensitivity(values, band, fine, period, folder, netlist,
                                                                      account)
         tracking = sweeping.result()
+        kv = pushing.result()
     track_relative = isf.steps(tracking)
     print("# tracking steps (%): " + ", ".join(f"{a}-{b} {s * 100:.4f}" for a, b, s in
                                                zip(TRACK_CODES, TRACK_CODES[1:], track_relative)))
@@ -330,6 +350,26 @@ def main():
     figures["detector_gain_per_ps"] = budget["gain"] * 1e-12
     figures["sigma_ps"] = budget["sigma"] * 1e12
     figures["loop_bandwidth_mhz"] = budget["bandwidth"] / 1e6
+
+    # Supply noise through the loop at the budget's gain
+    started = process_time()
+    error_transfer = noise.error_transfer(budget["gain"], step)
+    figures["supply_kv_ghz_per_v"] = kv / 1e9
+    figures["supply_jitter_ps_per_mv"] = noise.supply_jitter(kv, SUPPLY_RMS, error_transfer) * 1e12
+    figures["supply_tone_ps"] = noise.supply_tone(kv, TONE_PEAK, TONE_HZ, error_transfer) * 1e12
+
+    # The detector gain falls as supply noise adds to sigma, so the loop
+    # opens and the jitter grows faster than the supply noise.
+    others = (white, flicker, pd["sigma"], pd["flicker"], quantisation)
+    loaded = noise.solve(*others, step, supply_white=noise.supply_rate(kv, SUPPLY_RMS))
+    figures["jitter_1mv_supply_ps"] = loaded["total"] * 1e12
+    figures["supply_limit_uv"] = noise.supply_tolerance(kv, JITTER_LIMIT, others, step) * 1e6
+    rails = dco.supplies(values)
+    print(f"# supply noise: K_v from vdda {rails[0]:.4g} and {rails[1]:.4g} V at the lock code, "
+          f"loop bandwidth {loaded['bandwidth'] / 1e6:.3g} MHz with 1 mV rms, "
+          f"budget {process_time() - started:.1f} s of python cpu")
+    summary.update(supply_kv=kv, supply_rails=list(rails))
+
     summary.update(grid=list(budget["grid"]), free_running=list(budget["free_running"]),
                    densities={key: list(value) for key, value in budget["densities"].items()},
                    error=list(error), parts=budget["parts"], total=budget["total"])

@@ -2003,3 +2003,192 @@ Route-iteration fault out of CI
    day as slow as that of 0fb6c95 the same run would take about 250 CPU
    minutes, so the budget holds only on the machine's faster days.
 
+
+19. Loop figures from untouched runs
+====================================
+
+The loop bench's static error was the tail of its own 10 ps step in the
+coarse tracking gear, and its model was weighted to the transistor run that
+it was compared with. The bench now starts the transistor run settled in
+the fine tracking gear, takes the static error over a quiet window of 16
+reference cycles, applies a 6 ps step after it, and fits the model to block
+runs made before the transistor run (Loop bench, sections 2 to 5). The
+figures below come from the loop bench by hand on the working tree of
+2026-12-23 (schematic for the transistor run, model for the model run),
+unless a run is named.
+
+Preset tracking code from the law
+   The first form started at tracking code 8, the law's code for fine 137.
+   At tt the target lay 0.75 codes below it, and the error drifted 0.19 ps
+   a cycle for nine cycles while the fine gear's integrator, which moves
+   1/16 code a cycle, stayed on 8. No limit cycle formed in the window and
+   the bench stopped before it printed. The start's tracking code is now
+   the one of the DCO points at the held codes nearest 6.5 GHz.
+
+Part of a period read slow
+   The probe scaled the law by the deck's frequency over part of a
+   feedback period, which read 0.015% slower at ff_cold than the deck ran
+   in lock, and the preset then missed by a fine code. The probe now takes
+   N over the time between its first two feedback edges.
+
+Lead edges moved the start
+   The transistor run reaches its first lock cycle through lead edges of
+   the reference at a 1 ns period, which save 9 ns of simulated time.
+   Leading through edge 4 made the start at ss_hot miss the detector's
+   balance by 6.8 ps, because the logic's PRESET write lands at the third
+   edge. The lead now ends at edge 3.
+
+Window too short for a whole period
+   With a window of 12 cycles the limit cycle (about 7 cycles a period)
+   held no whole period at ss_hot, and the static error could not be
+   taken. The window is 16 cycles. With doubled wire loads at ss_hot
+   (``make loop-wire2``) 16 cycles still held no whole period, and that
+   figure stands in signoff/pending.
+
+Power over whole idle cycles
+   The power was averaged over lock cycle 0 alone. It is now averaged from
+   lock cycle 1 to the last reference edge before mon_arm, 14 whole cycles
+   with the output running and the monitor idle, with every analog supply
+   in the one vdda source: 0.8172 mW at tt against 0.801 mW over one cycle
+   in the sign-off run of 5652925.
+
+Cost
+   The transistor run grew from 16 to 34 reference cycles (a quiet window
+   of 16 cycles and 13 after the step, behind the lead and the PRESET
+   cycles). At tt it took 891 CPU s and the bench 1137 s on a quiet
+   machine (887 s for the whole bench in the sign-off run of 5652925), at
+   ss_hot 558 and 798 s, at ff_cold 683 and 930 s. The same runs took
+   1852 s at tt and 1256 s at ss_hot while four other simulations shared
+   the machine: CPU seconds on this machine double with its load.
+
+Model agreement out of reach
+   With every parameter from runs made before the transistor run, the
+   largest step difference read 38.1, 66.0 and 35.0% at tt, ss_hot and
+   ff_cold (limit 20%), against 4.2, 6.6 and 3.5% when the model was
+   weighted to the compared run (sign-off run of 5652925). The attempts
+   are listed below. The first three are loop bench runs by hand; the
+   last two rerun the model run of the bench against its cached transistor
+   runs at tt and ss_hot.
+
+   1. Tracking code preset from the law, the probe's scale over part of a
+      period: the bench stopped before the comparison (above).
+   2. Tracking code from the held DCO points, the probe's scale over a whole
+      feedback period, a 12-cycle window and lead edges to edge 4: 4.49% at
+      tt; at ss_hot the start missed by 6.8 ps, and no whole period fell in
+      the window.
+   3. Lead edges to edge 3 and a 16-cycle window: 38.1, 66.0 and 35.0%.
+   4. Each tracking bit weighted on its own from the held DCO points
+      (``model_fits.code_weights``), which cut the fit's largest miss at tt
+      from 0.095 to 0.044 fine codes: 42.6% at tt and 54.2% at ss_hot.
+   5. As 4, with the model's detector threshold moved onto the deck's
+      (below) at ss_hot: 55.8%.
+
+   The cause is the limit cycle's phase at the step. In the fine tracking
+   gear the error slews 0.5 to 0.8 ps a cycle, and the quiet window holds
+   decisions within 0.1 to 0.3 ps of the detector's balance. A model whose
+   limit cycle reaches the step one cycle apart from the deck's differs by
+   two slews in the step cycle, 1.0 to 1.6 ps or 18 to 27% of the 6 ps
+   step, and by more for two cycles. To keep the phase over 16 independent
+   cycles the model's frequency must hold the deck's within about 10 ppm
+   (0.04 ps a cycle) and its threshold within 0.1 ps. The DCO point runs
+   at 100 time steps a period scatter by up to 50 ppm (dco bench, section
+   3), and at tt the held points stood 11 to 20 ppm above the deck's own
+   periods at the same codes. The detector misses by more:
+
+   - The model's detector samples the feedback through an inverter of
+     1 ps, so its threshold lies 1 ps below its fitted balance point: at
+     tt its decisions split at -0.57 ps against a fitted 0.43 ps, at
+     ss_hot at -1.04 against -0.04 ps.
+   - The detector's bisection drives div and divb from ideal sources
+     through inverters and leaves ref unloaded but for its wire. The
+     deck's decisions split at -0.54 ps at tt and near -1.8 ps at ss_hot,
+     against bisected balances of 0.43 and -0.04 ps. A bisection with the
+     retimer driving div and divb and the monitor's front end on ref and
+     div, from a DC point, read -0.54 ps at tt. Started from uic it read
+     1.0 ps lower, so the detector keeps a state from before its edge for
+     longer than 300 ps, and at ff_cold the DC point of the retimer and
+     the front end did not converge. That bisection was not finished at
+     ss_hot and ff_cold.
+
+   At tt the two detector errors cancel within 0.03 ps, and the figure
+   still reads 38 to 43%, so the frequency alone puts the row out of
+   reach. Two ways would meet it, and neither is taken. A comparison from
+   a common state at the step (the model started at the step cycle from
+   the transistor run's error and codes) takes that state from the
+   compared run. A step of 20 ps or more, against two slews of at most
+   1.6 ps, needs a pull-in of about 30 cycles, about 650 CPU s a corner
+   more, which CI's budget does not hold. The row stands in
+   signoff/pending with its figures from CI. Both detector errors are
+   left for a later change of the model, because they move every figure
+   of the model bench.
+
+20. Supply sensitivity of the oscillator
+========================================
+
+The ring runs from vdda with no bias of its own: each inverter's current
+is set by the supply through its footer slices. The dco bench measured a
+pushing of 2.75, 2.78 and 2.35% per 10 mV at the 6.5 GHz code at tt,
+ss_hot and ff_cold (dco.pushing_pct_per_10mv, K_v of 15 to 18 GHz/V), and
+the noise bench puts 17.8 ps rms of jitter on the output per mV rms of
+white supply noise over 100 kHz to 125 MHz at tt (both benches by hand on
+the working tree of 2026-12-23, schematic). The jitter row of 5 ps then
+holds only below 177 to 230 uV rms of such noise (supply_limit_uv). A
+switch chip's core supply carries millivolts, so the ring needs 25 to
+35 dB of rejection from a later block. Two ways are weighed below. The
+figures are arithmetic on the dco bench's results (band table, pushing and
+power), not simulations of either circuit.
+
+Regulated ring supply
+   A low-dropout regulator between vdda and the ring, with the ring and
+   its three load inverters on its output, takes the supply out of the
+   ring's frequency up to the regulator's bandwidth. The ring then sees
+   its output voltage, fixed at every corner, in place of vdda. At ss_hot
+   vdda is 0.665 V, and a PMOS pass device in ASAP7 needs about 30 to
+   50 mV across it at the ring's 0.4 to 0.6 mW (0.6 to 0.9 mA), so the
+   ring would run at about 0.615 to 0.635 V. At 2.8% per 10 mV that lowers
+   the top band at ss_hot from 7.43 GHz to about 6.3 to 6.6 GHz, below
+   the 7.15 GHz that keeps 10% margin over 6.5 GHz. The range then needs
+   about 15% more from the ring (wider devices in the ring and the banks,
+   about 15 to 20% more ring power, 0.07 to 0.1 mW), or a regulator fed
+   from a higher rail than the 0.7 V one. Rejection of 30 dB at 50 MHz
+   needs a regulator loop gain of 30 dB there (a unity-gain frequency of
+   about 1.6 GHz) or a large output capacitor: about 100 pF, which with the
+   ring's load of about 0.7 kohm puts a pole near 2 MHz, at an area of the
+   order of the whole analog top.
+   The regulator's own quiescent current is about 50 to 100 uA
+   (0.035 to 0.07 mW). Total analog power stays far below the row of
+   13 mW (0.82 mW today).
+
+Supply-insensitive ring bias
+   A current source in place of the footer slices, biased from a
+   reference current (a beta-multiplier or a bandgap current), makes the
+   ring's current, and to first order its frequency, independent of
+   vdda. A current-starved ring keeps a residual pushing from the swing
+   and the junction capacitances, typically a fifth to a tenth of the
+   direct one, which gives 14 to 20 dB, short of the 25 to 35 dB above.
+   The source takes a stack of about 100 to 150 mV at 0.665 V, which
+   cuts the swing and the top band as the regulator does, and its
+   current noise moves every stage together, so its flicker noise adds
+   close-in phase noise that the loop must track. Its power is the ring's
+   plus a bias branch of about 10 to 20 uA.
+
+Either way the loop's bandwidth (about 35 MHz in lock) takes the supply
+noise below it and the ring's rejection the rest, and the range loss at
+ss_hot must be bought back in the ring. The regulated supply gives the
+larger rejection and is the better fit for a switch chip's noisy core
+rail. It is left for a later block, with its own bench: pushing through the
+regulator at 1, 10 and 50 MHz, dropout at ss_hot with the top band, and
+the range table again.
+
+21. Noise cross-check
+=====================
+
+The DCO's phase noise came from one method, the ISF with .noise densities,
+and sat within about 2 dB of a ring's thermal bound. A transient of the DCO
+at its 6.5 GHz code with seeded noise current sources at the ring nodes
+(``make noise-check``; noise, section 5) now checks it. The
+accumulated jitter grew at 1.044 times the noise bench's rate with a time
+step of a fiftieth of the period, and 9.5% below it at a hundredth, within
+the 30% that the check allows, so the estimate was not changed. The figure
+of merit reads -162.8 to -164.1 dB against a bound of -168.3 dB for an
+inverter ring at tt, so the ring lies 4.3 to 5.5 dB above the bound, not 2 dB.

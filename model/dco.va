@@ -70,6 +70,12 @@ module dco(vdda, vss, band4, band3, band2, band1, band0,
     parameter real fine_offset = 0.0;
     // fine codes per tracking code, the tracking code counted from its middle
     parameter real track_weight = 0.25 from [0:inf);
+    // tracking bit weights, each relative to its binary weight, for a bank
+    // whose bits are not in ratio
+    parameter real track_bit_0 = 1.0 from (0:inf);
+    parameter real track_bit_1 = 1.0 from (0:inf);
+    parameter real track_bit_2 = 1.0 from (0:inf);
+    parameter real track_bit_3 = 1.0 from (0:inf);
     // start
     parameter real phase0     = 0.0;
     parameter real t_start    = 0.0   from [0:inf);
@@ -110,8 +116,10 @@ module dco(vdda, vss, band4, band3, band2, band1, band0,
              + 32 * weight_5 * bit(V(fine5), level, soft) + 16 * weight_4 * bit(V(fine4), level, soft)
              + 8 * weight_3 * bit(V(fine3), level, soft) + 4 * weight_2 * bit(V(fine2), level, soft)
              + 2 * weight_1 * bit(V(fine1), level, soft) + weight_0 * bit(V(fine0), level, soft)
-             + track_weight * (8 * bit(V(track3), level, soft) + 4 * bit(V(track2), level, soft)
-                               + 2 * bit(V(track1), level, soft) + bit(V(track0), level, soft) - 8);
+             + track_weight * (8 * track_bit_3 * bit(V(track3), level, soft)
+                               + 4 * track_bit_2 * bit(V(track2), level, soft)
+                               + 2 * track_bit_1 * bit(V(track1), level, soft)
+                               + track_bit_0 * bit(V(track0), level, soft) - 8);
 
         // =====================================================================
         // Frequency

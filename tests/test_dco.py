@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# tests/test_dco.py    band overlap, fine step and DCO deck checks
+# tests/test_dco.py    band overlap, steps, pushing and DCO deck checks
 # ------------------------------------------------------------------------------
 import importlib.util
 import json
@@ -212,6 +212,88 @@ def test_tracking_code_defaults_to_the_middle():
 def test_deck_rejects_codes_out_of_range(band, fine, track):
     with pytest.raises(dco.DcoError):
         dco.deck(spice.corner("tt"), band, fine, 200e-12, netlist="/nonexistent/cells.spice", track=track)
+
+
+# ==============================================================================
+# Supply pushing
+# ==============================================================================
+
+def test_pushing_of_known_runs():
+    # 6.4 to 6.6 GHz over 10 mV: 20 GHz/V, 3.077% of the 6.5 GHz mean
+    assert dco.supply_gain(6.4e9, 6.6e9, 0.695, 0.705) == pytest.approx(20e9, rel=1e-9)
+    assert dco.pushing_pct_per_10mv(6.4e9, 6.6e9, 0.695, 0.705) == pytest.approx(200 / 65, rel=1e-9)
+    assert dco.pushing_pct_per_10mv(6.4e9, 6.6e9, 0.69, 0.71) == pytest.approx(100 / 65, rel=1e-9)
+
+
+def test_swapped_pushing_runs_change_sign():
+    assert dco.pushing_pct_per_10mv(6.6e9, 6.4e9, 0.695, 0.705) == pytest.approx(-200 / 65, rel=1e-9)
+
+
+@pytest.mark.parametrize("runs", [
+    (6.4e9, 6.6e9, 0.705, 0.695),
+    (6.4e9, 6.6e9, 0.7, 0.7),
+    (0.0, 6.6e9, 0.695, 0.705),
+    (6.4e9, math.nan, 0.695, 0.705),
+    (6.4e9, None, 0.695, 0.705),
+    ("x", 6.6e9, 0.695, 0.705),
+])
+def test_garbled_pushing_runs_fail(runs):
+    with pytest.raises(dco.DcoError):
+        dco.pushing_pct_per_10mv(*runs)
+
+
+def test_pushing_supplies_straddle_the_corner():
+    assert dco.supplies(spice.corner("tt")) == pytest.approx((0.695, 0.705))
+    assert dco.supplies(spice.corner("ss_hot")) == pytest.approx((0.660, 0.670))
+    assert dco.supplies(spice.corner("ff_cold"), 10e-3) == pytest.approx((0.725, 0.745))
+
+
+def _vdda_sources(text):
+    return [line for line in text.split("\n") if line[:1].upper() == "V" and line.split()[1] == "vdda"]
+
+
+@pytest.mark.parametrize("signoff", [False, True])
+def test_moved_supply_holds_in_the_deck(tmp_path, monkeypatch, signoff):
+    if signoff:
+        header = tmp_path / "header.spice"
+        header.write_text(".param vdd=0.7\n")
+        monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    else:
+        monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    values = spice.corner("tt")
+    text, _ = dco.deck(values, 16, 136, 154e-12, netlist="/nonexistent/cells.spice", supply=0.705)
+    assert ".param vdd=0.7\n" in text
+    assert _vdda_sources(text) == ["Vdda vdda 0 0.705"]
+    assert text.index(".param vdd=0.7") < text.index("Vdda vdda 0 0.705")
+    assert "Vfine7 sfine7 0 {vdd}" in text
+    assert "v(x1.n2)=0.705" in text
+    assert "val=0.3525 rise=" in text
+    nominal, _ = dco.deck(values, 16, 136, 154e-12, netlist="/nonexistent/cells.spice")
+    assert _vdda_sources(nominal) == ["Vdda vdda 0 {vdd}"]
+
+
+@pytest.mark.parametrize("supply", [math.nan, 0.0, 1.2, "0.7x"])
+def test_deck_rejects_a_bad_supply(supply):
+    with pytest.raises((dco.DcoError, ValueError)):
+        dco.deck(spice.corner("tt"), 16, 136, 154e-12, netlist="/nonexistent/cells.spice", supply=supply)
+
+
+def test_point_at_a_moved_supply(tmp_path, monkeypatch):
+    runs = {}
+
+    def fake_run(text, folder, name, tstop=None, minutes=30):
+        runs[name] = text
+        return dict(values=dict(span=5 / 6.5e9, supply=-1e-3), cpu_s=1.0, deck=Path(folder) / f"{name}.sp")
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* no cells\n")
+    result = dco.point(spice.corner("tt"), 16, 136, tmp_path, guess=6.5e9, netlist=cells, supply=0.695)
+    assert list(runs) == ["dco_b16_f136_t08_v695p0"]
+    assert "Vdda vdda 0 0.695" in runs["dco_b16_f136_t08_v695p0"]
+    assert result["frequency"] == pytest.approx(6.5e9)
+    assert result["power"] == pytest.approx(0.695e-3)
+    assert result["supply"] == pytest.approx(0.695)
 
 
 # ==============================================================================

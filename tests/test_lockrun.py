@@ -11,10 +11,14 @@ VDD = 0.7
 MODULUS = 26
 EDGE = 20e-12
 FIRST_CYCLE = 4
-CYCLES = 12
-OFFSET = 5e-12
+CYCLES = 16
+WINDOW = 14
+OFFSET = 1e-12
+LIMIT = [0.5e-12, 1.5e-12, 0.5e-12, -0.5e-12, -1.5e-12, -0.5e-12]
+WIDE_LIMIT = [4e-12, 5e-12, 4e-12, -4e-12, -5e-12, -4e-12]
 SHORT_PERIOD = 6
-ARM_DELAY = 1e-9
+ARM_CYCLE = 7
+ARM_DELAY = ARM_CYCLE * REF_PERIOD + 1e-9
 IDLE_CURRENT = -2e-3
 ARMED_CURRENT = -5e-3
 MONITOR_CODE = 70
@@ -43,16 +47,19 @@ def level(time, changes, initial=0.0):
     return np.interp(time, points, levels)
 
 
-def waveforms(late=1, track_toggles=False):
-    """A run in lock with the feedback OFFSET late, one feedback period of 25 DCO edges
-    and a supply current that steps when the monitor is armed. The codes hold,
-    unless track_toggles, which moves the tracking code between 8 and 9 at
-    every reference edge."""
+def waveforms(offset=OFFSET, limit=LIMIT, swapped=False, track_toggles=False):
+    """A run in lock with the feedback offset late plus a limit cycle, one
+    feedback period of 25 DCO edges and a supply current that steps when the
+    monitor is armed. The decision is late while the limit cycle is above
+    zero, or early with swapped. The codes hold, unless track_toggles, which
+    moves the tracking code between 8 and 9 at every reference edge."""
     total = FIRST_CYCLE + CYCLES
     stop = REF_FIRST + total * REF_PERIOD
     time = np.arange(0.0, stop, 1e-12)
     ref = REF_FIRST + REF_PERIOD * np.arange(total)
-    feedback = ref + OFFSET
+    shape = np.array([limit[(k - FIRST_CYCLE) % len(limit)] if k >= FIRST_CYCLE else 0.0 for k in range(total)])
+    feedback = ref + offset + shape
+    decisions = (shape > 0) != swapped
     first_edge = ref[FIRST_CYCLE]
     arm = first_edge + ARM_DELAY
 
@@ -65,10 +72,11 @@ def waveforms(late=1, track_toggles=False):
     waves = {"time": time, "v(ref)": pulses(time, ref, REF_PERIOD / 2),
              "v(div_clk)": pulses(time, feedback, REF_PERIOD / 2),
              "v(xtop.ck_div)": pulses(time, ticks, np.median(np.diff(ticks)) / 2),
-             "v(late)": np.full_like(time, VDD * late), "v(lock)": np.full_like(time, VDD),
+             "v(late)": level(time, [(edge + 50e-12, VDD * late) for edge, late in zip(ref, decisions)]),
+             "v(lock)": np.full_like(time, VDD),
              "v(mon_arm)": level(time, [(arm, VDD)]),
              "v(mon_done)": level(time, [(arm + 20e-9, VDD)]),
-             "v(xtop.xmonitor.start)": level(time, [(ref[FIRST_CYCLE + 1] + 10e-12, VDD)]),
+             "v(xtop.xmonitor.start)": level(time, [(ref[FIRST_CYCLE + ARM_CYCLE + 1] + 10e-12, VDD)]),
              "i(vdda)": np.where(time < arm, IDLE_CURRENT, ARMED_CURRENT)}
     for k in range(8):
         waves[f"v(fine{k})"] = np.full_like(time, VDD * ((141 >> k) & 1))
@@ -87,7 +95,7 @@ def waveforms(late=1, track_toggles=False):
 def result_of(waves, first_edge):
     record = lockrun.cycles(waves, VDD, first_edge)
     return dict(waves=waves, record=record, vdd=VDD, first_edge=first_edge, modulus=MODULUS,
-                dead_zone_ps=3.0, arm_edge=first_edge)
+                dead_zone_ps=3.0, arm_edge=first_edge, window=WINDOW)
 
 
 @pytest.fixture(scope="module")
@@ -96,20 +104,37 @@ def known():
     return lockrun.figures(result_of(waves, first_edge))
 
 
-def test_offset_of_five_ps(known):
-    assert known["error_ps"] == pytest.approx(np.full(CYCLES, 5.0), abs=0.05)
-    assert known["static_error_ps"] == pytest.approx(5.0, abs=0.05)
+def test_static_error_is_the_offset_over_whole_periods(known):
+    shape = np.array([LIMIT[k % len(LIMIT)] for k in range(CYCLES)])
+    assert known["error_ps"] == pytest.approx((OFFSET + shape) * 1e12, abs=0.05)
+    assert known["static_error_ps"] == pytest.approx(OFFSET * 1e12, abs=0.05)
+    assert known["static_span"] == (6, 12) and known["static_periods"] == 1
+
+
+def test_static_error_needs_a_whole_period_in_the_window():
+    waves, first_edge = waveforms()
+    figures = lockrun.figures(dict(result_of(waves, first_edge), window=8))
+    assert np.isnan(figures["static_error_ps"]) and "no whole limit-cycle period" in figures["static_note"]
 
 
 def test_supply_current_averaged_until_the_monitor_is_armed(known):
     assert known["power_mw"] == pytest.approx(-IDLE_CURRENT * VDD * 1e3, rel=1e-3)
+    assert known["power_cycles"] == ARM_CYCLE - 1
+
+
+def test_power_needs_four_idle_cycles():
+    waves, first_edge = waveforms()
+    arm = first_edge + 4 * REF_PERIOD + 1e-9
+    waves["v(mon_arm)"] = level(waves["time"], [(arm, VDD)])
+    with pytest.raises(lockrun.LockRunError):
+        lockrun.figures(result_of(waves, first_edge))
 
 
 def test_no_power_without_the_tdc():
     waves, first_edge = waveforms()
     figures = lockrun.figures(dict(result_of(waves, first_edge), tdc=False))
     assert np.isnan(figures["power_mw"])
-    assert figures["static_error_ps"] == pytest.approx(5.0, abs=0.05)
+    assert figures["static_error_ps"] == pytest.approx(OFFSET * 1e12, abs=0.05)
 
 
 def test_monitor_without_tdc_keeps_the_front_end():
@@ -127,12 +152,13 @@ def test_period_of_25_edges_is_a_count_error(known):
     assert sorted(set(known["counts"])) == [MODULUS - 1, MODULUS]
 
 
-def test_late_feedback_with_late_decisions_has_no_sign_error(known):
-    assert known["sign_errors"] == 0
+def test_decisions_that_follow_the_error_have_no_sign_error():
+    waves, first_edge = waveforms(offset=0.0, limit=WIDE_LIMIT)
+    assert lockrun.figures(result_of(waves, first_edge))["sign_errors"] == 0
 
 
 def test_swapped_late_is_a_sign_error_every_cycle():
-    waves, first_edge = waveforms(late=0)
+    waves, first_edge = waveforms(offset=0.0, limit=WIDE_LIMIT, swapped=True)
     figures = lockrun.figures(result_of(waves, first_edge))
     assert figures["sign_errors"] == CYCLES - 1
 
@@ -153,7 +179,7 @@ def test_moving_tracking_code_counts_as_code_moves():
 def test_monitor_conversion_read_at_its_edge(known):
     assert known["monitor"]["done"]
     assert known["monitor"]["code"] == MONITOR_CODE
-    assert known["monitor"]["error_ps"] == pytest.approx(5.0, abs=0.05)
+    assert known["monitor"]["error_ps"] == pytest.approx((OFFSET + LIMIT[(ARM_CYCLE + 1) % 6]) * 1e12, abs=0.05)
 
 
 def test_missing_vector_fails():
@@ -174,11 +200,70 @@ def test_missing_feedback_edge_fails():
 
 def test_reference_step_moves_every_later_edge():
     edges = lockrun.reference_edges(10e-12, 8, step=30e-12, step_index=5)
-    plain = REF_FIRST + REF_PERIOD * np.arange(8)
+    plain = np.array([lockrun.edge_time(k) for k in range(8)])
     assert edges[0] == REF_FIRST
     assert np.diff(edges - plain).tolist() == pytest.approx([10e-12, 0, 0, 0, 30e-12, 0, 0])
     with pytest.raises(lockrun.LockRunError):
         lockrun.reference_edges(0.0, 8, step=30e-12, step_index=0)
+
+
+def test_cycle_frequency_over_a_whole_feedback_period():
+    waves, _ = waveforms()
+    feedback = np.array([10e-9, 10e-9 + 4.001e-9])
+    assert lockrun.cycle_frequency(waves, VDD, feedback, MODULUS, 16, 141) == pytest.approx(MODULUS / 4.001e-9)
+    with pytest.raises(lockrun.LockRunError):
+        lockrun.cycle_frequency(waves, VDD, feedback, MODULUS, 16, 140)
+    with pytest.raises(lockrun.LockRunError):
+        lockrun.cycle_frequency(waves, VDD, feedback[:1], MODULUS, 16, 141)
+    moving, _ = waveforms(track_toggles=True)
+    with pytest.raises(lockrun.LockRunError):
+        lockrun.cycle_frequency(moving, VDD, np.array([9.5e-9, 13.5e-9]), MODULUS, 16, 141)
+
+
+def test_probe_holds_its_codes_and_the_run_takes_the_reset_gains():
+    assert lockrun._writes(16, 137, gains=0)[lockrun.PRESET_CYCLE + 1] == (lockrun.ADDRESS_GEAR_TRK, 0x8000)
+    assert lockrun._writes(16, 137)[lockrun.PRESET_CYCLE + 1] == (lockrun.ADDRESS_GEAR_TRK, 0x8041)
+
+
+def test_preset_start_writes_the_tracking_code_before_the_start():
+    writes = lockrun._writes(16, 137, settled=True, track=6)
+    assert writes[lockrun.PRESET_CYCLE] == (lockrun.ADDRESS_PRESET, 16 | 137 << 5 | 1 << 13 | 1 << 15)
+    assert writes[lockrun.PRESET_CYCLE + 1] == (lockrun.ADDRESS_GEAR_TRK, 0x6041)
+    assert writes[lockrun.START_CYCLE] == (lockrun.ADDRESS_CTRL, 0x1)
+    assert lockrun.PRESET_CYCLE + 1 < lockrun.CODES_CYCLE
+    with pytest.raises(lockrun.LockRunError):
+        lockrun._writes(16, 137, track=16)
+
+
+def test_lead_edges_are_short_and_the_cycles_from_the_band_change_whole():
+    edges = lockrun.reference_edges(0.0, lockrun.START_CYCLE + 3)
+    periods = np.diff(edges)
+    lead = lockrun.LEAD_EDGES
+    assert lead < lockrun.CODES_CYCLE
+    assert periods[:lead] == pytest.approx([lockrun.LEAD_PERIOD] * lead)
+    assert periods[lead:] == pytest.approx([REF_PERIOD] * (periods.size - lead))
+    assert lockrun.edge_time(1.5, 1e-9) == pytest.approx(1e-9 + 1.5 * lockrun.LEAD_PERIOD)
+    assert lockrun.edge_time(lockrun.CODES_CYCLE + 0.5) == pytest.approx(
+        lockrun.edge_time(lockrun.CODES_CYCLE) + REF_PERIOD / 2)
+
+
+def test_reference_falls_midway_in_every_cycle():
+    edges = lockrun.reference_edges(0.0, 8)
+    text = lockrun.reference_pwl(edges, edges[-1] + 1e-9)
+    points = [tuple(float(value.strip("{}").replace("vdd", "0.7")) for value in line.split())
+              for line in text.replace("+ ", "").split("\n")]
+    rises = [time + EDGE / 2 for (time, low), (_, high) in zip(points, points[1:]) if low == 0 and high == 0.7]
+    falls = [time + EDGE / 2 for (time, high), (_, low) in zip(points, points[1:]) if high == 0.7 and low == 0]
+    assert rises == pytest.approx(list(edges), abs=1e-15)
+    assert np.array(falls) - edges == pytest.approx(np.append(np.diff(edges), REF_PERIOD) / 2, abs=1e-15)
+
+
+def test_writes_are_set_up_at_the_fall_before_their_edge():
+    text = lockrun.stimulus(REF_FIRST, {2: (0x4, 0xffff), lockrun.START_CYCLE: (0x0, 0x1)}, 30e-9)
+    times = [float(line.split()[0]) for line in text.splitlines()]
+    enables = [line.split()[2] for line in text.splitlines()]
+    rises = [time for time, (before, after) in zip(times[1:], zip(enables, enables[1:])) if (before, after) == ("0s", "1s")]
+    assert rises == pytest.approx([lockrun.edge_time(1.5), lockrun.edge_time(lockrun.START_CYCLE - 0.5)], abs=1e-15)
 
 
 # ==============================================================================
@@ -194,9 +279,9 @@ def test_start_phase_lands_the_first_edge_on_target(reset_period, middle_period,
     # The main run presets a code 0.3% faster and shifts the reference, which
     # moves both code changes. The shorter periods put the release after them.
     ratio, delay, target = 1.003, 60.0e-12, 0.43e-12
-    band_change = REF_FIRST + (lockrun.CODES_CYCLE - 1) * REF_PERIOD + 70e-12
-    fine_change = REF_FIRST + lockrun.CODES_CYCLE * REF_PERIOD + 70e-12
-    start_edge = REF_FIRST + lockrun.START_CYCLE * REF_PERIOD
+    band_change = lockrun.edge_time(lockrun.CODES_CYCLE - 1) + 70e-12
+    fine_change = lockrun.edge_time(lockrun.CODES_CYCLE) + 70e-12
+    start_edge = lockrun.edge_time(lockrun.START_CYCLE)
     middle = middle_period != reset_period
 
     def history(shift, period_after):

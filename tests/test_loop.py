@@ -226,6 +226,66 @@ def test_feedback_periods_from_errors():
 
 
 # ==============================================================================
+# Static error
+# ==============================================================================
+# A limit cycle of six cycles about an offset, with decisions taken against
+# zero. Over whole periods its mean is the offset; a window cut mid-period
+# would not be.
+
+CYCLE_PS = [0.5, 1.5, 0.5, -0.5, -1.5, -0.5]
+
+
+def limit_record(offset, periods=4, lead=(0.0, -0.5)):
+    shape = np.array(list(lead) + CYCLE_PS * periods)
+    error = shape + offset
+    return error, (shape > 0).astype(int)
+
+
+@pytest.mark.parametrize("offset", [2.0, -3.0])
+def test_static_error_is_the_offset_of_the_limit_cycle(offset):
+    error, late = limit_record(offset)
+    mean, span, periods = loop.static_error(error, late)
+    assert mean == pytest.approx(offset)
+    assert periods == 3 and span[1] - span[0] == 18
+
+
+def test_static_error_leaves_out_the_part_period_before_and_after():
+    error, late = limit_record(0.0)
+    error[:2] = 40.0
+    error[-3:] = -40.0
+    assert loop.static_error(error, late)[0] == pytest.approx(0.0)
+
+
+def test_static_error_keeps_to_its_window():
+    error, late = limit_record(1.0, periods=6)
+    error[20:] -= 8.0
+    mean, span, _ = loop.static_error(error, late, 0, 20)
+    assert mean == pytest.approx(1.0) and span[1] <= 20
+
+
+def test_static_error_needs_a_whole_period():
+    error, late = limit_record(0.0, periods=1)
+    with pytest.raises(WaveformError):
+        loop.static_error(error, late)
+
+
+@pytest.mark.parametrize("change", ["nan", "decision", "length", "window"])
+def test_static_error_garbled_input_fails(change):
+    error, late = limit_record(0.0)
+    window = (0, error.size)
+    if change == "nan":
+        error[5] = np.nan
+    elif change == "decision":
+        late[5] = 2
+    elif change == "length":
+        late = late[:-1]
+    else:
+        window = (3, error.size + 1)
+    with pytest.raises(WaveformError):
+        loop.static_error(error, late, *window)
+
+
+# ==============================================================================
 # Step response agreement
 # ==============================================================================
 # A clean pull-in from a 30 ps step at cycle 2, then a limit cycle whose every

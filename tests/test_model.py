@@ -65,6 +65,7 @@ a{prefix}clock [{prefix}ck] [{prefix}ck_d] sense"""
 @pytest.mark.parametrize("band, fine, dco_table, track, step", [(band, fine, None, 8, STEP) for band, fine in CODES]
                          + [(16, 143, weighted(), 8, STEP), (16, 144, weighted(), 8, STEP), (16, 143, None, 2, STEP),
                             (16, 143, dict(table(), track_weight=0.3), 13, STEP),
+                            (16, 143, dict(table(), track_weight=0.24, track_bits=[1.0, 1.1, 0.9, 0.8]), 7, STEP),
                             (16, 143, None, 8, model_run.max_step_for(26)),
                             (3, 115, None, 8, model_run.max_step_for(13))])
 def test_table_dco_runs_at_the_table_frequency_with_fixed_edge_lag(tmp_path, band, fine, dco_table, track, step):

@@ -349,3 +349,39 @@ def test_detector_fit_fails_when_late_never_moves(monkeypatch):
     with pytest.raises(FitError):
         model_fits.fit_detector(dict(vdd=0.7, rscale=1, cscale=1, wire=1, process="tt", temp=25), "unused",
                                 netlist=__file__)
+
+
+def test_code_weights_recover_a_short_tracking_msb():
+    # a bank whose bit 3 is 20% short: the step from track 7 to 8 is small
+    table = known_table()
+    true = dict(table, weights=[1.0] * 8, fine_offset=0.0, track_weight=0.24, track_bits=[1.0, 1.0, 1.0, 0.8])
+    pairs = [(137, track) for track in range(4, 13)] + [(136, 8), (138, 8)]
+    held = {pair: (float(model_deck.table_frequency(true, 16, pair[0], pair[1])), 1) for pair in pairs}
+    fit = model_fits.code_weights(held, table, 16)
+    assert fit["miss"] < 1e-3
+    assert fit["track_bits"][3] / fit["track_bits"][0] == pytest.approx(0.8, abs=1e-3)
+    fitted = dict(table, **{key: value for key, value in fit.items() if key != "miss"})
+    for pair in pairs:
+        assert model_deck.table_frequency(fitted, 16, *pair) == pytest.approx(held[pair][0], rel=1e-9)
+    # one tracking weight cannot meet the short step, and misses by more
+    assert model_fits.fine_weights(held, table, 16)[2] > 20 * fit["miss"]
+
+
+def test_code_weights_without_tracking_bits_is_the_fine_weight_fit():
+    table = known_table()
+    true = dict(table, weights=[1.0] * 8, fine_offset=0.0, track_weight=0.3)
+    pairs = [(143, 6), (143, 9), (143, 12), (144, 7), (144, 10)]
+    held = {pair: (float(model_deck.table_frequency(true, 16, *pair)), 3) for pair in pairs}
+    fit = model_fits.code_weights(held, table, 16, track_bits=False)
+    assert "track_bits" not in fit
+    assert (fit["weights"], fit["fine_offset"], fit["miss"], fit["track_weight"]) == \
+        model_fits.fine_weights(held, table, 16)
+
+
+def test_weighted_track_weights_each_bit():
+    table = dict(known_table(), track_bits=[1.0, 2.0, 1.0, 0.5])
+    assert model_deck.weighted_track(table, 7) == pytest.approx(1 + 4 + 4)
+    assert model_deck.weighted_track(table, 8) == pytest.approx(4)
+    assert model_deck.weighted_track(known_table(), 8) == 8
+    with pytest.raises(model_deck.ModelError):
+        model_deck.weighted_track(table, 7.5)

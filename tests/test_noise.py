@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# tests/test_noise.py    jitter budget: integration, loop and detector gain
+# tests/test_noise.py    jitter budget: integration, loop, detector gain, supply
 # ------------------------------------------------------------------------------
 import math
 
@@ -284,3 +284,96 @@ def test_worst_limit_cycle_in_both_orders():
     assert values[1] == pytest.approx(1e-12 / math.sqrt(2))
     with pytest.raises(BudgetError):
         noise.worst_rms([])
+
+
+# ==============================================================================
+# Supply noise
+# ==============================================================================
+
+KV = 19.5e9      # 3% of 6.5 GHz per 10 mV
+
+
+def flat(frequency):
+    return np.ones_like(frequency)
+
+
+def test_supply_jitter_of_a_free_running_dco():
+    # 1 mV rms flat from 100 kHz to 125 MHz: fractional frequency 3e-3 rms,
+    # timing density (KV/f0)^2 S_v / (2 pi f)^2
+    density = 1e-6 / (125e6 - 100e3)
+    expected = KV / 6.5e9 / (2 * math.pi) * math.sqrt(density * (1 / 100e3 - 1 / 125e6))
+    assert noise.supply_jitter(KV, 1e-3, flat) == pytest.approx(expected, rel=1e-4)
+    assert expected == pytest.approx(135.0e-12, rel=1e-2)
+
+
+def test_supply_jitter_scales_with_the_gain_and_the_noise():
+    single = noise.supply_jitter(KV, 1e-3, flat)
+    assert noise.supply_jitter(2 * KV, 1e-3, flat) == pytest.approx(2 * single, rel=1e-9)
+    assert noise.supply_jitter(-KV, 1e-3, flat) == pytest.approx(single, rel=1e-9)
+    assert noise.supply_jitter(KV, 0.5e-3, flat) == pytest.approx(single / 2, rel=1e-9)
+
+
+def test_supply_tone_free_running():
+    # peak x = KV A / (2 pi fm f0)
+    expected = KV * 1e-3 / (2 * math.pi * 50e6 * 6.5e9)
+    assert noise.supply_tone(KV, 1e-3, 50e6, flat) == pytest.approx(expected, rel=1e-12)
+    assert noise.supply_tone(2 * KV, 1e-3, 50e6, flat) == pytest.approx(2 * expected, rel=1e-12)
+    assert noise.supply_tone(KV, 1e-3, 100e6, flat) == pytest.approx(expected / 2, rel=1e-12)
+
+
+def test_supply_tone_through_the_loop():
+    # sigma 20 ps and a 2e-4 step give a loop near 3 MHz
+    gain = noise.bang_bang_gain(20e-12)
+    error = noise.error_transfer(gain, 2e-4)
+    assert 1e6 < noise.bandwidth(gain, 2e-4) < 5e6
+    inside = noise.supply_tone(KV, 1e-3, 10e3, error) / noise.supply_tone(KV, 1e-3, 10e3, flat)
+    outside = noise.supply_tone(KV, 1e-3, 100e6, error) / noise.supply_tone(KV, 1e-3, 100e6, flat)
+    assert inside < 0.02
+    assert outside == pytest.approx(1.0, abs=0.05)
+    assert noise.supply_jitter(KV, 1e-3, error) < 0.5 * noise.supply_jitter(KV, 1e-3, flat)
+
+
+def test_solve_takes_small_supply_noise_as_the_linear_figure():
+    sources = (8e-16, 0.0, 0.2e-12, 0.0, 3e-12)
+    quiet = noise.solve(*sources, 7e-4)
+    rms = 1e-7
+    loaded = noise.solve(*sources, 7e-4, supply_white=noise.supply_rate(KV, rms))
+    linear = noise.supply_jitter(KV, rms, noise.error_transfer(quiet["gain"], 7e-4))
+    assert "supply" not in quiet["parts"]
+    assert loaded["parts"]["supply"] == pytest.approx(linear, rel=0.02)
+    assert loaded["total"] > quiet["total"]
+
+
+def test_supply_tolerance_reaches_the_limit():
+    sources = (8e-16, 0.0, 0.2e-12, 0.0, 1.5e-12)
+    rms = noise.supply_tolerance(KV, 5e-12, sources, 2e-4)
+    total = noise.solve(*sources, 2e-4, supply_white=noise.supply_rate(KV, rms))["total"]
+    assert total == pytest.approx(5e-12, rel=0.03)
+    assert noise.supply_tolerance(2 * KV, 5e-12, sources, 2e-4) == pytest.approx(rms / 2, rel=0.03)
+    assert noise.supply_tolerance(KV, 1e-12, sources, 2e-4) == 0.0
+    with pytest.raises(BudgetError):
+        noise.supply_tolerance(KV, math.nan, sources, 2e-4)
+
+
+@pytest.mark.parametrize("kv, volts, error", [
+    (math.nan, 1e-3, flat),
+    ("19.5e9", 1e-3, flat),
+    (KV, -1e-3, flat),
+    (KV, None, flat),
+    (KV, 1e-3, None),
+    (KV, 1e-3, lambda f: -np.ones_like(f)),
+    (KV, 1e-3, lambda f: np.ones(3)),
+    (KV, 1e-3, lambda f: np.full_like(f, np.nan)),
+    (KV, 1e-3, lambda f: ["x"] * len(f)),
+])
+def test_garbled_supply_input_fails(kv, volts, error):
+    with pytest.raises(BudgetError):
+        noise.supply_jitter(kv, volts, error)
+    with pytest.raises(BudgetError):
+        noise.supply_tone(kv, volts, 50e6, error)
+
+
+@pytest.mark.parametrize("frequency", [0.0, -50e6, math.inf, None])
+def test_supply_tone_at_a_bad_frequency_fails(frequency):
+    with pytest.raises(BudgetError):
+        noise.supply_tone(KV, 1e-3, frequency, flat)

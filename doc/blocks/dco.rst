@@ -144,6 +144,37 @@ corner. The band table runs at 50 time steps a guessed period with a longest
 step of 8 ps. Raising the longest step from 5 to 8 ps took 6% of the time
 points off at tt and 13% at ss_hot.
 
+The supply pushing is measured at the code nearest 6.5 GHz, with the
+tracking code at 8. Two points are run with vdda 5 mV below and 5 mV above
+the corner's supply, and the figure is the change of frequency over those
+10 mV in % of the mean of the two points. Only the Vdda source of the deck
+moves, and it is written as a number so that it holds under a sign-off
+header too. The cell and its three load inverters, which share vdda in the
+analog top, move with it. The code inputs stay at the corner's supply,
+because they come from the logic. The figures below come from
+``python3 benches/dco.py --corner CORNER`` on the working tree of
+2026-12-23 (schematic netlists, single wire loads). The same runs repeated
+every figure of the first table of this section to its last digit. The
+pushing at each corner is given below.
+
+==============================  =============  =============  =============
+Figure                          tt             ss_hot         ff_cold
+==============================  =============  =============  =============
+band and fine at 6.5 GHz        16, 136        28, 165        9, 131
+vdda of the two points, V       0.695, 0.705   0.660, 0.670   0.730, 0.740
+frequency at the two, GHz       6.415, 6.593   6.417, 6.598   6.424, 6.577
+supply gain K_v, GHz/V          17.9           18.1           15.3
+dco.pushing_pct_per_10mv        2.75           2.78           2.35
+==============================  =============  =============  =============
+
+The two points run at 100 time steps a guessed period and took 4.9, 4.8 and
+3.8 CPU s at tt, ss_hot and ff_cold, against 111, 111 and 105 s for the
+whole bench. When the code inputs move with vdda, as they would if the logic
+shared the supply, the pushing rose to 3.10, 3.21 and 2.59% per 10 mV at the
+same codes (dco point runs with the corner's vdd moved as a whole, outside
+the bench). The likely path is the band bits, which drive the gates of the
+footer slices directly.
+
 The carries the loop makes near lock were run at band 16 (``--carry``, 200
 time steps a period) on the cell with ring inverters of 160 fins, before
 they went to 176, and are given below. A fine LSB carry moves the fine
@@ -219,6 +250,10 @@ LSB (0.017% of f) is below what the bench resolves in one pair of runs.
 With 1.05 fF more on every net (wire=8) the top at ss_hot fell from 7.74 to
 7.53 GHz (2.6%) on the cell with ring inverters of 160 fins, so the range
 margin does not rest on the 0.15 fF wire estimate.
+
+The ring runs from vdda without a regulator, so every 10 mV on vdda moves
+the frequency by 2.4 to 2.8% (section 3). The effect of supply noise through
+the loop is given in the noise block description.
 
 Noise was not simulated in this bench. The noise analysis uses BSIM-CMG
 default flicker parameters, because the model cards hold none.

@@ -50,37 +50,59 @@ codes, and at ss_hot the steps there were a fifth larger than the slope over
 32 codes. band_ratio comes from the bands either side at fine code 128.
 
 The whole deck loads the ring differently from the point runs, so f_band is
-scaled until the law meets the probe's DCO frequency in the deck at the same
-codes. The preset of the transistor run, the settling run and the model run
-is the scaled law's code nearest 6.5 GHz in that band.
+scaled until the law meets the deck's frequency at the same codes. The probe
+gives that frequency over the whole feedback period between its two
+feedback edges, with the tracking gear started at zero gains so that the
+codes hold and every block runs as in lock. The preset fine code of the
+transistor run, the settling run and the model run is the scaled law's code
+nearest 6.5 GHz in that band.
 
-The divider's delay (modulo one DCO period) and duty come from the feedback
-edges of the transistor run itself for the model run, and from the probe's
-two feedback edges for the settling run, which is started beside the
-transistor run on a second core and so cannot wait for it. The two fits
-agreed within 0.3 ps and 0.001 of duty at every corner. The detector's
-balance point comes from a bisection on the transistor bbpd
-(``model_fits.fit_detector``). Nothing is carried in from another bench.
+A second set of DCO point runs is made at the codes the transistor run will
+hold: the preset fine code at tracking codes 4 to 12, and the fine codes
+either side at tracking code 8. Scaled by the same ratio, they give the
+tracking code of the start (section 3) and the model's fine and tracking
+weights (section 5).
+
+The divider's delay (modulo one DCO period) and duty come from the probe's
+two feedback edges, for the settling run and for the model run. The same fit
+of the transistor run is printed beside it. The detector's balance point
+comes from a bisection on the transistor bbpd (``model_fits.fit_detector``).
+Nothing is carried in from another bench, and no parameter of the model comes
+from the transistor run it is compared with.
 
 3. Start in lock
 ================
 
 rst_n rises before the first reference edge, the logic's reset synchroniser
 holds it in reset through edges 0 and 1, and it drives the reset codes
-(band 16, fine 128, tracking code 8). It puts the PRESET band on the DCO one
-edge after the write and the fine code two edges after it. PRESET is written
-in cycle 2 and CTRL.start in cycle 5, which is the first cycle in lock, so the
-DCO runs one whole cycle at the preset codes and the tracking gear starts
-from the preset code with a clean integral, as in the loop model. The
-tracking code starts at GEAR_TRK.code, 8 after reset. The bench fails if the
-DCO is not at the preset codes in the first cycle in lock.
+(band 16, fine 128, tracking code 8). PRESET is written in cycle 2 with the
+tracking and settled bits set, and GEAR_TRK in cycle 3 with its reset gains
+and the tracking code of the start. The idle logic loads the fine code and
+GEAR_TRK.code together, so the DCO takes the preset band at edge 3 and the
+preset fine and tracking codes at edge 4. CTRL.start follows in cycle 5,
+the first cycle in lock, so the DCO runs one whole cycle at the preset codes
+and the fine tracking gear starts from them with a clean integral, as in the
+loop model. The bench fails if the DCO is not at the preset codes in the
+first cycle in lock.
 
-A PRESET start enters the coarse tracking gear, whose steps are four
-tracking codes (one fine LSB), and its 255 cycles outlast every run of this
-bench. The transistor run, the settling run and the model run are therefore
-all judged in the coarse tracking gear. The fine tracking gear, one tracking
-code a step, runs only in the loop model (noise bench limit cycle, model
-bench) and the logic bench.
+The edges up to edge 3 come 1 ns apart. The logic only counts them, and the
+deck's cost follows its simulated time, so the probe and the transistor run
+are each 9 ns shorter than with whole cycles. The cycles from the band change
+at edge 3 stay whole, so that the probe times the DCO between the band and
+the fine change, and the divider's release falls inside the cycle before the
+start at the preset codes. With edge 3 also 1 ns after edge 2, the band
+changed 1 ns before the fine code, the probe timed the DCO between them over
+six periods only, and the start at ss_hot missed the detector's balance by
+6.8 ps.
+
+The settled bit skips the coarse tracking gear, so the transistor run is in
+the fine tracking gear of normal lock from its first cycle: one tracking
+code a step through the proportional term and 1/16 of a code a cycle through
+the integrator. The integrator needs about 16 cycles to move one code, so a
+start one code off the target would drift through the whole window. The
+tracking code of the start is therefore the one whose frequency in the deck
+lies nearest 6.5 GHz, from the DCO point runs at the held codes (section 2),
+and the limit cycle straddles the target from the first cycle.
 
 The start error is set by the bench. The probe holds the divider in restart
 until a release about N DCO periods before the start edge and runs to the
@@ -92,22 +114,21 @@ start phase allows for the DCO's frequency before, between and after them
 (``lockrun.start_phase``, tested on synthetic edges with the release before
 and after the changes).
 
-MON_CTRL is written in cycle 3, so that mon_arm rises one cycle into lock
-and the monitor's first conversion starts in lock cycle 2. At tt the
-conversion ends inside the run (after 26 ns). The vernier TDC, 207 of the 761
+The first 16 cycles in lock carry no step and the monitor is idle in them.
+They give the static error and the analog power (section 4). MON_CTRL is
+written three cycles before the step, so that mon_arm rises in the cycle
+before it and the monitor's first conversion starts at the step's edge. At
+tt the conversion ends inside the run. The vernier TDC, 207 of the 761
 transistors, is left out of the probe, where the monitor is never armed, and
 of the transistor run at ss_hot and ff_cold, where no power row is held. The
 front end stays, so the reference and the feedback carry the same load, and
 the TDC's outputs to the logic are held low. This saves a quarter of those
-runs' CPU. At ss_hot a conversion would take 42 ns (70 laps of a 593 ps ring)
-and end after the run anyway.
+runs' CPU.
 
-The step moves every reference edge from cycle 1 on by 10 ps late, so the
-error falls by 10 ps in that cycle and the tracking gear pulls it back. The
-step is sized to the run: the tracking gear slews 2.3 to 3.2 ps a cycle on
-the code below the target at the three corners, so 10 ps is pulled in
-within about six cycles, and the lock rule's eight cycles hold the end of
-the slew and the limit cycle after it.
+The step moves every reference edge from lock cycle 16 on by 6 ps late, so
+the error falls by 6 ps in that cycle and the fine tracking gear pulls it
+back at about 0.6 ps a cycle on the code below the target. The 13 cycles
+after the step hold the pull-in and the lock rule's final eight cycles.
 
 4. Lock rule
 ============
@@ -149,24 +170,50 @@ cycles has a mean and a trend within 10 ps and a spread within 24 ps
 cycle on, because before it the acquisition gear and the slip handling move
 the code in ways that the period check does not follow (section 7).
 
+Static error and power
+----------------------
+
+``loop.static_error_ps`` is the magnitude of the mean phase error at the
+detector inputs over the whole limit-cycle periods of the quiet window
+(``loop.static_error``). A period runs from one change of the detector's
+decision to the next change the same way, and the mean is taken from the
+first such change in lock cycles 0 to 15 to the last, early-to-late or
+late-to-early changes, whichever span more periods. A window with no whole
+period leaves the figure unknown and the bench fails. On known records the
+mean over whole periods is the record's offset, and the part periods before
+and after it are left out.
+
+``loop.power_mw`` is vdda's current times its voltage, averaged over the
+whole reference cycles from lock cycle 1 to the last edge before mon_arm
+rises (14 cycles), with the output running and the monitor idle. vdda feeds
+every analog block of the deck, so it is the whole analog power. The bench
+fails with fewer than four such cycles. It is taken at tt, where the deck
+carries the monitor's TDC.
+
 5. Model agreement
 ==================
 
-The model run uses the loop model (``bbpll.model``) with this bench's fits:
-the scaled DCO law as a band table, the divider fit at N = 26 and the
-detector's balance point. The table's fine bits and its tracking weight
-(fine codes per tracking code, 1/4 by design) are then fitted to the
-frequencies that the transistor deck ran at the (fine, tracking) codes it held
-for whole reference cycles (``model_fits.code_frequencies`` and
-``fine_weights``),
-because the deck's steps between neighbouring codes differ by up to half a
-code and its period is modulated within each reference cycle, which the
-point runs and the probe do not resolve. The model run starts from PRESET in
-the tracking gear at the same codes, with its first feedback edge at the
-transistor run's first error, and takes the same step at the same cycle. It
+The model run uses the loop model (``bbpll.model``) with this bench's block
+fits alone: the scaled DCO law as a band table, the divider fit of the probe
+at N = 26 and the detector's balance point. The table's fine bits and each of its
+four tracking bits (in fine codes, 1/4 times the bit's binary weight by
+design) are fitted (``model_fits.code_weights``) to the DCO point runs at
+the held codes, scaled to the deck. The tracking bits are weighted one by
+one because the bank steps unevenly: at tt the points stepped 0.66 MHz from
+track 7 to 8 and 1.1 to 1.35 MHz elsewhere, and one tracking weight missed
+them by 0.095 fine codes (65 ppm), against 0.044 with the bits weighted. The model run starts from PRESET in the fine tracking
+gear at the same codes, with its first feedback edge at the transistor run's
+first error, and takes the same quiet window and step. The start error is
+the only value taken from the transistor run, as an initial condition. It
 runs at 500 steps a DCO cycle. At 50, the DCO edge that launched the first
 feedback edge could land one step (3 ps) late, and the start correction then
 moved every later edge 3 ps early.
+
+The weights that the transistor run's own periods would give
+(``model_fits.code_frequencies`` on its record) are printed as a same-run
+diagnostic and are not used. Until this bench took its weights from point
+runs, the model was weighted to those periods, so the figure compared the
+model with the run it was fitted to.
 
 ``step_mismatch_pct`` (``loop.step_mismatch``) is defined as follows.
 
@@ -178,7 +225,7 @@ moved every later edge 3 ps early.
    the transistor run's, and records that start more than 0.1 ps apart
    fail.
 2. Each response is ``(before - error) / step``, where ``before`` is the
-   record's error in the cycle before the step. It is about 1 in the step
+   record's error in the last cycle of the quiet window. It is about 1 in the step
    cycle and 0 once the step is pulled in.
 3. The window runs from the step cycle to the cycle in which the later of the
    two records has pulled the step in, which is its first detector decision

@@ -149,6 +149,44 @@ detector noise through the error transfer, integrated from 1 kHz to 125 MHz,
 and the limit cycle. It depends on the gain that it sets, so the bench
 iterates until it changes by less than one part in 10^9.
 
+2.7 Supply noise
+^^^^^^^^^^^^^^^^
+
+The supply gain K_v of the DCO is measured at the lock code of section 2.1
+with two DCO point runs (the deck of the dco bench, 60 time steps a guessed
+period), with vdda 5 mV below and 5 mV above the corner's supply. Only the
+Vdda source moves, and the code inputs stay at the corner's supply. Supply
+noise then acts as frequency modulation. A supply voltage v at frequency f
+gives an excess-time rate of K_v v / f_out and an excess time of
+K_v v / (2 pi f f_out), with f_out = 6.5 GHz, which the loop high-passes by
+its error transfer |1 - H|^2 as it does the DCO's own noise. The detector
+gain and the tracking step are those of the budget of section 2.6.
+
+The supply figures are listed below.
+
+=============================  ================================================
+Figure                         Definition
+=============================  ================================================
+supply_kv_ghz_per_v            K_v from the two point runs
+supply_jitter_ps_per_mv        rms timing error from white supply noise of
+                               1 mV rms spread evenly over 100 kHz to 125 MHz,
+                               integrated over the same band, at the budget's
+                               detector gain
+supply_tone_ps                 peak timing error from a 1 mV peak tone at
+                               50 MHz, K_v A / (2 pi f_m f_out) times
+                               |1 - H(f_m)|, at the budget's detector gain
+jitter_1mv_supply_ps           total jitter with the white supply noise of
+                               1 mV rms added to the budget's sources, with
+                               the detector gain solved again
+supply_limit_uv                white supply noise over the band (uV rms) at
+                               which the total jitter, solved as above,
+                               reaches 5 ps, found by bisection to 1%
+=============================  ================================================
+
+The first two supply figures are linear in the noise. The last two are not,
+because supply noise adds to the timing error that the detector sees, which
+lowers its gain and with it the loop bandwidth.
+
 3. Results
 ----------
 
@@ -203,6 +241,38 @@ The limit cycle is the periodogram of its worst run.
 
 .. image:: ../phase_noise_ff_cold.png
 
+The supply figures below come from the same command,
+``python3 benches/noise.py --corner CORNER``, on the working tree of
+2026-12-23 (schematic netlists and the loop model). They are estimates from
+simulated frequencies and the linearised loop.
+
+===============================  =========  =========  =========
+Figure                           tt         ss_hot     ff_cold
+===============================  =========  =========  =========
+supply_kv_ghz_per_v              17.9       18.1       15.2
+supply_jitter_ps_per_mv          17.8       18.4       15.1
+supply_tone_ps                   12.4       12.0       10.7
+jitter_1mv_supply_ps             94         109        63
+supply_limit_uv                  191        177        230
+loop bandwidth with 1 mV, MHz    1.37       1.19       1.79
+===============================  =========  =========  =========
+
+The DCO moves by 2.4 to 2.8% per 10 mV, so 1 mV rms of white supply noise
+over the band gives 105 to 125 ps rms in the free-running DCO (K_v v /
+(2 pi f_out) times the square root of (1/f1 - 1/f2)/(f2 - f1)). The loop
+takes this down to 15 to 18 ps rms at the gain it has in lock. That gain is
+set by the 1.9 to 2.0 ps that the detector sees without supply noise,
+and with 1 mV it falls, the bandwidth drops from 32 to 39 MHz to 1.2 to
+1.8 MHz, and the jitter reaches 63 to 109 ps. The jitter row of 5 ps holds
+up to 177 to 230 uV rms of white supply noise over the band, about 16 to
+21 nV/sqrt(Hz). The 50 MHz tone lies just above the loop bandwidth, where
+|1 - H| peaks at 1.35 to 1.43, so the loop raises it by 2.6 to 3.1 dB over
+the 7.5 to 8.9 ps peak of the free-running DCO.
+
+The two point runs took 2 CPU s of ngspice at each corner, and the supply
+figures 0.4 to 0.7 s of Python CPU. The whole bench took 79, 77 and 86 CPU s
+of ngspice at tt, ss_hot and ff_cold.
+
 4. Runs outside CI
 ------------------
 
@@ -223,7 +293,206 @@ The rms sensitivity of each node moved by less than 2% in every row. The
 limit cycle was run once at ss_hot at 50 steps a DCO cycle against the
 bench's 10, at two lock points, and agreed within 0.001 ps.
 
-5. Faults in the DCO weights
+5. Transient check of the DCO noise
+-----------------------------------
+
+The DCO's free-running thermal noise of section 2.3 was checked once by a
+second method, a transient of the DCO with seeded noise currents at its ring
+nodes. The figures below come from ``make noise-check`` on the working tree
+of 2026-12-23, at tt, with NOISE_CHECK_DIR set to a scratch folder. The target
+runs the noise bench and then benches/noise_check.py against the bench's
+noise_summary.json. Both are transistor-level simulations of the schematic
+netlist (no layout exists), with device noise from the BSIM-CMG default
+parameters. The check is not part of CI.
+
+5.1 Method
+^^^^^^^^^^
+
+The deck holds the DCO with the code drivers and loads of the impulse
+sensitivity runs of section 2.2, at the lock code that the noise bench finds
+by the same point runs and fine sweep (band 16, fine 135). A noise current is
+injected into each of n1, n2 and n3. A noiseless run of the same deck, with
+the noise sources present and held at zero, takes the same breakpoints and
+gives the reference edges. The excess time x of each rising ck_div edge is
+its time in the noisy run less its time in the noiseless run, so the deck's
+numerical period error cancels edge by edge. The first 12 edges, the start-up
+from .ic, are left out, and edges must pair one to one without a slip.
+
+For white noise x is a random walk, and the variance of the sum of k periods
+grows as c k T. c is taken as the long-run variance of the period deviations
+d = x[n+1] - x[n] over the period, (g0 + 2 g1 + 2 g2)/T, where gj is the
+lag-j autocovariance of d. This is the slope of the variance at any k past
+the two cycles over which successive periods may correlate, and an edge
+offset that does not accumulate cancels in it. A weighted fit of
+a + c k T to the variance of the k-cycle sums for k = 1 to 100 is printed
+beside it. Before either, the mean of all seeds is subtracted from each seed's
+x and the result scaled by sqrt(S/(S-1)), because a frequency shift that the
+noise causes in every seed alike is not jitter, while a trend fitted to each
+seed would also remove part of the random walk.
+
+The excess time then has the one-sided density 2c/(2 pi f)^2, so with the
+phase 2 pi f0 x the single-sideband phase noise is
+
+.. math::
+
+   \mathcal{L}(\Delta f) = \frac{S_\varphi(\Delta f)}{2} = \frac{f_0^2 \, c}{\Delta f^2}
+
+which is the definition of the noise bench, whose white rate density gives
+c as half its value. The rms excess time gathered over one reference cycle is
+sqrt(c 4 ns). The tests recover c and L from synthetic random walks of known
+rate and from the periodogram of their periods.
+
+5.2 Noise sources
+^^^^^^^^^^^^^^^^^
+
+The noise of a ring node is cyclostationary, because the devices that
+drive it change their operating point over the cycle. Each source is
+therefore a behavioural current whose amplitude follows the ring's phase.
+
+.. math::
+
+   i_n(t) = \sqrt{S_n(\theta)} \, u_n(t), \qquad
+   \theta = \operatorname{atan2}\left(\tfrac{\sqrt{3}}{2}(v_2 - v_3),\ v_1 - \tfrac{v_2 + v_3}{2}\right)
+
+u_n is a seeded Gaussian voltage (ngspice trrandom, type 2, a new value
+every sample interval) of unit one-sided density, which has an rms of
+sqrt(1/(2 dt)) for a sample interval dt. theta is the angle of the three node
+voltages in the plane of a three-phase set and turns once a cycle. S_n is
+read by linear interpolation from 24 bias points of one cycle of a noiseless
+run, where .noise finds the device densities as in section 2.3 and the white
+parts of all devices at the node are summed. Over the cycle S_n runs from
+4.2e-23 to 9.6e-23 A^2/Hz. Flicker noise is left out, so the check is
+compared with the white part of the bench's estimate.
+
+The amplitude is a function of the noisy ring's own phase, so it stays locked
+to the oscillation as the phase wanders. A table in time would drift against
+the cycle, and a function of the node voltage alone cannot tell a rising node
+from a falling one, whose conducting devices differ. The bench fails if the
+phase does not turn once, one way, in every cycle of the bias run.
+
+Before the ring runs, one source of constant amplitude drives a 1 kOhm
+resistor (scaled by rscale) for 40000 sample intervals, and the periodogram
+of the held voltage is compared with the intended density. The bench fails
+outside 5% over all bins, 10% over the lowest tenth, or a kurtosis outside
+2.7 to 3.3. The results are listed below.
+
+===============================  ==========
+Figure                           Value
+===============================  ==========
+density over intended, all bins  1.002
+lowest tenth of the bins         0.976
+kurtosis                         2.99
+===============================  ==========
+
+In a run by hand the same seed gave identical samples twice and another seed
+different ones, so ``.options seed`` sets the trrandom sequence (ngspice 45).
+
+5.3 Runs and time step
+^^^^^^^^^^^^^^^^^^^^^^
+
+Each seed runs 144 DCO cycles, of which 130 are measured after the start-up,
+on one thread, two runs at a time. The sample interval of the noise and the
+solver's largest step are T/50 (3.1 ps, eight samples a stage delay), and the
+runs are repeated at T/100 with their own seeds and noiseless run. ngspice
+restarts the integration at every trrandom breakpoint, so a sample interval
+takes about four time points and a DCO cycle costs about 0.33 CPU s at T/50
+and 0.66 CPU s at T/100. The runs are listed below, with L(1 MHz) at 6.5 GHz.
+
+================================  ========  =================  ================  ======
+Sample interval and largest step  Seeds     c, fs              L(1 MHz), dBc/Hz  CPU, s
+================================  ========  =================  ================  ======
+T/50                              1-10      0.106 +- 0.009     -83.49 +- 0.37    528
+T/100                             101-106   0.078 +- 0.014     -84.84 +- 0.79    668
+T/100, six seeds more by hand     101-112   0.080 +- 0.007     -84.73 +- 0.36    1242
+================================  ========  =================  ================  ======
+
+The errors are standard errors over the seeds. The growth fit gave
+0.107 +- 0.010 fs at T/50 and 0.093 +- 0.011 fs at T/100 (twelve seeds), and
+the variance of the k-cycle sums at T/50 stood at 0.88, 0.97, 1.05 and 1.20
+times c k T for k = 1, 10, 50 and 100. The last row runs seeds 107 to 112 on
+the deck of seed 101 with only the seed changed, against the noiseless run of
+the make run.
+
+Halving the sample interval and the step moved c by -25% (-1.2 dB), 2.4
+times the combined standard error, so the step is not resolved within the
+statistics. The variance of single periods moved by only -6% (1.4 standard
+errors). The change comes from the correlations of periods one and two cycles
+apart, +0.08 and -0.01 at T/50 against 0.00 and -0.05 at T/100, each with a
+standard error of about 0.03. The check's L(1 MHz) therefore carries
+a time-step uncertainty of about 1.2 dB beside its statistical 0.4 dB. Twelve
+seeds at T/200 would cost about 40 CPU minutes and were not run.
+
+5.4 Results
+^^^^^^^^^^^
+
+The two methods are compared below at tt. The check takes the T/50 runs, and
+the bench's figures are its own from the same make run.
+
+=====================================  ===================  ===========  ==============
+Figure                                 Transient check      Noise bench  Check / bench
+=====================================  ===================  ===========  ==============
+c, fs                                  0.106 +- 0.009       0.097        1.09
+L(1 MHz), white part, dBc/Hz           -83.49 +- 0.37       -83.87       +0.37 dB
+rms excess time over 4 ns, ps          0.651                0.623        1.044
+DCO thermal jitter in lock, ps         1.054                1.008        1.046
+=====================================  ===================  ===========  ==============
+
+The check's DCO thermal jitter in lock is the bench's budget of section 2.6
+replayed with the check's c in place of the bench's white rate. With its
+flicker part the bench gives -83.67 dBc/Hz. The two methods agree within 5%
+in jitter at T/50, and the T/100 runs lie 10% below the bench. The bench's
+impulse sensitivity with the check's densities, read at its kick phases,
+gives its own white rate within 0.2%, so both methods start from the same
+device noise and the check tests the sensitivity weighting, its eight phases
+a node and the cyclostationary treatment. The estimate of section 2.3 was
+left as it is.
+
+5.5 Figure of merit
+^^^^^^^^^^^^^^^^^^^
+
+The figure of merit is
+
+.. math::
+
+   \mathrm{FOM} = \mathcal{L}(\Delta f) - 20 \log_{10}\frac{f_0}{\Delta f}
+                + 10 \log_{10}\frac{P}{1\ \mathrm{mW}}
+
+with P = 0.491 mW, the supply power of the noiseless run at the lock code
+(ring, output inverters and the three load inverters, as the dco bench
+measures it). The bound is the phase noise of a single-ended CMOS inverter
+ring from Hajimiri, Limotyrakis and Lee, "Jitter and Phase Noise in Ring
+Oscillators" (IEEE Journal of Solid-State Circuits, vol. 34, no. 6, 1999),
+for single-ended CMOS rings.
+
+.. math::
+
+   \mathcal{L}(\Delta f) = \frac{8}{3 \eta} \, \frac{kT}{P} \,
+   \frac{V_{DD}}{V_{char}} \left(\frac{f_0}{\Delta f}\right)^2
+
+V_char is the device's characteristic voltage, the gate overdrive at
+mid-transition over gamma for long-channel devices. The bound takes eta = 1
+and V_DD/V_char at its long-channel floor 2 gamma = 4/3 (gamma = 2/3, no
+threshold), so FOM = 10 log10((32/9) kT/1 mW), -168.3 dB at 25 C. A threshold
+of V_DD/4 would raise it to -165.3 dB. The figures are listed below.
+
+===========================================  =========  ==================
+Source of L(1 MHz)                           FOM, dB    Above bound, dB
+===========================================  =========  ==================
+transient check, T/50                        -162.8     5.5
+transient check, T/100 (twelve seeds)        -164.1     4.3
+noise bench, white part                      -163.2     5.1
+noise bench, with flicker                    -163.0     5.3
+===========================================  =========  ==================
+
+5.6 CPU
+^^^^^^^
+
+The make run took 1313 CPU s (21.9 minutes), 77 s in the noise bench and
+1236 s in the check, of which 1196 s were the jitter runs and 40 s the code
+search, source check, bias run and .noise. The check simulated 542 ns on a
+deck of 115 devices. The six further seeds at T/100 took 574 CPU s.
+
+6. Faults in the DCO weights
 ----------------------------
 
 The fault dco_track_weight (tests/cases/faults/dco_track_weight.patch) draws
@@ -255,7 +524,7 @@ spans two fine codes either way of its middle, more than the largest fine
 step error of the slip. No row of the specification bounds the fine steps,
 so it stands in signoff/pending as a fault that no row catches.
 
-6. Limitations
+7. Limitations
 --------------
 
 The noise of the divider, retimer, output buffer and reference is not
@@ -265,4 +534,15 @@ the parametric modulation of the fine capacitors by the noise of their
 drivers is not seen by .noise at a frozen bias point. The limit cycle assumes
 one uniform tracking step, the largest in the window, at every code, and no
 tracking overflow. The
-linearised detector treats the limit cycle as if it were noise.
+linearised detector treats the limit cycle as if it were noise. The transient
+check of section 5 injects the same device densities at the same nodes and
+leaves out flicker noise, so it does not test the densities themselves, and
+it resolves its time step only to about 1.2 dB. It was run at tt only.
+
+The supply figures assume that the supply moves only vdda of the DCO. Supply
+noise on the code inputs, the divider, the retimer and the detector is not
+included, and the code inputs moved with vdda raised the pushing by 0.23 to
+0.43% per 10 mV (dco point runs, dco block description). K_v is a small-signal
+gain from 10 mV around the corner's supply. The tone figure is linear at the
+budget's gain. A 1 mV tone gives 3.8 to 4.6 times the rms timing error that
+the detector sees without it, where the bang-bang gain would already fall.
