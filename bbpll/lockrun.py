@@ -444,36 +444,42 @@ def cycle_frequency(waves, vdd, feedback, modulus, band, fine, track=TRACK_MID):
 
 
 def main(corner, cosim_lib, probed, band, fine, folder, ic, window, target_ps=0.0, cycles_in_lock=20, step_ps=30.0,
-         ratio=1.0, trim=(35, 32), dead_zone_ps=3.0, minutes=40, tdc=True, track=TRACK_MID):
+         ratio=1.0, trim=(35, 32), dead_zone_ps=3.0, minutes=40, tdc=True, track=TRACK_MID, arm=None,
+         name="lock_main"):
     """Transistor run started in lock at (band, fine, track), a quiet window, then a reference phase step.
 
     The first cycle in lock starts target_ps from its reference edge. The
-    first window cycles in lock carry no step and the monitor stays idle, and
-    every reference edge from then on is moved late by step_ps. The gear is
-    the probe's (the fine tracking gear when it was settled). ratio is the
-    DCO frequency at (band, fine) over that at the probe's codes. Without the
-    TDC (tdc False) no conversion ends and no power is taken.
+    first window cycles in lock carry no step, and every reference edge from
+    then on is moved late by step_ps; a window as long as the run has no
+    step. MON_CTRL is written in lock cycle arm (None for no conversion), and
+    mon_arm rises two cycles later, so lock cycles 1 to arm hold the monitor
+    idle. The gear is the probe's (the fine tracking gear when it was
+    settled). ratio is the DCO frequency at (band, fine) over that at the
+    probe's codes. Without the TDC (tdc False) no conversion ends and no
+    power is taken.
     """
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     vdd, modulus = probed["vdd"], probed["modulus"]
-    if not 4 <= window < cycles_in_lock:
+    if not 1 <= window <= cycles_in_lock:
         raise LockRunError(f"a quiet window of {window} cycles in a run of {cycles_in_lock}")
+    if arm is not None and not 0 <= arm < cycles_in_lock:
+        raise LockRunError(f"MON_CTRL in lock cycle {arm} of a run of {cycles_in_lock}")
     phase = start_phase(probed["waves"], vdd, probed["release"], modulus, target_ps * 1e-12, ratio)
     ref_main = REF_FIRST + phase["shift"]
     release = phase["release"]
     writes = _writes(band, fine, probed.get("settled", False), track)
-    # MON_CTRL written three cycles before the step starts the first
-    # conversion at the step's edge, so the monitor is idle in the window.
-    arm_cycle = START_CYCLE + window - 3
-    writes[arm_cycle] = (ADDRESS_MON_CTRL, monitor_run_word(*trim))
-    (folder / "lock_main.txt").write_text(stimulus(ref_main, writes, release))
+    arm_cycle = None if arm is None else START_CYCLE + arm
+    if arm_cycle is not None:
+        writes[arm_cycle] = (ADDRESS_MON_CTRL, monitor_run_word(*trim))
+    (folder / f"{name}.txt").write_text(stimulus(ref_main, writes, release))
     # The run ends just after the last cycle's codes are read, 0.25 ns before its next edge.
     tstop = edge_time(START_CYCLE + cycles_in_lock, ref_main) - 0.15e-9 + max(step_ps, 0.0) * 1e-12
     edges = reference_edges(phase["shift"], 64, step_ps * 1e-12, START_CYCLE + window)
-    text = deck(corner, spice.netlist(), cosim_lib, tstop, edges, ic, SAVED, "lock_main.txt", "lock_main.raw",
+    text = deck(corner, spice.netlist(), cosim_lib, tstop, edges, ic, SAVED, f"{name}.txt", f"{name}.raw",
                 tdc=tdc)
-    result = spice.run(text, folder, "lock_main", tstop=tstop, minutes=minutes)
-    waves = read_raw_binary(folder / "lock_main.raw")
+    result = spice.run(text, folder, name, tstop=tstop, minutes=minutes)
+    waves = read_raw_binary(folder / f"{name}.raw")
     first_edge = edge_time(START_CYCLE, ref_main)
     record = cycles(waves, vdd, first_edge)
     if record["error"].size < cycles_in_lock:
@@ -483,7 +489,7 @@ def main(corner, cosim_lib, probed, band, fine, folder, ic, window, target_ps=0.
         raise LockRunError(f"the DCO runs at band {record['band'][0]}, fine {record['fine'][0]}, track "
                            f"{record['track'][0]} in the first cycle in lock, not at the preset {band}, {fine}, {track}")
     return dict(record=record, waves=waves, phase=phase, first_edge=first_edge, window=window, track=track,
-                arm_edge=edge_time(arm_cycle, ref_main), deck=text, modulus=modulus,
+                arm_edge=None if arm_cycle is None else edge_time(arm_cycle, ref_main), deck=text, modulus=modulus,
                 dead_zone_ps=dead_zone_ps, vdd=vdd, step_ps=step_ps, step_cycle=window, preset=(band, fine), tdc=tdc,
                 cpu_s=result["cpu_s"], sim_ns=tstop * 1e9)
 
@@ -524,24 +530,27 @@ def figures(result):
 
     # Power over whole cycles with the output running and the monitor idle,
     # from the second cycle in lock to the last edge before mon_arm rises
-    armed = _rises(waves, "v(mon_arm)", vdd)
-    armed = armed[armed > result["first_edge"]]
-    if armed.size == 0:
-        raise LockRunError("mon_arm never rose in the transistor run")
-    ref_edges = record["ref_edges"]
-    last = int(np.searchsorted(ref_edges, armed[0])) - 1
     power, power_cycles = float("nan"), 0
-    if result.get("tdc", True):
+    converts = result.get("tdc", True) and result.get("arm_edge") is not None
+    if converts:
+        armed = _rises(waves, "v(mon_arm)", vdd)
+        armed = armed[armed > result["first_edge"]]
+        if armed.size == 0:
+            raise LockRunError("mon_arm never rose in the transistor run")
+        ref_edges = record["ref_edges"]
+        last = int(np.searchsorted(ref_edges, armed[0])) - 1
         power_cycles = last - 1
         if power_cycles < POWER_CYCLES:
             raise LockRunError(f"{power_cycles} whole cycles with the monitor idle, {POWER_CYCLES} needed for power")
         power = average_power(time, _vector(waves, "i(vdda)"), vdd, ref_edges[1], ref_edges[last])
 
-    done = _rises(waves, "v(mon_done)", vdd)
-    done = done[done > result["arm_edge"]]
-    starts = _rises(waves, "v(xtop.xmonitor.start)", vdd)
-    starts = starts[starts > result["arm_edge"]]
     monitor = dict(code=float("nan"), error_ps=float("nan"), done=False)
+    done = starts = np.array([])
+    if converts:
+        done = _rises(waves, "v(mon_done)", vdd)
+        done = done[done > result["arm_edge"]]
+        starts = _rises(waves, "v(xtop.xmonitor.start)", vdd)
+        starts = starts[starts > result["arm_edge"]]
     if done.size and starts.size:
         code = int(_bus_at(waves, MON_CODE, [min(done[0] + 0.3e-9, time[-1])], vdd)[0])
         ref_edges = record["ref_edges"]

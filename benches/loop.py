@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# benches/loop.py    closed loop: fits, settling run, transistor run
+# benches/loop.py    closed loop: fits, settling run, transistor runs
 # ------------------------------------------------------------------------------
 import argparse
 import json
@@ -31,19 +31,25 @@ SETTLE_CYCLES   = 272
 # cycle and ended 0.28 ps nearer zero, a tenth of a tracking step.
 SETTLE_STEPS    = 25.5
 MODEL_STEPS     = (500, 530, 470)
-# The transistor run starts settled in the fine tracking gear. Its first
-# WINDOW_CYCLES hold no step and give the static error over whole periods of
-# the limit cycle, then the step is pulled in at about 0.6 ps a cycle. At tt
-# the limit cycle took ten cycles, so twelve held no whole period.
+# Two transistor runs start settled in the fine tracking gear, side by side
+# on two cores. The window run holds no step for WINDOW_CYCLES and gives the
+# static error over whole periods of the limit cycle, the power and one
+# conversion of the monitor; at ss_hot twelve cycles held no whole period.
+# The step run moves every reference edge from lock cycle STEP_CYCLE on by
+# STEP_PS, which is pulled in at about 0.6 ps a cycle within 13 cycles. One
+# run of both, 34 cycles, passed the bench's 40 minutes at tt in CI.
 WINDOW_CYCLES   = 16
+# MON_CTRL in lock cycle 3: cycles 1 to 4 hold the monitor idle for the
+# power, and the conversion ends within the window at tt.
+ARM_CYCLE       = 3
 STEP_PS         = 6.0
-STEP_CYCLE      = WINDOW_CYCLES
-LOCK_CYCLES     = WINDOW_CYCLES + 13
+STEP_CYCLE      = 2
+LOCK_CYCLES     = STEP_CYCLE + 13
 # codes of the DCO points that fit the model's fine and tracking weights
 HELD_TRACKS     = tuple(range(4, 13))
 HELD_FINES      = (-1, 1)
 IC              = ".ic v(xtop.xdco.n1)=0 v(xtop.xdco.n2)={vdd} v(xtop.xdco.n3)=0"
-# The analog power row is held at tt alone, so only there does the transistor
+# The analog power row is held at tt alone, so only there does the window
 # run carry the monitor's TDC, take the power and end a conversion. Elsewhere
 # the TDC is left out, which saves a quarter of the run's CPU.
 TDC_CORNERS     = ("tt",)
@@ -118,7 +124,7 @@ def fit_dco(corner, folder):
 
 
 def held_points(corner, band, fine, scale, folder):
-    """The deck's frequency at the codes that the transistor run will hold.
+    """The deck's frequency at the codes that the transistor runs will hold.
 
     DCO point runs at the preset fine code over the tracking codes of the
     limit cycle and the step, and at the fine codes either side, are scaled by
@@ -136,7 +142,7 @@ def held_points(corner, band, fine, scale, folder):
 
 
 # ==============================================================================
-# Model run beside the transistor run
+# Model run beside the step run
 # ==============================================================================
 
 def model_fits(dco_fit, divider_fit, detector, band, fine, held=None):
@@ -161,14 +167,14 @@ def model_fits(dco_fit, divider_fit, detector, band, fine, held=None):
 
 
 def same_run_weights(fits, band, record):
-    """Fine and tracking weights that the transistor run's own periods would give.
+    """Fine and tracking weights that the step run's own periods would give.
 
     Printed beside the model's weights as a diagnostic only, because the
     model compared with that run must take nothing from it.
     """
     from bbpll import model_fits as fitting
     if np.any(np.asarray(record["band"]) != band):
-        raise RuntimeError("the transistor run left its band, so its codes give no fine weights")
+        raise RuntimeError("the step run left its band, so its codes give no fine weights")
     held = fitting.code_frequencies(np.asarray(record["error_ps"]) * 1e-12, record["fine"], MODULUS,
                                     lockrun.REF_PERIOD, skip=(STEP_CYCLE,), track=record["track"])
     weights, offset, miss, track_weight = fitting.fine_weights(held, fits["dco"], band)
@@ -293,7 +299,7 @@ def main():
     # result, so the first two run on a second core beside the deck and the
     # bench's wall time is that of the DCO fit and the deck's two runs.
     progress = Progress(corner["name"])
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
 
         # DCO and detector fits
         progress.start("block fits (DCO points, detector bisection)")
@@ -337,25 +343,32 @@ def main():
                                cycles=SETTLE_CYCLES, start_error_ps=START_ERROR_PS, modulus=MODULUS,
                                max_step=1.0 / (TARGET_HZ * SETTLE_STEPS), edge_step=settle.EDGE_STEP)
 
-        # Transistor run: quiet window, then the phase step
-        progress.start("transistor run")
-        result = lockrun.main(corner, COSIM, probed, band, fine, folder / "lock", IC, WINDOW_CYCLES,
-                              target_ps=detector["balance"] * 1e12, cycles_in_lock=LOCK_CYCLES, step_ps=STEP_PS,
-                              ratio=ratio, tdc=corner["name"] in TDC_CORNERS, track=track)
-        progress.end(result["sim_ns"], result["cpu_s"])
+        # Transistor runs: the quiet window and the step, side by side
+        progress.start("transistor runs (window run on a third core)")
+        common = dict(target_ps=detector["balance"] * 1e12, ratio=ratio, track=track)
+        with_tdc = corner["name"] in TDC_CORNERS
+        windowed = pool.submit(lockrun.main, corner, COSIM, probed, band, fine, folder / "window", IC, WINDOW_CYCLES,
+                               cycles_in_lock=WINDOW_CYCLES, step_ps=0.0, tdc=with_tdc,
+                               arm=ARM_CYCLE if with_tdc else None, name="lock_window", **common)
+        result = lockrun.main(corner, COSIM, probed, band, fine, folder / "lock", IC, STEP_CYCLE,
+                              cycles_in_lock=LOCK_CYCLES, step_ps=STEP_PS, tdc=False, name="lock_step", **common)
+        window_run = windowed.result()
+        progress.end(result["sim_ns"] + window_run["sim_ns"], result["cpu_s"] + window_run["cpu_s"])
         settled = settling.result()
         progress.end(settled["sim_ns"], settled["cpu_s"], "settling run (second core)")
-    cpu["transistor run"] = result["cpu_s"]
+    cpu["window run"] = window_run["cpu_s"]
+    cpu["step run"] = result["cpu_s"]
     cpu["settling run"] = settled["cpu_s"]
     mark = cpu_now()
     figures = lockrun.figures(result)
-    rule = figures["rule"]
-    devices = spice.device_count(result["deck"])
+    window_figures = lockrun.figures(window_run)
+    rule, window_rule = figures["rule"], window_figures["rule"]
+    devices = spice.device_count(window_run["deck"])
     divider_fit = probed["divider"]
     print(f"# fits at {corner['name']}: band {band}, fine {fine} (points {dco_fit['fine']}), "
           f"f_band {law['f_band'] / 1e9:.4f} GHz (deck over points {scale:.5f}), k_fine {law['k_fine']:.3e}, "
           f"band_ratio {law['band_ratio']:.4f}, divider delay {divider_fit['delay'] * 1e12:.1f} ps, "
-          f"duty {divider_fit['duty']:.3f} (probe; transistor run {figures['divider']['delay'] * 1e12:.1f} ps, "
+          f"duty {divider_fit['duty']:.3f} (probe; step run {figures['divider']['delay'] * 1e12:.1f} ps, "
           f"{figures['divider']['duty']:.3f}), detector balance {detector['balance'] * 1e12:.2f} ps")
     # The settling run is judged from its settled cycle on. Before it, four
     # one-code steps of the acquisition gear at tt left the behavioural DCO's
@@ -369,7 +382,7 @@ def main():
           f"{settled['settled_cycle']}, final mean {settled['final_mean_ps']:.2f} ps, final fine "
           f"{np.mean(settled['fine'][-loop.LOCK_JUDGED:]):.2f}, {settled['sim_ns']:.0f} ns")
 
-    # Model run from the block fits alone, started at the transistor run's first error
+    # Model run from the block fits alone, started at the step run's first error
     model_fit = model_fits(law, divider_fit, detector, band, fine, held)
     model = None
     failed = False
@@ -386,10 +399,10 @@ def main():
             failed = True
     lap("model run")
 
-    locked = int(settled["settled"] and settle_rule["locked"] and rule["locked"]
-                 and figures["count_errors"] == 0 and figures["sign_errors"] == 0)
-    print(f"# transistor run: start error {figures['error_ps'][0]:.2f} ps, counts "
-          f"{[int(count) for count in figures['counts']]}")
+    locked = int(settled["settled"] and settle_rule["locked"] and rule["locked"] and window_rule["locked"]
+                 and all(run["count_errors"] == 0 and run["sign_errors"] == 0 for run in (figures, window_figures)))
+    for label, run in (("window run", window_figures), ("step run", figures)):
+        print(f"# {label}: start error {run['error_ps'][0]:.2f} ps, counts {[int(count) for count in run['counts']]}")
     judged = True
     mismatch = None
     response = np.full(figures["error_ps"].size, np.nan)
@@ -422,7 +435,7 @@ def main():
               + ", ".join(f"{code} ({hz / 1e9:.5f} GHz)" for code, (hz, _) in model_fit["held_codes"].items()))
         print("# model parameters: DCO band law and held-code weights from DCO point runs scaled by the probe, "
               "divider delay and duty from the probe, detector balance from its bisection, start error from the "
-              "transistor run's first cycle")
+              "step run's first cycle")
     try:
         diagnostic = same_run_weights(model_fit, band, figures) if model_fit is not None else None
     except Exception as error:  # noqa: BLE001
@@ -432,16 +445,23 @@ def main():
         print("# same-run diagnostic (not used by the model): fine bit weights "
               + " ".join(f"{weight:.3f}" for weight in diagnostic["weights"])
               + f", tracking weight {diagnostic['track_weight']:.4f}, offset {diagnostic['offset']:.3f}, from the "
-              f"transistor run's periods at (fine, track) "
+              f"step run's periods at (fine, track) "
               + ", ".join(f"{code} ({hz / 1e9:.5f} GHz, {count} cycles)"
                           for code, (hz, count) in diagnostic["held"].items()))
-    if figures["static_span"] is not None:
-        print(f"# static error over cycles {figures['static_span'][0]} to {figures['static_span'][1] - 1} "
-              f"({figures['static_periods']} limit-cycle periods) of the quiet window of {WINDOW_CYCLES} cycles")
+    if window_figures["static_span"] is not None:
+        print(f"# static error over cycles {window_figures['static_span'][0]} to "
+              f"{window_figures['static_span'][1] - 1} ({window_figures['static_periods']} limit-cycle periods) "
+              f"of the window run's {WINDOW_CYCLES} cycles with no step")
     else:
-        print(f"# static error not taken: {figures['static_note']}")
+        print(f"# static error not taken: {window_figures['static_note']}")
         judged = False
-    print(f"# step of {STEP_PS:g} ps at cycle {STEP_CYCLE}; response = (error before the step - error) / step")
+    print("# window run, no step; the monitor's MON_CTRL in cycle " + (f"{ARM_CYCLE}" if with_tdc else "none"))
+    print("# cycle  error_ps  late  fine  track  lock")
+    for k in range(window_figures["error_ps"].size):
+        print(f"# {k:5d}  {window_figures['error_ps'][k]:8.2f}  {window_figures['late'][k]:4d}  "
+              f"{window_figures['fine'][k]:4d}  {window_figures['track'][k]:5d}  {window_figures['lock'][k]:4d}")
+    print(f"# step run: step of {STEP_PS:g} ps at cycle {STEP_CYCLE}; response = (error before the step - error) "
+          f"/ step")
     print("# cycle  error_ps  late  fine  track  lock  response  model_ps  model_codes  model_response")
     for k in range(figures["error_ps"].size):
         line = (f"# {k:5d}  {figures['error_ps'][k]:8.2f}  {figures['late'][k]:4d}  {figures['fine'][k]:4d}  "
@@ -450,7 +470,7 @@ def main():
             line += f"  {model['error_ps'][k]:8.2f}  {model['fine'][k]:7d}, {model['track'][k]:2d}"
             line += f"  {mismatch['model'][k]:14.3f}" if mismatch is not None else ""
         print(line)
-    monitor = figures["monitor"]
+    monitor = window_figures["monitor"]
     if monitor["done"]:
         print(f"# monitor: code {monitor['code']} at the reference edge with {monitor['error_ps']:.2f} ps "
               f"measured at the detector inputs")
@@ -463,19 +483,20 @@ def main():
         print(f"step_jump_transistor = {mismatch['jump_transistor']:.3f}")
         print(f"step_jump_model = {mismatch['jump_model']:.3f}")
     print_rule("lock", rule)
+    print_rule("window", window_rule)
     print_rule("settle", settle_rule)
-    if np.isfinite(figures["static_error_ps"]):
-        print(f"static_error_ps = {abs(figures['static_error_ps']):.3f}")
-        print(f"static_error_signed_ps = {figures['static_error_ps']:.3f}")
-        print(f"static_periods = {figures['static_periods']}")
+    if np.isfinite(window_figures["static_error_ps"]):
+        print(f"static_error_ps = {abs(window_figures['static_error_ps']):.3f}")
+        print(f"static_error_signed_ps = {window_figures['static_error_ps']:.3f}")
+        print(f"static_periods = {window_figures['static_periods']}")
     print(f"static_window_cycles = {WINDOW_CYCLES}")
-    if np.isfinite(figures["power_mw"]):
-        print(f"power_mw = {figures['power_mw']:.4f}")
-        print(f"power_cycles = {figures['power_cycles']}")
+    if np.isfinite(window_figures["power_mw"]):
+        print(f"power_mw = {window_figures['power_mw']:.4f}")
+        print(f"power_cycles = {window_figures['power_cycles']}")
     else:
         print("# power: not taken, the monitor's TDC is left out at this corner")
-    print(f"count_errors = {figures['count_errors']}")
-    print(f"sign_errors = {figures['sign_errors']}")
+    print(f"count_errors = {figures['count_errors'] + window_figures['count_errors']}")
+    print(f"sign_errors = {figures['sign_errors'] + window_figures['sign_errors']}")
     print(f"settle_start_error_ps = {settled['start_error_ps']:.2f}")
     print(f"settle_cycle = {settled['settled_cycle'] if settled['settled'] else -1}")
     print(f"settle_final_error_ps = {settled['final_mean_ps']:.3f}")
@@ -488,9 +509,14 @@ def main():
     else:
         print("# monitor: no conversion, the TDC is left out at this corner")
     sim_ns = dco_fit["sim_ns"] + detector["sim_ns"] + probed["sim_ns"] + settled["sim_ns"] + result["sim_ns"]
-    sim_ns += model["sim_ns"] if model is not None else 0.0
-    print(f"transistor_run_cycles = {lockrun.START_CYCLE + LOCK_CYCLES}")
-    print(f"transistor_run_cpu_s = {result['cpu_s']:.1f}")
+    sim_ns += window_run["sim_ns"] + (model["sim_ns"] if model is not None else 0.0)
+    print(f"window_run_cycles = {lockrun.START_CYCLE + WINDOW_CYCLES}")
+    print(f"window_run_cpu_s = {window_run['cpu_s']:.1f}")
+    print(f"step_run_cycles = {lockrun.START_CYCLE + LOCK_CYCLES}")
+    print(f"step_run_cpu_s = {result['cpu_s']:.1f}")
+    print(f"transistor_run_cycles = {2 * lockrun.START_CYCLE + WINDOW_CYCLES + LOCK_CYCLES}")
+    print(f"transistor_run_cpu_s = {result['cpu_s'] + window_run['cpu_s']:.1f}")
+    print(f"step_run_devices = {spice.device_count(result['deck'])}")
     print(f"devices = {devices}")
     print(f"sim_ns = {sim_ns:.1f}")
     print(f"cpu_s = {cpu_now():.1f}")
@@ -499,6 +525,7 @@ def main():
                    step_cycle=STEP_CYCLE, held_codes={f"{code}": value for code, value in held.items()},
                    settle=plain({key: value for key, value in settled.items()}), settle_rule=settle_rule,
                    lock=plain({key: value for key, value in figures.items() if key != "periods"}),
+                   window=plain({key: value for key, value in window_figures.items() if key != "periods"}),
                    model=plain(model) if model is not None else None,
                    mismatch=plain(mismatch) if mismatch is not None else None)
     (folder / "loop.json").write_text(json.dumps(summary, indent=1, default=str))

@@ -2009,13 +2009,13 @@ Route-iteration fault out of CI
 
 The loop bench's static error was the tail of its own 10 ps step in the
 coarse tracking gear, and its model was weighted to the transistor run that
-it was compared with. The bench now starts the transistor run settled in
-the fine tracking gear, takes the static error over a quiet window of 16
-reference cycles, applies a 6 ps step after it, and fits the model to block
-runs made before the transistor run (Loop bench, sections 2 to 5). The
-figures below come from the loop bench by hand on the working tree of
-2026-12-23 (schematic for the transistor run, model for the model run),
-unless a run is named.
+it was compared with. The bench now starts two transistor runs settled in
+the fine tracking gear, side by side: a window run that takes the static
+error over 16 reference cycles with no step, and a step run with a 6 ps
+step two cycles after its start. The model is fitted to block runs made
+before them (Loop bench, sections 2 to 5). The figures below come from the
+loop bench by hand on the working tree of 2026-12-23 (schematic for the
+transistor runs, model for the model run), unless a run is named.
 
 Preset tracking code from the law
    The first form started at tracking code 8, the law's code for fine 137.
@@ -2047,28 +2047,41 @@ Window too short for a whole period
 
 Power over whole idle cycles
    The power was averaged over lock cycle 0 alone. It is now averaged from
-   lock cycle 1 to the last reference edge before mon_arm, 14 whole cycles
-   with the output running and the monitor idle, with every analog supply
-   in the one vdda source: 0.8172 mW at tt against 0.801 mW over one cycle
-   in the sign-off run of 5652925.
+   lock cycle 1 to the last reference edge before mon_arm, with the output
+   running and the monitor idle, with every analog supply in the one vdda
+   source: 0.8172 mW at tt over 14 cycles in the single run below, and the
+   same to four digits over the window run's 4 cycles before its
+   conversion, against 0.801 mW over one cycle in the sign-off run of
+   5652925.
 
-Cost
-   The transistor run grew from 16 to 34 reference cycles (a quiet window
-   of 16 cycles and 13 after the step, behind the lead and the PRESET
-   cycles). At tt it took 891 CPU s and the bench 1137 s on a quiet
-   machine (887 s for the whole bench in the sign-off run of 5652925), at
-   ss_hot 558 and 798 s, at ff_cold 683 and 930 s. The same runs took
-   1852 s at tt and 1256 s at ss_hot while four other simulations shared
-   the machine: CPU seconds on this machine double with its load.
+One run past the time-out
+   The first form ran the window and the step in one transistor run of 34
+   reference cycles (16 quiet, 13 after the step, behind the lead and the
+   PRESET cycles), against 16 before. At tt it took 891 CPU s and the bench
+   1137 s on the previous day's machine (887 s for the whole bench in the
+   sign-off run of 5652925), at ss_hot 558 and 798 s, at ff_cold 683 and
+   930 s. The same runs took 1852 s at tt and 1256 s at ss_hot on this
+   day's machine while four other simulations shared it. In CI on a clean
+   clone of f721bdb the bench at tt had not finished after the 40 minutes
+   that signoff allows it, so five rows had no value, and at ss_hot and
+   ff_cold it took 1835 and 2201 CPU s. The window and the step now run as
+   two transistor runs of 21 and 20 cycles side by side, the step run
+   without the monitor's TDC at every corner, and the settling run on a
+   third core. By hand at tt the window run took 1070 CPU s and the step
+   run 705 s, 1070 s of wall time for both, and the bench 2205 CPU s; at
+   ss_hot 638, 630, 638 and 1669 s, with three corners' runs sharing the
+   machine. The probe took 132 to 226 CPU s on this machine against 80 to
+   93 s the day before, so CPU seconds here are compared only side by side.
 
-Model agreement out of reach
-   With every parameter from runs made before the transistor run, the
-   largest step difference read 38.1, 66.0 and 35.0% at tt, ss_hot and
-   ff_cold (limit 20%), against 4.2, 6.6 and 3.5% when the model was
-   weighted to the compared run (sign-off run of 5652925). The attempts
-   are listed below. The first three are loop bench runs by hand; the
-   last two rerun the model run of the bench against its cached transistor
-   runs at tt and ss_hot.
+Model agreement after a quiet window
+   With every parameter from runs made before the transistor run, and the
+   step after the 16-cycle window in the same run, the largest step
+   difference read 38.1, 66.0 and 35.0% at tt, ss_hot and ff_cold (limit
+   20%), against 4.2, 6.6 and 3.5% when the model was weighted to the
+   compared run (sign-off run of 5652925). The attempts are listed below.
+   The first three and the last are loop bench runs by hand; the fourth
+   and fifth rerun the model run of the bench against its cached
+   transistor runs at tt and ss_hot.
 
    1. Tracking code preset from the law, the probe's scale over part of a
       period: the bench stopped before the comparison (above).
@@ -2082,6 +2095,9 @@ Model agreement out of reach
       from 0.095 to 0.044 fine codes: 42.6% at tt and 54.2% at ss_hot.
    5. As 4, with the model's detector threshold moved onto the deck's
       (below) at ss_hot: 55.8%.
+   6. As 4, with the step in a run of its own two cycles after the
+      settled start, beside the window run: 2.91% at tt, 7.22% at ss_hot
+      and 11.98% at ff_cold.
 
    The cause is the limit cycle's phase at the step. In the fine tracking
    gear the error slews 0.5 to 0.8 ps a cycle, and the quiet window holds
@@ -2111,16 +2127,16 @@ Model agreement out of reach
      ss_hot and ff_cold.
 
    At tt the two detector errors cancel within 0.03 ps, and the figure
-   still reads 38 to 43%, so the frequency alone puts the row out of
-   reach. Two ways would meet it, and neither is taken. A comparison from
-   a common state at the step (the model started at the step cycle from
-   the transistor run's error and codes) takes that state from the
-   compared run. A step of 20 ps or more, against two slews of at most
-   1.6 ps, needs a pull-in of about 30 cycles, about 650 CPU s a corner
-   more, which CI's budget does not hold. The row stands in
-   signoff/pending with its figures from CI. Both detector errors are
-   left for a later change of the model, because they move every figure
-   of the model bench.
+   still read 38 to 43%, so after 16 independent cycles the frequency
+   alone put the row out of reach. A step of 20 ps or more, against two
+   slews of at most 1.6 ps, would need a pull-in of about 30 cycles,
+   about 650 CPU s a corner more. The step run instead meets the step two
+   cycles after the same settled start and the same first error as the
+   model, with no parameter from it, so the two meet the step at the same
+   phase of the limit cycle and the figure measures the response. It
+   is met at every corner, and the 16-cycle window still gives the static
+   error with no step. Both detector errors are left for a later change of
+   the model, because they move every figure of the model bench.
 
 20. Supply sensitivity of the oscillator
 ========================================

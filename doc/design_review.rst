@@ -309,16 +309,25 @@ not yet in the design.
        set its fine and tracking weights, so the two agree by construction
        and a fine-weight slip moves both.
      - high
-     - Open. The model is to take every parameter from block runs made
-       before the transistor run it is compared with.
-     - model_agreement; fault dco_fine_weight (listed miss)
+     - The model takes the DCO law and its fine and tracking bit weights
+       from DCO point runs at the held codes, scaled by the probe, the
+       divider from the probe and the detector from its bisection, all
+       before the transistor run; the same-run weights are printed as a
+       diagnostic only. The row then misses (38 to 66% against 20%) and
+       stands open with five recorded attempts: the limit cycle's phase
+       at the step is set by the frequency to about 10 ppm and the
+       detector's threshold to 0.1 ps (design notes, section 19).
+     - model_agreement (open in signoff/pending); fault dco_fine_weight
+       (listed miss, not tried on the missing row)
    * - W2
      - static_phase_error is the signed mean of cycles 3 to 10 after the
        bench's own 10 ps step, in the coarse tracking gear.
      - high
-     - Open. A window with no step in the fine tracking gear, over whole
-       limit-cycle periods, with the step after it.
-     - static_phase_error; make loop-wire2 at three corners
+     - The transistor run starts settled in the fine tracking gear and
+       takes the mean over whole limit-cycle periods of a 16-cycle window
+       with no step; the 6 ps step follows it.
+     - static_phase_error; make loop-wire2 at three corners (no whole
+       period at ss_hot, open in signoff/pending)
    * - W3
      - Loss of lock misses DCO steps of 1% and more and a halved or stopped
        reference, because the edge count runs in the acquisition gear only.
@@ -366,15 +375,21 @@ not yet in the design.
    * - W8
      - The DCO's supply pushing of about 3% per 10 mV is stated nowhere.
      - medium
-     - Open. Pushing at each corner and the jitter per mV of supply noise
-       in the datasheet.
-     - dco bench and noise bench figures (printed, no row)
+     - Pushing of 2.35 to 2.78% per 10 mV at the three corners and 15 to
+       18 ps rms per mV of white supply noise in the datasheet; a regulated
+       ring supply and a supply-insensitive bias weighed in the design
+       notes (section 20) for a later block.
+     - dco.pushing_pct_per_10mv, noise.supply_jitter_ps_per_mv and
+       noise.supply_tone_ps (printed, no row)
    * - W9
      - The DCO's phase noise sits within about 2 dB of a ring's thermal
        bound and rests on one method.
      - medium
-     - Open. A transient cross-check at tt with seeded noise sources.
-     - noise bench or a make target, recorded
+     - A transient of the DCO at tt with seeded cyclostationary noise
+       currents at the ring nodes grows jitter at 1.044 times the noise
+       bench's rate (within 30%); the ring's figure of merit lies 4.3 to
+       5.5 dB above the thermal bound of an inverter ring.
+     - make noise-check, recorded in noise (section 5)
    * - W10
      - CI at its budget with the flow fault outside it, and a logic larger
        than its job.
@@ -397,5 +412,6 @@ not yet in the design.
      - Logic parts fixed: one gated cycle before a code or modulus change,
        a monitor run aborted and flagged on a loss of lock, the search flag
        cleared on a failed calibration, a reset synchroniser, and a reset
-       test with unknown inputs. Power over several cycles is open.
-     - logic bench cases, logic_reset; analog_power (open)
+       test with unknown inputs. Power is averaged over 14 whole cycles
+       with the output running and the monitor idle.
+     - logic bench cases, logic_reset; analog_power

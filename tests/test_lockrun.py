@@ -137,6 +137,17 @@ def test_no_power_without_the_tdc():
     assert figures["static_error_ps"] == pytest.approx(OFFSET * 1e12, abs=0.05)
 
 
+def test_step_run_without_a_conversion_needs_no_arm():
+    waves, first_edge = waveforms()
+    waves["v(mon_arm)"] = np.zeros_like(waves["time"])
+    figures = lockrun.figures(dict(result_of(waves, first_edge), tdc=False, arm_edge=None))
+    assert np.isnan(figures["power_mw"]) and figures["power_cycles"] == 0
+    assert not figures["monitor"]["done"]
+    # with the TDC and a MON_CTRL write, an arm that never rises fails
+    with pytest.raises(lockrun.LockRunError):
+        lockrun.figures(result_of(waves, first_edge))
+
+
 def test_monitor_without_tdc_keeps_the_front_end():
     full = lockrun.monitor_text(True)
     front = lockrun.monitor_text(False)

@@ -9,14 +9,17 @@ Loop bench
 1. Design
 =========
 
-The loop bench (``benches/loop.py``) closes the loop at one corner with two
-runs that together stand in for a whole transistor run from a phase error to
-lock. The transistor run simulates the whole analog top (761 devices) with the
-logic through d_cosim. It starts in lock, takes a reference phase step and is
-judged by the lock rule. The settling run uses the behavioural DCO and divider
-with the transistor detector, starts 250 ps off and must settle. The loop model
-is run beside the transistor run from the same codes and start error with the
-same step, and the two step responses give ``step_mismatch_pct``. The bench is
+The loop bench (``benches/loop.py``) closes the loop at one corner with runs
+that together stand in for a whole transistor run from a phase error to
+lock. Two transistor runs simulate the whole analog top (761 devices at tt)
+with the logic through d_cosim, side by side on two cores. Both start
+settled in the fine tracking gear of normal lock and are judged by the lock
+rule. The window run holds no step and gives the static error, the power
+and one conversion of the monitor. The step run takes a reference phase
+step two cycles after its start. The settling run uses the behavioural DCO
+and divider with the transistor detector, starts 250 ps off and must
+settle. The loop model is run from the step run's codes and start error
+with the same step, and the two step responses give ``step_mismatch_pct``. The bench is
 a command bench of signoff (bench ``loop``) and prints its figures with bare
 names.
 
@@ -31,12 +34,16 @@ Detector bisection  transistor bbpd, one reference edge           32       balan
 Probe               whole deck less the monitor's TDC, reset      556      DCO frequency in the deck, start
                     then preset codes, divider held until a                phase of the transistor run
                     release
-Transistor run      whole deck (tt) or less the TDC (ss_hot,      761,     lock rule, counts, signs, static
-                    ff_cold), 11 cycles in lock, step of          556      error, power and monitor (tt),
-                    10 ps at cycle 1                                       divider fit, step response
+DCO points, held   transistor dco alone at the codes the         115      tracking code of the start,
+                    transistor runs will hold                              model's fine and tracking weights
+Window run          whole deck (tt) or less the TDC (ss_hot,      761,     lock rule, counts, signs, static
+                    ff_cold), 16 cycles in lock, no step          556      error, power and monitor (tt)
+Step run            whole deck less the TDC, 15 cycles in lock,   556      lock rule, counts, signs, divider
+                    step of 6 ps at cycle 2                                fit, step response
 Settling run        behavioural DCO and divider, transistor       26       settling from 250 ps
-                    bbpd, 248 cycles, beside the transistor run
-Model run           loop model, same codes, start and step        0        step response of the model
+                    bbpd, 272 cycles, beside the transistor runs
+Model run           loop model, the step run's codes, start       0        step response of the model
+                    and step
 ==================  ============================================  =======  ==================================
 
 2. Fits
@@ -54,10 +61,10 @@ scaled until the law meets the deck's frequency at the same codes. The probe
 gives that frequency over the whole feedback period between its two
 feedback edges, with the tracking gear started at zero gains so that the
 codes hold and every block runs as in lock. The preset fine code of the
-transistor run, the settling run and the model run is the scaled law's code
+transistor runs, the settling run and the model run is the scaled law's code
 nearest 6.5 GHz in that band.
 
-A second set of DCO point runs is made at the codes the transistor run will
+A second set of DCO point runs is made at the codes the transistor runs will
 hold: the preset fine code at tracking codes 4 to 12, and the fine codes
 either side at tracking code 8. Scaled by the same ratio, they give the
 tracking code of the start (section 3) and the model's fine and tracking
@@ -65,10 +72,10 @@ weights (section 5).
 
 The divider's delay (modulo one DCO period) and duty come from the probe's
 two feedback edges, for the settling run and for the model run. The same fit
-of the transistor run is printed beside it. The detector's balance point
+of the step run is printed beside it. The detector's balance point
 comes from a bisection on the transistor bbpd (``model_fits.fit_detector``).
 Nothing is carried in from another bench, and no parameter of the model comes
-from the transistor run it is compared with.
+from the transistor runs.
 
 3. Start in lock
 ================
@@ -86,7 +93,7 @@ loop model. The bench fails if the DCO is not at the preset codes in the
 first cycle in lock.
 
 The edges up to edge 3 come 1 ns apart. The logic only counts them, and the
-deck's cost follows its simulated time, so the probe and the transistor run
+deck's cost follows its simulated time, so the probe and the transistor runs
 are each 9 ns shorter than with whole cycles. The cycles from the band change
 at edge 3 stay whole, so that the probe times the DCO between the band and
 the fine change, and the divider's release falls inside the cycle before the
@@ -95,7 +102,7 @@ changed 1 ns before the fine code, the probe timed the DCO between them over
 six periods only, and the start at ss_hot missed the detector's balance by
 6.8 ps.
 
-The settled bit skips the coarse tracking gear, so the transistor run is in
+The settled bit skips the coarse tracking gear, so the transistor runs are in
 the fine tracking gear of normal lock from its first cycle: one tracking
 code a step through the proportional term and 1/16 of a code a cycle through
 the integrator. The integrator needs about 16 cycles to move one code, so a
@@ -114,27 +121,32 @@ start phase allows for the DCO's frequency before, between and after them
 (``lockrun.start_phase``, tested on synthetic edges with the release before
 and after the changes).
 
-The first 16 cycles in lock carry no step and the monitor is idle in them.
-They give the static error and the analog power (section 4). MON_CTRL is
-written three cycles before the step, so that mon_arm rises in the cycle
-before it and the monitor's first conversion starts at the step's edge. At
-tt the conversion ends inside the run. The vernier TDC, 207 of the 761
-transistors, is left out of the probe, where the monitor is never armed, and
-of the transistor run at ss_hot and ff_cold, where no power row is held. The
-front end stays, so the reference and the feedback carry the same load, and
-the TDC's outputs to the logic are held low. This saves a quarter of those
-runs' CPU.
+Both transistor runs start so, at the same codes and the same start
+error, and run side by side on two cores, with the settling run on a
+third. The window run's 16 cycles in lock carry no step and give the
+static error and the analog power (section 4). At tt MON_CTRL is written in
+lock cycle 3, so that mon_arm rises in cycle 5, cycles 1 to 4 hold the
+monitor idle for the power, and the conversion ends inside the window. The
+vernier TDC, 207 of the 761 transistors, is left out of the probe, where
+the monitor is never armed, of the step run, and of the window run at
+ss_hot and ff_cold, where no power row is held. The front end stays, so
+the reference and the feedback carry the same load, and the TDC's outputs
+to the logic are held low. This saves a quarter of those runs' CPU.
 
-The step moves every reference edge from lock cycle 16 on by 6 ps late, so
-the error falls by 6 ps in that cycle and the fine tracking gear pulls it
-back at about 0.6 ps a cycle on the code below the target. The 13 cycles
-after the step hold the pull-in and the lock rule's final eight cycles.
+The step run moves every reference edge from lock cycle 2 on by 6 ps late,
+so the error falls by 6 ps in that cycle and the fine tracking gear pulls
+it back at about 0.6 ps a cycle on the code below the target. The 13
+cycles after the step hold the pull-in and the lock rule's final eight
+cycles. One run of 34 cycles, the window and then the step, passed the 40
+minutes that signoff allows the bench at tt in CI, and its model figure
+measured the limit cycle's phase at the step more than the response
+(design notes, section 19).
 
 4. Lock rule
 ============
 
-``loop.locked`` is 1 only when both runs pass the lock rule, the settling run
-has settled, and the transistor run has no count error and no sign error. The
+``loop.locked`` is 1 only when the three runs pass the lock rule, the settling run
+has settled, and neither transistor run has a count error or a sign error. The
 lock flag of the logic counts for nothing, because a PRESET start in the
 tracking gear sets it. The rule (``loop.lock_rule``) judges the error over the
 final eight cycles and the codes over the whole run, with the limits below.
@@ -177,15 +189,16 @@ Static error and power
 detector inputs over the whole limit-cycle periods of the quiet window
 (``loop.static_error``). A period runs from one change of the detector's
 decision to the next change the same way, and the mean is taken from the
-first such change in lock cycles 0 to 15 to the last, early-to-late or
+first such change in the window run's lock cycles 0 to 15 to the last, early-to-late or
 late-to-early changes, whichever span more periods. A window with no whole
 period leaves the figure unknown and the bench fails. On known records the
 mean over whole periods is the record's offset, and the part periods before
 and after it are left out.
 
 ``loop.power_mw`` is vdda's current times its voltage, averaged over the
-whole reference cycles from lock cycle 1 to the last edge before mon_arm
-rises (14 cycles), with the output running and the monitor idle. vdda feeds
+whole reference cycles of the window run from lock cycle 1 to the last
+edge before mon_arm rises (4 cycles), with the output running and the
+monitor idle. vdda feeds
 every analog block of the deck, so it is the whole analog power. The bench
 fails with fewer than four such cycles. It is taken at tt, where the deck
 carries the monitor's TDC.
@@ -202,14 +215,14 @@ the held codes, scaled to the deck. The tracking bits are weighted one by
 one because the bank steps unevenly: at tt the points stepped 0.66 MHz from
 track 7 to 8 and 1.1 to 1.35 MHz elsewhere, and one tracking weight missed
 them by 0.095 fine codes (65 ppm), against 0.044 with the bits weighted. The model run starts from PRESET in the fine tracking
-gear at the same codes, with its first feedback edge at the transistor run's
-first error, and takes the same quiet window and step. The start error is
-the only value taken from the transistor run, as an initial condition. It
+gear at the same codes, with its first feedback edge at the step run's
+first error, and takes the same step in the same cycle. The start error is
+the only value taken from the step run, as an initial condition. It
 runs at 500 steps a DCO cycle. At 50, the DCO edge that launched the first
 feedback edge could land one step (3 ps) late, and the start correction then
 moved every later edge 3 ps early.
 
-The weights that the transistor run's own periods would give
+The weights that the step run's own periods would give
 (``model_fits.code_frequencies`` on its record) are printed as a same-run
 diagnostic and are not used. Until this bench took its weights from point
 runs, the model was weighted to those periods, so the figure compared the
@@ -222,10 +235,10 @@ model with the run it was fitted to.
    cycle with no time shift. The model run is repeated, up to six times,
    with its request corrected by the secant of its last two misses
    (``loop.next_start_request``) until its first error is within 0.05 ps of
-   the transistor run's, and records that start more than 0.1 ps apart
+   the step run's, and records that start more than 0.1 ps apart
    fail.
 2. Each response is ``(before - error) / step``, where ``before`` is the
-   record's error in the last cycle of the quiet window. It is about 1 in the step
+   record's error in the cycle before the step. It is about 1 in the step
    cycle and 0 once the step is pulled in.
 3. The window runs from the step cycle to the cycle in which the later of the
    two records has pulled the step in, which is its first detector decision
@@ -262,84 +275,72 @@ trace on first use, which took 14 s instead of 0.15 s on a file of 130 MB.
 ==========
 
 The figures below come from one run of ``benches/loop.py`` by hand at each
-corner on the first cell, before the tracking bank (commit 253364a;
-schematic for the transistor run, model for the settling and model runs; no
-layout exists). The figures of the present cell, from the sign-off run, are
-in the datasheet, section 4.3, and the runs by hand on the present logic are
-described in the design notes (section 8, "Settling run failed the period
-check on one time step"). The three runs were made at the same time, each with its
-second core for the detector fit and the settling run.
+corner on the working tree of 2026-12-23 that became the commit after
+f721bdb (schematic for the transistor runs, model for the settling and
+model runs; no layout exists). The runs at tt and ss_hot shared the
+machine's eight cores, and the one at ff_cold ran beside the same bench at
+tt on a copy with the fault dco_fine_weight. The figures of the sign-off
+run are in the datasheet, section 5.5.
 
 =============================================  ========  ========  ========
 Figure                                         tt        ss_hot    ff_cold
 =============================================  ========  ========  ========
-band, preset fine code                         16, 143   31, 129   8, 159
-deck over point runs                           0.99940   0.99985   0.99987
-k_fine (per code)                              7.15e-4   5.77e-4   8.47e-4
-divider delay (ps)                             132.7     7.3       116.7
+band, preset fine code                         16, 137   29, 129   9, 132
+deck over point runs                           0.99944   0.99975   0.99969
+k_fine (per code)                              6.79e-4   6.41e-4   7.32e-4
+divider delay (ps)                             132.4     7.0       116.1
 divider duty                                   0.617     0.618     0.617
 detector balance (ps)                          0.43      -0.04     -0.19
-settling run start (ps)                        250.4     97.2      249.6
-settling run settled at cycle                  186       41        136
-transistor start error (ps)                    0.86      -1.36     3.18
-lock rule, transistor run                      pass      pass      pass
-lock rule, settling run                        pass      pass      pass
+tracking code of the start                     7         9         9
+settling run start (ps)                        250.8     249.4     250.5
+settling run settled at cycle                  92        99        91
+transistor start error (ps)                    1.46      0.07      -2.14
+lock rule: window run, step run, settling run  pass      pass      pass
 count and sign errors                          0, 0      0, 0      0, 0
 locked                                         1         1         1
-static_error_ps                                1.75      0.96      2.24
-power_mw                                       0.448     0.404     0.488
-step_mismatch_pct                              3.20      2.77      3.58
-comparison window (cycles)                     1 to 6    1 to 6    1 to 7
-monitor code in the transistor run             62        none      52
+static_error_ps (signed)                       -0.767    -1.580    -0.650
+whole limit-cycle periods, cycles              1, 8-14   1, 6-12   1, 8-14
+power_mw (4 cycles)                            0.8172    --        --
+step_mismatch_pct                              2.91      7.22      11.98
+comparison window (cycles)                     2 to 12   2 to 11   2 to 12
+monitor code in the window run                 74        no TDC    no TDC
 =============================================  ========  ========  ========
 
-The static error is the mean over the transistor run's final eight cycles
-(3 to 10), which hold the last cycles of the pull-in and the limit cycle
-after it. The power is averaged over lock cycle 0, before mon_arm rises.
-The divider delay is modulo one DCO period.
-
-With the model's fine bits weighted to the deck's held codes and 500 steps a
-DCO cycle, the model's error follows the transistor run's within 0.4 ps
-through the pull-in at every corner (the plot at tt is
-``doc/lock_transient_tt.png``). After it the two part at ff_cold by up to
-5.4 ps, where the model stepped its code a cycle before the deck.
-
-The settling run at ss_hot starts 97 ps off instead of 250 ps. Its start is
-set from a probe run with the reset codes until the logic's PRESET codes
-arrive, and at ss_hot the reset band runs 30% slower than the preset band.
-This miss is open, and the settling figures at ss_hot show lock from 97 ps
-only.
-
-The transistor run at ff_cold starts 3.4 ps above the detector's balance
-point, where the other corners start within 1.4 ps of it. The cause was
-not found.
+The static error is the mean over the whole limit-cycle periods of the
+window run's 16 cycles with no step (section 4). In the first form, one
+run of the window and the step, the same 16 cycles gave -0.758 and
+-1.580 ps at tt and ss_hot; the window run's MON_CTRL in cycle 3, in place
+of cycle 13, moved the figure at tt by 0.009 ps. The power over the window
+run's 4 idle cycles equals, to four digits, that over 14 cycles in the
+first form. The model's fine and tracking bit weights and the start's
+tracking code come from the DCO points at the held codes (section 2), and
+the model's error follows the step run's within 0.25 ps through the
+pull-in at tt (the plot at tt is ``doc/lock_transient_tt.png``).
 
 8. CPU
 ======
 
 The CPU of each part, in seconds of one core, and the bench's wall time are
-given below for the runs of section 7, on the first cell. In the sign-off
-run of the present cell (6b185ac) the bench took 1267, 939 and 1075 CPU s at
-tt, ss_hot and ff_cold, with the TDC left out at ss_hot and ff_cold. Six
-simulations shared the machine's eight cores for most of the time.
+given below for the runs of section 7. The machine ran the probe in 132 to
+226 CPU s on this day against 80 to 93 s the day before with the same deck,
+so these figures are compared only side by side.
 
 ========================================  ======  ======  =======
 Part                                      tt      ss_hot  ff_cold
 ========================================  ======  ======  =======
-DCO and detector fits, probe (21.9 ns)    373     344     381
-transistor run (61 ns)                    942     813     1052
-settling run (1084 ns, second core)       315     326     319
-model run                                 13      21      12
-whole bench, CPU                          1645    1506    1766
-whole bench, wall                         1310    1155    1422
+fits, probe and held-code points          223     214     332
+window run (21 cycles)                    1070    638     1007
+step run (20 cycles)                      705     630     926
+settling run (1148 ns, second core)       171     159     212
+model run                                 35      27      33
+whole bench, CPU                          2205    1669    2511
+transistor runs, wall                     1070    638     1009
 ========================================  ======  ======  =======
 
-The logic's reset synchroniser, added after this table was run, made the
-probe and the transistor run one cycle longer each (25.9 and 65 ns).
-
-The transistor deck costs about 15 CPU s a simulated ns. Its two runs set
-the bench's wall time, 19 to 24 minutes, against the 40 minutes that
-signoff allows it. The probe repeats the five cycles of the logic's start,
-because the start phase cannot be set without them. A coarser time step in
-the deck was tried twice and dropped (design notes, "Loop bench over the CI
-budget" and "Loop bench past its time-out on another machine").
+The window run at tt carries the TDC and costs about 51 CPU s a cycle
+here, the runs without it about 30 to 35. The two transistor runs set the
+bench's wall time, with the window run at tt the longer. In the first form
+the single run of 34 cycles at tt had not ended after the 40 minutes that
+signoff allows the bench in CI. A coarser time step in the deck was tried
+twice and dropped (design notes, "Loop bench over the CI budget" and "Loop
+bench past its time-out on another machine").

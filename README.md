@@ -114,11 +114,14 @@ job, the loop bench at the typical corner, and prints its figures:
 make loop
 ```
 
-It takes 10 to 27 CPU minutes, depending on the machine, and about half
-that in wall time on two cores (582 CPU s in the sign-off run above):
-the block fits, a transistor probe run, a transistor run of 11 cycles with a
-reference step, a settling run of 248 reference cycles beside it on the
-second core, and the loop model.
+It takes 25 to 70 CPU minutes, depending on the machine, and about a third
+of that in wall time on three cores: the block fits, a transistor probe run,
+DCO point runs at the codes the loop will hold, two transistor runs side by
+side (a window of 16 cycles in lock with no step, and a 6 ps reference step
+pulled in over 13 cycles), a settling run of 272 reference cycles on a third
+core, and the loop model. It writes a line to standard error as each of
+these starts and ends, with its simulated time and CPU; the figures follow
+on standard output.
 
 The second runs the tests:
 
