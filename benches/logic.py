@@ -52,7 +52,10 @@ def run_testbench(folder):
     image = folder / "bbpll_ctrl_tb.vvp"
     command(["iverilog", "-g2012", "-I", str(TB_INCLUDE), "-o", str(image)]
             + [str(path) for path in RTL + TESTBENCH], folder, "iverilog", 2)
-    text = command(["vvp", "-n", str(image)], folder, "testbench", 3)
+    # The testbench ends itself after 2 ms of simulated time; the wall-clock
+    # limit only guards a hang, inside signoff's 10 minutes. At 3 minutes it
+    # stopped the testbench in CI beside the loop bench's nine simulations.
+    text = command(["vvp", "-n", str(image)], folder, "testbench", 9)
     return logic_bench.parse_testbench(text)
 
 

@@ -2138,6 +2138,21 @@ Model agreement after a quiet window
    error with no step. Both detector errors are left for a later change of
    the model, because they move every figure of the model bench.
 
+Fine-weight slip and the model row
+   With the fault dco_fine_weight applied (fine bit 2 drawn at the weight
+   of bit 1), the loop bench by hand at tt read 31.68% against 2.91% on
+   the design. The slip moves the preset fine code to 135, where bits 0 to
+   3 toggle between the held codes, and bends the law's local fine gain
+   (8.89e-4 a code against 6.79e-4), so the model's DCO slews 0.52 ps a
+   cycle in the pull-in where the deck slews 0.69 ps. The static error
+   (0.917 ps) and the power (0.8172 mW) moved little, and the jitter row
+   does not catch it (1.93 ps at tt, noise bench). A fault entry on
+   model_agreement would run the loop bench at three corners on the
+   patched copy, about 106 CPU minutes and 20 minutes of wall time on this
+   day's machine and about 70 CPU minutes on the previous day's, which CI's
+   budget of 200 CPU minutes does not hold beside the rows. It stays listed
+   in signoff/pending with the figure.
+
 20. Supply sensitivity of the oscillator
 ========================================
 

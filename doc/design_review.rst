@@ -312,20 +312,22 @@ not yet in the design.
      - The model takes the DCO law and its fine and tracking bit weights
        from DCO point runs at the held codes, scaled by the probe, the
        divider from the probe and the detector from its bisection, all
-       before the transistor run; the same-run weights are printed as a
-       diagnostic only. The row then misses (38 to 66% against 20%) and
-       stands open with five recorded attempts: the limit cycle's phase
-       at the step is set by the frequency to about 10 ppm and the
-       detector's threshold to 0.1 ps (design notes, section 19).
-     - model_agreement (open in signoff/pending); fault dco_fine_weight
-       (listed miss, not tried on the missing row)
+       before the transistor runs; the same-run weights are printed as a
+       diagnostic only. With the step after the 16-cycle window in one run
+       the row missed (38 to 66%), because the limit cycle's phase at the
+       step is set by the frequency to about 10 ppm; the step now comes two
+       cycles after the settled start in a run of its own (design notes,
+       section 19). The fine-weight slip moves the row to 31.7% at tt, but
+       its run of three loop benches does not fit CI's budget.
+     - model_agreement; fault dco_fine_weight (caught by hand at tt,
+       listed in signoff/pending)
    * - W2
      - static_phase_error is the signed mean of cycles 3 to 10 after the
        bench's own 10 ps step, in the coarse tracking gear.
      - high
-     - The transistor run starts settled in the fine tracking gear and
-       takes the mean over whole limit-cycle periods of a 16-cycle window
-       with no step; the 6 ps step follows it.
+     - A window run starts settled in the fine tracking gear and takes
+       the mean over whole limit-cycle periods of 16 cycles with no step;
+       the 6 ps step is taken in a step run beside it.
      - static_phase_error; make loop-wire2 at three corners (no whole
        period at ss_hot, open in signoff/pending)
    * - W3

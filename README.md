@@ -62,9 +62,9 @@ Icarus and Verilator.
 | tdc_lsb (ps) | <= 3 | 1.74 | 2.50 | 1.48 | schematic |
 | monitor_inl (LSB) | <= 1.5 | 0.62 | 0.55 | 0.72 | schematic |
 | lock_typical, lock_every_corner | 1 | 1 | 1 | 1 | model, then schematic |
-| static_phase_error (ps) | <= 10 | 2.56 | 1.31 | 0.98 | schematic |
-| analog_power (mW) | <= 13 (tt) | 0.801 | | | schematic |
-| model_agreement (%) | <= 20 | 4.19 | 6.62 | 3.51 | schematic and model |
+| static_phase_error (ps) | <= 10 | 0.767 | 1.580 | 0.650 | schematic |
+| analog_power (mW) | <= 13 (tt) | 0.817 | | | schematic |
+| model_agreement (%) | <= 20 | 2.91 | 7.22 | 11.98 | schematic and model |
 | cold_start_n13 (us) | <= 3 | 2.11 | 2.37 | 2.43 | model |
 | cold_start_n26 (us) | <= 3 | 2.05 | 2.05 | 2.05 | model |
 | acquisition_bandwidth (MHz) | <= 25 | 17.0 | 17.4 | 16.9 | model |
