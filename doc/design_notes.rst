@@ -2036,7 +2036,7 @@ Lead edges moved the start
    the reference at a 1 ns period, which save 9 ns of simulated time.
    Leading through edge 4 made the start at ss_hot miss the detector's
    balance by 6.8 ps, because the logic's PRESET write lands at the third
-   edge. The lead now ends at edge 3.
+   edge. The 1 ns edges now end at edge 3.
 
 Window too short for a whole period
    With a window of 12 cycles the limit cycle (about 7 cycles a period)
@@ -2056,7 +2056,7 @@ Power over whole idle cycles
 
 One run past the time-out
    The first form ran the window and the step in one transistor run of 34
-   reference cycles (16 quiet, 13 after the step, behind the lead and the
+   reference cycles (16 quiet, 13 after the step, behind the 1 ns edges and the
    PRESET cycles), against 16 before. At tt it took 891 CPU s and the bench
    1137 s on the previous day's machine (887 s for the whole bench in the
    sign-off run of 5652925), at ss_hot 558 and 798 s, at ff_cold 683 and
@@ -2152,6 +2152,18 @@ Fine-weight slip and the model row
    day's machine and about 70 CPU minutes on the previous day's, which CI's
    budget of 200 CPU minutes does not hold beside the rows. It stays listed
    in signoff/pending with the figure.
+
+Logic testbench stopped by its wall-clock guard
+   In CI on a clean clone of 961c5a6 the logic bench failed with "testbench
+   ran past 3 minutes", while the three loop benches ran nine simulations
+   on the eight cores; in the CI run of f721bdb, with six, it passed. The
+   testbench ends itself after 2 ms of simulated time, so the guard of the
+   bench's vvp call only stands against a hang. It now allows 9 minutes,
+   inside the 10 minutes that signoff gives the bench. In CI on a clean
+   clone of 281ca53 the logic bench took 180.4 s of wall time, and the run
+   ended SIGNOFF OPEN with five faults caught, in 2625 s and 297.5 CPU
+   minutes on this day's machine, over CI's budget of 40 minutes and 200
+   CPU minutes; the loop bench at tt took 32 of its 40 minutes.
 
 20. Supply sensitivity of the oscillator
 ========================================

@@ -35,15 +35,12 @@ minimum, maximum, sum and sum of squares.
 ## Results
 
 The figures below come from one run of `signoff run signoff/bbpll.toml` by
-`.ci/run` on a clean clone of commit 0fb6c95 (2026-12-22, 8 cores; the run
+`.ci/run` on a clean clone of commit 281ca53 (2026-12-23, 8 cores; the run
 ended SIGNOFF OPEN, with only the rows of signoff/pending open). That run
-took 3476 s and 269 CPU minutes, over CI's budget of 40 minutes and 200 CPU
-minutes, on a day when every bench took about twice its usual CPU and with
-a sixth fault that has since been taken out. CI on a clean clone of
-5652925, whose benches are the same, gave the same figures, ended SIGNOFF
-OPEN with all five faults caught and took 1413 s and 139 CPU minutes
-(2026-12-23). The budget holds on such a day with about 60 CPU minutes to
-spare, and not on a day as slow as that of 0fb6c95.
+took 2625 s and 298 CPU minutes, against CI's budget of 40 minutes and 200
+CPU minutes, on a machine that ran the loop bench's probe about 2.5 times
+slower than the one on which CI of 5652925, with the former loop bench,
+took 1413 s and 139 CPU minutes the same morning.
 "Schematic" means transistor-level simulation of the xschem netlists with
 estimated wire loads; no layout exists. "Model" means the behavioural loop in
 ngspice fitted to transistor runs at the same corner, "estimate" the noise
@@ -91,12 +88,11 @@ faults pi_sign_slip, tdc_arbiter_swap, dco_track_weight, flow_script (the
 reference clock created on a port that does not exist) and
 flow_feedback_clock (the same slip on the feedback clock), both caught at
 floorplan, each turned their row from passing to failing. `signoff/pending`
-also lists the planted fault dco_fine_weight that no row catches, a seed of
-the monitor that misses its INL outside the sign-off run, and the divider's
-miscount at the top band at one corner crossing. CI on a clean clone of
-5652925 took 24 minutes and 139 CPU minutes, within its budget of 40 minutes
-and 200 CPU minutes; the sign-off run of 0fb6c95 took 58 minutes and 269
-CPU minutes on a day when every bench ran about twice as slow (datasheet,
+also lists the planted fault dco_fine_weight, which model_agreement catches
+by hand at tt but whose run does not fit CI's budget, a seed of the monitor
+that misses its INL outside the sign-off run, the loop's static error with
+doubled wire loads at ss_hot, which its 16-cycle window could not take, and
+the divider's miscount at the top band at one corner crossing (datasheet,
 section 5).
 
 ## Set-up and use
