@@ -117,8 +117,11 @@ def main():
     for name, found, bound in result["detections"]:
         print(f"# detected: {name} in {found:.1f} ns, bound {bound:.0f} ns")
     print("devices = 0")
+    for case in result["off_cases"]:
+        print(f"# off frequency: {case['name']} {case['ending'] or 'unresolved'} after {case['time_ns']:.1f} ns, "
+              f"largest error {case['error_pct']:.2f}%")
     for name, value in logic_bench.figures(result, smoke).items():
-        print(f"{name} = {value:.0f}")
+        print(logic_bench.figure_line(name, value))
     print(f"cpu_s = {after.children_user + after.children_system - before.children_user - before.children_system:.1f}")
     print(f"wall_s = {time.time() - wall:.1f}")
     return 0

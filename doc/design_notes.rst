@@ -2003,6 +2003,58 @@ Route-iteration fault out of CI
    day as slow as that of 0fb6c95 the same run would take about 250 CPU
    minutes, so the budget holds only on the machine's faster days.
 
+Reset release into the feedback clock
+   The feedback edge counters and the stopped-reference watch took their
+   reset straight from the ref_clk synchroniser, so it was released at a
+   reference edge into flops whose clock has a free phase, and the removal
+   check of that path sat under the false path between the clocks. They now
+   leave reset through a bbpll_sync on div_clk, cleared by the ref side's
+   reset, and count from the third rising div_clk edge after the ref side's
+   release, two edges later than before. Only the clear of that synchroniser
+   crosses from ref_clk. A generic yosys elaboration of the RTL shows its two
+   flops as the only div_clk flops cleared from ref_clk, and the 54 others
+   are cleared from its output, a div_clk path whose recovery and removal the
+   flow times. The logic bench releases the reset with a rising or a falling
+   feedback edge 4, 12 or 40 ps either side of the releasing reference edge
+   and requires every release at the feedback-domain flops to lie at least
+   50 ps from their own clock edges, the removal time of the kit's flops with
+   an asynchronous reset being 30 to 60 ps at the slow corner. The RTL before
+   the change failed all 12 cases (4 to 40 ps) and counted right in each, as
+   an RTL model without timing must. The new RTL keeps the releases 2000 ps
+   away and counts every edge after them.
+
+   The register timeline of the decks is unchanged, because the writes act
+   on the ref side, whose release did not move. The PRESET starts of the
+   transistor and model decks hold the divider until shortly before the
+   start, and no count is judged within 16 cycles of it. A cold start marks
+   its first band-search count at reference edge 4. At ss_hot the feedback
+   runs at 5.8 ns at the reset codes (band 16 over N = 26), so the counters
+   are released by edge 3.9 at the latest, and that band's count is 70% of
+   the window, far from the decision at 100%. The model bench at ss_hot gave
+   every figure of the logic before the change, cold starts of 2.37 and
+   2.05 us at N = 13 and 26 included (both runs on the same machine within
+   the same hour).
+
+Band step after a PRESET start
+   A start from PRESET learns no band step, so a band step in lock moved
+   the fine code by the reset value of 48 codes. In the logic bench a 6%
+   drift over 40 us after a PRESET start at N = 20 stepped the band from 10
+   to 9 with the DCO 1.3% slow, and the phase slipped whole cycles until
+   loss_of_lock was set. The 62 codes learned in a cold start left it 0.15%
+   slow. The step is now loaded by a write of SEQ bits 7:0, which keeps its
+   reset value of 48. Learning it needs the target's codes on two adjacent
+   bands, which a PRESET start never visits with the output running, and
+   PRESET has no free bit. A system that stores the codes of a cold start
+   stores the step with them. The decks write none, since their runs step
+   no band. With the step written back the drift held lock, and the phase
+   error stayed within 77.2 ps against the bench's bound of 150 ps.
+
+Output after a loss of lock
+   The logic bench measures how long and how far the output runs off
+   frequency after a loss of lock, for DCO steps of 0.5 to 8% either way and
+   the reference changed to 0.8 and 1.25 times, at N = 13, 20 and 26. The
+   figures are given in the datasheet (section 4.1).
+
 
 19. Loop figures from untouched runs
 ====================================

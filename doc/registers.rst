@@ -16,7 +16,11 @@ zero and ignore writes.
 
 rst_n is asserted asynchronously and released through two ref flops, so the
 logic acts from the third rising ref edge after rst_n rises. A write must
-come no earlier than that edge.
+come no earlier than that edge. The feedback edge counters and the
+stopped-reference watch run on div_clk and are released by a second
+synchroniser on div_clk, two rising div_clk edges after the ref side. They
+count from the third rising div_clk edge after it, well before the first
+count window of any start, and need no wait of the register port.
 
 The register map is given below.
 
@@ -36,7 +40,7 @@ Address Register      Access  Content
 0xA     MON_SUM       R       sum of monitor values, bits 15:0
 0xB     MON_SUMSQ     R       sum of squared monitor values, bits 15:0
 0xC     MON_OFS       R       calibrated monitor offset
-0xD     SEQ           R       sequencer state, restart count and band step
+0xD     SEQ           RW      sequencer state, restart count and band step
 0xE     MON_SUM_HI    R       sum of monitor values, bits 23:16
 0xF     MON_SUMSQ_HI  R       sum of squared monitor values, bits 31:16
 ======= ============= ======= ===================================================
@@ -184,7 +188,32 @@ loss_of_lock and band_fail are also cleared by the next start, restart or
 valid DIVN write. cal_fail and mon_abort are also cleared by the next
 calibrate or run command, and err by a valid DIVN write.
 
-2.7 Read-only registers
+2.7 SEQ
+-------
+
+SEQ holds the band step by which a band step in lock moves the fine code.
+A cold start learns it from the codes found on two adjacent bands. A
+start from PRESET learns none, so the step of an earlier cold start must be
+written back before such a start if the loop is to step bands in lock (for
+example after a drift of the supply or temperature). The fields of SEQ are
+listed below.
+
+===== ========= ====== ===== =====================================================
+Bits  Field     Access Reset Description
+===== ========= ====== ===== =====================================================
+7:0   band_step RW     48    band step in fine codes. A write of 1 to 200 loads
+                             it, and any other value is ignored
+11:8  restarts  R      0     restarts from the acquisition gear since the last
+                             start or lock
+15:12 state     R      0     sequencer state, as seq_state (section 3)
+===== ========= ====== ===== =====================================================
+
+A cold start that learns a step replaces the written one. Without a write a
+start from PRESET steps bands by the reset value of 48 codes, the mid-range
+step of the transistor DCO, which can land the fine code more than 1% off in
+the lower bands and raise loss_of_lock.
+
+2.8 Read-only registers
 -----------------------
 
 Monitor values are the lap code minus the calibrated offset, in 1/256 of a
@@ -202,9 +231,6 @@ Address Bits   Description
 0xB     15:0   MON_SUMSQ bits 15:0; the 32-bit sum is unsigned, 1/256 code squared
 0xF     15:0   MON_SUMSQ bits 31:16
 0xC     14:0   offset, mean code of the last calibration, 1/256 code
-0xD     7:0    band step in fine codes, learned in the last cold start, 48 after reset
-0xD     11:8   restarts from the acquisition gear since the last start or lock
-0xD     15:12  sequencer state, as seq_state (section 3)
 ======= ====== ===================================================================
 
 The offset is the exact mean of the calibration codes for every sample count.
@@ -309,7 +335,7 @@ The reference edges are counted modulo 16 and passed to the feedback clock as
 a Gray code. When 16 feedback edges pass with no change, the feedback domain
 clears out_en and lock at once and sets loss_of_lock if lock was high. The
 feedback keeps running at the held codes, so at 250 MHz this takes about
-70 ns (78 ns in the logic bench). The held sequencer outputs do not move
+70 ns (74 ns in the logic bench). The held sequencer outputs do not move
 while the reference is stopped, so the gates cannot glitch.
 
 When the reference returns, the sequencer sees the flag on its third edge,

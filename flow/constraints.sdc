@@ -28,20 +28,26 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # ==============================================================================
 # Feedback crossing
 # ==============================================================================
-# div_clk clocks the two feedback edge counters (both edges) and the
-# stopped-reference watch. It is created at 830 ps, the rate of the top band
-# at ff_cold divided by N = 13 during the band search.
+# div_clk clocks the two feedback edge counters (both edges), the
+# stopped-reference watch and the synchroniser that releases their reset.
+# It is created at 830 ps, the rate of the top band at ff_cold divided by
+# N = 13 during the band search.
 #
 # The clocks are asynchronous, because div_clk's phase is free during
 # acquisition. The Gray codes reach ref_clk through two-flop synchronisers,
 # and the path from div_clk is bounded by one div_clk period of datapath
 # alone, which keeps the Gray bits at the first stage at most one code apart.
 # OpenSTA has no -datapath_only, and -ignore_clock_latency is its form of
-# that bound. Paths from ref_clk (the reset and the reference toggle) are
-# bounded by one reference period the same way. Hold across is not checked,
-# because the synchronisers take any arrival time.
+# that bound. Paths from ref_clk (the reference Gray count and the reset of
+# the div_clk synchroniser) are bounded by one reference period the same way.
 set_max_delay $div_period -ignore_clock_latency -from [get_clocks div_clk] -to [get_clocks ref_clk]
 set_max_delay $ref_period -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks div_clk]
+
+# Hold and removal across the clocks are not checked, because every path
+# between their flops ends at a two-flop synchroniser, which takes any
+# arrival. These are the Gray counts and, from ref_clk, the asynchronous
+# clear of the div_clk reset synchroniser. Its release into the counters and
+# the watch is a div_clk path, whose recovery and removal are timed.
 set_false_path -hold -from [get_clocks div_clk] -to [get_clocks ref_clk]
 set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks div_clk]
 

@@ -38,6 +38,7 @@ module bbpll_ctrl (
   // ============================================================================
 
   logic rst_ref_n;
+  logic rst_div_n;
   logic late_taken;
 
   bbpll_sync reset_crossing (
@@ -45,6 +46,16 @@ module bbpll_ctrl (
     .rst_n (rst_n),
     .d     (1'b1),
     .q     (rst_ref_n)
+  );
+
+  // The feedback counters and the reference watch run on div_clk, whose
+  // phase to ref_clk is free, so their reset is released through a second
+  // synchroniser on div_clk, two div_clk edges after the reference side.
+  bbpll_sync feedback_reset_crossing (
+    .clk   (div_clk),
+    .rst_n (rst_ref_n),
+    .d     (1'b1),
+    .q     (rst_div_n)
   );
 
   // late moves 17 to 150 ps after the rising reference edge, inside the hold
@@ -82,6 +93,8 @@ module bbpll_ctrl (
   logic               cal_cmd;
   logic               run_cmd;
   logic               loss_clear;
+  logic               band_step_load;
+  logic [7:0]         band_step_data;
   logic [3:0]         restarts;
   logic [4:0]         modulus;
   logic [7:0]         band_step;
@@ -137,6 +150,8 @@ module bbpll_ctrl (
     .cal_cmd        (cal_cmd),
     .run_cmd        (run_cmd),
     .loss_clear     (loss_clear),
+    .band_step_load (band_step_load),
+    .band_step_data (band_step_data),
     .err            (err),
     .cal_fail       (cal_fail),
     .ref_stop       (ref_stop),
@@ -225,17 +240,20 @@ module bbpll_ctrl (
   logic [7:0]        run_now;
 
   bbpll_edge_count #(.WIDTH(8)) edge_count (
-    .count_clk (div_clk),
-    .sync_clk  (ref_clk),
-    .rst_n     (rst_ref_n),
-    .count     (feedback_count)
+    .count_clk  (div_clk),
+    .sync_clk   (ref_clk),
+    .rst_n      (rst_div_n),
+    .sync_rst_n (rst_ref_n),
+    .count      (feedback_count)
   );
 
+  // Released on the rising edge, half a div_clk period before its first count
   bbpll_edge_count #(.WIDTH(8)) falling_edge_count (
-    .count_clk (!div_clk),
-    .sync_clk  (ref_clk),
-    .rst_n     (rst_ref_n),
-    .count     (falling_count)
+    .count_clk  (!div_clk),
+    .sync_clk   (ref_clk),
+    .rst_n      (rst_div_n),
+    .sync_rst_n (rst_ref_n),
+    .count      (falling_count)
   );
 
   assign half_count = feedback_count + falling_count;
@@ -291,6 +309,7 @@ module bbpll_ctrl (
     .div_clk       (div_clk),
     .ref_clk       (ref_clk),
     .rst_n         (rst_ref_n),
+    .div_rst_n     (rst_div_n),
     .ref_lost      (ref_lost),
     .ref_lost_sync (ref_lost_sync)
   );
@@ -325,6 +344,8 @@ module bbpll_ctrl (
     .divn_cmd          (divn_cmd),
     .modulus           (modulus),
     .loss_clear        (loss_clear),
+    .band_step_load    (band_step_load),
+    .band_step_data    (band_step_data),
     .half_count        (half_count),
     .fine              (fine),
     .window_full       (window_full),

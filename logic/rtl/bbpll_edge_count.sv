@@ -8,7 +8,8 @@ module bbpll_edge_count #(
 ) (
   input  logic             count_clk,
   input  logic             sync_clk,
-  input  logic             rst_n,
+  input  logic             rst_n,         // count_clk domain
+  input  logic             sync_rst_n,    // sync_clk domain
   output logic [WIDTH-1:0] count
 );
 
@@ -29,7 +30,7 @@ module bbpll_edge_count #(
 
   bbpll_sync #(.WIDTH(WIDTH)) crossing (
     .clk   (sync_clk),
-    .rst_n (rst_n),
+    .rst_n (sync_rst_n),
     .d     (gray),
     .q     (gray_sync)
   );

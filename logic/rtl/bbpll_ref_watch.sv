@@ -9,7 +9,8 @@ module bbpll_ref_watch #(
 ) (
   input  logic div_clk,
   input  logic ref_clk,
-  input  logic rst_n,
+  input  logic rst_n,           // ref_clk domain
+  input  logic div_rst_n,       // div_clk domain
   output logic ref_lost,        // div_clk domain
   output logic ref_lost_sync    // ref_clk domain
 );
@@ -25,14 +26,15 @@ module bbpll_ref_watch #(
   // both produce. The count can alias only at a feedback period of 16
   // reference periods, far below the slowest band over N = 26.
   bbpll_edge_count #(.WIDTH(4)) ref_edges (
-    .count_clk (ref_clk),
-    .sync_clk  (div_clk),
-    .rst_n     (rst_n),
-    .count     (ref_count)
+    .count_clk  (ref_clk),
+    .sync_clk   (div_clk),
+    .rst_n      (rst_n),
+    .sync_rst_n (div_rst_n),
+    .count      (ref_count)
   );
 
-  always_ff @(posedge div_clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge div_clk or negedge div_rst_n) begin
+    if (!div_rst_n) begin
       ref_last <= '0;
       quiet    <= '0;
       seen     <= '0;

@@ -40,6 +40,8 @@ module bbpll_regs (
   output logic               cal_cmd,
   output logic               run_cmd,
   output logic               loss_clear,
+  output logic               band_step_load,
+  output logic [7:0]         band_step_data,
 
   // Flags kept here
   output logic               err,
@@ -114,6 +116,10 @@ module bbpll_regs (
   assign cal_cmd     = write_mon && reg_wdata[0];
   assign run_cmd     = write_mon && reg_wdata[1];
   assign loss_clear  = write_status && reg_wdata[1];
+
+  // SEQ write of the band step, checked and held in the sequencer
+  assign band_step_load = reg_we && reg_addr == ADDR_SEQ;
+  assign band_step_data = reg_wdata[7:0];
 
   // A start in the same write sees the mode bits written with it
   assign manual_band = write_ctrl ? reg_wdata[2] : manual_reg;

@@ -15,6 +15,7 @@ module bbpll_sequencer #(
   parameter int NEIGHBOUR_WAIT = 16,
   parameter int BAND_SETTLE    = 3,
   parameter int BAND_STEP_INIT = 48,
+  parameter int BAND_STEP_MAX  = 200,
   parameter int STEP_HOLDOFF   = 64,
   parameter int GEAR_SETTLE    = 255,
   parameter int RESTART_LIMIT  = 3
@@ -37,6 +38,8 @@ module bbpll_sequencer #(
   input  logic              divn_cmd,
   input  logic [4:0]        modulus,
   input  logic              loss_clear,
+  input  logic              band_step_load,
+  input  logic [7:0]        band_step_data,
 
   // Feedback half periods, PI filter and lock detector
   input  logic [7:0]        half_count,
@@ -475,7 +478,7 @@ module bbpll_sequencer #(
     logic       bound;
     step  = (band_b > band_a) ? code_a - code_b : code_b - code_a;
     bound = code_a == 8'd0 || code_a == 8'd255 || code_b == 8'd0 || code_b == 8'd255;
-    return {step != 0 && step <= 8'd200 && (!bound || step > known), step};
+    return {step != 0 && step <= 8'(BAND_STEP_MAX) && (!bound || step > known), step};
   endfunction
 
   task automatic finish_fine_search();
@@ -756,6 +759,12 @@ module bbpll_sequencer #(
         step_pending <= 1'b0;
         restarts     <= '0;
       end
+
+      // A band step written to SEQ replaces the learned one. A PRESET start
+      // learns none, so without the write it would step the band by the
+      // reset value.
+      if (band_step_load && band_step_data != 0 && band_step_data <= 8'(BAND_STEP_MAX))
+        band_step <= band_step_data;
 
       if (state == S_GATE) begin
         pending_start   <= 1'b0;

@@ -27,7 +27,9 @@ module bbpll_ctrl_tb;
   localparam logic [3:0] ST_ACQ          = 4'd6;
   localparam logic [3:0] ST_TRACK        = 4'd7;
 
-  localparam real LIMIT_NS = 3000.0;
+  localparam real LIMIT_NS       = 3000.0;
+  localparam real OFF_LIMIT_NS   = 10000.0;
+  localparam real DRIFT_PHASE_PS = 150.0;
 
   // ============================================================================
   // Stimulus and device under test
@@ -72,6 +74,7 @@ module bbpll_ctrl_tb;
   logic        pattern_late = 1'b0;
   logic        pattern_half = 1'b0;
   logic        pattern_div_clk = 1'b0;
+  real         pattern_delay_ns = 1.0;
   int          pattern_high = 3;
   int          pattern_low = 3;
   int          pattern_index = 0;
@@ -86,6 +89,7 @@ module bbpll_ctrl_tb;
   int          known_misses = 0;
   int          reset_unknowns = 0;
   int          band_distance_max = 0;
+  real         preset_drift_phase_ps = -1.0;
 
   // Reference: a pending step delays the next rising edge, and a stop holds
   // it low
@@ -169,11 +173,44 @@ module bbpll_ctrl_tb;
 
   always @(posedge ref_clk) begin
     if (!pattern_half || !pattern_div_clk)
-      pattern_div_clk <= #(1.0) 1'b1;
+      pattern_div_clk <= #(pattern_delay_ns) 1'b1;
     else
-      pattern_div_clk <= #(1.0) 1'b0;
+      pattern_div_clk <= #(pattern_delay_ns) 1'b0;
   end
-  always @(negedge ref_clk) if (!pattern_half) pattern_div_clk <= #(1.0) 1'b0;
+  always @(negedge ref_clk) if (!pattern_half) pattern_div_clk <= #(pattern_delay_ns) 1'b0;
+
+  // Reset releases at the feedback-domain flops, against the div_clk edges
+  // that clock them: the edge count and the reference watch on the rising
+  // edge, the falling edge count on the falling one. A release in the same
+  // time step as a rising edge is launched by it (the feedback reset
+  // synchroniser), and its removal is a timed path of the flow.
+  localparam real REMOVAL_NS = 0.05;
+
+  real  last_rise_ns = -1.0e9;
+  real  last_fall_ns = -1.0e9;
+  real  release_gap_ns = 1.0e9;
+  int   releases = 0;
+
+  always @(posedge div_clk) last_rise_ns = $realtime;
+  always @(negedge div_clk) last_fall_ns = $realtime;
+
+  task automatic release_gap(input logic rising);
+    real released;
+    real previous;
+    real gap;
+    released = $realtime;
+    previous = rising ? last_rise_ns : last_fall_ns;
+    gap      = (previous == released && rising) ? 1.0e9 : released - previous;
+    #(REMOVAL_NS);
+    if (rising && last_rise_ns > released && last_rise_ns - released < gap) gap = last_rise_ns - released;
+    if (!rising && last_fall_ns > released && last_fall_ns - released < gap) gap = last_fall_ns - released;
+    if (gap < release_gap_ns) release_gap_ns = gap;
+    releases++;
+  endtask
+
+  always @(posedge dut.edge_count.rst_n) release_gap(1'b1);
+  always @(posedge dut.falling_edge_count.rst_n) release_gap(1'b0);
+  always @(posedge dut.ref_watch.ref_edges.crossing.rst_n) release_gap(1'b1);
 
   // Band at the end of the band search and its count check
   int band_searched = -1;
@@ -312,6 +349,7 @@ module bbpll_ctrl_tb;
     stuck_in_acq         = 1'b0;
     pattern_high         = 3;
     pattern_low          = 3;
+    pattern_delay_ns     = 1.0;
     analog.scale         = 1.0;
     analog.duty          = 0.5;
     analog.delay_ns      = 0.1;
@@ -495,6 +533,46 @@ module bbpll_ctrl_tb;
           $sformatf("%s: monitor idle at the reset trims", name));
   endtask
 
+  // Output frequency against N times the reference after a DCO step (size
+  // in %) or a reference change (size as a ratio), printed every reference
+  // cycle for bbpll/logic_bench.py. The record ends when out_en falls or the
+  // mean of the last 16 cycles is within 0.1%.
+  task automatic off_frequency(input string kind, input real size, input int n);
+    int   band_code;
+    real  start;
+    real  error;
+    real  window [0:15];
+    real  mean;
+    int   count;
+    logic ended;
+    reset_dut();
+    preset_lock(n, band_code);
+    cycles(400);
+    @(posedge ref_clk);
+    #0.5;
+    start = $realtime;
+    if (kind == "dco") analog.scale = 1.0 + size / 100.0;
+    else               ref_half_ns  = 2.0 / size;
+    $display("offfreq case %s %0.2f %0d", kind, size, n);
+    count = 0;
+    ended = 1'b0;
+    while (!ended) begin
+      @(posedge ref_clk);
+      #0.5;
+      error = 100.0 * (2.0 * ref_half_ns / (n * analog.period) - 1.0);
+      $display("offfreq %0.1f %0.6f %0d", $realtime - start, error, out_en);
+      window[count % 16] = error;
+      count++;
+      mean = 0.0;
+      for (int slot = 0; slot < 16; slot++) mean += window[slot] / 16.0;
+      if (out_en !== 1'b1 || (count >= 16 && mean <= 0.1 && mean >= -0.1) || $realtime - start > OFF_LIMIT_NS)
+        ended = 1'b1;
+    end
+    $display("offfreq end");
+    check($realtime - start <= OFF_LIMIT_NS,
+          $sformatf("off frequency, %s %0.2f at N=%0d: gated or back within 0.1%% in 10 us", kind, size, n));
+  endtask
+
   // ============================================================================
   // Cases
   // ============================================================================
@@ -551,6 +629,88 @@ module bbpll_ctrl_tb;
           "reset: idle with every flag clear");
     read_reg(GEAR_ACQ, data);
     check(data == 16'h0202, $sformatf("reset: GEAR_ACQ 0x%04h (beta_a 2, alpha_a 32)", data));
+
+    // ------------------------------------------------------------------
+    // Reset release into the feedback clock
+    // ------------------------------------------------------------------
+    // The feedback clock runs at the reference rate with an edge placed 4,
+    // 12 or 40 ps either side of the reference edge that releases the
+    // reference side. The removal window of the kit's flops with an
+    // asynchronous reset is 30 to 60 ps at the slow corner.
+    for (int index = 0; index < 12; index++) begin
+      real  offset_ns;
+      real  gap_ns;
+      int   unknowns;
+      int   rising_seen;
+      int   held_edges;
+      int   counted;
+      int   falling_before;
+      int   feedback_before;
+      logic counted_right;
+      string edge_name;
+      string name;
+      case (index % 6)
+        0:       offset_ns = -0.040;
+        1:       offset_ns = -0.012;
+        2:       offset_ns = -0.004;
+        3:       offset_ns =  0.004;
+        4:       offset_ns =  0.012;
+        default: offset_ns =  0.040;
+      endcase
+      // A rising feedback edge in the first six cases, a falling one in the rest
+      edge_name = "rising";
+      if (index >= 6) edge_name = "falling";
+      name = $sformatf("reset release, %s feedback edge %+0.0f ps from the reference edge", edge_name,
+                       1000.0 * offset_ns);
+      rst_n            = 1'b0;
+      pattern_mode     = 1'b1;
+      pattern_half     = 1'b0;
+      pattern_delay_ns = (index < 6) ? ((offset_ns < 0.0) ? 4.0 + offset_ns : offset_ns) : 2.0 + offset_ns;
+      cycles(4);
+      release_gap_ns = 1.0e9;
+      releases       = 0;
+      rising_seen    = 0;
+      held_edges     = 0;
+      unknowns       = 0;
+      @(negedge ref_clk) rst_n = 1'b1;
+      fork
+        begin : count_rising
+          forever begin
+            @(posedge div_clk);
+            if (dut.edge_count.rst_n === 1'b1) rising_seen++;
+            else if (dut.rst_ref_n === 1'b1) held_edges++;
+          end
+        end
+      join_none
+      repeat (12) begin
+        @(negedge ref_clk);
+        unknowns += $countbits({dut.feedback_count, dut.falling_count, dut.ref_watch.ref_count,
+                                dut.ref_watch.ref_lost, dut.edge_count.binary}, 'x, 'z);
+      end
+      feedback_before = int'(dut.feedback_count);
+      falling_before  = int'(dut.falling_count);
+      repeat (32) begin
+        @(negedge ref_clk);
+        unknowns += $countbits({dut.feedback_count, dut.falling_count, dut.ref_watch.ref_count,
+                                dut.ref_watch.ref_lost, dut.edge_count.binary}, 'x, 'z);
+      end
+      disable count_rising;
+      // The raw count holds every rising edge since its own release, and
+      // the synchronised counts advance by one edge a reference cycle
+      counted       = int'(dut.edge_count.binary);
+      counted_right = counted == rising_seen && 8'(dut.feedback_count - 8'(feedback_before)) == 8'd32
+                      && 8'(dut.falling_count - 8'(falling_before)) == 8'd32 && dut.ref_watch.ref_lost === 1'b0;
+      gap_ns = release_gap_ns;
+      $display("info  %s: feedback counters released %0d rising feedback edges after the reference side", name,
+               held_edges);
+      check(releases == 3 && gap_ns >= REMOVAL_NS,
+            $sformatf("%s: %0d feedback-domain releases at least 50 ps from their own clock edges (%0.0f ps)",
+                      name, releases, 1000.0 * gap_ns));
+      check(unknowns == 0 && counted_right,
+            $sformatf("%s: counts without unknowns (%0d of %0d edges counted)", name, counted, rising_seen));
+    end
+    pattern_mode     = 1'b0;
+    pattern_delay_ns = 1.0;
 
     // ------------------------------------------------------------------
     // Divider programming over the whole range
@@ -1158,6 +1318,49 @@ module bbpll_ctrl_tb;
     expect_frequency(20, "drift 8%");
 
     // ------------------------------------------------------------------
+    // 6% DCO drift after a PRESET start
+    // ------------------------------------------------------------------
+    // The codes and the band step of a cold start are written back to
+    // PRESET and SEQ after a reset. Stepped by the reset value of 48 codes,
+    // the band step down landed 1.3% slow and lock was lost.
+    begin
+      logic [15:0] codes_word;
+      logic [15:0] step_word;
+      cold_start(20, 1.0, "drift after PRESET: cold start", lock_ns);
+      read_reg(CODES, codes_word);
+      read_reg(SEQ, step_word);
+      reset_dut();
+      write_reg(DIVN, 16'd20);
+      write_reg(SEQ, {8'd0, step_word[7:0]});
+      write_reg(PRESET, preset_word(int'(codes_word[12:8]), int'(codes_word[7:0]), 1'b1));
+      write_reg(CTRL, 16'h0001);
+      cycles(400);
+      read_reg(SEQ, data);
+      check(data[7:0] == step_word[7:0],
+            $sformatf("drift after PRESET: band step %0d of the cold start written back (%0d)", step_word[7:0],
+                      data[7:0]));
+      start_band = band;
+      stayed     = 1'b1;
+      preset_drift_phase_ps = 0.0;
+      for (int step = 1; step <= 1000; step++) begin
+        analog.scale = 1.0 + 0.06 * step / 1000.0;
+        repeat (10) begin
+          @(posedge ref_clk);
+          #1;
+          if (lock !== 1'b1 || out_en !== 1'b1 || loss_of_lock !== 1'b0) stayed = 1'b0;
+          if (analog.phase_error_ps > preset_drift_phase_ps) preset_drift_phase_ps = analog.phase_error_ps;
+          if (-analog.phase_error_ps > preset_drift_phase_ps) preset_drift_phase_ps = -analog.phase_error_ps;
+        end
+      end
+      check(stayed, "drift 6% in 40 us after PRESET: lock and output held, no loss_of_lock");
+      check(band < 5'(start_band), $sformatf("drift 6%% after PRESET: band %0d to %0d", start_band, band));
+      check(preset_drift_phase_ps <= DRIFT_PHASE_PS,
+            $sformatf("drift 6%% after PRESET: phase error within %0.0f ps (%0.1f ps)", DRIFT_PHASE_PS,
+                      preset_drift_phase_ps));
+      expect_frequency(20, "drift 6% after PRESET");
+    end
+
+    // ------------------------------------------------------------------
     // Loss of lock in the fine tracking gear
     // ------------------------------------------------------------------
     // Two 64-cycle count windows, 512 ns, bound every detection. The DCO
@@ -1192,6 +1395,28 @@ module bbpll_ctrl_tb;
       check(detect_ns >= 0.0 && detect_ns <= bound_ns,
             $sformatf("%s: loss_of_lock within %0.0f ns (%0.1f ns)", name, bound_ns, detect_ns));
       check(out_en === 1'b1, $sformatf("%s: acquisition with the output running", name));
+    end
+
+    // ------------------------------------------------------------------
+    // Output off frequency after a loss of lock
+    // ------------------------------------------------------------------
+    for (int which = 0; which < 3; which++) begin
+      int n;
+      n = (which == 0) ? 13 : (which == 1 ? 20 : 26);
+      for (int index = 0; index < 12; index++) begin
+        real size;
+        case (index / 2)
+          0:       size = 0.5;
+          1:       size = 1.0;
+          2:       size = 1.5;
+          3:       size = 2.0;
+          4:       size = 4.0;
+          default: size = 8.0;
+        endcase
+        off_frequency("dco", (index % 2 == 0) ? size : -size, n);
+      end
+      off_frequency("ref", 0.8, n);
+      off_frequency("ref", 1.25, n);
     end
 
     // ------------------------------------------------------------------
@@ -1289,6 +1514,7 @@ module bbpll_ctrl_tb;
     $display("logic.known_misses = %0d", known_misses);
     $display("logic.reset_unknowns = %0d", reset_unknowns);
     $display("logic.band_distance_max = %0d", band_distance_max);
+    $display("logic.preset_drift_phase_ps = %0.1f", preset_drift_phase_ps);
     $display("logic.sim_ns = %0.0f", $realtime);
     $finish;
   end
@@ -1306,6 +1532,7 @@ module bbpll_ctrl_tb;
     $display("logic.known_misses = %0d", known_misses);
     $display("logic.reset_unknowns = %0d", reset_unknowns);
     $display("logic.band_distance_max = %0d", band_distance_max);
+    $display("logic.preset_drift_phase_ps = %0.1f", preset_drift_phase_ps);
     $display("logic.sim_ns = %0.0f", $realtime);
     $finish;
   end
