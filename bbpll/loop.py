@@ -21,6 +21,7 @@ LOCK_SPREAD_PS     = 24.0    # largest minus smallest error
 LOCK_GROWTH_PS     = 24.0    # |linear trend| across the window
 LOCK_CODE_MOVES    = 2       # fine code changes in the run
 LOCK_PERIOD_CHECKS = 2       # code steps whose feedback period was checked
+SIGN_SIDE_CYCLES   = 4       # cycles the sign check must judge on each side
 
 
 def cycle_offsets(ref_edges, feedback_edges, period):
@@ -52,36 +53,53 @@ def count_errors(feedback_edges, dco_edges, modulus):
     return int(sum(count != modulus for count in counts)), counts
 
 
-def sign_errors(offsets, decisions, codes, dead_zone):
-    """Cycles where the detector or the fine code moved the wrong way.
+def sign_check(offsets, decisions, codes, dead_zone):
+    """Cycles where the detector or the code moved the wrong way, and the cycles judged on each side.
 
-    offsets: feedback minus reference per cycle (positive = late);
+    offsets: feedback minus reference per cycle in ps (positive = late);
     decisions: the detector's late output after each reference edge (1 = late);
-    codes: the fine code during each cycle.
-    A late feedback edge needs late = 1, and a fine code in the next cycle
-    that did not fall, because the logic reads late at the next reference
-    edge and updates the code there. Cycles with |offset| inside the dead zone
-    are not judged.
+    codes: the code word during each cycle.
+    A late feedback edge needs late = 1 and a code in the next cycle that did
+    not fall, because the logic reads late at the next reference edge and
+    updates the code there. An early edge needs the opposite. Only cycles
+    with an offset above the dead zone (late) or below minus the dead zone
+    (early) are judged, and the last cycle is not, because its next code is
+    not in the record. Returns the wrong cycles and the counts of early and
+    late cycles judged.
     """
     offsets = np.asarray(offsets, dtype=float)
-    decisions = np.asarray(decisions, dtype=int)
+    raw = np.asarray(decisions)
     codes = np.asarray(codes, dtype=float)
-    if not (offsets.size == decisions.size == codes.size) or offsets.size < 3:
-        raise WaveformError("offsets, decisions and codes need equal lengths of at least 3")
-    if np.any((decisions != 0) & (decisions != 1)):
+    if offsets.ndim != 1 or not (offsets.shape == raw.shape == codes.shape) or offsets.size < 3:
+        raise WaveformError("offsets, decisions and codes need equal 1-D lengths of at least 3")
+    if not np.all(np.isin(raw, (0, 1))):
         raise WaveformError("decisions must be 0 or 1")
-    errors = 0
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(codes))):
+        raise WaveformError("an offset or a code is missing or not finite")
+    try:
+        dead_zone = float(dead_zone)
+    except (TypeError, ValueError):
+        raise WaveformError(f"dead zone {dead_zone!r} is not a number") from None
+    if not (math.isfinite(dead_zone) and dead_zone >= 0):
+        raise WaveformError("the dead zone must be finite and not negative")
+    decisions = raw.astype(int)
+
+    wrong, early, late = [], 0, 0
     for k in range(offsets.size - 1):
-        if np.isnan(offsets[k]) or abs(offsets[k]) <= dead_zone:
+        if abs(offsets[k]) <= dead_zone:
             continue
-        late = offsets[k] > 0
-        if bool(decisions[k]) != late:
-            errors += 1
-            continue
+        is_late = offsets[k] > 0
+        late += is_late
+        early += not is_late
         step = codes[k + 1] - codes[k]
-        if (late and step < 0) or (not late and step > 0):
-            errors += 1
-    return errors
+        if bool(decisions[k]) != is_late or (is_late and step < 0) or (not is_late and step > 0):
+            wrong.append(k)
+    return dict(wrong=wrong, early=early, late=late)
+
+
+def sign_errors(offsets, decisions, codes, dead_zone):
+    """Count of cycles where the detector or the code moved the wrong way (see sign_check)."""
+    return len(sign_check(offsets, decisions, codes, dead_zone)["wrong"])
 
 
 def decode(levels, threshold):
@@ -144,20 +162,36 @@ def feedback_periods(ref_edges, errors):
 def period_checks(fine, periods, band=None):
     """Code steps checked against the feedback period, and those that moved it the wrong way.
 
-    periods[k] starts at the feedback edge of cycle k and runs at fine[k],
-    because the logic updates the code just after the reference edge. A
-    higher code must give a shorter period. Steps where the band changed are
-    left out.
+    The logic updates the code just after reference edge k, and the new code
+    reaches the DCO about 195 ps after the DCO edge that starts periods[k],
+    so periods[k] runs its first DCO cycle or two at fine[k - 1] and the rest
+    at fine[k]. Its change from periods[k - 1] holds the step at k and a
+    share of the step at k - 1. A higher code must give a shorter period.
+
+    A step is checked only when the step before it was zero or went the same
+    way, because both shares then move the period the same way whatever the
+    share is. A step right after one the other way is left out, because a
+    small drop after a much larger rise can shorten the period. Skipping
+    every step that follows a move would leave nothing to check in the
+    coarse tracking gear, whose word moves every cycle, and comparing
+    periods[k + 1] with periods[k - 1] takes in most of the step at k + 1,
+    which after a flip of the decision goes the other way. The first step
+    is not checked because the step before it is not in the record, and
+    neither is a step in or just after a band change.
     """
     fine = np.asarray(fine, dtype=float)
     periods = np.asarray(periods, dtype=float)
     band = np.zeros_like(fine) if band is None else np.asarray(band, dtype=float)
     if fine.ndim != 1 or periods.ndim != 1 or periods.size < fine.size - 1 or band.shape != fine.shape:
         raise WaveformError("need a feedback period for every cycle but the last, and a band per cycle")
+    count = min(fine.size, periods.size)
+    if not (np.all(np.isfinite(fine)) and np.all(np.isfinite(band)) and np.all(np.isfinite(periods[:count]))):
+        raise WaveformError("a code, band or feedback period is missing or not finite")
+
     checks = errors = 0
-    for k in range(1, min(fine.size, periods.size)):
-        step = fine[k] - fine[k - 1]
-        if step == 0 or band[k] != band[k - 1] or not (np.isfinite(periods[k]) and np.isfinite(periods[k - 1])):
+    for k in range(2, count):
+        step, before = fine[k] - fine[k - 1], fine[k - 1] - fine[k - 2]
+        if step == 0 or step * before < 0 or not band[k] == band[k - 1] == band[k - 2]:
             continue
         checks += 1
         if (periods[k] - periods[k - 1]) * step >= 0:
@@ -179,7 +213,8 @@ def lock_rule(error_ps, fine, periods, band=None, judged=LOCK_JUDGED):
     per cycle; periods: the feedback period that starts in each cycle (s).
     Over the final judged cycles the error must stay bounded and must not
     spread or drift. Over the whole run the code must move, and every code
-    step must move the feedback period the right way.
+    step that period_checks can judge must move the feedback period the
+    right way.
     """
     error_ps = np.asarray(error_ps, dtype=float)
     fine = np.asarray(fine, dtype=float)
@@ -270,19 +305,28 @@ def decision_flip(late, step_cycle):
     return int(step_cycle + 1 + after[0]) if after.size else None
 
 
+def step_flips(late, step_cycle):
+    """The decision's first flip after the step and the flip after that, either None if absent."""
+    first = decision_flip(late, step_cycle)
+    return first, None if first is None else decision_flip(late, first)
+
+
 def step_mismatch(transistor_ps, model_ps, step_cycle, step_ps, decisions, start_tolerance_ps=0.1):
-    """Largest difference of two step responses over the pull-in, in % of the step.
+    """Largest difference of two step responses through the return into the limit cycle, in % of the step.
 
     Both records hold the error per reference cycle from the same first cycle
     in lock and start at the same error, with the step applied at step_cycle
     in both, so they are compared cycle by cycle with no shift and no offset.
-    decisions holds the two records' detector decisions per cycle. A record
-    has pulled the step in at its first decision that differs from the step
-    cycle's, and the window runs from the step cycle to the later of the two.
-    After that the decisions alternate and the two limit cycles run at
-    unrelated phases. The error climbing back to the error before the step
-    is not used, because that marks the pull-in only for a start at the
-    detector's balance point.
+    decisions holds the two records' detector decisions per cycle. A late
+    reference step (step_ps > 0) makes the step cycle's decision early, and
+    an early one makes it late. The first flip of the decision after the
+    step ends the pull-in, and the second ends the overshoot, where the
+    record is back in its limit cycle. The window runs from the step cycle
+    to the later of the two records' second flips, or to the end of the
+    records when one of them has not come back. After that the two limit
+    cycles run at unrelated phases. The error climbing back to the error
+    before the step is not used, because that marks the pull-in only for a
+    start at the detector's balance point.
     """
     size = min(len(transistor_ps), len(model_ps))
     if size != len(transistor_ps) or size != len(model_ps):
@@ -293,18 +337,29 @@ def step_mismatch(transistor_ps, model_ps, step_cycle, step_ps, decisions, start
         raise WaveformError("the two records do not start at the same error")
     if len(decisions) != 2 or any(len(late) != size for late in decisions):
         raise WaveformError("the decisions must be two records as long as the errors")
-    if not all(set(np.unique(late)) <= {0, 1} for late in decisions):
+    if not all(np.all(np.isin(np.asarray(late), (0, 1))) for late in decisions):
         raise WaveformError("a decision must be 0 or 1")
-    ends = [decision_flip(late, step_cycle) for late in decisions]
-    if ends[0] is None and ends[1] is None:
+
+    # A step-cycle decision against the step would shift every flip by one
+    driven = int(step_ps < 0)
+    for name, late in zip(("transistor", "model"), decisions):
+        if int(late[step_cycle]) != driven:
+            raise WaveformError(f"the {name} record decides {'late' if late[step_cycle] else 'early'} in the "
+                                f"step cycle, against a step of {step_ps:g} ps")
+
+    flips = [step_flips(late, step_cycle) for late in decisions]
+    if flips[0][0] is None and flips[1][0] is None:
         raise WaveformError("neither record comes back from the step")
-    end = size - 1 if None in ends else max(ends)
+    if flips[0][1] is None and flips[1][1] is None:
+        raise WaveformError("neither record returns into its limit cycle after the step")
+    end = size - 1 if None in (flips[0][1], flips[1][1]) else max(flips[0][1], flips[1][1])
     window = slice(step_cycle, end + 1)
     difference = np.abs(transistor[window] - model[window])
     jumps = [(record[step_cycle - 1] - record[step_cycle]) / step_ps for record in (transistor_ps, model_ps)]
     return dict(mismatch_pct=float(100.0 * difference.max()), window=(step_cycle, end),
                 jump_transistor=float(jumps[0]), jump_model=float(jumps[1]),
-                recovery_transistor=ends[0], recovery_model=ends[1],
+                recovery_transistor=flips[0][0], recovery_model=flips[1][0],
+                flips_transistor=flips[0], flips_model=flips[1],
                 transistor_before_ps=transistor_before, model_before_ps=model_before,
                 transistor=transistor, model=model)
 

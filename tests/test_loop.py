@@ -42,13 +42,6 @@ def test_sign_errors_right_sense_is_clean():
     assert loop.sign_errors(offsets, decisions, codes, 3.0) == 0
 
 
-def test_sign_errors_swapped_decision_caught():
-    offsets = [10, 10, -10, -10, 10, 10]
-    decisions = [0, 0, 1, 1, 0, 0]
-    codes = [100, 101, 102, 101, 100, 101]
-    assert loop.sign_errors(offsets, decisions, codes, 3.0) == 5
-
-
 def test_sign_errors_swapped_code_step_caught():
     offsets = [10, 10, 10, 10, 10]
     decisions = [1, 1, 1, 1, 1]
@@ -72,6 +65,87 @@ def test_sign_errors_garbled_input_fails():
         loop.sign_errors([1, 2], [1, 1], [1, 1], 0.0)
     with pytest.raises(WaveformError):
         loop.sign_errors([1, 2, 3], [1, 2, 1], [1, 1, 1], 0.0)
+
+
+# ==============================================================================
+# Sign check by side
+# ==============================================================================
+# A limit cycle of seven cycles with two late and three early offsets outside
+# a 3 ps dead zone and one inside it on each side. The code word moves up by
+# one after a late decision and down by one after an early one. The last
+# cycle has no next code and is not judged.
+
+SIGN_CYCLE_PS = [5.0, 8.0, 2.0, -4.0, -7.0, -5.0, -1.0]
+SIGN_REPEATS = 3
+LATE_JUDGED = [0, 1, 7, 8, 14, 15]
+EARLY_JUDGED = [3, 4, 5, 10, 11, 12, 17, 18, 19]
+
+
+def sign_record(swap_side=None, swapped="code"):
+    """Offsets, decisions and code words, with one side's decision or code step swapped."""
+    offsets = np.array(SIGN_CYCLE_PS * SIGN_REPEATS)
+    late = offsets > 0
+    decisions = late.astype(int)
+    steps = np.where(late, 1, -1)
+    side = late if swap_side == "late" else ~late if swap_side == "early" else np.zeros_like(late)
+    if swapped == "decision":
+        decisions[side] = 1 - decisions[side]
+        steps = np.where(decisions == 1, 1, -1)
+    else:
+        steps[side] = -steps[side]
+    codes = 100 + np.concatenate([[0], np.cumsum(steps[:-1])])
+    return offsets, decisions, codes
+
+
+def test_sign_check_counts_each_side_of_a_right_record():
+    result = loop.sign_check(*sign_record(), 3.0)
+    assert result == dict(wrong=[], early=len(EARLY_JUDGED), late=len(LATE_JUDGED))
+    assert loop.sign_errors(*sign_record(), 3.0) == 0
+
+
+@pytest.mark.parametrize("swapped", ["code", "decision"])
+@pytest.mark.parametrize("side, judged", [("late", LATE_JUDGED), ("early", EARLY_JUDGED)])
+def test_sign_check_catches_one_side_swapped(side, judged, swapped):
+    # the other side still corrects the right way, so only this side's cycles are wrong
+    record = sign_record(side, swapped)
+    result = loop.sign_check(*record, 3.0)
+    assert result["wrong"] == judged
+    assert (result["early"], result["late"]) == (len(EARLY_JUDGED), len(LATE_JUDGED))
+    assert loop.sign_errors(*record, 3.0) == len(judged) > 0
+
+
+def test_sign_check_dead_zone_bounds_each_side():
+    # at 5 ps the offsets of exactly 5 and -5 ps lie in the dead zone
+    result = loop.sign_check(*sign_record(), 5.0)
+    assert (result["early"], result["late"]) == (3, 3)
+    assert loop.sign_check(*sign_record("late"), 5.0)["wrong"] == [1, 8, 15]
+    assert loop.sign_check(*sign_record("late"), 8.0) == dict(wrong=[], early=0, late=0)
+
+
+@pytest.mark.parametrize("change", ["short", "length", "decision", "half", "offset", "code", "zone", "nan zone"])
+def test_sign_check_garbled_input_fails(change):
+    offsets, decisions, codes = sign_record()
+    offsets, decisions, codes, zone = offsets.astype(float), decisions.astype(float), codes.astype(float), 3.0
+    if change == "short":
+        offsets, decisions, codes = offsets[:2], decisions[:2], codes[:2]
+    elif change == "length":
+        codes = codes[:-1]
+    elif change == "decision":
+        decisions[4] = 2
+    elif change == "half":
+        decisions[4] = 0.5
+    elif change == "offset":
+        offsets[4] = np.nan
+    elif change == "code":
+        codes[4] = np.nan
+    elif change == "zone":
+        zone = -1.0
+    else:
+        zone = float("nan")
+    with pytest.raises(WaveformError):
+        loop.sign_check(offsets, decisions, codes, zone)
+    with pytest.raises(WaveformError):
+        loop.sign_errors(offsets, decisions, codes, zone)
 
 
 def test_decode_msb_first():
@@ -198,16 +272,31 @@ def test_lock_rule_garbled_input_fails():
 
 
 def test_period_checks_known_steps():
-    codes = [10, 11, 11, 9, 10]
-    periods = [4.0, 3.9, 3.9, 4.1, 4.2]
+    # the step to 10 follows a step the other way and is left out, though it lengthened the period
+    codes = [10, 11, 11, 9, 10, 12, 12, 13]
+    periods = [4.0, 3.9, 3.9, 4.1, 4.2, 4.3, 4.3, 4.2]
     assert loop.period_checks(codes, periods) == (3, 1)
+    assert loop.period_checks(codes, np.array(periods[:-1])) == (2, 1)
 
 
 def test_period_checks_skip_a_band_change():
-    codes = [10, 11, 12, 13]
-    periods = [4.0, 3.9, 4.3, 4.2]
-    assert loop.period_checks(codes, periods) == (3, 1)
-    assert loop.period_checks(codes, periods, band=[16, 16, 15, 15]) == (2, 0)
+    codes = [10, 11, 12, 13, 14, 15]
+    periods = [4.0, 3.9, 3.8, 4.3, 4.2, 4.1]
+    assert loop.period_checks(codes, periods) == (4, 1)
+    assert loop.period_checks(codes, periods, band=[16, 16, 16, 15, 15, 15]) == (2, 0)
+
+
+def test_period_checks_garbled_input_fails():
+    codes = [10, 11, 12, 13, 14]
+    periods = [4.0, 3.9, 3.8, 3.7]
+    with pytest.raises(WaveformError):
+        loop.period_checks(codes, periods[:-1])
+    with pytest.raises(WaveformError):
+        loop.period_checks(codes, [4.0, 3.9, np.nan, 3.7])
+    with pytest.raises(WaveformError):
+        loop.period_checks([10, 11, np.nan, 13, 14], periods)
+    with pytest.raises(WaveformError):
+        loop.period_checks(codes, periods, band=[16, 16, 16, 16])
 
 
 def test_lock_rule_counts_code_moves_over_the_whole_run():
@@ -217,12 +306,86 @@ def test_lock_rule_counts_code_moves_over_the_whole_run():
     periods = REF_PERIOD - LSB_PS * 1e-12 * (codes - CENTRE)
     parts = loop.lock_rule(errors, codes, periods)
     assert parts["locked"], parts
-    assert parts["code_moves"] == 4 and parts["period_checks"] == 4
+    # the first step and the drop right after the rise are not checked
+    assert parts["code_moves"] == 4 and parts["period_checks"] == 2
 
 
 def test_feedback_periods_from_errors():
     ref = np.array([0.0, 4e-9, 8e-9])
     assert loop.feedback_periods(ref, [1e-12, 3e-12, 0.0]) == pytest.approx([4.002e-9, 3.997e-9])
+
+
+# ==============================================================================
+# Code latency
+# ==============================================================================
+# The new code lands LATENCY_SHARE DCO periods into the feedback period, so
+# period k runs that share at the word of cycle k - 1 and the rest at the word
+# of cycle k. The DCO period moves WORD_PS for each code of the word.
+
+MODULUS = 26
+LATENCY_SHARE = 1.3
+DCO_PS = REF_PERIOD * 1e12 / MODULUS
+WORD_PS = 0.026
+SAWTOOTH = [4, 5, -4, -5]
+
+
+def latency_record(words, sense=1.0, start_ps=-2.0):
+    """Errors (ps) and feedback periods (s) of a DCO with the code's latency; sense -1 swaps its sign."""
+    dco = DCO_PS - sense * WORD_PS * np.asarray(words, dtype=float)
+    periods = np.concatenate([[MODULUS * dco[0]], LATENCY_SHARE * dco[:-1] + (MODULUS - LATENCY_SHARE) * dco[1:]])
+    errors = start_ps + np.concatenate([[0.0], np.cumsum(periods - REF_PERIOD * 1e12)[:-1]])
+    return errors, periods * 1e-12
+
+
+# A limit cycle, a rest, a nudge of six fine codes (24 in the word), a drop of
+# one, and the pull back, then the limit cycle again
+NUDGE_WORDS = SAWTOOTH * 2 + [0, 0, 24, 23, 23, 23, -23, -24, -23, -23] + SAWTOOTH * 4
+DROP_CYCLE = 11
+
+
+def test_drop_after_a_nudge_passes_with_the_latency():
+    words = np.array(NUDGE_WORDS)
+    errors, periods = latency_record(words)
+    assert words[DROP_CYCLE] - words[DROP_CYCLE - 1] == -1 and errors[DROP_CYCLE] < -10.0
+    # the share of the nudge shortens the drop's period, which adjacent periods alone read as a wrong step
+    assert periods[DROP_CYCLE] < periods[DROP_CYCLE - 1]
+    parts = loop.lock_rule(errors, words, periods)
+    assert parts["locked"], parts
+    assert parts["period_errors"] == 0 and parts["period_checks"] == 15
+
+
+def test_drop_after_a_nudge_with_the_dco_swapped_fails():
+    words = np.array(NUDGE_WORDS)
+    errors, periods = latency_record(words, sense=-1.0)
+    parts = loop.lock_rule(errors, words, periods)
+    assert not parts["locked"]
+    assert parts["period_errors"] == parts["period_checks"] == 15
+
+
+def test_word_moving_every_cycle_keeps_enough_checks():
+    # the coarse tracking gear's sawtooth: every step either follows one the same way or is left out
+    words = np.array(SAWTOOTH * 6)
+    errors, periods = latency_record(words)
+    parts = loop.lock_rule(errors, words, periods)
+    assert parts["locked"], parts
+    assert parts["period_checks"] == 11 >= loop.LOCK_PERIOD_CHECKS and parts["period_errors"] == 0
+    errors, periods = latency_record(words, sense=-1.0)
+    parts = loop.lock_rule(errors, words, periods)
+    assert not parts["locked"] and parts["period_errors"] == parts["period_checks"] == 11
+
+
+@pytest.mark.parametrize("change", ["period", "word", "short"])
+def test_latency_record_garbled_fails(change):
+    words = np.array(NUDGE_WORDS, dtype=float)
+    errors, periods = latency_record(words)
+    if change == "period":
+        periods[DROP_CYCLE] = np.nan
+    elif change == "word":
+        words[DROP_CYCLE] = np.nan
+    else:
+        periods = periods[:-3]
+    with pytest.raises(WaveformError):
+        loop.lock_rule(errors, words, periods)
 
 
 # ==============================================================================
@@ -311,7 +474,8 @@ def test_identical_responses_agree():
     record = step_record()
     result = mismatch(record, record)
     assert result["mismatch_pct"] == 0.0
-    assert result["window"] == (STEP_CYCLE, len(PULL_IN))
+    assert result["window"] == (STEP_CYCLE, len(PULL_IN) + 2)
+    assert result["flips_transistor"] == result["flips_model"] == (len(PULL_IN), len(PULL_IN) + 2)
 
 
 def test_response_scaled_by_one_and_a_half():
@@ -325,13 +489,16 @@ def test_response_one_cycle_late():
     late = np.concatenate([record[:1], record[:-1]])
     result = mismatch(record, late)
     assert result["mismatch_pct"] == pytest.approx(100.0)
-    assert result["window"] == (STEP_CYCLE, len(PULL_IN) + 1)
+    assert result["window"] == (STEP_CYCLE, len(PULL_IN) + 3)
 
 
 def test_swapped_sign_is_caught():
+    # a record whose step cycle decides late under a late reference step fails
     record = step_record()
-    result = mismatch(record, -record)
-    assert result["mismatch_pct"] == pytest.approx(200.0)
+    with pytest.raises(WaveformError):
+        mismatch(record, -record)
+    with pytest.raises(WaveformError):
+        mismatch(record, record, step_ps=-STEP_PS)
 
 
 def test_slower_response_sets_the_window_in_both_orders():
@@ -339,7 +506,7 @@ def test_slower_response_sets_the_window_in_both_orders():
     slow = np.array([0.0, 0.0, -30.0, -30.0, -27.0, -21.0, -15.0, -9.0, -3.0] + LIMIT[:-2])
     for first, second in ((fast, slow), (slow, fast)):
         result = mismatch(first, second)
-        assert result["window"] == (STEP_CYCLE, 9)
+        assert result["window"] == (STEP_CYCLE, 11)
         assert result["mismatch_pct"] == pytest.approx(10.0 / 30 * 100)
 
 
@@ -349,10 +516,13 @@ def test_records_that_start_apart_fail():
         mismatch(record, record + 4.0)
 
 
-def test_pull_in_just_before_the_end_is_judged():
-    # the decision in cycle len - 3 flips in the cycle after it
-    record = step_record()
-    assert mismatch(record, record, step_cycle=len(record) - 3)["window"] == (len(record) - 3, len(record) - 2)
+def test_return_in_the_last_cycle_is_judged():
+    # early in cycle 18, late in 19 and 20, early again in 21, the last
+    record = step_record()[:-1]
+    assert mismatch(record, record, step_cycle=18)["window"] == (18, 21)
+    # late in cycle 20 and early in 21, with no second flip before the end
+    with pytest.raises(WaveformError):
+        mismatch(record, record, step_cycle=20, step_ps=-STEP_PS)
 
 
 def test_step_mismatch_garbled_input_fails():
@@ -407,7 +577,9 @@ def test_decision_flip_ends_the_pull_in():
     decisions = (np.array(OFFSET_LATE), np.array(OFFSET_LATE))
     assert np.all(errors[STEP_CYCLE:] < errors[STEP_CYCLE - 1])
     result = loop.step_mismatch(errors, errors, STEP_CYCLE, 12.0, decisions)
-    assert result["window"] == (STEP_CYCLE, 6)
+    assert result["recovery_transistor"] == result["recovery_model"] == 6
+    assert result["flips_transistor"] == result["flips_model"] == (6, 8)
+    assert result["window"] == (STEP_CYCLE, 8)
     assert result["mismatch_pct"] == 0.0
 
 
@@ -418,7 +590,7 @@ def test_later_decision_flip_sets_the_window_in_both_orders():
     late = np.array(OFFSET_LATE)
     for first, second in (((errors, late), (slower, slower_late)), ((slower, slower_late), (errors, late))):
         result = loop.step_mismatch(first[0], second[0], STEP_CYCLE, 12.0, (first[1], second[1]))
-        assert result["window"] == (STEP_CYCLE, 8)
+        assert result["window"] == (STEP_CYCLE, 10)
         # largest gap at cycle 6: 0.5 against -4.5 ps
         assert result["mismatch_pct"] == pytest.approx(5.0 / 12.0 * 100)
 
@@ -435,3 +607,62 @@ def test_garbled_decisions_fail():
     never = np.array([1, 1] + [0] * 10)
     with pytest.raises(WaveformError):
         loop.step_mismatch(errors, errors, STEP_CYCLE, 12.0, (never, never))
+    missing = late.astype(float)
+    missing[7] = np.nan
+    with pytest.raises(WaveformError):
+        loop.step_mismatch(errors, errors, STEP_CYCLE, 12.0, (late, missing))
+    with pytest.raises(WaveformError):
+        loop.step_mismatch(errors, errors, STEP_CYCLE, 12.0, (late, np.where(late == 1, 0.5, 0.0)))
+
+
+# ==============================================================================
+# Step agreement through the overshoot
+# ==============================================================================
+# The transistor record pulls in at cycle 7 and overshoots until cycle 10.
+# The records below agree with it through the pull-in and part after it.
+
+RETURN = [0.0, 0.0, -30.0, -30.0, -22.0, -12.0, -3.0, 3.0, 6.0, 4.0, -1.0, -2.0, 1.0, 2.0, -1.0, -2.0, 1.0, 2.0]
+FURTHER = [0.0, 0.0, -30.0, -30.0, -22.0, -12.0, -3.0, 3.0, 14.0, 10.0, 4.0, -1.0, -2.0, 1.0, 2.0, -1.0, -2.0, 1.0]
+LATER = [0.0, 0.0, -30.0, -30.0, -22.0, -12.0, -3.0, 3.0, 6.0, 4.0, 2.0, -1.0, -2.0, 1.0, 2.0, -1.0, -2.0, 1.0]
+STAYS = [0.0, 0.0, -30.0, -30.0, -22.0, -12.0, -3.0, 3.0, 8.0, 10.0, 11.0, 12.0, 12.0, 12.0, 12.0, 12.0, 12.0, 12.0]
+
+
+def overshoot_pair(other, sense):
+    """The transistor and the other record for a late (sense 1) or early (-1) reference step."""
+    return sense * np.array(RETURN), sense * np.array(other), sense * STEP_PS
+
+
+@pytest.mark.parametrize("sense", [1.0, -1.0])
+def test_overshoot_further_is_caught_in_both_orders(sense):
+    transistor, model, step_ps = overshoot_pair(FURTHER, sense)
+    for first, second in ((transistor, model), (model, transistor)):
+        result = mismatch(first, second, step_ps=step_ps)
+        assert result["window"] == (STEP_CYCLE, 11)
+        assert result["mismatch_pct"] == pytest.approx(8.0 / 30.0 * 100)
+        assert result["jump_transistor"] == pytest.approx(1.0) and result["jump_model"] == pytest.approx(1.0)
+    result = mismatch(transistor, model, step_ps=step_ps)
+    assert result["flips_transistor"] == (7, 10) and result["flips_model"] == (7, 11)
+    # up to the first flip the two agree exactly
+    assert np.all(result["transistor"][:8] == result["model"][:8])
+
+
+@pytest.mark.parametrize("sense", [1.0, -1.0])
+def test_return_one_cycle_later_sets_the_window_in_both_orders(sense):
+    transistor, model, step_ps = overshoot_pair(LATER, sense)
+    for first, second in ((transistor, model), (model, transistor)):
+        result = mismatch(first, second, step_ps=step_ps)
+        assert result["window"] == (STEP_CYCLE, 11)
+        assert result["mismatch_pct"] == pytest.approx(3.0 / 30.0 * 100)
+    assert mismatch(transistor, transistor, step_ps=step_ps)["window"] == (STEP_CYCLE, 10)
+
+
+@pytest.mark.parametrize("sense", [1.0, -1.0])
+def test_record_that_never_returns_runs_the_window_to_the_end(sense):
+    transistor, model, step_ps = overshoot_pair(STAYS, sense)
+    for first, second in ((transistor, model), (model, transistor)):
+        result = mismatch(first, second, step_ps=step_ps)
+        assert result["window"] == (STEP_CYCLE, len(RETURN) - 1)
+        assert result["mismatch_pct"] == pytest.approx(14.0 / 30.0 * 100)
+    assert mismatch(transistor, model, step_ps=step_ps)["flips_model"] == (7, None)
+    with pytest.raises(WaveformError):
+        mismatch(model, model, step_ps=step_ps)
