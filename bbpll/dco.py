@@ -64,19 +64,25 @@ def _loads():
     return lines
 
 
-def deck(values, band, fine, period, netlist=None, step=None, track=TRACK_MID, steps=STEPS, supply=None):
+def deck(values, band, fine, period, netlist=None, step=None, track=TRACK_MID, steps=STEPS, supply=None,
+         periods=LAST_EDGE - FIRST_EDGE, early=False):
     """Deck text of one (band, fine, track) point, sized for a guessed period.
 
     supply (V) moves vdda alone, for the cell and its load inverters. The
     code sources stay at {vdd}, because the codes come from the logic.
+    early drops the supply measure and stops the run at the guessed time of
+    the last timed edge (see early_stop).
     """
     check_code(band, fine, track)
     if not period > 0:
         raise DcoError(f"period guess {period} is not positive")
     netlist = Path(netlist or spice.netlist()).resolve()
-    stop = period * (LAST_EDGE + 2)
-    window = (period * FIRST_EDGE, period * LAST_EDGE)
+    last = FIRST_EDGE + periods
+    stop = period * (last + 2)
+    window = (period * FIRST_EDGE, period * last)
     step = min(step or period / steps, MAX_STEP)
+    if early:
+        stop = early_stop(period, last, step, stop)
     rail = rail_voltage(values, supply)
     start = " ".join(f"v(x1.{node})={level * rail:g}" for node, level in START.items())
     half = rail / 2
@@ -95,13 +101,28 @@ def deck(values, band, fine, period, netlist=None, step=None, track=TRACK_MID, s
         ".option method=trap",
         f".tran {step:.4g} {stop:.4g} uic",
         f".meas tran t_first when v(ck_div)={half:g} rise={FIRST_EDGE}",
-        f".meas tran t_last when v(ck_div)={half:g} rise={LAST_EDGE}",
-        f".meas tran span trig v(ck_div) val={half:g} rise={FIRST_EDGE} targ v(ck_div) val={half:g} rise={LAST_EDGE}",
+        f".meas tran t_last when v(ck_div)={half:g} rise={last}",
+        f".meas tran span trig v(ck_div) val={half:g} rise={FIRST_EDGE} targ v(ck_div) val={half:g} rise={last}",
         f".meas tran supply avg i(vdda) from={window[0]:.6g} to={window[1]:.6g}",
         f".meas tran t_end find time at={stop * 0.9995:.6g}",
         ".end",
     ]
+    if early:
+        lines = [line for line in lines if not line.startswith(".meas tran supply")]
     return "\n".join(lines) + "\n", stop
+
+
+def early_stop(period, last, step, stop):
+    """Stop time of a run that needs no power, at most the full stop.
+
+    In the dco, divider and noise benches rising edge 9 of ck_div came at
+    8.6 guessed periods at the latest, so a run can end at the guessed time
+    of its last timed edge. A ring slower than that misses the edge and is
+    rerun at full length (see point). ngspice takes its first and its
+    longest time step from tstop when tstop is under 100 steps, so a run is
+    never cut below that, to keep every time step before the stop unchanged.
+    """
+    return min(stop, max(period * last, 100 * step))
 
 
 def rail_voltage(values, supply=None):
@@ -125,7 +146,8 @@ def check_code(band, fine, track=TRACK_MID):
 # Point runs
 # ==============================================================================
 
-def point(values, band, fine, folder, guess=4e9, netlist=None, track=TRACK_MID, steps=STEPS, supply=None):
+def point(values, band, fine, folder, guess=4e9, netlist=None, track=TRACK_MID, steps=STEPS, supply=None,
+          step=None, periods=LAST_EDGE - FIRST_EDGE, early=False):
     """Frequency (Hz), supply power (W), CPU and simulated time of one point.
 
     The window is sized from the guessed frequency, and the supply current
@@ -133,16 +155,21 @@ def point(values, band, fine, folder, guess=4e9, netlist=None, track=TRACK_MID, 
     power matters. A ring slower than the guess leaves edges missing, and
     the run is repeated with a window 1.6 times longer. A time step that
     collapses is retried with a step four times finer. supply moves vdda
-    alone (see deck).
+    alone (see deck). step fixes the longest time step in place of a
+    share of the period, for points that must match another deck's, and
+    periods sets how many periods the frequency is taken over. early gives
+    no power (None). An early run that misses an edge is first repeated at
+    full length with the same time step, so that it gives the frequency of
+    a run without early.
     """
     period = 1.0 / guess
-    step = None
+    fixed = step
     rail = rail_voltage(values, supply)
     name = f"dco_b{band:02d}_f{fine:03d}_t{track:02d}"
     if supply is not None:
         name += f"_v{rail * 1e3:.1f}".replace(".", "p")
     for attempt in range(5):
-        text, stop = deck(values, band, fine, period, netlist, step, track, steps, supply)
+        text, stop = deck(values, band, fine, period, netlist, step, track, steps, supply, periods, early)
         picks.check_passives(text)
         try:
             result = spice.run(text, folder, name, tstop=stop, minutes=5)
@@ -150,10 +177,12 @@ def point(values, band, fine, folder, guess=4e9, netlist=None, track=TRACK_MID, 
             message = str(error)
             if attempt == 4:
                 raise
-            if "t_first" in message or "t_last" in message or "span" in message:
+            if early and ("t_last" in message or "span" in message):
+                early = False
+            elif "t_first" in message or "t_last" in message or "span" in message:
                 period *= 1.6
             elif "Timestep too small" in message:
-                step = min(period / steps, MAX_STEP) / 4
+                step = (fixed or min(period / steps, MAX_STEP)) / 4
             else:
                 raise
             continue
@@ -163,8 +192,8 @@ def point(values, band, fine, folder, guess=4e9, netlist=None, track=TRACK_MID, 
         span = measures["span"]
         if not span > 0:
             raise DcoError(f"{name}: edges out of order")
-        frequency = (LAST_EDGE - FIRST_EDGE) / span
-        power = -measures["supply"] * rail
+        frequency = periods / span
+        power = -measures["supply"] * rail if "supply" in measures else None
         return dict(frequency=frequency, power=power, cpu_s=result["cpu_s"], sim_s=stop,
                     deck=result["deck"], supply=rail)
 

@@ -63,7 +63,7 @@ def top_band_drive(values, folder, netlist=None):
     measured = None
     for _ in range(2):
         result = dco.point(values, dco.BANDS - 1, dco.FINES - 1, folder, guess=guess, netlist=netlist,
-                           track=dco.TRACKS - 1)
+                           track=dco.TRACKS - 1, early=True)
         cpu += float(result["cpu_s"])
         simulated += float(result["sim_s"])
         measured = result.get("frequency")

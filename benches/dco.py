@@ -53,10 +53,11 @@ def main():
     simulated = 0.0
     figures = {}
 
-    def run(band, fine, guess, track=dco.TRACK_MID, steps=STEPS, supply=None):
+    # Only the power runs go on past the last timed edge.
+    def run(band, fine, guess, track=dco.TRACK_MID, steps=STEPS, supply=None, early=True):
         nonlocal cpu, simulated
         result = dco.point(values, band, fine, folder, guess=guess, netlist=netlist, track=track, steps=steps,
-                           supply=supply)
+                           supply=supply, early=early)
         cpu += result["cpu_s"]
         simulated += result["sim_s"]
         return result
@@ -98,7 +99,7 @@ def main():
     band, fine = dco.nearest_band(low, high, TARGET)
     points = {0: low[band], dco.FINES - 1: high[band]}
     for attempt in range(3):
-        nearest = run(band, fine, TARGET)
+        nearest = run(band, fine, TARGET, early=False)
         points[fine] = nearest["frequency"]
         better = dco.fine_code_for(points, TARGET)
         if better in points or attempt == 2:

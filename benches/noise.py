@@ -90,7 +90,7 @@ def find_code(values, folder, netlist, account):
 
     def at(band, fine):
         if (band, fine) not in measured:
-            point = dco.point(values, band, fine, folder, guess=TARGET_HZ, netlist=netlist)
+            point = dco.point(values, band, fine, folder, guess=TARGET_HZ, netlist=netlist, early=True)
             account.add("code search", point["cpu_s"], point["sim_s"],
                         spice.device_count(Path(point["deck"]).read_text()))
             measured[(band, fine)] = point["frequency"]
@@ -146,7 +146,7 @@ def supply_gain(values, band, fine, folder, netlist, account):
     rails = dco.supplies(values)
     frequencies = []
     for rail in rails:
-        point = dco.point(values, band, fine, folder, guess=TARGET_HZ, netlist=netlist, supply=rail)
+        point = dco.point(values, band, fine, folder, guess=TARGET_HZ, netlist=netlist, supply=rail, early=True)
         account.add("supply pushing", point["cpu_s"], point["sim_s"])
         frequencies.append(point["frequency"])
     return dco.supply_gain(*frequencies, *rails)

@@ -84,6 +84,8 @@ wrdata {folder}/glitch.txt v(ck) v(en) v(out)
 
 
 def steady_deck(cfg, folder):
+    # In batch mode ngspice simulates a deck with a run command and a .meas
+    # of kind avg a second time after the control section, so quit ends it.
     stop = STEADY * PERIOD + PERIOD / 2
     begin, end = SKIP * PERIOD + PERIOD / 2, stop
     return f"""* outbuf enabled, 6.5 GHz into 60 fF
@@ -97,6 +99,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata {folder}/steady.txt v(out)
+quit
 .endc
 .end
 """, stop, begin, end

@@ -15,13 +15,15 @@ from bbpll.waveform import WaveformError, crossings
 
 ROOT       = Path(__file__).resolve().parent.parent
 EDGE       = 20e-12                      # source ramps into the driver inverters
-T_RESET    = 0.5e-9                      # reset released, from the window start
-T_START    = 1.0e-9                      # start source edge, from the window start
+T_RESET    = 0.5e-9                      # reset released
+T_START    = 1.0e-9                      # start source edge
 INTERVALS  = (20e-12, 40e-12, 60e-12)    # stop source edge after the start source edge
 LAPS_PS    = 270                         # ring B time per ps of interval, worst crossing is 261
 OFFSET     = 12e-12                      # arbiter decides with ring B up to 10 ps ahead at ss_hot
 TAIL       = 1.5e-9                      # first lap, settling and margin
-SETTLE     = 0.5e-9                      # code must be stable this long before the window ends
+SETTLE     = 0.5e-9                      # code must be stable this long before the run ends
+GUARD      = 0.2e-9                      # from done to the start of the settled span
+RINGS      = 5e-9                        # least run after the start edge, to time the rings
 MAX_STEP   = 2.5e-12                     # longest time step, see below
 CODE_NAMES = [f"c{k}" for k in range(tdc.CODE_BITS - 1, -1, -1)]
 
@@ -54,48 +56,41 @@ def trim_lines(prefix, value):
     return "".join(lines)
 
 
-def windows():
-    """Start and end time of each conversion, long enough for the worst corner."""
-    bounds, begin = [], 0.0
-    for interval in INTERVALS:
-        length = np.ceil((T_START + (interval + OFFSET) * LAPS_PS + TAIL) / 0.1e-9) * 0.1e-9
-        bounds.append((begin, begin + length))
-        begin += length
-    return bounds
+def length(interval):
+    """Longest run of one conversion, enough for the worst corner."""
+    return float(np.ceil((T_START + (interval + OFFSET) * LAPS_PS + TAIL) / 0.1e-9) * 0.1e-9)
 
 
 def pwl(points):
     return " ".join(f"{time:.4e} {level}" for time, level in points)
 
 
-def sources():
-    """Start, stop and reset sources of every window, before the drivers invert them."""
-    start = [(0.0, "{vdd}")]
-    stop = [(0.0, "{vdd}")]
-    reset = [(0.0, "0")]
-    last = len(INTERVALS) - 1
-    for index, ((begin, end), interval) in enumerate(zip(windows(), INTERVALS)):
-        if index:
-            reset += [(begin, "{vdd}"), (begin + EDGE, "0")]
-        reset += [(begin + T_RESET, "0"), (begin + T_RESET + EDGE, "{vdd}")]
-        for points, delay in ((start, T_START), (stop, T_START + interval)):
-            points += [(begin + delay, "{vdd}"), (begin + delay + EDGE, "0")]
-            if index < last:
-                points += [(end, "0"), (end + EDGE, "{vdd}")]
+def sources(interval):
+    """Start, stop and reset sources of one conversion, before the drivers invert them."""
+    start = [(0.0, "{vdd}"), (T_START, "{vdd}"), (T_START + EDGE, "0")]
+    stop = [(0.0, "{vdd}"), (T_START + interval, "{vdd}"), (T_START + interval + EDGE, "0")]
+    reset = [(0.0, "0"), (T_RESET, "0"), (T_RESET + EDGE, "{vdd}")]
     return pwl(start), pwl(stop), pwl(reset)
 
 
-def conversion_deck(cfg, trim_a, trim_b, waves):
-    """One conversion a window; start and stop fall and reset rises between windows."""
-    t_stop = windows()[-1][1]
-    start, stop, reset = sources()
+def conversion_deck(cfg, trim_a, trim_b, interval, waves):
+    """One conversion from reset, paused GUARD + SETTLE after done rises.
+
+    Each conversion has its own deck, so the run ends soon after done
+    instead of at the end of a window sized for the slowest corner. A
+    converter whose done never rises runs to length(interval). Every run
+    lasts RINGS past the start edge, so that a done that rises on the first
+    laps still leaves the rings enough laps to be timed.
+    """
+    t_stop = length(interval)
+    start, stop, reset = sources(interval)
     trims_a = " ".join(f"ta{k}" for k in range(tdc.TRIM_BITS - 1, -1, -1))
     trims_b = " ".join(f"tb{k}" for k in range(tdc.TRIM_BITS - 1, -1, -1))
     probes = " ".join(["v(start)", "v(stop)", "v(xtdc.ring_a)", "v(xtdc.ring_b)", "v(done)"]
                       + [f"v({name})" for name in CODE_NAMES])
     loads = "".join(f"Cload_{name} {name} 0 {{0.3f*cscale}}\n" for name in CODE_NAMES + ["done"])
-    spans = ", ".join(f"{interval * 1e12:.0f}" for interval in INTERVALS)
-    return f"""* tdc conversions, trims {trim_a} and {trim_b}, source intervals {spans} ps
+    half = float(cfg["vdd"]) / 2
+    return f"""* tdc conversion, trims {trim_a} and {trim_b}, source interval {interval * 1e12:.0f} ps
 {spice.header(cfg)}.include {spice.netlist()}
 .include {ROOT / 'spice/tdc.sp'}
 * KLU: the default sparse solver loses the cold operating point on the
@@ -120,15 +115,28 @@ Xtdc vdda 0 start stop rst {trims_a} {trims_b} done {" ".join(CODE_NAMES)} tdc
 * The arbiter's decision moves with the time step. Against a 1 ps step, 4 ps
 * moved two codes at ff_cold, and 2.5 ps none at any corner.
 .tran 1p {t_stop:.4e} 0 {MAX_STEP:.2e}
-.meas tran t_end find time at={0.9995 * t_stop:.6e}
 .control
 set wr_singlescale
 set wr_vecnames
-run
+{pause_after_done(half)}
 wrdata {waves} {probes}
+quit
 .endc
 .end
-"""
+""", t_stop
+
+
+def pause_after_done(level):
+    """Control lines that run the transient until GUARD + SETTLE after done
+    first rises past level, looking from T_START on, but not before RINGS
+    after T_START, or to its end."""
+    least = T_START + RINGS
+    return "\n".join([f"stop when time > {T_START:.4e}", "run", "delete all",
+                       f"stop when v(done) > {level:g}", "resume",
+                       "let done_seen = time[length(time) - 1]",
+                       f"let run_end = done_seen + {GUARD + SETTLE:.4e}",
+                       f"if run_end < {least:.4e}", f"let run_end = {least:.4e}", "end",
+                       "delete all", "stop when time > $&run_end", "resume"])
 
 
 # ==============================================================================
@@ -143,17 +151,21 @@ def read_waves(path):
     return {name: data[:, k] for k, name in enumerate(header)}
 
 
-def conversion(waves, begin, end, vdd):
-    """Interval and code of one window; code None when done never rose."""
+def conversion(waves, vdd, t_stop):
+    """Interval and code of one conversion; code None when done never rose."""
     level = vdd / 2
-    inside = (waves["time"] >= begin + T_RESET + EDGE) & (waves["time"] < end)
+    end = float(waves["time"][-1])
+    inside = waves["time"] >= T_RESET + EDGE
     time = waves["time"][inside]
     interval = tdc.first_interval(time, waves["v(start)"][inside], waves["v(stop)"][inside], level)
     done = waves["v(done)"][inside]
     if done[0] > level:
-        raise WaveformError(f"done still high after reset at {begin * 1e9:.2f} ns")
+        raise WaveformError("done still high after reset")
     rises = crossings(time, done, level, "rise")
     if rises.size == 0:
+        if end < 0.999 * t_stop:
+            raise WaveformError(f"the run stopped at {end * 1e9:.2f} ns, short of {t_stop * 1e9:.2f} ns, "
+                                f"without done")
         return interval, None
     if rises.size > 1 or crossings(time, done, level, "fall").size:
         raise WaveformError(f"done must rise once and stay high, rose at {rises}")
@@ -167,19 +179,19 @@ def conversion(waves, begin, end, vdd):
     return interval, code
 
 
-def measure(waves, vdd):
+def measure(runs, vdd):
+    """LSB, offset and ring periods from (waves, run length) of each conversion, in INTERVALS order."""
     level = vdd / 2
-    bounds = windows()
 
-    # ring periods over the longest window, where the rings run longest
-    begin, end = bounds[-1]
-    running = (waves["time"] >= begin + T_START) & (waves["time"] < end)
+    # ring periods in the longest conversion, where the rings run longest
+    waves = runs[-1][0]
+    running = waves["time"] >= T_START
     time = waves["time"][running]
     period_a = tdc.ring_period(time, waves["v(xtdc.ring_a)"][running], level)
     period_b = tdc.ring_period(time, waves["v(xtdc.ring_b)"][running], level)
     lsb_rings = tdc.vernier_lsb(period_a, period_b)
 
-    results = [conversion(waves, begin, end, vdd) for begin, end in bounds]
+    results = [conversion(waves, vdd, t_stop) for waves, t_stop in runs]
     lsb, offset = tdc.conversions_transfer(results)
     return dict(lsb=lsb, offset=offset, results=results, finished=len(results),
                 period_a=period_a, period_b=period_b, lsb_rings=lsb_rings)
@@ -197,15 +209,21 @@ def main():
     args = parser.parse_args()
     cfg = spice.corner(args.corner)
     folder = spice.run_folder("tdc", cfg["name"])
-    waves = folder / "conversion.txt"
-    waves.unlink(missing_ok=True)
-    t_stop = windows()[-1][1]
+    cpu = simulated = 0.0
 
     try:
-        deck = conversion_deck(cfg, args.trim_a, args.trim_b, waves.name)
-        picks.check_passives(deck)
-        result = spice.run(deck, folder, "conversion", tstop=t_stop, minutes=10)
-        figures = measure(read_waves(waves), float(cfg["vdd"]))
+        runs = []
+        for interval in INTERVALS:
+            name = f"conversion_{interval * 1e12:.0f}"
+            waves = folder / f"{name}.txt"
+            waves.unlink(missing_ok=True)
+            deck, t_stop = conversion_deck(cfg, args.trim_a, args.trim_b, interval, waves.name)
+            picks.check_passives(deck)
+            result = spice.run(deck, folder, name, minutes=10)
+            runs.append((read_waves(waves), t_stop))
+            cpu += result["cpu_s"]
+            simulated += float(runs[-1][0]["time"][-1])
+        figures = measure(runs, float(cfg["vdd"]))
     except (spice.SimulationError, WaveformError, tdc.TdcError, picks.PickError, OSError, ValueError) as error:
         print(f"tdc: {error}", file=sys.stderr)
         return 1
@@ -221,8 +239,8 @@ def main():
         print(f"code_{nominal * 1e12:.0f} = {code}")
     print(f"conversions_done = {figures['finished']}")
     print(f"devices = {spice.device_count(deck)}")
-    print(f"sim_ns = {t_stop * 1e9:.1f}")
-    print(f"cpu_s = {result['cpu_s']:.1f}")
+    print(f"sim_ns = {simulated * 1e9:.1f}")
+    print(f"cpu_s = {cpu:.1f}")
     return 0
 
 

@@ -214,6 +214,105 @@ def test_deck_rejects_codes_out_of_range(band, fine, track):
         dco.deck(spice.corner("tt"), band, fine, 200e-12, netlist="/nonexistent/cells.spice", track=track)
 
 
+def test_early_deck_stops_at_the_last_timed_edge_with_the_same_step():
+    values = spice.corner("tt")
+    early, stop = dco.deck(values, 16, 136, 154e-12, netlist="/nonexistent/cells.spice", early=True)
+    full, full_stop = dco.deck(values, 16, 136, 154e-12, netlist="/nonexistent/cells.spice")
+    assert stop == pytest.approx(154e-12 * dco.LAST_EDGE)
+    assert full_stop == pytest.approx(154e-12 * (dco.LAST_EDGE + 2))
+    assert ".tran 2.567e-12 1.386e-09 uic" in early and ".tran 2.567e-12 1.694e-09 uic" in full
+    assert "supply" not in early and "supply avg" in full
+    assert f"t_end find time at={stop * 0.9995:.6g}" in early
+    assert (f"trig v(ck_div) val=0.35 rise={dco.FIRST_EDGE} targ v(ck_div) val=0.35 rise={dco.LAST_EDGE}"
+            in early)
+
+
+def test_deck_times_the_given_periods():
+    values = spice.corner("tt")
+    full, full_stop = dco.deck(values, 16, 136, 154e-12, netlist="/nonexistent/cells.spice", periods=26)
+    early, stop = dco.deck(values, 16, 136, 154e-12, netlist="/nonexistent/cells.spice", periods=26, early=True)
+    last = dco.FIRST_EDGE + 26
+    assert full_stop == pytest.approx(154e-12 * (last + 2)) and stop == pytest.approx(154e-12 * last)
+    for text in (full, early):
+        assert f"t_last when v(ck_div)=0.35 rise={last}\n" in text
+        assert f"rise={dco.FIRST_EDGE} targ v(ck_div) val=0.35 rise={last}\n" in text
+    assert f"supply avg i(vdda) from={154e-12 * dco.FIRST_EDGE:.6g} to={154e-12 * last:.6g}" in full
+
+
+def test_fixed_step_holds_below_the_longest():
+    values = spice.corner("tt")
+    text, _ = dco.deck(values, 16, 136, 154e-12, netlist="/nonexistent/cells.spice", step=1.9e-12)
+    assert ".tran 1.9e-12 " in text
+    text, _ = dco.deck(values, 16, 136, 154e-12, netlist="/nonexistent/cells.spice", step=20e-12)
+    assert f".tran {dco.MAX_STEP:.4g} " in text
+
+
+@pytest.mark.parametrize("period, stop", [(80e-12, 100 * 8e-12), (70e-12, 70e-12 * (dco.LAST_EDGE + 2)),
+                                          (100e-12, 100e-12 * dco.LAST_EDGE)])
+def test_early_stop_keeps_a_hundred_steps_within_the_full_run(period, stop):
+    # under 100 steps ngspice would take a shorter first and longest step
+    _, early = dco.deck(spice.corner("tt"), 16, 136, period, netlist="/nonexistent/cells.spice", step=8e-12,
+                        early=True)
+    assert early == pytest.approx(stop)
+
+
+def _fake_runs(tmp_path, monkeypatch, failures, hertz=6.5e9, periods=dco.LAST_EDGE - dco.FIRST_EDGE):
+    """spice.run that fails with the given messages in turn, then measures hertz over periods."""
+    decks = []
+
+    def fake_run(text, folder, name, tstop=None, minutes=30):
+        decks.append((text.split(".tran ")[1].split()[:2], tstop))
+        if len(decks) <= len(failures):
+            raise spice.SimulationError(f"{name}: {failures[len(decks) - 1]}")
+        values = dict(span=periods / hertz)
+        if "supply avg" in text:
+            values["supply"] = -1e-3
+        return dict(values=values, cpu_s=1.0, deck=Path(folder) / f"{name}.sp")
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    return decks
+
+
+def test_early_point_gives_frequency_without_power(tmp_path, monkeypatch):
+    decks = _fake_runs(tmp_path, monkeypatch, [])
+    result = dco.point(spice.corner("tt"), 16, 136, tmp_path, guess=6.5e9, netlist=tmp_path / "cells.spice", early=True)
+    assert result["frequency"] == pytest.approx(6.5e9)
+    assert result["power"] is None
+    assert result["sim_s"] == pytest.approx(dco.LAST_EDGE / 6.5e9)
+    assert decks[0][1] == pytest.approx(dco.LAST_EDGE / 6.5e9)
+
+
+def test_early_point_that_misses_an_edge_reruns_at_full_length_with_the_same_step(tmp_path, monkeypatch):
+    missed = "measure failed: [('t_last', ''), ('span', '')]"
+    decks = _fake_runs(tmp_path, monkeypatch, [missed, missed])
+    result = dco.point(spice.corner("tt"), 16, 136, tmp_path, guess=6.5e9, netlist=tmp_path / "cells.spice", early=True)
+    (early_step, early_stop), (full_step, full_stop), (longer_step, longer_stop) = (deck for deck, _ in decks)
+    assert early_step == full_step and float(longer_step) == pytest.approx(1.6 * float(full_step), rel=1e-3)
+    assert float(full_stop) == pytest.approx(float(early_stop) * (dco.LAST_EDGE + 2) / dco.LAST_EDGE, rel=1e-3)
+    assert float(longer_stop) == pytest.approx(1.6 * float(full_stop), rel=1e-3)
+    # the full-length rerun measures the supply too
+    assert result["power"] == pytest.approx(0.7e-3)
+
+
+@pytest.mark.parametrize("early", [False, True])
+def test_point_takes_the_frequency_over_the_given_periods(tmp_path, monkeypatch, early):
+    decks = _fake_runs(tmp_path, monkeypatch, [], hertz=6.2e9, periods=26)
+    result = dco.point(spice.corner("tt"), 16, 136, tmp_path, guess=6.5e9, netlist=tmp_path / "cells.spice",
+                       periods=26, early=early)
+    assert result["frequency"] == pytest.approx(6.2e9)
+    last = dco.FIRST_EDGE + 26
+    assert decks[0][1] == pytest.approx((last if early else last + 2) / 6.5e9)
+
+
+def test_collapsed_step_is_retried_four_times_finer_than_the_fixed_step(tmp_path, monkeypatch):
+    decks = _fake_runs(tmp_path, monkeypatch, ["Timestep too small"])
+    dco.point(spice.corner("tt"), 16, 136, tmp_path, guess=6.5e9, netlist=tmp_path / "cells.spice", step=1.9e-12,
+              early=True)
+    assert [float(deck[0][0]) for deck in decks] == pytest.approx([1.9e-12, 0.475e-12])
+    assert decks[1][1] == pytest.approx(decks[0][1])
+
+
 # ==============================================================================
 # Supply pushing
 # ==============================================================================

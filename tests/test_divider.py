@@ -234,8 +234,8 @@ def fake_points(frequencies, calls):
     """Stand-in for dco.point that returns the given frequencies in turn."""
     answers = iter(frequencies)
 
-    def point(values, band, fine, folder, guess=4e9, netlist=None, track=8):
-        calls.append((band, fine, guess, track))
+    def point(values, band, fine, folder, guess=4e9, netlist=None, track=8, early=False):
+        calls.append((band, fine, guess, track, early))
         return dict(frequency=next(answers), power=1e-4, cpu_s=2.0, sim_s=1e-9, deck=None)
 
     return point
@@ -248,6 +248,7 @@ def test_top_band_drive_is_the_measured_top_band(monkeypatch, tmp_path):
     assert frequency == pytest.approx(10.33e9)
     assert [call[:2] for call in calls] == [(31, 255), (31, 255)]
     assert [call[3] for call in calls] == [15, 15]
+    assert [call[4] for call in calls] == [True, True]
     assert calls[1][2] == pytest.approx(10.30e9)
     assert cpu == pytest.approx(4.0)
     assert simulated == pytest.approx(2e-9)

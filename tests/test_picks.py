@@ -161,7 +161,7 @@ def _decks(tmp_path):
         "outbuf steady": outbuf.steady_deck(cfg, tmp_path)[0],
         "bbpd decision": bbpd.one_decision_deck(cfg, 1e-12),
         "bbpd period": bbpd.period_deck(cfg, [30e-12, -30e-12], tmp_path)[0],
-        "tdc": tdc.conversion_deck(cfg, 35, 32, "waves.txt"),
+        "tdc": tdc.conversion_deck(cfg, 35, 32, 60e-12, "waves.txt")[0],
     }
 
 

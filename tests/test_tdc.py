@@ -1,10 +1,13 @@
 # ------------------------------------------------------------------------------
 # tests/test_tdc.py    TDC measurements on signals with known answers
 # ------------------------------------------------------------------------------
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from bbpll import tdc
+from bbpll import spice, tdc
 from bbpll.waveform import WaveformError
 
 
@@ -206,3 +209,112 @@ def test_vernier_lsb_needs_ring_a_slower(period_a, period_b):
 
 def test_vernier_lsb_of_working_rings():
     assert tdc.vernier_lsb(417.75e-12, 415.98e-12) == pytest.approx(1.77e-12)
+
+
+# ==============================================================================
+# Bench runs, one deck a conversion
+# ==============================================================================
+
+def _bench():
+    path = Path(__file__).resolve().parent.parent / "benches" / "tdc.py"
+    spec = importlib.util.spec_from_file_location("bench_tdc", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+BENCH = _bench()
+VDD = 0.7
+
+
+def step(time, at):
+    return VDD * np.clip((time - at) / 20e-12, 0.0, 1.0)
+
+
+def square(time, start, period):
+    phase = (time - start) / period
+    return np.where((time >= start) & (phase % 1.0 < 0.5), VDD, 0.0)
+
+
+def waves(interval, code, done_at, end, period_a=418e-12, period_b=416e-12, moving=None):
+    """One conversion: rings from start and stop, the code held from reset, done at done_at."""
+    time = np.arange(0.0, end + 0.5e-12, 1e-12)
+    start = BENCH.T_START
+    table = {"time": time, "v(start)": step(time, start), "v(stop)": step(time, start + interval),
+             "v(xtdc.ring_a)": square(time, start, period_a),
+             "v(xtdc.ring_b)": square(time, start + interval, period_b),
+             "v(done)": np.zeros_like(time) if done_at is None else step(time, done_at)}
+    for bit, name in enumerate(reversed(BENCH.CODE_NAMES)):
+        table[f"v({name})"] = np.full_like(time, VDD if code >> bit & 1 else 0.0)
+    if moving is not None:
+        table[f"v({BENCH.CODE_NAMES[-1]})"] = step(time, moving)
+    return table
+
+
+def test_conversion_reads_interval_and_code():
+    interval, code = BENCH.conversion(waves(40e-12, 26, 12e-9, 12.7e-9), VDD, 17e-9)
+    assert interval == pytest.approx(40e-12, abs=0.5e-12)
+    assert code == 26
+
+
+def test_conversion_without_done_over_the_whole_run_is_unfinished():
+    assert BENCH.conversion(waves(40e-12, 26, None, 17e-9), VDD, 17e-9)[1] is None
+
+
+def test_run_that_stops_short_without_done_fails():
+    with pytest.raises(WaveformError, match="short"):
+        BENCH.conversion(waves(40e-12, 26, None, 9e-9), VDD, 17e-9)
+
+
+@pytest.mark.parametrize("done_at, moving", [(12.4e-9, None), (12e-9, 12.4e-9)])
+def test_late_done_or_moving_code_fails(done_at, moving):
+    with pytest.raises(WaveformError):
+        BENCH.conversion(waves(40e-12, 26, done_at, 12.7e-9, moving=moving), VDD, 17e-9)
+
+
+def test_measure_fits_the_codes_and_times_the_rings_of_the_longest_run():
+    runs = [(waves(interval, code, done, done + 0.7e-9, period_a=period_a), 20e-9)
+            for interval, code, done, period_a in ((20e-12, 14, 7e-9, 430e-12), (40e-12, 26, 12e-9, 430e-12),
+                                                   (60e-12, 37, 17e-9, 418e-12))]
+    figures = BENCH.measure(runs, VDD)
+    assert [code for _, code in figures["results"]] == [14, 26, 37]
+    assert figures["lsb"] == pytest.approx(40e-12 / 23, rel=1e-3)
+    assert figures["period_a"] == pytest.approx(418e-12, abs=0.2e-12)
+    assert figures["lsb_rings"] == pytest.approx(2e-12, abs=0.3e-12)
+    assert figures["period_b"] == pytest.approx(416e-12, abs=0.2e-12)
+    # the runs in another order give other codes against the same intervals
+    swapped = BENCH.measure(runs[::-1], VDD)
+    assert swapped["results"][0][1] == 37
+
+
+def test_conversion_deck_holds_one_conversion():
+    deck, t_stop = BENCH.conversion_deck(spice.corner("tt"), 35, 32, 60e-12, "waves.txt")
+    assert t_stop == pytest.approx(BENCH.length(60e-12))
+    assert deck.count("Vstart ") == 1 and "1.0200e-09 0" in deck and "1.0800e-09 0" in deck
+    assert ".meas" not in deck
+    assert deck.index("wrdata waves.txt") > deck.rindex("resume") and deck.endswith("quit\n.endc\n.end\n")
+
+
+# A done that rises through 0.35 V at 7.01 ns must end the run GUARD + SETTLE
+# later, one at 3.01 ns RINGS after the start edge, and one that stays low
+# must run to the end.
+DONE_DECK = """* done pulse
+Vdone done 0 PWL(0 0 {rise} 0 {rise_end} 0.7)
+Rdone done 0 1k
+.tran 2p 8n
+.control
+{pause}
+let last = time[length(time) - 1]
+echo last = $&last
+quit
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("rise, end", [(7e-9, 7.01e-9 + BENCH.GUARD + BENCH.SETTLE),
+                                       (3e-9, BENCH.T_START + BENCH.RINGS), (9e-9, 8e-9)])
+def test_run_pauses_after_done(tmp_path, rise, end):
+    deck = DONE_DECK.format(rise=rise, rise_end=rise + 20e-12, pause=BENCH.pause_after_done(0.35))
+    result = spice.run(deck, tmp_path, "done")
+    assert result["values"]["last"] == pytest.approx(end, abs=2.5e-12)
