@@ -141,10 +141,12 @@ noise-check: netlists
 # ==============================================================================
 # Loop with doubled wire loads (outside CI)
 # ==============================================================================
-# The loop bench with every wire load doubled at each corner, about 20 CPU
-# minutes a corner; make -j3 runs the corners side by side.
+# The loop bench with every wire load doubled at each corner, about 60 CPU
+# minutes a corner; make -j3 runs the corners side by side. The window run
+# is longer than CI's, because the limit cycle slows with the wire loads.
 
 LOOP_WIRE2_CORNERS := tt ss_hot ff_cold
+LOOP_WIRE2_WINDOW  ?= 36
 
 .PHONY: loop-wire2 $(addprefix loop-wire2-,$(LOOP_WIRE2_CORNERS))
 
@@ -153,7 +155,7 @@ loop-wire2: $(addprefix loop-wire2-,$(LOOP_WIRE2_CORNERS))
 $(addprefix loop-wire2-,$(LOOP_WIRE2_CORNERS)): loop-wire2-%: setup all
 	@mkdir -p $(BUILD)/run/loop_wire2_$*
 	set -o pipefail; cd $(BUILD)/run/loop_wire2_$* && SIGNOFF_DIR=$(CURDIR)/$(BUILD)/run/loop_wire2_$* SIGNOFF_WIRE=2 \
-	  $(PYTHON) $(CURDIR)/benches/loop.py --corner $* | tee bench.out
+	  $(PYTHON) $(CURDIR)/benches/loop.py --corner $* --window $(LOOP_WIRE2_WINDOW) | tee bench.out
 
 # ==============================================================================
 # Transistor and fin counts of the analog blocks
@@ -167,9 +169,9 @@ inventory: netlists
 # ==============================================================================
 # Logic flow on ASAP7 (outside CI)
 # ==============================================================================
-# ORFS from synthesis to the routed GDS, under build/flow, 17 to 45 CPU
-# minutes and 30 minutes of wall time on two threads. The plot uses the
-# klayout module of the flow's own Python.
+# ORFS from synthesis to the routed GDS, under build/flow, 30 to 41 CPU
+# minutes and 17 minutes of wall time on two threads (NUM_CORES=2, four
+# when unset). The plot uses the klayout module of the flow's own Python.
 
 .PHONY: flow flow-plot
 

@@ -161,6 +161,51 @@ def fit_divider(clock_rises, out_rises, out_falls):
                 period=out_period, clock_period=period, delay_spread=float(np.ptp(lags)))
 
 
+def release_edges(ticks, release, first_rise, delay, period):
+    """Which DCO edge after the restart release launches the first feedback edge
+    (1 for the first edge after the release), and where the release fell in
+    its DCO period (0 to 1, from the edge before it)."""
+    ticks = np.asarray(ticks, dtype=float)
+    launch = first_rise - delay
+    index = int(np.argmin(np.abs(ticks - launch)))
+    if abs(ticks[index] - launch) > 0.25 * period:
+        raise FitError("no DCO edge lies a fitted delay before the first feedback edge")
+    after = int(np.searchsorted(ticks, release))
+    if after == 0 or after >= ticks.size:
+        raise FitError("no DCO edge either side of the restart release")
+    position = (release - ticks[after - 1]) / (ticks[after] - ticks[after - 1])
+    return dict(count=index - after + 1, position=float(position))
+
+
+def fit_restarted_divider(clock_rises, release, out_rises, out_falls, modulus):
+    """Divider delay and high times after a restart released at release (s).
+
+    The divider retimes restart on a DCO edge, so its first output follows
+    the (N+1)th rising edge after the release, and the delay is taken from
+    that edge; a longer path shows as a delay of more than a DCO period.
+    fit_divider knows the delay only modulo a period. A release in the last
+    quarter of a period before an edge is taken by the edge after, as the
+    restart flop's input path is slower than that. The high times are in DCO
+    periods, the first after the restart and the second after it, which is
+    the first again when the record holds one whole period.
+    """
+    clock = _edges("clock_rises", clock_rises)
+    rises = _edges("out_rises", out_rises)
+    falls = _edges("out_falls", out_falls)
+    rises = rises[rises > release]
+    fit = fit_divider(clock[clock > release], rises, falls[falls > rises[0]] if rises.size else falls)
+    edges = release_edges(clock, release, rises[0], fit["delay"], fit["clock_period"])
+    count = edges["count"] - (1 if edges["position"] > 0.75 else 0)
+    if count < modulus + 1:
+        raise FitError(f"first feedback edge launched by DCO edge {edges['count']} after the restart release "
+                       f"at N = {modulus}, before the (N+1)th")
+    fit["delay"] += (count - modulus - 1) * fit["clock_period"]
+    highs = [(falls[(falls > a) & (falls < b)][0] - a) / fit["clock_period"] for a, b in zip(rises[:-1], rises[1:])]
+    fit.update(release_edges=edges, sync=1, high_first=float(highs[0]),
+               high_second=float(highs[1] if len(highs) > 1 else highs[0]), periods=len(highs), modulus=modulus)
+    return fit
+
+
 def divider_delays(delay, duty, modulus, period, edge=20e-12, max_step=1e-12, lag=DIVIDER_BRIDGE_LAG):
     """rise_delay and fall_delay of model/divider.sp for a fitted delay and duty.
 

@@ -7,7 +7,7 @@ import numpy as np
 
 from . import behaviour, spice
 from .loop import (average_power, count_errors, cycle_offsets, decode, feedback_periods, lock_rule,
-                   sign_errors, static_error)
+                   sign_check, static_error)
 from .settle import EDGE, LOGIC_DELAY, REF_FIRST, REF_PERIOD, STATUS_OUTPUTS, bus, read_raw_binary
 from .waveform import WaveformError, crossings
 
@@ -37,6 +37,13 @@ LEAD_EDGES  = CODES_CYCLE - 1
 
 ADDRESS_CTRL, ADDRESS_GEAR_TRK, ADDRESS_PRESET, ADDRESS_MON_CTRL = 0x0, 0x3, 0x4, 0x5
 GEAR_TRK_GAINS = 0x041    # GEAR_TRK's reset gains: beta 1, alpha 4
+
+# The hold reaches the divider's restart pin through the or gate and the
+# logic's drive bridge, whose ramp is centred this long after the release.
+RESTART_LAG = 1e-12 + EDGE / 2
+
+# ring start-up state of the whole deck
+IC = ".ic v(xtop.xdco.n1)=0 v(xtop.xdco.n2)={vdd} v(xtop.xdco.n3)=0"
 
 # codes that the logic drives from its first reference edge until the start
 RESET_BAND, RESET_FINE = 16, 128
@@ -406,9 +413,11 @@ def probe(corner, cosim_lib, band, fine, folder, ic, reset_period, preset_period
     if release < REF_FIRST + 0.5e-9:
         raise LockRunError(f"DCO periods of {reset_period * 1e12:.1f} and {preset_period * 1e12:.1f} ps need "
                            f"a release before the reset codes")
-    # One more reference cycle gives a second feedback edge, so that the
-    # divider's delay and duty can be fitted from the probe.
-    stop = start_edge + REF_PERIOD + 4 * preset_period + 0.3e-9
+    # Two more reference cycles give two whole feedback periods after the
+    # start. The first fits the divider's delay and duty. The DCO's frequency
+    # is taken over the second, because in the first it still rose by about
+    # 100 ppm at tt after the preset codes and the output gate came on.
+    stop = start_edge + 2 * REF_PERIOD + 4 * preset_period + 0.3e-9
     (folder / "lock_probe.txt").write_text(stimulus(REF_FIRST, _writes(band, fine, settled, gains=0), release))
     # The monitor is never armed in the probe, so its TDC is left out.
     text = deck(corner, spice.netlist(), cosim_lib, stop, reference_edges(0.0, 64), ic, SAVED,
@@ -421,7 +430,7 @@ def probe(corner, cosim_lib, band, fine, folder, ic, reset_period, preset_period
     feedback = feedback[feedback > release]
     falls = crossings(_vector(waves, "time"), _vector(waves, "v(div_clk)"), vdd / 2, "fall")
     try:
-        divider = behaviour.fit_divider(ticks[ticks > release], feedback, falls[falls > feedback[0]])
+        divider = behaviour.fit_restarted_divider(ticks, release + RESTART_LAG, feedback, falls, modulus)
     except behaviour.FitError as error:
         raise LockRunError(f"divider fit from the probe run: {error}") from None
     return dict(waves=waves, release=release, band=band, fine=fine, modulus=modulus, vdd=vdd, settled=settled,
@@ -430,10 +439,11 @@ def probe(corner, cosim_lib, band, fine, folder, ic, reset_period, preset_period
                 cpu_s=result["cpu_s"], sim_ns=stop * 1e9, deck=text)
 
 
-def cycle_frequency(waves, vdd, feedback, modulus, band, fine, track=TRACK_MID):
-    """DCO frequency over the whole feedback period between the first two feedback edges, at held codes."""
-    if feedback.size < 2:
-        raise LockRunError("the probe run holds fewer than two feedback edges")
+def cycle_frequency(waves, vdd, feedback, modulus, band, fine, track=TRACK_MID, period=1):
+    """DCO frequency over whole feedback period `period` (0 the first) after the release, at held codes."""
+    if feedback.size < period + 2:
+        raise LockRunError(f"the probe run holds {feedback.size} feedback edges, {period + 2} needed")
+    feedback = feedback[period:]
     instants = [feedback[0] - 0.1e-9, 0.5 * (feedback[0] + feedback[1]), feedback[1] - 0.05e-9]
     codes = zip(_bus_at(waves, [f"band{k}" for k in range(4, -1, -1)], instants, vdd),
                 _bus_at(waves, [f"fine{k}" for k in range(7, -1, -1)], instants, vdd),
@@ -444,7 +454,7 @@ def cycle_frequency(waves, vdd, feedback, modulus, band, fine, track=TRACK_MID):
 
 
 def main(corner, cosim_lib, probed, band, fine, folder, ic, window, target_ps=0.0, cycles_in_lock=20, step_ps=30.0,
-         ratio=1.0, trim=(35, 32), dead_zone_ps=3.0, minutes=40, tdc=True, track=TRACK_MID, arm=None,
+         ratio=1.0, trim=(35, 32), dead_zone_ps=2.0, minutes=40, tdc=True, track=TRACK_MID, arm=None,
          name="lock_main"):
     """Transistor run started in lock at (band, fine, track), a quiet window, then a reference phase step.
 
@@ -490,7 +500,7 @@ def main(corner, cosim_lib, probed, band, fine, folder, ic, window, target_ps=0.
                            f"{record['track'][0]} in the first cycle in lock, not at the preset {band}, {fine}, {track}")
     return dict(record=record, waves=waves, phase=phase, first_edge=first_edge, window=window, track=track,
                 arm_edge=None if arm_cycle is None else edge_time(arm_cycle, ref_main), deck=text, modulus=modulus,
-                dead_zone_ps=dead_zone_ps, vdd=vdd, step_ps=step_ps, step_cycle=window, preset=(band, fine), tdc=tdc,
+                dead_zone_ps=dead_zone_ps, balance_ps=target_ps, vdd=vdd, step_ps=step_ps, step_cycle=window, preset=(band, fine), tdc=tdc,
                 cpu_s=result["cpu_s"], sim_ns=tstop * 1e9)
 
 
@@ -510,7 +520,10 @@ def figures(result):
     if np.any(np.isnan(errors_ps)):
         raise LockRunError("a reference cycle of the transistor run has no feedback edge near it")
     word = code_word(record["fine"], record["track"])
-    signs = sign_errors(errors_ps, record["late"], word, result["dead_zone_ps"])
+    # The detector decides against its balance point, which lies up to 1.7 ps
+    # from zero at ss_hot, so the sign is judged from there.
+    sign = sign_check(errors_ps - result.get("balance_ps", 0.0), record["late"], word, result["dead_zone_ps"])
+    signs = len(sign["wrong"])
     falls = crossings(time, _vector(waves, "v(div_clk)"), vdd / 2, "fall")
     try:
         divider = behaviour.fit_divider(ticks[ticks > result["first_edge"] - REF_PERIOD / 2], feedback,
@@ -557,7 +570,7 @@ def figures(result):
         measured = int(np.argmin(np.abs(ref_edges - starts[0])))
         monitor = dict(code=code, error_ps=float(errors_ps[measured]), done=True,
                        edge_ns=float(ref_edges[measured] * 1e9))
-    return dict(count_errors=counts_wrong, counts=counts, sign_errors=signs, rule=rule, divider=divider,
+    return dict(count_errors=counts_wrong, counts=counts, sign_errors=signs, sign=sign, rule=rule, divider=divider,
                 static_error_ps=static, static_span=span, static_periods=periods_held, static_note=static_note,
                 error_ps=errors_ps,
                 periods=periods, power_mw=power * 1e3, power_cycles=power_cycles, monitor=monitor, fine=record["fine"], track=record["track"], late=record["late"],

@@ -316,17 +316,21 @@ def step_mismatch(transistor_ps, model_ps, step_cycle, step_ps, decisions, start
 
     Both records hold the error per reference cycle from the same first cycle
     in lock and start at the same error, with the step applied at step_cycle
-    in both, so they are compared cycle by cycle with no shift and no offset.
-    decisions holds the two records' detector decisions per cycle. A late
-    reference step (step_ps > 0) makes the step cycle's decision early, and
-    an early one makes it late. The first flip of the decision after the
-    step ends the pull-in, and the second ends the overshoot, where the
-    record is back in its limit cycle. The window runs from the step cycle
-    to the later of the two records' second flips, or to the end of the
-    records when one of them has not come back. After that the two limit
-    cycles run at unrelated phases. The error climbing back to the error
-    before the step is not used, because that marks the pull-in only for a
-    start at the detector's balance point.
+    in both. decisions holds the two records' detector decisions per cycle.
+    A late reference step (step_ps > 0) makes the step cycle's decision
+    early, and an early one makes it late. The first flip of the decision
+    after the step ends the pull-in, and the second ends the overshoot,
+    where the record is back in its limit cycle.
+
+    The pull-in is compared cycle by cycle with no shift and no offset, from
+    the step cycle to the earlier first flip. The overshoot and the return
+    are compared from each record's own first flip, as the move of the
+    response since that flip, up to the later of the two second flips (or to
+    the end of the records when one of them has not come back). Where within
+    a cycle's slew the error crosses the balance decides whether a record
+    flips a cycle early or late, and a difference of 0.01 ps there moved
+    the whole overshoot by one slew, so the overshoot is taken from its own
+    start; a pull-in too slow or too fast still shows in the first part.
     """
     size = min(len(transistor_ps), len(model_ps))
     if size != len(transistor_ps) or size != len(model_ps):
@@ -348,15 +352,27 @@ def step_mismatch(transistor_ps, model_ps, step_cycle, step_ps, decisions, start
                                 f"step cycle, against a step of {step_ps:g} ps")
 
     flips = [step_flips(late, step_cycle) for late in decisions]
-    if flips[0][0] is None and flips[1][0] is None:
-        raise WaveformError("neither record comes back from the step")
+    if flips[0][0] is None or flips[1][0] is None:
+        raise WaveformError("a record does not come back from the step")
     if flips[0][1] is None and flips[1][1] is None:
         raise WaveformError("neither record returns into its limit cycle after the step")
-    end = size - 1 if None in (flips[0][1], flips[1][1]) else max(flips[0][1], flips[1][1])
-    window = slice(step_cycle, end + 1)
-    difference = np.abs(transistor[window] - model[window])
+
+    # pull-in, cycle by cycle
+    first = min(flips[0][0], flips[1][0])
+    pull_in = np.abs(transistor[step_cycle:first] - model[step_cycle:first])
+
+    # overshoot and return, each from its own first flip
+    lengths = [size - flip for flip, _ in flips]
+    returns = [(second - flip if second is not None else length - 1) for (flip, second), length in
+               zip(flips, lengths)]
+    span = min(max(returns), min(lengths) - 1)
+    moves = [record[flip:flip + span + 1] - record[flip] for record, (flip, _) in zip((transistor, model), flips)]
+    overshoot = np.abs(moves[0] - moves[1])
+    difference = max(pull_in.max() if pull_in.size else 0.0, overshoot.max())
     jumps = [(record[step_cycle - 1] - record[step_cycle]) / step_ps for record in (transistor_ps, model_ps)]
-    return dict(mismatch_pct=float(100.0 * difference.max()), window=(step_cycle, end),
+    return dict(mismatch_pct=float(100.0 * difference), pull_in_pct=float(100.0 * pull_in.max()),
+                overshoot_pct=float(100.0 * overshoot.max()),
+                window=(step_cycle, max(flip for flip, _ in flips) + span), span=span,
                 jump_transistor=float(jumps[0]), jump_model=float(jumps[1]),
                 recovery_transistor=flips[0][0], recovery_model=flips[1][0],
                 flips_transistor=flips[0], flips_model=flips[1],

@@ -6,9 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import behaviour, model_figures, model_fits, spice
-from .model_deck import (ADDRESS, EDGE, REF_FIRST, REF_PERIOD, RESET_CYCLES, START_CYCLE, ModelError,  # noqa: F401
-                         cold_writes, gear_word, preset_word, preset_writes, reference_edges, table_frequency)
+from . import dco, lockrun, model_figures, model_fits, spice
+from .model_deck import (ADDRESS, COSIM as COSIM_LIBRARY, EDGE, REF_FIRST, REF_PERIOD, RESET_CYCLES,  # noqa: F401
+                         START_CYCLE, TRACK_MID, ModelError, cold_writes, gear_word, preset_word, preset_writes, reference_edges, table_frequency)
 from .model_run import cycles, max_step_for, simulate, start_timing  # noqa: F401
 
 LOCK_WINDOW_CYCLES = 70
@@ -18,54 +18,159 @@ LOCK_WINDOW_CYCLES = 70
 # Fits
 # ==============================================================================
 
-def make_fits(corner, folder, netlist=None, log=print):
-    """Every fit of the model from transistor runs at this corner.
+LOOP_MODULUS = 26
+HELD_TRACKS  = tuple(range(4, 13))
+HELD_FINES   = (-1, 1)
+# Point runs at the held codes average over as many DCO periods as the
+# probe's feedback period. Over five periods at the deck's time step they
+# scattered by about 30 ppm at tt, a tenth of a ps a reference cycle.
+HELD_PERIODS = 26
 
-    Returns dict(dco=table, divider={13: fit, 26: fit}, detector=fit, cost=...).
+
+def make_fits(corner, folder, moduli=(13, 26), netlist=None, cosim=None, log=print):
+    """The loop model's one fit at this corner, from transistor runs.
+
+    The band table comes from DCO point runs over every band, and its level
+    from a probe of the whole transistor deck at the loop's 6.5 GHz codes
+    over a DCO point run at the same codes and the deck's time step, because
+    the deck loads the ring differently and the time step moves the period
+    by a few hundred ppm. At each N the fine and tracking bits are weighted
+    to DCO points at the codes that runs at that N hold, at the deck's time
+    step and scaled alike. The detector's balance points come from a
+    bisection with the deck's drivers and loads, the divider at N = 26 from
+    the probe and at N = 13 from its own run. Returns the fits; fits["probe"]
+    keeps the probe run for the transistor runs that start from it.
     """
     netlist = netlist or spice.netlist()
-    measured = model_fits.measure_dco(corner, f"{folder}/fit_dco", netlist, log)
+    cosim = cosim or COSIM_LIBRARY
+    folder = Path(folder)
+    if LOOP_MODULUS not in moduli:
+        raise ModelError(f"the fit needs N = {LOOP_MODULUS}, at which the probe runs")
+    parts = []
+
+    # band table
+    measured = model_fits.measure_dco(corner, folder / "fit_dco", netlist, log)
+    parts.append(measured)
     table = model_fits.fit_dco_table(measured["points"])
-    log(f"# dco table: {table['f_lo'][0] / 1e9:.4f} to {table['f_hi'][-1] / 1e9:.4f} GHz, fine shape "
-        f"error {table['fine_max_error'] * 100:.4f}% max over {len(model_fits.FINE_BANDS) * len(model_fits.FINE_CODES)} points")
+    log(f"# dco table: {table['f_lo'][0] / 1e9:.4f} to {table['f_hi'][-1] / 1e9:.4f} GHz, fine shape error "
+        f"{table['fine_max_error'] * 100:.4f}% max over {len(model_fits.FINE_BANDS) * len(model_fits.FINE_CODES)} "
+        f"points")
 
-    detector = model_fits.fit_detector(corner, f"{folder}/fit_detector", netlist)
-    log(f"# detector: balance {detector['balance'] * 1e12:.2f} ps, late {detector['resolve'] * 1e12:.1f} ps "
-        f"after the reference near balance, {detector['runs']} runs, cpu {detector['cpu_s']:.1f} s")
+    # detector with the deck's drivers and loads
+    detector = model_fits.fit_detector(corner, folder / "fit_detector", netlist)
+    parts.append(detector)
+    log(f"# detector: balance {detector['balance_early'] * 1e12:.2f} ps after an early decision, "
+        f"{detector['balance_late'] * 1e12:.2f} ps after a late one, late {detector['resolve'] * 1e12:.1f} ps "
+        f"after the reference, {detector['runs']} runs, cpu {detector['cpu_s']:.1f} s")
 
-    divider = {}
-    for modulus in (13, 26):
-        band, fine = model_fits.table_preset(table, modulus / REF_PERIOD)
-        fit = model_fits.fit_divider(corner, band, fine, modulus, f"{folder}/fit_divider", netlist)
+    # probe of the deck and the point run beside it
+    target = LOOP_MODULUS / REF_PERIOD
+    band, fine = model_fits.table_preset(table, target)
+    reset_hz = float(table_frequency(table, lockrun.RESET_BAND, lockrun.RESET_FINE))
+    probed = lockrun.probe(corner, cosim, band, fine, folder / "probe", lockrun.IC, 1.0 / reset_hz,
+                           1.0 / float(table_frequency(table, band, fine)), LOOP_MODULUS, settled=True)
+    parts.append(dict(cpu_s=probed["cpu_s"], sim_ns=probed["sim_ns"], devices=spice.device_count(probed["deck"])))
+    beside = dco.point(corner, band, fine, folder / "held_points", guess=probed["cycle_frequency"],
+                       netlist=netlist, step=lockrun.MAX_STEP, periods=HELD_PERIODS, early=True)
+    parts.append(dict(cpu_s=beside["cpu_s"], sim_ns=beside["sim_s"] * 1e9, devices=0))
+    # The point runs at the deck's step take the deck's level from the
+    # probe. So does the table, whose own runs at a coarser step sat about
+    # a fine code apart from them at tt.
+    scale = probed["cycle_frequency"] / beside["frequency"]
+    table_scale = probed["cycle_frequency"] / float(table_frequency(table, band, fine))
+    table = model_fits.scaled_table(table, table_scale)
+    log(f"# probe at band {band}, fine {fine}: {probed['cycle_frequency'] / 1e9:.6f} GHz over a whole feedback "
+        f"period, deck over point run {scale:.6f}, over the table {table_scale:.6f}, cpu {probed['cpu_s']:.1f} s")
+
+    # weights at the codes held at each N, centred on the target by a point run
+    codes, weights, held = {}, {}, {}
+    for modulus in sorted(moduli, reverse=True):
+        goal = modulus / REF_PERIOD
+        if modulus == LOOP_MODULUS:
+            near, first = (band, fine), probed["cycle_frequency"]
+        else:
+            near = model_fits.table_preset(table, goal)
+            point = dco.point(corner, near[0], near[1], folder / "held_points",
+                              guess=float(table_frequency(table, *near)), netlist=netlist, step=lockrun.MAX_STEP,
+                              periods=HELD_PERIODS, early=True)
+            parts.append(dict(cpu_s=point["cpu_s"], sim_ns=point["sim_s"] * 1e9, devices=0))
+            first = point["frequency"] * scale
+        near = model_fits.centred_fine(table, near[0], near[1], first, goal)
+        points = model_fits.held_points(corner, near[0], near[1], scale, folder / "held_points", netlist,
+                                        HELD_TRACKS, HELD_FINES, step=lockrun.MAX_STEP, periods=HELD_PERIODS,
+                                        guess=float(table_frequency(table, near[0], near[1])))
+        parts.append(points)
+        fit = model_fits.code_weights(points["held"], table, near[0])
+        track = min(HELD_TRACKS, key=lambda code: abs(points["held"][(near[1], code)][0] - goal))
+        codes[modulus] = (near[0], near[1], track)
+        weights[modulus] = fit
+        held[modulus] = points["held"]
+        log(f"# N = {modulus}: band {near[0]}, fine {near[1]}, track {track}; fine bit weights "
+            + " ".join(f"{weight:.3f}" for weight in fit["weights"]) + f" (bit 0 first), tracking weight "
+            f"{fit['track_weight']:.4f} with bit weights "
+            + " ".join(f"{weight:.3f}" for weight in fit.get("track_bits", [1.0] * 4))
+            + f", offset {fit['fine_offset']:.3f}, largest miss {fit['miss']:.3f} codes over "
+            f"{len(points['held'])} points")
+
+    # divider from the launching DCO edge
+    divider = {LOOP_MODULUS: probed["divider"]}
+    for modulus in moduli:
+        if modulus == LOOP_MODULUS:
+            continue
+        fit = model_fits.fit_divider(corner, codes[modulus][0], codes[modulus][1], modulus,
+                                     folder / "fit_divider", netlist)
+        parts.append(fit)
         divider[modulus] = fit
-        log(f"# divider N = {modulus} at band {band}, fine {fine}: delay {fit['delay'] * 1e12:.1f} ps, high "
-            f"{fit['high_first']:.2f} then {fit['high_second']:.2f} DCO periods, cpu {fit['cpu_s']:.1f} s, "
-            f"sim {fit['sim_ns']:.1f} ns")
+    for modulus, fit in sorted(divider.items()):
+        log(f"# divider N = {modulus}: delay {fit['delay'] * 1e12:.1f} ps from the (N+1)th DCO edge after the "
+            f"restart, high {fit['high_first']:.2f} then {fit['high_second']:.2f} DCO periods")
 
-    parts = [measured, detector] + list(divider.values())
-    cost = dict(cpu_s=sum(part["cpu_s"] for part in parts), sim_ns=sum(part["sim_ns"] for part in parts),
-                devices=max(part["devices"] for part in parts))
-    return dict(dco=table, divider=divider, detector=detector, cost=cost, corner=corner["name"])
+    fits = dict(dco=table, weights=weights, codes=codes, held=held, divider=divider, detector=detector, scale=scale, corner=corner["name"],
+                probe=dict(band=band, fine=fine, cycle_frequency=probed["cycle_frequency"]))
+    fits["deck_error_ppm"] = deck_error_ppm(fits, probed["cycle_frequency"], band, fine)
+    fits["cost"] = dict(cpu_s=sum(part["cpu_s"] for part in parts), sim_ns=sum(part["sim_ns"] for part in parts),
+                        devices=max(part["devices"] for part in parts))
+    fits["probe_run"] = probed
+    return fits
 
 
-def fits_from_loop(dco_fit, divider_fit, balance, resolve=40e-12):
-    """Model fits from the loop bench's own: its geometric DCO law, its divider
-    fit at N = 26 (used at every N) and a detector balance point (s)."""
-    points = [(band, fine, float(behaviour.dco_frequency(band, fine, dco_fit["f_band"], dco_fit["k_fine"],
-                                                         dco_fit["band_ratio"], dco_fit["band_ref"])))
-              for band in range(32) for fine in (0, 64, 128, 192, 255)]
-    divider = dict(delay=divider_fit["delay"], duty=divider_fit["duty"], modulus=26)
-    return dict(dco=model_fits.fit_dco_table(points), divider={13: dict(divider), 26: divider},
-                detector=dict(balance=balance, resolve=resolve))
+def deck_error_ppm(fits, deck_hz, band, fine, track=TRACK_MID):
+    """The model DCO at the probe's codes against the deck's own frequency there (ppm)."""
+    model_hz = float(table_frequency(at_modulus(fits, LOOP_MODULUS)["dco"], band, fine, track))
+    return (model_hz / deck_hz - 1.0) * 1e6
+
+
+def at_modulus(fits, modulus):
+    """The fits with the DCO weighted as at the codes that runs at this N hold.
+
+    N = 13 to 15 take the weights fitted at N = 13 and the rest those at
+    N = 26, as the divider fits are shared.
+    """
+    if "weights" not in fits:
+        return fits
+    key = 13 if modulus < 16 else LOOP_MODULUS
+    if key not in fits["weights"]:
+        key = min(fits["weights"], key=lambda n: abs(n - modulus))
+    dco = {name: value for name, value in fits["dco"].items()
+           if name not in ("weights", "fine_offset", "track_weight", "track_bits")}
+    dco.update({name: value for name, value in fits["weights"][key].items() if name != "miss"})
+    return dict(fits, dco=dco)
 
 
 def save_fits(fits, path):
-    Path(path).write_text(json.dumps(fits, indent=1, default=float))
+    kept = {key: value for key, value in fits.items() if key != "probe_run"}
+    if "held" in kept:
+        kept["held"] = {modulus: {f"{code}": value for code, value in held.items()}
+                        for modulus, held in kept["held"].items()}
+    Path(path).write_text(json.dumps(kept, indent=1, default=float))
 
 
 def load_fits(path):
     fits = json.loads(Path(path).read_text())
     fits["divider"] = {int(modulus): fit for modulus, fit in fits["divider"].items()}
+    for key in ("weights", "codes", "held"):
+        if key in fits:
+            fits[key] = {int(modulus): value for modulus, value in fits[key].items()}
     return fits
 
 
@@ -88,6 +193,7 @@ def cold_start(corner, fits, folder, name, modulus, start_phase=0.0, run_us=3.3,
                monitor=None, max_step=None, stop_after_lock=LOCK_WINDOW_CYCLES * REF_PERIOD):
     """Reset, DIVN and CTRL.start with the reference moved by start_phase
     periods against the DCO, which runs from time zero at the reset codes."""
+    fits = at_modulus(fits, modulus)
     count = int(run_us * 1e-6 / REF_PERIOD) + RESET_CYCLES + 2
     edges = reference_edges(count, start_phase)
     writes = _writes(list(cold_writes(modulus)) + list(extra_writes))
@@ -105,6 +211,7 @@ def preset_start(corner, fits, folder, name, modulus, gear, start_error, cycles=
     carry phase modulation or a phase step after START_CYCLE. ctrl is the
     CTRL word written at the start (bit 0 start). settled starts a tracking
     run in the fine tracking gear at once."""
+    fits = at_modulus(fits, modulus)
     if band is None or fine is None:
         band, fine = model_fits.table_preset(fits["dco"], modulus / REF_PERIOD)
     if edges is None:

@@ -87,6 +87,13 @@ def ring_power(corner, band, fine, folder):
 # Acquisition bandwidth
 # ==============================================================================
 
+def preset_codes(fits):
+    """Band and fine code of the fit at N = 26, else the table's nearest."""
+    if "codes" in fits and MODULUS in fits["codes"]:
+        return tuple(fits["codes"][MODULUS][:2])
+    return fits.get("preset") or table_preset(fits["dco"], MODULUS / REF_PERIOD)
+
+
 def acquisition_writes(band, fine):
     """DIVN, PRESET without the tracking bit, and CTRL.start with the gear held."""
     return model.preset_writes(MODULUS, band, fine, "acquire", ctrl=0x1 | HOLD_ACQ)
@@ -136,7 +143,8 @@ def bandwidth(corner, fits, folder, tones=TONES_HZ, window=WINDOW, lead=LEAD, se
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    band, fine = fits.get("preset") or table_preset(fits["dco"], MODULUS / REF_PERIOD)
+    fits = model.at_modulus(fits, MODULUS)
+    band, fine = preset_codes(fits)
     cpu = 0.0
     power = None
     if walk_rms is None:
@@ -318,7 +326,8 @@ def calibration(corner, fits, folder, monitor=None, faults=("bad",), good_cycles
     if monitor is None:
         monitor = monitor_model.fit(corner, folder / "monitor_fit")
     params = monitor["params"]
-    band, fine = fits.get("preset") or table_preset(fits["dco"], MODULUS / REF_PERIOD)
+    fits = model.at_modulus(fits, MODULUS)
+    band, fine = preset_codes(fits)
 
     good = calibration_run(corner, fits, folder, "calibration_good", params, good_cycles, band, fine,
                            max_step, minutes)

@@ -169,6 +169,26 @@ def register_table(edges, writes, release=0.0):
     return "\n".join(rows) + "\n"
 
 
+# The model's decide clock follows the later sampling instant by this much,
+# because XSPICE holds each digital delay to at least a picosecond or two
+# and the choice between the two samples passes a flop and three gates.
+DECIDE_LAG = 10e-12
+
+
+def sampling_offsets(corner, detector):
+    """Sampling instants of the detector model after each reference edge (s).
+
+    The detector decides late when the feedback crosses after the reference
+    crossing plus its balance point, which depends on the decision its latch
+    holds (balance_early, balance_late); a fit with one balance uses it for
+    both. div is the digital feedback, half an edge ahead of its crossing.
+    """
+    lag = reference_lag(corner) - EDGE / 2
+    early = detector.get("balance_early", detector["balance"]) + lag
+    late = detector.get("balance_late", detector["balance"]) + lag
+    return dict(early=early, late=late, decide=max(early, late) + DECIDE_LAG)
+
+
 def sample_table(edges, offset):
     """d_source rows of the detector's sampling clock: high from edge + offset for half a period."""
     edges = check_edges(edges)
@@ -185,7 +205,7 @@ def sample_table(edges, offset):
 # Deck
 # ==============================================================================
 
-def dco_parameters(table, phase0=0.0, t_start=0.0):
+def dco_parameters(table, phase0=0.0, t_start=0.0, edge_step=EDGE_STEP):
     """.model parameters of the table DCO."""
     words = ["use_table=1"]
     words += [f"f_lo_{k:02d}={value:.9e}" for k, value in enumerate(table["f_lo"])]
@@ -199,7 +219,7 @@ def dco_parameters(table, phase0=0.0, t_start=0.0):
         words += [f"track_weight={table['track_weight']:.9e}"]
     if "track_bits" in table:
         words += [f"track_bit_{k}={value:.9e}" for k, value in enumerate(table["track_bits"])]
-    words += [f"phase0={phase0:.12f}", f"t_start={t_start:.9e}", f"edge_step={EDGE_STEP:.3e}"]
+    words += [f"phase0={phase0:.12f}", f"t_start={t_start:.9e}", f"edge_step={edge_step:.3e}"]
     lines, line = [], "+"
     for word in words:
         if len(line) + len(word) > 100:
@@ -257,12 +277,17 @@ def restart_sync(fits):
 
 
 def deck(corner, fits, modulus, edges, tstop, max_step, phase0=0.0, t_start=0.0, monitor=None,
-         registers="registers.txt", sampling="sample.txt", events="events.vcd", extra_recorded=(),
+         registers="registers.txt", sampling="sample", events="events.vcd", extra_recorded=(),
          stop_after_lock=None):
     vdd = corner["vdd"]
     period = 1.0 / (modulus / REF_PERIOD)
     divider = divider_delays(fits, modulus, period)
-    detector = fits["detector"]
+    offsets = sampling_offsets(corner, fits["detector"])
+    # late follows the reference crossing by the fitted resolve time
+    resolve = fits["detector"]["resolve"] - (offsets["decide"] - reference_lag(corner))
+    if resolve <= 1e-12:
+        raise ModelError(f"detector resolve time {fits['detector']['resolve'] * 1e12:.1f} ps lies before "
+                         "its decide instant")
     recorded = " ".join(RECORDED + list(extra_recorded))
     pwl = reference_pwl(edges)
     pwl_text = "\n".join("+ " + " ".join(pwl[k:k + 8]) for k in range(0, len(pwl), 8))
@@ -313,9 +338,13 @@ cw_divb divb 0 {{0.15f*wire*cscale}}
 * ==============================================================================
 * Detector
 * ==============================================================================
-asample [sample_d] sample_clock
-.model sample_clock d_source(input_file="{sampling}")
-xdetector sample_d div_d late_d detector_model resolve={detector['resolve']:.4e}
+asample_early [sample_early_d] sample_early
+asample_late  [sample_late_d]  sample_late
+adecide       [decide_d]       decide
+.model sample_early d_source(input_file="{sampling}_early.txt")
+.model sample_late  d_source(input_file="{sampling}_late.txt")
+.model decide       d_source(input_file="{sampling}_decide.txt")
+xdetector sample_early_d sample_late_d decide_d div_d late_d detector_model resolve={resolve:.4e}
 
 * ==============================================================================
 * Logic and monitor

@@ -234,6 +234,67 @@ def table_preset(table, target_hz):
     return best[0], best[1]
 
 
+def scaled_table(table, scale):
+    """The band table with every band's frequency times scale."""
+    if not (math.isfinite(scale) and 0.5 < scale < 2.0):
+        raise FitError(f"table scale {scale} is not a plausible deck over point ratio")
+    scaled = dict(table)
+    scaled["f_lo"] = [value * scale for value in table["f_lo"]]
+    scaled["f_hi"] = [value * scale for value in table["f_hi"]]
+    return scaled
+
+
+def nearest_fine(table, band, target_hz):
+    """Band and the fine code of the table nearest target_hz in that band."""
+    from .model_deck import table_frequency
+    codes = np.arange(256)
+    freq = table_frequency(table, np.full(256, band), codes)
+    if not freq[0] <= target_hz <= freq[-1]:
+        raise FitError(f"band {band} does not reach {target_hz / 1e9:.4f} GHz")
+    return band, int(np.argmin(np.abs(freq - target_hz)))
+
+
+def centred_fine(table, band, fine, measured_hz, target_hz):
+    """The fine code nearest target_hz, moved from a code whose deck frequency was measured.
+
+    The table's slope at that code gives the move, because its level may lie
+    a code or so off the deck's.
+    """
+    from .model_deck import table_frequency
+    low, high = (fine, fine + 1) if fine < 255 else (fine - 1, fine)
+    slope = float(table_frequency(table, band, high) - table_frequency(table, band, low))
+    if not (math.isfinite(measured_hz) and slope > 0):
+        raise FitError(f"band {band}, fine {fine}: no rising fine slope to centre the code")
+    moved = fine + int(round((target_hz - measured_hz) / slope))
+    if not 0 <= moved <= 255:
+        raise FitError(f"band {band} needs fine code {moved} for {target_hz / 1e9:.4f} GHz")
+    return band, moved
+
+
+def held_points(corner, band, fine, scale, folder, netlist=None, tracks=range(4, 13), fines=(-1, 1), step=None,
+                guess=4e9, periods=dco.LAST_EDGE - dco.FIRST_EDGE):
+    """DCO point runs at the codes that a run at (band, fine) holds, scaled to the deck.
+
+    The tracking codes at the fine code, and the fine codes either side at
+    mid tracking, at the given longest time step. Returns held, mapping
+    (fine, track) to (Hz, 1), with the cost.
+    """
+    from .model_deck import TRACK_MID
+    netlist = netlist or spice.netlist()
+    codes = [(fine, track) for track in tracks]
+    codes += [(fine + shift, TRACK_MID) for shift in fines if 0 <= fine + shift <= 255]
+    held, cpu, simulated = {}, 0.0, 0.0
+    for code, track in codes:
+        point = dco.point(corner, band, code, folder, guess=guess, netlist=netlist, track=track, step=step,
+                           periods=periods, early=True)
+        guess = point["frequency"]
+        held[(code, track)] = (point["frequency"] * scale, 1)
+        cpu += point["cpu_s"]
+        simulated += point["sim_s"]
+    return dict(held=held, cpu_s=cpu, sim_ns=simulated * 1e9, devices=spice.device_count(
+        Path(point["deck"]).read_text()))
+
+
 def measure_dco(corner, folder, netlist=None, log=print):
     """Transistor DCO points: both fine ends of every band, and FINE_CODES at FINE_BANDS."""
     netlist = netlist or spice.netlist()
@@ -241,7 +302,7 @@ def measure_dco(corner, folder, netlist=None, log=print):
     guess = 1.5e9
     for band in range(32):
         for fine in (0, 255):
-            result = dco.point(corner, band, fine, folder, guess=guess, netlist=netlist)
+            result = dco.point(corner, band, fine, folder, guess=guess, netlist=netlist, early=True)
             points.append((band, fine, result["frequency"]))
             cpu += result["cpu_s"]
             simulated += result["sim_s"]
@@ -249,7 +310,7 @@ def measure_dco(corner, folder, netlist=None, log=print):
     for band in FINE_BANDS:
         low = next(q for b, f, q in points if b == band and f == 0)
         for fine in FINE_CODES:
-            result = dco.point(corner, band, fine, folder, guess=low, netlist=netlist)
+            result = dco.point(corner, band, fine, folder, guess=low, netlist=netlist, early=True)
             points.append((band, fine, result["frequency"]))
             cpu += result["cpu_s"]
             simulated += result["sim_s"]
@@ -318,131 +379,175 @@ def fit_divider(corner, band, fine, modulus, folder, netlist=None):
     falls = crossings(waves["time"], waves["v(div)"], level, "fall")
     rises = rises[rises > release + 0.2e-9]
     falls = falls[falls > rises[0]] if rises.size else falls
-    fit = behaviour.fit_divider(ticks[ticks > release], rises, falls)
     counts = [int(np.count_nonzero((ticks >= a) & (ticks < b))) for a, b in zip(rises[:-1], rises[1:])]
     if any(count != modulus for count in counts):
         raise FitError(f"transistor divider counted {counts} DCO edges a period at N = {modulus}")
-    # The divider retimes restart on a DCO edge, so its first output follows
-    # the (N+1)th edge after the release. A larger count means a delay longer
-    # than a DCO period, which the fit above only knows modulo a period. A
-    # release in the last quarter of a period before an edge is taken by the
-    # edge after, as the restart flop's input path is slower than that.
-    edges = release_edges(ticks, release + 10e-12, rises[0], fit["delay"], fit["clock_period"])
-    count = edges["count"] - (1 if edges["position"] > 0.75 else 0)
-    if count < modulus + 1:
-        raise FitError(f"first feedback edge launched by DCO edge {edges['count']} after the restart release "
-                       f"at N = {modulus}, before the (N+1)th")
-    fit["delay"] += (count - modulus - 1) * fit["clock_period"]
-    highs = [(falls[(falls > a) & (falls < b)][0] - a) / fit["clock_period"] for a, b in zip(rises[:-1], rises[1:])]
-    if len(highs) < 2:
+    fit = behaviour.fit_restarted_divider(ticks, release + 10e-12, rises, falls, modulus)
+    if fit["periods"] < 2:
         raise FitError(f"need two whole feedback periods after the restart at N = {modulus}")
-    fit.update(release_edges=edges, sync=1, high_first=float(highs[0]),
-               high_second=float(highs[1]), modulus=modulus, band=band, fine=fine,
-               cpu_s=result["cpu_s"], sim_ns=tstop * 1e9, devices=spice.device_count(text))
+    fit.update(band=band, fine=fine, cpu_s=result["cpu_s"], sim_ns=tstop * 1e9, devices=spice.device_count(text))
     return fit
 
 
-def release_edges(ticks, release, first_rise, delay, period):
-    """Which DCO edge after the restart release launches the first feedback edge
-    (1 for the first edge after the release), and where the release fell in
-    its DCO period (0 to 1, from the edge before it)."""
-    ticks = np.asarray(ticks, dtype=float)
-    launch = first_rise - delay
-    index = int(np.argmin(np.abs(ticks - launch)))
-    if abs(ticks[index] - launch) > 0.25 * period:
-        raise FitError("no DCO edge lies a fitted delay before the first feedback edge")
-    after = int(np.searchsorted(ticks, release))
-    if after == 0:
-        raise FitError("no DCO edge before the restart release")
-    position = (release - ticks[after - 1]) / (ticks[after] - ticks[after - 1])
-    return dict(count=index - after + 1, position=float(position))
+release_edges = behaviour.release_edges
 
 
 # ==============================================================================
 # Detector
 # ==============================================================================
+# The bisection deck gives the detector its surroundings in the loop: the
+# reference through 50 ohm with 20 ps edges, div and divb from the retimer
+# clocked by a DCO-like clock, the monitor's front end idle on ref and div,
+# and the wire loads of the analog top. A previous decision of the wanted
+# history comes first, with the reference low for the 2 ns that it is low
+# in the loop. The floating nodes of the StrongARM keep the charge of that
+# evaluation and precharge, which moves the balance by about 0.3 ps against
+# a start from a DC point with the latch set by .ic, and by another 0.25 ps
+# when the reference is low for 1 ns only. A reference high for 0.5 ns
+# before it read the same balance as a whole 4 ns cycle within 0.06 ps.
 
-REF_EDGE = 20e-12
-T_REF = 60e-12
-T_STOP = 260e-12
-TOLERANCE = 0.1e-12
+REF_EDGE       = 20e-12
+T_SETTLE       = 0.45e-9     # DC point to the previous reference edge
+T_PREVIOUS     = T_SETTLE + 60e-12
+PREVIOUS_HIGH  = 0.5e-9      # reference high after the previous edge
+REF_LOW        = 2e-9        # reference low before the decided edge, as in the loop
+T_REF          = T_PREVIOUS + PREVIOUS_HIGH + REF_LOW
+T_STOP         = T_REF + 260e-12
+CLOCK_HZ       = 6.5e9       # retimer clock, the DCO at N = 26
+CLOCK_LEAD     = 8           # clock periods before each launch
+DIV_HIGH       = 6           # clock periods of div high after the previous launch
+PREVIOUS_SKEW  = 3e-12       # previous div this far on its side of the balance
+DRIVER_GUESS   = 70e-12      # retimer clock to div at the pins, before it is measured
+TOLERANCE      = 0.1e-12
+BRACKET        = 4e-12       # bisection either side of the driver-corrected zero
+WIDE_BRACKET   = 15e-12      # when the first bracket holds no flip
+HISTORIES      = ("early", "late")
 
 
-def detector_deck(corner, skew, netlist):
-    """One reference edge into the transistor bbpd with div shifted by skew,
-    driven and loaded as in the detector bench."""
-    t_div = T_REF + skew
-    return f"""bbpd decision at skew {skew * 1e12:.3f} ps
+def _clock_burst(last, count, period):
+    """Launch edges of the retimer clock, count of them ending at last."""
+    return [last - k * period for k in range(count - 1, -1, -1) if last - k * period >= 30e-12]
+
+
+def detector_deck(corner, skew, netlist, history="early", driver=DRIVER_GUESS):
+    """One reference edge into the transistor bbpd after a previous decision
+    of the given history. The retimer's clock falls skew after the reference
+    source starts to rise, so that div rises about driver later."""
+    if history not in HISTORIES:
+        raise FitError(f"unknown detector history {history!r}")
+    period = 1.0 / CLOCK_HZ
+
+    # launches: previous div on its side of the balance, its fall, this div
+    previous = T_PREVIOUS - driver + (PREVIOUS_SKEW if history == "late" else -PREVIOUS_SKEW)
+    launch = T_REF + skew
+    fall = previous + DIV_HIGH * period
+    first = _clock_burst(previous, CLOCK_LEAD + 1, period) + [previous + k * period for k in range(1, DIV_HIGH + 1)]
+    second = [edge for edge in _clock_burst(launch, CLOCK_LEAD + 1, period) if edge > fall + period]
+    if not second or second[-1] != launch or previous < 30e-12:
+        raise FitError(f"skew {skew * 1e12:.1f} ps leaves no clock edge before the decision")
+
+    # the source is the clock's complement, because an inverter drives ck_div
+    clock = ["0 {vdd}"]
+    for edge in first + second:
+        clock += [f"{edge:.6e} 0", f"{edge + REF_EDGE:.6e} {{vdd}}", f"{edge + period / 2:.6e} {{vdd}}",
+                  f"{edge + period / 2 + REF_EDGE:.6e} 0"]
+    raw, level = ["0 0"], "0"
+    for edge in (previous, fall, launch):
+        other = "0" if level == "{vdd}" else "{vdd}"
+        at = edge - 0.45 * period
+        raw += [f"{at:.6e} {level}", f"{at + REF_EDGE:.6e} {other}"]
+        level = other
+    ref = ["0 0", f"{T_PREVIOUS:.6e} 0", f"{T_PREVIOUS + REF_EDGE:.6e} {{vdd}}",
+           f"{T_REF - REF_LOW:.6e} {{vdd}}", f"{T_REF - REF_LOW + REF_EDGE:.6e} 0",
+           f"{T_REF:.6e} 0", f"{T_REF + REF_EDGE:.6e} {{vdd}}"]
+    junction = "asej=4.32e-15 adej=4.32e-15 psej=3.2e-7 pdej=3.2e-7"
+    return f"""bbpd decision at skew {skew * 1e12:.3f} ps, after a {history} decision
 {spice.header(corner)}.include {Path(netlist).resolve()}
 .option method=trap
-vcell vdda 0 {{vdd}}
-vdrive vdrive 0 {{vdd}}
+vdda vdda 0 {{vdd}}
+vzero zero 0 0
+vref refsrc 0 pwl({' '.join(ref)})
 rref refsrc ref {{50*rscale}}
-ndn div  divsrc  0      0      nmos_rvt nfin=2 l=21n
-ndp div  divsrc  vdrive vdrive pmos_rvt nfin=2 l=21n
-nbn divb divbsrc 0      0      nmos_rvt nfin=2 l=21n
-nbp divb divbsrc vdrive vdrive pmos_rvt nfin=2 l=21n
-cdiv  div  0 {{0.15f*wire*cscale}}
-cdivb divb 0 {{0.15f*wire*cscale}}
-cref  ref  0 {{0.15f*wire*cscale}}
-xpd vdda 0 ref div divb late bbpd
-nln lateb late 0      0      nmos_rvt nfin=2 l=21n
-nlp lateb late vdrive vdrive pmos_rvt nfin=2 l=21n
-clate late 0 {{1f*cscale}}
-clateb lateb 0 {{0.15f*wire*cscale}}
-vref refsrc 0 pwl(0 0 {T_REF} 0 {T_REF + REF_EDGE} {{vdd}})
-vdiv divsrc 0 pwl(0 {{vdd}} {t_div} {{vdd}} {t_div + REF_EDGE} 0)
-vdivb divbsrc 0 pwl(0 0 {t_div} 0 {t_div + REF_EDGE} {{vdd}})
-.tran 0.1p {T_STOP + 1e-12}
-.meas tran t_end find time at={T_STOP}
-.meas tran t_ref when v(ref)={{vdd/2}} rise=1
-.meas tran t_div when v(div)={{vdd/2}} rise=1
-.meas tran v_late find v(late) at={T_STOP}
+vck cksrc 0 pwl({' '.join(clock)})
+nckp ck_div cksrc vdda vdda pmos_rvt nfin=4 l=21n {junction}
+nckn ck_div cksrc 0    0    nmos_rvt nfin=4 l=21n {junction}
+vraw rawsrc 0 pwl({' '.join(raw)})
+rraw rawsrc div_raw {{1k*rscale}}
+xretimer vdda 0 ck_div div_raw div divb retimer
+xpd      vdda 0 ref div divb late bbpd
+xfront   vdda 0 ref div zero zero start stop mon_front
+xreset   vdda 0 zero tdc_rst monitor_inv
+cw_ck_div  ck_div  0 {{0.15f*wire*cscale}}
+cw_div_raw div_raw 0 {{0.15f*wire*cscale}}
+cw_div     div     0 {{0.15f*wire*cscale}}
+cw_divb    divb    0 {{0.15f*wire*cscale}}
+cw_ref     ref     0 {{0.15f*wire*cscale}}
+cw_late    late    0 {{0.15f*wire*cscale}}
+cw_start   start   0 {{0.15f*wire*cscale}}
+cw_stop    stop    0 {{0.15f*wire*cscale}}
+cw_tdc_rst tdc_rst 0 {{0.15f*wire*cscale}}
+.tran 0.2p {T_STOP + 1e-12:.6e} 0 1p
+.meas tran t_end find time at={T_STOP:.6e}
+.meas tran t_ref when v(ref)={{vdd/2}} rise=2
+.meas tran t_div when v(div)={{vdd/2}} rise=1 from={launch - period / 2:.6e}
+.meas tran v_previous find v(late) at={T_REF - 10e-12:.6e}
+.meas tran v_late find v(late) at={T_STOP:.6e}
 .end
 """
 
 
 def fit_detector(corner, folder, netlist=None):
-    """Balance point (div minus ref crossing where late flips, s) by bisection,
-    and the time from the reference crossing to late for a late decision half
-    the bisection tolerance past the balance point."""
+    """Balance point (div minus ref crossing at the pins where late flips, s)
+    after an early and after a late decision, by bisection, and the time
+    from the reference crossing to late for a decision that moves the latch.
+
+    balance is the mean of the two; balance_early applies to an edge whose
+    previous decision was early, balance_late to one after a late decision.
+    """
     netlist = netlist or spice.netlist()
     vdd = corner["vdd"]
-    cost = dict(cpu_s=0.0, sim_ns=0.0, devices=0)
+    cost = dict(cpu_s=0.0, sim_ns=0.0, devices=0, runs=0)
+    driver = DRIVER_GUESS
 
-    def run(skew, extra=""):
-        text = detector_deck(corner, skew, netlist).replace(".end\n", extra + ".end\n")
-        result = spice.run(text, folder, "decision", tstop=T_STOP, minutes=5)
+    def run(skew, history, extra=""):
+        text = detector_deck(corner, skew, netlist, history, driver).replace(".end\n", extra + ".end\n")
+        result = spice.run(text, folder, f"decision_{history}", tstop=T_STOP, minutes=5)
         cost["cpu_s"] += result["cpu_s"]
         cost["sim_ns"] += T_STOP * 1e9
         cost["devices"] = spice.device_count(text)
+        cost["runs"] += 1
         return result["values"]
 
-    def decide(skew):
-        values = run(skew)
-        late = values["v_late"]
-        if 0.1 * vdd < late < 0.9 * vdd:
-            raise FitError(f"detector unresolved at skew {skew * 1e12:.3f} ps (late {late:.3f} V)")
-        return late > vdd / 2, values["t_div"] - values["t_ref"]
-
-    balance, runs = detector.balance_point(decide, -30e-12, 30e-12, TOLERANCE)
-
-    # The source skew differs from the pin skew by the driver delay, taken
-    # from the last run.
-    values = run(0.0)
+    # source skew that puts div on ref at the pins
+    values = run(0.0, "early")
     driver = values["t_div"] - values["t_ref"]
-    # late keeps its start-up level on one side, so the side where it moves is timed
-    resolve = None
-    for side in (-1, 1):
+    balances = {}
+    for history in HISTORIES:
+        def decide(skew, history=history):
+            values = run(skew, history)
+            if (values["v_previous"] > vdd / 2) != (history == "late"):
+                raise FitError(f"the previous decision at skew {skew * 1e12:.3f} ps was not {history}")
+            late = values["v_late"]
+            if 0.1 * vdd < late < 0.9 * vdd:
+                raise FitError(f"detector unresolved at skew {skew * 1e12:.3f} ps (late {late:.3f} V)")
+            return late > vdd / 2, values["t_div"] - values["t_ref"]
         try:
-            values = run(balance - driver + side * TOLERANCE / 2,
-                         f".meas tran t_late when v(late)={vdd / 2} cross=1\n")
-        except spice.SimulationError as error:
-            if "t_late" not in str(error):
-                raise
-            continue
-        resolve = values["t_late"] - values["t_ref"]
-        break
-    if resolve is None:
-        raise FitError("late did not move on either side of the balance point")
-    return dict(balance=balance, runs=runs + 2, resolve=resolve, tolerance=TOLERANCE, **cost)
+            balances[history], _ = detector.balance_point(decide, -driver - BRACKET, -driver + BRACKET, TOLERANCE)
+        except ValueError:
+            try:
+                balances[history], _ = detector.balance_point(decide, -driver - WIDE_BRACKET, -driver + WIDE_BRACKET,
+                                                              TOLERANCE)
+            except ValueError as error:
+                raise FitError(f"detector after a {history} decision: {error}") from None
+
+    # late timed for a late decision that leaves an early latch
+    skew = balances["early"] - driver + TOLERANCE
+    try:
+        values = run(skew, "early", f".meas tran t_late when v(late)={vdd / 2} rise=1 from={T_REF:.6e}\n")
+    except spice.SimulationError as error:
+        if "t_late" not in str(error):
+            raise
+        raise FitError("late did not rise for a late decision after an early one") from None
+    resolve = values["t_late"] - values["t_ref"]
+    return dict(balance=0.5 * (balances["early"] + balances["late"]), balance_early=balances["early"],
+                balance_late=balances["late"], resolve=resolve, tolerance=TOLERANCE, **cost)

@@ -10,7 +10,8 @@ from . import spice, vcd
 from .loop import cycle_offsets
 from .model_deck import (BAND, CLOCK_LAG, COSIM, DIVIDER_LAG, EDGE, FINE, TRACK, OSDI, PRESET_DCO_EDGE, REF_PERIOD,
                          START_CYCLE, STATE, STEPS_PER_CYCLE, ModelError, check_edges, deck, divider_delays,
-                         reference_lag, register_table, reset_release, restart_sync, sample_table, table_frequency)
+                         reference_lag, register_table, reset_release, restart_sync, sample_table, sampling_offsets,
+                         table_frequency)
 
 
 # ==============================================================================
@@ -70,11 +71,11 @@ def simulate(corner, fits, folder, name, modulus, edges, writes, tstop=None, sta
     max_step = max_step or max_step_for(modulus)
     start = start or dict(phase0=0.0, t_start=0.0, release=0.0)
 
-    sampling = fits["detector"]["balance"] + reference_lag(corner) - EDGE / 2
     (folder / f"{name}_registers.txt").write_text(register_table(edges, writes, start["release"]))
-    (folder / f"{name}_sample.txt").write_text(sample_table(edges, sampling))
+    for which, offset in sampling_offsets(corner, fits["detector"]).items():
+        (folder / f"{name}_sample_{which}.txt").write_text(sample_table(edges, offset))
     text = deck(corner, fits, modulus, edges, tstop, max_step, start["phase0"], start["t_start"], monitor,
-                f"{name}_registers.txt", f"{name}_sample.txt", f"{name}.vcd", extra_recorded, stop_after_lock)
+                f"{name}_registers.txt", f"{name}_sample", f"{name}.vcd", extra_recorded, stop_after_lock)
     result = spice.run(text, folder, name, minutes=minutes, extra_osdi=[OSDI])
     values = result["values"]
     end = values.get("run_end", 0.0)

@@ -10,7 +10,7 @@ from spicelib.raw.raw_classes import SpiceReadException
 
 from . import behaviour, spice
 from .loop import LOCK_SPREAD_PS, cycle_offsets, decode
-from .model_deck import CLOCK_LAG, DIVIDER_LAG, EDGE_STEP
+from .model_deck import CLOCK_LAG, DIVIDER_LAG, EDGE_STEP, TRACK_MID, dco_parameters, table_frequency
 from .waveform import crossings
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -113,6 +113,22 @@ def bus(names):
     return "[" + " ".join(names) + "]"
 
 
+def dco_model(dco, phase0, edge_step):
+    """.model parameters of the behavioural DCO: the loop model's table, or a fitted law."""
+    if "f_lo" in dco:
+        return dco_parameters(dco, phase0, 0.0, edge_step)
+    return (f"+ f_band={dco['f_band']:.9e} k_fine={dco['k_fine']:.9e} band_ratio={dco['band_ratio']:.9e} "
+            f"band_ref={dco['band_ref']}\n+ phase0={phase0:.9f} edge_step={edge_step:.3e}")
+
+
+def start_frequency(dco, band, fine, track=TRACK_MID):
+    """Frequency of the behavioural DCO at the start codes."""
+    if "f_lo" in dco:
+        return float(table_frequency(dco, band, fine, track))
+    return float(behaviour.dco_frequency(band, fine, dco["f_band"], dco["k_fine"], dco["band_ratio"],
+                                         dco["band_ref"]))
+
+
 def deck(corner, fits, cosim_lib, bbpd_netlist, tstop, phase0, modulus=26, max_step=MAX_STEP,
          stimulus="writes.txt", raw="settle.raw", extra_saved=(), edge_step=0.0):
     """Text of the settling deck.
@@ -147,8 +163,8 @@ cw_ref ref 0 {{0.15f*wire*cscale}}
 * ==============================================================================
 ndco vdda 0 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + track3 track2 track1 track0 ck_div ck_out dco_fit
-.model dco_fit dco f_band={dco['f_band']:.9e} k_fine={dco['k_fine']:.9e}
-+ band_ratio={dco['band_ratio']:.9e} band_ref={dco['band_ref']} phase0={phase0:.9f} edge_step={edge_step:.3e}
+.model dco_fit dco
+{dco_model(dco, phase0, edge_step)}
 * no capacitor on ck_div or ck_out, as in the loop model deck
 xdivider vdda 0 ck_div div_p3 div_p2 div_p1 div_p0 div_ext div_restart div divb divider_model_pair
 + rise_delay={divider['rise_delay']:.6e} fall_delay={divider['fall_delay']:.6e} edge={EDGE:.3e}
@@ -311,9 +327,7 @@ def settle(corner, fits, cosim_lib, bbpd_netlist_path, folder, cycles=160, start
 
     target = modulus / REF_PERIOD
     band, fine = fits.get("preset") or behaviour.preset_codes(fits["dco"], target)
-    dco = fits["dco"]
-    f_start = float(behaviour.dco_frequency(band, fine, dco["f_band"], dco["k_fine"],
-                                            dco["band_ratio"], dco["band_ref"]))
+    f_start = start_frequency(fits["dco"], band, fine)
     writes = writes or default_writes(modulus, band, fine)
     vdd = corner["vdd"]
 

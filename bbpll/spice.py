@@ -206,8 +206,10 @@ def run(deck, folder, name, tstop=None, minutes=30, extra_osdi=()):
     problems = [line.strip() for line in text.split("\n") if _FATAL.search(line)]
     failed = re.findall(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed)", text)
     if process.returncode != 0 or problems:
-        raise SimulationError(f"{name}: ngspice exit {process.returncode}: {'; '.join(problems[:3])} "
-                              f"(log {log_path})")
+        error = SimulationError(f"{name}: ngspice exit {process.returncode}: {'; '.join(problems[:3])} "
+                                f"(log {log_path})")
+        error.cpu_s = cpu
+        raise error
     if failed:
         raise SimulationError(f"{name}: measure failed: {failed[:3]} (log {log_path})")
     values = {key.lower(): float(value) for key, value in _MEASURE.findall(text)}

@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bbpll import behaviour, dco, lockrun, loop, settle, spice  # noqa: E402
+from bbpll import lockrun, loop, settle, spice  # noqa: E402
 from bbpll.waveform import WaveformError  # noqa: E402
 
 MODULUS         = 26
@@ -24,31 +24,35 @@ COSIM           = ROOT / "build/logic/bbpll_ctrl_cosim.so"
 START_ERROR_PS  = 250.0
 # The settling run ends 17 cycles into the fine tracking gear, which follows
 # 255 cycles of the coarse one after the PRESET start, the gear in which the
-# transistor run starts.
+# transistor runs start.
 SETTLE_CYCLES   = 272
 # The transistor detector sets the deck's cost. At 25.5 steps a DCO period
 # the run at tt took 187 CPU seconds against 343 at 50.5, settled in the same
-# cycle and ended 0.28 ps nearer zero, a tenth of a tracking step.
-SETTLE_STEPS    = 25.5
+# cycle and ended 0.28 ps nearer zero, a tenth of a tracking step. A run
+# that stops on a time step too small is repeated at the next count, as at
+# ff_cold, where the run at 25.5 stopped 725 ns in.
+SETTLE_STEPS    = (25.5, 26.5, 24.5)
 MODEL_STEPS     = (500, 530, 470)
-# Two transistor runs start settled in the fine tracking gear, side by side
-# on two cores. The window run holds no step for WINDOW_CYCLES and gives the
-# static error over whole periods of the limit cycle, the power and one
-# conversion of the monitor; at ss_hot twelve cycles held no whole period.
-# The step run moves every reference edge from lock cycle STEP_CYCLE on by
-# STEP_PS, which is pulled in at about 0.6 ps a cycle within 13 cycles. One
-# run of both, 34 cycles, passed the bench's 40 minutes at tt in CI.
-WINDOW_CYCLES   = 16
+# Three transistor runs start settled in the fine tracking gear, side by
+# side. The window run holds no step and gives the static error over whole
+# periods of the limit cycle (about 8 cycles long at tt), the power and one
+# conversion of the monitor. The two step runs move every reference edge
+# from lock cycle STEP_CYCLE on by STEP_PS, late and then early, which the
+# loop pulls in at about 0.6 ps a cycle and overshoots once before it
+# returns into the limit cycle. At tt the second flip came 14 to 16 cycles
+# after the step, past the end of a run 16 cycles long. Each
+# run starts from the same settled state as its model run, because the
+# model's limit cycle drifts out of phase with the deck's over a long
+# quiet stretch.
+WINDOW_CYCLES   = 22
+WINDOW_PERIODS  = 2
 # MON_CTRL in lock cycle 3: cycles 1 to 4 hold the monitor idle for the
 # power, and the conversion ends within the window at tt.
 ARM_CYCLE       = 3
-STEP_PS         = 6.0
+STEP_PS         = 5.0
 STEP_CYCLE      = 2
-LOCK_CYCLES     = STEP_CYCLE + 13
-# codes of the DCO points that fit the model's fine and tracking weights
-HELD_TRACKS     = tuple(range(4, 13))
-HELD_FINES      = (-1, 1)
-IC              = ".ic v(xtop.xdco.n1)=0 v(xtop.xdco.n2)={vdd} v(xtop.xdco.n3)=0"
+LOCK_CYCLES     = STEP_CYCLE + 19
+STEPS           = dict(early=STEP_PS, late=-STEP_PS)
 # The analog power row is held at tt alone, so only there does the window
 # run carry the monitor's TDC, take the power and end a conversion. Elsewhere
 # the TDC is left out, which saves a quarter of the run's CPU.
@@ -82,92 +86,11 @@ class Progress:
 
 
 # ==============================================================================
-# DCO fit
+# Model runs beside the step runs
 # ==============================================================================
-
-def fit_dco(corner, folder):
-    """Band and fine code nearest the target on the transistor DCO, and a local fit."""
-    measured = {}
-    simulated = []
-
-    def at(band, fine):
-        if (band, fine) not in measured:
-            point = dco.point(corner, band, fine, folder, guess=TARGET_HZ)
-            measured[(band, fine)] = point["frequency"]
-            simulated.append(point["sim_s"])
-        return measured[(band, fine)]
-
-    low, high = 0, 31
-    while high - low > 1:
-        middle = (low + high) // 2
-        if at(middle, 128) < TARGET_HZ:
-            low = middle
-        else:
-            high = middle
-    band = loop.nearest_band({b: at(b, 128) for b in (low, high)}, TARGET_HZ)
-    fine = dco.fine_code_for({0: at(band, 0), 128: at(band, 128), 255: at(band, 255)}, TARGET_HZ)
-    fine = dco.fine_code_for({code: at(band, code) for code in sorted({max(fine - 24, 0), fine,
-                                                                       min(fine + 24, 255), 0, 255})}, TARGET_HZ)
-    points = [(band, code, at(band, code)) for code in sorted({max(fine - 3, 0), fine, min(fine + 3, 255)})]
-    points += [(b, 128, at(b, 128)) for b in (band - 1, band + 1) if 0 <= b <= 31]
-    fit = behaviour.fit_dco(points, band)
-
-    # The fine gain is taken over the few codes that the tracking gear visits.
-    # At ss_hot the steps there were a fifth larger than the slope over 32 codes.
-    local = [(code, f) for b, code, f in points if b == band]
-    slope = np.polyfit([code for code, _ in local], [f for _, f in local], 1)[0]
-    fit["k_fine"] = float(slope / fit["f_band"])
-    fit["f_band"] = float(at(band, fine) - slope * (fine - 128))
-    reset_hz = at(lockrun.RESET_BAND, lockrun.RESET_FINE)
-    return dict(fit=fit, band=band, fine=fine, reset_hz=reset_hz, points=len(measured),
-                sim_ns=sum(simulated) * 1e9)
-
-
-def held_points(corner, band, fine, scale, folder):
-    """The deck's frequency at the codes that the transistor runs will hold.
-
-    DCO point runs at the preset fine code over the tracking codes of the
-    limit cycle and the step, and at the fine codes either side, are scaled by
-    the deck over the point runs at the probe's codes, because the deck loads
-    the ring differently. Returns (fine, track): (Hz, 1) and the simulated ns.
-    """
-    codes = [(fine, track) for track in HELD_TRACKS]
-    codes += [(fine + shift, lockrun.TRACK_MID) for shift in HELD_FINES if 0 <= fine + shift <= 255]
-    held, simulated = {}, 0.0
-    for code, track in codes:
-        point = dco.point(corner, band, code, folder, guess=TARGET_HZ, track=track)
-        held[(code, track)] = (point["frequency"] * scale, 1)
-        simulated += point["sim_s"]
-    return held, simulated * 1e9
-
-
-# ==============================================================================
-# Model run beside the step run
-# ==============================================================================
-
-def model_fits(dco_fit, divider_fit, detector, band, fine, held=None):
-    """Fits of the loop model from this bench's block runs; None without a model.
-
-    held maps (fine, track) to the deck's frequency there, from DCO point
-    runs, and the table DCO's fine bits and tracking weight are fitted to it.
-    """
-    try:
-        from bbpll import model, model_fits as fitting
-    except ImportError:
-        return None
-    fits = model.fits_from_loop(dco_fit, divider_fit, detector["balance"], detector["resolve"])
-    if held is not None:
-        weighted = fitting.code_weights(held, fits["dco"], band)
-        fits["weight_miss"] = weighted.pop("miss")
-        fits["dco"].update(weighted)
-        fits["held_codes"] = held
-    # The band table is a fit of its own; its miss at the run's codes is kept for the log.
-    fits["table_error"] = float(model.table_frequency(fits["dco"], band, fine)) / law_hz(dco_fit, band, fine) - 1.0
-    return fits
-
 
 def same_run_weights(fits, band, record):
-    """Fine and tracking weights that the step run's own periods would give.
+    """Fine and tracking weights that a step run's own periods would give.
 
     Printed beside the model's weights as a diagnostic only, because the
     model compared with that run must take nothing from it.
@@ -181,29 +104,30 @@ def same_run_weights(fits, band, record):
     return dict(weights=weights, offset=offset, miss=miss, track_weight=track_weight, held=held)
 
 
-def law_hz(law, band, fine):
-    return float(behaviour.dco_frequency(band, fine, law["f_band"], law["k_fine"], law["band_ratio"],
-                                         law["band_ref"]))
+def settling_run(corner, fits, folder):
+    """The settling run, repeated at the next step count when ngspice stops
+    on a time step too small."""
+    cpu = 0.0
+    for attempt, steps in enumerate(SETTLE_STEPS):
+        try:
+            run = settle.settle(corner, fits, COSIM, spice.netlist(), folder, cycles=SETTLE_CYCLES,
+                                start_error_ps=START_ERROR_PS, modulus=MODULUS,
+                                max_step=1.0 / (TARGET_HZ * steps), edge_step=settle.EDGE_STEP)
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error) or attempt == len(SETTLE_STEPS) - 1:
+                raise
+            print(f"# settling run at {steps:g} steps a DCO period stopped: time step too small; "
+                  f"repeated at {SETTLE_STEPS[attempt + 1]:g}")
+            cpu += getattr(error, "cpu_s", 0.0)
+            continue
+        run["steps"] = steps
+        run["cpu_s"] += cpu
+        return run
 
 
-def preset_fine(law, band):
-    """Fine code of the fitted law nearest the target in the given band."""
-    base = float(behaviour.dco_frequency(band, behaviour.FINE_MID, law["f_band"], 0.0, law["band_ratio"],
-                                         law["band_ref"]))
-    fine = int(round(behaviour.FINE_MID + (TARGET_HZ / base - 1.0) / law["k_fine"]))
-    if not 0 <= fine <= 255:
-        raise RuntimeError(f"the fitted law needs fine code {fine} in band {band}")
-    return fine
-
-
-def fit_detector(corner, folder):
-    """Balance point of the transistor detector, as the loop model takes it."""
-    from bbpll import model_fits
-    return model_fits.fit_detector(corner, folder)
-
-
-def model_step_run(corner, fits, band, fine, track, start_error_ps, folder, attempts=3, tolerance_ps=0.05):
-    """The loop model from the same codes, gear and start error, with the same window and step.
+def model_step_run(corner, fits, band, fine, track, start_error_ps, step_ps, folder, attempts=3,
+                   tolerance_ps=0.05):
+    """The loop model from the same codes, gear and start error, with the same step.
 
     The request is corrected by the first error that the model actually
     shows, because its start timing missed by up to 3 ps at tt. The run
@@ -218,7 +142,7 @@ def model_step_run(corner, fits, band, fine, track, start_error_ps, folder, atte
     from bbpll import model
 
     edges = model.reference_edges(model.START_CYCLE + LOCK_CYCLES + 2)
-    edges[model.START_CYCLE + STEP_CYCLE:] += STEP_PS * 1e-12
+    edges[model.START_CYCLE + STEP_CYCLE:] += step_ps * 1e-12
     window = slice(model.START_CYCLE, model.START_CYCLE + LOCK_CYCLES)
     cpu, sim, misses = 0.0, 0.0, []
     for steps in MODEL_STEPS:
@@ -249,6 +173,29 @@ def model_step_run(corner, fits, band, fine, track, start_error_ps, folder, atte
                 sim_ns=sim)
 
 
+def compare_step(corner, fits, band, fine, track, figures, step_ps, folder, progress, label):
+    """Model run beside one step run and the comparison of the two responses.
+
+    Returns the model run and the comparison, or None for either with the
+    reason printed; the bench then fails.
+    """
+    progress.start(f"model run, {label} step")
+    try:
+        run = model_step_run(corner, fits, band, fine, track, float(figures["error_ps"][0]), step_ps, folder)
+        progress.end(run["sim_ns"], run["cpu_s"])
+    except Exception as error:  # noqa: BLE001
+        print(f"# model run, {label} step, failed: {type(error).__name__}: {error}")
+        progress.end(0.0, note="failed")
+        return None, None
+    try:
+        mismatch = loop.step_mismatch(figures["error_ps"], run["error_ps"], STEP_CYCLE, step_ps,
+                                      (figures["late"], run["late"]))
+    except WaveformError as error:
+        print(f"# {label} step comparison not made: {error}")
+        return run, None
+    return run, mismatch
+
+
 # ==============================================================================
 # Report
 # ==============================================================================
@@ -264,11 +211,31 @@ def print_rule(prefix, rule):
     print(f"{prefix}_locked = {int(rule['locked'])}")
 
 
+def print_step_table(label, figures, run, mismatch, step_ps):
+    print(f"# {label} step run: step of {step_ps:g} ps at cycle {STEP_CYCLE}; response = (error before the step "
+          f"- error) / step")
+    print("# cycle  error_ps  late  fine  track  lock  response  model_ps  model_codes  model_response")
+    response = np.full(figures["error_ps"].size, np.nan)
+    try:
+        response = loop.step_response(figures["error_ps"], STEP_CYCLE, step_ps)[0]
+    except WaveformError as error:
+        print(f"# {label} step response not formed: {error}")
+    for k in range(figures["error_ps"].size):
+        line = (f"# {k:5d}  {figures['error_ps'][k]:8.2f}  {figures['late'][k]:4d}  {figures['fine'][k]:4d}  "
+                f"{figures['track'][k]:5d}  {figures['lock'][k]:4d}  {response[k]:8.3f}")
+        if run is not None:
+            line += f"  {run['error_ps'][k]:8.2f}  {run['fine'][k]:7d}, {run['track'][k]:2d}"
+            line += f"  {mismatch['model'][k]:14.3f}" if mismatch is not None else ""
+        print(line)
+
+
 def plain(value):
     if isinstance(value, np.ndarray):
         return value.tolist()
     if isinstance(value, dict):
-        return {key: plain(item) for key, item in value.items() if key not in ("waves", "deck")}
+        return {f"{key}": plain(item) for key, item in value.items() if key not in ("waves", "deck")}
+    if isinstance(value, (list, tuple)):
+        return [plain(item) for item in value]
     return value
 
 
@@ -280,225 +247,194 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=None)
     parser.add_argument("--plot", default=None, help="write the lock transient to this PNG")
+    parser.add_argument("--window", type=int, default=WINDOW_CYCLES,
+                        help="cycles of the window run (longer for the doubled wire loads)")
     args = parser.parse_args()
     corner = spice.corner(args.corner)
     folder = spice.run_folder("loop", corner["name"])
     for path in (COSIM, ROOT / "build/model/dco.osdi"):
         if not path.is_file():
             sys.exit(f"loop: missing {path.relative_to(ROOT)}; run make logic model")
+    from bbpll import model
+
     cpu = {}
-    mark = cpu_now()
-
-    def lap(part):
-        nonlocal mark
-        now = cpu_now()
-        cpu[part] = now - mark
-        mark = now
-
-    # The detector's fit, the settling run and the transistor deck share no
-    # result, so the first two run on a second core beside the deck and the
-    # bench's wall time is that of the DCO fit and the deck's two runs.
     progress = Progress(corner["name"])
-    with ThreadPoolExecutor(max_workers=2) as pool:
 
-        # DCO and detector fits
-        progress.start("block fits (DCO points, detector bisection)")
-        fitting = pool.submit(fit_detector, corner, folder / "fit_detector")
-        dco_fit = fit_dco(corner, folder / "fit_dco")
-        band, fine = dco_fit["band"], dco_fit["fine"]
-        detector = fitting.result()
-        progress.end(dco_fit["sim_ns"] + detector["sim_ns"])
+    # The loop model's fit, as the model bench makes it, with the probe of
+    # the transistor deck that the transistor runs start from
+    progress.start("model fit (DCO points, detector, probe, held codes)")
+    fits = model.make_fits(corner, folder / "fits", moduli=(MODULUS,), cosim=COSIM)
+    progress.end(fits["cost"]["sim_ns"], fits["cost"]["cpu_s"])
+    cpu["model fit"] = fits["cost"]["cpu_s"]
+    probed = fits["probe_run"]
+    band, fine, track = fits["codes"][MODULUS]
+    held = fits["held"][MODULUS]
+    weighted = model.at_modulus(fits, MODULUS)
+    # the DCO at the start codes over the deck at the probe's
+    ratio = held[(fine, track)][0] / probed["cycle_frequency"]
+    detector = fits["detector"]
 
-        # Probe of the transistor deck
-        progress.start("probe")
-        probed = lockrun.probe(corner, COSIM, band, fine, folder / "lock", IC, 1.0 / dco_fit["reset_hz"],
-                               1.0 / TARGET_HZ, MODULUS, settled=True)
-        progress.end(probed["sim_ns"])
+    # The settling run and the three transistor runs share no result, so
+    # they run side by side, one ngspice thread each.
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        progress.start("settling run")
+        settling = pool.submit(settling_run, corner, dict(dco=weighted["dco"], divider=fits["divider"][MODULUS],
+                                                          preset=(band, fine)), folder / "settle")
 
-        # The law takes the deck's frequency over a whole feedback period at
-        # the probe's codes, because the deck loads the ring differently from
-        # the point runs, and the preset follows it. Part of a period read
-        # 0.015% slower at ff_cold than the deck ran in lock.
-        scale = probed["cycle_frequency"] / law_hz(dco_fit["fit"], band, fine)
-        law = dict(dco_fit["fit"], f_band=dco_fit["fit"]["f_band"] * scale)
-        fine = preset_fine(law, band)
-
-        # DCO points at the codes the run will hold, for the model's weights
-        progress.start("DCO points at the held codes")
-        held, held_ns = held_points(corner, band, fine, scale, folder / "held_points")
-        progress.end(held_ns)
-        lap("fits, probe and held-code points")
-
-        # The run starts settled, at the tracking code nearest the target, so
-        # that the slow integrator of the fine tracking gear has no way to go.
-        # At tt, a start at track 8 with the target 0.75 codes below drifted
-        # 0.19 ps a cycle for nine cycles with the integrator still on 8.
-        track = min(HELD_TRACKS, key=lambda code: abs(held[(fine, code)][0] - TARGET_HZ))
-        ratio = held[(fine, track)][0] / probed["cycle_frequency"]
-
-        # Settling run beside the transistor run
-        progress.start("settling run (second core)")
-        fits = dict(dco=law, divider=probed["divider"], preset=(band, fine))
-        settling = pool.submit(settle.settle, corner, fits, COSIM, spice.netlist(), folder / "settle",
-                               cycles=SETTLE_CYCLES, start_error_ps=START_ERROR_PS, modulus=MODULUS,
-                               max_step=1.0 / (TARGET_HZ * SETTLE_STEPS), edge_step=settle.EDGE_STEP)
-
-        # Transistor runs: the quiet window and the step, side by side
-        progress.start("transistor runs (window run on a third core)")
+        progress.start("transistor runs")
         common = dict(target_ps=detector["balance"] * 1e12, ratio=ratio, track=track)
         with_tdc = corner["name"] in TDC_CORNERS
-        windowed = pool.submit(lockrun.main, corner, COSIM, probed, band, fine, folder / "window", IC, WINDOW_CYCLES,
-                               cycles_in_lock=WINDOW_CYCLES, step_ps=0.0, tdc=with_tdc,
-                               arm=ARM_CYCLE if with_tdc else None, name="lock_window", **common)
-        result = lockrun.main(corner, COSIM, probed, band, fine, folder / "lock", IC, STEP_CYCLE,
-                              cycles_in_lock=LOCK_CYCLES, step_ps=STEP_PS, tdc=False, name="lock_step", **common)
-        window_run = windowed.result()
-        progress.end(result["sim_ns"] + window_run["sim_ns"], result["cpu_s"] + window_run["cpu_s"])
+        window_job = pool.submit(lockrun.main, corner, COSIM, probed, band, fine, folder / "window", lockrun.IC,
+                                 args.window, cycles_in_lock=args.window, step_ps=0.0, tdc=with_tdc,
+                                 arm=ARM_CYCLE if with_tdc else None, name="lock_window", **common)
+        step_jobs = {label: pool.submit(lockrun.main, corner, COSIM, probed, band, fine, folder / f"step_{label}",
+                                        lockrun.IC, STEP_CYCLE, cycles_in_lock=LOCK_CYCLES, step_ps=step_ps,
+                                        tdc=False, name=f"lock_{label}", **common)
+                     for label, step_ps in STEPS.items()}
+        window_run = window_job.result()
+        step_runs = {label: job.result() for label, job in step_jobs.items()}
+        transistor_cpu = window_run["cpu_s"] + sum(run["cpu_s"] for run in step_runs.values())
+        transistor_ns = window_run["sim_ns"] + sum(run["sim_ns"] for run in step_runs.values())
+        progress.end(transistor_ns, transistor_cpu)
         settled = settling.result()
-        progress.end(settled["sim_ns"], settled["cpu_s"], "settling run (second core)")
+        progress.end(settled["sim_ns"], settled["cpu_s"], "settling run")
     cpu["window run"] = window_run["cpu_s"]
-    cpu["step run"] = result["cpu_s"]
+    for label, run in step_runs.items():
+        cpu[f"{label} step run"] = run["cpu_s"]
     cpu["settling run"] = settled["cpu_s"]
-    mark = cpu_now()
-    figures = lockrun.figures(result)
+
     window_figures = lockrun.figures(window_run)
-    rule, window_rule = figures["rule"], window_figures["rule"]
+    step_figures = {label: lockrun.figures(run) for label, run in step_runs.items()}
     devices = spice.device_count(window_run["deck"])
-    divider_fit = probed["divider"]
-    print(f"# fits at {corner['name']}: band {band}, fine {fine} (points {dco_fit['fine']}), "
-          f"f_band {law['f_band'] / 1e9:.4f} GHz (deck over points {scale:.5f}), k_fine {law['k_fine']:.3e}, "
-          f"band_ratio {law['band_ratio']:.4f}, divider delay {divider_fit['delay'] * 1e12:.1f} ps, "
-          f"duty {divider_fit['duty']:.3f} (probe; step run {figures['divider']['delay'] * 1e12:.1f} ps, "
-          f"{figures['divider']['duty']:.3f}), detector balance {detector['balance'] * 1e12:.2f} ps")
-    # The settling run is judged from its settled cycle on. Before it, four
-    # one-code steps of the acquisition gear at tt left the behavioural DCO's
-    # period unchanged, for a reason not found.
-    after = slice(settled["settled_cycle"] or 0, None)
-    settle_periods = loop.feedback_periods(settled["ref_edges"][after], settled["error_ps"][after] * 1e-12)
-    settle_word = lockrun.code_word(settled["fine"], settled["track"])
-    settle_rule = loop.lock_rule(settled["error_ps"][after], settle_word[after], settle_periods,
-                                 settled["band"][after])
-    print(f"# settling run: start error {settled['start_error_ps']:.1f} ps, settled at cycle "
-          f"{settled['settled_cycle']}, final mean {settled['final_mean_ps']:.2f} ps, final fine "
-          f"{np.mean(settled['fine'][-loop.LOCK_JUDGED:]):.2f}, {settled['sim_ns']:.0f} ns")
+    divider_fit = fits["divider"][MODULUS]
+    print(f"# codes at {corner['name']}: band {band}, fine {fine}, track {track} (probe at fine "
+          f"{fits['probe']['fine']}, deck over point run {fits['scale']:.5f}), divider delay "
+          f"{divider_fit['delay'] * 1e12:.1f} ps from the (N+1)th DCO edge after the restart, duty "
+          f"{divider_fit['duty']:.3f} (probe), detector balance {detector['balance_early'] * 1e12:.2f} ps after an "
+          f"early decision and {detector['balance_late'] * 1e12:.2f} ps after a late one")
 
-    # Model run from the block fits alone, started at the step run's first error
-    model_fit = model_fits(law, divider_fit, detector, band, fine, held)
-    model = None
-    failed = False
-    if model_fit is not None:
-        progress.start("model run")
-        try:
-            model = model_step_run(corner, model_fit, band, fine, track, float(figures["error_ps"][0]),
-                                   folder / "model")
-            progress.end(model["sim_ns"], model["cpu_s"])
-        except Exception as error:  # noqa: BLE001
-            # The bench still prints the transistor and settling figures, then fails.
-            print(f"# model run failed: {type(error).__name__}: {error}")
-            progress.end(0.0, note="failed")
-            failed = True
-    lap("model run")
+    # Settling run, judged from its first locked cycle
+    lock_flags = np.asarray(settled["lock"])
+    first_locked = int(np.argmax(lock_flags)) if np.any(lock_flags) else None
+    settle_rule = dict(judged=0, peak_ps=float("nan"), spread_ps=float("nan"), growth_ps=float("nan"),
+                       code_moves=0, period_checks=0, period_errors=0, locked=False)
+    if first_locked is not None:
+        after = slice(first_locked, None)
+        settle_periods = loop.feedback_periods(settled["ref_edges"][after], settled["error_ps"][after] * 1e-12)
+        settle_word = lockrun.code_word(settled["fine"], settled["track"])
+        settle_rule = loop.lock_rule(settled["error_ps"][after], settle_word[after], settle_periods,
+                                     settled["band"][after])
+    print(f"# settling run: start error {settled['start_error_ps']:.1f} ps, lock flag from cycle "
+          f"{first_locked if first_locked is not None else 'none'}, settled at cycle {settled['settled_cycle']}, "
+          f"final mean {settled['final_mean_ps']:.2f} ps, final fine "
+          f"{np.mean(settled['fine'][-loop.LOCK_JUDGED:]):.2f}, {settled['sim_ns']:.0f} ns at "
+          f"{settled['steps']:g} steps a DCO period")
 
-    locked = int(settled["settled"] and settle_rule["locked"] and rule["locked"] and window_rule["locked"]
-                 and all(run["count_errors"] == 0 and run["sign_errors"] == 0 for run in (figures, window_figures)))
-    for label, run in (("window run", window_figures), ("step run", figures)):
-        print(f"# {label}: start error {run['error_ps'][0]:.2f} ps, counts {[int(count) for count in run['counts']]}")
-    judged = True
-    mismatch = None
-    response = np.full(figures["error_ps"].size, np.nan)
-    try:
-        response = loop.step_response(figures["error_ps"], STEP_CYCLE, STEP_PS)[0]
-    except WaveformError as error:
-        print(f"# transistor step response not judged: {error}")
-        judged = False
-    try:
-        if model is not None:
-            mismatch = loop.step_mismatch(figures["error_ps"], model["error_ps"], STEP_CYCLE, STEP_PS,
-                                          (figures["late"], model["late"]))
-    except WaveformError as error:
-        print(f"# step comparison not made: {error}")
-        judged = False
-    if model is None and not failed:
-        print("# model run: the loop model is not built, so the step comparison was not made")
-    elif model is None:
-        pass
-    else:
-        print(f"# model run: start error {model['error_ps'][0]:.2f} ps after {model['runs']} runs, "
-              f"{model['steps']} steps a DCO cycle, band table miss "
-              f"{model_fit['table_error'] * 1e6:.1f} ppm, {model['sim_ns']:.0f} ns")
-        print("# model run: fine bit weights " + " ".join(f"{weight:.3f}" for weight in model_fit["dco"]["weights"])
-              + f" (bit 0 first), tracking weight {model_fit['dco']['track_weight']:.4f} with bit weights "
-              + " ".join(f"{weight:.3f}" for weight in model_fit["dco"].get("track_bits", [1.0] * 4))
-              + f" (bit 0 first), offset "
-              f"{model_fit['dco']['fine_offset']:.3f}, largest miss {model_fit['weight_miss']:.3f} codes, from DCO "
-              f"points scaled to the deck at (fine, track) "
-              + ", ".join(f"{code} ({hz / 1e9:.5f} GHz)" for code, (hz, _) in model_fit["held_codes"].items()))
-        print("# model parameters: DCO band law and held-code weights from DCO point runs scaled by the probe, "
-              "divider delay and duty from the probe, detector balance from its bisection, start error from the "
-              "step run's first cycle")
-    try:
-        diagnostic = same_run_weights(model_fit, band, figures) if model_fit is not None else None
-    except Exception as error:  # noqa: BLE001
-        print(f"# same-run diagnostic not formed: {type(error).__name__}: {error}")
-        diagnostic = None
-    if diagnostic is not None:
-        print("# same-run diagnostic (not used by the model): fine bit weights "
-              + " ".join(f"{weight:.3f}" for weight in diagnostic["weights"])
-              + f", tracking weight {diagnostic['track_weight']:.4f}, offset {diagnostic['offset']:.3f}, from the "
-              f"step run's periods at (fine, track) "
-              + ", ".join(f"{code} ({hz / 1e9:.5f} GHz, {count} cycles)"
-                          for code, (hz, count) in diagnostic["held"].items()))
+    # Model runs beside the step runs, from the same fit
+    runs, mismatches = {}, {}
+    for label, step_ps in STEPS.items():
+        runs[label], mismatches[label] = compare_step(corner, weighted, band, fine, track, step_figures[label],
+                                                      step_ps, folder / f"model_{label}", progress, label)
+        cpu[f"model run, {label} step"] = runs[label]["cpu_s"] if runs[label] is not None else 0.0
+    judged = all(mismatch is not None for mismatch in mismatches.values())
+
+    # Count and sign over every transistor run
+    all_runs = [window_figures] + list(step_figures.values())
+    signs = [run["sign"] for run in all_runs]
+    sign_early = sum(sign["early"] for sign in signs)
+    sign_late = sum(sign["late"] for sign in signs)
+    sign_wrong = sum(len(sign["wrong"]) for sign in signs)
+    count_wrong = sum(run["count_errors"] for run in all_runs)
+    rules = [run["rule"] for run in all_runs]
+    locked = int(settled["settled"] and settle_rule["locked"] and all(rule["locked"] for rule in rules)
+                 and count_wrong == 0 and sign_wrong == 0
+                 and sign_early >= loop.SIGN_SIDE_CYCLES and sign_late >= loop.SIGN_SIDE_CYCLES)
+
+    # Static error over whole limit-cycle periods of the window run
+    periods = window_figures["static_periods"]
     if window_figures["static_span"] is not None:
         print(f"# static error over cycles {window_figures['static_span'][0]} to "
-              f"{window_figures['static_span'][1] - 1} ({window_figures['static_periods']} limit-cycle periods) "
-              f"of the window run's {WINDOW_CYCLES} cycles with no step")
+              f"{window_figures['static_span'][1] - 1} ({periods} limit-cycle periods) of the window run's "
+              f"{args.window} cycles with no step")
+        if periods < WINDOW_PERIODS:
+            print(f"# static error not taken: {periods} whole limit-cycle period in the window, "
+                  f"{WINDOW_PERIODS} needed")
+            judged = False
     else:
         print(f"# static error not taken: {window_figures['static_note']}")
         judged = False
+
+    # Records
+    for label, run in [("window", window_figures)] + list(step_figures.items()):
+        print(f"# {label} run: start error {run['error_ps'][0]:.2f} ps, counts {[int(count) for count in run['counts']]}")
+    for label in STEPS:
+        run = runs[label]
+        if run is not None:
+            print(f"# model run, {label} step: start error {run['error_ps'][0]:.2f} ps after {run['runs']} runs, "
+                  f"{run['steps']} steps a DCO cycle, {run['sim_ns']:.0f} ns")
+    print("# model parameters: band table from DCO point runs, scaled by the probe of the transistor deck over a "
+          "DCO point run at its codes and time step; bit weights from DCO point runs at the held codes at the "
+          "deck's time step, scaled alike; divider delay and duty from the probe; detector balance points from a "
+          "bisection with the deck's drivers and loads; start error from each step run's first cycle")
+    for label, run in step_figures.items():
+        try:
+            diagnostic = same_run_weights(fits, band, run)
+        except Exception as error:  # noqa: BLE001
+            print(f"# same-run diagnostic, {label} step, not formed: {type(error).__name__}: {error}")
+            continue
+        print(f"# same-run diagnostic, {label} step (not used by the model): fine bit weights "
+              + " ".join(f"{weight:.3f}" for weight in diagnostic["weights"])
+              + f", tracking weight {diagnostic['track_weight']:.4f}, offset {diagnostic['offset']:.3f}, from the "
+              f"run's periods at (fine, track) "
+              + ", ".join(f"{code} ({hz / 1e9:.5f} GHz, {count} cycles)"
+                          for code, (hz, count) in diagnostic["held"].items()))
     print("# window run, no step; the monitor's MON_CTRL in cycle " + (f"{ARM_CYCLE}" if with_tdc else "none"))
     print("# cycle  error_ps  late  fine  track  lock")
     for k in range(window_figures["error_ps"].size):
         print(f"# {k:5d}  {window_figures['error_ps'][k]:8.2f}  {window_figures['late'][k]:4d}  "
               f"{window_figures['fine'][k]:4d}  {window_figures['track'][k]:5d}  {window_figures['lock'][k]:4d}")
-    print(f"# step run: step of {STEP_PS:g} ps at cycle {STEP_CYCLE}; response = (error before the step - error) "
-          f"/ step")
-    print("# cycle  error_ps  late  fine  track  lock  response  model_ps  model_codes  model_response")
-    for k in range(figures["error_ps"].size):
-        line = (f"# {k:5d}  {figures['error_ps'][k]:8.2f}  {figures['late'][k]:4d}  {figures['fine'][k]:4d}  "
-                f"{figures['track'][k]:5d}  {figures['lock'][k]:4d}  {response[k]:8.3f}")
-        if model is not None:
-            line += f"  {model['error_ps'][k]:8.2f}  {model['fine'][k]:7d}, {model['track'][k]:2d}"
-            line += f"  {mismatch['model'][k]:14.3f}" if mismatch is not None else ""
-        print(line)
+    for label, step_ps in STEPS.items():
+        print_step_table(label, step_figures[label], runs[label], mismatches[label], step_ps)
     monitor = window_figures["monitor"]
     if monitor["done"]:
         print(f"# monitor: code {monitor['code']} at the reference edge with {monitor['error_ps']:.2f} ps "
               f"measured at the detector inputs")
+    used = cpu_now()
     print("# cpu_s by part: " + ", ".join(f"{part} {seconds:.0f}" for part, seconds in cpu.items()))
 
+    # Figures
     print(f"locked = {locked}")
-    if mismatch is not None:
-        print(f"step_mismatch_pct = {mismatch['mismatch_pct']:.2f}")
-        print(f"step_window_last = {mismatch['window'][1]}")
-        print(f"step_jump_transistor = {mismatch['jump_transistor']:.3f}")
-        print(f"step_jump_model = {mismatch['jump_model']:.3f}")
-    print_rule("lock", rule)
-    print_rule("window", window_rule)
+    if judged:
+        worst = max(mismatches, key=lambda label: mismatches[label]["mismatch_pct"])
+        print(f"step_mismatch_pct = {mismatches[worst]['mismatch_pct']:.2f}")
+    for label, mismatch in mismatches.items():
+        if mismatch is None:
+            continue
+        print(f"step_mismatch_{label}_pct = {mismatch['mismatch_pct']:.2f}")
+        print(f"step_window_{label}_last = {mismatch['window'][1]}")
+        print(f"step_jump_{label}_transistor = {mismatch['jump_transistor']:.3f}")
+        print(f"step_jump_{label}_model = {mismatch['jump_model']:.3f}")
+    print(f"sign_cycles_early = {sign_early}")
+    print(f"sign_cycles_late = {sign_late}")
+    print_rule("window", window_figures["rule"])
+    for label in STEPS:
+        print_rule(f"step_{label}", step_figures[label]["rule"])
     print_rule("settle", settle_rule)
-    if np.isfinite(window_figures["static_error_ps"]):
+    if np.isfinite(window_figures["static_error_ps"]) and periods >= WINDOW_PERIODS:
         print(f"static_error_ps = {abs(window_figures['static_error_ps']):.3f}")
         print(f"static_error_signed_ps = {window_figures['static_error_ps']:.3f}")
-        print(f"static_periods = {window_figures['static_periods']}")
-    print(f"static_window_cycles = {WINDOW_CYCLES}")
+    print(f"window_periods = {periods}")
+    print(f"window_cycles = {args.window}")
     if np.isfinite(window_figures["power_mw"]):
         print(f"power_mw = {window_figures['power_mw']:.4f}")
         print(f"power_cycles = {window_figures['power_cycles']}")
     else:
         print("# power: not taken, the monitor's TDC is left out at this corner")
-    print(f"count_errors = {figures['count_errors'] + window_figures['count_errors']}")
-    print(f"sign_errors = {figures['sign_errors'] + window_figures['sign_errors']}")
+    print(f"count_errors = {count_wrong}")
+    print(f"sign_errors = {sign_wrong}")
     print(f"settle_start_error_ps = {settled['start_error_ps']:.2f}")
     print(f"settle_cycle = {settled['settled_cycle'] if settled['settled'] else -1}")
+    print(f"settle_lock_cycle = {first_locked if first_locked is not None else -1}")
     print(f"settle_final_error_ps = {settled['final_mean_ps']:.3f}")
     if monitor["done"]:
         print(f"monitor_code = {monitor['code']}")
@@ -508,31 +444,35 @@ def main():
         print("monitor_done = 0")
     else:
         print("# monitor: no conversion, the TDC is left out at this corner")
-    sim_ns = dco_fit["sim_ns"] + detector["sim_ns"] + probed["sim_ns"] + settled["sim_ns"] + result["sim_ns"]
-    sim_ns += window_run["sim_ns"] + (model["sim_ns"] if model is not None else 0.0)
-    print(f"window_run_cycles = {lockrun.START_CYCLE + WINDOW_CYCLES}")
+    sim_ns = fits["cost"]["sim_ns"] + settled["sim_ns"] + transistor_ns
+    sim_ns += sum(run["sim_ns"] for run in runs.values() if run is not None)
+    print(f"window_run_cycles = {lockrun.START_CYCLE + args.window}")
     print(f"window_run_cpu_s = {window_run['cpu_s']:.1f}")
-    print(f"step_run_cycles = {lockrun.START_CYCLE + LOCK_CYCLES}")
-    print(f"step_run_cpu_s = {result['cpu_s']:.1f}")
-    print(f"transistor_run_cycles = {2 * lockrun.START_CYCLE + WINDOW_CYCLES + LOCK_CYCLES}")
-    print(f"transistor_run_cpu_s = {result['cpu_s'] + window_run['cpu_s']:.1f}")
-    print(f"step_run_devices = {spice.device_count(result['deck'])}")
+    for label, run in step_runs.items():
+        print(f"step_{label}_run_cycles = {lockrun.START_CYCLE + LOCK_CYCLES}")
+        print(f"step_{label}_run_cpu_s = {run['cpu_s']:.1f}")
+    print(f"transistor_run_cycles = {3 * lockrun.START_CYCLE + args.window + 2 * LOCK_CYCLES}")
+    print(f"transistor_run_cpu_s = {transistor_cpu:.1f}")
+    print(f"step_run_devices = {spice.device_count(step_runs['early']['deck'])}")
     print(f"devices = {devices}")
     print(f"sim_ns = {sim_ns:.1f}")
-    print(f"cpu_s = {cpu_now():.1f}")
+    print(f"cpu_s = {used:.1f}")
 
-    summary = dict(corner=corner["name"], dco=dco_fit, law=law, divider=divider_fit, detector=detector, cpu_s=cpu,
-                   step_cycle=STEP_CYCLE, held_codes={f"{code}": value for code, value in held.items()},
-                   settle=plain({key: value for key, value in settled.items()}), settle_rule=settle_rule,
-                   lock=plain({key: value for key, value in figures.items() if key != "periods"}),
+    summary = dict(corner=corner["name"], codes=(band, fine, track), fits=plain({key: value for key, value in
+                                                                               fits.items() if key != "probe_run"}),
+                   cpu_s=cpu, step_cycle=STEP_CYCLE, settle=plain(settled), settle_rule=settle_rule,
                    window=plain({key: value for key, value in window_figures.items() if key != "periods"}),
-                   model=plain(model) if model is not None else None,
-                   mismatch=plain(mismatch) if mismatch is not None else None)
+                   steps={label: dict(step_ps=STEPS[label],
+                                      transistor=plain({key: value for key, value in step_figures[label].items()
+                                                        if key != "periods"}),
+                                      model=plain(runs[label]) if runs[label] is not None else None,
+                                      mismatch=plain(mismatches[label]) if mismatches[label] is not None else None)
+                          for label in STEPS})
     (folder / "loop.json").write_text(json.dumps(summary, indent=1, default=str))
     if args.plot:
         from bbpll import plots
         plots.lock_transient(summary, args.plot)
-    if failed or not judged:
+    if not judged or any(run is None for run in runs.values()):
         sys.exit(1)
 
 

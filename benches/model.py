@@ -141,6 +141,12 @@ def main():
     else:
         fits = model.make_fits(corner, folder)
         model.save_fits(fits, folder / "fits.json")
+    print(f"# model DCO at the probe's codes {fits['deck_error_ppm']:+.1f} ppm against the deck's own frequency "
+          f"over a whole feedback period")
+    print("# model parameters: band table from DCO point runs, scaled by the probe of the transistor deck over a "
+          "DCO point run at its codes and time step; bit weights at each N from DCO point runs at the held codes "
+          "at the deck's time step, scaled alike; divider at N = 26 from the probe, at N = 13 from its own run; "
+          "detector balance points from a bisection with the deck's drivers and loads")
     if args.sweep:
         low, high = (int(n) for n in args.moduli.split("-")) if args.moduli else (SWEEP_MODULI[0], SWEEP_MODULI[-1])
         sweep(corner, fits, SWEEP_FOLDER / corner["name"], tuple(range(low, high + 1)))
@@ -149,6 +155,7 @@ def main():
 
     rows = cold_starts(corner, fits, folder, MODULI, PHASES)
     values = figures(rows)
+    values["deck_error_ppm"] = fits["deck_error_ppm"]
     values.update(model_checks.run(corner, fits, folder, log=print))
 
     runs_sim = sum(row["sim_ns"] for row in rows)

@@ -356,8 +356,15 @@ Period check failed in the settling run's acquisition
    In the settling run at tt, four one-code drops of the fine code (bit 0,
    in the acquisition gear and the slip handling after loss of lock) did not
    slow the behavioural DCO over the following cycles, and the period check
-   failed there. The DCO model alone moves 4.6 MHz for that bit. The cause
-   was not found. The settling run is now judged from its settled cycle on.
+   failed there. The DCO model was not at fault: alone, it moves its period
+   by 0.104 ps on every one-code step, as its law says. The code reaches the
+   DCO about 195 ps after the DCO edge that starts feedback period k, so
+   period k still runs partly at the old code, and a one-code drop that
+   follows a larger opposite move, with an early feedback edge, leaves
+   period k shorter than period k - 1. The check then judged the settling
+   run only from its settled cycle on. It now checks a step only when the
+   step before it was zero or went the same way, and the settling run is
+   judged from its first locked cycle (section 22).
 
 Open weaknesses
    At ss_hot with doubled wire loads the detector's late output reaches its
@@ -1601,6 +1608,70 @@ CI within 200 CPU minutes
    hold about half of the analog CPU, and they are where a cut must come
    from before the budget holds on a slow day as well.
 
+Block benches with the same figures
+   The loop and model benches grow, so CPU was taken out of the block
+   benches without moving a figure that a row judges. Each change was run
+   by hand against the unchanged benches of 8f5ea40, the two side by side
+   on the shared machine (load average 2 to 7), and the CPU times below are
+   the benches' own cpu_s from those pairs.
+
+   - DCO point runs that measure no power stop at the guessed time of their
+     last timed edge, two guessed periods sooner, with the same time step
+     and without the supply measure. These are every point of the dco bench
+     except the power runs near 6.5 GHz, the divider bench's top-band point
+     and the noise bench's code search and pushing runs. ngspice sets its
+     first and its longest time step from tstop only when a run is under 100
+     steps, so every step before the stop is the same, and so is each
+     frequency. In these benches rising edge 9 came at 8.6 guessed periods
+     at the latest, and a ring slower than its guess is rerun at full length.
+     Every figure of the dco bench was identical at tt, ss_hot and ff_cold
+     with wire loads of 1 and 2, and so was every figure of the divider and
+     noise benches at tt. The dco bench took 163 CPU s against 196 at tt and
+     143 against 167 at ff_cold, and simulated 138.5 ns against 168.1 at tt
+     and 194.1 against 236.1 at ss_hot. The divider's top-band point
+     simulates 2.22 ns against 2.71, and the noise bench 2.5 ns less, about
+     2 CPU s of its 134, too little to see on this machine. A first version
+     that stopped the runs sooner (120.6 ns at tt) moved figures in their
+     last digits, the band overlap at ff_cold from 40.086 to 40.032%, and
+     was dropped.
+   - The tdc bench runs each of its three conversions in a deck of its own,
+     which pauses 0.7 ns after done rises instead of running to the end of a
+     window sized for the slowest corner. The code must hold from 0.2 to
+     0.7 ns after done. Every run lasts at least 5 ns past the start edge,
+     so that the rings are still timed when done rises on the first laps.
+     Without that floor the bench stopped with too few ring edges under the
+     arbiter-swap fault. The codes, LSB, offset and ring periods were
+     identical at every corner and wire load. The ring LSB (lsb_rings_ps),
+     now timed over the shorter 60 ps run, moved by 0.001 ps at ss_hot and
+     by 0.001 to 0.002 ps with doubled wire loads. The bench took 120.2 CPU
+     s against 147.6 at tt (38.3 ns simulated against 49.8), 79.5 against
+     99.6 at ss_hot and 70.7 against 107.3 at ff_cold, and with doubled wire
+     loads 77.4 against 102.8, 82.8 against 107.0 and 81.0 against 113.4.
+     The corners other than tt ran before the 5 ns floor was added, and a
+     rerun at ff_cold with the floor printed the same figures and the same
+     simulated time (35.8 ns).
+   - The outbuf bench's steady deck ends with quit. Its .meas of kind avg
+     made ngspice in batch mode simulate the deck a second time after the
+     control section, with two gmin steppings and two measure blocks in the
+     log, and without that measure the deck ran once. Run alone at tt it
+     took 2.6 to 3.7 CPU s with quit against 6.5 to 7.3 without. The earlier
+     check of this deck (Detector decks ran their transient twice, above)
+     compared whole bench runs, whose spread hides the difference. The bench
+     took 55.0 CPU s against 60.3 at tt with the same figures.
+
+   Both faults that rerun these benches still fail their rows. With the
+   arbiter swap the tdc bench printed lsb_ps of 40.000, 39.999 and 40.000
+   at tt, ss_hot and ff_cold, codes of 0 and the same ring periods as the
+   unchanged bench under the fault, in 54.8 CPU s against 132.8 at tt (18.0
+   ns simulated against 49.8). With the tracking weight fault the noise
+   bench printed the same 5.296 ps of jitter as the unchanged bench.
+
+   The test suite took 33.7 CPU s for 817 tests against 32.4 s for 796 in
+   the same pair. Tried and not taken: quit in the detector bench's period
+   deck, which took 6.3 to 9.9 CPU s with it and 7.2 to 11.9 without, within
+   the spread of the machine. The divider and monitor benches were not
+   changed.
+
 17. Logic flow
 ==============
 
@@ -1835,6 +1906,25 @@ Reference clock slip at floorplan
    flow_clock_port.patch            697            57.4 s  55.4 s
    flow_feedback_clock_port.patch   60             53.5 s  48.2 s
    ===============================  =============  ======  ======
+
+Flow CPU with fewer reports and a denser floorplan
+   The flow skips the stock metrics reports (SKIP_REPORT_METRICS) and the
+   IR drop analysis (the platform's net voltages left empty), which the
+   bench never read, and flow/final_corners.tcl prints the final design
+   area that the last metrics report gave. The floorplan is at 45%
+   utilisation and a placement density of 0.60 instead of 35% and 0.45, and
+   flow/run.sh takes NUM_CORES from the environment, four when it is unset.
+   On the logic of 0e9bb52, ``make flow`` on this machine, 2026-12-23, took
+   3416 CPU s before the change, 2942 CPU s with only the reports and IR
+   drop skipped (same figures) and 1792 CPU s on two threads after it, 1442
+   of them in detailed routing, with 1021 s of wall time. An earlier run of
+   the new configuration that day gave the same figures in 2464 CPU s, so
+   the machine's load moves the CPU by about a quarter. The setup slack at
+   the slow corner went from +67.91 to +48.24 ps and at the fast corner from
+   +264.39 to +241.65 ps, the hold slack from +83.17 to +84.34 ps (slow) and
+   from +24.94 to +27.30 ps (fast), the cells from 9940 to 9750 and the area
+   from 1106 to 1097 um^2, with no route violation before or after. The logs
+   and thread counts of the runs before the last were not kept.
 
 18. Lock supervision and the logic's timing
 ===========================================

@@ -417,3 +417,122 @@ not yet in the design.
        test with unknown inputs. Power is averaged over 14 whole cycles
        with the output running and the monitor idle.
      - logic bench cases, logic_reset; analog_power
+
+5. Review of the supervised loop
+================================
+
+The review of the supervised loop took the IP with the lock supervision,
+the logic's timing and the loop figures mended (W1 to W3, W5, W6 and W8 to
+W11). Its six findings and the way each is handled are listed below. The
+figures that a fix calls for are named here, and their values are those of
+the sign-off run in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 35 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The model rows came from the model bench's own fits (band ends and
+       nine fine points, binary fine bits, a tracking weight of 1/4, no
+       probe), while model_agreement judged a second model that the loop
+       bench fitted for itself. Against the same transistor step records
+       the model bench's fits read 211.9% at tt, 68.8% at ss_hot and 9.4%
+       at ff_cold (limit 20%). Its DCO table was 307 ppm fast against the
+       deck at the probe's codes at tt, because its points ran at another
+       time step and were never scaled to the deck, and its divider delay
+       at ss_hot lay about one DCO period from the probe's.
+     - high
+     - One fit (``model.make_fits``), used by the model bench and the loop
+       bench alike. The band table comes from 73 DCO point runs and is
+       scaled by a probe of the whole transistor deck at the 6.5 GHz preset
+       codes over a DCO point run beside it at the deck's time step (1.9 ps)
+       over 26 periods. The fine and tracking bit weights come from DCO
+       point runs at the codes held at each N (tracking codes 4 to 12, fine
+       codes either side), scaled alike. The detector's balance points come
+       from a bisection with the deck's drivers and loads, after a previous
+       decision of the wanted history with the reference low for 2 ns as in
+       the loop. The divider delay at N = 26 is taken from the probe,
+       counted from the (N+1)th DCO edge after the restart, and at N = 13
+       from its own divider run. The model chapter lists the run behind
+       each parameter.
+     - model_agreement, on the model that makes the model rows;
+       model.deck_error_ppm (printed, no row); tests of the detector fit
+       after each history and of the centred fine code
+   * - X2
+     - model_agreement ran from one early step to the first decision flip,
+       about ten cycles of slew at one code, and saw nothing of the
+       overshoot or the return into the limit cycle. A model 25 ppm off in
+       frequency read 16.7% on a record shaped like tt's and passed. The
+       model's detector decided 1 ps below its fitted balance, and the
+       bisection missed the deck's balance by 1.0 ps at tt and about 1.8 ps
+       at ss_hot.
+     - medium
+     - Two transistor step runs, a 5 ps reference step that makes the
+       feedback early and one that makes it late, each at lock cycle 2 and
+       run for 19 cycles after it, each with a model run beside it. The
+       pull-in is compared cycle by cycle up to the earlier first decision
+       flip, then the move since each record's own first flip up to the
+       later second flip. step_mismatch_pct is the worse of the two sides.
+       The model's detector samples the feedback itself with no gate ahead
+       of its flops, and its threshold is the fitted balance after an early
+       or a late previous decision, as the deck's latch has it.
+     - model_agreement (loop.step_mismatch_pct, with
+       loop.step_mismatch_early_pct and loop.step_mismatch_late_pct
+       printed); tests of the comparison through the overshoot and of the
+       detector model's threshold
+   * - X3
+     - The window run stayed inside the 3 ps dead zone of the sign check
+       and the step run's error was early throughout, so only about six
+       early cycles at tt were judged. A correction swapped for late errors
+       alone passed, and the test meant to catch a swapped sign negated the
+       whole record instead of the loop's correction.
+     - medium
+     - The late step run of X2 on transistors. The sign check judges every
+       transistor run against the detector's balance point with a 2 ps dead
+       zone, needs at least four cycles on each side and prints how many.
+     - lock_typical, lock_every_corner; loop.sign_cycles_early and
+       loop.sign_cycles_late (printed); test
+       test_sign_check_catches_one_side_swapped
+   * - X4
+     - The 16-cycle quiet window held exactly one whole limit-cycle period
+       at each corner and none at ss_hot with doubled wire loads, so the
+       static error was one period's mean.
+     - low
+     - The window run holds 22 cycles in lock in CI and 36 in make
+       loop-wire2. The static error is the mean over its whole limit-cycle
+       periods, and the bench gives none with fewer than two.
+     - static_phase_error; loop.window_periods (printed); make loop-wire2
+       (loop_wire2_static stays in signoff/pending until it is run)
+   * - X5
+     - The settling run was judged only from its settled cycle, with a comment
+       that blamed the behavioural DCO for one-code steps that left its period
+       unchanged. The DCO model alone moves its period by 0.104 ps on every
+       one-code step. The code reaches the DCO about 195 ps after the DCO edge
+       that starts a feedback period, so a one-code drop after a larger
+       opposite move was flagged as a DCO that did not slow.
+     - low
+     - The period check skips a step whose previous step moved the other
+       way. The settling run is judged from its first locked cycle. The
+       comment is gone, and the design notes give the cause.
+     - lock_typical, lock_every_corner (loop.settle_lock_cycle printed);
+       tests test_drop_after_a_nudge_passes_with_the_latency and
+       test_drop_after_a_nudge_with_the_dco_swapped_fails
+   * - X6
+     - The reset was released from a reference-clock flop into the feedback
+       clock's counters and reference watch, with its removal on a false
+       path. A PRESET start kept the band step of reset (48 codes), so a
+       drift of 6% over 40 to 80 us raised loss_of_lock after PRESET. How
+       long and how far the output runs off frequency after a loss of lock
+       was stated nowhere.
+     - low
+     - The reset release is synchronised in the feedback clock's domain,
+       whose recovery and removal checks time it. PRESET loads the band
+       step through SEQ. The datasheet (section 4.1) gives how long and how
+       far the output runs off frequency after a loss of lock.
+     - logic_bench cases: 12 release phases, a 6% drift over 40 us after
+       PRESET, 42 off-frequency records; flow_setup and flow_hold

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# flow/final_corners.tcl    worst slack of each corner after extraction
+# flow/final_corners.tcl    corner slacks and design area after extraction
 # ------------------------------------------------------------------------------
 set report_file $::env(REPORTS_DIR)/6_finish_corners.rpt
 set report [open $report_file w]
@@ -21,3 +21,7 @@ foreach corner $::env(CORNERS) {
         report_checks -scenes $corner -path_delay $side -format full_clock_expanded >> $report_file
     }
 }
+
+# Design area
+# The stock metrics report, which printed it to this log, is skipped.
+report_design_area

@@ -9,9 +9,12 @@ work=${FLOW_WORK:-$root/build/flow}
 
 # Make runs in the work folder, because OpenROAD leaves scratch files in
 # its current folder and the flow's own folder must stay untouched. Signoff
-# starts the flow after every analog bench, so it runs on four threads to
-# end inside CI's wall time.
+# starts the flow after every analog bench, so it runs on four threads by
+# default to end inside CI's wall time. NUM_CORES in the environment
+# overrides that, and a fixed default keeps the flow off the machine's own
+# core count.
+cores=${NUM_CORES:-4}
 mkdir -p "$work"
 cd "$work"
 exec make -f "${FLOW_HOME:?FLOW_HOME is not set}/Makefile" \
-  DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=4 "$@"
+  DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$cores" "$@"

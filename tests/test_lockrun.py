@@ -220,15 +220,17 @@ def test_reference_step_moves_every_later_edge():
 
 def test_cycle_frequency_over_a_whole_feedback_period():
     waves, _ = waveforms()
-    feedback = np.array([10e-9, 10e-9 + 4.001e-9])
+    feedback = np.array([6e-9, 10e-9, 10e-9 + 4.001e-9])
     assert lockrun.cycle_frequency(waves, VDD, feedback, MODULUS, 16, 141) == pytest.approx(MODULUS / 4.001e-9)
+    assert lockrun.cycle_frequency(waves, VDD, feedback[1:], MODULUS, 16, 141, period=0) == \
+        pytest.approx(MODULUS / 4.001e-9)
     with pytest.raises(lockrun.LockRunError):
         lockrun.cycle_frequency(waves, VDD, feedback, MODULUS, 16, 140)
     with pytest.raises(lockrun.LockRunError):
-        lockrun.cycle_frequency(waves, VDD, feedback[:1], MODULUS, 16, 141)
+        lockrun.cycle_frequency(waves, VDD, feedback[:2], MODULUS, 16, 141)
     moving, _ = waveforms(track_toggles=True)
     with pytest.raises(lockrun.LockRunError):
-        lockrun.cycle_frequency(moving, VDD, np.array([9.5e-9, 13.5e-9]), MODULUS, 16, 141)
+        lockrun.cycle_frequency(moving, VDD, np.array([5.5e-9, 9.5e-9, 13.5e-9]), MODULUS, 16, 141)
 
 
 def test_probe_holds_its_codes_and_the_run_takes_the_reset_gains():
@@ -331,3 +333,17 @@ def test_start_phase_lands_the_first_edge_on_target(reset_period, middle_period,
     main_feedback = main_ticks[counted + MODULUS] + delay
     assert main_feedback - (start_edge + phase["shift"]) == pytest.approx(target, abs=0.05e-12)
     assert 0 <= phase["shift"] < 1.5 * probe_period
+
+
+def test_sign_is_judged_from_the_balance_point():
+    # decisions that follow the error about zero read wrong against a balance
+    # point far from zero, and every judged cycle counts on its own side
+    waves, first_edge = waveforms(offset=0.0, limit=WIDE_LIMIT)
+    result = result_of(waves, first_edge)
+    plain = lockrun.figures(result)["sign"]
+    assert plain["wrong"] == [] and plain["early"] > 0 and plain["late"] > 0
+    result["dead_zone_ps"] = 0.4
+    result["balance_ps"] = 4.5
+    moved = lockrun.figures(result)["sign"]
+    assert len(moved["wrong"]) > 0
+    assert moved["late"] < plain["late"]

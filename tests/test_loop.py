@@ -507,7 +507,8 @@ def test_slower_response_sets_the_window_in_both_orders():
     for first, second in ((fast, slow), (slow, fast)):
         result = mismatch(first, second)
         assert result["window"] == (STEP_CYCLE, 11)
-        assert result["mismatch_pct"] == pytest.approx(10.0 / 30 * 100)
+        # largest gap in the pull-in, at cycle 6: -6 against -15 ps
+        assert result["mismatch_pct"] == pytest.approx(9.0 / 30 * 100)
 
 
 def test_records_that_start_apart_fail():
@@ -591,8 +592,8 @@ def test_later_decision_flip_sets_the_window_in_both_orders():
     for first, second in (((errors, late), (slower, slower_late)), ((slower, slower_late), (errors, late))):
         result = loop.step_mismatch(first[0], second[0], STEP_CYCLE, 12.0, (first[1], second[1]))
         assert result["window"] == (STEP_CYCLE, 10)
-        # largest gap at cycle 6: 0.5 against -4.5 ps
-        assert result["mismatch_pct"] == pytest.approx(5.0 / 12.0 * 100)
+        # largest gap in the pull-in, at cycle 5: -3 against -6 ps
+        assert result["mismatch_pct"] == pytest.approx(3.0 / 12.0 * 100)
 
 
 def test_garbled_decisions_fail():
@@ -666,3 +667,32 @@ def test_record_that_never_returns_runs_the_window_to_the_end(sense):
     assert mismatch(transistor, model, step_ps=step_ps)["flips_model"] == (7, None)
     with pytest.raises(WaveformError):
         mismatch(model, model, step_ps=step_ps)
+
+
+# The model crosses the balance just after the transistors and flips a
+# cycle later, then overshoots by the same move from its own flip.
+ONE_LATER = [0.0, 0.0, -30.0, -30.0, -22.0, -12.0, -3.0, -0.2, 5.8, 8.8, 6.8, 1.8, -1.0, -2.0, 1.0, 2.0, -1.0, -2.0]
+
+
+@pytest.mark.parametrize("sense", [1.0, -1.0])
+def test_overshoot_taken_from_each_flip_in_both_orders(sense):
+    transistor, model, step_ps = overshoot_pair(ONE_LATER, sense)
+    for first, second in ((transistor, model), (model, transistor)):
+        result = mismatch(first, second, step_ps=step_ps)
+        # pull-in to cycle 6 agrees; from the flips the errors move by 0, 3, 1, -4, -5 and
+        # 0, 3, 1, -4, -6.8 ps, where cycle by cycle they would differ by up to 7.8 ps
+        assert result["pull_in_pct"] == 0.0
+        assert result["overshoot_pct"] == pytest.approx(1.8 / 30.0 * 100)
+        assert result["mismatch_pct"] == pytest.approx(1.8 / 30.0 * 100)
+    result = mismatch(transistor, model, step_ps=step_ps)
+    assert result["flips_transistor"] == (7, 10) and result["flips_model"] == (8, 12)
+    assert result["span"] == 4 and result["window"] == (STEP_CYCLE, 12)
+
+
+def test_same_overshoot_from_a_flip_one_cycle_later_agrees():
+    transistor = np.array(RETURN)
+    shifted = np.concatenate([RETURN[:7], [-0.4], RETURN[7:-1]])
+    result = mismatch(transistor, shifted)
+    assert result["flips_model"][0] == 8
+    assert result["overshoot_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert result["pull_in_pct"] == 0.0

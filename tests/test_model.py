@@ -152,3 +152,70 @@ eprvcd div_d > divider.vcd
     highs = [(falls[falls > rise][0] - rise) / period for rise in rises[:2]]
     expected = [7.03, 11.03] if modulus == 13 else [16, 16]
     assert highs == pytest.approx(expected, abs=0.01)
+
+
+# ==============================================================================
+# Detector model threshold
+# ==============================================================================
+
+def detector_case(folder, name, balances, skews, first_late):
+    """The detector model alone: reference edges every 4 ns, div rising skews[k]
+    after edge k, sampled at the balance points after each history. Returns
+    late after each edge."""
+    detector = dict(balance=0.5 * sum(balances), balance_early=balances[0], balance_late=balances[1],
+                    resolve=40e-12)
+    corner = dict(vdd=0.7, rscale=1.0, cscale=1.0, wire=1.0)
+    offsets = model_deck.sampling_offsets(corner, detector)
+    lag = model_deck.reference_lag(corner)
+    edges = 1e-9 + 4e-9 * np.arange(len(skews))
+    for which, offset in offsets.items():
+        (folder / f"{name}_{which}.txt").write_text(model_deck.sample_table(edges, offset))
+    # div_d is the digital feedback half an edge ahead of its crossing
+    rows = ["0 0s"]
+    if first_late:
+        rows = ["0 1s", "0.5e-9 0s"]
+    for edge, skew in zip(edges, skews):
+        rise = edge + lag + skew - model_deck.EDGE / 2
+        rows += [f"{rise:.15e} 1s", f"{rise + 2e-9:.15e} 0s"]
+    (folder / f"{name}_div.txt").write_text("\n".join(rows) + "\n")
+    text = f"""detector model threshold
+.include {ROOT / 'model/detector.sp'}
+asample_early [se] early_clock
+asample_late [sl] late_clock
+adecide [sd] decide_clock
+adiv [div] div_source
+.model early_clock d_source(input_file="{name}_early.txt")
+.model late_clock d_source(input_file="{name}_late.txt")
+.model decide_clock d_source(input_file="{name}_decide.txt")
+.model div_source d_source(input_file="{name}_div.txt")
+xdet se sl sd div late detector_model resolve=38e-12
+vdummy dummy 0 0
+rdummy dummy 0 1k
+.tran 1p {edges[-1] + 3e-9:.6e}
+.control
+run
+eprvcd late div > {name}.vcd
+.endc
+.end
+"""
+    signals = run(folder, text, name)
+    return [int(signals["late"].at([edge + 1e-9])[0]) for edge in edges]
+
+
+@pytest.mark.skipif(not TOOLS, reason="ngspice or openvaf missing")
+@pytest.mark.parametrize("balances", [(-0.24e-12, -0.54e-12), (0.6e-12, -1.2e-12)])
+def test_detector_model_splits_at_the_balance_of_its_history(tmp_path, balances):
+    early, late = balances
+    # after an early decision the split lies at the early balance, after a late one at the late balance
+    skews = [-20e-12, early + 0.05e-12, -20e-12, early - 0.05e-12, 20e-12, late + 0.05e-12, 20e-12,
+             late - 0.05e-12]
+    decisions = detector_case(tmp_path, "split", balances, skews, first_late=False)
+    assert decisions == [0, 1, 0, 0, 1, 1, 1, 0]
+
+
+@pytest.mark.skipif(not TOOLS, reason="ngspice or openvaf missing")
+def test_detector_model_one_picosecond_off_the_balance_is_caught(tmp_path):
+    # a threshold moved by 1 ps, as an inverter ahead of the flop gave, flips these
+    decisions = detector_case(tmp_path, "near", (0.4e-12, 0.4e-12), [-20e-12, 0.4e-12 - 0.5e-12,
+                                                                      -20e-12, 0.4e-12 + 0.5e-12], first_late=False)
+    assert decisions == [0, 0, 0, 1]

@@ -313,29 +313,37 @@ def test_reference_edges_refuse_bad_lists():
 # Detector balance point on a known detector
 # ==============================================================================
 
-def fake_detector(balance, driver, resolve, initial_late=True):
+def fake_detector(balances, driver, resolve, previous_flipped=False):
     """A spice.run stand-in: late when the pin skew (source skew plus the
-    driver delay) exceeds the balance point."""
+    driver delay) exceeds the balance point of the previous decision's
+    history. previous_flipped gives the previous decision the other way."""
     def run(text, folder, name, tstop=None, minutes=5):
         skew = float(text.split("skew ", 1)[1].split(" ps", 1)[0]) * 1e-12
+        history = text.split("after a ", 1)[1].split(" decision", 1)[0]
         pin = skew + driver
-        late = pin > balance
-        values = dict(t_ref=70e-12, t_div=70e-12 + pin, v_late=0.7 if late else 0.0, t_end=260e-12)
+        late = pin > balances[history]
+        previous = (history == "late") != previous_flipped
+        values = dict(t_ref=70e-12, t_div=70e-12 + pin, v_late=0.7 if late else 0.0, t_end=260e-12,
+                      v_previous=0.7 if previous else 0.0)
         if "t_late" in text:
-            if late == initial_late:
+            if late == (history == "late"):
                 raise model_fits.spice.SimulationError("decision: measure failed: ['t_late']")
             values["t_late"] = 70e-12 + resolve
         return dict(values=values, cpu_s=0.1, deck=None)
     return run
 
 
-@pytest.mark.parametrize("balance", [0.43e-12, -2.7e-12])
-def test_detector_fit_finds_a_known_balance_point(monkeypatch, balance):
-    monkeypatch.setattr(model_fits.spice, "run", fake_detector(balance, 6.0e-12, 33e-12))
-    monkeypatch.setattr(model_fits.spice, "device_count", lambda text: 32)
-    fit = model_fits.fit_detector(dict(vdd=0.7, rscale=1, cscale=1, wire=1, process="tt", temp=25), "unused",
-                                  netlist=__file__)
-    assert fit["balance"] == pytest.approx(balance, abs=model_fits.TOLERANCE)
+CORNER_TT = dict(vdd=0.7, rscale=1, cscale=1, wire=1, process="tt", temp=25)
+
+
+@pytest.mark.parametrize("early, late", [(-0.24e-12, -0.54e-12), (-1.7e-12, 0.43e-12), (6.2e-12, -7.9e-12)])
+def test_detector_fit_finds_known_balance_points_after_each_decision(monkeypatch, early, late):
+    monkeypatch.setattr(model_fits.spice, "run", fake_detector(dict(early=early, late=late), 78e-12, 33e-12))
+    monkeypatch.setattr(model_fits.spice, "device_count", lambda text: 115)
+    fit = model_fits.fit_detector(CORNER_TT, "unused", netlist=__file__)
+    assert fit["balance_early"] == pytest.approx(early, abs=model_fits.TOLERANCE)
+    assert fit["balance_late"] == pytest.approx(late, abs=model_fits.TOLERANCE)
+    assert fit["balance"] == pytest.approx(0.5 * (early + late), abs=model_fits.TOLERANCE)
     assert fit["resolve"] == pytest.approx(33e-12)
 
 
@@ -343,12 +351,43 @@ def test_detector_fit_fails_when_late_never_moves(monkeypatch):
     def stuck(text, folder, name, tstop=None, minutes=5):
         if "t_late" in text:
             raise model_fits.spice.SimulationError("decision: measure failed: ['t_late']")
-        return fake_detector(0.4e-12, 6e-12, 30e-12)(text, folder, name)
+        return fake_detector(dict(early=0.4e-12, late=0.4e-12), 78e-12, 30e-12)(text, folder, name)
     monkeypatch.setattr(model_fits.spice, "run", stuck)
-    monkeypatch.setattr(model_fits.spice, "device_count", lambda text: 32)
+    monkeypatch.setattr(model_fits.spice, "device_count", lambda text: 115)
     with pytest.raises(FitError):
-        model_fits.fit_detector(dict(vdd=0.7, rscale=1, cscale=1, wire=1, process="tt", temp=25), "unused",
-                                netlist=__file__)
+        model_fits.fit_detector(CORNER_TT, "unused", netlist=__file__)
+
+
+def test_detector_fit_fails_without_a_flip_in_its_bracket(monkeypatch):
+    far = 2 * model_fits.WIDE_BRACKET
+    monkeypatch.setattr(model_fits.spice, "run", fake_detector(dict(early=far, late=far), 78e-12, 30e-12))
+    monkeypatch.setattr(model_fits.spice, "device_count", lambda text: 115)
+    with pytest.raises(FitError):
+        model_fits.fit_detector(CORNER_TT, "unused", netlist=__file__)
+
+
+def test_detector_fit_fails_when_the_previous_decision_is_not_the_history(monkeypatch):
+    monkeypatch.setattr(model_fits.spice, "run", fake_detector(dict(early=-0.5e-12, late=-0.8e-12), 78e-12, 30e-12,
+                                                               previous_flipped=True))
+    monkeypatch.setattr(model_fits.spice, "device_count", lambda text: 115)
+    with pytest.raises(FitError):
+        model_fits.fit_detector(CORNER_TT, "unused", netlist=__file__)
+
+
+def raw_rise(text):
+    values = text.split("vraw rawsrc 0 pwl(", 1)[1].split(")", 1)[0].split()
+    return float(values[2])
+
+
+def test_detector_deck_puts_the_previous_div_on_the_side_of_its_history():
+    late = model_fits.detector_deck(CORNER_TT, 0.0, __file__, "late", driver=60e-12)
+    early = model_fits.detector_deck(CORNER_TT, 0.0, __file__, "early", driver=60e-12)
+    assert raw_rise(late) - raw_rise(early) == pytest.approx(2 * model_fits.PREVIOUS_SKEW, abs=1e-15)
+    assert ".ic" not in late
+    slower = model_fits.detector_deck(CORNER_TT, 0.0, __file__, "early", driver=80e-12)
+    assert raw_rise(early) - raw_rise(slower) == pytest.approx(20e-12, abs=1e-15)
+    with pytest.raises(FitError):
+        model_fits.detector_deck(CORNER_TT, 0.0, __file__, "both")
 
 
 def test_code_weights_recover_a_short_tracking_msb():
@@ -385,3 +424,22 @@ def test_weighted_track_weights_each_bit():
     assert model_deck.weighted_track(known_table(), 8) == 8
     with pytest.raises(model_deck.ModelError):
         model_deck.weighted_track(table, 7.5)
+
+
+def test_centred_fine_moves_by_the_measured_miss_in_both_directions():
+    table = known_table()
+    base = float(model_deck.table_frequency(table, 16, 137))
+    slope = float(model_deck.table_frequency(table, 16, 138)) - base
+    assert model_fits.centred_fine(table, 16, 137, base - 2.2 * slope, base) == (16, 139)
+    assert model_fits.centred_fine(table, 16, 137, base + 2.2 * slope, base) == (16, 135)
+    assert model_fits.centred_fine(table, 16, 137, base, base) == (16, 137)
+
+
+def test_centred_fine_refuses_a_move_past_the_bank():
+    table = known_table()
+    base = float(model_deck.table_frequency(table, 16, 250))
+    slope = float(model_deck.table_frequency(table, 16, 251)) - base
+    with pytest.raises(FitError):
+        model_fits.centred_fine(table, 16, 250, base - 20 * slope, base)
+    with pytest.raises(FitError):
+        model_fits.centred_fine(table, 16, 250, float("nan"), base)

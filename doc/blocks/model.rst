@@ -9,15 +9,17 @@ Loop model
 1. Design
 =========
 
-The loop model is an ngspice deck in which the analog blocks are behavioural and
-the logic is the real RTL. The DCO is an OpenVAF model with a table of its 32
-bands, the divider is an XSPICE digital counter, the detector is an XSPICE flop
-at the fitted balance point, and the output gate is a digital copy of the
-outbuf cell. The logic runs through d_cosim (``build/logic/bbpll_ctrl_cosim.so``,
-output delay 50 ps). Every block is fitted to transistor runs at the corner of
-the run, through the corner's header and cell netlist. ``bbpll/model.py`` holds
-the interface, ``bbpll/model_deck.py`` the deck and its records,
-``bbpll/model_fits.py`` the fits and ``bbpll/model_figures.py`` the figures.
+The loop model is an ngspice deck in which the analog blocks are behavioural
+and the logic is the real RTL. The DCO is an OpenVAF model with a table of its
+32 bands, the divider is an XSPICE digital counter, the detector is a set of
+XSPICE flops at the fitted balance points, and the output gate is a digital
+copy of the outbuf cell. The logic runs through d_cosim
+(``build/logic/bbpll_ctrl_cosim.so``, output delay 50 ps). Every block is
+fitted to transistor runs at the corner of the run, through the corner's header
+and cell netlist, by one fit that the model bench and the loop bench both make
+(section 5). ``bbpll/model.py`` holds the interface, ``bbpll/model_deck.py``
+the deck and its records, ``bbpll/model_fits.py`` the fits and
+``bbpll/model_figures.py`` the figures.
 
 The blocks of the deck are listed below.
 
@@ -28,7 +30,7 @@ reference       deck                      PWL through 50 ohm x rscale, 20 ps ram
 DCO             ``model/dco.va``          band, fine and tracking codes through 20 ps
                                           dac_bridges
 divider         ``model/divider.sp``      core and restart flop, clocked from ck_div
-detector        ``model/detector.sp``     flop on the digital feedback
+detector        ``model/detector.sp``     flops on the digital feedback
 output gate     ``model/outbuf.sp``       clocked from ck_out by an adc_bridge
 logic           d_cosim                   digital in and out, ref through an adc_bridge
 monitor         optional subcircuit       inputs held low when absent
@@ -60,12 +62,16 @@ each band (0.053 to 0.09% per LSB at band 16, tt), hence the two shape terms.
 
 The tracking code enters as a fraction of a fine code: x is taken at
 fine + track_weight (track - 8), with track_weight 1/4 by design (four
-tracking units make one fine unit in the cell). It is fitted to the
-transistor run in the loop bench, and the other benches keep 1/4.
+tracking units make one fine unit in the cell). Each fine bit can carry its
+own weight relative to its binary weight (``weight_0`` to ``weight_7``, with
+``fine_offset`` keeping the weighted code on the plain one), and so can each
+tracking bit (``track_bit_0`` to ``track_bit_3``). The weights are fitted to
+DCO point runs at the codes that a run holds (section 5). Without them the
+bits are binary.
 
-With ``use_table = 0`` the geometric law of the settling run applies, with
-f_band, k_fine, band_ratio and band_ref as before, and the tracking code
-entering the fine code in the same way.
+With ``use_table = 0`` a geometric law applies instead (f_band, k_fine,
+band_ratio and band_ref), with the tracking code entering the fine code in
+the same way. No bench uses it now.
 
 The start and step parameters are listed below.
 
@@ -115,18 +121,17 @@ max step late.
 ngspice then takes a step that the bound does not limit. Such a miss moves a
 feedback edge only when it falls on the DCO edge that launches it.
 
-The detector does not look at an analog waveform at all. Its flop is clocked by
-a d_source whose events are the reference crossings given to the run plus the
-balance point, less half the div edge, and it samples the digital feedback
-before its dac_bridge. Both event times are exact, so the decision has no step
-error and a phase modulation of a few ps in the edge list reaches the detector
-as given. No finer step is needed in any run. A PRESET run at 10 steps a cycle
-gave the same decisions and codes over 150 cycles as one at 50, with phase
-errors within 0.1 ps, at half the CPU. The step counts of the bench were
-chosen against runs at 50 steps a cycle, at every corner (design notes,
-section 16).
-XSPICE clamps every gate and bridge delay below 1 ps to 1 ps, which the
-divider's lags include.
+The detector does not look at an analog waveform at all. Its sampling flops are
+clocked by two d_sources whose events are the reference crossings given to the
+run plus the balance point after an early and after a late decision, less half
+the div edge, and they sample the digital feedback before its dac_bridge. All
+event times are exact, so the decision has no step error and a phase modulation
+of a few ps in the edge list reaches the detector as given. No finer step is
+needed in any run. A PRESET run at 10 steps a cycle gave the same decisions and
+codes over 150 cycles as one at 50, with phase errors within 0.1 ps, at half
+the CPU. The step counts of the bench were chosen against runs at 50 steps a
+cycle, at every corner (design notes, section 16). XSPICE clamps every gate and
+bridge delay below 1 ps to 1 ps, which the divider's lags include.
 
 4. Divider, detector and output gate
 ====================================
@@ -136,7 +141,8 @@ bridged ck_div, programmed and restarted by the logic's digital outputs (or-ed
 with the bench's hold). A flop on the rising clock edge retimes restart, as in
 the transistor divider, so the first rising output is launched by the
 (N+1)th clock edge after the release. The divider fit counts these edges on
-the transistors (14 at N = 13 and 27 at N = 26, tt). It refuses a smaller
+the transistors (14 at N = 13 and 27 at N = 26, tt), at N = 26 on the probe of
+the whole deck (section 5). It refuses a smaller
 count, and reads a larger one as a delay longer than a DCO period, which the
 edge times alone give only modulo a period. A release in the last quarter of a
 period before a DCO edge is counted from the edge after, because the
@@ -157,13 +163,19 @@ fine search read as a 4% frequency error. The digital feedback also drives
 the logic's div_clk, and a dac_bridge with 20 ps edges makes div and divb for
 a monitor.
 
-The detector (``model/detector.sp``) is a d_dff that stores the inverse of the
-feedback at the sampling instant, so late is 1 when the feedback crossing came
-after the reference crossing plus the balance point. Its clock-to-late delay is
-the transistor detector's time from the reference crossing to late near the
-balance point. The metastability window is not modelled: every bisection run of
-the transistor detector, down to 0.1 ps from the balance point, had late at a
-rail 200 ps after the reference edge, and the logic takes late 2 ns later
+The transistor detector's balance point depends on the decision that its latch
+holds from the cycle before. The detector (``model/detector.sp``) therefore
+samples the feedback at two instants after each reference crossing, the balance
+point after an early decision and that after a late one, and the decision that
+late holds picks the sample. late is 1 when the feedback crossing came after
+the reference crossing plus the balance point of that history. The flops take
+div itself and give late on their inverted output, because an inverter ahead of
+the flop moved the threshold by 1 ps. An output flop clocked 10 ps after the
+later instant sets late, with a delay that makes late follow the reference
+crossing by the transistor detector's time from the reference crossing to late
+(resolve). The metastability window is not modelled: every bisection run of the
+transistor detector, down to 0.1 ps from the balance point, had late at a rail
+200 ps after the reference edge, and the logic takes late 2 ns later
 on the falling edge and acts on it at the next rising edge, 4 ns after the
 decision.
 
@@ -175,28 +187,109 @@ inside half a period of the fastest band. The flops start at 0.
 5. Fits
 =======
 
-The fits are made by ``model.make_fits`` from transistor runs at the corner.
-They are listed below.
+The fits are made by ``model.make_fits`` from transistor runs at the corner,
+at N = 13 and 26 in the model bench and at N = 26 alone in the loop bench.
+Both benches call the same function, and the loop bench starts its
+transistor runs from the fit's probe. The transistor runs are of four kinds.
 
-==========  ==============================================  ====================
-Fit         Transistor runs                                 Result
-==========  ==============================================  ====================
-DCO table   64 points, both fine ends of every band         f_lo, f_hi
-fine shape  fine 64, 128 and 192 at bands 0, 16 and 31      curve, bend
-detector    bisection on the input skew (0.1 ps), then one  balance, resolve
-            run timed near the balance point
-divider     DCO, divider, retimer and detector load, from   delay, high times
-            a restart to three feedback edges, N = 13 and   and edges from the
-            26 at the table's code for N x 250 MHz          release
-==========  ==============================================  ====================
+- DCO point runs: the transistor DCO alone (115 devices), timed over whole
+  periods (``bbpll.dco.point``, as in the dco bench).
+- Probe: the whole transistor deck less the monitor's TDC (556 devices) with
+  the logic through d_cosim, at the band table's codes for 6.5 GHz. The
+  reset codes are followed by the preset codes with the tracking gear at
+  zero gains, so the codes hold and every block runs as in lock, and the
+  divider is held in restart until a release and then runs two whole
+  feedback periods. The DCO's frequency is taken over the second, because
+  over the first it still rose by about 100 ppm at tt after the preset codes
+  and the output gate came on.
+- Detector bisection: the transistor bbpd with the retimer driving div and
+  divb from a DCO-like clock, the monitor's front end idle on ref and div,
+  the reference through 50 ohm with 20 ps edges, and the wire loads of the
+  analog top (115 devices). A previous decision of the wanted history comes
+  first, with the reference low for the 2 ns that it is low in the loop, then
+  the decided edge. The bisection on the skew ends at 0.1 ps.
+- Divider run: the transistor DCO, divider and retimer with the detector as
+  load, from a restart to three feedback periods later, at a 2.5 ps time
+  step. It is made at N = 13 only.
 
-The DCO points are those of the dco bench (``bbpll.dco.point``). The fine shape
-fits the 9 interior points within 0.011% at tt, and all 30 interior points of a
-denser run (10 codes at three bands) within 0.036%, about half a fine LSB. The
-fine MSB carry (127 to 128) is a smaller step than its neighbours on the
-transistors, which a smooth shape cannot follow. The divider fit refuses a run
-whose feedback periods do not each hold N DCO edges. It runs at a 2.5 ps max
-step (1.9 ps in the loop bench), which moved the fitted delay by 0.13 ps at tt.
+Every parameter of the model and the run that gives it are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 54
+
+   * - Parameter
+     - Run
+     - Detail
+   * - f_lo_00 to f_hi_31 (band table)
+     - DCO point runs, probe
+     - Both fine ends of every band (64 runs) at the dco bench's time step.
+       Every band is then scaled by the probe's frequency over the table's
+       at the probe's codes.
+   * - curve, bend (fine shape)
+     - DCO point runs
+     - Fine codes 64, 128 and 192 at bands 0, 16 and 31 (9 runs).
+   * - deck over point run
+     - probe, DCO point run
+     - The probe's frequency over that of a DCO point run at the same codes
+       at the deck's time step (1.9 ps) over 26 periods. It scales every
+       point run at the held codes.
+   * - band, fine and tracking code at each N
+     - probe (N = 26), DCO point runs
+     - The table's code for N x 250 MHz, measured in the probe at N = 26
+       and by a DCO point run at N = 13, and moved by the table's slope to
+       the fine code nearest the target. The tracking code is the held
+       code whose scaled frequency lies nearest the target.
+   * - weight_0 to weight_7, fine_offset
+     - DCO point runs
+     - At each N, the codes that runs there hold: tracking codes 4 to 12 at
+       the fine code, and the fine codes either side at tracking code 8
+       (11 runs), at 1.9 ps over 26 periods, scaled by the deck over point
+       run ratio and fitted by least squares
+       (``model_fits.code_weights``).
+   * - track_weight, track_bit_0 to track_bit_3
+     - DCO point runs
+     - The same runs. Each tracking bit is weighted on its own, because the
+       bank steps unevenly.
+   * - divider delay and high times, N = 26
+     - probe
+     - The probe's feedback edges after the release. The delay is
+       counted from the (N+1)th DCO edge after the restart, so it carries
+       no ambiguity of one DCO period. It serves N = 16 to 26.
+   * - divider delay and high times, N = 13
+     - divider run
+     - At the codes held at N = 13, counted in the same way. It serves
+       N = 13 to 15.
+   * - balance_early, balance_late
+     - detector bisection
+     - Skew of div against ref at the pins where late flips, after an early
+       and after a late previous decision. balance is their mean.
+   * - resolve
+     - detector bisection
+     - One more run after an early decision, with a late decision 0.1 ps
+       past the balance. Time from the reference crossing to late.
+   * - output gate delays
+     - none
+     - 10, 8 and 5 ps by design (section 4).
+   * - sharpness, rout, edge_step
+     - none
+     - 6, 100 ohm and 0.05 ps (sections 2 and 3).
+
+The fine shape fits the 9 interior points within 0.011% at tt, and all 30
+interior points of a denser run (10 codes at three bands) within 0.036%,
+about half a fine LSB. The fine MSB carry (127 to 128) is a smaller step than
+its neighbours on the transistors, which a smooth shape cannot follow. The
+divider fit refuses a run whose feedback periods do not each hold N DCO
+edges.
+
+The bit weights apply where a run holds codes near its target: the loop
+bench's model runs and settling run and the model bench's bandwidth and
+calibration runs, all at N = 26 (``model.at_modulus``, which gives N = 13 to
+15 the weights fitted at N = 13 and the rest those at N = 26). The cold
+starts sweep the whole fine range and take the scaled table with binary fine
+bits and a tracking weight of 1/4. The model bench prints
+``deck_error_ppm``, the model DCO at the probe's codes against the probe's
+own frequency there, as a check of the scaling and the weights.
 
 6. Runs
 =======
@@ -236,6 +329,8 @@ gear_shift_glitches                 clk_out pulses under 40% of the DCO period p
                                     periods under 90% of nominal, summed
 band_fail_nN_pK                     band_fail of each cold start
 feedback_error_nN_pK                feedback edges over 64 cycles after lock, less 64
+deck_error_ppm                      model DCO at the probe's codes against the probe
+                                    (section 5), no row
 devices, sim_ns, cpu_s              the whole bench
 ==================================  ================================================
 
@@ -251,7 +346,9 @@ one, 1/(N x 250 MHz). ``make cold-starts`` runs the same starts at every N from
 The figures below come from the model (not from the schematic), in the
 sign-off run by CI on a clean clone of commit f548c23: fits made in the
 bench at each corner, then the eight cold starts, the bandwidth run and the
-two monitor calibrations.
+two monitor calibrations. Those fits came before the fit of section 5 (no
+probe, binary fine bits, a tracking weight of 1/4), so the figures are not
+those of the present model.
 
 =====================================  ===============  ===============  ===============
 Figure                                 tt               ss_hot           ff_cold
@@ -283,56 +380,20 @@ record is in the cold-start record (doc/cold_starts.rst).
 9. Settling run
 ===============
 
-The loop bench's settling run uses the same DCO model with ``use_table = 0``
-(the geometric law fitted by ``behaviour.fit_dco``), ``divider_model_pair`` of
-``model/divider.sp`` with delays from ``behaviour.divider_delays`` (its own
-bridge lag of 3 ps), and the transistor detector. It is described with the
-loop bench.
+The loop bench's settling run uses the same DCO model with the fit's band
+table and the bit weights at N = 26, ``divider_model_pair`` of
+``model/divider.sp`` with delays from ``behaviour.divider_delays`` for the
+probe's divider fit (its own bridge lag of 3 ps), and the transistor
+detector. It is described with the loop bench.
 
 10. Model agreement
 ===================
 
-The loop bench runs the model beside its transistor run and prints
-``step_mismatch_pct`` (row model_agreement, at most 20%). Both runs start
-from PRESET in the coarse tracking gear at the same band and fine code, with the
-first feedback edge at the same error (the transistor run's first error), and
-every reference edge from the second cycle in lock on is moved 10 ps late.
-The model takes the loop bench's own fits at that corner: the DCO law scaled
-to the transistor deck's frequency at the run's codes, with the fine gain
-over three codes either side, the divider delay and duty from the transistor
-run, and the transistor detector's balance point.
-
-The table DCO is then fitted once more to the transistor run itself. Every
-pair of fine and tracking codes that the deck held for a whole reference
-cycle gives its frequency from that cycle's feedback period, and the fine
-bits that differ between those codes, and the tracking weight when the
-tracking code differs, are weighted (``weight_0`` to ``weight_7``,
-``track_weight`` and ``fine_offset`` of ``model/dco.va``) to meet them in a
-least-squares sense. The deck's period
-is modulated by about 0.1 ps within each reference cycle, and its steps
-between neighbouring codes differ by up to half a code (143 to 144 at tt),
-which neither the point runs nor the probe resolve. With the DCO taken from
-the same run, the comparison judges the loop's decisions and timing: the
-detector, the logic's latency and gains, and the divider. The model run takes
-500 steps a DCO cycle, so that the DCO edge that launches the first feedback
-edge lands within 0.3 ps of its crossing. Because that edge lands one step
-late for some start requests, the reachable start errors have gaps of one
-step, and a start that falls in one is run again at 530 or 470 steps a
-cycle.
-
-The figure is defined as follows.
-
-1. Each record holds the phase error at the detector inputs, one value per
-   reference cycle from the first cycle in lock, so the two are aligned by
-   cycle with no time shift.
-2. The model run is repeated with its request corrected until its first
-   error is within 0.05 ps of the transistor run's (loop bench chapter,
-   section 5). Each response is
-   (before - error) / step, with the record's error in the cycle before the
-   step.
-3. The window runs from the step cycle to the cycle in which the later of
-   the two records first decides the other way from its decision in the step
-   cycle, which ends its pull-in. After it the decisions alternate and the
-   two limit cycles run at unrelated phases.
-4. The figure is the largest absolute difference of the responses over the
-   window, in percent of the step.
+The loop bench runs this model beside each of its two transistor step runs,
+from the fit of section 5 at the same corner, and prints
+``step_mismatch_pct`` (row model_agreement, at most 20%). Each model run
+starts from PRESET in the fine tracking gear at its step run's codes, with
+its first feedback edge at the step run's first error, and takes the same
+reference step in the same cycle. The start error is the only value taken
+from the step run. The runs and the figure are described in the loop bench
+chapter, section 5.

@@ -83,17 +83,27 @@ Total                          263
 2. Results
 ----------
 
-The figures below come from the schematic (transistors) with benches/tdc.py
-at the default trim (``python3 benches/tdc.py --corner C``, and
-``SIGNOFF_WIRE=2`` for the last column). One transient holds three
-conversions of 20, 40 and 60 ps between the start and stop pins, each after
-its own reset, with 20 ps source edges through inverter drivers, at a time
-step of at most 2.5 ps. Each column is one run on the shared machine with
-other simulations running (load average 3 to 6).
-The LSB (lsb_ps) is one over the least-squares slope of code against the
-measured interval, and the offset is the interval that the fit puts at code
-zero. The ring LSB (lsb_rings_ps) is TA - TB from the free-running ring
-periods of the 60 ps conversion.
+The tdc bench (benches/tdc.py) converts intervals of 20, 40 and 60 ps
+between the start and stop pins at the default trim, each in a deck of its
+own from reset, with 20 ps source edges through inverter drivers, at a time
+step of at most 2.5 ps. Each deck pauses 0.7 ns after done rises, so that
+the code is seen to hold over the last 0.5 ns, and runs at least 5 ns past
+the start edge, so that the rings are still timed when done rises on the
+first laps. A converter whose done never rises runs to the end of a window
+sized for the slowest corner. The LSB (lsb_ps) is one over the
+least-squares slope of code against the measured interval, and the offset
+is the interval that the fit puts at code zero. The ring LSB (lsb_rings_ps)
+is TA - TB from the free-running ring periods of the 60 ps conversion.
+
+The figures below come from the schematic (transistors) with the bench's
+former deck, one transient that held the three conversions, each after its
+own reset (``python3 benches/tdc.py --corner C``, and ``SIGNOFF_WIRE=2`` for
+the last column). Each column is one run on the shared machine with other
+simulations running (load average 3 to 6). Run side by side with that
+former deck, the present decks gave the same codes, LSB, offset and ring
+periods at every corner and wire load, and a ring LSB within 0.002 ps, with
+38.3 ns simulated at tt against 49.8 (design notes, section 16, "Block
+benches with the same figures"). The cpu_s row is that of the former deck.
 
 =================  ========  =========  =========  ==============
 Figure             tt        ss_hot     ff_cold    tt, wire = 2

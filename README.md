@@ -70,8 +70,8 @@ Icarus and Verilator.
 | jitter (ps rms) | <= 5 | 1.90 | 1.90 | 2.01 | estimate |
 | logic_bench, logic_reset (failures, unknowns) | 0 | 0, 0 | | | RTL |
 | flow_unconstrained (endpoints after floorplan) | 0 | 0 | | | logic flow |
-| flow_drc (violations after routing) | 0 | 0 | | | routed logic |
-| flow_setup, flow_hold (worst slack, slow and fast, ps) | >= 0 | +58.3, +22.8 | | | routed logic |
+| flow_drc (violations after routing) | 0 | 0 | | | routed logic, `make flow` |
+| flow_setup, flow_hold (worst slack, slow and fast, ps) | >= 0 | +48.2, +27.3 | | | routed logic, `make flow` |
 | monitor_lsb_trimmed (ps) | <= 3 | 2.22 | 3.62 | 1.59 | schematic, not met |
 | duty_monitor_error, _range_low, _range_high | | | | | not built |
 
@@ -80,10 +80,14 @@ specification sets it, and so is the stretch goal of 4 ps rms of jitter.
 The monitor's LSB after the logic's own trim search misses 3 ps at ss_hot,
 and the duty-cycle monitor is not built yet; both stand in
 `signoff/pending`, which CI prints.
-The logic's rows come from the stock OpenROAD flow of bbpll_ctrl (10071
-cells, 1119 um^2; setup slack +58.3 ps slow and +480.3 ps fast, hold slack
-+70.7 ps slow and +22.8 ps fast, 5% derate), which the sign-off run makes on
-four threads after a check for unconstrained endpoints at floorplan. The
+The logic's rows come from the stock OpenROAD flow of bbpll_ctrl, which the
+sign-off run makes on four threads after a check for unconstrained endpoints
+at floorplan. The routed figures are those of `make flow` on this machine on
+2026-12-23, on two threads, on the logic of 0e9bb52 with the present flow
+configuration (9750 cells, 1097 um^2; setup slack +48.2 ps slow and
++241.7 ps fast, hold slack +84.3 ps slow and +27.3 ps fast, 5% derate). The
+sign-off run met the same rows on the logic before its reset release was
+synchronised. The
 faults pi_sign_slip, tdc_arbiter_swap, dco_track_weight, flow_script (the
 reference clock created on a port that does not exist) and
 flow_feedback_clock (the same slip on the feedback clock), both caught at
@@ -127,8 +131,9 @@ make test
 
 `make signoff` runs the whole sign-off, and `.ci/run` does all of this on a
 clean clone. `make flow` takes the logic through the stock
-OpenROAD-flow-scripts flow under `$FLOW_HOME` (43 CPU minutes on four
-threads in the sign-off run above), `make flow-plot` draws the routed logic with the klayout module of
+OpenROAD-flow-scripts flow under `$FLOW_HOME` (30 CPU minutes and 17
+minutes of wall time on two threads with `NUM_CORES=2`, four threads when
+it is unset), `make flow-plot` draws the routed logic with the klayout module of
 `$PYTHON_EXE`, and `make equiv` proves the logic equivalent to the committed
 RTL with yosys. Longer runs outside CI (`make crossings`,
 `make monitor-seeds`, `make cold-starts`, `make loop-wire2`, `make dco-plot`,
