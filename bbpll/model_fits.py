@@ -416,7 +416,10 @@ T_STOP         = T_REF + 260e-12
 CLOCK_HZ       = 6.5e9       # retimer clock, the DCO at N = 26
 CLOCK_LEAD     = 8           # clock periods before each launch
 DIV_HIGH       = 6           # clock periods of div high after the previous launch
-PREVIOUS_SKEW  = 3e-12       # previous div this far on its side of the balance
+# Previous div this far on its side of the driver-corrected zero, and
+# further when that leaves the previous decision on the wrong side, as at
+# ss_hot with doubled wire loads.
+PREVIOUS_SKEWS = (3e-12, 8e-12)
 DRIVER_GUESS   = 70e-12      # retimer clock to div at the pins, before it is measured
 TOLERANCE      = 0.1e-12
 BRACKET        = 4e-12       # bisection either side of the driver-corrected zero
@@ -429,7 +432,11 @@ def _clock_burst(last, count, period):
     return [last - k * period for k in range(count - 1, -1, -1) if last - k * period >= 30e-12]
 
 
-def detector_deck(corner, skew, netlist, history="early", driver=DRIVER_GUESS):
+class PreviousDecisionError(FitError):
+    pass
+
+
+def detector_deck(corner, skew, netlist, history="early", driver=DRIVER_GUESS, previous_skew=PREVIOUS_SKEWS[0]):
     """One reference edge into the transistor bbpd after a previous decision
     of the given history. The retimer's clock falls skew after the reference
     source starts to rise, so that div rises about driver later."""
@@ -438,7 +445,7 @@ def detector_deck(corner, skew, netlist, history="early", driver=DRIVER_GUESS):
     period = 1.0 / CLOCK_HZ
 
     # launches: previous div on its side of the balance, its fall, this div
-    previous = T_PREVIOUS - driver + (PREVIOUS_SKEW if history == "late" else -PREVIOUS_SKEW)
+    previous = T_PREVIOUS - driver + (previous_skew if history == "late" else -previous_skew)
     launch = T_REF + skew
     fall = previous + DIV_HIGH * period
     first = _clock_burst(previous, CLOCK_LEAD + 1, period) + [previous + k * period for k in range(1, DIV_HIGH + 1)]
@@ -461,7 +468,7 @@ def detector_deck(corner, skew, netlist, history="early", driver=DRIVER_GUESS):
            f"{T_REF - REF_LOW:.6e} {{vdd}}", f"{T_REF - REF_LOW + REF_EDGE:.6e} 0",
            f"{T_REF:.6e} 0", f"{T_REF + REF_EDGE:.6e} {{vdd}}"]
     junction = "asej=4.32e-15 adej=4.32e-15 psej=3.2e-7 pdej=3.2e-7"
-    return f"""bbpd decision at skew {skew * 1e12:.3f} ps, after a {history} decision
+    return f"""bbpd decision at skew {skew * 1e12:.3f} ps, after a {history} decision, previous div {previous_skew * 1e12:.0f} ps off
 {spice.header(corner)}.include {Path(netlist).resolve()}
 .option method=trap
 vdda vdda 0 {{vdd}}
@@ -509,8 +516,9 @@ def fit_detector(corner, folder, netlist=None):
     cost = dict(cpu_s=0.0, sim_ns=0.0, devices=0, runs=0)
     driver = DRIVER_GUESS
 
-    def run(skew, history, extra=""):
-        text = detector_deck(corner, skew, netlist, history, driver).replace(".end\n", extra + ".end\n")
+    def run(skew, history, extra="", previous_skew=PREVIOUS_SKEWS[0]):
+        text = detector_deck(corner, skew, netlist, history, driver, previous_skew).replace(".end\n",
+                                                                                              extra + ".end\n")
         result = spice.run(text, folder, f"decision_{history}", tstop=T_STOP, minutes=5)
         cost["cpu_s"] += result["cpu_s"]
         cost["sim_ns"] += T_STOP * 1e9
@@ -522,32 +530,50 @@ def fit_detector(corner, folder, netlist=None):
     values = run(0.0, "early")
     driver = values["t_div"] - values["t_ref"]
     balances = {}
-    for history in HISTORIES:
-        def decide(skew, history=history):
-            values = run(skew, history)
+    def bisect(history, previous_skew):
+        def decide(skew):
+            values = run(skew, history, previous_skew=previous_skew)
             if (values["v_previous"] > vdd / 2) != (history == "late"):
-                raise FitError(f"the previous decision at skew {skew * 1e12:.3f} ps was not {history}")
+                raise PreviousDecisionError(f"the previous decision {previous_skew * 1e12:.0f} ps off at skew "
+                                            f"{skew * 1e12:.3f} ps was not {history}")
             late = values["v_late"]
             if 0.1 * vdd < late < 0.9 * vdd:
                 raise FitError(f"detector unresolved at skew {skew * 1e12:.3f} ps (late {late:.3f} V)")
             return late > vdd / 2, values["t_div"] - values["t_ref"]
         try:
-            balances[history], _ = detector.balance_point(decide, -driver - BRACKET, -driver + BRACKET, TOLERANCE)
+            return detector.balance_point(decide, -driver - BRACKET, -driver + BRACKET, TOLERANCE)[0]
+        except PreviousDecisionError:
+            raise
         except ValueError:
             try:
-                balances[history], _ = detector.balance_point(decide, -driver - WIDE_BRACKET, -driver + WIDE_BRACKET,
-                                                              TOLERANCE)
+                return detector.balance_point(decide, -driver - WIDE_BRACKET, -driver + WIDE_BRACKET,
+                                              TOLERANCE)[0]
+            except PreviousDecisionError:
+                raise
             except ValueError as error:
                 raise FitError(f"detector after a {history} decision: {error}") from None
+
+    previous = {}
+    for history in HISTORIES:
+        for attempt, previous_skew in enumerate(PREVIOUS_SKEWS):
+            try:
+                balances[history] = bisect(history, previous_skew)
+                previous[history] = previous_skew
+                break
+            except PreviousDecisionError:
+                if attempt == len(PREVIOUS_SKEWS) - 1:
+                    raise
 
     # late timed for a late decision that leaves an early latch
     skew = balances["early"] - driver + TOLERANCE
     try:
-        values = run(skew, "early", f".meas tran t_late when v(late)={vdd / 2} rise=1 from={T_REF:.6e}\n")
+        values = run(skew, "early", f".meas tran t_late when v(late)={vdd / 2} rise=1 from={T_REF:.6e}\n",
+                     previous["early"])
     except spice.SimulationError as error:
         if "t_late" not in str(error):
             raise
         raise FitError("late did not rise for a late decision after an early one") from None
     resolve = values["t_late"] - values["t_ref"]
     return dict(balance=0.5 * (balances["early"] + balances["late"]), balance_early=balances["early"],
-                balance_late=balances["late"], resolve=resolve, tolerance=TOLERANCE, **cost)
+                balance_late=balances["late"], resolve=resolve, tolerance=TOLERANCE,
+                previous_skew_early=previous["early"], previous_skew_late=previous["late"], **cost)

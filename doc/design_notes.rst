@@ -1926,6 +1926,23 @@ Flow CPU with fewer reports and a denser floorplan
    from 1106 to 1097 um^2, with no route violation before or after. The logs
    and thread counts of the runs before the last were not kept.
 
+Detailed routing's iterations
+   Global routing fills about 22% of the tracks on M2 and M3, so detailed
+   routing's CPU goes into its first two iterations, which route everything
+   (1646 violations left) and then rip up and reroute everything (113
+   left). Every later iteration removes violations up to the one that
+   clears the last, so the iteration count was not cut. Two settings were
+   run with ``make flow`` on two threads, each beside a run of the present
+   settings. A detail-placement padding of two sites took more routing CPU
+   (1149 against 1035 s) and cost 24.5 ps of setup slack at the slow
+   corner. Global-routing adjustments of 0.8 on M2, 0.6 on M3 and 0.3 on M4
+   to M7 in place of 0.5 on every layer moved most of M2's demand to M4,
+   left 1418 violations after the first iteration and none after the
+   fifth, and gave a setup slack of +66.56 ps at the slow corner. It took
+   1051 CPU s against 1261 s for the present settings in the same pair,
+   16.6% less, with the same figures in two runs. It is not in the flow
+   yet, because it came after the clean-clone CI run of these settings.
+
 18. Lock supervision and the logic's timing
 ===========================================
 
@@ -2377,3 +2394,166 @@ step of a fiftieth of the period, and 9.5% below it at a hundredth, within
 the 30% that the check allows, so the estimate was not changed. The figure
 of merit reads -162.8 to -164.1 dB against a bound of -168.3 dB for an
 inverter ring at tt, so the ring lies 4.3 to 5.5 dB above the bound, not 2 dB.
+
+22. One loop model
+==================
+
+The model rows came from the model bench's own fits, while model_agreement
+judged a second model that the loop bench fitted for itself. Run against the
+loop bench's transistor step records of the clean-clone CI of 8f5ea40, the
+model bench's fits read step_mismatch_pct of 211.9% at tt, 68.8% at ss_hot
+and 9.4% at ff_cold. There is now one fit, ``bbpll.model.make_fits``, which
+both benches call, and the loop bench compares the model with an early and
+a late reference step. The run behind each model parameter is listed in the
+document Loop model. The figures below come from the loop and model benches
+by hand on the working tree of 2026-12-23 (schematic for the transistor
+runs, model for the model runs) unless a run is named.
+
+DCO table at another time step
+   The model bench's DCO points ran at a time step of about 2.78 ps and the
+   transistor deck at 1.9 ps, and the table was never scaled to the deck.
+   At the probe's codes it was 307 ppm fast at tt and 110 ppm at ss_hot. The
+   table is now scaled by a probe of the whole transistor deck over a DCO
+   point run at the same codes and the deck's time step, and the bit
+   weights come from point runs at that step at the codes that the runs
+   hold. The table's own runs sat about a fine code from the point runs at
+   tt (table scale 0.99971, deck over point run 0.99903).
+
+Probe read in its first feedback period
+   Timed over its first feedback period, the probe read about 100 ppm off
+   the frequency that the deck holds a cycle later, because the divider's
+   release and the last code change still moved the ring's phase. The
+   probe now runs two more reference cycles and is timed over its second
+   whole feedback period.
+
+Point runs too short
+   Point runs over five DCO periods at the deck's time step scattered by
+   about 30 ppm at tt, a tenth of a ps a reference cycle, which is a
+   quarter of the pull-in rate's difference that the step comparison can
+   see. They now run over 26 periods, as long as a feedback period.
+
+Divider delay a DCO period off
+   The divider delay was taken from the DCO edge nearest the feedback edge,
+   so at ss_hot the model bench fitted 157.7 ps where the probe gave 7.0 ps,
+   a DCO period apart. It is now counted from the (N+1)th DCO edge after the
+   divider's restart, which is the edge that launches the feedback edge:
+   132.4 ps at tt, 7.0 ps at ss_hot and 116.1 ps at ff_cold at N = 26.
+
+Cold starts on binary bits
+   The cold starts and the preset starts took the scaled table with binary
+   fine bits and a tracking weight of 1/4, while the bandwidth run took the
+   weights fitted at N = 26. Every model run now takes the weights fitted
+   at the N it runs (those of N = 13 up to N = 15, those of N = 26 above).
+
+Detector balance from a DC point
+   The bisection deck started from a DC point with the SR latch set by .ic
+   to the previous decision. At tt it read balance points of -0.24 ps after
+   an early decision and -0.54 ps after a late one, while the transistor
+   runs' decisions bracket the deck's own at -0.74 to -0.44 ps after an
+   early decision and -0.776 to -0.727 ps after a late one. The StrongARM's
+   floating nodes keep the charge of the previous evaluation and precharge.
+   The deck now makes a previous decision of the wanted history first,
+   3 ps on its side of the balance, with the reference low for 2 ns before
+   the decided edge as in the loop. It reads -0.57 and -0.83 ps at tt,
+   -1.52 and -1.77 ps at ss_hot and -0.58 and -0.83 ps at ff_cold. A whole
+   4 ns previous cycle read -0.535 and -0.83 ps at tt, so the reference is
+   held high for 0.5 ns only. With the reference low for 1 ns the balance
+   read -0.78 and -1.065 ps, so the low time is kept whole. The clock runs
+   only for eight periods before each launch, which moved no balance point
+   and cut the run's CPU by a tenth. The fit takes 20 runs and 122 CPU s at
+   tt against 24 runs and 44 s from the DC point, because each run
+   simulates 3.3 ns. Its bisection starts 4 ps either side of the
+   driver-corrected zero and widens to 15 ps when that holds no flip.
+
+Previous decision on the wrong side
+   The previous decision's div is placed 3 ps on its side of the
+   driver-corrected zero. At ss_hot with doubled wire loads the balance
+   after a late decision lies at -3.21 ps, so a previous div 3 ps early
+   decided late, and the fit stopped. When the previous decision lands on
+   the wrong side, the bisection of that history is now repeated with the
+   previous div 8 ps off. The runs with normal wire loads keep 3 ps, and
+   their balance points are unchanged.
+
+Step comparison through the return
+   model_agreement compared the first flip of one early step, about ten
+   cycles of slew at one code. With a step each way, the comparison first
+   ran cycle by cycle through the return, and a model whose first flip came
+   one cycle after the deck's, at 0.01 ps of margin on the balance, read
+   32% from the shifted overshoot alone. The pull-in is now compared cycle
+   by cycle up to the earlier first flip, and the overshoot and return as
+   the move since each record's own first flip, up to the later second
+   flip. At ff_cold the deck decided early at -0.63 ps in cycle 11 of the
+   early step and the model late at -0.51 ps, against a balance of
+   -0.58 ps after an early decision. The model's integrator then stepped a
+   cycle sooner after its flip, and the early step read 16.49%, the
+   closest of the three corners to the row.
+
+Step runs too short for the return
+   With the step runs cut to 16 cycles after the step, the second flip of
+   the early step at tt came after the run's end, the comparison could not
+   be made and the bench failed. The runs keep 19 cycles after the step.
+
+Settling run stopped on a time step
+   At ff_cold the settling run at 25.5 steps a DCO period stopped 725 ns in
+   with a time step too small. The cause was not found. A settling run that
+   stops so is now repeated at 26.5 and then
+   24.5 steps a period, and the bench prints the count it ran at. The run
+   at 26.5 settled at cycle 83.
+
+Settling run judged from its first locked cycle
+   The settling run was judged from its settled cycle, because the period
+   check failed on one-code drops in the acquisition (section 2). With the
+   check allowing for the code's latency, it is judged from the first
+   cycle with the lock flag up. The PRESET start raises the flag in the
+   record's first cycle at every corner, so the whole pull-in from 250 ps is
+   judged: 93, 76 and 83 period checks with no error at tt, ss_hot and
+   ff_cold.
+
+Tracking-weight fault no longer caught
+   The noise bench takes the limit cycle under the planted tracking-weight
+   fault from the loop model. Its detector had an inverter ahead of its
+   flop, whose 1 ps delay put the threshold 1 ps off the fitted balance.
+   The detector now samples div itself and decides at its fitted balance,
+   and under the fault the jitter row read 4.48, 4.18 and 4.79 ps at tt,
+   ss_hot and ff_cold in the clean-clone CI of 1d3d05e (limit 5 ps),
+   against 5.296 ps at tt before. The jitter on the design stayed at
+   1.90 ps at tt. No row that CI runs catches the fault now, and it stays
+   in the configuration as a listed miss in signoff/pending. The
+   fine-weight fault, outside CI, was run by hand with the loop bench at
+   tt on a copy of 1d3d05e: loop.locked read 0, because the early step
+   record never came back from its step and the late one decided early in
+   its step cycle, and the run took 2280 CPU s.
+
+CI within its budget
+   The clean-clone CI of 1d3d05e took 2257 s and 216 CPU minutes, with two
+   flow runs on four threads beside it for its first half and a loop bench
+   on up to four threads for its last quarter. The loop bench took 2402,
+   1970 and 2327 CPU s at tt, ss_hot and ff_cold, of which the fit 345,
+   333 and 350 s, the window run 783, 521 and 603 s and each step run 493
+   to 583 s. The model bench took 716, 714 and 719 s, of which the fit 495,
+   479 and 499 s, and the flow 1469 s on four threads. The CI run of
+   8f5ea40 on another machine took 181 CPU minutes, with the loop bench at
+   1584, 1221 and 1456 s, the model bench at 456, 469 and 450 s and the
+   flow at 1980 s. The loop and model benches thus took about 54 CPU
+   minutes more and the flow about 8.5 less, but the runs were not made
+   side by side on one machine. The fit is made in each bench, because benches share
+   no result, and its detector bisection now takes about 120 CPU s against
+   44 s. The loop's step runs cannot be shortened below 19 cycles after
+   the step (above), and at a time step of 2.5 or 3 ps in place of 1.9 ps
+   the transistor runs' start missed its target by 7 to 10 ps at ff_cold. The detailed
+   routing's layer adjustments above would save about another 3.5 CPU
+   minutes.
+
+Doubled wire loads with the window of 36 cycles
+   ``make loop-wire2`` on 1d3d05e, with the fallback for a previous decision
+   on the wrong side, locked at every corner and took the static error over
+   4, 3 and 2 whole limit-cycle periods at tt, ss_hot and ff_cold: 1.405,
+   2.834 and 0.585 ps. The static error at ss_hot, which the 16-cycle
+   window of the former bench could not take, is now taken. model_agreement
+   read 45.88% at tt on the late step, 4.33% at ss_hot and 14.39% at
+   ff_cold. At tt the model's pull-in ran 0.2 ps behind the deck's, so it
+   decided late at -1.35 ps against its balance of -1.54 ps in the cycle
+   after the deck decided early at -1.56 ps, and its integrator stepped one
+   cycle later after its flip than the deck's. That miss stands in signoff/pending. The
+   three runs took 2723, 2297 and 2507 CPU s.
+

@@ -507,7 +507,8 @@ the sign-off run in the datasheet.
        loop-wire2. The static error is the mean over its whole limit-cycle
        periods, and the bench gives none with fewer than two.
      - static_phase_error; loop.window_periods (printed); make loop-wire2
-       (loop_wire2_static stays in signoff/pending until it is run)
+       at three corners (datasheet, section 5.1: 2 to 4 periods, static
+       error at most 2.834 ps)
    * - X5
      - The settling run was judged only from its settled cycle, with a comment
        that blamed the behavioural DCO for one-code steps that left its period

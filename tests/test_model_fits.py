@@ -313,16 +313,18 @@ def test_reference_edges_refuse_bad_lists():
 # Detector balance point on a known detector
 # ==============================================================================
 
-def fake_detector(balances, driver, resolve, previous_flipped=False):
+def fake_detector(balances, driver, resolve, previous_flipped=False, previous_reach=None):
     """A spice.run stand-in: late when the pin skew (source skew plus the
     driver delay) exceeds the balance point of the previous decision's
-    history. previous_flipped gives the previous decision the other way."""
+    history. previous_flipped gives the previous decision the other way,
+    and previous_reach does so for a previous div nearer its zero."""
     def run(text, folder, name, tstop=None, minutes=5):
         skew = float(text.split("skew ", 1)[1].split(" ps", 1)[0]) * 1e-12
         history = text.split("after a ", 1)[1].split(" decision", 1)[0]
         pin = skew + driver
         late = pin > balances[history]
-        previous = (history == "late") != previous_flipped
+        near = previous_reach is not None and ("previous div 3 ps" in text)
+        previous = (history == "late") != (previous_flipped or near)
         values = dict(t_ref=70e-12, t_div=70e-12 + pin, v_late=0.7 if late else 0.0, t_end=260e-12,
                       v_previous=0.7 if previous else 0.0)
         if "t_late" in text:
@@ -374,6 +376,17 @@ def test_detector_fit_fails_when_the_previous_decision_is_not_the_history(monkey
         model_fits.fit_detector(CORNER_TT, "unused", netlist=__file__)
 
 
+def test_detector_fit_moves_the_previous_div_further_when_it_lands_on_the_wrong_side(monkeypatch):
+    monkeypatch.setattr(model_fits.spice, "run", fake_detector(dict(early=-2.5e-12, late=-3.1e-12), 122e-12, 40e-12,
+                                                               previous_reach=True))
+    monkeypatch.setattr(model_fits.spice, "device_count", lambda text: 115)
+    fit = model_fits.fit_detector(CORNER_TT, "unused", netlist=__file__)
+    assert fit["balance_early"] == pytest.approx(-2.5e-12, abs=model_fits.TOLERANCE)
+    assert fit["balance_late"] == pytest.approx(-3.1e-12, abs=model_fits.TOLERANCE)
+    assert fit["previous_skew_early"] == model_fits.PREVIOUS_SKEWS[1]
+    assert fit["resolve"] == pytest.approx(40e-12)
+
+
 def raw_rise(text):
     values = text.split("vraw rawsrc 0 pwl(", 1)[1].split(")", 1)[0].split()
     return float(values[2])
@@ -382,7 +395,7 @@ def raw_rise(text):
 def test_detector_deck_puts_the_previous_div_on_the_side_of_its_history():
     late = model_fits.detector_deck(CORNER_TT, 0.0, __file__, "late", driver=60e-12)
     early = model_fits.detector_deck(CORNER_TT, 0.0, __file__, "early", driver=60e-12)
-    assert raw_rise(late) - raw_rise(early) == pytest.approx(2 * model_fits.PREVIOUS_SKEW, abs=1e-15)
+    assert raw_rise(late) - raw_rise(early) == pytest.approx(2 * model_fits.PREVIOUS_SKEWS[0], abs=1e-15)
     assert ".ic" not in late
     slower = model_fits.detector_deck(CORNER_TT, 0.0, __file__, "early", driver=80e-12)
     assert raw_rise(early) - raw_rise(slower) == pytest.approx(20e-12, abs=1e-15)

@@ -326,84 +326,66 @@ trace on first use, which took 14 s instead of 0.15 s on a file of 130 MB.
 7. Results
 ==========
 
-The figures below come from one run of the former form of
-``benches/loop.py`` by hand at each corner on the working tree of
-2026-12-23 that became the commit after f721bdb (schematic for the
-transistor runs, model for the settling and model runs; no layout exists).
-The runs at tt and ss_hot shared the machine's eight cores, and the one at
-ff_cold ran beside the same bench at tt on a copy with the fault
-dco_fine_weight. That form fitted a DCO law of its own in the bench, had a
-detector model with one balance point, ran one window run of 16 cycles in
-lock and one step run with a 6 ps late step, and ended the comparison at
-the later first decision flip. None of these figures is current. The
-present bench has not been run for this chapter, and its figures come from
-the sign-off run (datasheet, section 5.5).
+The figures below come from the loop bench in the clean-clone CI run of
+1d3d05e (schematic for the transistor runs, model for the settling and
+model runs; no layout exists).
 
 =============================================  ========  ========  ========
 Figure                                         tt        ss_hot    ff_cold
 =============================================  ========  ========  ========
-band, preset fine code                         16, 137   29, 129   9, 132
-deck over point runs                           0.99944   0.99975   0.99969
-k_fine (per code)                              6.79e-4   6.41e-4   7.32e-4
+band, start fine and tracking codes            16,137,7  29,129,9  9,132,9
+probe's fine code                              136       129       132
+deck over point run                            0.99903   0.99933   0.99921
 divider delay (ps)                             132.4     7.0       116.1
 divider duty                                   0.617     0.618     0.617
-detector balance (ps)                          0.43      -0.04     -0.19
-tracking code of the start                     7         9         9
-settling run start (ps)                        250.8     249.4     250.5
-settling run settled at cycle                  92        99        91
-transistor start error (ps)                    1.46      0.07      -2.14
-lock rule: window run, step run, settling run  pass      pass      pass
+detector balance, early and late (ps)          -0.57,    -1.52,    -0.58,
+                                               -0.83     -1.77     -0.83
+settling run start (ps)                        250.3     250.2     247.1
+settling run settled at cycle                  96        101       83
+transistor start error (ps)                    0.18      -1.71     -2.28
+lock rule: window, early, late, settling       pass      pass      pass
 count and sign errors                          0, 0      0, 0      0, 0
+sign_cycles_early, sign_cycles_late            8, 8      6, 6      7, 7
 locked                                         1         1         1
-static_error_ps (signed)                       -0.767    -1.580    -0.650
-whole limit-cycle periods, cycles              1, 8-14   1, 6-12   1, 8-14
-power_mw (4 cycles)                            0.8172    --        --
-step_mismatch_pct                              2.91      7.22      11.98
-comparison window (cycles)                     2 to 12   2 to 11   2 to 12
-monitor code in the window run                 74        no TDC    no TDC
+static_error_ps (signed)                       -0.699    -1.488    -0.762
+window_periods, cycles                         2, 6-20   2, 6-19   2, 5-18
+power_mw (4 cycles)                            0.8173    --        --
+step_mismatch_early_pct                        6.25      2.25      16.49
+step_mismatch_late_pct                         2.83      2.21      2.07
+monitor code in the window run                 75        no TDC    no TDC
 =============================================  ========  ========  ========
 
-In that form the static error was the mean over the whole limit-cycle
-periods of the window run's 16 cycles with no step, which held one period
-at each corner (design review findings, section 5, X4). In a still earlier
-form, one run of the window and the step, the same 16 cycles gave -0.758
-and -1.580 ps at tt and ss_hot, and the window run's MON_CTRL in cycle 3,
-in place of cycle 13, moved the figure at tt by 0.009 ps. The power over
-the window run's 4 idle cycles equals, to four digits, that over 14 cycles
-in that earlier form. The model's error followed the step run's within 0.25
-ps through the pull-in at tt. The plot at tt
-(``doc/lock_transient_tt.png``) shows the former form.
+The former form of the bench fitted a DCO law of its own, had a detector
+model with one balance point, ran one window run of 16 cycles and one step
+run with a 6 ps late step, and ended the comparison at the later first
+decision flip. In the CI run of 8f5ea40 it read step_mismatch_pct of 2.91,
+7.22 and 11.98% at tt, ss_hot and ff_cold, and a static error of 0.767,
+1.580 and 0.650 ps over one limit-cycle period. The plot at tt
+(``doc/lock_transient_tt.png``) is drawn from the record of 1d3d05e.
 
 8. CPU
 ======
 
-The CPU of each part, in seconds of one core, and the bench's wall time are
-given below for the runs of section 7, in the former form of the bench. The
-machine ran the probe in 132 to 226 CPU s on this day against 80 to 93 s the
-day before with the same deck, so these figures are compared only side by
-side. The present bench adds a second step run and a second model run, its
-window run holds 27 reference cycles (41 in ``make loop-wire2``) and each
-step run 23, and its fit takes the model's whole band table (73 DCO point
-runs) and both of the detector's histories. It prints the CPU of each part
-on its ``cpu_s by part`` line and the CPU of each transistor run as
-``window_run_cpu_s``, ``step_early_run_cpu_s`` and
-``step_late_run_cpu_s``.
+The CPU of each part, in seconds of one core, is given below for the runs
+of section 7. Other jobs ran beside that CI run on up to four threads, so
+these figures are compared only side by side. The bench prints the CPU of
+each part on its ``cpu_s by part`` line.
 
 ========================================  ======  ======  =======
 Part                                      tt      ss_hot  ff_cold
 ========================================  ======  ======  =======
-fits, probe and held-code points          223     214     332
-window run (21 cycles)                    1070    638     1007
-step run (20 cycles)                      705     630     926
-settling run (1148 ns, second core)       171     159     212
-model run                                 35      27      33
-whole bench, CPU                          2205    1669    2511
-transistor runs, wall                     1070    638     1009
+fit, probe and held-code points           345     333     350
+window run (27 cycles)                    783     521     603
+early step run (26 cycles)                573     493     583
+late step run (26 cycles)                 573     495     582
+settling run (1148 ns, fourth core)       89      87      170
+model runs                                37      40      34
+whole bench, CPU                          2402    1970    2327
 ========================================  ======  ======  =======
 
-In the former form the window run at tt carried the TDC and cost about 51
-CPU s a cycle, the runs without it about 30 to 35. The two transistor runs
-set the bench's wall time, with the window run at tt the longer. In the
+The window run at tt carries the TDC and costs about 29 CPU s a cycle, the
+runs without it about 19 to 22. The transistor runs set the bench's wall
+time, with the window run at tt the longest. In the
 earlier form the single run of 34 cycles at tt had not ended after the 40
 minutes that signoff allows the bench in CI. A coarser time step in the deck
 was tried twice and dropped (design notes, "Loop bench over the CI budget"

@@ -282,14 +282,15 @@ its neighbours on the transistors, which a smooth shape cannot follow. The
 divider fit refuses a run whose feedback periods do not each hold N DCO
 edges.
 
-The bit weights apply where a run holds codes near its target: the loop
-bench's model runs and settling run and the model bench's bandwidth and
-calibration runs, all at N = 26 (``model.at_modulus``, which gives N = 13 to
-15 the weights fitted at N = 13 and the rest those at N = 26). The cold
-starts sweep the whole fine range and take the scaled table with binary fine
-bits and a tracking weight of 1/4. The model bench prints
-``deck_error_ppm``, the model DCO at the probe's codes against the probe's
-own frequency there, as a check of the scaling and the weights.
+Every model run takes the bit weights fitted at the N it runs
+(``model.at_modulus``, which gives N = 13 to 15 the weights fitted at N = 13
+and the rest those at N = 26): the cold starts and the bandwidth and
+calibration runs of the model bench, and the loop bench's model runs and
+settling run. The model bench prints ``deck_error_ppm``, the model DCO at
+the probe's codes against the probe's own frequency there. The table is
+scaled at those codes, so the figure reads zero to rounding unless the
+scaling or the weights go wrong, and the weights' own fit to the held
+points is printed as their largest miss in codes.
 
 6. Runs
 =======

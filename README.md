@@ -35,12 +35,13 @@ minimum, maximum, sum and sum of squares.
 ## Results
 
 The figures below come from one run of `signoff run signoff/bbpll.toml` by
-`.ci/run` on a clean clone of commit 281ca53 (2026-12-23, 8 cores; the run
-ended SIGNOFF OPEN, with only the rows of signoff/pending open). That run
-took 2625 s and 298 CPU minutes, against CI's budget of 40 minutes and 200
-CPU minutes, on a machine that ran the loop bench's probe about 2.5 times
-slower than the one on which CI of 5652925, with the former loop bench,
-took 1413 s and 139 CPU minutes the same morning.
+`.ci/run` on a clean clone of commit 1d3d05e (2026-12-23, 8 cores). Every row
+was met or open in signoff/pending, and the run ended SIGNOFF FAIL because
+the planted fault dco_track_weight was no longer caught (listed in
+signoff/pending since). That run took 2257 s and 216 CPU minutes, against
+CI's budget of 40 minutes and 200 CPU minutes, with other jobs on up to four
+threads beside it. The model rows and model_agreement come from one loop
+model, fitted in each bench by the same function.
 "Schematic" means transistor-level simulation of the xschem netlists with
 estimated wire loads; no layout exists. "Model" means the behavioural loop in
 ngspice fitted to transistor runs at the same corner, "estimate" the noise
@@ -59,12 +60,12 @@ Icarus and Verilator.
 | tdc_lsb (ps) | <= 3 | 1.74 | 2.50 | 1.48 | schematic |
 | monitor_inl (LSB) | <= 1.5 | 0.62 | 0.55 | 0.72 | schematic |
 | lock_typical, lock_every_corner | 1 | 1 | 1 | 1 | model, then schematic |
-| static_phase_error (ps) | <= 10 | 0.767 | 1.580 | 0.650 | schematic |
+| static_phase_error (ps) | <= 10 | 0.699 | 1.488 | 0.762 | schematic |
 | analog_power (mW) | <= 13 (tt) | 0.817 | | | schematic |
-| model_agreement (%) | <= 20 | 2.91 | 7.22 | 11.98 | schematic and model |
-| cold_start_n13 (us) | <= 3 | 2.11 | 2.37 | 2.43 | model |
-| cold_start_n26 (us) | <= 3 | 2.05 | 2.05 | 2.05 | model |
-| acquisition_bandwidth (MHz) | <= 25 | 17.0 | 17.4 | 16.9 | model |
+| model_agreement (%) | <= 20 | 6.25 | 2.25 | 16.49 | schematic and model |
+| cold_start_n13 (us) | <= 3 | 2.17 | 2.24 | 2.17 | model |
+| cold_start_n26 (us) | <= 3 | 2.11 | 1.98 | 1.98 | model |
+| acquisition_bandwidth (MHz) | <= 25 | 17.8 | 15.8 | 15.3 | model |
 | output_gated_until_lock (edges) | 0 | 0 | 0 | 0 | model |
 | gear_shift_glitches | 0 | 0 | 0 | 0 | model |
 | jitter (ps rms) | <= 5 | 1.90 | 1.90 | 2.01 | estimate |
@@ -85,18 +86,17 @@ sign-off run makes on four threads after a check for unconstrained endpoints
 at floorplan. The routed figures are those of `make flow` on this machine on
 2026-12-23, on two threads, on the logic of 0e9bb52 with the present flow
 configuration (9750 cells, 1097 um^2; setup slack +48.2 ps slow and
-+241.7 ps fast, hold slack +84.3 ps slow and +27.3 ps fast, 5% derate). The
-sign-off run met the same rows on the logic before its reset release was
-synchronised. The
-faults pi_sign_slip, tdc_arbiter_swap, dco_track_weight, flow_script (the
-reference clock created on a port that does not exist) and
-flow_feedback_clock (the same slip on the feedback clock), both caught at
-floorplan, each turned their row from passing to failing. `signoff/pending`
-also lists the planted fault dco_fine_weight, which model_agreement catches
-by hand at tt but whose run does not fit CI's budget, a seed of the monitor
-that misses its INL outside the sign-off run, the loop's static error with
-doubled wire loads at ss_hot, which its 16-cycle window could not take, and
-the divider's miscount at the top band at one corner crossing (datasheet,
++241.7 ps fast, hold slack +84.3 ps slow and +27.3 ps fast, 5% derate), and
+the sign-off run's flow on four threads gave the same figures. The faults
+pi_sign_slip, tdc_arbiter_swap, flow_script (the reference clock created on
+a port that does not exist) and flow_feedback_clock (the same slip on the
+feedback clock), both caught at floorplan, each turned their row from
+passing to failing. dco_track_weight is no longer caught by the jitter row
+and stands as a listed miss. `signoff/pending` also lists the planted fault
+dco_fine_weight, whose run of the loop bench does not fit CI's budget, a
+seed of the monitor that misses its INL outside the sign-off run, the
+loop's model agreement with doubled wire loads at tt, and the divider's
+miscount at the top band at one corner crossing (datasheet,
 section 5).
 
 ## Set-up and use
