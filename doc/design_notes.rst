@@ -2542,7 +2542,11 @@ CI within its budget
    the step (above), and at a time step of 2.5 or 3 ps in place of 1.9 ps
    the transistor runs' start missed its target by 7 to 10 ps at ff_cold. The detailed
    routing's layer adjustments above would save about another 3.5 CPU
-   minutes.
+   minutes. A second clean-clone CI run, of ffc4c1a, gave the same figures
+   in 2322 s and 252 CPU minutes, with the loop bench at 2759, 2319 and
+   2672 CPU s, the model bench at 846, 836 and 860 s and the flow at
+   1628 s, every bench 10 to 30% slower than in the first run on the same
+   machine. CI's budget of 200 CPU minutes is not met.
 
 Doubled wire loads with the window of 36 cycles
    ``make loop-wire2`` on 1d3d05e, with the fallback for a previous decision

@@ -40,7 +40,9 @@ was met or open in signoff/pending, and the run ended SIGNOFF FAIL because
 the planted fault dco_track_weight was no longer caught (listed in
 signoff/pending since). That run took 2257 s and 216 CPU minutes, against
 CI's budget of 40 minutes and 200 CPU minutes, with other jobs on up to four
-threads beside it. The model rows and model_agreement come from one loop
+threads beside it. A second run, of ffc4c1a, gave the same figures and
+ended SIGNOFF OPEN in 2322 s and 252 CPU minutes. The model rows and
+model_agreement come from one loop
 model, fitted in each bench by the same function.
 "Schematic" means transistor-level simulation of the xschem netlists with
 estimated wire loads; no layout exists. "Model" means the behavioural loop in
