@@ -2545,7 +2545,7 @@ CI within its budget
    minutes. A second clean-clone CI run, of ffc4c1a, gave the same figures
    in 2322 s and 252 CPU minutes, with the loop bench at 2759, 2319 and
    2672 CPU s, the model bench at 846, 836 and 860 s and the flow at
-   1628 s, every bench 10 to 30% slower than in the first run on the same
+   1628 s, every bench 5 to 35% slower than in the first run on the same
    machine. CI's budget of 200 CPU minutes is not met.
 
 Doubled wire loads with the window of 36 cycles
