@@ -338,10 +338,14 @@ def fake_detector(balances, driver, resolve, previous_flipped=False, previous_re
 CORNER_TT = dict(vdd=0.7, rscale=1, cscale=1, wire=1, process="tt", temp=25)
 
 
+def use_detector(monkeypatch, run):
+    monkeypatch.setattr(model_fits.spice, "run", run)
+    monkeypatch.setattr(model_fits.spice, "device_count", lambda text: 115)
+
+
 @pytest.mark.parametrize("early, late", [(-0.24e-12, -0.54e-12), (-1.7e-12, 0.43e-12), (6.2e-12, -7.9e-12)])
 def test_detector_fit_finds_known_balance_points_after_each_decision(monkeypatch, early, late):
-    monkeypatch.setattr(model_fits.spice, "run", fake_detector(dict(early=early, late=late), 78e-12, 33e-12))
-    monkeypatch.setattr(model_fits.spice, "device_count", lambda text: 115)
+    use_detector(monkeypatch, fake_detector(dict(early=early, late=late), 78e-12, 33e-12))
     fit = model_fits.fit_detector(CORNER_TT, "unused", netlist=__file__)
     assert fit["balance_early"] == pytest.approx(early, abs=model_fits.TOLERANCE)
     assert fit["balance_late"] == pytest.approx(late, abs=model_fits.TOLERANCE)
@@ -354,32 +358,28 @@ def test_detector_fit_fails_when_late_never_moves(monkeypatch):
         if "t_late" in text:
             raise model_fits.spice.SimulationError("decision: measure failed: ['t_late']")
         return fake_detector(dict(early=0.4e-12, late=0.4e-12), 78e-12, 30e-12)(text, folder, name)
-    monkeypatch.setattr(model_fits.spice, "run", stuck)
-    monkeypatch.setattr(model_fits.spice, "device_count", lambda text: 115)
+    use_detector(monkeypatch, stuck)
     with pytest.raises(FitError):
         model_fits.fit_detector(CORNER_TT, "unused", netlist=__file__)
 
 
 def test_detector_fit_fails_without_a_flip_in_its_bracket(monkeypatch):
     far = 2 * model_fits.WIDE_BRACKET
-    monkeypatch.setattr(model_fits.spice, "run", fake_detector(dict(early=far, late=far), 78e-12, 30e-12))
-    monkeypatch.setattr(model_fits.spice, "device_count", lambda text: 115)
+    use_detector(monkeypatch, fake_detector(dict(early=far, late=far), 78e-12, 30e-12))
     with pytest.raises(FitError):
         model_fits.fit_detector(CORNER_TT, "unused", netlist=__file__)
 
 
 def test_detector_fit_fails_when_the_previous_decision_is_not_the_history(monkeypatch):
-    monkeypatch.setattr(model_fits.spice, "run", fake_detector(dict(early=-0.5e-12, late=-0.8e-12), 78e-12, 30e-12,
-                                                               previous_flipped=True))
-    monkeypatch.setattr(model_fits.spice, "device_count", lambda text: 115)
+    use_detector(monkeypatch, fake_detector(dict(early=-0.5e-12, late=-0.8e-12), 78e-12, 30e-12,
+                                            previous_flipped=True))
     with pytest.raises(FitError):
         model_fits.fit_detector(CORNER_TT, "unused", netlist=__file__)
 
 
 def test_detector_fit_moves_the_previous_div_further_when_it_lands_on_the_wrong_side(monkeypatch):
-    monkeypatch.setattr(model_fits.spice, "run", fake_detector(dict(early=-2.5e-12, late=-3.1e-12), 122e-12, 40e-12,
-                                                               previous_reach=True))
-    monkeypatch.setattr(model_fits.spice, "device_count", lambda text: 115)
+    use_detector(monkeypatch, fake_detector(dict(early=-2.5e-12, late=-3.1e-12), 122e-12, 40e-12,
+                                            previous_reach=True))
     fit = model_fits.fit_detector(CORNER_TT, "unused", netlist=__file__)
     assert fit["balance_early"] == pytest.approx(-2.5e-12, abs=model_fits.TOLERANCE)
     assert fit["balance_late"] == pytest.approx(-3.1e-12, abs=model_fits.TOLERANCE)
