@@ -82,6 +82,28 @@ clean:
 	rm -rf $(BUILD)
 
 # ==============================================================================
+# DCO tables of the testbench (outside CI)
+# ==============================================================================
+# The transistor DCO at three fine codes of every band at tt, ss_hot and
+# ff_cold, about 9 CPU minutes on three cores.
+
+.PHONY: dco-table
+
+dco-table: netlists
+	$(PYTHON) logic/tb/dco_table.py
+
+# ==============================================================================
+# Drift in lock at every N (outside CI)
+# ==============================================================================
+# The logic bench's drift case at N = 13 to 26 and three corners, about 26 CPU
+# minutes, written to doc/drift_sweep.rst.
+
+.PHONY: drift-sweep
+
+drift-sweep:
+	$(PYTHON) benches/logic.py --drift-sweep doc/drift_sweep.rst --jobs 3
+
+# ==============================================================================
 # Corner crossings (outside CI)
 # ==============================================================================
 

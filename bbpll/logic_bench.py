@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 import re
 
+from .rst import simple_table
+
 
 class LogicBenchError(ValueError):
     pass
@@ -19,9 +21,17 @@ _DETECT_LIKE = re.compile(r"^detect ", re.M)
 _OFF_CASE = re.compile(r"^offfreq case (dco|ref) (-?\d+(?:\.\d+)?) (\d+)\s*$")
 _OFF_POINT = re.compile(r"^offfreq (-?\d+(?:\.\d+)?) (-?\d+(?:\.\d+)?) ([01])\s*$")
 _OFF_END = re.compile(r"^offfreq end\s*$")
+_DRIFT_LOCK = re.compile(r"^(?:pass|FAIL)  .*: cold start locks within 3 us, output gated until lock \((-?\d+) ns\)", re.M)
 
 SUMMARY_KEYS = ("logic.failures", "logic.known_misses", "logic.reset_unknowns", "logic.band_distance_max",
                 "logic.preset_drift_phase_ps", "logic.sim_ns")
+
+# Drift in lock after a cold start: one run a corner of dco_table.svh and N
+DRIFT_CORNERS = ("tt", "ss_hot", "ff_cold")
+DRIFT_MODULI = (13, 26)
+DRIFT_KEYS = ("logic.failures", "logic.known_misses", "logic.sim_ns", "logic.drift_error_pct",
+              "logic.drift_step_error_pct", "logic.drift_band_steps", "logic.drift_step_learned",
+              "logic.drift_step_dco")
 
 # Off-frequency cases: DCO steps in % either way and reference ratios, at each N
 OFF_STEPS_PCT = (0.5, 1.0, 1.5, 2.0, 4.0, 8.0)
@@ -45,12 +55,8 @@ SMOKE_RULES = {
 }
 
 
-def parse_testbench(text):
-    """Figures of one Icarus run of logic/tb/bbpll_ctrl_tb.sv.
-
-    A FAIL line that ends in "[known miss]" is a listed miss: it is counted
-    in logic.known_misses and not in logic.failures.
-    """
+def summary_lines(text, keys):
+    """The logic.* figures of a testbench log; each key must be there once."""
     summary = {}
     for name, value in _SUMMARY.findall(text):
         if name in summary:
@@ -59,10 +65,18 @@ def parse_testbench(text):
     garbled = len(_SUMMARY_LIKE.findall(text)) - sum(1 for _ in _SUMMARY.finditer(text))
     if garbled:
         raise LogicBenchError(f"testbench log has {garbled} summary line(s) that do not parse")
-    missing = [key for key in SUMMARY_KEYS if key not in summary]
+    missing = [key for key in keys if key not in summary]
     if missing:
         raise LogicBenchError(f"testbench log has no {', '.join(missing)} line")
+    return summary
 
+
+def check_lines(text, summary):
+    """(checks, failed, missed) of a testbench log, counted against its summary.
+
+    A FAIL line that ends in "[known miss]" is a listed miss: it is counted
+    in logic.known_misses and not in logic.failures.
+    """
     checks = [(verdict, _PLACE.sub("", name)) for verdict, name in _CHECK.findall(text)]
     if not checks:
         raise LogicBenchError("testbench log has no check lines")
@@ -73,6 +87,13 @@ def parse_testbench(text):
     if len(missed) != summary["logic.known_misses"]:
         raise LogicBenchError(f"{len(missed)} known-miss lines but logic.known_misses = "
                               f"{summary['logic.known_misses']:g}")
+    return checks, failed, missed
+
+
+def parse_testbench(text):
+    """Figures of one Icarus run of logic/tb/bbpll_ctrl_tb.sv."""
+    summary = summary_lines(text, SUMMARY_KEYS)
+    checks, failed, missed = check_lines(text, summary)
     lock_ns = [float(value) for value in _LOCK.findall(text)]
     if not lock_ns:
         raise LogicBenchError("testbench log has no lock time")
@@ -105,17 +126,51 @@ def parse_testbench(text):
     )
 
 
-def figures(result, smoke):
-    """Bench figures from a parsed testbench log and the failed smoke rules.
+def drift_case_name(corner_name, modulus):
+    if corner_name not in DRIFT_CORNERS or modulus not in DRIFT_MODULI:
+        raise LogicBenchError(f"no drift case at {corner_name} N = {modulus}")
+    return f"drift_{corner_name}_n{modulus}"
 
-    Failures of the cosim smoke run and off-frequency records that end
-    neither gated nor back on frequency count in the bench's failures.
+
+def parse_drift(text):
+    """Figures of one drift run of the testbench (+drift_corner, +drift_n)."""
+    summary = summary_lines(text, DRIFT_KEYS)
+    checks, failed, missed = check_lines(text, summary)
+    lock_ns = [float(value) for value in _DRIFT_LOCK.findall(text)]
+    if len(lock_ns) != 1:
+        raise LogicBenchError(f"drift log has {len(lock_ns)} cold-start lines, not one")
+    return dict(
+        failures=int(summary["logic.failures"]),
+        known_misses=int(summary["logic.known_misses"]),
+        checks=len(checks),
+        failed=failed,
+        missed=missed,
+        lock_ns=lock_ns[0],
+        error_pct=summary["logic.drift_error_pct"],
+        step_error_pct=summary["logic.drift_step_error_pct"],
+        band_steps=int(summary["logic.drift_band_steps"]),
+        step_learned=int(summary["logic.drift_step_learned"]),
+        step_dco=summary["logic.drift_step_dco"],
+        sim_ns=summary["logic.sim_ns"],
+    )
+
+
+def figures(result, smoke, drifts):
+    """Bench figures from a parsed testbench log, the failed smoke rules and the drift runs.
+
+    Failures of the cosim smoke run, of every drift run and off-frequency
+    records that end neither gated nor back on frequency count in the
+    bench's failures. drifts maps each drift case name to its parsed run.
     """
     if smoke is None:
         raise LogicBenchError("no cosim smoke result")
+    expected = {drift_case_name(corner, n) for corner in DRIFT_CORNERS for n in DRIFT_MODULI}
+    if set(drifts) != expected:
+        raise LogicBenchError(f"drift runs missing: {', '.join(sorted(expected - set(drifts))) or 'none'}; "
+                              f"unexpected: {', '.join(sorted(set(drifts) - expected)) or 'none'}")
     unresolved = sum(1 for case in result["off_cases"] if case["ending"] is None)
     values = dict(
-        failures=result["failures"] + len(smoke) + unresolved,
+        failures=result["failures"] + len(smoke) + unresolved + sum(run["failures"] for run in drifts.values()),
         reset_unknowns=result["reset_unknowns"],
         checks=result["checks"],
         known_misses=result["known_misses"],
@@ -135,12 +190,22 @@ def figures(result, smoke):
     for case in result["off_cases"]:
         values[f"off_{case['name']}_ns"] = case["time_ns"]
         values[f"off_{case['name']}_pct"] = case["error_pct"]
+    values["known_misses"] += sum(run["known_misses"] for run in drifts.values())
+    values["checks"] += sum(run["checks"] for run in drifts.values())
+    values["drift_error_pct_max"] = max(run["error_pct"] for run in drifts.values())
+    values["drift_step_error_pct_max"] = max(run["step_error_pct"] for run in drifts.values())
+    values["drift_lock_ns_max"] = max(run["lock_ns"] for run in drifts.values())
+    for name, run in sorted(drifts.items()):
+        values[f"{name}_error_pct"] = run["error_pct"]
+        values[f"{name}_step_error_pct"] = run["step_error_pct"]
+        values[f"{name}_band_steps"] = run["band_steps"]
+        values[f"{name}_step_learned"] = run["step_learned"]
     return values
 
 
 def figure_line(name, value):
-    """name = value: off-frequency errors to 0.01%, their times and phase errors to 0.1, the rest whole."""
-    if name.startswith("off_") and name.endswith(("_pct", "_pct_max")):
+    """name = value: off-frequency and drift errors to 0.01%, times and phase errors to 0.1, the rest whole."""
+    if name.startswith(("off_", "drift_")) and name.endswith(("_pct", "_pct_max")):
         return f"{name} = {value:.2f}"
     if (name.startswith("off_") and name.endswith(("_ns", "_ns_max"))) or name.endswith("_ps"):
         return f"{name} = {value:.1f}"
@@ -252,3 +317,59 @@ def off_frequency_cases(text):
         raise LogicBenchError(f"off-frequency record repeated: {', '.join(repeated)}")
     return [dict(name=case["name"], kind=case["kind"], size=case["size"], modulus=case["modulus"],
                  **off_frequency(case["points"])) for case in cases]
+
+
+# ==============================================================================
+# Drift at every N (make drift-sweep)
+# ==============================================================================
+
+SWEEP_MODULI = range(13, 27)
+
+
+def drift_report(runs, commit):
+    """doc/drift_sweep.rst from the drift runs of every corner and N.
+
+    runs maps (corner name, N) to a parsed drift run; every corner of
+    DRIFT_CORNERS and every N of SWEEP_MODULI must be there.
+    """
+    missing = [(corner, n) for corner in DRIFT_CORNERS for n in SWEEP_MODULI if (corner, n) not in runs]
+    if missing:
+        raise LogicBenchError(f"drift sweep has no run at {', '.join(f'{c} N={n}' for c, n in missing)}")
+    title = "Drift in lock over N"
+    text = [
+        ".. ----------------------------------------------------------------------------",
+        ".. drift_sweep.rst    drift in lock after a cold start at N = 13 to 26",
+        ".. ----------------------------------------------------------------------------",
+        ".. Generated by ``python3 benches/logic.py --drift-sweep`` (make drift-sweep) on",
+        f".. commit {commit}. Do not edit by hand.",
+        "",
+        "=" * len(title), title, "=" * len(title), "",
+        "1. Runs", "========", "",
+        "Each run is the logic bench's drift case (RTL in Icarus with the behavioural DCO of",
+        "the transistor tuning at the corner): a cold start, 400 cycles in lock, then the DCO",
+        "ramped 9.6% faster and back and 9.6% slower and back, 25000 reference cycles each way.",
+        "The largest band step is the frequency error that a band step in lock left, and the",
+        "output figure is the largest frequency error while out_en was high. The learned band",
+        "step is SEQ.band_step against the DCO's own step from code 128 of band 16 to band 17.",
+        "",
+    ]
+    for number, corner in enumerate(DRIFT_CORNERS, start=2):
+        rows = [(n, runs[(corner, n)]) for n in SWEEP_MODULI]
+        failing = [(n, run) for n, run in rows if run["failures"]]
+        heading = f"{number}. {corner}"
+        worst = max(rows, key=lambda item: item[1]["step_error_pct"])
+        text += [heading, "=" * len(heading), "",
+                 f"The runs at {corner} are listed below. The largest band step error is "
+                 f"{worst[1]['step_error_pct']:.2f}% at N = {worst[0]}.", ""]
+        body = [[str(n), f"{run['lock_ns']:.0f}", str(run["band_steps"]), f"{run['step_error_pct']:.2f}",
+                 f"{run['error_pct']:.2f}", f"{run['step_learned']} / {run['step_dco']:.1f}", str(run["failures"])]
+                for n, run in rows]
+        text += simple_table(["N", "lock (ns)", "band steps", "largest step (%)", "output (%)",
+                              "band step (codes)", "failures"], body) + [""]
+        if failing:
+            text += ["The failed checks are listed below.", ""]
+            text += [f"- N = {n}: {name}." for n, run in failing for name in run["failed"]]
+            text.append("")
+        else:
+            text += [f"Every run at {corner} passed its checks.", ""]
+    return "\n".join(text)

@@ -54,6 +54,38 @@ BACK_POINTS = ([(4.0 * (k + 1), 1.0 - 0.1 * k, True) for k in range(14)]
 
 LOG_OFF = LOG + OFF_SECTION + off_record("dco", 1.0, 20, BACK_POINTS)
 
+DRIFT_LOG = """\
+pass  drift 9.6% at ss_hot N=13: cold start locks within 3 us, output gated until lock (2350 ns)
+pass  drift 9.6% at ss_hot N=13: learned band step 58 codes, DCO 56.8 (locked at band 9 fine 97)
+info  drift 9.6% at ss_hot N=13: band 9 to 8 at 45126.5 ns, fine 126, scale 1.0398, step +0.160%
+pass  drift 9.6% at ss_hot N=13: lock and output held, no loss_of_lock
+FAIL  drift 9.6% at ss_hot N=13: output within 1.0% while enabled (1.24%)  at 403470.5 ns
+pass  drift 9.6% at ss_hot N=13: band stepped in lock (4 steps)
+logic.drift_error_pct = 1.240
+logic.drift_band_steps = 4
+logic.drift_step_error_pct = 0.160
+logic.drift_step_learned = 58
+logic.drift_step_dco = 56.8
+logic.failures = 1
+logic.known_misses = 0
+logic.sim_ns = 404602
+"""
+
+
+def drift_runs(**errors):
+    """Parsed drift runs of every case, each with its own output error in %."""
+    runs = {}
+    for corner in logic_bench.DRIFT_CORNERS:
+        for modulus in logic_bench.DRIFT_MODULI:
+            name = logic_bench.drift_case_name(corner, modulus)
+            text = DRIFT_LOG.replace("= 1.240", f"= {errors.get(name, 0.3):.3f}")
+            runs[name] = logic_bench.parse_drift(text.replace("logic.failures = 1", "logic.failures = 0")
+                                                 .replace("FAIL  drift", "pass  drift"))
+    return runs
+
+
+DRIFTS = drift_runs()
+
 GOOD_SMOKE = dict(word_start=520, word_up=523, word_down=519, word_again=523, band_end=16,
                   divp_end=4, divext_end=0, out_en_end=1, lock_end=1, lol_end=0)
 
@@ -115,7 +147,7 @@ def test_detection_share_max_in_either_order():
 def test_missed_detection_is_counted():
     result = logic_bench.parse_testbench(LOG_OFF.replace("264.0 ns, bound 512", " -1.0 ns, bound 512")
                                          .replace("78.0 ns, bound 100", "178.0 ns, bound 100"))
-    figures = logic_bench.figures(result, [])
+    figures = logic_bench.figures(result, [], DRIFTS)
     assert figures["detect_missed"] == 2
     assert figures["detect_cases"] == 3
 
@@ -271,7 +303,7 @@ def test_log_without_off_records_fails():
 # ==============================================================================
 
 def test_off_frequency_figures():
-    figures = logic_bench.figures(logic_bench.parse_testbench(LOG_OFF), [])
+    figures = logic_bench.figures(logic_bench.parse_testbench(LOG_OFF), [], DRIFTS)
     assert figures["off_cases"] == 42
     assert figures["off_unresolved"] == 0
     assert figures["off_dco_up_1pct_n20_ns"] == pytest.approx(80.0)
@@ -284,9 +316,59 @@ def test_off_frequency_figures():
 def test_unresolved_off_record_counts_as_failure():
     text = LOG_OFF.replace(off_record("dco", 1.0, 20, BACK_POINTS),
                            off_record("dco", 1.0, 20, [(4.0 * (k + 1), 0.8, True) for k in range(30)]))
-    figures = logic_bench.figures(logic_bench.parse_testbench(text), [])
+    figures = logic_bench.figures(logic_bench.parse_testbench(text), [], DRIFTS)
     assert figures["off_unresolved"] == 1
     assert figures["failures"] == 3
+
+
+# ==============================================================================
+# Drift runs
+# ==============================================================================
+
+def test_drift_log_known_answer():
+    run = logic_bench.parse_drift(DRIFT_LOG)
+    assert run["failures"] == 1
+    assert run["failed"] == ["drift 9.6% at ss_hot N=13: output within 1.0% while enabled (1.24%)"]
+    assert run["lock_ns"] == pytest.approx(2350.0)
+    assert run["error_pct"] == pytest.approx(1.24)
+    assert run["step_error_pct"] == pytest.approx(0.16)
+    assert run["band_steps"] == 4
+    assert run["step_learned"] == 58
+
+
+def test_drift_failures_count_in_the_bench():
+    drifts = dict(DRIFTS, drift_ss_hot_n13=logic_bench.parse_drift(DRIFT_LOG))
+    assert logic_bench.figures(logic_bench.parse_testbench(LOG_OFF), [], drifts)["failures"] == 3
+
+
+def test_drift_largest_error_either_order():
+    for first, second in ((0.2, 0.7), (0.7, 0.2)):
+        drifts = drift_runs(drift_tt_n13=first, drift_ff_cold_n26=second)
+        figures = logic_bench.figures(logic_bench.parse_testbench(LOG_OFF), [], drifts)
+        assert figures["drift_error_pct_max"] == pytest.approx(0.7)
+        assert figures["drift_tt_n13_error_pct"] == pytest.approx(first)
+
+
+def test_missing_drift_run_fails():
+    drifts = dict(DRIFTS)
+    del drifts["drift_ff_cold_n26"]
+    with pytest.raises(logic_bench.LogicBenchError):
+        logic_bench.figures(logic_bench.parse_testbench(LOG_OFF), [], drifts)
+
+
+def test_drift_failure_count_must_agree():
+    with pytest.raises(logic_bench.LogicBenchError):
+        logic_bench.parse_drift(DRIFT_LOG.replace("logic.failures = 1", "logic.failures = 0"))
+
+
+def test_drift_log_without_its_cold_start_fails():
+    with pytest.raises(logic_bench.LogicBenchError):
+        logic_bench.parse_drift("\n".join(line for line in DRIFT_LOG.splitlines() if "cold start" not in line))
+
+
+def test_drift_log_without_step_error_fails():
+    with pytest.raises(logic_bench.LogicBenchError):
+        logic_bench.parse_drift(DRIFT_LOG.replace("logic.drift_step_error_pct = 0.160\n", ""))
 
 
 @pytest.mark.parametrize("name, value, line", [
@@ -294,6 +376,7 @@ def test_unresolved_off_record_counts_as_failure():
     ("off_dco_up_1pct_n20_ns", 1128.04, "off_dco_up_1pct_n20_ns = 1128.0"),
     ("preset_drift_phase_ps", 77.24, "preset_drift_phase_ps = 77.2"),
     ("off_unresolved", 0, "off_unresolved = 0"),
+    ("drift_tt_n13_error_pct", 0.2271, "drift_tt_n13_error_pct = 0.23"),
     ("failures", 2, "failures = 2"),
 ])
 def test_figure_lines(name, value, line):
@@ -301,7 +384,7 @@ def test_figure_lines(name, value, line):
 
 def test_smoke_failures_count_in_the_bench_failures():
     result = logic_bench.parse_testbench(LOG_OFF)
-    figures = logic_bench.figures(result, ["lock held", "output enabled"])
+    figures = logic_bench.figures(result, ["lock held", "output enabled"], DRIFTS)
     assert figures["failures"] == 4
     assert figures["cosim_failures"] == 2
     assert figures["known_misses"] == 1
@@ -310,12 +393,12 @@ def test_smoke_failures_count_in_the_bench_failures():
 
 def test_clean_smoke_adds_no_failure():
     result = logic_bench.parse_testbench(LOG_OFF)
-    assert logic_bench.figures(result, [])["failures"] == 2
+    assert logic_bench.figures(result, [], DRIFTS)["failures"] == 2
 
 
 def test_missing_smoke_result_fails():
     with pytest.raises(logic_bench.LogicBenchError):
-        logic_bench.figures(logic_bench.parse_testbench(LOG_OFF), None)
+        logic_bench.figures(logic_bench.parse_testbench(LOG_OFF), None, DRIFTS)
 
 
 # ==============================================================================
@@ -349,3 +432,27 @@ def test_missing_smoke_measure_fails():
     del values["lock_end"]
     with pytest.raises(logic_bench.LogicBenchError):
         logic_bench.smoke_failures(values)
+
+
+# ==============================================================================
+# Drift sweep report
+# ==============================================================================
+
+def sweep_runs():
+    run = logic_bench.parse_drift(DRIFT_LOG)
+    return {(corner, n): dict(run, step_error_pct=0.1 * (n - 12))
+            for corner in logic_bench.DRIFT_CORNERS for n in logic_bench.SWEEP_MODULI}
+
+
+def test_drift_report_names_the_worst_step_and_the_failures():
+    text = logic_bench.drift_report(sweep_runs(), "abc1234")
+    assert "The largest band step error is 1.40% at N = 26." in text
+    assert "- N = 13: drift 9.6% at ss_hot N=13: output within 1.0% while enabled (1.24%)." in text
+    assert "commit abc1234" in text
+
+
+def test_drift_report_without_a_run_fails():
+    runs = sweep_runs()
+    del runs[("ss_hot", 20)]
+    with pytest.raises(logic_bench.LogicBenchError):
+        logic_bench.drift_report(runs, "abc1234")

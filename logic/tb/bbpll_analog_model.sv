@@ -18,9 +18,11 @@ module bbpll_analog_model #(
 );
 
   `include "dco_table.svh"
+  `include "dco_table_earlier.svh"
 
   // Set by the testbench
-  real  scale      = 1.0;     // DCO frequency against the tt table
+  int   corner     = 3;       // tt, ss_hot, ff_cold of dco_table.svh, 3 the earlier tt table
+  real  scale      = 1.0;     // DCO frequency against the corner's table
   real  duty       = 0.5;     // feedback high time as a share of its period
   real  delay_ns   = 0.1;     // divider and retimer delay after the DCO edge
   real  jitter_ps  = 0.1;     // per half period, the transistor ring's own at tt
@@ -51,9 +53,9 @@ module bbpll_analog_model #(
   function automatic real frequency_ghz(input int band_code, input real fine_code, input real drift);
     real f0, f1, f2;
     real x;
-    f0 = dco_table_ghz(band_code, 0);
-    f1 = dco_table_ghz(band_code, 1);
-    f2 = dco_table_ghz(band_code, 2);
+    f0 = (corner == 3) ? dco_table_earlier_ghz(band_code, 0) : dco_table_ghz(corner, band_code, 0);
+    f1 = (corner == 3) ? dco_table_earlier_ghz(band_code, 1) : dco_table_ghz(corner, band_code, 1);
+    f2 = (corner == 3) ? dco_table_earlier_ghz(band_code, 2) : dco_table_ghz(corner, band_code, 2);
     x  = fine_code;
     return drift * (f0 * (x - 128.0) * (x - 255.0) / (128.0 * 255.0)
                   - f1 * x * (x - 255.0) / (128.0 * 127.0)
@@ -68,7 +70,8 @@ module bbpll_analog_model #(
   end
 
   // Four tracking codes make one fine code
-  always @* period = 1.0 / frequency_ghz(band_seen, real'(fine_seen) + (real'(track_seen) - 8.0) / 4.0, scale);
+  always @(band_seen or fine_seen or track_seen or scale or corner)
+    period = 1.0 / frequency_ghz(band_seen, real'(fine_seen) + (real'(track_seen) - 8.0) / 4.0, scale);
 
   initial begin
     seed      = SEED;
