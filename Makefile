@@ -82,15 +82,19 @@ clean:
 	rm -rf $(BUILD)
 
 # ==============================================================================
-# DCO tables of the testbench (outside CI)
+# DCO tables of the logic and its testbench (outside CI)
 # ==============================================================================
-# The transistor DCO at three fine codes of every band at tt, ss_hot and
-# ff_cold, about 9 CPU minutes on three cores.
+# dco-table runs the transistor DCO at three fine codes of every band at tt,
+# ss_hot and ff_cold for the testbench, about 9 CPU minutes on three cores.
+# dco-tables writes the logic's band model tables from its tt rows.
 
-.PHONY: dco-table
+.PHONY: dco-table dco-tables
 
 dco-table: netlists
 	$(PYTHON) logic/tb/dco_table.py
+
+dco-tables:
+	$(PYTHON) logic/dco_tables.py
 
 # ==============================================================================
 # Drift in lock at every N (outside CI)
@@ -191,9 +195,9 @@ inventory: netlists
 # ==============================================================================
 # Logic flow on ASAP7 (outside CI)
 # ==============================================================================
-# ORFS from synthesis to the routed GDS, under build/flow, 30 to 41 CPU
-# minutes and 17 minutes of wall time on two threads (NUM_CORES=2, four
-# when unset). The plot uses the klayout module of the flow's own Python.
+# ORFS from synthesis to the routed GDS, under build/flow, 54 CPU minutes
+# and 22 minutes of wall time on three threads (NUM_CORES=3, four when
+# unset). The plot uses the klayout module of the flow's own Python.
 
 .PHONY: flow flow-plot
 

@@ -18,7 +18,8 @@ from bbpll import logic_bench, model_report, spice  # noqa: E402
 
 RTL = [ROOT / "logic/rtl" / name for name in
        ("bbpll_sync.sv", "bbpll_edge_count.sv", "bbpll_regs.sv", "bbpll_pi_filter.sv", "bbpll_lock_detect.sv",
-        "bbpll_ref_watch.sv", "bbpll_sequencer.sv", "bbpll_monitor_ctrl.sv", "bbpll_ctrl.sv")]
+        "bbpll_ref_watch.sv", "bbpll_dco_tables.sv", "bbpll_band_model.sv", "bbpll_sequencer.sv",
+        "bbpll_monitor_ctrl.sv", "bbpll_ctrl.sv")]
 TESTBENCH = [ROOT / "logic/tb" / name for name in
              ("bbpll_analog_model.sv", "tdc_monitor_model.sv", "bbpll_ctrl_tb.sv")]
 TB_INCLUDE = ROOT / "logic/tb"

@@ -115,6 +115,13 @@ changes are listed below.
      - Limit cycle from one model run at the largest fine step.
      - The worst of eight lock points an eighth of a code apart, because the
        limit cycle moves from 3.0 to 6.0 ps with the lock point (section 11).
+   * - Band step in lock
+     - The fine code moves back by the band step in codes, learned from the
+       fine search.
+     - A band step in codes holds only near the codes it was found at, and
+       at N = 13 the neighbour search could not reach it. The logic holds a
+       model of the DCO with one learned scale, and each band step maps the
+       codes through it (section 23).
 
 2. Closing the loop
 ===================
@@ -2561,3 +2568,130 @@ Doubled wire loads with the window of 36 cycles
    cycle later after its flip than the deck's. That miss stands in signoff/pending. The
    three runs took 2723, 2297 and 2507 CPU s.
 
+23. Band steps in lock
+======================
+
+The logic bench had one drift case, at N = 20 on a tt table of the DCO taken
+before the oscillator was redesigned. With the transistor tuning at tt,
+ss_hot and ff_cold (logic/tb/dco_table.py, point runs on 1f79b45), a cold
+start followed by a drift of 9.6% either way and back at N = 13 and 26 lost
+lock in four of the six cases. SEQ.band_step read 34 codes at tt and 84 at
+ff_cold, N = 13, where the DCO steps 123 and 160.5 codes at the lock
+frequency, and the output ran 6.4% and 5.5% off with out_en high. The
+figures below come from the logic bench on the working tree of 2026-12-24
+(RTL, behavioural DCO of the point-run tables) unless a run is named.
+
+Neighbour search out of reach
+   The neighbour search began at step 4 from the code one learned step
+   away, 48 codes after reset, so it could find steps of 12 to 84 codes
+   only. At N = 13 the lock bands are the lowest of each corner, where one
+   band moves the DCO by 5.7% (ss_hot) to 13.5% (ff_cold) and the fine code
+   by 80 to 167 codes.
+
+Scaled step off by 0.5 to 0.7%
+   The band step in lock moved 7/8 or 5/4 of the learned step. Where the
+   step was learned right (ss_hot, N = 13; ff_cold, N = 26), the scaled
+   step still left 0.65 and 0.69% of error, which the acquisition gains
+   did not pull in within their 15 windows. A band step in codes depends on
+   the codes it is taken at: the fine characteristic is convex, and from
+   code 224 the step is 0.8 to 0.9 times the one found at the lock code,
+   from code 31 about 1.3 times.
+
+Band model
+   The three tables come close on the band ratios (13.24, 13.16 and 13.51%
+   at band 0) and differ in the fine range (17.5 to 22.2%), so the
+   logic models ln f as a band term plus the tt fine shape over a learned
+   scale kappa (datasheet, section 4.2). Learned from the exact codes of one
+   pair, the model maps every band step within 11% of the lock frequency to
+   within 0.29% of frequency at ff_cold, 0.14% at ss_hot and 0.06% at tt
+   (bbpll/band_model.py over the three tables, every N).
+
+Pair codes from the searches
+   Learned from the neighbour search's code at its 16-cycle waits, kappa
+   left a step of -0.76% at ff_cold, N = 13: the code found was 7.7 codes
+   low. The restart's release falls at a random phase of the DCO, which
+   moves a decision by up to a DCO period, a code or two at the 24-cycle
+   waits, and the last step of three codes adds as much. The pair is now
+   searched with the same waits on both bands and a last step of one code
+   after 48 cycles, and learned at the codes that the DCO ran at in that
+   step. Over every N and corner (make drift-sweep) the largest band step
+   error fell from 0.74% (ff_cold, N = 17) to 0.37% (ff_cold, N = 15). In
+   the sweep of the final logic it is 0.51%, again at ff_cold, N = 17, just
+   past the bench's 0.5%, with the next largest at 0.37%, and lock held.
+   The partner there lies at code 240, and one search decision, moved by
+   the random phase of the restart, makes the difference. The miss stands
+   in signoff/pending. Learning at the lock
+   code that the integrator holds after lock, with the partner's search
+   code, read 0.74% at the same N: the partner's code then keeps the
+   divider's latency, 5.2 codes there.
+
+Pair at another modulus
+   At ff_cold, N = 14 neither neighbour reaches the lock frequency. The pair
+   was first searched at N + 1 on two bands, which took the cold start past
+   3 us. The lock band alone is now searched again at N + 1 or N - 1,
+   and kappa comes from its two codes and the ratio of the moduli: a cold
+   start of 2.73 us and a largest band step error of 0.17% in the final
+   sweep.
+
+Pull-in after a band step
+   Steps forced onto the loop with a known error were pulled in at 0.5% and
+   lost lock at 0.6% in three of eight runs (ss_hot and ff_cold, N = 13 and
+   26): the acquisition integrator moves 1/8 code a cycle, so the phase ran
+   0.84 ns off and rang past the 15 windows. When the first long run after
+   a step ends, the integrator has moved the frequency twice as far as the
+   error, and it is now set back half way. A first version took the first
+   change of sign, which the limit cycle gives at once, and did nothing;
+   runs shorter than 16 cycles are now skipped. A second fired on every
+   update, because an element of a signed packed array is unsigned, so a
+   sum of -4 compared as positive. Forced errors of 0.6% are now pulled in
+   in all eight runs, and of 0.8% in three. Done in the update cycle the
+   set-back sat after the detector's late decision and missed timing by
+   456 ps at the slow corner; it now acts in the next cycle.
+
+Arithmetic width
+   The model's products first took the width of their widest operand, so
+   kappa times the band ratio overflowed 13 bits and every map landed within
+   a code of its start. Each operand is now cast to the product's width, and
+   a bench of the model module against its Python mirror (tests) checks
+   every map, learn and write bit for bit.
+
+Testbench tables
+   The other cases of the logic bench keep the earlier tt table, on which
+   they were set. On the present tt table three of them fail: a manual band
+   two below the target at N = 20 is 10.4% slow at code 128, beyond the 6%
+   that the fine search's first steps read without wrap; a start at 65%
+   duty and 50 ps of divider delay at N = 14 takes longer than 3 us; and
+   the 6% drift after PRESET ends before any band step. They stand in
+   signoff/pending. At 6% in 40 us the drift after PRESET lost lock before
+   any band step on four of six seeds of the analog model with the earlier
+   logic and on two of six with the band model, because the tracking gear's
+   integral of 1/16 tracking code a cycle slews about 0.0009% a cycle at low
+   fine codes. It now runs 6% in 60 us, the rate of the drift cases, and
+   the limit stands in signoff/pending.
+
+Cold start and bench time
+   The last search step and the partner's search add 0.38 us to a cold start
+   in the logic bench and 0.31 to 0.44 us in the model bench at N = 26
+   (model bench by hand on the working tree before the last arithmetic
+   change, which does not move a cold start). At ff_cold, N = 13 the four
+   start phases locked in 2.43 to 2.75 us against 2.17 us before. The logic
+   bench took 316 CPU s against 67 s, for six drift runs of 400 us each,
+   three at a time.
+
+Area and flow time
+   The band model first took 4766 cells in a generic yosys synthesis of its
+   own, and the logic 15358 cells and 1680 um^2 after routing, against 9750
+   cells and 1097 um^2 before. Its product of kappa and a ratio and its
+   division of a shape difference by a ratio now take a bit a cycle, and
+   the shape's products are formed at the widths of their results: 2894
+   cells, and 13824 cells and 1551 um^2 routed (setup slack +47.3 ps at the
+   slow corner). The flow took 3258 CPU s on three threads against 1792 s on
+   two before, most of it in detailed routing.
+
+Learned step at band 16 off at ss_hot, N = 24
+   SEQ.band_step gives kappa as the step at band 16. In the drift sweep it
+   read 64 codes at ss_hot, N = 24, against the DCO's 56.8, outside the
+   bench's 10%, while every band step of that run landed within 0.30%. The
+   pair there is found at band 25, where a band step is about 40 codes, so
+   a code of search error moves kappa by 2.5%, and the tt shape carries the
+   error to band 16. The miss stands in signoff/pending.

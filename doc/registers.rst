@@ -191,27 +191,31 @@ calibrate or run command, and err by a valid DIVN write.
 2.7 SEQ
 -------
 
-SEQ holds the band step by which a band step in lock moves the fine code.
-A cold start learns it from the codes found on two adjacent bands. A
-start from PRESET learns none, so the step of an earlier cold start must be
-written back before such a start if the loop is to step bands in lock (for
-example after a drift of the supply or temperature). The fields of SEQ are
-listed below.
+SEQ holds the DCO band model's scale as a band step: the step in fine codes
+from fine code 128 of band 16 to the code of the same frequency on band 17.
+A band step in lock moves the fine code by the model's step at the band and
+code where it is taken, which the scale sets for every band (datasheet,
+section 4.2). A cold start learns the scale and replaces the written one. A
+start from PRESET learns none, so the band step of an earlier cold start
+must be written back before such a start if the loop is to step bands in
+lock (for example after a drift of the supply or temperature). The fields of
+SEQ are listed below.
 
 ===== ========= ====== ===== =====================================================
 Bits  Field     Access Reset Description
 ===== ========= ====== ===== =====================================================
-7:0   band_step RW     48    band step in fine codes. A write of 1 to 200 loads
-                             it, and any other value is ignored
+7:0   band_step RW     55    band step from band 16 to band 17 at fine code 128,
+                             in fine codes. A write of 27 to 120 (a model
+                             scale of 0.5 to 2) loads it, and any other value
+                             is ignored
 11:8  restarts  R      0     restarts from the acquisition gear since the last
                              start or lock
 15:12 state     R      0     sequencer state, as seq_state (section 3)
 ===== ========= ====== ===== =====================================================
 
-A cold start that learns a step replaces the written one. Without a write a
-start from PRESET steps bands by the reset value of 48 codes, the mid-range
-step of the transistor DCO, which can land the fine code more than 1% off in
-the lower bands and raise loss_of_lock.
+The reset value of 55 is the step of the transistor DCO at tt. Without a
+write a start from PRESET steps bands with it, which leaves up to 1.1% of
+frequency error at the lowest bands at ff_cold and can raise loss_of_lock.
 
 2.8 Read-only registers
 -----------------------
@@ -282,6 +286,7 @@ Value State
 7     tracking gear, or the acquisition gains after a band step in lock
 8     band failure, output gated
 9     one cycle with the output gated before a restart
+10    fine search, waiting for the band model's code to search at
 ===== ==================================================================
 
 A start, restart or valid DIVN write while the output runs, and a restart

@@ -2,7 +2,8 @@
 # logic/logic.mk    d_cosim build and bench of the logic
 # ------------------------------------------------------------------------------
 LOGIC_RTL   := $(addprefix logic/rtl/,bbpll_sync.sv bbpll_edge_count.sv bbpll_regs.sv bbpll_pi_filter.sv \
-               bbpll_lock_detect.sv bbpll_ref_watch.sv bbpll_sequencer.sv bbpll_monitor_ctrl.sv bbpll_ctrl.sv)
+               bbpll_lock_detect.sv bbpll_ref_watch.sv bbpll_dco_tables.sv bbpll_band_model.sv bbpll_sequencer.sv \
+               bbpll_monitor_ctrl.sv bbpll_ctrl.sv)
 LOGIC_COSIM := $(BUILD)/logic/bbpll_ctrl_cosim.so
 
 .PHONY: logic logic-cosim logic-bench

@@ -98,6 +98,7 @@ module bbpll_ctrl (
   logic [3:0]         restarts;
   logic [4:0]         modulus;
   logic [7:0]         band_step;
+  logic [1:0]         modulus_shift;
 
   logic               monitor_fail;
   logic               monitor_abort;
@@ -129,6 +130,7 @@ module bbpll_ctrl (
     .div_p          (div_p),
     .div_ext        (div_ext),
     .modulus        (modulus),
+    .modulus_shift  (modulus_shift),
     .beta_acq       (beta_acq),
     .alpha_acq      (alpha_acq),
     .beta_trk       (beta_trk),
@@ -220,7 +222,7 @@ module bbpll_ctrl (
   logic              filter_load;
   logic [7:0]        filter_code;
   logic              filter_step;
-  logic signed [9:0] filter_step_codes;
+  logic signed [11:0] filter_step_quarters;
   logic              filter_acq;
   logic              filter_trk;
   logic              filter_coarse;
@@ -266,7 +268,7 @@ module bbpll_ctrl (
     .load_code  (filter_code),
     .load_track (track_start),
     .step       (filter_step),
-    .step_codes (filter_step_codes),
+    .step_quarters (filter_step_quarters),
     .nudge      (filter_nudge),
     .nudge_up   (filter_nudge_up),
     .run_acq    (filter_acq),
@@ -348,6 +350,7 @@ module bbpll_ctrl (
     .band_step_data    (band_step_data),
     .half_count        (half_count),
     .fine              (fine),
+    .track             (track),
     .window_full       (window_full),
     .balanced          (balanced),
     .count_good        (count_good),
@@ -362,7 +365,7 @@ module bbpll_ctrl (
     .filter_load       (filter_load),
     .filter_code       (filter_code),
     .filter_step       (filter_step),
-    .filter_step_codes (filter_step_codes),
+    .filter_step_quarters (filter_step_quarters),
     .filter_nudge      (filter_nudge),
     .filter_nudge_up   (filter_nudge_up),
     .filter_acq        (filter_acq),
@@ -371,6 +374,7 @@ module bbpll_ctrl (
     .window_clear      (window_clear),
     .window_enable     (window_enable),
     .band              (band),
+    .modulus_shift     (modulus_shift),
     .div_restart       (div_restart),
     .out_en            (sequence_out_en),
     .lock              (sequence_lock),

@@ -15,8 +15,8 @@ module bbpll_pi_filter #(
   input  logic              load,          // fine to load_code, track to load_track
   input  logic [7:0]        load_code,
   input  logic [3:0]        load_track,
-  input  logic              step,          // integrator moved by step_codes
-  input  logic signed [9:0] step_codes,
+  input  logic              step,          // integrator moved by step_quarters
+  input  logic signed [11:0] step_quarters, // quarter fine codes
   input  logic              run_acq,       // acquisition gear
   input  logic              run_trk,       // tracking gear
   input  logic              coarse,        // with run_trk, gains times TRACK_PER_FINE
@@ -56,6 +56,16 @@ module bbpll_pi_filter #(
   logic signed [19:0] stepped;
   logic signed [19:0] acq_base;
 
+  // Runs of decisions after a band step, counted in updates of four
+  logic               run_armed;
+  logic [2:0]         run_updates;
+  logic               run_late;
+  logic signed [19:0] run_start;
+  logic               run_back;
+  logic signed [19:0] integ_back;
+
+  assign integ_back = 20'((21'(integ) + 21'(run_start)) >>> 1);
+
   // Next state for an early (0) and a late (1) decision
   logic signed [1:0][3:0]  sign_next;
   logic signed [1:0][19:0] acq_integ_next;
@@ -63,6 +73,7 @@ module bbpll_pi_filter #(
   logic signed [1:0][19:0] acq_prop_next;
   logic signed [1:0][19:0] trk_integ_next;
   logic [1:0][11:0]        trk_codes_next;
+  logic [1:0]              run_end_next;
 
   logic signed [3:0]  sign_sum;
   logic signed [19:0] acq_integ;
@@ -105,6 +116,15 @@ module bbpll_pi_filter #(
     assign acq_fine_next[decision]  = clamp_code(acq_integ_next[decision] + acq_prop_next[decision] + code_bias);
     assign trk_integ_next[decision] = clamp_integ(integ + held_prop + (trk_alpha ^ {20{early}}) + 20'(early));
 
+    // A band step leaves the frequency off by the step's error, and the
+    // acquisition integrator has moved it twice that far when the long run
+    // of decisions that follows ends. It is set back half way in the next
+    // cycle, so the ringing that outlasts the gear's 15 windows at errors
+    // near 0.5% is not started. Runs shorter than 16 cycles are the limit
+    // cycle.
+    assign run_end_next[decision] = run_armed && run_updates >= 3'd4 && sign_next[decision] != 0
+                                 && ($signed(sign_next[decision]) > 0) != run_late;
+
     // The proportional term is whole tracking LSB, so it adds to the word
     // rounded to tracking LSB: the bits above TRACK_SHIFT plus the bit below.
     assign steps = trk_integ_next[decision][19:TRACK_SHIFT] + (trk_beta ^ {STEP_BITS{early}})
@@ -119,7 +139,7 @@ module bbpll_pi_filter #(
   assign trk_integ = trk_integ_next[late];
   assign trk_codes = trk_codes_next[late];
 
-  assign stepped   = clamp_integ(integ + (20'(step_codes) <<< FRACTION));
+  assign stepped   = clamp_integ(integ + (20'(step_quarters) <<< (FRACTION - 2)));
 
   // Gain of at most 255 times a decision sum of -8 to 7, as the sum of its
   // shifts. The product fits in 12 bits and is sign-extended.
@@ -174,12 +194,17 @@ module bbpll_pi_filter #(
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      fine      <= 8'd128;
-      track     <= 4'(TRACK_MID);
-      integ     <= 20'(128) <<< FRACTION;
-      held_prop <= '0;
-      phase     <= '0;
-      sign_acc  <= '0;
+      fine          <= 8'd128;
+      track         <= 4'(TRACK_MID);
+      integ         <= 20'(128) <<< FRACTION;
+      held_prop     <= '0;
+      phase         <= '0;
+      sign_acc      <= '0;
+      run_armed     <= 1'b0;
+      run_updates   <= '0;
+      run_late      <= 1'b0;
+      run_start     <= '0;
+      run_back      <= 1'b0;
     end else if (load) begin
       fine      <= load_code;
       track     <= load_track;
@@ -187,19 +212,37 @@ module bbpll_pi_filter #(
       held_prop <= '0;
       phase     <= '0;
       sign_acc  <= '0;
+      run_armed <= 1'b0;
     end else if (step) begin
-      fine      <= clamp_code(stepped + code_bias);
-      integ     <= stepped;
-      held_prop <= '0;
-      phase     <= '0;
-      sign_acc  <= '0;
+      fine          <= clamp_code(stepped + code_bias);
+      integ         <= stepped;
+      held_prop     <= '0;
+      phase         <= '0;
+      sign_acc      <= '0;
+      run_armed     <= 1'b1;
+      run_updates   <= '0;
+      run_start     <= stepped;
     end else if (run_acq) begin
       phase    <= phase + 1'b1;
       sign_acc <= (phase == 2'd3) ? 4'sd0 : sign_sum;
+      run_back <= 1'b0;
       if (phase == 2'd3) begin
         integ     <= acq_integ;
         held_prop <= acq_prop;
         fine      <= acq_fine;
+        if (run_end_next[late]) begin
+          run_armed <= 1'b0;
+          run_back  <= 1'b1;
+        end else if (sign_sum != 0 && (run_updates == 0 || (sign_sum > 0) != run_late)) begin
+          run_updates <= 3'd1;
+          run_late    <= sign_sum > 0;
+          run_start   <= integ;
+        end else if (sign_sum != 0 && run_updates != 3'd7) begin
+          run_updates <= run_updates + 1'b1;
+        end
+      end else if (run_back) begin
+        integ <= integ_back;
+        fine  <= clamp_code(integ_back + held_prop + code_bias);
       end else if (nudge) begin
         integ <= acq_base;
         fine  <= clamp_code(acq_base + held_prop + code_bias);
@@ -210,6 +253,7 @@ module bbpll_pi_filter #(
       held_prop <= '0;
       phase     <= '0;
       sign_acc  <= '0;
+      run_armed <= 1'b0;
     end
   end
 

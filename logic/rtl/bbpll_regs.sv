@@ -17,6 +17,7 @@ module bbpll_regs (
   output logic [3:0]         div_p,
   output logic               div_ext,
   output logic [4:0]         modulus,
+  input  logic [1:0]         modulus_shift,     // N + 1 or N - 1 for the band model's pair
   output logic [3:0]         beta_acq,
   output logic [7:0]         alpha_acq,
   output logic [3:0]         beta_trk,
@@ -217,12 +218,18 @@ module bbpll_regs (
   assign modulus = divn_applied;
 
   always_comb begin
-    if (divn_applied >= 5'd16) begin
+    logic [4:0] divided;
+    case (modulus_shift)
+      2'd1:    divided = divn_applied + 5'd1;
+      2'd2:    divided = divn_applied - 5'd1;
+      default: divided = divn_applied;
+    endcase
+    if (divided >= 5'd16) begin
       div_ext = 1'b0;
-      div_p   = 4'(divn_applied - 5'd16);
+      div_p   = 4'(divided - 5'd16);
     end else begin
       div_ext = 1'b1;
-      div_p   = {1'b0, 3'(divn_applied - 5'd8)};
+      div_p   = {1'b0, 3'(divided - 5'd8)};
     end
   end
 

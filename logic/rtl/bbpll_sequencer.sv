@@ -12,10 +12,7 @@ module bbpll_sequencer #(
   parameter int CHECK_WINDOW   = 32,
   parameter int COARSE_WAIT    = 4,
   parameter int FINE_WAIT      = 24,
-  parameter int NEIGHBOUR_WAIT = 16,
   parameter int BAND_SETTLE    = 3,
-  parameter int BAND_STEP_INIT = 48,
-  parameter int BAND_STEP_MAX  = 200,
   parameter int STEP_HOLDOFF   = 64,
   parameter int GEAR_SETTLE    = 255,
   parameter int RESTART_LIMIT  = 3
@@ -44,6 +41,7 @@ module bbpll_sequencer #(
   // Feedback half periods, PI filter and lock detector
   input  logic [7:0]        half_count,
   input  logic [7:0]        fine,
+  input  logic [3:0]        track,
   input  logic              window_full,
   input  logic              balanced,
   input  logic              count_good,
@@ -58,7 +56,7 @@ module bbpll_sequencer #(
   output logic              filter_load,
   output logic [7:0]        filter_code,
   output logic              filter_step,
-  output logic signed [9:0] filter_step_codes,
+  output logic signed [11:0] filter_step_quarters,
   output logic              filter_nudge,
   output logic              filter_nudge_up,
   output logic              filter_acq,
@@ -69,6 +67,7 @@ module bbpll_sequencer #(
 
   // Loop outputs
   output logic [4:0]        band,
+  output logic [1:0]        modulus_shift,
   output logic              div_restart,
   output logic              out_en,
   output logic              lock,
@@ -81,8 +80,21 @@ module bbpll_sequencer #(
 
   typedef enum logic [3:0] {
     S_IDLE, S_BAND_SETTLE, S_BAND_COUNT, S_FINE_RESTART, S_FINE_WAIT,
-    S_ACQ_RESTART, S_ACQ, S_TRACK, S_FAIL, S_GATE
+    S_ACQ_RESTART, S_ACQ, S_TRACK, S_FAIL, S_GATE, S_MODEL
   } state_t;
+
+  // Pair of adjacent bands at one frequency, for the band model
+  typedef enum logic [1:0] {
+    PAIR_NONE, PAIR_NEAR, PAIR_SHIFT
+  } pair_t;
+
+  localparam logic [1:0] MOVE_BAND_UP      = 2'd0;
+  localparam logic [1:0] MOVE_BAND_DOWN    = 2'd1;
+  localparam logic [1:0] MOVE_MODULUS_UP   = 2'd2;
+  localparam logic [1:0] MOVE_MODULUS_DOWN = 2'd3;
+  localparam logic [1:0] SHIFT_NONE        = 2'd0;
+  localparam logic [1:0] SHIFT_UP          = 2'd1;
+  localparam logic [1:0] SHIFT_DOWN        = 2'd2;
 
   state_t state;
 
@@ -102,13 +114,23 @@ module bbpll_sequencer #(
   logic [3:0]        fine_step;
   logic signed [9:0] fine_code;
   logic [1:0]        last_move;
-  logic              neighbour;
   logic [4:0]        home_band;
   logic [7:0]        home_code;
+  pair_t             pair_stage;
+  logic              pair_other;
+  logic              pair_up;
+  logic [9:0]        home_word;
+  logic [9:0]        previous_word;
+  logic [9:0]        found_word;
+  logic [9:0]        found_word_early;
+  logic [9:0]        found_word_late;
   logic [5:0]        pin_count;
   logic [6:0]        holdoff;
   logic              step_pending;
   logic              step_up;
+  logic              step_mapping;
+  logic [9:0]        step_word;
+  logic signed [11:0] step_quarters;
   logic              window_restart;
   logic              pending_start;
   logic              pending_restart;
@@ -126,12 +148,29 @@ module bbpll_sequencer #(
   logic [4:0]        band_next;
   logic              beyond;
   logic [7:0]        finish_code;
-  logic [8:0]        learned;
-  logic              neighbour_up;
-  logic [7:0]        neighbour_code;
   logic [7:0]        next_load;
-  logic [44:0]       outcome_early;
-  logic [44:0]       outcome_late;
+  logic [26:0]       outcome_early;
+  logic [26:0]       outcome_late;
+  logic [4:0]        search_modulus;
+  logic [9:0]        word_now;
+
+  // Band model requests, one at a time
+  logic              model_request;
+  logic              model_learn;
+  logic [1:0]        model_move;
+  logic [4:0]        model_band;
+  logic [9:0]        model_word;
+  logic [9:0]        model_pair;
+  logic [4:0]        model_modulus;
+  logic              model_start;
+  logic              model_for_pair;
+  logic              prediction_ready;
+  logic              early_mapped;
+  logic              model_ready;
+  logic              model_done;
+  logic [4:0]        model_band_out;
+  logic [9:0]        model_word_out;
+  logic              model_beyond;
 
   // The band search counts both edges of the feedback, so a window of W
   // cycles resolves 1/(2W) of the frequency whatever the duty cycle.
@@ -140,14 +179,13 @@ module bbpll_sequencer #(
 
   // The filter gear follows the state. Loads and band steps act one cycle
   // after they are decided, together with the band.
-  assign filter_acq        = !gate_first && (state == S_ACQ || (state == S_TRACK && boost));
-  assign filter_trk        = !gate_first && state == S_TRACK && !boost;
-  assign filter_coarse     = settle != 0;
-  assign filter_step       = step_pending;
-  assign filter_step_codes = step_up ? -10'($signed({2'b0, band_step - (band_step >> 3)}))
-                                     :  10'($signed({2'b0, band_step})) + 10'($signed({2'b0, band_step >> 2}));
-  assign window_enable     = state == S_ACQ || state == S_TRACK;
-  assign window_clear      = !window_enable || window_restart;
+  assign filter_acq           = !gate_first && (state == S_ACQ || (state == S_TRACK && boost));
+  assign filter_trk           = !gate_first && state == S_TRACK && !boost;
+  assign filter_coarse        = settle != 0;
+  assign filter_step          = step_pending;
+  assign filter_step_quarters = step_quarters;
+  assign window_enable        = state == S_ACQ || state == S_TRACK;
+  assign window_clear         = !window_enable || window_restart;
 
   // A command that moves the codes or the modulus while the output runs
   // first gates the output for one cycle (S_GATE), because the gate closes
@@ -165,6 +203,46 @@ module bbpll_sequencer #(
   assign filter_nudge_up   = slip_slow;
 
   // ============================================================================
+  // Band model
+  // ============================================================================
+  // The searches of a pair run at N + 1 or N - 1 while modulus_shift is set,
+  // so their latency tables take that modulus.
+
+  assign search_modulus = (modulus_shift == SHIFT_UP)   ? modulus + 5'd1
+                        : (modulus_shift == SHIFT_DOWN) ? modulus - 5'd1 : modulus;
+
+  // Fine and tracking codes as one word in quarter fine codes
+  always_comb begin
+    logic signed [11:0] word;
+    word = 12'({fine, 2'b00}) + 12'(track) - 12'sd8;
+    if (word < 0)             word_now = '0;
+    else if (word > 12'sd1023) word_now = 10'd1023;
+    else                      word_now = word[9:0];
+  end
+
+  assign model_start = model_request && model_ready;
+
+  bbpll_band_model band_model (
+    .ref_clk   (ref_clk),
+    .rst_n     (rst_n),
+    .start     (model_start),
+    .learn     (model_learn),
+    .move      (model_move),
+    .band_in   (model_band),
+    .word_in   (model_word),
+    .word_pair (model_pair),
+    .modulus   (model_modulus),
+    .step_load (band_step_load),
+    .step_data (band_step_data),
+    .ready     (model_ready),
+    .done      (model_done),
+    .band_out  (model_band_out),
+    .word_out  (model_word_out),
+    .beyond    (model_beyond),
+    .band_step (band_step)
+  );
+
+  // ============================================================================
   // Search steps
   // ============================================================================
 
@@ -173,13 +251,16 @@ module bbpll_sequencer #(
   // the restart latency (below) of the phase, so each later step is sized to
   // undo a misread of the one before. The waits stop at 24 cycles because a
   // feedback edge more than 35% of a period early reads as late at the
-  // narrowest feedback duty cycle.
-  function automatic logic [7:0] wait_of(input logic [3:0] step, input logic is_neighbour);
-    if (is_neighbour && step >= 4'd5) return 8'(NEIGHBOUR_WAIT);
+  // narrowest feedback duty cycle. The last step, a code either way within
+  // three codes of the target, waits 48 cycles: the restart's release falls
+  // at a random phase of the DCO, which moves a decision by up to a DCO
+  // period, and the band model learns from the codes found.
+  function automatic logic [7:0] wait_of(input logic [3:0] step);
     case (step)
       4'd0, 4'd1, 4'd2: return 8'(COARSE_WAIT);
       4'd3:             return 8'(2 * COARSE_WAIT);
       4'd4:             return 8'(FINE_WAIT / 2);
+      4'd8:             return 8'(2 * FINE_WAIT);
       default:          return 8'(FINE_WAIT);
     endcase
   endfunction
@@ -216,9 +297,9 @@ module bbpll_sequencer #(
     endcase
   endfunction
 
-  localparam int RECIP_HALF      = 1024 / (FINE_WAIT / 2 + 1);
-  localparam int RECIP_FINE      = 1024 / (FINE_WAIT + 1);
-  localparam int RECIP_NEIGHBOUR = 1024 / (NEIGHBOUR_WAIT + 1);
+  localparam int RECIP_HALF = 1024 / (FINE_WAIT / 2 + 1);
+  localparam int RECIP_FINE = 1024 / (FINE_WAIT + 1);
+  localparam int RECIP_LAST = 1024 / (2 * FINE_WAIT + 1);
 
   // The products are rounded once for every modulus while the design is
   // elaborated, so the search reads tables and no multiplier is built.
@@ -233,23 +314,22 @@ module bbpll_sequencer #(
       latency_table[8 * n +: 8] = rounded_latency(latency_product(5'(n)), recip);
   endfunction
 
-  localparam logic [255:0] LATENCY_HALF      = latency_table(RECIP_HALF);
-  localparam logic [255:0] LATENCY_FINE      = latency_table(RECIP_FINE);
-  localparam logic [255:0] LATENCY_NEIGHBOUR = latency_table(RECIP_NEIGHBOUR);
+  localparam logic [255:0] LATENCY_HALF = latency_table(RECIP_HALF);
+  localparam logic [255:0] LATENCY_FINE = latency_table(RECIP_FINE);
+  localparam logic [255:0] LATENCY_LAST = latency_table(RECIP_LAST);
 
-  function automatic logic signed [9:0] latency_codes(input logic [4:0] n, input logic [3:0] step,
-                                                      input logic is_neighbour);
-    if (step < 4'd4)                       return '0;
-    else if (is_neighbour && step >= 4'd5) return 10'(LATENCY_NEIGHBOUR[8 * n +: 8]);
-    else if (step == 4'd4)                 return 10'(LATENCY_HALF[8 * n +: 8]);
-    else                                   return 10'(LATENCY_FINE[8 * n +: 8]);
+  function automatic logic signed [9:0] latency_codes(input logic [4:0] n, input logic [3:0] step);
+    if (step < 4'd4)       return '0;
+    else if (step == 4'd4) return 10'(LATENCY_HALF[8 * n +: 8]);
+    else if (step == 4'd8) return 10'(LATENCY_LAST[8 * n +: 8]);
+    else                   return 10'(LATENCY_FINE[8 * n +: 8]);
   endfunction
 
   // Code that the DCO runs at while the search tests code
   function automatic logic [7:0] tested(input logic signed [9:0] code, input logic [4:0] n,
-                                        input logic [3:0] step, input logic is_neighbour);
+                                        input logic [3:0] step);
     logic signed [10:0] shifted;
-    shifted = 11'(code) + 11'(latency_codes(n, step, is_neighbour));
+    shifted = 11'(code) + 11'(latency_codes(n, step));
     if (shifted > 11'sd255) return 8'd255;
     else if (shifted < 0)   return 8'd0;
     else                    return shifted[7:0];
@@ -264,9 +344,10 @@ module bbpll_sequencer #(
       4'd4:    fine_delta = 10'sd16;
       4'd5:    fine_delta = 10'sd11;
       4'd6:    fine_delta = 10'sd6;
-      default: fine_delta = 10'sd3;
+      4'd7:    fine_delta = 10'sd3;
+      default: fine_delta = 10'sd1;
     endcase
-    fine_wait = wait_of(fine_step, neighbour);
+    fine_wait = wait_of(fine_step);
 
     // Too few feedback edges means the DCO is slow: keep the bit
     band_next = band;
@@ -275,35 +356,21 @@ module bbpll_sequencer #(
 
     // The decision arrives half a period before the edge, so both outcomes
     // are formed from the state and the decision only selects one.
-    outcome_early = search_outcome(1'b0, fine_code, fine_delta, fine_step, neighbour, home_band, home_code, band,
-                                   previous_band, previous_code, band_step, modulus);
-    outcome_late  = search_outcome(1'b1, fine_code, fine_delta, fine_step, neighbour, home_band, home_code, band,
-                                   previous_band, previous_code, band_step, modulus);
-    {search_next, beyond, finish_code, learned, neighbour_up, neighbour_code, next_load}
-      = late ? outcome_late : outcome_early;
+    outcome_early = search_outcome(1'b0, fine_code, fine_delta, fine_step, search_modulus);
+    outcome_late  = search_outcome(1'b1, fine_code, fine_delta, fine_step, search_modulus);
+    {search_next, beyond, finish_code, next_load} = late ? outcome_late : outcome_early;
   end
 
-  // {search_next, beyond, finish_code, learned, neighbour_up, neighbour_code, next_load}
-  function automatic logic [44:0] search_outcome(
+  // {search_next, beyond, finish_code, next_load}
+  function automatic logic [26:0] search_outcome(
       input logic              decision,
       input logic signed [9:0] code,
       input logic signed [9:0] delta,
       input logic [3:0]        step,
-      input logic              is_neighbour,
-      input logic [4:0]        home,
-      input logic [7:0]        home_found,
-      input logic [4:0]        band_now,
-      input logic [4:0]        band_before,
-      input logic [7:0]        code_before,
-      input logic [7:0]        known_step,
       input logic [4:0]        n);
     logic signed [9:0] next;
     logic              past_end;
     logic [7:0]        found;
-    logic [8:0]        step_learned;
-    logic              up;
-    logic [7:0]        expected;
-    logic [7:0]        load;
 
     next = clamp_search(decision ? code + delta : code - delta);
 
@@ -311,25 +378,7 @@ module bbpll_sequencer #(
     past_end = step >= 4'd4 && ((code == 10'sd255 && decision) || (code == 10'sd0 && !decision));
     found    = past_end ? code[7:0] : next[7:0];
 
-    if (is_neighbour)
-      step_learned = learned_step(home, home_found, band_now, found, known_step);
-    else
-      step_learned = learned_step(band_now, found, band_before, code_before, known_step);
-
-    // Expected code one band up or down
-    up = (found >= 8'd128 && band_now != 5'd31) || band_now == 5'd0;
-    if (up)
-      expected = (found > known_step) ? found - known_step : 8'd0;
-    else
-      expected = (9'(found) + 9'(known_step) > 9'd255) ? 8'd255 : found + known_step;
-
-    // One code under test for the next search step or the neighbour search
-    if (past_end || step == 4'd7)
-      load = tested(10'(expected), n, 4'd4, 1'b1);
-    else
-      load = tested(next, n, step + 1'b1, is_neighbour);
-
-    return {next, past_end, found, step_learned, up, expected, load};
+    return {next, past_end, found, tested(next, n, step + 1'b1)};
   endfunction
 
   // Half a band step in half periods of the check window. The band steps are
@@ -338,6 +387,10 @@ module bbpll_sequencer #(
     if (band_code < 5'd4)      return 8'd4;
     else if (band_code < 5'd8) return 8'd3;
     else                       return 8'd2;
+  endfunction
+
+  function automatic logic [7:0] rounded_code(input logic [9:0] word);
+    return (word >= 10'd1022) ? 8'd255 : 8'((word + 10'd2) >> 2);
   endfunction
 
   function automatic logic signed [9:0] clamp_search(input logic signed [9:0] value);
@@ -366,18 +419,20 @@ module bbpll_sequencer #(
     lock        <= 1'b0;
     div_restart <= 1'b0;
     last_move   <= 2'd0;
-    neighbour   <= 1'b0;
     load_code(8'd128);
   endtask
 
   // Band search, or the fine search from the PRESET band in manual mode
   task automatic cold_start();
-    out_en      <= 1'b0;
-    lock        <= 1'b0;
-    last_move   <= 2'd0;
-    previous_ok <= 1'b0;
+    out_en        <= 1'b0;
+    lock          <= 1'b0;
+    last_move     <= 2'd0;
+    previous_ok   <= 1'b0;
+    pair_stage    <= PAIR_NONE;
+    modulus_shift <= SHIFT_NONE;
+    step_mapping  <= 1'b0;
     if (manual_band)
-      start_fine_search(preset_band, 1'b0, 4'd0, 8'd128, 8'd128);
+      start_fine_search(preset_band, 4'd0, 8'd128, 8'd128);
     else
       enter_band_search();
   endtask
@@ -404,7 +459,7 @@ module bbpll_sequencer #(
     end
   endtask
 
-  task automatic start_fine_search(input logic [4:0] start_band, input logic is_neighbour,
+  task automatic start_fine_search(input logic [4:0] start_band,
                                    input logic [3:0] first_step, input logic [7:0] start_code,
                                    input logic [7:0] first_load);
     state       <= S_FINE_RESTART;
@@ -413,7 +468,6 @@ module bbpll_sequencer #(
     fine_code   <= 10'(start_code);
     timer       <= '0;
     div_restart <= 1'b1;
-    neighbour   <= is_neighbour;
     load_code(first_load);
   endtask
 
@@ -437,6 +491,8 @@ module bbpll_sequencer #(
 
   // Back to acquisition with the output running
   task automatic enter_loss_of_lock();
+    step_mapping   <= 1'b0;
+    step_pending   <= 1'b0;
     loss_of_lock   <= 1'b1;
     lock           <= 1'b0;
     boost          <= 1'b0;
@@ -445,19 +501,38 @@ module bbpll_sequencer #(
     state          <= S_ACQ;
   endtask
 
-  // Band step in a gear: the band and the integrator move in the next cycle.
-  // The step was learned near the middle of the fine range. A step up leaves
-  // the top of the range, where the fine LSB is larger, for a band whose
-  // step is smaller, so it moves 7/8 of the learned step. A step down moves
-  // 5/4 of it for the opposite reasons.
+  // Band model request, taken once the model is ready
+  task automatic request_map(input logic [1:0] move, input logic [4:0] band_code, input logic [9:0] word);
+    model_request <= 1'b1;
+    model_learn   <= 1'b0;
+    model_move    <= move;
+    model_band    <= band_code;
+    model_word    <= word;
+    model_modulus <= modulus;
+  endtask
+
+  // A pair is two bands at one modulus, or one band at two moduli
+  task automatic request_learn(input logic [1:0] pair, input logic [4:0] band_low, input logic [9:0] word_low,
+                               input logic [9:0] word_high, input logic [4:0] modulus_low);
+    model_request <= 1'b1;
+    model_learn   <= 1'b1;
+    model_move    <= pair;
+    model_band    <= band_low;
+    model_word    <= word_low;
+    model_pair    <= word_high;
+    model_modulus <= modulus_low;
+  endtask
+
+  // Band step in a gear. The model maps the fine and tracking codes to the
+  // code of the same frequency on the next band, and the band and the
+  // integrator move together once it is done.
   task automatic step_band_locked();
     if ((fine > 8'(FINE_HIGH) && band != 5'd31) || (fine < 8'(FINE_LOW) && band != 5'd0)) begin
-      step_pending   <= 1'b1;
-      step_up        <= fine > 8'(FINE_HIGH);
-      holdoff        <= 7'(STEP_HOLDOFF);
-      boost          <= 1'b1;
-      boost_windows  <= '0;
-      window_restart <= 1'b1;
+      step_up      <= fine > 8'(FINE_HIGH);
+      step_mapping <= 1'b1;
+      step_word    <= word_now;
+      holdoff      <= 7'(STEP_HOLDOFF);
+      request_map((fine > 8'(FINE_HIGH)) ? MOVE_BAND_UP : MOVE_BAND_DOWN, band, word_now);
     end
   endtask
 
@@ -469,47 +544,121 @@ module bbpll_sequencer #(
       return band != 5'd0 && last_move != 2'd1;
   endfunction
 
-  // Band step from the target's codes on two adjacent bands, {valid, step}.
-  // A pinned code only bounds the step from below.
-  function automatic logic [8:0] learned_step(input logic [4:0] band_a, input logic [7:0] code_a,
-                                              input logic [4:0] band_b, input logic [7:0] code_b,
-                                              input logic [7:0] known);
-    logic [7:0] step;
-    logic       bound;
-    step  = (band_b > band_a) ? code_a - code_b : code_b - code_a;
-    bound = code_a == 8'd0 || code_a == 8'd255 || code_b == 8'd0 || code_b == 8'd255;
-    return {step != 0 && step <= 8'(BAND_STEP_MAX) && (!bound || step > known), step};
+  // ============================================================================
+  // Pair for the band model
+  // ============================================================================
+  // The model learns kappa from the codes of one frequency on two adjacent
+  // bands. The partner of the lock code is searched from step 4 at the code
+  // that the model maps it to, first on the band toward the middle of the
+  // fine range and then on the other one. Where neither band reaches the
+  // target, which happens at the lowest bands of a fast die, the lock band
+  // is searched again at N + 1 or N - 1, and kappa is learned from the two
+  // codes of that band and the ratio of the moduli.
+
+  task automatic predict(input logic [1:0] move, input logic [4:0] band_code, input logic [7:0] code);
+    request_map(move, band_code, {code, 2'b00});
+    prediction_ready <= 1'b0;
+    state            <= S_MODEL;
+  endtask
+
+  // The partner on the band toward the middle of the fine range is mapped
+  // while the lock band's search takes its last step, from the code that it
+  // tests, so that the partner's search starts as that step ends.
+  function automatic logic toward_middle(input logic [7:0] code, input logic [4:0] band_code);
+    return (code >= 8'd128 && band_code != 5'd31) || band_code == 5'd0;
   endfunction
+
+  task automatic end_pair();
+    modulus_shift <= SHIFT_NONE;
+    pair_stage    <= PAIR_NONE;
+    enter_acquisition(home_band, home_code);
+  endtask
+
+  task automatic next_pair();
+    logic shift_up;
+    shift_up = (home_code < 8'd128 && modulus != 5'd26) || modulus == 5'd13;
+    if (pair_stage == PAIR_NEAR && !pair_other
+        && (pair_up ? home_band != 5'd0 : home_band != 5'd31)) begin
+      pair_other <= 1'b1;
+      pair_up    <= !pair_up;
+      predict(pair_up ? MOVE_BAND_DOWN : MOVE_BAND_UP, home_band, home_code);
+    end else if (pair_stage == PAIR_NEAR) begin
+      pair_stage    <= PAIR_SHIFT;
+      pair_up       <= shift_up;
+      modulus_shift <= shift_up ? SHIFT_UP : SHIFT_DOWN;
+      predict(shift_up ? MOVE_MODULUS_UP : MOVE_MODULUS_DOWN, home_band, home_code);
+    end else begin
+      end_pair();
+    end
+  endtask
+
+  // Word of a pair's code from the last step of a search: the code that the
+  // DCO ran at, the tested code, moved half the last step toward the
+  // decision. Both codes of a pair come from the same last step, so the
+  // divider's latency moves both by one frequency and drops out of the pair.
+  always_comb begin
+    logic [9:0] word;
+    word             = {tested(fine_code, search_modulus, 4'd8), 2'b00};
+    found_word_early = (word < 10'd6) ? '0 : word - 10'd6;
+    found_word_late  = (word > 10'd1017) ? 10'd1023 : word + 10'd6;
+  end
+
+  assign found_word = late ? found_word_late : found_word_early;
+
+  task automatic learn_pair(input logic [9:0] partner);
+    if (pair_stage == PAIR_SHIFT && pair_up)
+      request_learn(MOVE_MODULUS_UP, home_band, home_word, partner, modulus);
+    else if (pair_stage == PAIR_SHIFT)
+      request_learn(MOVE_MODULUS_UP, home_band, partner, home_word, modulus - 5'd1);
+    else if (pair_up)
+      request_learn(MOVE_BAND_UP, home_band, home_word, partner, modulus);
+    else
+      request_learn(MOVE_BAND_UP, home_band - 1'b1, partner, home_word, modulus);
+  endtask
 
   task automatic finish_fine_search();
     logic up;
     logic pinned;
     up     = finish_code > 8'(FINE_HIGH);
     pinned = finish_code == 8'd0 || finish_code == 8'd255;
-    if (neighbour) begin
-      if (learned[8]) band_step <= learned[7:0];
-      enter_acquisition(home_band, home_code);
+    if (pair_stage != PAIR_NONE) begin
+      // Partner found, or the band does not reach the frequency
+      if (!pinned) begin
+        learn_pair(found_word);
+        end_pair();
+      end else begin
+        next_pair();
+      end
     end else if ((finish_code == 8'd255 && band == 5'd31) || (finish_code == 8'd0 && band == 5'd0)) begin
       enter_band_fail();
     end else if ((finish_code < 8'(FINE_LOW) || finish_code > 8'(FINE_HIGH)) && step_allowed(up)) begin
-      // Outer eighth: move the band. The code found here, with the next
-      // search's result, gives the band step. The next search spans the
-      // whole range: started from the step known so far (48 codes after
-      // reset), it missed the target by 106 codes between bands 1 and 0 at
-      // ff_cold, where the band step is about 150 codes.
+      // Outer eighth: move the band, and search the whole range there. The
+      // code found here and the next search's result make a pair.
       last_move     <= up ? 2'd1 : 2'd2;
       previous_band <= band;
       previous_code <= finish_code;
+      previous_word <= found_word;
       previous_ok   <= !pinned;
-      start_fine_search(up ? band + 1'b1 : band - 1'b1, 1'b0, 4'd0, 8'd128, 8'd128);
+      start_fine_search(up ? band + 1'b1 : band - 1'b1, 4'd0, 8'd128, 8'd128);
     end else if (previous_ok && (previous_band == band + 1'b1 || band == previous_band + 1'b1)) begin
-      if (learned[8]) band_step <= learned[7:0];
+      if (!pinned && previous_band == band + 1'b1)
+        request_learn(MOVE_BAND_UP, band, found_word, previous_word, modulus);
+      else if (!pinned)
+        request_learn(MOVE_BAND_UP, previous_band, previous_word, found_word, modulus);
       enter_acquisition(band, finish_code);
     end else begin
-      // Neighbour search starts from the current step estimate, at step 4
-      home_band <= band;
-      home_code <= finish_code;
-      start_fine_search(neighbour_up ? band + 1'b1 : band - 1'b1, 1'b1, 4'd4, neighbour_code, next_load);
+      // The partner was mapped during the last step, unless the model was taken
+      home_band  <= band;
+      home_code  <= finish_code;
+      home_word  <= found_word;
+      pair_stage <= PAIR_NEAR;
+      pair_other <= 1'b0;
+      if (early_mapped) begin
+        state <= S_MODEL;
+      end else begin
+        pair_up <= toward_middle(finish_code, band);
+        predict(toward_middle(finish_code, band) ? MOVE_BAND_UP : MOVE_BAND_DOWN, band, finish_code);
+      end
     end
   endtask
 
@@ -523,11 +672,24 @@ module bbpll_sequencer #(
       loss_of_lock   <= 1'b0;
       band_fail      <= 1'b0;
       restarts       <= '0;
-      band_step      <= 8'(BAND_STEP_INIT);
+      modulus_shift  <= SHIFT_NONE;
       filter_load    <= 1'b0;
       filter_code    <= 8'd128;
       step_pending   <= 1'b0;
       step_up        <= 1'b0;
+      step_mapping   <= 1'b0;
+      step_word      <= '0;
+      step_quarters  <= '0;
+      model_request  <= 1'b0;
+      model_for_pair   <= 1'b0;
+      prediction_ready <= 1'b0;
+      early_mapped     <= 1'b0;
+      model_learn    <= 1'b0;
+      model_move     <= MOVE_BAND_UP;
+      model_band     <= '0;
+      model_word     <= '0;
+      model_pair     <= '0;
+      model_modulus  <= 5'd26;
       window_restart <= 1'b0;
       timer          <= '0;
       band_bit       <= '0;
@@ -543,9 +705,13 @@ module bbpll_sequencer #(
       fine_step      <= '0;
       fine_code      <= 10'sd128;
       last_move      <= '0;
-      neighbour      <= 1'b0;
       home_band      <= 5'd16;
       home_code      <= 8'd128;
+      pair_stage     <= PAIR_NONE;
+      pair_other     <= 1'b0;
+      pair_up        <= 1'b0;
+      home_word      <= '0;
+      previous_word  <= '0;
       pin_count      <= '0;
       holdoff        <= '0;
       pending_start   <= 1'b0;
@@ -556,8 +722,26 @@ module bbpll_sequencer #(
       step_pending   <= 1'b0;
       window_restart <= 1'b0;
 
+      if (model_start) begin
+        model_request  <= 1'b0;
+        model_for_pair <= !step_mapping;
+      end
+
+      if (model_done && model_for_pair)
+        prediction_ready <= 1'b1;
+
       if (step_pending)
         band <= step_up ? band + 1'b1 : band - 1'b1;
+
+      // Band step mapped: the integrator moves by the difference of the words
+      if (step_mapping && model_done && !model_for_pair && (state == S_ACQ || state == S_TRACK)) begin
+        step_mapping   <= 1'b0;
+        step_pending   <= 1'b1;
+        step_quarters  <= 12'(model_word_out) - 12'(step_word);
+        boost          <= 1'b1;
+        boost_windows  <= '0;
+        window_restart <= 1'b1;
+      end
 
       if (loss_clear)
         loss_of_lock <= 1'b0;
@@ -598,11 +782,11 @@ module bbpll_sequencer #(
                   || (band == 5'd31 && count_delta < 8'(2 * CHECK_WINDOW - CHECK_WINDOW / 4)))
                 enter_band_fail();
               else if (count_delta >= 8'(2 * CHECK_WINDOW + 2) && band != 5'd0)
-                start_fine_search(band - 1'b1, 1'b0, 4'd0, 8'd128, 8'd128);
+                start_fine_search(band - 1'b1, 4'd0, 8'd128, 8'd128);
               else if (count_delta <= 8'(2 * CHECK_WINDOW) - half_step(band) && band != 5'd31)
-                start_fine_search(band + 1'b1, 1'b0, 4'd0, 8'd128, 8'd128);
+                start_fine_search(band + 1'b1, 4'd0, 8'd128, 8'd128);
               else
-                start_fine_search(band, 1'b0, 4'd0, 8'd128, 8'd128);
+                start_fine_search(band, 4'd0, 8'd128, 8'd128);
             end else if (band_bit != 3'd0) begin
               band     <= band_next | (5'd1 << (band_bit - 1'b1));
               band_bit <= band_bit - 1'b1;
@@ -635,7 +819,7 @@ module bbpll_sequencer #(
           timer <= timer + 1'b1;
           if (timer == fine_wait) begin
             timer <= '0;
-            if (beyond || fine_step == 4'd7) begin
+            if (beyond || fine_step == 4'd8) begin
               finish_fine_search();
             end else begin
               fine_code   <= search_next;
@@ -643,6 +827,14 @@ module bbpll_sequencer #(
               div_restart <= 1'b1;
               state       <= S_FINE_RESTART;
               load_code(next_load);
+              early_mapped <= 1'b0;
+              if (fine_step == 4'd7 && pair_stage == PAIR_NONE && !model_request) begin
+                request_map(toward_middle(search_next[7:0], band) ? MOVE_BAND_UP : MOVE_BAND_DOWN, band,
+                            {search_next[7:0], 2'b00});
+                prediction_ready <= 1'b0;
+                early_mapped     <= 1'b1;
+                pair_up          <= toward_middle(search_next[7:0], band);
+              end
             end
           end
         end
@@ -687,7 +879,8 @@ module bbpll_sequencer #(
               out_en   <= 1'b1;
               settle   <= 8'(GEAR_SETTLE);
               if (!hold_acq) state <= S_TRACK;
-            end else if (outer_full && holdoff == 0 && count_valid) begin
+            end else if (outer_full && holdoff == 0 && count_valid && !step_mapping && !model_request
+                         && model_ready) begin
               step_band_locked();
             end
           end
@@ -722,7 +915,8 @@ module bbpll_sequencer #(
               enter_loss_of_lock();
             else if (slip_fast || slip_slow || falling_slip || (window_full && count_valid && !count_good))
               enter_loss_of_lock();
-            else if (fine_outer && holdoff == 0 && !step_pending)
+            else if (fine_outer && holdoff == 0 && !step_pending && !step_mapping && !model_request
+                     && model_ready)
               step_band_locked();
           end
         end
@@ -735,6 +929,22 @@ module bbpll_sequencer #(
 
         // One cycle with the output gated before the codes move
         S_GATE: cold_start();
+
+        // ------------------------------------------------------------------
+        // Band model map ahead of a search of the pair
+        // ------------------------------------------------------------------
+        S_MODEL: begin
+          if (prediction_ready) begin
+            prediction_ready <= 1'b0;
+            if (model_beyond && pair_stage == PAIR_NEAR)
+              next_pair();
+            else if (model_beyond)
+              end_pair();
+            else
+              start_fine_search(model_band_out, 4'd4, rounded_code(model_word_out),
+                                tested(10'(rounded_code(model_word_out)), search_modulus, 4'd4));
+          end
+        end
 
         default: state <= S_IDLE;
       endcase
@@ -756,15 +966,12 @@ module bbpll_sequencer #(
       // Commands, taking priority over the sequence
       // ------------------------------------------------------------------
       if (start_cmd || restart_cmd || divn_cmd) begin
-        step_pending <= 1'b0;
-        restarts     <= '0;
+        step_pending  <= 1'b0;
+        step_mapping  <= 1'b0;
+        pair_stage    <= PAIR_NONE;
+        modulus_shift <= SHIFT_NONE;
+        restarts      <= '0;
       end
-
-      // A band step written to SEQ replaces the learned one. A PRESET start
-      // learns none, so without the write it would step the band by the
-      // reset value.
-      if (band_step_load && band_step_data != 0 && band_step_data <= 8'(BAND_STEP_MAX))
-        band_step <= band_step_data;
 
       if (state == S_GATE) begin
         pending_start   <= 1'b0;

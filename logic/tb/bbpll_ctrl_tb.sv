@@ -592,20 +592,20 @@ module bbpll_ctrl_tb;
   // Drift in lock after a cold start (run alone with +drift)
   // ============================================================================
 
-  // SEQ.band_step: the DCO's band step at the target between the lock band
-  // and the neighbour on the side of the lock code, or the other neighbour
-  // when that one does not reach the target. 0 when neither does.
-  function automatic real dco_band_step(input int band_code, input int n);
-    real code;
-    real up;
-    real down;
-    code = ideal_code(band_code, n, 1.0);
-    up   = (band_code < 31) ? ideal_code(band_code + 1, n, 1.0) : -1.0;
-    down = (band_code > 0) ? ideal_code(band_code - 1, n, 1.0) : 256.0;
-    if (code >= 128.0 && up >= 0.0 && up <= 255.0) return code - up;
-    if (down >= 0.0 && down <= 255.0) return down - code;
-    if (up >= 0.0 && up <= 255.0) return code - up;
-    return 0.0;
+  // SEQ.band_step: the DCO's band step from fine code 128 of band 16 to
+  // band 17, in fine codes
+  function automatic real reference_step();
+    real target;
+    real low;
+    real high;
+    target = frequency_ghz(16, 128.0, 1.0);
+    low    = -128.0;
+    high   = 255.0;
+    repeat (40) begin
+      if (frequency_ghz(17, (low + high) / 2.0, 1.0) < target) low = (low + high) / 2.0;
+      else high = (low + high) / 2.0;
+    end
+    return 128.0 - (low + high) / 2.0;
   endfunction
 
   // Learned step within 10% of the DCO's, at least 3 codes
@@ -647,10 +647,10 @@ module bbpll_ctrl_tb;
     lock_band = int'(band);
     lock_fine = int'(fine);
     read_reg(SEQ, data);
-    step_dco  = dco_band_step(lock_band, n);
+    step_dco  = reference_step();
     check(step_near(data[7:0], step_dco),
-          $sformatf("%s: learned band step %0d codes, DCO %0.1f at band %0d fine %0d", name, data[7:0], step_dco,
-                    lock_band, lock_fine));
+          $sformatf("%s: learned band step %0d codes, DCO %0.1f (locked at band %0d fine %0d)", name, data[7:0],
+                    step_dco, lock_band, lock_fine));
 
     // Up and back, then down and back
     stayed         = 1'b1;
@@ -1444,13 +1444,8 @@ module bbpll_ctrl_tb;
     // ------------------------------------------------------------------
     cold_start(20, 1.0, "drift: cold start", lock_ns);
     read_reg(SEQ, data);
-    // The neighbour search looks one band up from a code in the upper half
-    if (fine >= 8'd128)
-      step_expected = ideal_code(band, 20, 1.0) - ideal_code(band + 1, 20, 1.0);
-    else
-      step_expected = ideal_code(band - 1, 20, 1.0) - ideal_code(band, 20, 1.0);
-    check(int'(data[7:0]) >= int'(step_expected) - 10 && int'(data[7:0]) <= int'(step_expected) + 10,
-          $sformatf("learned band step %0d, model %0.1f", data[7:0], step_expected));
+    step_expected = reference_step();
+    check(step_near(data[7:0], step_expected), $sformatf("learned band step %0d, model %0.1f", data[7:0], step_expected));
     start_band = band;
     stayed = 1'b1;
     // 8% faster over 20000 cycles, a sixth of the tracking integrator's slew.

@@ -74,7 +74,7 @@ Icarus and Verilator.
 | logic_bench, logic_reset (failures, unknowns) | 0 | 0, 0 | | | RTL |
 | flow_unconstrained (endpoints after floorplan) | 0 | 0 | | | logic flow |
 | flow_drc (violations after routing) | 0 | 0 | | | routed logic, `make flow` |
-| flow_setup, flow_hold (worst slack, slow and fast, ps) | >= 0 | +48.2, +27.3 | | | routed logic, `make flow` |
+| flow_setup, flow_hold (worst slack, slow and fast, ps) | >= 0 | +47.3, +25.7 | | | routed logic, `make flow` |
 | monitor_lsb_trimmed (ps) | <= 3 | 2.22 | 3.62 | 1.59 | schematic, not met |
 | duty_monitor_error, _range_low, _range_high | | | | | not built |
 
@@ -86,10 +86,9 @@ and the duty-cycle monitor is not built yet; both stand in
 The logic's rows come from the stock OpenROAD flow of bbpll_ctrl, which the
 sign-off run makes on four threads after a check for unconstrained endpoints
 at floorplan. The routed figures are those of `make flow` on this machine on
-2026-12-23, on two threads, on the logic of 0e9bb52 with the present flow
-configuration (9750 cells, 1097 um^2; setup slack +48.2 ps slow and
-+241.7 ps fast, hold slack +84.3 ps slow and +27.3 ps fast, 5% derate), and
-the sign-off run's flow on four threads gave the same figures. The faults
+2026-12-24, on three threads, on the logic with its DCO band model
+(13824 cells, 1551 um^2; setup slack +47.3 ps slow and +242.7 ps fast, hold
+slack +81.5 ps slow and +25.7 ps fast, 5% derate). The faults
 pi_sign_slip, tdc_arbiter_swap, flow_script (the reference clock created on
 a port that does not exist) and flow_feedback_clock (the same slip on the
 feedback clock), both caught at floorplan, each turned their row from
@@ -133,10 +132,11 @@ make test
 
 `make signoff` runs the whole sign-off, and `.ci/run` does all of this on a
 clean clone. `make flow` takes the logic through the stock
-OpenROAD-flow-scripts flow under `$FLOW_HOME` (30 CPU minutes and 17
-minutes of wall time on two threads with `NUM_CORES=2`, four threads when
+OpenROAD-flow-scripts flow under `$FLOW_HOME` (54 CPU minutes and 22
+minutes of wall time on three threads with `NUM_CORES=3`, four threads when
 it is unset), `make flow-plot` draws the routed logic with the klayout module of
 `$PYTHON_EXE`, and `make equiv` proves the logic equivalent to the committed
 RTL with yosys. Longer runs outside CI (`make crossings`,
-`make monitor-seeds`, `make cold-starts`, `make loop-wire2`, `make dco-plot`,
-`make inventory`) record their results in doc/.
+`make monitor-seeds`, `make cold-starts`, `make drift-sweep`,
+`make loop-wire2`, `make dco-plot`, `make inventory`) record their results
+in doc/.
