@@ -2671,12 +2671,20 @@ Testbench tables
 
 Cold start and bench time
    The last search step and the partner's search add 0.38 us to a cold start
-   in the logic bench and 0.31 to 0.44 us in the model bench at N = 26
-   (model bench by hand on the working tree before the last arithmetic
-   change, which does not move a cold start). At ff_cold, N = 13 the four
-   start phases locked in 2.43 to 2.75 us against 2.17 us before. The logic
-   bench took 316 CPU s against 67 s, for six drift runs of 400 us each,
-   three at a time.
+   in the logic bench. In the clean-clone CI of c36c310 the model bench's
+   cold starts read 2.62, 2.75 and 2.75 us at N = 13 and 2.49, 2.55 and
+   2.43 us at N = 26 (tt, ss_hot, ff_cold), against 2.17, 2.24 and 2.17 us
+   and 2.11, 1.98 and 1.98 us in that of 1d3d05e: the rows hold with 0.25 us
+   of margin where they had 0.76 us. The partner's search could start from
+   step 5 and save 56 ns, but then reaches only 21 codes from the model's
+   code, which leaves little room where the scale lies 7 to 13% off its
+   reset value (ff_cold and ss_hot) and the band step is 80 to 167 codes,
+   so it starts from step 4. The logic bench took 303 CPU s in that run
+   against about 70 s, for six drift runs of 400 us each, three at a time.
+   The whole run took 305 CPU minutes against 216 and 252 for the two runs
+   of the day before, of which the flow 3058 s against 1469 and 1628 s and
+   the loop bench, which the band model does not touch, 8532 s against 6699
+   and 7750 s.
 
 Area and flow time
    The band model first took 4766 cells in a generic yosys synthesis of its

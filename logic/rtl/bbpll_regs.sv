@@ -118,7 +118,7 @@ module bbpll_regs (
   assign run_cmd     = write_mon && reg_wdata[1];
   assign loss_clear  = write_status && reg_wdata[1];
 
-  // SEQ write of the band step, checked and held in the sequencer
+  // SEQ write of the band step, checked and held in the band model
   assign band_step_load = reg_we && reg_addr == ADDR_SEQ;
   assign band_step_data = reg_wdata[7:0];
 

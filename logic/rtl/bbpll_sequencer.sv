@@ -895,7 +895,7 @@ module bbpll_sequencer #(
 
           if (boost) begin
             // After a band step the acquisition gains pull in the error of
-            // the learned step, and the lock rule hands back to tracking.
+            // the mapped step, and the lock rule hands back to tracking.
             if (window_full) begin
               boost_windows <= boost_windows + 1'b1;
               if (balanced) begin

@@ -35,15 +35,12 @@ minimum, maximum, sum and sum of squares.
 ## Results
 
 The figures below come from one run of `signoff run signoff/bbpll.toml` by
-`.ci/run` on a clean clone of commit 1d3d05e (2026-12-23, 8 cores). Every row
-was met or open in signoff/pending, and the run ended SIGNOFF FAIL because
-the planted fault dco_track_weight was no longer caught (listed in
-signoff/pending since). That run took 2257 s and 216 CPU minutes, against
-CI's budget of 40 minutes and 200 CPU minutes, with other jobs on up to four
-threads beside it. A second run, of ffc4c1a, gave the same figures and
-ended SIGNOFF OPEN in 2322 s and 252 CPU minutes. The model rows and
-model_agreement come from one loop
-model, fitted in each bench by the same function.
+`.ci/run` on a clean clone of commit c36c310 (2026-12-24, 8 cores). Every row
+was met or open in signoff/pending, and the run ended SIGNOFF OPEN. It took
+2620 s and 305 CPU minutes, against CI's budget of 40 minutes and 200 CPU
+minutes; the budget is not met (datasheet, section 5). The model rows and
+model_agreement come from one loop model, fitted in each bench by the same
+function.
 "Schematic" means transistor-level simulation of the xschem netlists with
 estimated wire loads; no layout exists. "Model" means the behavioural loop in
 ngspice fitted to transistor runs at the same corner, "estimate" the noise
@@ -65,12 +62,12 @@ Icarus and Verilator.
 | static_phase_error (ps) | <= 10 | 0.699 | 1.488 | 0.762 | schematic |
 | analog_power (mW) | <= 13 (tt) | 0.817 | | | schematic |
 | model_agreement (%) | <= 20 | 6.25 | 2.25 | 16.49 | schematic and model |
-| cold_start_n13 (us) | <= 3 | 2.17 | 2.24 | 2.17 | model |
-| cold_start_n26 (us) | <= 3 | 2.11 | 1.98 | 1.98 | model |
+| cold_start_n13 (us) | <= 3 | 2.62 | 2.75 | 2.75 | model |
+| cold_start_n26 (us) | <= 3 | 2.49 | 2.55 | 2.43 | model |
 | acquisition_bandwidth (MHz) | <= 25 | 17.8 | 15.8 | 15.3 | model |
 | output_gated_until_lock (edges) | 0 | 0 | 0 | 0 | model |
 | gear_shift_glitches | 0 | 0 | 0 | 0 | model |
-| jitter (ps rms) | <= 5 | 1.90 | 1.90 | 2.01 | estimate |
+| jitter (ps rms) | <= 5 | 1.90 | 1.90 | 1.76 | estimate |
 | logic_bench, logic_reset (failures, unknowns) | 0 | 0, 0 | | | RTL |
 | flow_unconstrained (endpoints after floorplan) | 0 | 0 | | | logic flow |
 | flow_drc (violations after routing) | 0 | 0 | | | routed logic, `make flow` |
