@@ -2675,7 +2675,11 @@ Cold start and bench time
    cold starts read 2.62, 2.75 and 2.75 us at N = 13 and 2.49, 2.55 and
    2.43 us at N = 26 (tt, ss_hot, ff_cold), against 2.17, 2.24 and 2.17 us
    and 2.11, 1.98 and 1.98 us in that of 1d3d05e: the rows hold with 0.25 us
-   of margin where they had 0.76 us. The partner's search could start from
+   of margin where they had 0.76 us. Over every N (make cold-starts, with
+   the logic library of c36c310) the longest of 168 starts took 3.001 us at
+   ss_hot, N = 17, against 2.454 us on the logic before the tracking bank;
+   the specification's 3 us is set at N = 13 and 26, and that start stands
+   in signoff/pending. The partner's search could start from
    step 5 and save 56 ns, but then reaches only 21 codes from the model's
    code, which leaves little room where the scale lies 7 to 13% off its
    reset value (ff_cold and ss_hot) and the band step is 80 to 167 codes,
