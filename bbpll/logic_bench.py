@@ -26,9 +26,11 @@ _DRIFT_LOCK = re.compile(r"^(?:pass|FAIL)  .*: cold start locks within 3 us, out
 SUMMARY_KEYS = ("logic.failures", "logic.known_misses", "logic.reset_unknowns", "logic.band_distance_max",
                 "logic.preset_drift_phase_ps", "logic.sim_ns")
 
-# Drift in lock after a cold start: one run a corner of dco_table.svh and N
+# Drift in lock after a cold start: one run a corner of dco_table.svh and N,
+# at DRIFT_MODULI in the bench and at every N of SWEEP_MODULI in make drift-sweep
 DRIFT_CORNERS = ("tt", "ss_hot", "ff_cold")
 DRIFT_MODULI = (13, 26)
+SWEEP_MODULI = range(13, 27)
 DRIFT_KEYS = ("logic.failures", "logic.known_misses", "logic.sim_ns", "logic.drift_error_pct",
               "logic.drift_step_error_pct", "logic.drift_band_steps", "logic.drift_step_learned",
               "logic.drift_step_dco")
@@ -127,7 +129,8 @@ def parse_testbench(text):
 
 
 def drift_case_name(corner_name, modulus):
-    if corner_name not in DRIFT_CORNERS or modulus not in DRIFT_MODULI:
+    """Name of a drift run, in the bench (DRIFT_MODULI) and in the sweep (SWEEP_MODULI)."""
+    if corner_name not in DRIFT_CORNERS or modulus not in SWEEP_MODULI:
         raise LogicBenchError(f"no drift case at {corner_name} N = {modulus}")
     return f"drift_{corner_name}_n{modulus}"
 
@@ -322,9 +325,6 @@ def off_frequency_cases(text):
 # ==============================================================================
 # Drift at every N (make drift-sweep)
 # ==============================================================================
-
-SWEEP_MODULI = range(13, 27)
-
 
 def drift_report(runs, commit):
     """doc/drift_sweep.rst from the drift runs of every corner and N.

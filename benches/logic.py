@@ -123,7 +123,7 @@ def drift_sweep(target, jobs):
              for modulus in logic_bench.SWEEP_MODULI]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         texts = {(corner_name, modulus): pool.submit(command, drift_run(image, index, modulus), folder,
-                                                     f"drift_{corner_name}_n{modulus}", 9)
+                                                     logic_bench.drift_case_name(corner_name, modulus), 9)
                  for index, corner_name, modulus in cases}
         runs = {case: logic_bench.parse_drift(future.result()) for case, future in texts.items()}
     Path(target).write_text(logic_bench.drift_report(runs, model_report.commit(ROOT)))

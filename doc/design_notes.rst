@@ -2646,7 +2646,13 @@ Pull-in after a band step
    sum of -4 compared as positive. Forced errors of 0.6% are now pulled in
    in all eight runs, and of 0.8% in three. Done in the update cycle the
    set-back sat after the detector's late decision and missed timing by
-   456 ps at the slow corner; it now acts in the next cycle.
+   456 ps at the slow corner; it now acts in the next cycle. Moved to the
+   next cycle, the set-back was first kept over a load, a band step or the
+   tracking gear that came in between, so a run that ended on the last
+   update of the gear would have set the integrator half way back to a
+   stale value at the next start of the gear, after a restart's load. Read
+   in the logic, not seen in a run; a load, a step or the tracking gear now
+   drops it.
 
 Arithmetic width
    The model's products first took the width of their widest operand, so
@@ -2664,10 +2670,12 @@ Testbench tables
    the 6% drift after PRESET ends before any band step. They stand in
    signoff/pending. At 6% in 40 us the drift after PRESET lost lock before
    any band step on four of six seeds of the analog model with the earlier
-   logic and on two of six with the band model, because the tracking gear's
-   integral of 1/16 tracking code a cycle slews about 0.0009% a cycle at low
-   fine codes. It now runs 6% in 60 us, the rate of the drift cases, and
-   the limit stands in signoff/pending.
+   logic and on two of six (seeds 1 and 4) with the band model, because the
+   tracking gear's integral of 1/16 tracking code a cycle slews about
+   0.0009% a cycle at low fine codes. The case was slowed to 60 us for a
+   while; it runs at 40 us again, as before, since it holds lock on the
+   bench's seed, and the misses on the other seeds stand in
+   signoff/pending.
 
 Cold start and bench time
    The last search step and the partner's search add 0.38 us to a cold start

@@ -535,7 +535,7 @@ the sign-off run in the datasheet.
        whose recovery and removal checks time it. PRESET loads the band
        step through SEQ. The datasheet (section 4.1) gives how long and how
        far the output runs off frequency after a loss of lock.
-     - logic_bench cases: 12 release phases, a 6% drift over 60 us after
+     - logic_bench cases: 12 release phases, a 6% drift over 40 us after
        PRESET, 42 off-frequency records; flow_setup and flow_hold
    * - X7
      - At N = 13 the learned band step was 34 codes, not 123 (tt), and a

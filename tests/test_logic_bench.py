@@ -349,6 +349,24 @@ def test_drift_largest_error_either_order():
         assert figures["drift_tt_n13_error_pct"] == pytest.approx(first)
 
 
+def test_drift_largest_step_error_either_order():
+    for first, second in ((0.12, 0.45), (0.45, 0.12)):
+        drifts = dict(DRIFTS)
+        drifts["drift_ss_hot_n13"] = dict(drifts["drift_ss_hot_n13"], step_error_pct=first)
+        drifts["drift_ff_cold_n26"] = dict(drifts["drift_ff_cold_n26"], step_error_pct=second)
+        figures = logic_bench.figures(logic_bench.parse_testbench(LOG_OFF), [], drifts)
+        assert figures["drift_step_error_pct_max"] == pytest.approx(0.45)
+        assert figures["drift_ss_hot_n13_step_error_pct"] == pytest.approx(first)
+
+
+def test_drift_case_names():
+    assert logic_bench.drift_case_name("ff_cold", 13) == "drift_ff_cold_n13"
+    assert logic_bench.drift_case_name("ss_hot", 20) == "drift_ss_hot_n20"
+    for corner, modulus in (("typical", 13), ("tt", 12), ("tt", 27)):
+        with pytest.raises(logic_bench.LogicBenchError):
+            logic_bench.drift_case_name(corner, modulus)
+
+
 def test_missing_drift_run_fails():
     drifts = dict(DRIFTS)
     del drifts["drift_ff_cold_n26"]
@@ -438,15 +456,17 @@ def test_missing_smoke_measure_fails():
 # Drift sweep report
 # ==============================================================================
 
-def sweep_runs():
+def sweep_runs(rising=True):
+    """Runs at every corner and N, step errors 0.1% to 1.4% rising or falling with N."""
     run = logic_bench.parse_drift(DRIFT_LOG)
-    return {(corner, n): dict(run, step_error_pct=0.1 * (n - 12))
+    return {(corner, n): dict(run, step_error_pct=0.1 * ((n - 12) if rising else (27 - n)))
             for corner in logic_bench.DRIFT_CORNERS for n in logic_bench.SWEEP_MODULI}
 
 
 def test_drift_report_names_the_worst_step_and_the_failures():
     text = logic_bench.drift_report(sweep_runs(), "abc1234")
     assert "The largest band step error is 1.40% at N = 26." in text
+    assert "The largest band step error is 1.40% at N = 13." in logic_bench.drift_report(sweep_runs(False), "abc1234")
     assert "- N = 13: drift 9.6% at ss_hot N=13: output within 1.0% while enabled (1.24%)." in text
     assert "commit abc1234" in text
 

@@ -306,8 +306,6 @@ module bbpll_band_model (
           end
         end
 
-        // A kappa outside 0.5 to 2 is taken as a failed pair and dropped.
-        // The reference step is then mapped again with the kappa in use.
         // A difference of zero or less, or a quotient of 4096 or more, is a
         // failed pair, and so is a kappa outside 0.5 to 2. Either way the
         // reference step is then mapped again with the kappa in use.

@@ -119,9 +119,10 @@ module bbpll_pi_filter #(
     // A band step leaves the frequency off by the step's error, and the
     // acquisition integrator has moved it twice that far when the long run
     // of decisions that follows ends. It is set back half way in the next
-    // cycle, so the ringing that outlasts the gear's 15 windows at errors
-    // near 0.5% is not started. Runs shorter than 16 cycles are the limit
-    // cycle.
+    // cycle of the gear, so the ringing that outlasts the gear's 15 windows
+    // at errors near 0.5% is not started; a load, a band step or the
+    // tracking gear in between drops the set-back. Runs shorter than 16
+    // cycles are the limit cycle.
     assign run_end_next[decision] = run_armed && run_updates >= 3'd4 && sign_next[decision] != 0
                                  && ($signed(sign_next[decision]) > 0) != run_late;
 
@@ -213,6 +214,7 @@ module bbpll_pi_filter #(
       phase     <= '0;
       sign_acc  <= '0;
       run_armed <= 1'b0;
+      run_back  <= 1'b0;
     end else if (step) begin
       fine          <= clamp_code(stepped + code_bias);
       integ         <= stepped;
@@ -222,6 +224,7 @@ module bbpll_pi_filter #(
       run_armed     <= 1'b1;
       run_updates   <= '0;
       run_start     <= stepped;
+      run_back      <= 1'b0;
     end else if (run_acq) begin
       phase    <= phase + 1'b1;
       sign_acc <= (phase == 2'd3) ? 4'sd0 : sign_sum;
@@ -254,6 +257,7 @@ module bbpll_pi_filter #(
       phase     <= '0;
       sign_acc  <= '0;
       run_armed <= 1'b0;
+      run_back  <= 1'b0;
     end
   end
 

@@ -593,8 +593,8 @@ module bbpll_sequencer #(
   endtask
 
   // Word of a pair's code from the last step of a search: the code that the
-  // DCO ran at, the tested code, moved half the last step toward the
-  // decision. Both codes of a pair come from the same last step, so the
+  // DCO ran at, the tested code, which lies within three codes of the
+  // target, moved 1.5 codes toward the decision, the middle of that side. Both codes of a pair come from the same last step, so the
   // divider's latency moves both by one frequency and drops out of the pair.
   always_comb begin
     logic [9:0] word;

@@ -1466,9 +1466,10 @@ module bbpll_ctrl_tb;
     // 6% DCO drift after a PRESET start
     // ------------------------------------------------------------------
     // The codes and the band step of a cold start are written back to
-    // PRESET and SEQ after a reset. The ramp runs at the rate of the drift
-    // cases: over 40 us the tracking gear lost lock near fine code 40 on
-    // four of six seeds of the analog model, before any band step.
+    // PRESET and SEQ after a reset; the SEQ write gives the band model its
+    // scale, since a PRESET start learns none. On seeds 1 and 4 of the
+    // analog model, not the bench's, the tracking gear loses lock in this
+    // ramp before the band step, a miss that is listed as open.
     begin
       logic [15:0] codes_word;
       logic [15:0] step_word;
@@ -1488,8 +1489,8 @@ module bbpll_ctrl_tb;
       start_band = band;
       stayed     = 1'b1;
       preset_drift_phase_ps = 0.0;
-      for (int step = 1; step <= 1500; step++) begin
-        analog.scale = 1.0 + 0.06 * step / 1500.0;
+      for (int step = 1; step <= 1000; step++) begin
+        analog.scale = 1.0 + 0.06 * step / 1000.0;
         repeat (10) begin
           @(posedge ref_clk);
           #1;
@@ -1498,7 +1499,7 @@ module bbpll_ctrl_tb;
           if (-analog.phase_error_ps > preset_drift_phase_ps) preset_drift_phase_ps = -analog.phase_error_ps;
         end
       end
-      check(stayed, "drift 6% in 60 us after PRESET: lock and output held, no loss_of_lock");
+      check(stayed, "drift 6% in 40 us after PRESET: lock and output held, no loss_of_lock");
       check(band < 5'(start_band), $sformatf("drift 6%% after PRESET: band %0d to %0d", start_band, band));
       check(preset_drift_phase_ps <= DRIFT_PHASE_PS,
             $sformatf("drift 6%% after PRESET: phase error within %0.0f ps (%0.1f ps)", DRIFT_PHASE_PS,
