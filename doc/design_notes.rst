@@ -2654,6 +2654,20 @@ Pull-in after a band step
    in the logic, not seen in a run; a load, a step or the tracking gear now
    drops it.
 
+Nudge in series with the acquisition gear
+   With that drop the clean-clone sign-off run of 7a70107 failed
+   flow_setup: -28.67 ps at the slow corner on filter.fine, against +47.3
+   ps on c36c310. The nudge after a cycle slip comes from the feedback
+   count late in the cycle (Gray decode, count difference, compare), and
+   the word it moved fed the acquisition gear's sum, clamp and rounding in
+   series. The filter now forms the acquisition word and fine code for no
+   nudge and a nudge either way from its state, and the nudge only selects
+   one, as the decision already did. ``make equiv`` proved 3253 of 3253
+   equiv cells against the RTL of 7a70107, and the logic bench printed the
+   same lines. ``make flow`` on the working tree: setup slack +142.5 ps
+   slow (the reference clock's worst path +344.8 ps), hold +25.0 ps fast,
+   14633 cells and 1641 um^2 against 13933 and 1555.
+
 Arithmetic width
    The model's products first took the width of their widest operand, so
    kappa times the band ratio overflowed 13 bits and every map landed within

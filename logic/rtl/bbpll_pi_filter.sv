@@ -55,6 +55,7 @@ module bbpll_pi_filter #(
   logic [STEP_BITS-1:0] trk_beta;   // proportional term, tracking LSB
   logic signed [19:0] stepped;
   logic signed [19:0] acq_base;
+  logic [1:0]         nudge_pick;    // 0 none, 1 up, 2 down
 
   // Runs of decisions after a band step, counted in updates of four
   logic               run_armed;
@@ -66,8 +67,15 @@ module bbpll_pi_filter #(
 
   assign integ_back = 20'((21'(integ) + 21'(run_start)) >>> 1);
 
-  // Next state for an early (0) and a late (1) decision
+  // Acquisition word with no nudge (0), a nudge up (1) and down (2)
+  logic signed [2:0][19:0] nudged;
+  logic [2:0][7:0]         nudged_fine;
+
+  // Next state for an early (0) and a late (1) decision, and in the
+  // acquisition gear for each nudge
   logic signed [1:0][3:0]  sign_next;
+  logic signed [1:0][2:0][19:0] acq_integ_pick;
+  logic [1:0][2:0][7:0]    acq_fine_pick;
   logic signed [1:0][19:0] acq_integ_next;
   logic [1:0][7:0]         acq_fine_next;
   logic signed [1:0][19:0] acq_prop_next;
@@ -93,8 +101,13 @@ module bbpll_pi_filter #(
 
   // Acquisition: every fourth cycle on the sum of four decisions, alpha in
   // 1/256 LSB and beta in 1/4 LSB a decision. The tracking code is held.
-  assign acq_base  = !nudge ? integ
-                   : clamp_integ(integ + (nudge_up ? 20'(NUDGE_CODES << FRACTION) : -20'(NUDGE_CODES << FRACTION)));
+  // A nudge comes from the cycle count late in the cycle, so the word is
+  // formed for each nudge from the state and the nudge only selects one.
+  assign nudged[0] = integ;
+  assign nudged[1] = clamp_integ(integ + 20'(NUDGE_CODES << FRACTION));
+  assign nudged[2] = clamp_integ(integ - 20'(NUDGE_CODES << FRACTION));
+  assign nudge_pick = !nudge ? 2'd0 : nudge_up ? 2'd1 : 2'd2;
+  assign acq_base   = nudged[nudge_pick];
 
   // Tracking: every cycle, alpha in 1/64 and beta in whole tracking LSB,
   // both four times larger in the coarse tracking gear. The first tracking
@@ -111,9 +124,15 @@ module bbpll_pi_filter #(
     localparam logic early = decision == 0;
 
     assign sign_next[decision]      = early ? sign_acc - 4'sd1 : sign_acc + 4'sd1;
-    assign acq_integ_next[decision] = clamp_integ(acq_base + times_sign(alpha_acq, sign_next[decision]));
     assign acq_prop_next[decision]  = times_sign(8'(beta_acq), sign_next[decision]) <<< 6;
-    assign acq_fine_next[decision]  = clamp_code(acq_integ_next[decision] + acq_prop_next[decision] + code_bias);
+    for (genvar pick = 0; pick < 3; pick++) begin : nudge_outcome
+      assign acq_integ_pick[decision][pick] =
+        clamp_integ(nudged[pick] + times_sign(alpha_acq, sign_next[decision]));
+      assign acq_fine_pick[decision][pick] =
+        clamp_code(acq_integ_pick[decision][pick] + acq_prop_next[decision] + code_bias);
+    end
+    assign acq_integ_next[decision] = acq_integ_pick[decision][nudge_pick];
+    assign acq_fine_next[decision]  = acq_fine_pick[decision][nudge_pick];
     assign trk_integ_next[decision] = clamp_integ(integ + held_prop + (trk_alpha ^ {20{early}}) + 20'(early));
 
     // A band step leaves the frequency off by the step's error, and the
@@ -141,6 +160,12 @@ module bbpll_pi_filter #(
   assign trk_codes = trk_codes_next[late];
 
   assign stepped   = clamp_integ(integ + (20'(step_quarters) <<< (FRACTION - 2)));
+
+  // Fine code of a nudge between updates
+  for (genvar pick = 1; pick < 3; pick++) begin : nudge_code
+    assign nudged_fine[pick] = clamp_code(nudged[pick] + held_prop + code_bias);
+  end
+  assign nudged_fine[0] = fine;
 
   // Gain of at most 255 times a decision sum of -8 to 7, as the sum of its
   // shifts. The product fits in 12 bits and is sign-extended.
@@ -248,7 +273,7 @@ module bbpll_pi_filter #(
         fine  <= clamp_code(integ_back + held_prop + code_bias);
       end else if (nudge) begin
         integ <= acq_base;
-        fine  <= clamp_code(acq_base + held_prop + code_bias);
+        fine  <= nudged_fine[nudge_pick];
       end
     end else if (run_trk) begin
       integ     <= trk_integ;

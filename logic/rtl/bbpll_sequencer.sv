@@ -594,8 +594,9 @@ module bbpll_sequencer #(
 
   // Word of a pair's code from the last step of a search: the code that the
   // DCO ran at, the tested code, which lies within three codes of the
-  // target, moved 1.5 codes toward the decision, the middle of that side. Both codes of a pair come from the same last step, so the
-  // divider's latency moves both by one frequency and drops out of the pair.
+  // target, moved 1.5 codes toward the decision, the middle of that side.
+  // Both codes of a pair come from the same last step, so the divider's
+  // latency moves both by one frequency and drops out of the pair.
   always_comb begin
     logic [9:0] word;
     word             = {tested(fine_code, search_modulus, 4'd8), 2'b00};

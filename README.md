@@ -71,7 +71,7 @@ Icarus and Verilator.
 | logic_bench, logic_reset (failures, unknowns) | 0 | 0, 0 | | | RTL |
 | flow_unconstrained (endpoints after floorplan) | 0 | 0 | | | logic flow |
 | flow_drc (violations after routing) | 0 | 0 | | | routed logic, `make flow` |
-| flow_setup, flow_hold (worst slack, slow and fast, ps) | >= 0 | +47.3, +25.7 | | | routed logic, `make flow` |
+| flow_setup, flow_hold (worst slack, slow and fast, ps) | >= 0 | +142.5, +25.0 | | | routed logic, `make flow` |
 | monitor_lsb_trimmed (ps) | <= 3 | 2.22 | 3.62 | 1.59 | schematic, not met |
 | duty_monitor_error, _range_low, _range_high | | | | | not built |
 
@@ -83,9 +83,9 @@ and the duty-cycle monitor is not built yet; both stand in
 The logic's rows come from the stock OpenROAD flow of bbpll_ctrl, which the
 sign-off run makes on four threads after a check for unconstrained endpoints
 at floorplan. The routed figures are those of `make flow` on this machine on
-2026-12-24, on three threads, on the logic with its DCO band model
-(13824 cells, 1551 um^2; setup slack +47.3 ps slow and +242.7 ps fast, hold
-slack +81.5 ps slow and +25.7 ps fast, 5% derate). The faults
+2026-12-24, on four threads, on the logic with its DCO band model
+(14633 cells, 1641 um^2; setup slack +142.5 ps slow and +242.7 ps fast, hold
+slack +79.6 ps slow and +25.0 ps fast, 5% derate). The faults
 pi_sign_slip, tdc_arbiter_swap, flow_script (the reference clock created on
 a port that does not exist) and flow_feedback_clock (the same slip on the
 feedback clock), both caught at floorplan, each turned their row from
