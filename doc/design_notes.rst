@@ -1679,6 +1679,25 @@ Block benches with the same figures
    the spread of the machine. The divider and monitor benches were not
    changed.
 
+Loop bench at tt past its time-out beside the flow
+   The clean-clone sign-off run of 5c462a4 stopped the loop bench at tt
+   after the 40 minutes that signoff allows it, so five rows had no value;
+   the run took 2870 s and 318 CPU minutes. Every bench took about 1.4
+   times the CPU of the run of 5fc48ff three quarters of an hour before on
+   the same machine (the DCO bench at tt 113.8 against 78.6 CPU s, the loop
+   bench at ss_hot 2898 against 1905), and in the last half hour the three
+   loop benches (four ngspice threads each), the three model benches, the
+   logic bench and the flow's four threads shared the eight cores. The
+   loop bench's window run at tt, behind its model fit, is the run's
+   longest single thread: 783 CPU s in the run of 5fc48ff, where the
+   transistor runs took 1241 s of wall time. The flow's result does not
+   depend on speed and its time-out is 60 minutes, so the flow now runs at
+   nice 10. In the next clean-clone run, of d9e1a26, the bench at tt took
+   449 s for its fit and 1200 s for its transistor runs, the flow 2662 CPU
+   s and 1758 s of wall time with the same figures, and the whole run
+   2374 s and 268 CPU minutes. The CPU budget still does not hold, and a
+   slow day can again take the loop bench at tt near its time-out.
+
 17. Logic flow
 ==============
 

@@ -35,10 +35,10 @@ minimum, maximum, sum and sum of squares.
 ## Results
 
 The figures below come from one run of `signoff run signoff/bbpll.toml` by
-`.ci/run` on a clean clone of commit c36c310 (2026-12-24, 8 cores). Every row
+`.ci/run` on a clean clone of commit d9e1a26 (2026-12-25, 8 cores). Every row
 was met or open in signoff/pending, and the run ended SIGNOFF OPEN. It took
-2620 s and 305 CPU minutes, against CI's budget of 40 minutes and 200 CPU
-minutes; the budget is not met (datasheet, section 5). The model rows and
+2374 s and 268 CPU minutes, against CI's budget of 40 minutes and 200 CPU
+minutes; the CPU budget is not met (datasheet, section 5). The model rows and
 model_agreement come from one loop model, fitted in each bench by the same
 function.
 "Schematic" means transistor-level simulation of the xschem netlists with
@@ -82,8 +82,8 @@ and the duty-cycle monitor is not built yet; both stand in
 `signoff/pending`, which CI prints.
 The logic's rows come from the stock OpenROAD flow of bbpll_ctrl, which the
 sign-off run makes on four threads after a check for unconstrained endpoints
-at floorplan. The routed figures are those of `make flow` on this machine on
-2026-12-24, on four threads, on the logic with its DCO band model
+at floorplan. The routed figures are those of that run, the same as `make
+flow` on the working tree before it, on the logic with its DCO band model
 (14633 cells, 1641 um^2; setup slack +142.5 ps slow and +242.7 ps fast, hold
 slack +79.6 ps slow and +25.0 ps fast, 5% derate). The faults
 pi_sign_slip, tdc_arbiter_swap, flow_script (the reference clock created on
