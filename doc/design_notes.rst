@@ -2696,18 +2696,23 @@ Arithmetic width
 
 Testbench tables
    The other cases of the logic bench keep the earlier tt table, on which
-   they were set. On the present tt table three of them fail: a manual band
-   two below the target at N = 20 is 10.4% slow at code 128, beyond the 6%
-   that the fine search's first steps read without wrap; a start at 65%
-   duty and 50 ps of divider delay at N = 14 takes longer than 3 us; and
-   the 6% drift after PRESET ends before any band step. They stand in
-   signoff/pending. At 6% in 40 us the drift after PRESET lost lock before
-   any band step on four of six seeds of the analog model with the earlier
-   logic and on two of six (seeds 1 and 4) with the band model, because the
-   tracking gear's integral of 1/16 tracking code a cycle slews about
-   0.0009% a cycle at low fine codes. The case was slowed to 60 us for a
-   while; it runs at 40 us again, as before, since it holds lock on the
-   bench's seed, and the misses on the other seeds stand in
+   they were set. On the present tt table (the bench's tt corner switched
+   on a copy, with the logic of c36c310 and of a57acf4 alike) three of them
+   fail: with the fine code pinned at band 31 and the target 2% above its
+   top, band 31 at code 128 is 10.9% slow, beyond the 6% that the fine
+   search's first steps read without wrap, so the search reads it fast and
+   band_fail has not come after 1500 cycles; a start at 65% duty and 50 ps
+   of divider delay at N = 14 does not lock within 3 us; and the 6% drift
+   after PRESET ends before any band step. They stand in signoff/pending.
+   An earlier form of this note named the manual band two below the target
+   at N = 20 in place of the pinned case; that case passes on the present
+   table with the band model logic. At 6% in 40 us the drift after PRESET
+   lost lock before any band step on four of six seeds of the analog model
+   with the earlier logic and on two of six (seeds 1 and 4) with the band
+   model, because the tracking gear's integral of 1/16 tracking code a
+   cycle slews about 0.0009% a cycle at low fine codes. The case was slowed
+   to 60 us for a while; it runs at 40 us again, as before, since it holds
+   lock on the bench's seed, and the misses on the other seeds stand in
    signoff/pending.
 
 Cold start and bench time
